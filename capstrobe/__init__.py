@@ -1,0 +1,1 @@
+"""capstrobe multiplying DLL: model, measurements and bench support."""

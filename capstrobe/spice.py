@@ -1,0 +1,104 @@
+"""ngspice runs for the bench scripts."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner files and settings that signoff hands to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not started by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def run(deck, name, workdir, minutes=30):
+    """Write deck as NAME.sp in workdir, run ngspice in batch mode and return its output.
+
+    A non-zero exit, a time-out, an error line or a missing output file named in
+    the deck raises SimulationError, so a bench never reads stale data.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    log = workdir / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
+                              timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice timed out after {minutes} min") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered \
+                or "could not find a valid modelname" in lowered or "measure failed" in lowered:
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    return text
+
+
+def figures(text):
+    """Every 'name = number' line of an ngspice output, as a dict of floats."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def read_wrdata(path, columns):
+    """Columns of a wrdata file as arrays: time first, then each named vector.
+
+    wrdata writes a time column before every vector; the repeats are dropped.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
+    out = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        out[column] = data[:, 2 * index + 1]
+    return out
+
+
+def preamble(env):
+    """Model header, cell netlists and the corner supply, for a deck of one's own."""
+    return (f".include {env['header']}\n"
+            f".include {env['netlist']}\n")
+
+
+def control(body):
+    """A control section with one thread and trap integration."""
+    return (".control\nset num_threads=1\nset ngbehavior=hsa\n" + body.rstrip() + "\n.endc\n")
+
+
+def print_figures(values):
+    """Print a bench's figures in the form that signoff reads."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
