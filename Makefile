@@ -1,0 +1,42 @@
+# capstrobe build and checks
+
+PYTHON ?= python3
+CONFIG ?= signoff/capstrobe.toml
+CORNER ?= tt
+BENCH ?= ring
+
+.PHONY: all install test signoff sim crossings plots lock ci clean
+
+all: install test signoff
+
+install:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run $(CONFIG)
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Corner crossings, run outside CI
+crossings:
+	for bench in ring edgemux pfd pump filter counter; do \
+	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner ff --at temp=105,vdd=1.71 || exit 1; \
+	done
+
+plots:
+	$(PYTHON) -m capstrobe.plot_bands
+	$(PYTHON) -m capstrobe.plot_lock
+
+lock:
+	signoff lock
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build .pytest_cache
