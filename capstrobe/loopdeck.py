@@ -87,7 +87,7 @@ def deck(env, start):
     for name, bit in static.items():
         lines.append(f"v{name} {name}src 0 {vdd if bit else 0:g}")
         lines.append(f"r{name} {name}src {name} 1k")
-    release = start.first_edge + 0.3e-9
+    release = start.first_edge + 0.7e-9
     lines += [
         "",
         "* counter reset and detector off until the restart edge has passed",

@@ -1,0 +1,248 @@
+"""Charge pump and bias characterisation."""
+
+import math
+
+import numpy as np
+
+from capstrobe import spice
+
+WINDOW = (0.45, 0.65, 0.85, 1.05, 1.25)
+MID = 0.85
+CODE = 16
+EDGE = 50e-12
+SOURCE_OHMS = 100
+SLOT = 1.0e-6
+SETTLE = 0.4e-6
+LEVEL_RAMP = 50e-9
+BOTH_ON = 3e-9
+NET_FROM = 1e-9
+NET_TO = 2.8e-9
+SINGLE = 3e-9
+OVERLAP = 150e-12
+MAX_STEP = 0.25e-9
+CHARGE_SPAN = 5e-9
+CAP_FLAT_END = 1e-6
+CAP_RAMP_END = 1.8e-6
+RAMP = 10e-6
+START_END = 20e-6
+VCAL_LOAD = 20e-15
+
+# event times inside a slot
+BOTH_AT = SETTLE
+UP_AT = SETTLE + 0.1e-6
+OVERLAP_AT = SETTLE + 0.3e-6
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def bits(code):
+    """Trim bits, LSB first, of a code from 0 to 31."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
+        raise ValueError(f"trim code {code!r} is not an integer from 0 to 31")
+    return [(int(code) >> k) & 1 for k in range(5)]
+
+
+def pwl(pulses, high, edge=EDGE):
+    """PWL points for pulses given as (start, width at half swing)."""
+    points = [(0.0, 0.0)]
+    for start, width in sorted(pulses):
+        if start <= points[-1][0]:
+            raise ValueError("pulses overlap or start at zero")
+        points += [(start, 0.0), (start + edge, high), (start + width, high), (start + width + edge, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def staircase(levels):
+    """PWL points that hold the pump at each level for one slot."""
+    points = [(0.0, levels[0])]
+    for index, level in enumerate(levels[1:], start=1):
+        start = index * SLOT
+        points += [(start, levels[index - 1]), (start + LEVEL_RAMP, level)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def bench_circuit(env, code, up_pulses, dn_pulses, pump_wave, supply_wave=None):
+    """Bias and pump with real input edges, trim levels and a held pump node."""
+    vdd = env["vdd"]
+    supply = f"PWL({supply_wave})" if supply_wave else f"{vdd}"
+    lines = [spice.preamble(env),
+             f"vsup_pump vdd_pump 0 {supply}",
+             f"vsup_bias vdd_bias 0 {supply}",
+             "xbias ibias_bias vcal_lo vdd_bias 0 bias",
+             "vref ibias ibias_bias 0",
+             f"cload_vcal vcal_lo 0 {VCAL_LOAD}",
+             "xpump up dn trim0 trim1 trim2 trim3 trim4 ibias pump vdd_pump 0 charge_pump",
+             f"vup_src up_src 0 PWL({pwl(up_pulses, vdd)})",
+             f"rup up_src up {SOURCE_OHMS}",
+             f"vdn_src dn_src 0 PWL({pwl(dn_pulses, vdd)})",
+             f"rdn dn_src dn {SOURCE_OHMS}",
+             f"vpump pump 0 PWL({pump_wave})"]
+    for k, bit in enumerate(bits(code)):
+        lines.append(f"vtrim{k} trim{k} 0 {bit * vdd:.4g}")
+
+    # xmu below 0.5 damps the trapezoidal ringing that the held pump source's current
+    # otherwise shows, and reltol 1e-4 keeps the overlap charge steady to 0.1 fC
+    lines += ["* trap integration, lightly damped for the held pump node",
+              ".options method=trap xmu=0.45 reltol=1e-4"]
+    return "\n".join(lines) + "\n"
+
+
+def level_deck(env, code, levels):
+    """Deck that measures the net, up and overlap currents at each pump level.
+
+    The down current is taken as I_up minus the net current with both switches on,
+    because a lone DN pulse lets the replica loop move vbn within nanoseconds.
+    """
+    up, down, meas = [], [], []
+    for index, _ in enumerate(levels):
+        base = index * SLOT
+        up += [(base + BOTH_AT, BOTH_ON), (base + UP_AT, SINGLE), (base + OVERLAP_AT, OVERLAP)]
+        down += [(base + BOTH_AT, BOTH_ON), (base + OVERLAP_AT, OVERLAP)]
+        quiet = base + OVERLAP_AT - 20e-9
+        meas += [
+            f"meas tran inet{index} avg i(vpump) from={base + BOTH_AT + NET_FROM:.6e} to={base + BOTH_AT + NET_TO:.6e}",
+            f"meas tran iup{index} avg i(vpump) from={base + UP_AT + 1e-9:.6e} to={base + UP_AT + SINGLE - 0.2e-9:.6e}",
+            f"meas tran idle{index} avg i(vpump) from={quiet - CHARGE_SPAN:.6e} to={quiet:.6e}",
+            f"meas tran qraw{index} integ i(vpump) from={base + OVERLAP_AT - 0.5e-9:.6e} "
+            f"to={base + OVERLAP_AT - 0.5e-9 + CHARGE_SPAN:.6e}",
+            f"meas tran vdum{index} find v(xpump.dummy) at={quiet:.6e}",
+            f"meas tran vlev{index} find v(pump) at={quiet:.6e}",
+        ]
+    stop = len(levels) * SLOT
+    names = [f"{kind}{index}" for index in range(len(levels))
+             for kind in ("inet", "iup", "idle", "qraw", "vdum", "vlev")]
+    body = ("op\nlet supply_pump = i(vsup_pump)\nlet supply_bias = i(vsup_bias)\n"
+            "let reference = i(vref)\nlet vcal = v(vcal_lo)\nprint supply_pump supply_bias reference vcal\n"
+            f"tran 20p {stop:.6e} 0 {MAX_STEP:.3g}\n" + "\n".join(meas) + "\n" + "print " + " ".join(names) + "\n")
+    title = f"* charge pump levels, code {code}\n"
+    return title + bench_circuit(env, code, up, down, staircase(list(levels))) + spice.control(body)
+
+
+def number(found, name):
+    """A measured value by name, which must be present and finite."""
+    value = found.get(name)
+    if value is None or not math.isfinite(value):
+        raise MeasurementError(f"{name} was not measured")
+    return value
+
+
+def parse_levels(text, levels):
+    """Per-level currents in amperes and overlap charge in coulombs from a level deck's output."""
+    found = spice.figures(text)
+    rows = []
+    for index, level in enumerate(levels):
+        idle = number(found, f"idle{index}")
+        i_up = number(found, f"iup{index}")
+        i_net = number(found, f"inet{index}")
+        rows.append({
+            "level": level,
+            "i_up": i_up,
+            "i_dn": i_up - i_net,
+            "i_net": i_net,
+            "charge": number(found, f"qraw{index}") - idle * CHARGE_SPAN,
+            "dummy_offset": number(found, f"vdum{index}") - number(found, f"vlev{index}"),
+        })
+    supply = {
+        "pump_current": -number(found, "supply_pump"),
+        "bias_current": -number(found, "supply_bias"),
+        "reference_current": number(found, "reference"),
+        "vcal_lo": number(found, "vcal"),
+    }
+    return rows, supply
+
+
+def mismatch_pct(row):
+    """|I_up - I_dn| over their mean, in percent, from the net current with both switches on."""
+    for key in ("i_up", "i_dn", "i_net"):
+        value = row.get(key)
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"{key} missing at {row.get('level')} V")
+    mean = (row["i_up"] + row["i_dn"]) / 2
+    if row["i_up"] <= 0 or row["i_dn"] <= 0:
+        raise MeasurementError(f"a source delivers no current at {row.get('level')} V")
+    return abs(row["i_net"]) / mean * 100.0
+
+
+def overlap_ps(row):
+    """Net overlap charge over the mean current, as the equivalent phase offset in ps."""
+    mean = (row["i_up"] + row["i_dn"]) / 2
+    if not math.isfinite(row["charge"]) or not mean > 0:
+        raise MeasurementError(f"no overlap charge or current at {row.get('level')} V")
+    return abs(row["charge"]) / mean * 1e12
+
+
+def worst(rows, measure):
+    """Largest value of measure over rows, and the row that gives it."""
+    if not rows:
+        raise MeasurementError("no levels measured")
+    values = [measure(row) for row in rows]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError("a level has no finite value")
+    index = int(np.argmax(values))
+    return values[index], rows[index]
+
+
+def cap_deck(env, code=CODE):
+    """Deck that ramps the held pump node across the window with the pump idle."""
+    wave = f"0 {WINDOW[0]} {CAP_FLAT_END:.6e} {WINDOW[0]} {CAP_RAMP_END:.6e} {WINDOW[-1]}"
+    body = (f"tran 20p {CAP_RAMP_END + 0.2e-6:.6e} 0 {MAX_STEP:.3g}\n"
+            f"meas tran iflat avg i(vpump) from={CAP_FLAT_END - 0.15e-6:.6e} to={CAP_FLAT_END - 0.01e-6:.6e}\n"
+            f"meas tran iramp avg i(vpump) from={CAP_FLAT_END + 0.1e-6:.6e} to={CAP_RAMP_END - 0.1e-6:.6e}\n"
+            "print iflat iramp\n")
+    title = "* pump node capacitance\n"
+    return title + bench_circuit(env, code, [], [], wave) + spice.control(body)
+
+
+def pump_capacitance(text):
+    """Capacitance that the idle pump adds to its output node, from the ramp current."""
+    found = spice.figures(text)
+    slope = (WINDOW[-1] - WINDOW[0]) / (CAP_RAMP_END - CAP_FLAT_END)
+    # the source delivers the charging current, so it reads negative on a rising ramp
+    return -(number(found, "iramp") - number(found, "iflat")) / slope
+
+
+def start_deck(env, code=CODE):
+    """Deck that ramps the supply from zero in 10 us with the pump idle."""
+    vdd = env["vdd"]
+    ramp = f"0 0 {RAMP:.6e} {vdd}"
+    body = (f"tran 20n {START_END:.6e} 0 20n\n"
+            f"meas tran iref_late avg i(vref) from={START_END - 3e-6:.6e} to={START_END - 2e-6:.6e}\n"
+            f"meas tran iref_end avg i(vref) from={START_END - 1e-6:.6e} to={START_END - 0.1e-6:.6e}\n"
+            "print iref_late iref_end\n")
+    title = "* bias start-up on a supply ramp\n"
+    circuit = bench_circuit(env, code, [], [], f"0 {MID}", supply_wave=ramp)
+    return title + circuit + spice.control(body)
+
+
+def started(text, reference):
+    """1 when the ramped bias settles within 5% of the DC reference current, else 0."""
+    found = spice.figures(text)
+    late = number(found, "iref_late")
+    end = number(found, "iref_end")
+    if not math.isfinite(reference) or reference <= 0:
+        raise MeasurementError("no DC reference current to compare with")
+    steady = abs(end - late) <= 0.01 * reference
+    return int(steady and abs(end - reference) <= 0.05 * reference), end
+
+
+def characterise(env, code=CODE, level=MID, workdir=None):
+    """I_unit, I_cp and the net overlap charge at one trim code and pump level, at the deck's corner."""
+    if bits(code) == [0] * 5:
+        raise ValueError("code 0 has no unit current")
+    workdir = workdir or env["dir"]
+    text = spice.run(level_deck(env, code, [level]), f"pump_{code}", workdir)
+    rows, supply = parse_levels(text, [level])
+    row = rows[0]
+    i_cp = (row["i_up"] + row["i_dn"]) / 2
+    return {
+        "i_cp": i_cp,
+        "i_unit": i_cp / code,
+        "i_up": row["i_up"],
+        "i_dn": row["i_dn"],
+        "mismatch_pct": mismatch_pct(row),
+        "overlap_charge": row["charge"],
+        "overlap": OVERLAP,
+        "vcal_lo": supply["vcal_lo"],
+    }

@@ -1,0 +1,177 @@
+* capstrobe select counter
+
+.subckt select_counter clk n0 n1 n2 inj_en rst_n arm clk_div s0 s1 s2 vdd vss
+
+* The binary index b runs from L to H (H - L = N - 1) and reloads L after H. The range is
+* centred in 0 to 7, so s = gray(b) changes one bit at every step, the wrap included, for
+* N = 4, 6 and 8:
+*
+*   n[2:0]  N  L  H  s[2:0] sequence
+*   000     8  0  7  000 001 011 010 110 111 101 100
+*   100     4  2  5  011 010 110 111
+*   101     5  2  6  011 010 110 111 101
+*   110     6  1  6  001 011 010 110 111 101
+*   111     7  1  7  001 011 010 110 111 101 100
+*
+* A Gray cycle of odd length cannot close in one bit. At N = 5 the wrap from 101 to 011
+* changes s2 and s1 together, and at N = 7 the wrap from 100 to 001 changes s2 and s0, so a
+* reader must not sample s on that edge. arm and tc are high in state H, the last ring cycle
+* before the window. clk_div is !b2, so it rises on the window's edge. rst_n clears every
+* flop, and the first frame after a reset runs from b = 0 to H.
+
+* clock phases
+xck1 clk ckn vdd vss sc_inv wp=2 wn=1
+xck2 ckn ckp vdd vss sc_inv wp=2.5 wn=1.25
+xrst rst_n rst vdd vss sc_inv wp=0.84 wn=0.42
+
+* static decode of N
+xnb2 n2 n2n vdd vss sc_inv wp=0.84 wn=0.42
+xnb1 n1 n1n vdd vss sc_inv wp=0.84 wn=0.42
+xnb0 n0 n0n vdd vss sc_inv wp=0.84 wn=0.42
+xh1 n2 n1n n0n h1 vdd vss sc_nand3
+xh1n h1 h1n vdd vss sc_inv wp=0.84 wn=0.42
+xh0 n1 n0n n1n n0 h0 vdd vss sc_aoi22
+xh0n h0 h0n vdd vss sc_inv wp=0.84 wn=0.42
+xl1 n2n n1 l1 vdd vss sc_nor2
+xl0 n2n n1n l0 vdd vss sc_nor2
+xp1a n1 n0 p1a vdd vss sc_nand2
+xp1n n2 p1a p1n vdd vss sc_and2
+xp1 p1n p1 vdd vss sc_inv wp=0.84 wn=0.42
+
+* state P = H - 1 ahead of the terminal state, registered as tc and as arm
+* Registering tc keeps the compare off the path from b to its next value.
+xr1 b1 p1n b1n p1 r1 vdd vss sc_aoi22
+xr0 b0 h0 b0n h0n r0 vdd vss sc_aoi22
+xr0n b0 h0n b0n h0 r0n vdd vss sc_aoi22
+xa1 b2 r1 a1n vdd vss sc_nand2
+xa2 r0 inj_en a2n vdd vss sc_nand2
+xa3 a1n a2n armd vdd vss sc_nor2
+xt1 a1n r0n tcd vdd vss sc_nor2
+
+* increment b + 1
+xi1 b1 b0 b1n b0n i1 vdd vss sc_aoi22
+xc b1 b0 cn vdd vss sc_nand2
+xcp b1n b0n c vdd vss sc_nor2
+xi2 b2 c b2n cn i2 vdd vss sc_aoi22
+xi2n b2 cn b2n c i2n vdd vss sc_aoi22
+
+* next index, L after H
+xbn2 tc i2n bn2 vdd vss sc_nor2
+xbn2n tcn i2 bn2n vdd vss sc_nand2
+xbn1 tc l1 tcn i1 bn1n vdd vss sc_aoi22
+xbn1i bn1n bn1 vdd vss sc_inv wp=1.26 wn=0.65
+xbn0 tc l0 tcn b0n bn0n vdd vss sc_aoi22
+xbn0i bn0n bn0 vdd vss sc_inv wp=1.26 wn=0.65
+
+* next Gray state, straight from b so that it does not wait for the next index
+* gray(b + 1) has bit 1 = b2 ^ (b1 | b0) and bit 0 = !b1; after H it is gray(L) = (0, l1, l1 | l0).
+xo b1n b0n or vdd vss sc_nand2
+xon b1 b0 orn vdd vss sc_nor2
+xg1 b2 or b2n orn g1 vdd vss sc_aoi22
+xgl0n l1 l0 gl0n vdd vss sc_nor2
+xgl0 gl0n gl0 vdd vss sc_inv wp=0.84 wn=0.42
+xsn1 tc l1 tcn g1 sn1n vdd vss sc_aoi22
+xsn1i sn1n sn1 vdd vss sc_inv wp=1.26 wn=0.65
+xsn0 tc gl0 tcn b1n sn0n vdd vss sc_aoi22
+xsn0i sn0n sn0 vdd vss sc_inv wp=1.26 wn=0.65
+
+* state flops
+xfb2 bn2 ckp ckn rst_n rst b2 b2n vdd vss sc_dff
+xfb1 bn1 ckp ckn rst_n rst b1 b1n vdd vss sc_dff
+xfb0 bn0 ckp ckn rst_n rst b0 b0n vdd vss sc_dff
+xfs1 sn1 ckp ckn rst_n rst s1q s1qn vdd vss sc_dff
+xfs0 sn0 ckp ckn rst_n rst s0q s0qn vdd vss sc_dff
+xftc tcd ckp ckn rst_n rst tc tcn vdd vss sc_dff
+xfar armd ckp ckn rst_n rst armq armqn vdd vss sc_dff
+
+* outputs
+xoa armqn arm vdd vss sc_inv wp=1.26 wn=0.65
+xos2 b2n s2 vdd vss sc_inv wp=1.26 wn=0.65
+xos1 s1qn s1 vdd vss sc_inv wp=1.26 wn=0.65
+xos0 s0qn s0 vdd vss sc_inv wp=1.26 wn=0.65
+xod b2 clk_div vdd vss sc_inv wp=1.26 wn=0.65
+
+* wire load estimate: clock spine and output routes
+cw_ckn ckn vss 3f
+cw_ckp ckp vss 3f
+cw_arm arm vss 2f
+cw_clk_div clk_div vss 2f
+.ends
+
+* inverter
+.subckt sc_inv a y vdd vss wp=0.84 wn=0.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ twice the nfet for equal edges
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ set by the caller
+.ends
+
+* y = !(a & b)
+.subckt sc_nand2 a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high stack
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high stack
+.ends
+
+* y = a & b
+.subckt sc_and2 a b y vdd vss
+xnand a b yn vdd vss sc_nand2
+xinv yn y vdd vss sc_inv wp=0.84 wn=0.42
+.ends
+
+* y = !(a & b & c)
+.subckt sc_nand3 a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three-high stack
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three-high stack
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three-high stack
+.ends
+
+* y = !(a | b)
+.subckt sc_nor2 a b y vdd vss
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high pfet stack
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high pfet stack
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+.ends
+
+* y = !(a & b | c & d), an XOR of a and b when c and d are their complements
+.subckt sc_aoi22 a b c d y vdd vss
+xpa top a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high pfet stack
+xpb top b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high pfet stack
+xpc y c top vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high pfet stack
+xpd y d top vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high pfet stack
+xna y a mida vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ two-high stack
+xnb mida b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ two-high stack
+xnc y c midc vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ two-high stack
+xnd midc d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ two-high stack
+.ends
+
+* rising-edge master-slave flop with active-low clear, q and its complement qn
+.subckt sc_dff d ckp ckn rst_n rst q qn vdd vss
+
+* master, open while the clock is low
+xmtn d ckn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ input pass gate, minimum for clock power
+xmtp d ckp m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ input pass gate, minimum for clock power
+xmp1 mn m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clear gate, drives the slave
+xmp2 mn rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clear gate
+xmn1 mn m mmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high stack
+xmn2 mmid rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high stack
+xmfp1 mfp mn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+xmfp2 m ckn mfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper on while the clock is high
+xmfn2 m ckp mfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper on while the clock is high
+xmfn1 mfn mn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+
+* slave, open while the clock is high
+xstn mn ckp qn vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ pass gate, the nfet opens first
+xstp mn ckn qn vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ pass gate
+xsp1 qmid qn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high pfet stack, drives the logic
+xsp2 q rst qmid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high pfet stack
+xsn1 q qn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ drives the logic
+xsn2 q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clear only
+xsfp1 sfp q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+xsfp2 qn ckp sfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper on while the clock is low
+xsfn2 qn ckn sfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper on while the clock is low
+xsfn1 sfn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+.ends

@@ -1,0 +1,169 @@
+"""Edge mux and select counter measurement tests."""
+
+import numpy as np
+import pytest
+
+from capstrobe import edgemux
+from capstrobe.edges import MeasurementError
+
+VDD = 1.8
+
+
+def square(time, edges, vdd=VDD, edge=20e-12, start_high=False):
+    """Wave that toggles at each given time with a linear edge centred on it."""
+    level = np.full(time.shape, vdd if start_high else 0.0)
+    for index, at in enumerate(edges):
+        rising = (index % 2 == 0) != start_high
+        ramp = np.clip((time - at) / edge + 0.5, 0, 1)
+        level = np.where(time >= at - edge / 2, vdd * ramp if rising else vdd * (1 - ramp), level)
+    return level
+
+
+# Counter expectations
+
+def test_counter_plan_is_centred_and_refuses_other_settings():
+    assert edgemux.counter_plan(0) == (0, 7)
+    assert edgemux.counter_plan(4) == (2, 5)
+    assert edgemux.counter_plan(6) == (1, 6)
+    for n in (1, 2, 3, 8):
+        with pytest.raises(MeasurementError):
+            edgemux.counter_plan(n)
+
+
+def test_even_settings_change_one_bit_at_every_step():
+    for n, size in ((0, 8), (4, 4), (6, 6)):
+        low, high = edgemux.counter_plan(n)
+        codes = [edgemux.gray(index) for index in range(low, high + 1)]
+        steps = zip(codes, codes[1:] + codes[:1])
+        assert len(codes) == size
+        assert all(bin(first ^ second).count("1") == 1 for first, second in steps)
+
+
+def test_expected_counter_for_n4_from_reset():
+    rows = edgemux.expected_counter(4, [0, 1, 1, 1, 1, 1, 1, 1, 1, 1], [1] * 10)
+    states = [row[0] for row in rows]
+    arms = [row[1] for row in rows]
+
+    # index 0 after reset, then 1 to 5, then the frame 2 to 5
+    assert states == [0, 1, 3, 2, 6, 7, 3, 2, 6, 7]
+    assert arms == [0, 0, 0, 0, 0, 1, 0, 0, 0, 1]
+    assert [row[2] for row in rows] == [1, 1, 1, 1, 0, 0, 1, 1, 0, 0]
+
+
+def test_expected_counter_holds_arm_low_without_injection():
+    rows = edgemux.expected_counter(0, [1] * 16, [0] * 16)
+    assert all(row[1] == 0 for row in rows)
+    assert [row[0] for row in rows[6:9]] == [edgemux.gray(7), 0, 1]
+
+
+def test_expected_counter_refuses_mismatched_lists():
+    with pytest.raises(MeasurementError):
+        edgemux.expected_counter(0, [1, 1], [1])
+
+
+# Logic levels
+
+def test_logic_level_reads_rails_and_refuses_the_middle():
+    assert edgemux.logic_level(0.05, VDD) == 0
+    assert edgemux.logic_level(1.75, VDD) == 1
+    with pytest.raises(MeasurementError):
+        edgemux.logic_level(0.9, VDD)
+    with pytest.raises(MeasurementError):
+        edgemux.logic_level(float("nan"), VDD)
+
+
+def test_sample_bits_marks_mid_rail_and_refuses_samples_outside_the_record():
+    time = np.linspace(0, 4e-9, 401)
+    wave = square(time, [1e-9, 3e-9])
+    assert list(edgemux.sample_bits(time, wave, [0.5e-9, 2e-9, 1e-9], VDD)) == [0, 1, -1]
+    with pytest.raises(MeasurementError):
+        edgemux.sample_bits(time, wave, [5e-9], VDD)
+
+
+# Pulses and runts
+
+def test_runts_counts_a_short_pulse_and_a_pulse_that_misses_the_rail():
+    time = np.linspace(0, 10e-9, 10001)
+    period = 2e-9
+    wave = square(time, [1e-9, 2e-9, 3e-9, 4e-9, 4.2e-9, 5e-9, 6e-9])
+
+    # a low dip near 8.6 ns in the last high span that stops at 0.5 V
+    dip = (time > 8.4e-9) & (time < 8.8e-9)
+    wave[dip] = np.maximum(0.5, VDD - VDD * np.clip(1 - np.abs(time[dip] - 8.6e-9) / 0.2e-9, 0, 1) * 1.5)
+    count, shortest = edgemux.runts(time, wave, VDD, period)
+    assert count == 2
+    assert shortest == pytest.approx(0.2e-9, rel=0.05)
+
+
+def test_runts_clean_clock_has_none():
+    time = np.linspace(0, 10e-9, 5001)
+    wave = square(time, np.arange(1e-9, 9.5e-9, 1e-9))
+    count, shortest = edgemux.runts(time, wave, VDD, 2e-9)
+    assert count == 0
+    assert shortest == pytest.approx(1e-9, rel=1e-3)
+
+
+def test_runts_refuses_bad_inputs():
+    time = np.linspace(0, 10e-9, 5001)
+    wave = square(time, np.arange(1e-9, 9.5e-9, 1e-9))
+    with pytest.raises(MeasurementError):
+        edgemux.runts(time, wave, VDD, 0)
+    with pytest.raises(MeasurementError):
+        edgemux.runts(time, np.full(time.shape, 0.0), VDD, 2e-9)
+    garbled = wave.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError):
+        edgemux.runts(time, garbled, VDD, 2e-9)
+
+
+# Injections and delays
+
+def test_injections_counts_each_window():
+    starts = [1e-9, 11e-9, 21e-9]
+    ends = [3e-9, 13e-9, 23e-9]
+    refp_falls = [2e-9, 12e-9, 12.5e-9]
+    x0_rises = [2.1e-9, 12.1e-9, 12.6e-9, 22.5e-9]
+    counts = edgemux.injections(refp_falls, x0_rises, starts, ends, 0.3e-9)
+    assert list(counts) == [1, 2, 0]
+
+
+def test_injections_needs_a_rise_soon_after_refp():
+    counts = edgemux.injections([2e-9], [2.5e-9], [1e-9], [3e-9], 0.3e-9)
+    assert list(counts) == [0]
+
+
+def test_injections_refuses_unpaired_windows():
+    with pytest.raises(MeasurementError):
+        edgemux.injections([2e-9], [2.1e-9], [1e-9, 5e-9], [3e-9], 0.3e-9)
+    with pytest.raises(MeasurementError):
+        edgemux.injections([2e-9], [2.1e-9], [3e-9], [1e-9], 0.3e-9)
+
+
+def test_edge_delays_are_timed_and_missing_effects_skipped():
+    delays = edgemux.edge_delays([1e-9, 5e-9, 9e-9], [1.2e-9, 5.35e-9, 12e-9], 0.5e-9)
+    assert delays == pytest.approx([0.2e-9, 0.35e-9], abs=1e-18)
+    with pytest.raises(MeasurementError):
+        edgemux.edge_delays([2e-9, 1e-9], [1.2e-9], 0.5e-9)
+
+
+# Worst pick
+
+def test_worst_abs_keeps_the_sign_in_either_order():
+    assert edgemux.worst_abs([-7.0, 3.0]) == -7.0
+    assert edgemux.worst_abs([3.0, -7.0]) == -7.0
+    assert edgemux.worst_abs([7.0, -3.0]) == 7.0
+    assert edgemux.worst_abs([-3.0, 7.0]) == 7.0
+
+
+def test_worst_abs_refuses_empty_and_garbled_lists():
+    with pytest.raises(MeasurementError):
+        edgemux.worst_abs([])
+    with pytest.raises(MeasurementError):
+        edgemux.worst_abs([1.0, float("nan")])
+
+
+def test_stretched_cycles_finds_the_long_one():
+    rises = [0, 1e-9, 2e-9, 4.2e-9, 5.2e-9]
+    assert edgemux.stretched_cycles(rises, 1e-9) == pytest.approx([2.2e-9])
+    with pytest.raises(MeasurementError):
+        edgemux.stretched_cycles([0, 1e-9], 1e-9)

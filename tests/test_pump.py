@@ -1,0 +1,205 @@
+"""Charge pump measurement tests."""
+
+import math
+
+import pytest
+
+from capstrobe import pump
+from capstrobe.pump import MeasurementError
+
+UA = 1e-6
+FC = 1e-15
+
+
+def row(level, i_up=64 * UA, i_net=0.0, charge=0.0, offset=0.0):
+    return {"level": level, "i_up": i_up, "i_dn": i_up - i_net, "i_net": i_net,
+            "charge": charge, "dummy_offset": offset}
+
+
+def level_output(levels, values):
+    """ngspice print lines for a level deck, as the bench reads them."""
+    lines = ["supply_pump = -1.2e-04", "supply_bias = -2.4e-05", "reference = 8.1e-06", "vcal = 4.5e-01"]
+    for index, _ in enumerate(levels):
+        for name, value in values[index].items():
+            lines.append(f"{name}{index} = {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+# trim code
+
+def test_bits_are_lsb_first():
+    assert pump.bits(16) == [0, 0, 0, 0, 1]
+    assert pump.bits(8) == [0, 0, 0, 1, 0]
+    assert pump.bits(31) == [1, 1, 1, 1, 1]
+    assert pump.bits(1) == [1, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("code", [32, -1, 3.5, True, "16", None])
+def test_bad_codes_are_refused(code):
+    with pytest.raises(ValueError):
+        pump.bits(code)
+
+
+# mismatch
+
+def test_mismatch_known_answer():
+    # 100 uA up, 98 uA down: 2 uA over a 99 uA mean
+    assert pump.mismatch_pct(row(0.85, 100 * UA, 2 * UA)) == pytest.approx(2 / 99 * 100, rel=1e-9)
+
+
+def test_mismatch_sign_does_not_matter():
+    more_up = pump.mismatch_pct(row(0.45, 64.32 * UA, 0.64 * UA))
+    more_down = pump.mismatch_pct(row(0.45, 63.68 * UA, -0.64 * UA))
+    assert more_up == pytest.approx(1.0, rel=1e-9)
+    assert more_down == pytest.approx(1.0, rel=1e-9)
+
+
+def test_mismatch_uses_the_mean_not_the_sum():
+    assert pump.mismatch_pct(row(0.85, 50 * UA, 1 * UA)) > 1.5
+
+
+@pytest.mark.parametrize("key", ["i_up", "i_dn", "i_net"])
+def test_mismatch_fails_on_a_missing_or_garbled_current(key):
+    broken = row(0.85, 64 * UA, 0.1 * UA)
+    broken[key] = math.nan
+    with pytest.raises(MeasurementError):
+        pump.mismatch_pct(broken)
+    del broken[key]
+    with pytest.raises(MeasurementError):
+        pump.mismatch_pct(broken)
+
+
+def test_mismatch_fails_when_a_source_is_dead():
+    with pytest.raises(MeasurementError):
+        pump.mismatch_pct(row(0.85, 64 * UA, 64 * UA))
+
+
+# worst of
+
+def test_worst_picks_the_larger_in_both_orders():
+    small = row(0.45, 64 * UA, 0.2 * UA)
+    large = row(1.25, 64 * UA, -1.0 * UA)
+    for rows in ([small, large], [large, small]):
+        value, found = pump.worst(rows, pump.mismatch_pct)
+        assert found["level"] == 1.25
+        assert value == pytest.approx(1.0 / 64.5 * 100, rel=1e-9)
+
+
+def test_worst_charge_by_magnitude_in_both_orders():
+    positive = row(0.45, charge=0.4 * FC)
+    negative = row(1.05, charge=-1.1 * FC)
+    for rows in ([positive, negative], [negative, positive]):
+        value, found = pump.worst(rows, lambda item: abs(item["charge"]))
+        assert found["level"] == 1.05
+        assert value == pytest.approx(1.1 * FC)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        pump.worst([], pump.mismatch_pct)
+
+
+def test_worst_fails_on_a_nan_value():
+    with pytest.raises(MeasurementError):
+        pump.worst([row(0.45), row(0.85, charge=math.nan)], lambda item: abs(item["charge"]))
+
+
+def test_overlap_ps_known_answer():
+    # 1 fC over 50 uA is 20 ps
+    assert pump.overlap_ps(row(0.85, 50 * UA, charge=-1 * FC)) == pytest.approx(20.0, rel=1e-9)
+
+
+# parsing ngspice output
+
+def test_parse_levels_known_values():
+    levels = [0.45, 1.25]
+    values = [
+        {"inet": 0.5e-6, "iup": 64e-6, "idle": 1e-9, "qraw": 2e-15, "vdum": 0.455, "vlev": 0.45},
+        {"inet": -1e-6, "iup": 60e-6, "idle": 0.0, "qraw": -1e-15, "vdum": 1.24, "vlev": 1.25},
+    ]
+    rows, supply = pump.parse_levels(level_output(levels, values), levels)
+    assert rows[0]["i_dn"] == pytest.approx(63.5e-6)
+    assert rows[1]["i_dn"] == pytest.approx(61e-6)
+    assert rows[0]["charge"] == pytest.approx(2e-15 - 1e-9 * pump.CHARGE_SPAN)
+    assert rows[1]["dummy_offset"] == pytest.approx(-0.01)
+    assert supply["pump_current"] == pytest.approx(1.2e-4)
+    assert supply["reference_current"] == pytest.approx(8.1e-6)
+
+
+def test_parse_levels_fails_on_a_missing_line():
+    levels = [0.85]
+    values = [{"inet": 0.5e-6, "iup": 64e-6, "idle": 0.0, "qraw": 2e-15, "vdum": 0.85}]
+    with pytest.raises(MeasurementError):
+        pump.parse_levels(level_output(levels, values), levels)
+
+
+def test_parse_levels_fails_on_a_garbled_line():
+    levels = [0.85]
+    values = [{"inet": 0.5e-6, "iup": 64e-6, "idle": 0.0, "qraw": 2e-15, "vdum": 0.85, "vlev": 0.85}]
+    text = level_output(levels, values).replace("iup0 = 6.400000e-05", "iup0 = failed")
+    with pytest.raises(MeasurementError):
+        pump.parse_levels(text, levels)
+
+
+# start-up
+
+def test_started_when_the_ramp_reaches_the_dc_current():
+    text = "iref_late = 8.10e-06\niref_end = 8.11e-06\n"
+    flag, end = pump.started(text, 8.1e-6)
+    assert flag == 1
+    assert end == pytest.approx(8.11e-6)
+
+
+def test_not_started_when_stuck_low():
+    assert pump.started("iref_late = 1.4e-07\niref_end = 1.4e-07\n", 5.2e-6)[0] == 0
+
+
+def test_not_started_while_still_moving():
+    assert pump.started("iref_late = 7.0e-06\niref_end = 8.1e-06\n", 8.1e-6)[0] == 0
+
+
+def test_started_fails_without_data():
+    with pytest.raises(MeasurementError):
+        pump.started("iref_late = 8.1e-06\n", 8.1e-6)
+    with pytest.raises(MeasurementError):
+        pump.started("iref_late = 8.1e-06\niref_end = 8.1e-06\n", 0.0)
+
+
+# pump node capacitance
+
+def test_capacitance_known_answer():
+    # 1 V/us into 40 fF draws 40 nA from the source
+    slope = (pump.WINDOW[-1] - pump.WINDOW[0]) / (pump.CAP_RAMP_END - pump.CAP_FLAT_END)
+    text = f"iflat = 1.0e-12\niramp = {1.0e-12 - 40e-15 * slope:.6e}\n"
+    assert pump.pump_capacitance(text) == pytest.approx(40e-15, rel=1e-6)
+
+
+def test_capacitance_fails_without_the_ramp():
+    with pytest.raises(MeasurementError):
+        pump.pump_capacitance("iflat = 1.0e-12\n")
+
+
+# deck text
+
+def test_pulses_must_not_overlap():
+    with pytest.raises(ValueError):
+        pump.pwl([(1e-9, 2e-9), (2e-9, 1e-9)], 1.8)
+
+
+def test_pwl_edges_put_the_width_at_half_swing():
+    points = [float(x) for x in pump.pwl([(1e-9, 150e-12)], 1.8).split()]
+    times, volts = points[0::2], points[1::2]
+    assert volts == [0.0, 0.0, 1.8, 1.8, 0.0]
+    rise = (times[1] + times[2]) / 2
+    fall = (times[3] + times[4]) / 2
+    assert fall - rise == pytest.approx(150e-12)
+
+
+def test_level_deck_settings():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    deck = pump.level_deck(env, 16, pump.WINDOW)
+    assert deck.startswith("* ")
+    assert "set num_threads=1" in deck
+    assert "method=trap" in deck
+    assert ".include header.spice" in deck and ".include cells.spice" in deck
+    assert "vtrim4 trim4 0 1.8" in deck and "vtrim3 trim3 0 0" in deck
