@@ -94,7 +94,7 @@ def preamble(env):
 
 
 def control(body):
-    """A control section with one thread and trap integration."""
+    """A control section with one thread; decks set .options method=trap themselves."""
     return (".control\nset num_threads=1\nset ngbehavior=hsa\n" + body.rstrip() + "\n.endc\n")
 
 
