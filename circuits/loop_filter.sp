@@ -1,0 +1,133 @@
+* Sample-reset loop filter
+
+* loop_en is not connected. SHARE runs on every reference edge, because the
+* detector is held reset while loop_en is low and only a calibration pulse can
+* then put charge on Cp.
+.subckt loop_filter ref up dn loop_en hold vcal_lo pump ctrl vdd vss
+
+* pump and control capacitors
+xcp pump vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, sets the share ratio with Cc
+xcc ctrl vss sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pF, sets the loop gain with the pump current
+cw_pump pump vss 4f $ wire load estimate
+cw_ctrl ctrl vss 6f $ wire load estimate
+
+* share switch
+xmn_share pump share ctrl vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ with the pfet and the fine switch, leaves about 0.1% of a step at ss
+xmp_share pump share_n ctrl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ twice the nfet for the upper half of the window
+xmn_share_dummy_pump pump share_n pump vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ half the share nfet
+xmp_share_dummy_pump pump share pump vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half the share pfet
+xmn_share_dummy_ctrl ctrl share_n ctrl vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ half the share nfet
+xmp_share_dummy_ctrl ctrl share ctrl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half the share pfet
+
+* fine switch
+* The fine switch opens about 0.6 ns after the share switch. Until then it
+* evens out whatever the share switch and its dummies left on the two sides,
+* so only the fine switch's own small charge reaches ctrl unevenly.
+xmn_fine pump fine ctrl vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the share nfet, evens out the sides in the lag
+xmp_fine pump fine_n ctrl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a third of the share pfet, evens out the sides in the lag
+
+* fine switch dummies
+* These turn on about 0.3 ns after the fine switch is off, so each takes its
+* charge from its own capacitor only.
+xmn_fine_dummy_pump pump dummy_on pump vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the fine nfet
+xmp_fine_dummy_pump pump dummy_on_n pump vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the fine pfet
+xmn_fine_dummy_ctrl ctrl dummy_on ctrl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the fine nfet
+xmp_fine_dummy_ctrl ctrl dummy_on_n ctrl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the fine pfet
+
+* hold switch
+xmn_hold ctrl hold vcal_lo vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the vcal_lo source resistance sets the settling
+xmp_hold ctrl hold_n vcal_lo vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes a vcal_lo above the nfet's reach
+
+* reference delay
+xmn_ref ref_n ref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well under R1
+xmp_ref ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance well under R1
+xr1 ref_n open_ramp vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.3 $ about 24 kohm, with C1 most of the 1.5 ns
+xc1 open_ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, same dielectric as Cp and Cc
+xmn_open open open_ramp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small crowbar on the slow ramp
+xmp_open open open_ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, small crowbar on the slow ramp
+
+* window length delay
+xmn_open_n open_n open vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well under R2
+xmp_open_n open_n open vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance well under R2
+xr2 open_n close_ramp vss sky130_fd_pr__res_xhigh_po w=0.69 l=6 $ about 20 kohm, with C2 most of the 1.1 ns window
+xc2 close_ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, same dielectric as Cp and Cc
+xmn_close close close_ramp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small crowbar on the slow ramp
+xmp_close close close_ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, small crowbar on the slow ramp
+xmn_close_n close_n close vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate load
+xmp_close_n close_n close vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, one gate load
+
+* quiet detect, up and dn both low
+xmn_quiet_up quiet up vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the detector outputs
+xmn_quiet_dn quiet dn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the detector outputs
+xmp_quiet_up quiet_mid up vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, quick release after the pulses
+xmp_quiet_dn quiet dn quiet_mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, quick release after the pulses
+
+* quiet delay, at least 200 ps before SHARE may close
+xmn_quiet_n quiet_n quiet vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well under R3
+xmp_quiet_n quiet_n quiet vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance well under R3
+xr3 quiet_n quiet_ramp vss sky130_fd_pr__res_xhigh_po w=0.69 l=1 $ about 3.5 kohm, with C3 part of the quiet delay
+xc3 quiet_ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, same dielectric as Cp and Cc
+xmn_settled settled quiet_ramp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast edge into the window gate
+xmp_settled settled quiet_ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast edge into the window gate
+
+* window gate, open and not close and quiet and settled
+xmn_gate_open window_n open gate_1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four in series
+xmn_gate_close gate_1 close_n gate_2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four in series
+xmn_gate_quiet gate_2 quiet gate_3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four in series
+xmn_gate_settled gate_3 settled vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four in series
+xmp_gate_open window_n open vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single pull-up, 8 um of gate below
+xmp_gate_close window_n close_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single pull-up, 8 um of gate below
+xmp_gate_quiet window_n quiet vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single pull-up, 8 um of gate below
+xmp_gate_settled window_n settled vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single pull-up, 8 um of gate below
+
+* hold forces the share switch on
+xmn_hold_n hold_n hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static signal
+xmp_hold_n hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static signal
+xmn_drive_window drive window_n drive_1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
+xmn_drive_hold drive_1 hold_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
+xmp_drive_window drive window_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both phases and the fine lag
+xmp_drive_hold drive hold_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both phases and the fine lag
+
+* share phase, two inverters
+xmn_drive_n drive_n drive vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver, fan-out of two
+xmp_drive_n drive_n drive vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver, fan-out of two
+xmn_share_drv share drive_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 55 fF of switch and dummy gates in about 60 ps
+xmp_share_drv share drive_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 55 fF of switch and dummy gates in about 60 ps
+
+* share_n phase, pass gate and one inverter
+xmn_drive_pass drive vdd drive_d vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ delay of the predriver
+xmp_drive_pass drive vss drive_d vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ delay of the predriver
+xmn_share_n_drv share_n drive_d vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load as share
+xmp_share_n_drv share_n drive_d vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same load as share
+cw_share share vss 3f $ wire load estimate
+cw_share_n share_n vss 3f $ wire load estimate
+
+* fine phases, closing with share and opening later
+xmn_lag_in lag_in drive_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well under R4
+xmp_lag_in lag_in drive_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance well under R4
+xr4 lag_in lag_ramp vss sky130_fd_pr__res_xhigh_po w=0.69 l=20 $ about 63 kohm, with C4 about 0.6 ns of fine switch lag
+xc4 lag_ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2 $ 11 fF
+xmn_lag lag lag_ramp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small crowbar on the slow ramp
+xmp_lag lag lag_ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, small crowbar on the slow ramp
+xmn_fine_drive fine drive_n fine_1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+xmn_fine_lag fine_1 lag vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+xmp_fine_drive fine drive_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um of nfet gate and one inverter
+xmp_fine_lag fine lag vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um of nfet gate and one inverter
+xmn_fine_n_drv fine_n fine vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 um of pfet gate
+xmp_fine_n_drv fine_n fine vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um of pfet gate
+
+* fine dummy phases, off with fine closing and on later
+xmn_lag2_in lag2_in fine_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well under R5
+xmp_lag2_in lag2_in fine_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance well under R5
+xr5 lag2_in lag2_ramp vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.5 $ about 8 kohm, with C5 the dummy lag
+xc5 lag2_ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF
+xmn_lag2 lag2 lag2_ramp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small crowbar on the slow ramp
+xmp_lag2 lag2 lag2_ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, small crowbar on the slow ramp
+xmn_dummy_fine dummy_on_n fine_n dummy_1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+xmn_dummy_lag dummy_1 lag2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+xmp_dummy_fine dummy_on_n fine_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um of pfet dummy gate
+xmp_dummy_lag dummy_on_n lag2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um of pfet dummy gate
+xmn_dummy_drv dummy_on dummy_on_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 um of nfet dummy gate
+xmp_dummy_drv dummy_on dummy_on_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 um of nfet dummy gate
+
+.ends loop_filter
