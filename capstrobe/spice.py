@@ -94,8 +94,12 @@ def preamble(env):
 
 
 def control(body):
-    """A control section with one thread; decks set .options method=trap themselves."""
-    return (".control\nset num_threads=1\nset ngbehavior=hsa\n" + body.rstrip() + "\n.endc\n")
+    """A control section with one thread; decks set .options method=trap themselves.
+
+    It ends in quit, because batch ngspice otherwise starts the deck's analysis
+    again after the section, which can fail on its own and void the run.
+    """
+    return (".control\nset num_threads=1\nset ngbehavior=hsa\n" + body.rstrip() + "\nquit\n.endc\n")
 
 
 def print_figures(values):
