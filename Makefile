@@ -23,9 +23,9 @@ sim:
 
 # Corner crossings, run outside CI
 crossings:
-	for bench in ring edgemux pfd pump filter counter; do \
+	for bench in ring edgemux counter pfd pump filter buffer; do \
 	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 || exit 1; \
-	  signoff sim $(CONFIG) $$bench --corner ff --at temp=105,vdd=1.71 || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner ff --at temp=105 --at vdd=1.71 || exit 1; \
 	done
 
 plots:

@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+"""Clock buffer testbench"""
+
+import sys
+
+import numpy as np
+
+from capstrobe import edges, measure, ring, spice
+from capstrobe.edges import MeasurementError
+
+TARGET_MHZ = 800.0
+LOAD_PF = 0.3
+
+# operating point search
+SEARCH_CYCLES = 3
+SEARCH_RETRIES = 2
+SEARCH_STEP_PS = 20.0
+STEPS_PER_CYCLE = 50
+STOP_MARGIN = 1.3
+STEP_MARGIN = 1.5
+CTRL_STEPS = 4
+CTRL_TOLERANCE = 0.005
+
+# final run
+SETTLE_CYCLES = 6
+MEASURE_CYCLES = 24
+FINAL_STEP_PS = 10.0
+
+# The ring's other next stages (select counter clock on x0, PFD on x4) are
+# stood in for by the same inverter loads as in the ring bench, so the band
+# and control found here match the ring's own band curves
+NEXT_STAGE_NODES = ("x0", "x4")
+NEXT_STAGE_LOAD = ("sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                   "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+NEXT_STAGE_WIRE_FF = 5.0
+
+
+def whole_cycles(time, value, level, skip, cycles, spread=0.2):
+    """First and last rising crossing and the count of whole cycles left after skip.
+
+    At least cycles whole cycles must remain. A period more than spread away
+    from the median period means a runt or a lost edge, and fails.
+    """
+    rises = edges.crossings(time, value, level, "rising")[skip:]
+    if rises.size < cycles + 1:
+        raise MeasurementError(f"{max(rises.size - 1, 0)} whole cycles after skipping {skip}, "
+                               f"at least {cycles} needed")
+    periods = np.diff(rises)
+    median = np.median(periods)
+    if np.any(np.abs(periods - median) > spread * median):
+        raise MeasurementError(f"a period differs from the median by more than {100 * spread:.0f}%, "
+                               "so an edge is missing or extra")
+    return rises[0], rises[-1], periods.size
+
+
+def settled_duty_pct(time, value, level, skip=SETTLE_CYCLES, cycles=MEASURE_CYCLES):
+    """Duty cycle in percent over the whole cycles after skip, at least cycles of them."""
+    time, value = edges.samples(time, value)
+    start, stop, _ = whole_cycles(time, value, level, skip, cycles)
+
+    # Keep one sample outside each end so both bounding crossings stay in the slice
+    first = max(np.searchsorted(time, start, side="left") - 1, 0)
+    last = min(np.searchsorted(time, stop, side="right") + 1, time.size)
+    return edges.duty_pct(time[first:last], value[first:last], level)
+
+
+def transition_ps(time, value, low, high, start, stop):
+    """Mean 20-80% rise and fall times in ps of the edges between start and stop."""
+    lower = low + 0.2 * (high - low)
+    upper = low + 0.8 * (high - low)
+    result = []
+    for direction, begin_level, end_level in (("rising", lower, upper), ("falling", upper, lower)):
+        begins = edges.crossings(time, value, begin_level, direction)
+        ends = edges.crossings(time, value, end_level, direction)
+        begins = begins[(begins >= start) & (begins <= stop)]
+        index = np.searchsorted(ends, begins, side="right")
+        if begins.size == 0 or np.any(index >= ends.size):
+            raise MeasurementError(f"no whole {direction} 20-80% edge between {start:.4g} and {stop:.4g} s")
+        result.append(1e12 * float(np.mean(ends[index] - begins)))
+    return tuple(result)
+
+
+def deck(env, band, ctrl, stop_ns, step_ps, probes, data_file):
+    """Ring free-running at one band and control voltage, clock buffer on x2."""
+    vdd = env["vdd"]
+
+    # Round the stop time up to a whole 0.1 ns, because a stop that falls just
+    # past a time point has made ngspice end on a "timestep too small" error
+    stop_ns = np.ceil(stop_ns * 10) / 10
+    bits = "\n".join(f"vband{bit} band{bit} 0 {vdd * level}" for bit, level in enumerate(ring.bits(band)))
+    loads = []
+    for node in NEXT_STAGE_NODES:
+        loads.append(f"xload_n_{node} load_{node} {node} 0 0 {NEXT_STAGE_LOAD[0]}")
+        loads.append(f"xload_p_{node} load_{node} {node} vdd_load vdd_load {NEXT_STAGE_LOAD[1]}")
+        loads.append(f"cload_{node} load_{node} 0 {NEXT_STAGE_WIRE_FF}f")
+    loads = "\n".join(loads)
+    return f"""* capstrobe clock buffer on the free-running ring
+{spice.preamble(env)}
+.options method=trap
+
+* separate supplies so the buffer's own power can be read
+vring vdd_ring 0 {vdd}
+vbuffer vdd_buffer 0 {vdd}
+vload vdd_load 0 {vdd}
+
+* ring free-running: arm and ref held low through a driver's resistance
+vref ref_source 0 0
+rref ref_source ref 100
+varm arm_source 0 0
+rarm arm_source arm 100
+{bits}
+
+* control through the filter capacitor
+vctrl ctrl_source 0 {ctrl:.6f}
+rctrl ctrl_source ctrl 10
+cctrl ctrl 0 0.6p
+
+xring ref arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd_ring 0 ring
+xbuffer x2 out vdd_buffer 0 clock_buffer
+
+* clock tree and the ring's other next stages
+ctree out 0 {LOAD_PF}p
+{loads}
+
+* kick the ring off its metastable point, with the window latch clear
+* A latch that comes up set holds x0 low while arm is low, and some mismatch
+* samples stall there. This bench judges the buffer, so it starts the ring as
+* the loop leaves it after a window.
+.ic v(x1)=0 v(sel)=0
+
+{spice.control(f'''
+tran {step_ps / 4:.4g}p {stop_ns:.6g}n 0 {step_ps:.4g}p
+wrdata {data_file} {" ".join(probes)}
+''')}
+.end
+"""
+
+
+class Bench:
+    def __init__(self, env):
+        self.env = env
+        self.runs = 0
+        self.found = {}
+
+    def frequency_mhz(self, band, ctrl, guess_mhz):
+        """Ring frequency at x2 from a short run sized by a guess.
+
+        The run is lengthened while it shows too few cycles, and its step is
+        made finer when the ring is faster than the step allows.
+        """
+        if (band, ctrl) in self.found:
+            return self.found[band, ctrl]
+        level = self.env["vdd"] / 2
+        period_ns = 1e3 / guess_mhz
+        for _ in range(SEARCH_RETRIES + 1):
+            step_ps = min(SEARCH_STEP_PS, 1e3 * period_ns / (STEPS_PER_CYCLE * STEP_MARGIN))
+            stop_ns = (SEARCH_CYCLES + 2) * period_ns * STOP_MARGIN
+            self.runs += 1
+            name = f"search{self.runs:02d}"
+            text = deck(self.env, band, ctrl, stop_ns, step_ps, ["v(x2)"], f"{name}.dat")
+            spice.run(text, name, self.env["dir"])
+            wave = edges.load_wave(self.env["dir"] / f"{name}.dat", ["x2"])
+
+            # skip the first cycle, which still carries the start-up
+            rises = edges.crossings(wave["time"], wave["x2"], level, "rising")[1:]
+            if rises.size < SEARCH_CYCLES + 1:
+                period_ns *= 2
+                continue
+            period_ns = 1e9 * float(np.mean(np.diff(rises[-SEARCH_CYCLES - 1:])))
+            if 1e3 * period_ns < STEPS_PER_CYCLE * step_ps:
+                continue
+            frequency = 1e3 / period_ns
+            print(f"search: band {band} ctrl {ctrl:.4f} V gives {frequency:.1f} MHz", flush=True)
+            self.found[band, ctrl] = frequency
+            return frequency
+        raise MeasurementError(f"ring at band {band} and ctrl {ctrl:.3f} V gave no clean "
+                               f"{SEARCH_CYCLES} cycles in {SEARCH_RETRIES + 1} runs")
+
+    def operating_point(self):
+        """Band and control voltage nearest the target frequency.
+
+        The band is the fastest one at or below the target with ctrl at the
+        window's low end, as the band search picks it. Period is close to
+        linear in the band code, so two runs predict the band and a third
+        confirms it.
+        """
+        low_end, high_end = ring.WINDOW
+        target = TARGET_MHZ
+
+        # predict the band from band 0 and band 8 at the low end
+        fastest = self.frequency_mhz(0, low_end, target)
+        if fastest <= target:
+            band = 0
+        else:
+            growth = ring.relative_period(8, low_end) / ring.relative_period(0, low_end)
+            middle = self.frequency_mhz(8, low_end, fastest / growth)
+            per_code = (1 / middle - 1 / fastest) / 8
+            if per_code <= 0:
+                raise MeasurementError(f"band 8 runs at {middle:.1f} MHz, not slower than band 0")
+            code = (1 / target - 1 / fastest) / per_code
+            band = int(min(max(np.ceil(code - 1e-9), 0), len(ring.BANDS) - 1))
+
+        # step to a slower band while the prediction is still too fast
+        while self.frequency_mhz(band, low_end, target) > target and band < len(ring.BANDS) - 1:
+            band += 1
+
+        # solve for ctrl by false position with the Illinois step
+        bottom = self.frequency_mhz(band, low_end, target)
+        top = self.frequency_mhz(band, high_end, target)
+        if top <= target:
+            return band, high_end, top
+        low, low_error = low_end, bottom - target
+        high, high_error = high_end, top - target
+        best = min(((low, bottom), (high, top)), key=lambda point: abs(point[1] - target))
+        side = 0
+        for _ in range(CTRL_STEPS):
+            ctrl = round((low * high_error - high * low_error) / (high_error - low_error), 4)
+            frequency = self.frequency_mhz(band, ctrl, target)
+            if abs(frequency - target) < abs(best[1] - target):
+                best = (ctrl, frequency)
+            error = frequency - target
+            if abs(error) <= CTRL_TOLERANCE * target:
+                break
+            if error > 0:
+                high, high_error = ctrl, error
+                if side > 0:
+                    low_error /= 2
+                side = 1
+            else:
+                low, low_error = ctrl, error
+                if side < 0:
+                    high_error /= 2
+                side = -1
+        return (band,) + best
+
+    def measure(self, band, ctrl, frequency):
+        """Duty, edges and power at the load over whole cycles after settling."""
+        vdd = self.env["vdd"]
+        stop_ns = STOP_MARGIN * (SETTLE_CYCLES + MEASURE_CYCLES + 2) * 1e3 / frequency
+        text = deck(self.env, band, ctrl, stop_ns, FINAL_STEP_PS, ["v(out)", "v(x2)", "i(vbuffer)"], "final.dat")
+        spice.run(text, "final", self.env["dir"])
+        wave = edges.load_wave(self.env["dir"] / "final.dat", ["out", "x2", "current"])
+        time = wave["time"]
+
+        start, stop, cycles = whole_cycles(time, wave["out"], vdd / 2, SETTLE_CYCLES, MEASURE_CYCLES)
+        rise, fall = transition_ps(time, wave["out"], 0.0, vdd, start, stop)
+        return {
+            "duty_pct": settled_duty_pct(time, wave["out"], vdd / 2),
+            "ring_duty_pct": settled_duty_pct(time, wave["x2"], vdd / 2),
+            "out_rise_ps": rise,
+            "out_fall_ps": fall,
+            "power_mw": 1e3 * measure.mean_power(time, -wave["current"], vdd, start, stop),
+            "freq_mhz": 1e-6 * cycles / (stop - start),
+            "band": band,
+            "ctrl_v": ctrl,
+        }
+
+
+def main():
+    env = spice.environment()
+    print(f"buffer: corner {env['corner']}, {env['vdd']} V, {env['temp']} C, seed {env['seed'] or 'none'}",
+          flush=True)
+    bench = Bench(env)
+    band, ctrl, frequency = bench.operating_point()
+    print(f"buffer: band {band}, ctrl {ctrl:.4f} V after {bench.runs} search runs", flush=True)
+    spice.print_figures(bench.measure(band, ctrl, frequency))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasurementError) as error:
+        print(f"buffer: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,136 @@
+Design notes
+============
+
+These notes keep every design failure met while the loop was brought up, with its cause and
+its fix, and the runs that record each swap from a behavioural stand-in to transistors. A run
+is named by its bench, its corner and whether the netlists were schematics or extracted
+layout. Every run below is on schematics.
+
+Loop bring-up
+-------------
+
+The loop was first closed with every block replaced by a behavioural stand-in
+(``benches/behavioural/blocks.sp``), then the blocks were swapped for their transistor
+netlists. The stand-ins are bench files only and never appear in the signed-off decks. The
+loop bench prints ``behavioural_blocks``, and a project row holds it at zero.
+
+.. list-table:: Swap runs, loop bench at tt, N = 8
+   :header-rows: 1
+
+   * - Blocks on transistors
+     - Locked
+     - Settling and error
+     - Static phase error
+   * - none (stand-in deck, 2 ps maximum step)
+     - yes
+     - settles about 15 cycles after the preset, about 10 cycles after the 50 ps step
+     - not measured
+   * - ring and edge mux
+     - yes (101 of 101 windows injected)
+     - final compare error -0.5 ps
+     - 48.7 ps, spur -28.7 dBc
+   * - ring, edge mux, select counter
+     - no
+     - the first frame after reset was one ring cycle short, so windows fell before the
+       reference and the detector paired the wrong edges
+     - not measured
+   * - every block, first cuts
+     - no (94 of 100 windows injected, all in the first 16 cycles)
+     - from cycle 16 on the loop settles to a final compare error of -5.5 ps and recovers
+       from the 50 ps step in about 8 cycles
+     - 68.5 ps, spur -25.5 dBc
+   * - every block, matched mux stacks
+     - no (99 of 100 windows injected)
+     - the first window came one ring cycle early, the release timer let the ring run on,
+       and the resulting 11 ns DN pulse railed the pump; from cycle 13 on the final compare
+       error is 7.6 ps
+     - 6.1 ps, spur -38.6 dBc
+   * - every block, counter released later
+     - yes (100 of 100 windows injected)
+     - settles from the preset in about 25 cycles and from the 50 ps step in about 8
+       cycles, final compare error 4.4 ps, 3.0 mW
+     - 9.5 ps, spur -37.4 dBc
+
+Failures and fixes
+------------------
+
+Stand-in ring timing quantised
+   With a 20 ps maximum step the stand-in loop limit-cycled by 50 to 100 ps. Its stages are
+   step functions, so the step control never sees their edges. A 2 ps maximum step fixed it
+   for the stand-ins. The transistor ring has smooth edges and runs with 20 ps.
+
+Ring started before the reference
+   The loop starts with the ring stopped in its window (sel set, fb just fallen). The
+   release timer of the edge mux is level sensitive, so its operating point at time zero
+   was already timed out and the ring ran at once. The loop deck now starts the release
+   ramp empty, so the first reference edge, 0.5 ns later, restarts the ring.
+
+Restart edge left UP set
+   The restart edge has no ring edge to pair with, so the detector latched UP and pumped
+   for a whole frame. The loop bench now holds ``loop_en`` and the counter's ``rst_n`` low
+   until the restart edge has passed, as the sequencer must do at closure.
+
+Edge mux skew from unequal slews
+   In lock the detector aligns refp_n and fb, but x0 rose 124.5 ps after the sharp refp_n
+   (38 ps fall) and 192 ps after the loaded fb (130 ps fall). The 68 ps skew appears as the
+   static phase error. The two paths of the output stage only match when their inputs have
+   the same slew, and fb's slew moves with band and ctrl.
+
+Counter reset released into the restart edge
+   The counter's reset was released 0.3 ns after the first reference edge, within about
+   100 ps of the restart edge reaching the counter's flops. The counter took that edge as a
+   count, armed one cycle early, and the window fell before the reference. The loop bench now
+   releases ``rst_n`` and ``loop_en`` 0.7 ns after the first reference edge, while x0 is high.
+
+Pump slow to recover from a railed pump node
+   After the 11 ns DN pulse of the early window the pump node sat at 0 V, and for about
+   100 ns each 386 ps UP pulse moved ctrl by about 1 mV instead of about 12 mV. The replica
+   amplifier and its 4 pF dummy recover slowly from the rail. The start fix avoids the case
+   in the loop bench, and the pump's recovery is an open item.
+
+Block design
+------------
+
+Ring
+   The first stages were far too slow for 10 fF wire loads, so their widths were raised
+   about four times. The low-Vt starve device barely conducted below 0.6 V and the relative
+   gain peaked 34 times across the window, so it was made wide with a poly degeneration
+   resistor and a smaller fixed leg. pbias ran out of headroom at the window top until the
+   diode was widened and the pmos starve device set at 16 to 1. The ctrl-to-pbias mirror
+   must be low-Vt to track the starve device, so it was split into one leg inside each
+   delay stage. The relative gain still varies about 3.2 times across the window at tt.
+
+Edge mux
+   An early reference injected a low pulse on x0 too short to cross the ring, so fb never
+   fell and sel never reset. The release timer now also runs while x0 is high with sel set.
+   The reference path pulled x0 up through one pfet against the fb path's two-high stack,
+   which made the injected edge 124 ps early at 400 MHz. A matching stack gated by the latch
+   and a weak reference gate cut the skew to -4 and +3 ps at 800 MHz at tt, but the skew
+   still follows fb's band-dependent slew at the other corners.
+
+Select counter
+   The first netlist failed at 1.3 GHz at tt, and N = 5 glitched at ff through an XOR of
+   next-state bits. The terminal count is now registered one cycle ahead and the next Gray
+   state is computed directly from the binary index.
+
+PFD
+   The first detector of NAND flops had a 340 ps reset loop at tt, so it was rebuilt with a
+   three-stage loop on lightly loaded nodes. At ss the UP state was still falling when a
+   short refp_n pulse ended, which gave up to 38 ps of offset, fixed by a latched clock gate.
+   The output NANDs are now driven from the state node, because a late output still rising
+   at reset gave 15% gain error.
+
+Charge pump and bias
+   The held pump source rang under trap integration and gave a false 6 fC, so the pump
+   decks use ``xmu=0.45``. The first start-up leg could not tell the zero-current state
+   from the running one at ss and -40 °C, so it now compares a copy of the bias current
+   against a poly resistor. The replica loop needed 16 uA tails and a 4 pF dummy to keep
+   mismatch samples within 2%. The overlap charge of a 150 ps UP and DN pulse pair is still
+   up to 31 ps of equivalent phase error.
+
+Loop filter
+   Dummies that switched with the share switch split its charge between Cp and Cc by a few
+   ps of skew, which left 0.5 to 1.2 fC at the window ends. A fine switch that opens after
+   the main one, with its own late dummies, brings it to 0.09 to 0.18 fC. At ss and -40 °C
+   the regular-Vt share switch barely conducts at mid-window and leaves 27.6% of a step
+   unshared.
