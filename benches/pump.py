@@ -63,6 +63,13 @@ def main():
     text = spice.run(pump.cap_deck(env), "capacitance", env["dir"])
     figures["pump_node_ff"] = pump.pump_capacitance(text) * 1e15
 
+    # rail the pump node with a long DN and time the recovery
+    print("recovery after a long DN that rails the pump node", file=sys.stderr, flush=True)
+    text = spice.run(pump.recovery_deck(env), "recovery", env["dir"])
+    figures["recovery_ns"] = pump.recovery_ns(text, i_cp)
+    print(f"  net current within {pump.RECOVERED_PCT:g}% of I_cp {figures['recovery_ns']:.0f} ns after the node returns",
+          file=sys.stderr, flush=True)
+
     # ramp the supply from zero for start-up
     print("bias start-up on a 10 us supply ramp", file=sys.stderr, flush=True)
     text = spice.run(pump.start_deck(env), "start", env["dir"])

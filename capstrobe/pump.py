@@ -26,6 +26,14 @@ CAP_RAMP_END = 1.8e-6
 RAMP = 10e-6
 START_END = 20e-6
 VCAL_LOAD = 20e-15
+RAIL_DOWN = 11e-9
+RAIL_HOLD = 11e-9
+RAIL_RETURN = 2e-9
+PROBE_FIRST = 6e-9
+PROBE_EVERY = 10e-9
+PROBE_COUNT = 15
+PROBE_WIDTH = 3e-9
+RECOVERED_PCT = 2.0
 
 # event times inside a slot
 BOTH_AT = SETTLE
@@ -246,3 +254,49 @@ def characterise(env, code=CODE, level=MID, workdir=None):
         "overlap": OVERLAP,
         "vcal_lo": supply["vcal_lo"],
     }
+
+
+def recovery_times():
+    """Start of each both-on probe pulse after the pump node returns to its level."""
+    back = SETTLE + RAIL_DOWN + RAIL_HOLD + RAIL_RETURN
+    return [back + PROBE_FIRST + k * PROBE_EVERY for k in range(PROBE_COUNT)]
+
+
+def recovery_deck(env, code=CODE, level=MID):
+    """Deck in which a long DN rails the pump node to 0 V before the node returns to level.
+
+    Both-on probe pulses then read the net current while the replica loop recovers.
+    """
+    back = SETTLE + RAIL_DOWN + RAIL_HOLD + RAIL_RETURN
+    wave = (f"0 {level} {SETTLE:.6e} {level} {SETTLE + RAIL_DOWN:.6e} 0 "
+            f"{SETTLE + RAIL_DOWN + RAIL_HOLD:.6e} 0 {back:.6e} {level}")
+    probes = [(start, PROBE_WIDTH) for start in recovery_times()]
+    meas = [f"meas tran inet{k} avg i(vpump) from={start + NET_FROM:.6e} to={start + NET_TO:.6e}"
+            for k, (start, _) in enumerate(probes)]
+    stop = probes[-1][0] + PROBE_WIDTH + 2e-9
+    body = (f"tran 20p {stop:.6e} 0 {MAX_STEP:.3g}\n" + "\n".join(meas) + "\n"
+            + "print " + " ".join(f"inet{k}" for k in range(len(probes))) + "\n")
+    title = f"* charge pump recovery from a railed pump node, code {code}\n"
+    circuit = bench_circuit(env, code, probes, [(SETTLE, RAIL_DOWN)] + probes, wave)
+    return title + circuit + spice.control(body)
+
+
+def recovery_ns(text, i_cp):
+    """Nanoseconds from the node's return until the net current stays within 2% of i_cp of its final value."""
+    if not math.isfinite(i_cp) or i_cp <= 0:
+        raise MeasurementError("no pump current to compare the recovery with")
+    found = spice.figures(text)
+    times = recovery_times()
+    back = SETTLE + RAIL_DOWN + RAIL_HOLD + RAIL_RETURN
+    net = [number(found, f"inet{k}") for k in range(len(times))]
+    tolerance = RECOVERED_PCT / 100 * i_cp
+
+    # require the last two probes to agree, since a pump still moving has no recovery time
+    if abs(net[-2] - net[-1]) > tolerance:
+        raise MeasurementError("the pump has not recovered by the last probe")
+
+    # walk back from the end while the probes stay near the final value
+    first = len(net) - 1
+    while first > 0 and abs(net[first - 1] - net[-1]) <= tolerance:
+        first -= 1
+    return (times[first] - back) * 1e9

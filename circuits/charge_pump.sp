@@ -128,8 +128,8 @@ xmf1 f1 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=12.5 nf=5 ad=3.625 as=3.62
 xmf2 f2 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=12.5 nf=5 ad=3.625 as=3.625 pd=16.74 ps=16.74  $ 20 uA, above the n pair's 16 uA
 xmc1 b1 vcp f1 vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=8.58 ps=8.58  $ folds the n pair's current
 xmc2 vbn vcp f2 vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=8.58 ps=8.58  $ folds the n pair's current
-xmb1 b1 b1 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=3 nf=3 ad=0.87 as=0.87 pd=5.16 ps=5.16  $ sums both pairs into vbn
-xmb2 vbn b1 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=3 nf=3 ad=0.87 as=0.87 pd=5.16 ps=5.16  $ sums both pairs into vbn
+xmb1 b1 b1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=6 nf=3 ad=1.74 as=1.74 pd=8.32 ps=8.32  $ sums both pairs into vbn, long against offset
+xmb2 vbn b1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=6 nf=3 ad=1.74 as=1.74 pd=8.32 ps=8.32  $ sums both pairs into vbn, long against offset
 
 * wire load estimate
 cw_cu cu vss 6f  $ wire load estimate

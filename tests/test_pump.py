@@ -203,3 +203,54 @@ def test_level_deck_settings():
     assert "method=trap" in deck
     assert ".include header.spice" in deck and ".include cells.spice" in deck
     assert "vtrim4 trim4 0 1.8" in deck and "vtrim3 trim3 0 0" in deck
+
+
+# recovery from a railed pump node
+
+def recovery_output(net):
+    return "\n".join(f"inet{k} = {value:.6e}" for k, value in enumerate(net)) + "\n"
+
+
+def test_recovery_known_answer():
+    # 64 uA pump: the first three probes are off by the whole up current
+    net = [64e-6] * 3 + [0.5e-6] * (pump.PROBE_COUNT - 3)
+    expected = (pump.PROBE_FIRST + 3 * pump.PROBE_EVERY) * 1e9
+    assert pump.recovery_ns(recovery_output(net), 64e-6) == pytest.approx(expected)
+
+
+def test_recovery_counts_a_late_excursion_of_either_sign():
+    for sign in (1, -1):
+        net = [0.1e-6] * pump.PROBE_COUNT
+        net[6] = sign * 5e-6
+        expected = (pump.PROBE_FIRST + 7 * pump.PROBE_EVERY) * 1e9
+        assert pump.recovery_ns(recovery_output(net), 64e-6) == pytest.approx(expected)
+
+
+def test_recovery_at_once():
+    net = [0.2e-6] * pump.PROBE_COUNT
+    assert pump.recovery_ns(recovery_output(net), 64e-6) == pytest.approx(pump.PROBE_FIRST * 1e9)
+
+
+def test_recovery_is_judged_against_the_settled_current():
+    # a 2.5% static mismatch is not a recovery failure
+    net = [30e-6] * 2 + [1.6e-6] * (pump.PROBE_COUNT - 2)
+    expected = (pump.PROBE_FIRST + 2 * pump.PROBE_EVERY) * 1e9
+    assert pump.recovery_ns(recovery_output(net), 64e-6) == pytest.approx(expected)
+
+
+def test_recovery_fails_when_never_recovered_or_missing():
+    with pytest.raises(MeasurementError):
+        pump.recovery_ns(recovery_output([64e-6] * (pump.PROBE_COUNT - 1) + [0.0]), 64e-6)
+    with pytest.raises(MeasurementError):
+        pump.recovery_ns(recovery_output([0.0] * (pump.PROBE_COUNT - 1)), 64e-6)
+    with pytest.raises(MeasurementError):
+        pump.recovery_ns(recovery_output([0.0] * pump.PROBE_COUNT), 0.0)
+
+
+def test_recovery_deck_rails_the_node():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    deck = pump.recovery_deck(env)
+    assert deck.startswith("* ")
+    assert "set num_threads=1" in deck and "method=trap" in deck
+    assert f"{pump.SETTLE + pump.RAIL_DOWN:.6e} 0 " in deck
+    assert deck.count("meas tran inet") == pump.PROBE_COUNT
