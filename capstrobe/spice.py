@@ -52,12 +52,33 @@ def run(deck, name, workdir, minutes=30):
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
         lowered = line.lower()
+        if lowered.startswith("error") and recovered(lines[index + 1:]):
+            continue
         if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered \
                 or "could not find a valid modelname" in lowered or "measure failed" in lowered:
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
     return text
+
+
+def recovered(following):
+    """True when an operating-point error was overcome by the next stepping method.
+
+    The kit's poly resistor models overflow during dynamic gmin stepping at some
+    corners; ngspice then falls back to true gmin or source stepping. Only a
+    failed step followed by a completed one is accepted.
+    """
+    for line in following[:6]:
+        lowered = line.lower()
+        if "stepping failed" in lowered:
+            continue
+        if lowered.startswith("error"):
+            return False
+        if "stepping completed" in lowered:
+            return True
+    return False
 
 
 def figures(text):
