@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from capstrobe import spice
+from capstrobe.edges import MeasurementError
 
 RING = 1.25e-9
 SLOT = 8 * RING
@@ -31,10 +32,6 @@ TRACK_FLOOR_PS = 2.0
 EDGE_KEYS = ("up_rise", "up_fall", "dn_rise", "dn_fall")
 
 MEASURED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s+(at|from|to)\s*=\s*[-+0-9.eE]+)*\s*$")
-
-
-class MeasurementError(ValueError):
-    pass
 
 
 def measured(text):
