@@ -11,10 +11,8 @@ from capstrobe.edges import MeasurementError, crossings
 REFERENCE_PERIOD = 10e-9
 REFERENCE_EDGE = 80e-12
 
-# (name, N, reference offset): the ring runs free at (10 ns + offset) / N. The first
-# reference edge is captured at the ring's own fb fall, and every later one then arrives
-# offset early (positive) or late (negative) against the locked position, where refp_n
-# falls with fb.
+# (name, N, reference offset): the ring runs free at (10 ns + offset) / N, so a positive
+# offset makes the reference come early against the ring's own edge
 CASES = (
     ("400_early", 4, 0.5e-9),
     ("400_late", 4, -0.8e-9),
@@ -173,7 +171,7 @@ def case_deck(env, n, band, control, free_period, reference, stop):
 
 
 def start_run(env, name, n, band, control, free_period):
-    """Free period and the time of the ring's own fb fall in its first window.
+    """Free period and the time of the ring's own x0 edge that closes its first window.
 
     The run has the counter and every load in place but no reference.
     """
@@ -195,11 +193,13 @@ def start_run(env, name, n, band, control, free_period):
         raise MeasurementError(f"{free.size} free cycles before the first window, 3 needed")
     period = float(np.mean(np.diff(free)))
 
-    # the ring's own fb fall in the first window
+    # the ring's own edge would come one mux delay after fb falls in the window
     closing = fb_falls[fb_falls > sel_rises[0]]
-    if closing.size == 0:
+    before = fb_falls[(fb_falls < sel_rises[0]) & (fb_falls > 2 * free_period)]
+    delays = edgemux.edge_delays(before, x0_rises, 0.5 * free_period)
+    if closing.size == 0 or delays.size == 0:
         raise MeasurementError("start run too short to time the first window")
-    return period, float(closing[0])
+    return period, closing[0] + float(np.median(delays))
 
 
 def settle_control(env, name, n, band, control, slope, target):
@@ -209,9 +209,9 @@ def settle_control(env, name, n, band, control, slope, target):
     """
     history = []
     for _ in range(REFINE_STEPS):
-        period, own_fall = start_run(env, name, n, band, control, target)
+        period, own_edge = start_run(env, name, n, band, control, target)
         if abs(period / target - 1) <= TOLERANCE:
-            return control, period, own_fall
+            return control, period, own_edge
         history.append((control, period))
         if len(history) > 1:
             (first_control, first_period), (last_control, last_period) = history[-2:]
@@ -299,14 +299,14 @@ def main():
         print(f"edgemux bench failed: {error}", file=sys.stderr)
         return 1
 
-    # run and judge every case, its first reference edge at the ring's own fb fall
+    # run and judge every case, its first reference edge placed against the ring's own edge
     results = []
-    for (name, n, _), band, control, slope, target in zip(CASES, bands, controls, slopes, targets):
+    for (name, n, offset), band, control, slope, target in zip(CASES, bands, controls, slopes, targets):
         try:
-            control, period, own_fall = settle_control(env, name, n, band, control, slope, target)
+            control, period, own_edge = settle_control(env, name, n, band, control, slope, target)
             print(f"{name}: band {band}, ctrl {control:.4f} V, free period {period * 1e9:.4f} ns, "
                   f"reference {(n * period - REFERENCE_PERIOD) * 1e9:+.3f} ns early", flush=True)
-            first_edge = own_fall - REFERENCE_EDGE / 2
+            first_edge = own_edge - offset - REFERENCE_EDGE / 2
             stopped = first_edge + INJECTED_CYCLES * REFERENCE_PERIOD
             stop = stopped + STOPPED_CYCLES * REFERENCE_PERIOD
             reference = reference_source(vdd, INJECTED_CYCLES, first_edge)

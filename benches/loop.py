@@ -79,6 +79,9 @@ def figures(env, data, start):
     fb_falls = edges.crossings(time_axis, data["xdut.x4"], level, "falling")
     errors, injected = measure.compare_errors(ref_falls, fb_falls, window_starts, window_ends)
     log("compare errors (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
+    if start is not None:
+        rows = [f"{index},{error * 1e12:.4f},{int(flag)}" for index, (error, flag) in enumerate(zip(errors, injected))]
+        (env["dir"] / "loop_compare.csv").write_text("window,error_ps,injected\n" + "\n".join(rows) + "\n")
     locked, final = measure.lock(errors, injected, last=LAST)
 
     # Injected ring edges are the x0 rises that follow each refp_n fall

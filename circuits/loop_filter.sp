@@ -12,27 +12,40 @@ cw_pump pump vss 4f $ wire load estimate
 cw_ctrl ctrl vss 6f $ wire load estimate
 
 * share switch
-xmn_share pump share ctrl vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ with the pfet and the fine switch, leaves about 0.1% of a step at ss
-xmp_share pump share_n ctrl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ twice the nfet for the upper half of the window
-xmn_share_dummy_pump pump share_n pump vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ half the share nfet
-xmp_share_dummy_pump pump share pump vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half the share pfet
-xmn_share_dummy_ctrl ctrl share_n ctrl vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ half the share nfet
-xmp_share_dummy_ctrl ctrl share ctrl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half the share pfet
+* Every switch and dummy sits in wells tied to pump (nfet p-well in deep
+* n-well, pfet n-well), so the switches have no body effect. With bulks at
+* vss and vdd the pair barely conducts near 0.95 V at ss and -40 C. The ctrl
+* dummies share the pump wells because a switch's well charge goes to pump
+* as it opens, and so must the charge its dummies take. Note that a large
+* pump step forward-biases the ctrl-side junctions in these wells, which then
+* leak pump toward ctrl until SHARE.
+xmn_share pump share ctrl pump sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ about 1 mS at the weakest point of the window, ss and -40 C
+xmp_share pump share_n ctrl pump sky130_fd_pr__pfet_01v8 l=0.15 w=36 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ twice the nfet for the upper half of the window
+xmn_share_dummy_pump pump share_n pump pump sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ half the share nfet
+xmp_share_dummy_pump pump share pump pump sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ half the share pfet
+xmn_share_dummy_ctrl ctrl share_n ctrl pump sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ half the share nfet
+xmp_share_dummy_ctrl ctrl share ctrl pump sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 $ half the share pfet
+
+* well junctions
+xd_pwell pump vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=85e-12 perim=40e-6 $ p-well of every switch and dummy nfet, in deep n-well
+xd_nwell vss pump sky130_fd_pr__model__parasitic__diode_pw2dn area=125e-12 perim=50e-6 $ n-well of every switch and dummy pfet to substrate, the kit's well junction model
 
 * fine switch
 * The fine switch opens about 0.6 ns after the share switch. Until then it
 * evens out whatever the share switch and its dummies left on the two sides,
 * so only the fine switch's own small charge reaches ctrl unevenly.
-xmn_fine pump fine ctrl vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the share nfet, evens out the sides in the lag
-xmp_fine pump fine_n ctrl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a third of the share pfet, evens out the sides in the lag
+xmn_fine pump fine ctrl pump sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under a quarter of the share nfet, evens out the sides in the lag
+xmp_fine pump fine_n ctrl pump sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under a quarter of the share pfet, evens out the sides in the lag
 
 * fine switch dummies
 * These turn on about 0.3 ns after the fine switch is off, so each takes its
-* charge from its own capacitor only.
-xmn_fine_dummy_pump pump dummy_on pump vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the fine nfet
-xmp_fine_dummy_pump pump dummy_on_n pump vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the fine pfet
-xmn_fine_dummy_ctrl ctrl dummy_on ctrl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the fine nfet
-xmp_fine_dummy_ctrl ctrl dummy_on_n ctrl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the fine pfet
+* charge from its own capacitor only. With the wells on pump the opening
+* charge does not split evenly, so the pump pfet and the ctrl dummies are sized
+* by simulation to centre the injected charge over the window and the corners.
+xmn_fine_dummy_pump pump dummy_on pump pump sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the fine nfet
+xmp_fine_dummy_pump pump dummy_on_n pump pump sky130_fd_pr__pfet_01v8 l=0.15 w=4.27 ad=1.2383 as=1.2383 pd=9.12 ps=9.12 $ trimmed with the ctrl dummies, see above
+xmn_fine_dummy_ctrl ctrl dummy_on ctrl pump sky130_fd_pr__nfet_01v8 l=0.15 w=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ trimmed, see above
+xmp_fine_dummy_ctrl ctrl dummy_on_n ctrl pump sky130_fd_pr__pfet_01v8 l=0.15 w=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ trimmed, see above
 
 * hold switch
 xmn_hold ctrl hold vcal_lo vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the vcal_lo source resistance sets the settling
@@ -41,8 +54,8 @@ xmp_hold ctrl hold_n vcal_lo vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0
 * reference delay
 xmn_ref ref_n ref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well under R1
 xmp_ref ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance well under R1
-xr1 ref_n open_ramp vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.3 $ about 24 kohm, with C1 most of the 1.5 ns
-xc1 open_ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, same dielectric as Cp and Cc
+xr1 ref_n open_ramp vss sky130_fd_pr__res_xhigh_po w=0.69 l=7.3 $ about 24 kohm, with C1 most of the 1.4 ns
+xmn_c1 vss open_ramp vss vss sky130_fd_pr__nfet_01v8 l=2.9 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor, spreads less over the corners than a MIM, so the delay stays inside 1 to 2 ns
 xmn_open open open_ramp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small crowbar on the slow ramp
 xmp_open open open_ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, small crowbar on the slow ramp
 
@@ -89,16 +102,16 @@ xmp_drive_window drive window_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.
 xmp_drive_hold drive hold_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both phases and the fine lag
 
 * share phase, two inverters
-xmn_drive_n drive_n drive vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver, fan-out of two
-xmp_drive_n drive_n drive vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver, fan-out of two
-xmn_share_drv share drive_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 55 fF of switch and dummy gates in about 60 ps
-xmp_share_drv share drive_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 55 fF of switch and dummy gates in about 60 ps
+xmn_drive_n drive_n drive vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ predriver, fan-out of two
+xmp_drive_n drive_n drive vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ predriver, fan-out of two
+xmn_share_drv share drive_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ scaled with the switch and dummy gates, about 80 fF
+xmp_share_drv share drive_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ scaled with the switch and dummy gates, about 80 fF
 
 * share_n phase, pass gate and one inverter
-xmn_drive_pass drive vdd drive_d vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ delay of the predriver
-xmp_drive_pass drive vss drive_d vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ delay of the predriver
-xmn_share_n_drv share_n drive_d vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load as share
-xmp_share_n_drv share_n drive_d vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same load as share
+xmn_drive_pass drive vdd drive_d vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.9 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ delay of the predriver
+xmp_drive_pass drive vss drive_d vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.8 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ delay of the predriver
+xmn_share_n_drv share_n drive_d vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same load as share
+xmp_share_n_drv share_n drive_d vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ same load as share
 cw_share share vss 3f $ wire load estimate
 cw_share_n share_n vss 3f $ wire load estimate
 
