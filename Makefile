@@ -28,9 +28,12 @@ crossings:
 	  signoff sim $(CONFIG) $$bench --corner ff --at temp=105 --at vdd=1.71 || exit 1; \
 	done
 
+# Redraw the committed plots from the last sign-off run
+RUNS = build/signoff/capstrobe/spec
+
 plots:
-	$(PYTHON) -m capstrobe.plot_bands
-	$(PYTHON) -m capstrobe.plot_lock
+	$(PYTHON) -m capstrobe.plot_bands $(RUNS)/ring/tt/band_curves.csv $(RUNS)/ring/ss/band_curves.csv $(RUNS)/ring/ff/band_curves.csv
+	$(PYTHON) -m capstrobe.plot_lock $(RUNS)/loop/tt
 
 lock:
 	signoff lock

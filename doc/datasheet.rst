@@ -83,7 +83,71 @@ Ports
 Characteristics
 ---------------
 
-RESULTS
+Every figure below is from the CI run of the loop and block benches on the schematics with
+estimated wire loads. No layout is extracted yet, and no figure comes from the model.
+
+.. list-table:: Characteristics, schematic
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Ring range, bottom band at 0.45 V to top band at 1.25 V (MHz)
+     - 236 to 1183
+     - 162 to 930
+     - 353 to 1540
+     - ring
+   * - Least band overlap (%)
+     - 56.2
+     - 53.2
+     - 58.7
+     - ring
+   * - Band and trim chosen for 800 MHz
+     - 2, 15
+     - 0, 14
+     - 5, 15
+     - loop
+   * - Static phase error (ps)
+     - 7.9
+     - 25.5
+     - 10.0
+     - loop
+   * - Reference spur at 800 MHz (dBc)
+     - -38.3
+     - -26.1
+     - -45.4
+     - loop
+   * - Power at 800 MHz with the 0.3 pF load (mW)
+     - 3.02
+     - 2.60
+     - 3.52
+     - loop
+   * - Output duty cycle over 20 mismatch samples (%)
+     - 49.3 to 51.0
+     - 49.6 to 51.5
+     - 49.5 to 51.0
+     - buffer
+   * - PFD reset pulse (ps)
+     - 145
+     - 188
+     - 112
+     - pfd
+   * - Pump up/down mismatch over the window (%)
+     - 0.90
+     - 1.19
+     - 1.25
+     - pump
+   * - SHARE delay after the reference edge (ns)
+     - 1.38
+     - 1.57
+     - 1.16
+     - filter
+
+The static phase error at ss and the spur at ss miss their limits, and ``signoff/pending``
+lists them with the other open items. Random jitter, lock time, loop bandwidth, the ring's
+figure of merit and the area are not given yet.
 
 Band curves
 -----------

@@ -50,6 +50,10 @@ loop bench prints ``behavioural_blocks``, and a project row holds it at zero.
      - settles from the preset in about 25 cycles and from the 50 ps step in about 8
        cycles, final compare error 4.4 ps, 3.0 mW
      - 9.5 ps, spur -37.4 dBc
+   * - every block, final filter and pump (CI run)
+     - yes at tt, ss and ff
+     - final compare error 6.2 ps at tt, 23.6 ps at ss, 1.4 ps at ff
+     - 7.9, 25.5 and 10.0 ps; spur -38.3, -26.1 and -45.4 dBc
 
 Failures and fixes
 ------------------
@@ -87,6 +91,30 @@ Pump slow to recover from a railed pump node
    100 ns each 386 ps UP pulse moved ctrl by about 1 mV instead of about 12 mV. The replica
    amplifier and its 4 pF dummy recover slowly from the rail. The start fix avoids the case
    in the loop bench, and the pump's recovery is an open item.
+
+Replica reference edge, not adopted
+   To make the mux skew independent of band and ctrl, refp_n was driven by a copy of the
+   last delay stage's starved pull-down, loaded by a copy of the band bank, and the output
+   stage was split into two matched branches. The edge mux bench then held the skew within
+   -4.6 to +5.8 ps at tt, ss and ff at 400 and 800 MHz, and the ring ran on with at most a
+   1.47 ns stretch. In the closed transistor loop at ss, however, an injection at about
+   cycle 80 gave a runt on x0, the window latch cleared early and the loop lost lock, with
+   both the first and the reworked loop filter. At tt the static phase error rose from 9.5
+   to 14 to 17 ps. The matched-stack mux was kept, and the skew and release rows stay open.
+
+Preset from the free-running curve
+   The loop bench presets ctrl from the ring's free-running band curve, half a pump pulse
+   fast. At tt the curve put 800 MHz at 0.881 V, but the loop settled near 0.845 V, so the
+   first compare error was about -360 ps instead of about -190 ps. The ring in the loop runs
+   about 2% faster at the same ctrl than in the ring bench, with injection and with its real
+   loads. The loop still settles within about 25 cycles. The edge model must be fitted to
+   the ring as it runs in the loop.
+
+ctrl kickback
+   ctrl shows spikes of about 40 mV at every ring edge in the lock transient, because the
+   starve devices' gates couple the ring's switching onto ctrl. They repeat every ring
+   cycle, so they move every period alike and do not appear as a reference spur. Their part
+   in the jitter budget is still to be estimated.
 
 Block design
 ------------
@@ -132,5 +160,20 @@ Loop filter
    Dummies that switched with the share switch split its charge between Cp and Cc by a few
    ps of skew, which left 0.5 to 1.2 fC at the window ends. A fine switch that opens after
    the main one, with its own late dummies, brings it to 0.09 to 0.18 fC. At ss and -40 °C
-   the regular-Vt share switch barely conducts at mid-window and leaves 27.6% of a step
-   unshared.
+   the regular-Vt share switch barely conducted at mid-window (about 40 uS near 0.95 V, from
+   body effect and the cold threshold) and left 27.6% of a step unshared. Every share
+   switch, fine switch and dummy now sits in a well tied to the pump node, and the share
+   pair was widened to 18 and 36 um, which gives about 1 mS there. The ctrl-side dummies
+   first sat in ctrl-tied wells and injected 3.96 fC, because the switch's well charge goes
+   to the pump node as it opens, so every dummy moved into the pump wells. The share delay
+   reached 2.35 ns at ss and -40 °C from the resistor's temperature coefficient and the MIM
+   spread, so its capacitor is now an nfet gate, which gives 1.13 to 1.90 ns over the
+   corners and crossings. The filter bench now meets its rows at both crossings, with
+   0.293 fC of injection at ss and -40 °C against 0.3 fC.
+
+Pump recovery and overlap
+   A longer replica input pair (1 um) lowered the amplifier's offset, so 19 of 20
+   mismatch samples hold 2%. The slow recovery was traced to the pump: its replica
+   amplifier follows the pump node out of the window and winds up vbn and the 4 pF dummy.
+   A 1 pF or 2 pF dummy recovered within 20 ns but broke the mismatch row, and cascoded or
+   single-type steering switches did not bring the overlap charge under 21 ps.
