@@ -113,8 +113,9 @@ Preset from the free-running curve
 ctrl kickback
    ctrl shows spikes of about 40 mV at every ring edge in the lock transient, because the
    starve devices' gates couple the ring's switching onto ctrl. They repeat every ring
-   cycle, so they move every period alike and do not appear as a reference spur. Their part
-   in the jitter budget is still to be estimated.
+   cycle, so they are expected to move every period alike rather than add to the reference
+   spur. That has not been measured apart, and their part in the jitter budget is still to
+   be estimated.
 
 Block design
 ------------
