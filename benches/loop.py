@@ -2,6 +2,7 @@
 """Closed transistor loop bench."""
 
 import os
+import resource
 import sys
 import time
 
@@ -17,6 +18,12 @@ CONTROLS = (0.45, 0.65, 0.85, 1.05, 1.25)
 LAST = 30
 PUMP_CODE = 16
 PULSE = 1.25e-9
+
+
+def children_cpu():
+    """CPU seconds used so far by finished ngspice runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def log(message):
@@ -69,7 +76,7 @@ def start_state(env, work, behavioural):
                    "ctrl_preset_v": preset}
 
 
-def figures(env, data, start):
+def figures(env, data):
     """Lock, phase error, spur and power from the loop's waveforms."""
     vdd = env["vdd"]
     time_axis = data["time"]
@@ -79,9 +86,8 @@ def figures(env, data, start):
     fb_falls = edges.crossings(time_axis, data["xdut.x4"], level, "falling")
     errors, injected = measure.compare_errors(ref_falls, fb_falls, window_starts, window_ends)
     log("compare errors (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
-    if start is not None:
-        rows = [f"{index},{error * 1e12:.4f},{int(flag)}" for index, (error, flag) in enumerate(zip(errors, injected))]
-        (env["dir"] / "loop_compare.csv").write_text("window,error_ps,injected\n" + "\n".join(rows) + "\n")
+    rows = [f"{index},{error * 1e12:.4f},{int(flag)}" for index, (error, flag) in enumerate(zip(errors, injected))]
+    (env["dir"] / "loop_compare.csv").write_text("window,error_ps,injected\n" + "\n".join(rows) + "\n")
     locked, final = measure.lock(errors, injected, last=LAST)
 
     # Injected ring edges are the x0 rises that follow each refp_n fall
@@ -97,6 +103,7 @@ def figures(env, data, start):
         following = np.searchsorted(clock_edges[direction], injected_edges[:-1])
         lags[direction] = np.median(clock_edges[direction][following] - injected_edges[:-1])
     clock_rises = clock_edges[min(lags, key=lags.get)]
+
     # Judge the last whole reference cycles before the final window
     tail_edges = injected_edges[-LAST - 2:-1]
     tail_start = tail_edges[0]
@@ -119,20 +126,19 @@ def main():
     env = spice.environment()
     work = env["dir"]
     behavioural = tuple(name for name in os.environ.get("CAPSTROBE_BEHAVIOURAL", "").split(",") if name)
-    started = time.process_time()
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C")
     start, values = start_state(env, work, behavioural)
 
     # Closed loop from the sequencer's state
     log("closed loop run")
-    clock = time.time()
+    before = children_cpu()
     spice.run(loopdeck.deck(env, start), "loop", work, minutes=40)
-    loop_seconds = time.time() - clock
+    loop_cpu = children_cpu() - before
     data = spice.read_wrdata(work / "loop.txt", list(loopdeck.PROBES) + ["i(vdd)"])
-    values |= figures(env, data, start)
+    values |= figures(env, data)
     values["behavioural_blocks"] = len(behavioural)
-    values["loop_cpu_s"] = loop_seconds
-    values["bench_cpu_s"] = time.process_time() - started + loop_seconds
+    values["loop_cpu_s"] = loop_cpu
+    values["bench_cpu_s"] = time.process_time() + children_cpu()
     spice.print_figures(values)
 
 
