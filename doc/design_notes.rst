@@ -147,7 +147,24 @@ PFD
    three-stage loop on lightly loaded nodes. At ss the UP state was still falling when a
    short refp_n pulse ended, which gave up to 38 ps of offset, fixed by a latched clock gate.
    The output NANDs are now driven from the state node, because a late output still rising
-   at reset gave 15% gain error.
+   at reset gave 15% gain error. A keeper stronger than the three-high arm stack held the
+   arm node at 0.4 V at ff until its length went to 2 um. The set and clear paths share one
+   foot device that only the reset opens, because a late state still pulling down while it
+   was cleared gave -5 ps at ±100 ps offsets. A 100 ps refp_n pulse failed at ss and -40 °C
+   until the clock-gate pmos went from 3 to 4 um, and the calibration path was sized like
+   the compare path after it cut the calibration pulse short by 311 ps. The kit's poly
+   resistors showed no usable temperature coefficient in ngspice, so the reset loop's
+   corner spread (1.67 from ss to ff) was met by centring low-ratio stages.
+
+Clock buffer
+   A balanced chain read 45.1% at tt, because ring node x2 rises more slowly than it falls
+   and sits at 44 to 47% duty. The first stage now has a weak pull-up and the second a weak
+   pull-down, which delay the falling path by 66 to 78 ps, and the output pmos is three
+   times the nmos so the output edges match. Small first stages gave a mismatch sigma of
+   0.45 to 0.55%, so they were scaled up 1.5 times (sigma 0.25 to 0.32%). In one ss sample
+   the window latch powered up set with arm low and the ring never started, so the buffer
+   bench starts from sel low; the edge mux's power-up state is an open point. A stop time
+   of 51.9428 ns ended in "timestep too small", so stop times are rounded up to 0.1 ns.
 
 Charge pump and bias
    The held pump source rang under trap integration and gave a false 6 fC, so the pump

@@ -29,8 +29,8 @@ charge to the control node, so the ring sees one small step a reference cycle an
 ## Results
 
 All figures come from one CI run of `signoff run signoff/capstrobe.toml` on the schematics with
-estimated wire loads (no layout is extracted yet). The worst corner is named. The whole run took
-743 s on 8 cores.
+estimated wire loads (no layout is extracted yet). The worst corner is named. The whole of `.ci/run`
+took 762 s on 8 cores.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ Block rows of the project's own, from the same run:
 | loop_all_transistors | 0 stand-ins | 0 | every | loop bench |
 
 The closed transistor loop (N = 8, 100 reference cycles, a 50 ps late step at cycle 40) took
-667 s of CPU at tt, 575 s at ss and 691 s at ff. At tt it locks in band 2 with trim 15, a final
+675 s of ngspice CPU time at tt, 546 s at ss and 711 s at ff. At tt it locks in band 2 with trim 15, a final
 compare error of 6.2 ps and a reference spur of −38.3 dBc.
 
 ## Set-up
