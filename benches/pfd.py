@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """PFD testbench"""
 
-import re
 import sys
 
 import numpy as np
@@ -30,19 +29,6 @@ GAIN_SPAN_PS = 200
 TRACK_SHARE = 0.2
 TRACK_FLOOR_PS = 2.0
 EDGE_KEYS = ("up_rise", "up_fall", "dn_rise", "dn_fall")
-
-MEASURED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s+(at|from|to)\s*=\s*[-+0-9.eE]+)*\s*$")
-
-
-def measured(text):
-    """Every measured value of an ngspice output, including lines that add 'at=', 'from=' or 'to='."""
-    found = {}
-    for line in text.splitlines():
-        match = MEASURED.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
 
 def need(found, name):
     if name not in found:
@@ -257,7 +243,7 @@ def main():
     print(f"pfd: corner {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
     waves, slots, stop = stimulus(env["vdd"])
     text = spice.run(deck(env, waves, slots, stop), "pfd", env["dir"], minutes=10)
-    figures, differences = evaluate(measured(text), slots, env["vdd"])
+    figures, differences = evaluate(spice.figures(text), slots, env["vdd"])
     for offset in sorted(differences):
         print(f"offset {offset:+5d} ps: up - dn {differences[offset]:+8.2f} ps", flush=True)
     spice.print_figures(figures)

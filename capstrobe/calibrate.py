@@ -4,7 +4,7 @@ import numpy as np
 
 from capstrobe import loopdeck, spice
 from capstrobe.edges import MeasurementError
-from capstrobe.loopdeck import F_REF, bits
+from capstrobe.loopdeck import F_REF
 
 K_TARGET = 0.30
 TRIM_CODES = range(8, 32)
@@ -17,7 +17,7 @@ def pump_step(env, workdir, code, ctrl, width=1.25e-9, behavioural=(), name="pum
     calibration does it: the difference in ctrl across one SHARE is the step.
     """
     vdd = env["vdd"]
-    trim = bits(code, 5)
+    trim = spice.bits(code, 5)
     period = 1 / F_REF
     pulse_start = 2 * period + 0.2e-9
     lines = ["* pump step through SHARE", spice.preamble(env).rstrip(), "vdd vdd 0 {vdd}"]

@@ -111,6 +111,51 @@ def high_intervals(time, value, level):
     return starts[kept], ends[kept]
 
 
+def whole_cycles(time, value, level, skip, cycles, spread=0.2):
+    """First and last rising crossing and the count of whole cycles left after skip.
+
+    At least cycles whole cycles must remain. A period more than spread away
+    from the median period means a runt or a lost edge, and fails.
+    """
+    rises = crossings(time, value, level, "rising")[skip:]
+    if rises.size < cycles + 1:
+        raise MeasurementError(f"{max(rises.size - 1, 0)} whole cycles after skipping {skip}, "
+                               f"at least {cycles} needed")
+    periods = np.diff(rises)
+    median = np.median(periods)
+    if np.any(np.abs(periods - median) > spread * median):
+        raise MeasurementError(f"a period differs from the median by more than {100 * spread:.0f}%, "
+                               "so an edge is missing or extra")
+    return rises[0], rises[-1], periods.size
+
+
+def settled_duty_pct(time, value, level, skip, cycles):
+    """Duty cycle in percent over the whole cycles after skip, at least cycles of them."""
+    time, value = samples(time, value)
+    start, stop, _ = whole_cycles(time, value, level, skip, cycles)
+
+    # Keep one sample outside each end so both bounding crossings stay in the slice
+    first = max(np.searchsorted(time, start, side="left") - 1, 0)
+    last = min(np.searchsorted(time, stop, side="right") + 1, time.size)
+    return duty_pct(time[first:last], value[first:last], level)
+
+
+def transition_ps(time, value, low, high, start, stop):
+    """Mean 20-80% rise and fall times in ps of the edges between start and stop."""
+    lower = low + 0.2 * (high - low)
+    upper = low + 0.8 * (high - low)
+    result = []
+    for direction, begin_level, end_level in (("rising", lower, upper), ("falling", upper, lower)):
+        begins = crossings(time, value, begin_level, direction)
+        ends = crossings(time, value, end_level, direction)
+        begins = begins[(begins >= start) & (begins <= stop)]
+        index = np.searchsorted(ends, begins, side="right")
+        if begins.size == 0 or np.any(index >= ends.size):
+            raise MeasurementError(f"no whole {direction} 20-80% edge between {start:.4g} and {stop:.4g} s")
+        result.append(1e12 * float(np.mean(ends[index] - begins)))
+    return tuple(result)
+
+
 def load_wave(path, columns):
     """Columns of an ngspice wrdata file, each checked as a waveform."""
     try:

@@ -24,10 +24,6 @@ class LoopStart:
     behavioural: tuple = field(default_factory=tuple)
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
 def reference_pwl(start, vdd):
     """Reference edges every 1/F_REF, late by start.step from cycle start.step_cycle on."""
     period = 1 / F_REF
@@ -63,9 +59,9 @@ def top_level(env, behavioural):
 def deck(env, start):
     """The loop deck: mdll at N, band and trim, ring stopped in its window, ctrl and Cp preset."""
     vdd = env["vdd"]
-    n_code = bits(start.n % 8, 3)
-    band = bits(start.band, 4)
-    trim = bits(start.trim, 5)
+    n_code = spice.bits(start.n % 8, 3)
+    band = spice.bits(start.band, 4)
+    trim = spice.bits(start.trim, 5)
     stop = start.first_edge + start.cycles / F_REF + 0.5e-9
     lines = [f"* capstrobe closed loop, N = {start.n}", spice.preamble(env).rstrip(),
              f".include {top_level(env, start.behavioural)}"]

@@ -47,9 +47,7 @@ class MeasurementError(ValueError):
 
 def bits(code):
     """Trim bits, LSB first, of a code from 0 to 31."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
-        raise ValueError(f"trim code {code!r} is not an integer from 0 to 31")
-    return [(int(code) >> k) & 1 for k in range(5)]
+    return spice.bits(code, 5)
 
 
 def pwl(pulses, high, edge=EDGE):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from capstrobe import spice
+from capstrobe.edges import crossings
 from capstrobe.spice import SimulationError
 
 BANDS = tuple(range(16))
@@ -24,9 +25,7 @@ MARGIN = 1.3
 
 def bits(band):
     """Band code as its four bits, LSB first."""
-    if not 0 <= band <= 15:
-        raise ValueError(f"band {band} is outside 0 to 15")
-    return [(band >> bit) & 1 for bit in range(4)]
+    return spice.bits(band, 4)
 
 
 def relative_period(band, control):
@@ -108,15 +107,6 @@ def deck(env, points, spans, name):
     return circuit(env) + spice.control("\n".join(body)) + ".end\n"
 
 
-def rising_edges(time, wave, level):
-    """Times where wave crosses level going up, linearly interpolated."""
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def oscillation(time, wave, vdd, settle=SETTLE_CYCLES, least=MEASURED_CYCLES):
     """Mean period and the measured span of a ring waveform after it settles.
 
@@ -127,7 +117,7 @@ def oscillation(time, wave, vdd, settle=SETTLE_CYCLES, least=MEASURED_CYCLES):
     wave = np.asarray(wave, dtype=float)
     if time.size < 2 or time.shape != wave.shape or not np.all(np.isfinite(wave)):
         raise SimulationError("ring waveform missing or garbled")
-    edges = rising_edges(time, wave, vdd / 2)
+    edges = crossings(time, wave, vdd / 2, "rising")
     if edges.size < settle + least + 1:
         raise SimulationError(f"ring gave {edges.size} rising edges, {settle + least + 1} needed")
     edges = edges[settle:]

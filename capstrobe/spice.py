@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s+(at|from|to)\s*=\s*[-+0-9.eE]+)*\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -82,7 +82,10 @@ def recovered(following):
 
 
 def figures(text):
-    """Every 'name = number' line of an ngspice output, as a dict of floats."""
+    """Every 'name = number' line of an ngspice output, as a dict of floats.
+
+    A measure line may go on with 'at=', 'from=' or 'to='; its first number is taken.
+    """
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -121,6 +124,13 @@ def control(body):
     again after the section, which can fail on its own and void the run.
     """
     return (".control\nset num_threads=1\nset ngbehavior=hsa\n" + body.rstrip() + "\nquit\n.endc\n")
+
+
+def bits(value, width):
+    """A control code as its bits, LSB first, refusing anything but a whole number in range."""
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** width:
+        raise ValueError(f"code {value!r} is not a whole number from 0 to {2 ** width - 1}")
+    return [(int(value) >> bit) & 1 for bit in range(width)]
 
 
 def print_figures(values):

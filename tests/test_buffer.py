@@ -1,17 +1,10 @@
 """Clock buffer bench measurements"""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from capstrobe import edges as bench
 from capstrobe.edges import MeasurementError
-
-SOURCE = Path(__file__).resolve().parent.parent / "benches" / "buffer.py"
-SPEC = importlib.util.spec_from_file_location("buffer_bench", SOURCE)
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
 
 VDD = 1.8
 PERIOD = 1.25e-9

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from capstrobe import spice
+
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "pfd.py"
 
 
@@ -149,7 +151,7 @@ def test_measured_reads_every_form_of_a_meas_line():
         "Reference value :  4.06250e-09",
         "up_fall_0 = garbled",
     ])
-    found = pfd.measured(text)
+    found = spice.figures(text)
     assert found == {"up_rise_0": 1.649423e-08, "up_quiet_0": 9.989624e-07, "supply_avg": -2.776819e-05}
 
 
