@@ -1,0 +1,378 @@
+"""Logic bench cases against the loop model."""
+
+import time as wall
+
+import cocotb
+
+from capstrobe import cosim
+from capstrobe.cosim import BAND, COUNT, CTRL, STATES, TRIM, DrivenMdll, Harness, Reference
+
+T_REF = 10e-9
+LOCK_LIMIT = 20e-6
+RELOCK_LIMIT = 20e-6
+
+# runs at N = 8 that later cases take their timing from
+BASELINE = {}
+
+
+class Case:
+    """Named checks of one case, written to the results file when it ends."""
+
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.started = wall.process_time()
+        print(f"[logic] case {name}", flush=True)
+
+    def check(self, label, passed, detail=""):
+        passed = bool(passed)
+        self.checks.append({"label": label, "passed": passed, "detail": detail})
+        print(f"[logic]   {'ok  ' if passed else 'MISS'} {label}{': ' + detail if detail else ''}", flush=True)
+        return passed
+
+    def finish(self, error=None):
+        if error is not None:
+            self.check("case ran to its end", False, f"{type(error).__name__}: {error}")
+        cpu = wall.process_time() - self.started
+        print(f"[logic]   {self.name} done in {cpu:.1f} s CPU", flush=True)
+        cosim.report({"name": self.name, "checks": self.checks, "cpu_s": cpu})
+
+
+def case(function):
+    """A cocotb test that reports its checks, and a crash as a failed check."""
+
+    @cocotb.test(name=function.__name__, timeout_time=200, timeout_unit="us")
+    async def test(dut):
+        record = Case(function.__name__)
+        try:
+            await function(dut, record)
+        except Exception as error:
+            record.finish(error)
+        else:
+            record.finish()
+
+    return test
+
+
+def params():
+    return cosim.load_job()[1]
+
+
+def us(seconds):
+    return "never" if seconds is None else f"{seconds * 1e6:.3f} us"
+
+
+async def start(dut, divide=8, reference=None, model_params=None):
+    model_params = model_params or params()
+    mdll = DrivenMdll(model_params, reference)
+    harness = Harness(dut, mdll)
+    await harness.start()
+    if divide != 8:
+        await harness.apb.write(CTRL, 1 | (divide << 4))
+    return harness
+
+
+async def lock_checks(record, harness, divide, limit=LOCK_LIMIT):
+    """Checks of a lock from reset; returns the lock time."""
+    locked = await harness.wait_for("locked", 1, limit)
+    record.check(f"locked within {limit * 1e6:.0f} us at N = {divide}", locked is not None, us(locked))
+    if locked is None:
+        return None
+    await harness.wait(1e-6)
+    mdll = harness.mdll
+    band = await harness.apb.read(BAND)
+    expected = cosim.nearest_band(mdll.params, divide)
+    record.check("band nearest the target at mid-window", band == expected, f"band {band}, expected {expected}")
+    record.check("model runs at the written N", harness.levels["n"] == divide, f"n = {harness.levels['n']}")
+    status = await harness.apb.status()
+    record.check("STATUS reads locked", status["locked"] == 1 and status["cal_fail"] == 0,
+                 f"locked {status['locked']}, cal_fail {status['cal_fail']}")
+    closed = harness.last("close", 1)
+    seen = cosim.windows(mdll, closed + 20 * T_REF, harness.now)
+    record.check("every window injected once closed", seen["empty"] == 0 and seen["injected"] >= seen["edges"] - 1,
+                 f"{seen['injected']} injections, {seen['empty']} empty, {seen['edges']} edges")
+    span = cosim.error_span(mdll.compare_errors, harness.now - 64 * T_REF)
+    record.check("compare error under 50 ps over the last 64 cycles", span is not None and span[1] < 50e-12,
+                 "no compare" if span is None else f"{span[1] * 1e12:.1f} ps")
+    return locked
+
+
+async def baseline(dut, record):
+    """Lock at N = 8 from reset, with the times that later cases aim at."""
+    harness = await start(dut)
+    locked = await lock_checks(record, harness, 8)
+    gain = await harness.apb.read(COUNT)
+    trim = await harness.apb.read(TRIM)
+    expected = cosim.expected_gain(harness.mdll.params, harness.levels["band"])
+    record.check("gain count near 256 K from the model", abs(gain - expected) <= 3, f"{gain}, model {expected:.1f}")
+    record.check("trim from the gain count", trim == cosim.trim_for(gain), f"trim {trim}, for {gain}: {cosim.trim_for(gain)}")
+    states = harness.history("state_code")
+    BASELINE.update({
+        "lock": locked,
+        "close": harness.first("close", 1),
+        "gain_second": next((time for time, value in states if value == STATES.index("gain_second")), None),
+        "band": await harness.apb.read(BAND),
+        "trim": trim,
+        "gain": gain,
+    })
+    harness.stop()
+    print(f"[logic]   baseline: lock {us(BASELINE['lock'])}, close {us(BASELINE['close'])}, "
+          f"band {BASELINE['band']}, trim {trim}, gain {gain}", flush=True)
+
+
+def need(key):
+    if BASELINE.get(key) is None:
+        raise cosim.CosimError(f"the N = 8 lock gave no {key} time")
+    return BASELINE[key]
+
+
+def reference_index(time):
+    """Index of the first reference edge at or after time."""
+    return int(-(-(time - Reference().first) // T_REF))
+
+
+@case
+async def lock_n8(dut, record):
+    await baseline(dut, record)
+
+
+@case
+async def lock_n4(dut, record):
+    harness = await start(dut, 4)
+    await lock_checks(record, harness, 4)
+    harness.stop()
+
+
+@case
+async def cal_fail(dut, record):
+    # A 200 MHz reference asks for 1.6 GHz at N = 8, above every band
+    harness = await start(dut, reference=Reference(period=5e-9))
+    await harness.wait(8e-6)
+    status = await harness.apb.status()
+    record.check("STATUS reads cal_fail", status["cal_fail"] == 1, f"STATUS {status}")
+    record.check("sequence parked in fail", status["state"] == STATES.index("fail"), STATES[status["state"]])
+    record.check("loop left open", harness.first("loop_en", 1) is None and harness.first("inj_en", 1) is None
+                 and harness.levels["hold"] == 1, f"loop_en {harness.levels['loop_en']}, hold {harness.levels['hold']}")
+    record.check("never locked", harness.first("locked", 1) is None)
+    harness.stop()
+
+
+@case
+async def missing_edge(dut, record):
+    missed = reference_index(need("lock") + 1e-6)
+    harness = await start(dut, reference=Reference(missing=(missed,)))
+    when = Reference().first + missed * T_REF
+    await harness.wait(max(when - 50e-9 - harness.now, 1e-12))
+    record.check("locked before the missing edge", harness.pin("locked") == 1, us(harness.first("locked", 1)))
+    relocked = None
+    await harness.wait(2e-6)
+    if harness.pin("locked") == 1 and harness.first("locked", 0, after=when) is None:
+        relocked = when
+    else:
+        relocked = await harness.wait_for("locked", 1, RELOCK_LIMIT)
+    record.check("locked again after the missing edge", relocked is not None,
+                 "held lock" if relocked == when else us(relocked))
+    record.check("ref_lost pin never set", harness.first("ref_lost", 1) is None, us(harness.first("ref_lost", 1)))
+    status = await harness.apb.status()
+    record.check("STATUS ref_lost clear", status["ref_lost"] == 0, f"STATUS {status}")
+    seen = cosim.windows(harness.mdll, when - T_REF, when + T_REF)
+    record.check("model saw the empty window", seen["empty"] >= 1, f"{seen['empty']} empty windows")
+    harness.stop()
+
+
+async def stopped_reference(record, harness, start, end, locked_before):
+    """Checks while the reference is stopped and after it returns."""
+    if locked_before:
+        await harness.wait(max(start - 50e-9 - harness.now, 1e-12))
+        record.check("locked before the stop", harness.pin("locked") == 1)
+    lost = await harness.wait_for("ref_lost", 1, end - harness.now - 200e-9, step=10e-9)
+    record.check("ref_lost pin set while stopped", lost is not None and lost < end, us(lost))
+    await harness.wait(max(end - 150e-9 - harness.now, 1e-12))
+    status = await harness.apb.status()
+    record.check("STATUS read over APB while clk_ref is stopped", status["ref_lost"] == 1 and status["locked"] == 0,
+                 f"STATUS {status}")
+    record.check("locked pin low while stopped", harness.pin("locked") == 0)
+    record.check("UP, DN, SHARE and injection masked while stopped",
+                 harness.levels["loop_en"] == 0 and harness.levels["inj_en"] == 0,
+                 f"loop_en {harness.levels['loop_en']}, inj_en {harness.levels['inj_en']}")
+    back = await harness.wait_for("ref_lost", 0, 1e-6 + end - harness.now, step=10e-9)
+    record.check("ref_lost pin clears when the reference returns", back is not None, us(back))
+    relocked = await harness.wait_for("locked", 1, RELOCK_LIMIT)
+    record.check(f"locked again within {RELOCK_LIMIT * 1e6:.0f} us of the return", relocked is not None,
+                 us(relocked))
+    return lost
+
+
+@case
+async def lost_while_locked(dut, record):
+    begin = need("lock") + 1e-6
+    end = begin + 3e-6
+    harness = await start(dut, reference=Reference(stops=((begin, end),)))
+    lost = await stopped_reference(record, harness, begin, end, True)
+    if lost is not None:
+        record.check("ref_lost within ten reference periods", lost - begin < 10 * T_REF, f"{(lost - begin) * 1e9:.0f} ns")
+    harness.stop()
+
+
+@case
+async def lost_in_calibration(dut, record):
+    begin = need("gain_second") + 1.3e-6
+    end = begin + 2e-6
+    harness = await start(dut, reference=Reference(stops=((begin, end),)))
+    await stopped_reference(record, harness, begin, end, False)
+    await harness.wait(1e-6)
+    band, trim, gain = await harness.apb.read(BAND), await harness.apb.read(TRIM), await harness.apb.read(COUNT)
+    record.check("band, trim and gain as without the stop",
+                 band == BASELINE["band"] and trim == BASELINE["trim"] and abs(gain - BASELINE["gain"]) <= 2,
+                 f"band {band}, trim {trim}, gain {gain} against {BASELINE['band']}, {BASELINE['trim']}, "
+                 f"{BASELINE['gain']}")
+    harness.stop()
+
+
+@case
+async def lost_in_closure(dut, record):
+    begin = need("close") + 1e-9
+    end = begin + 3e-6
+    harness = await start(dut, reference=Reference(stops=((begin, end),)))
+    await stopped_reference(record, harness, begin, end, False)
+    harness.stop()
+
+
+@case
+async def ring_off(dut, record):
+    harness = await start(dut)
+    locked = await harness.wait_for("locked", 1, LOCK_LIMIT)
+    record.check("locked before the disturbance", locked is not None, us(locked))
+    if locked is None:
+        harness.stop()
+        return
+    await harness.wait(500e-9)
+
+    # Stop the pump and move the ring 4% fast, so only the compare error can tell
+    mdll = harness.mdll
+    harness.force(trim=0)
+    divide = harness.levels["n"]
+    mdll.set_ctrl(cosim.ctrl_for(mdll.params, harness.levels["band"], T_REF / divide / 1.04))
+    moved = harness.now
+    await harness.wait(20 * T_REF)
+    dropped = harness.first("locked", 0, after=moved)
+    record.check("lock cleared within 20 cycles", dropped is not None, us(dropped))
+
+    # Until lock clears and the sequence restarts, the reference must still land in every window
+    until = dropped if dropped is not None else harness.now
+    seen = cosim.windows(mdll, moved, until)
+    record.check("every window injected while the error is flagged",
+                 seen["injected"] >= seen["edges"] - 1 and seen["empty"] == 0,
+                 f"{seen['injected']} injections, {seen['empty']} empty windows, {seen['edges']} reference edges")
+    await harness.wait(10e-6)
+    again = harness.first("locked", 1, after=moved)
+    record.check("lock never returns with the ring off", again is None, us(again))
+    harness.stop()
+
+
+async def gain_case(dut, record, divide):
+    harness = await start(dut, divide)
+    await lock_checks(record, harness, divide)
+    gain = await harness.apb.read(COUNT)
+    trim = await harness.apb.read(TRIM)
+    expected = cosim.expected_gain(harness.mdll.params, harness.levels["band"])
+    record.check("gain count near 256 K from the model", abs(gain - expected) <= 3, f"{gain}, model {expected:.1f}")
+    record.check("trim from the gain count", trim == cosim.trim_for(gain), f"trim {trim}, for {gain}: {cosim.trim_for(gain)}")
+    harness.stop()
+
+
+@case
+async def gain_n5(dut, record):
+    await gain_case(dut, record, 5)
+
+
+@case
+async def gain_n7(dut, record):
+    await gain_case(dut, record, 7)
+
+
+@case
+async def write_n_locked(dut, record):
+    harness = await start(dut)
+    locked = await harness.wait_for("locked", 1, LOCK_LIMIT)
+    record.check("locked at N = 8", locked is not None, us(locked))
+    error = await harness.apb.write(CTRL, 1 | (6 << 4))
+    written = harness.now
+    record.check("write of N = 6 accepted", error == 0)
+    await harness.wait(1e-6)
+    record.check("sequence restarted", harness.first("locked", 0, after=written) is not None
+                 and harness.first("state_code", STATES.index("bias"), after=written) is not None)
+    await lock_checks(record, harness, 6, RELOCK_LIMIT)
+    harness.stop()
+
+
+@case
+async def bad_n(dut, record):
+    harness = await start(dut)
+    locked = await harness.wait_for("locked", 1, LOCK_LIMIT)
+    record.check("locked at N = 8", locked is not None, us(locked))
+    written = harness.now
+    for divide in (3, 9):
+        error = await harness.apb.write(CTRL, 1 | (divide << 4))
+        record.check(f"write of N = {divide} refused with PSLVERR", error == 1)
+    status = await harness.apb.status()
+    control = await harness.apb.read(CTRL)
+    record.check("STATUS reads bad_config", status["bad_config"] == 1, f"STATUS {status}")
+    record.check("N stays 8", (control >> 4) & 15 == 8, f"CTRL {control:#x}")
+    await harness.wait(2e-6)
+    record.check("no restart and lock held", harness.first("locked", 0, after=written) is None
+                 and harness.pin("locked") == 1)
+    await harness.apb.write(cosim.STATUS, 1 << 4)
+    status = await harness.apb.status()
+    record.check("bad_config clears on write", status["bad_config"] == 0, f"STATUS {status}")
+    harness.stop()
+
+
+@case
+async def overrides(dut, record):
+    harness = await start(dut)
+    await harness.apb.write(BAND, 3)
+    await harness.apb.write(TRIM, 20)
+    await harness.apb.write(CTRL, 1 | (8 << 4) | (1 << 9) | (1 << 10))
+    written = harness.now
+    locked = await harness.wait_for("locked", 1, LOCK_LIMIT)
+    record.check("locked with band and trim set over APB", locked is not None, us(locked))
+    search = harness.first("state_code", STATES.index("search"), after=written)
+    record.check("band search skipped", search is None, us(search))
+    bands = {value for time, value in harness.history("band") if time > written + 1e-6}
+    record.check("model ran in band 3 alone", bands == {3} or (not bands and harness.levels["band"] == 3),
+                 f"bands {sorted(bands) or [harness.levels['band']]}")
+    record.check("model ran at trim 20 after calibration", harness.levels["trim"] == 20, f"trim {harness.levels['trim']}")
+    band, trim = await harness.apb.read(BAND), await harness.apb.read(TRIM)
+    record.check("BAND and TRIM read the override values", (band, trim) == (3, 20), f"band {band}, trim {trim}")
+    harness.stop()
+
+
+@case
+async def ring_off_at_closure(dut, record):
+    harness = await start(dut)
+    settle = None
+    while settle is None and harness.now < LOCK_LIMIT:
+        await harness.wait(20e-9)
+        settle = harness.first("state_code", STATES.index("settle"))
+    record.check("closure reached", settle is not None, us(settle))
+    if settle is None:
+        harness.stop()
+        return
+
+    # Stop the pump and hold the ring 4% fast from the restart on
+    mdll = harness.mdll
+    harness.force(trim=0)
+    mdll.set_ctrl(cosim.ctrl_for(mdll.params, harness.levels["band"], T_REF / harness.levels["n"] / 1.04))
+    moved = harness.now
+    await harness.wait(3e-6)
+    seen = cosim.windows(mdll, moved, harness.now)
+    left = [time for time, value in harness.history("state_code") if time > moved and value != STATES.index("track")]
+    span = cosim.error_span(mdll.compare_errors, moved + 10 * T_REF)
+    record.check("every window injected", seen["injected"] >= seen["edges"] - 1 and seen["empty"] == 0,
+                 f"{seen['injected']} injections, {seen['empty']} empty, {seen['edges']} edges")
+    record.check("every compare error above the sampler threshold", span is not None and span[0] > 80e-12,
+                 "no compare" if span is None else f"least {span[0] * 1e12:.0f} ps")
+    record.check("loop closed throughout", not left, f"{len(left)} state changes")
+    record.check("never locked with the ring 4% off", harness.first("locked", 1) is None, us(harness.first("locked", 1)))
+    harness.stop()

@@ -1,0 +1,99 @@
+// Pump trim and preset from the measured gain
+
+module capstrobe_trim #(
+    parameter int CAL_CODE   = 16,
+    parameter int FIRST_CODE = 8,
+    parameter int LAST_CODE  = 31,
+    // 256 * K at the target K = 0.30, as a fraction
+    parameter int GAIN_NUM   = 384,
+    parameter int GAIN_DEN   = 5,
+    parameter int MAX_PULSES = 15
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [11:0] gain,
+    input  logic [14:0] error,
+    input  logic        override,
+    input  logic [4:0]  override_code,
+    output logic [4:0]  code,
+    output logic [3:0]  pulses,
+    output logic        busy
+);
+    localparam logic [23:0] GOAL = 24'(GAIN_NUM * CAL_CODE);
+
+    typedef enum logic [1:0] {IDLE, CODES, PULSES} phase_t;
+    phase_t phase;
+
+    logic [4:0]  candidate;
+    logic [3:0]  count;
+    logic [23:0] product, step, best_product, best_miss;
+    logic [23:0] scaled, miss, target, pulse_miss;
+    logic        allowed;
+
+    // Distance of this code from the target gain
+    assign scaled  = product * 24'(GAIN_DEN);
+    assign miss    = (scaled > GOAL) ? scaled - GOAL : GOAL - scaled;
+    assign allowed = override ? (candidate == override_code)
+                              : (candidate >= 5'(FIRST_CODE) && candidate <= 5'(LAST_CODE));
+
+    // Distance of this pulse count from the frequency error
+    assign target     = 24'(error) * 24'(CAL_CODE);
+    assign pulse_miss = (step > target) ? step - target : target - step;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase        <= IDLE;
+            candidate    <= '0;
+            count        <= '0;
+            product      <= '0;
+            step         <= '0;
+            best_product <= '0;
+            best_miss    <= '1;
+            code         <= 5'(CAL_CODE);
+            pulses       <= '0;
+        end else begin
+            case (phase)
+                IDLE: if (start) begin
+                    phase     <= CODES;
+                    candidate <= '0;
+                    product   <= '0;
+                    best_miss <= '1;
+                end
+
+                // Walk every code, keeping the one nearest the target gain
+                CODES: begin
+                    if (allowed && miss < best_miss) begin
+                        best_miss    <= miss;
+                        best_product <= product;
+                        code         <= candidate;
+                    end
+                    product   <= product + 24'(gain);
+                    candidate <= candidate + 5'd1;
+                    if (candidate == 5'd31) begin
+                        phase     <= PULSES;
+                        count     <= '0;
+                        step      <= '0;
+                        best_miss <= '1;
+                    end
+                end
+
+                // Walk the pulse counts, each one step of gain at the chosen code
+                PULSES: begin
+                    if (pulse_miss < best_miss) begin
+                        best_miss <= pulse_miss;
+                        pulses    <= count;
+                    end
+                    step  <= step + best_product;
+                    count <= count + 4'd1;
+                    if (count == 4'(MAX_PULSES))
+                        phase <= IDLE;
+                end
+
+                default: phase <= IDLE;
+            endcase
+        end
+    end
+
+    assign busy = phase != IDLE;
+endmodule
