@@ -16,8 +16,8 @@ SOURCE_OHMS = 100
 VCAL_OHMS = 20e3  # output resistance of the bias resistor string, an estimate
 PUMP_CURRENT = 32e-6  # trim code 8, the least in use, keeps the long pulses inside the rails
 DUMP_VOLTS = 0.9
-VCAL_LO = 0.45
-LEVELS = (VCAL_LO, 0.85, 1.25)
+VCAL_MID = 0.85
+LEVELS = (0.45, VCAL_MID, 1.25)
 MIDDLE = 0.85
 HOLD_RELEASE = 22e-9
 HOLD_AGAIN = 112e-9
@@ -27,6 +27,13 @@ SAMPLE_BEFORE = 0.3e-9
 SAMPLE_AFTER = 4e-9
 HOLD_TOLERANCE = 2e-3
 AC_FREQUENCY = 1e6
+KICK_FARADS = 10e-15
+KICK_MILLIVOLTS = 45
+KICK_CYCLE = 9
+CLEAN_CYCLE = 10
+KICK_START = 0.3e-9
+KICK_END = 5e-9
+KICK_SAMPLE = 6.5e-9
 
 QUIET_CYCLES = (2, 3, 4)
 STEP_CYCLES = (5, 6)
@@ -69,9 +76,11 @@ def pwl(intervals, vdd, inverted=False):
 def fixture(vdd):
     """The filter with its neighbours: bench pump, ring control input and routes."""
     return f"""\
-xfilter ref up dn loop_en hold vcal_lo pump ctrl vdd 0 loop_filter
+xfilter ref up dn loop_en hold empty vcal_mid pump ctrl vdd 0 loop_filter
 vdd vdd 0 {vdd:g}
 vloop loop_en 0 {vdd:g}
+vempty empty_source 0 0
+rempty empty_source empty {SOURCE_OHMS}
 
 * bench pump, {PUMP_CURRENT * 1e6:g} uA steered by kit switches
 xmn_up_b up_b up 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -100,12 +109,21 @@ xmn_mirror 0 ctrl 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1.35 ad=0.392 as=0.392 pd=
 * wire load estimate, routes to the pump and the ring
 cw_pump_route pump 0 5f
 cw_ctrl_route ctrl 0 8f
+
+* ring kickback stand-in, idle unless a deck drives kick
+ckick kick ctrl {KICK_FARADS:g}
 """
 
 
-def transient_deck(env, level, data):
+def kick_volts(cc):
+    """Kick source step that puts KICK_MILLIVOLTS on ctrl with SHARE open."""
+    return KICK_MILLIVOLTS * 1e-3 * cc / KICK_FARADS
+
+
+def transient_deck(env, level, data, cc):
     vdd = env["vdd"]
     up, down = pulses(level)
+    kick = [(ref_time(KICK_CYCLE) + KICK_START, ref_time(KICK_CYCLE) + KICK_END)]
     hold = [(HOLD_RELEASE, HOLD_AGAIN)]
     body = f"tran 2p {STOP:.4e} 0 {MAX_STEP:.4e}\nwrdata {data} {PROBES}\n"
     return f"""\
@@ -122,7 +140,8 @@ rdn dn_source_v dn {SOURCE_OHMS}
 vhold hold_source 0 {pwl(hold, vdd, inverted=True)}
 rhold hold_source hold {SOURCE_OHMS}
 vcal vcal_source 0 {level:g}
-rcal vcal_source vcal_lo {VCAL_OHMS:g}
+rcal vcal_source vcal_mid {VCAL_OHMS:g}
+vkick kick 0 {pwl(kick, kick_volts(cc))}
 {spice.control(body)}.end
 """
 
@@ -146,7 +165,8 @@ vref ref 0 0
 vup up 0 0
 vdn dn 0 0
 vhold hold 0 0
-vcal vcal_lo 0 0.45
+vcal vcal_mid 0 {VCAL_MID:g}
+vkick kick 0 0
 vmiddle middle 0 {MIDDLE:g}
 rpump_bias pump middle 1g
 rctrl_bias ctrl middle 1g
@@ -256,10 +276,31 @@ def share_errors(wave, drives, cycles, vdd):
 
 
 def held(wave, level, at):
-    """1 when ctrl sits at vcal_lo and pump at ctrl at the given time, else 0."""
+    """1 when ctrl sits at vcal_mid and pump at ctrl at the given time, else 0."""
     ctrl = value_at(wave["time"], wave["ctrl"], at)
     pump = value_at(wave["time"], wave["pump"], at)
     return int(abs(ctrl - level) <= HOLD_TOLERANCE and abs(pump - ctrl) <= HOLD_TOLERANCE)
+
+
+def kick_effect(wave, cycle, clean_cycle):
+    """Pump-ctrl difference that a kick across SHARE leaves beyond a clean SHARE's, and the kick, in volts."""
+    time = wave["time"]
+    start = ref_time(cycle) + KICK_START
+    spike = value_at(time, wave["ctrl"], start + 0.2e-9) - value_at(time, wave["ctrl"], start - 0.1e-9)
+    difference = wave["pump"] - wave["ctrl"]
+    kicked = value_at(time, difference, ref_time(cycle) + KICK_SAMPLE)
+    clean = value_at(time, difference, ref_time(clean_cycle) + KICK_SAMPLE)
+    return kicked - clean, spike
+
+
+def kick_summary(errors, spikes):
+    """Worst Cp error left by the ctrl kick and the smallest kick applied, in millivolts."""
+    if len(errors) == 0 or len(errors) != len(spikes):
+        raise MeasurementError("kick errors and kicks do not pair up")
+    return {
+        "kick_cp_error_mv": float(np.max(np.abs(errors))) * 1e3,
+        "kick_mv": float(np.min(spikes)) * 1e3,
+    }
 
 
 def capacitances(text):
@@ -297,11 +338,11 @@ def main():
     print(f"filter: node capacitance at {env['corner']}", file=sys.stderr, flush=True)
     cp, cc = capacitances(spice.run(capacitance_deck(env), "filter_capacitance", workdir))
 
-    delays, widths, gap_list, charges, errors, holds = [], [], [], [], [], []
+    delays, widths, gap_list, charges, errors, holds, kick_errors, kicks = [], [], [], [], [], [], [], []
     for index, level in enumerate(LEVELS):
         print(f"filter: transient with ctrl preset to {level:g} V", file=sys.stderr, flush=True)
         data = workdir / f"filter_{index}.dat"
-        spice.run(transient_deck(env, level, data.name), f"filter_{index}", workdir)
+        spice.run(transient_deck(env, level, data.name, cc), f"filter_{index}", workdir)
         wave = load_wave(data, COLUMNS)
 
         # Judge this run
@@ -314,11 +355,18 @@ def main():
         charges += list(injected_charges(wave, drives, QUIET_CYCLES, cp, cc))
         errors += list(share_errors(wave, drives, STEP_CYCLES, vdd))
 
-        # Judge hold at the bias level only, because the other runs use vcal_lo just to preset ctrl
-        if level == VCAL_LO:
+        # Compare the kicked SHARE with a clean one
+        kick_error, kick = kick_effect(wave, KICK_CYCLE, CLEAN_CYCLE)
+        kick_errors.append(kick_error)
+        kicks.append(kick)
+
+        # Judge hold at the window middle only, because the other runs use vcal_mid just to preset ctrl
+        if level == VCAL_MID:
             holds.append(held(wave, level, STOP - 2e-9))
 
-    spice.print_figures(summary(delays, widths, gap_list, charges, errors, holds, cp, cc))
+    figures = summary(delays, widths, gap_list, charges, errors, holds, cp, cc)
+    figures.update(kick_summary(kick_errors, kicks))
+    spice.print_figures(figures)
     return 0
 
 

@@ -199,3 +199,193 @@ def test_pwl_places_the_half_supply_crossings():
     assert np.interp(11e-9, times, levels) == pytest.approx(VDD)
     inverted = bench.pwl([(10e-9, 12e-9)], VDD, inverted=True)
     assert inverted.startswith(f"pwl(0.00000e+00 {VDD:g}")
+
+
+def kick_wave(time, kicked_difference, clean_difference, spike):
+    """ctrl steps by spike at the kick, and pump-ctrl settles to the given differences after each SHARE."""
+    kick_at = bench.ref_time(bench.KICK_CYCLE) + bench.KICK_START
+    ctrl = np.where(time < kick_at, 0.8, 0.8 + spike)
+    difference = np.where(time < bench.ref_time(bench.CLEAN_CYCLE), kicked_difference, clean_difference)
+    return {"time": time, "ctrl": ctrl, "pump": ctrl + difference}
+
+
+@pytest.mark.parametrize("kicked, clean, expected", [(0.030, 0.001, 0.029), (-0.030, 0.001, -0.031)])
+def test_kick_effect_takes_the_clean_share_away(kicked, clean, expected):
+    wave = kick_wave(time_axis(120e-9), kicked, clean, 0.045)
+    error, spike = bench.kick_effect(wave, bench.KICK_CYCLE, bench.CLEAN_CYCLE)
+    assert error == pytest.approx(expected, abs=1e-9)
+    assert spike == pytest.approx(0.045, abs=1e-9)
+
+
+def test_kick_effect_needs_the_record():
+    wave = kick_wave(time_axis(60e-9), 0.03, 0.0, 0.045)
+    with pytest.raises(MeasurementError):
+        bench.kick_effect(wave, bench.KICK_CYCLE, bench.CLEAN_CYCLE)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kick_summary_takes_each_worst_case(order):
+    figures = bench.kick_summary([0.010, -0.030][::order], [0.046, 0.044][::order])
+    assert figures["kick_cp_error_mv"] == pytest.approx(30)
+    assert figures["kick_mv"] == pytest.approx(44)
+
+
+def test_kick_summary_fails_unpaired():
+    with pytest.raises(MeasurementError):
+        bench.kick_summary([], [])
+    with pytest.raises(MeasurementError):
+        bench.kick_summary([0.01], [0.045, 0.045])
+
+
+def test_kick_source_scales_with_ctrl_capacitance():
+    assert bench.kick_volts(0.8e-12) == pytest.approx(0.045 * 0.8e-12 / bench.KICK_FARADS)
+    assert bench.kick_volts(1.6e-12) == pytest.approx(2 * bench.kick_volts(0.8e-12))
+
+
+EMPTY = BENCH.parent / "empty.py"
+EMPTY_SPEC = importlib.util.spec_from_file_location("empty_bench", EMPTY)
+empty = importlib.util.module_from_spec(EMPTY_SPEC)
+EMPTY_SPEC.loader.exec_module(empty)
+
+
+def empty_axis():
+    return np.arange(0.0, empty.ref_time(empty.STOP_CYCLE), 5e-12)
+
+
+def test_schedule_follows_the_detector():
+    reference, up, down, pulses = empty.schedule()
+    assert len(pulses) == 1 + empty.FOUR_COUNT
+    for start, end in pulses:
+        assert end - start == pytest.approx(empty.EMPTY_WIDTH)
+        assert any(stop == pytest.approx(start) and stop - rise == pytest.approx(empty.RELEASE)
+                   for rise, stop in down)
+    rises = [start for start, _ in reference]
+    for cycle in range(empty.FOUR_CYCLE, empty.RETURN_CYCLE):
+        assert not any(empty.ref_time(cycle) - 1e-12 <= rise < empty.ref_time(cycle + 1) for rise in rises)
+    late = [rise for rise in rises if empty.ref_time(empty.ONE_CYCLE) <= rise < empty.ref_time(empty.ONE_CYCLE + 1)]
+    assert late == [pytest.approx(pulses[0][1] + empty.LATE_REFERENCE)]
+    assert len(up) == len(empty.NORMAL_CYCLES)
+
+
+def stepped_ctrl(time, steps):
+    """ctrl that moves by steps[cycle] just after each cycle's compare."""
+    ctrl = np.full_like(time, 0.85)
+    for cycle, step in steps.items():
+        ctrl[time >= empty.ref_time(cycle) + 2e-9] += step
+    return ctrl
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_moves_take_one_compare_drift_away(sign):
+    time = empty_axis()
+    steps = {cycle: -1e-3 for cycle in empty.NORMAL_CYCLES}
+    steps[empty.ONE_CYCLE + 1] += sign * 3e-3
+    steps[empty.RETURN_CYCLE] += sign * 0.5e-3
+    wave = {"time": time, "ctrl": stepped_ctrl(time, steps)}
+    one, four, per_compare = empty.moves(wave)
+    assert per_compare == pytest.approx(-1e-3, abs=1e-12)
+    assert one == pytest.approx(sign * 3e-3, abs=1e-12)
+    assert four == pytest.approx(sign * 0.5e-3, abs=1e-12)
+
+
+def empty_wave(restore_lengths=None, errors=None, shares=()):
+    """Empty pulses as scheduled, a restore from each, and pump off ctrl by each error after the restore."""
+    time = empty_axis()
+    _, _, _, pulses = empty.schedule()
+    lengths = restore_lengths or [6e-9] * len(pulses)
+    errors = errors or [0.0] * len(pulses)
+    restores = [(start, start + length) for (start, _), length in zip(pulses, lengths)]
+    pump = np.full_like(time, 0.85)
+    for (start, end), error in zip(restores, errors):
+        pump[(time >= end + 0.5e-9) & (time < end + 1.5e-9)] += error
+    return {"time": time, "empty": logic(time, pulses), "restore": logic(time, restores),
+            "share": logic(time, shares), "pump": pump, "ctrl": np.full_like(time, 0.85)}
+
+
+def test_restores_measure_length_and_what_is_left():
+    lengths = [6e-9, 5.5e-9, 6e-9, 6e-9, 6.5e-9]
+    errors = [0.001, -0.004, 0.0, 0.002, 0.0]
+    wave = empty_wave(lengths, errors)
+    _, _, _, pulses = empty.schedule()
+    spans = [(rise - empty.RELEASE, rise + length + 1e-9 + empty.SAMPLE_BEFORE)
+             for (rise, _), length in zip(pulses, lengths)]
+    found, left = empty.restores(wave, VDD, spans)
+    assert found == pytest.approx(lengths, abs=1e-13)
+    assert left == pytest.approx(errors, abs=1e-9)
+
+
+def test_a_missing_restore_fails():
+    wave = empty_wave()
+    spans = empty.frames(wave, VDD)
+    assert empty.restores(wave, VDD, spans)[0] == pytest.approx([6e-9] * len(spans), abs=1e-13)
+    wave["restore"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError):
+        empty.restores(wave, VDD, spans)
+    with pytest.raises(MeasurementError):
+        empty.restores(empty_wave(), VDD, spans[1:])
+
+
+def test_frames_end_at_the_next_window_or_reference():
+    spans = empty.frames(empty_wave(), VDD)
+    starts = empty.empty_starts()
+    assert len(spans) == len(starts)
+    assert spans[0] == pytest.approx((starts[0] + empty.COMPARE_DELAY, empty.ref_time(empty.ONE_CYCLE + 1)), abs=1e-13)
+    assert spans[1][1] == pytest.approx(spans[2][0], abs=1e-13)
+    assert spans[-1][1] == pytest.approx(empty.ref_time(empty.RETURN_CYCLE), abs=1e-13)
+
+
+def test_frames_need_every_empty_pulse():
+    wave = empty_wave()
+    wave["empty"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError):
+        empty.frames(wave, VDD)
+
+
+def test_shares_inside_the_frames_are_counted():
+    late = empty.ref_time(empty.ONE_CYCLE) + 4e-9
+    normal = empty.ref_time(empty.ONE_CYCLE + 1) + 1.4e-9
+    wave = empty_wave(shares=[(late, late + 1e-9), (normal, normal + 1e-9)])
+    spans = empty.frames(wave, VDD)
+    assert empty.shares_inside(wave, spans, VDD) == 1
+
+
+def test_kicks_take_the_largest_excursion_either_way():
+    wave = empty_wave()
+    spans = empty.frames(wave, VDD)
+    time = wave["time"]
+    wave["ctrl"][(time > spans[0][0] + 1e-9) & (time < spans[0][0] + 2e-9)] -= 0.006
+    wave["ctrl"][(time > spans[3][0] + 1e-9) & (time < spans[3][0] + 2e-9)] += 0.002
+    assert empty.kicks(wave, spans) == pytest.approx([0.006, 0, 0, 0.002, 0], abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_empty_summary_takes_each_worst_case(order):
+    figures = empty.summary(ones=[0.5e-3, -1.5e-3][::order], fours=[-0.2e-3, 0.1e-3][::order],
+                            drifts=[-1e-3, 0.3e-3][::order], lengths=[6e-9, 5e-9][::order],
+                            errors=[2e-3, -3e-3][::order], kick_list=[6e-3, 1e-3][::order], shares=0)
+    assert figures["ctrl_move_one_mv"] == pytest.approx(1.5)
+    assert figures["ctrl_move_four_mv"] == pytest.approx(0.2)
+    assert figures["compare_drift_mv"] == pytest.approx(1.0)
+    assert figures["restore_min_ns"] == pytest.approx(5.0)
+    assert figures["restore_max_ns"] == pytest.approx(6.0)
+    assert figures["restore_error_mv"] == pytest.approx(3.0)
+    assert figures["ctrl_kick_mv"] == pytest.approx(6.0)
+    assert figures["empty_shares"] == 0
+
+
+def test_empty_summary_fails_with_nothing_measured():
+    with pytest.raises(MeasurementError):
+        empty.summary([1e-3], [], [0.0], [6e-9], [0.0], [0.0], 0)
+
+
+def test_preset_must_be_reached():
+    time = empty_axis()
+    wave = {"time": time, "ctrl": np.full_like(time, 1.252), "pump": np.full_like(time, 1.249)}
+    empty.check_preset(wave, 1.25)
+    wave["ctrl"] = np.full_like(time, 2.26)
+    with pytest.raises(MeasurementError):
+        empty.check_preset(wave, 1.25)
+    wave["ctrl"] = np.full_like(time, 1.25)
+    wave["pump"] = np.full_like(time, 1.20)
+    with pytest.raises(MeasurementError):
+        empty.check_preset(wave, 1.25)
