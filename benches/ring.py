@@ -10,6 +10,11 @@ from capstrobe import ring, spice
 
 CONTROLS = (0.45, 0.65, 0.85, 1.05, 1.25)
 TARGET = 800e6
+TARGETS = np.arange(400e6, 800e6 + 1, 10e6)
+RIPPLE_POINTS = [(band, control) for band in (0, 15) for control in (0.45, 0.85, 1.25)]
+
+# Drift runs get a wider period guess, the ring moving about a quarter over the box
+DRIFT_SPREAD = 1.6
 
 
 def sweep(env):
@@ -17,7 +22,8 @@ def sweep(env):
     workdir = env["dir"]
     print(f"ring bench: {len(ring.BANDS)} bands x {len(CONTROLS)} control points, {env['corner']}, "
           f"{env['vdd']} V, {env['temp']} C", flush=True)
-    frequency, power = ring.band_curves(env, workdir, ring.BANDS, CONTROLS)
+    sizing = ring.scout(env, workdir, "ring")
+    frequency, power = ring.band_curves(env, workdir, ring.BANDS, CONTROLS, sizing=sizing)
 
     # save the curves for plots and the loop bench
     table = np.column_stack([np.repeat(ring.BANDS, len(CONTROLS)), np.tile(CONTROLS, len(ring.BANDS)),
@@ -54,7 +60,73 @@ def sweep(env):
     figures["power_800_mw"] = float(np.interp(TARGET, frequency[band], power[band])) * 1e3
     figures["gain_800_min_per_v"] = float(gain.min())
     figures["gain_800_max_per_v"] = float(gain.max())
+
+    # gain flatness over every band
+    ratios = [ring.gain_ratio(CONTROLS, frequency[code]) for code in ring.BANDS]
+    figures["gain_ratio"] = max(ratios)
+    figures["gain_ratio_band"] = int(np.argmax(ratios))
+
+    figures |= drift(env, frequency, sizing)
+    figures |= ripple(env, sizing)
     return figures
+
+
+def drift(env, frequency, sizing):
+    """Room left in the window for every target after temperature and supply drift."""
+    middle = CONTROLS.index(ring.MIDDLE)
+    middles = frequency[:, middle]
+    used = sorted({ring.nearest_band(middles, target) for target in TARGETS})
+    own = (env["temp"], env["vdd"])
+    conditions = [(temperature, supply) for temperature in ring.TEMPERATURES for supply in ring.SUPPLIES
+                  if (temperature, supply) != own]
+    print(f"ring bench: drift of bands {used} at the window ends, at " +
+          ", ".join(f"{temperature:g} C {supply} V" for temperature, supply in conditions), flush=True)
+
+    # window ends of each used band at every other corner of the box
+    points, settings = [], []
+    for temperature, supply in conditions:
+        for band in used:
+            for control in ring.WINDOW:
+                points.append((band, control))
+                settings.append((temperature, supply))
+    result = ring.point_runs(env, env["dir"], points, "ring_drift", conditions=settings, spread=DRIFT_SPREAD,
+                               sizing=sizing)
+    drifted = result["frequency"].reshape(len(conditions), len(used), 2)
+
+    # one row per condition, the bench's own first
+    lows = np.full((len(conditions) + 1, len(ring.BANDS)), np.nan)
+    highs = np.full_like(lows, np.nan)
+    lows[0], highs[0] = frequency[:, 0], frequency[:, -1]
+    lows[1:, used], highs[1:, used] = drifted[:, :, 0], drifted[:, :, 1]
+    for row, (temperature, supply) in enumerate(conditions, start=1):
+        print(f"{temperature:5g} C {supply} V: " + " ".join(
+            f"b{band} {lows[row, band] / 1e6:.0f}-{highs[row, band] / 1e6:.0f}" for band in used) + " MHz", flush=True)
+
+    margins = ring.drift_margins(TARGETS, middles, lows, highs)
+    worst = int(np.argmin(margins))
+    ratio = np.concatenate([lows[1:, used] / lows[0, used], highs[1:, used] / highs[0, used]])
+    return {
+        "drift_margin_pct": float(margins[worst]),
+        "drift_worst_target_mhz": TARGETS[worst] / 1e6,
+        "drift_worst_band": ring.nearest_band(middles, TARGETS[worst]),
+        "drift_up_pct": 100 * (float(ratio.max()) - 1),
+        "drift_down_pct": 100 * (float(ratio.min()) - 1),
+    }
+
+
+def ripple(env, sizing):
+    """Ring kickback on ctrl with ctrl left on the loop filter's Cc."""
+    capacitor = ring.filter_capacitor()
+    print(f"ring bench: ctrl ripple on Cc ({capacitor}) at " +
+          ", ".join(f"band {band} {control} V" for band, control in RIPPLE_POINTS), flush=True)
+    result = ring.point_runs(env, env["dir"], RIPPLE_POINTS, "ring_ripple", capacitor=capacitor, sizing=sizing)
+    for (band, control), frequency, swing in zip(RIPPLE_POINTS, result["frequency"], result["ripple"]):
+        print(f"band {band:2d} at {control} V: {frequency / 1e6:7.1f} MHz, ctrl ripple {swing * 1e3:.2f} mV",
+              flush=True)
+    worst = int(np.argmax(result["ripple"]))
+    return {"ctrl_ripple_mv": float(result["ripple"][worst]) * 1e3,
+            "ctrl_ripple_band": RIPPLE_POINTS[worst][0],
+            "ctrl_ripple_ctrl_v": RIPPLE_POINTS[worst][1]}
 
 
 def point(env, band, control):

@@ -1,5 +1,6 @@
 """Ring band curves."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,14 +11,29 @@ from capstrobe.spice import SimulationError
 
 BANDS = tuple(range(16))
 WINDOW = (0.45, 1.25)
+MIDDLE = 0.85
+
+# Temperature and supply box of the specification, for the drift runs
+TEMPERATURES = (-40.0, 105.0)
+SUPPLIES = (1.71, 1.89)
 
 # Cycles skipped while the ring starts, and the least number then measured
 SETTLE_CYCLES = 3
 MEASURED_CYCLES = 6
 STEPS_PER_CYCLE = 50
 
-# Period guesses that size each run, relative to band 0 at the window top
-SCOUT_PERIOD = (0.4e-9, 2.5e-9)
+# Runs start from 0 V, and each stage's control filter needs about 8 time constants to
+# charge, so every run is measured only after START_TIME. Ripple runs hold ctrl until then.
+START_TIME = 20e-9
+
+# Slow release of the hold switch, so little of its channel charge is left on Cc
+RELEASE = 2e-9
+
+# The loop filter's Cc line, with its model and size after the two nodes
+CC_LINE = re.compile(r"^\s*xcc\s+ctrl\s+\S+\s+(sky130_fd_pr__cap_mim_m3_[12]\s+[^$]*)", re.IGNORECASE)
+
+# Period guesses relative to band 0 at the window top, before the scout measures them
+SCOUT_PERIOD = (0.4e-9, 4e-9)
 CODE_GROWTH = 0.14
 CONTROL_SLOPE = 0.55
 MARGIN = 1.3
@@ -29,7 +45,7 @@ def bits(band):
 
 
 def relative_period(band, control):
-    """Expected period of a point against band 0 at the window top."""
+    """Expected period of a point against band 0 at the window top, before any scout."""
     return (1 + CODE_GROWTH * band) * (1 + CONTROL_SLOPE * max(WINDOW[1] - control, 0))
 
 
@@ -40,7 +56,44 @@ def run_times(shortest, longest):
     return stop, largest
 
 
-def circuit(env):
+def control_drive(vdd, capacitor=None):
+    """Deck lines that drive ctrl, from a stiff source or from the loop filter's capacitor.
+
+    With capacitor (the device line of Cc after its nodes) ctrl is held through a switch until
+    START_TIME and then floats on Cc, as it does between SHARE pulses.
+    """
+    if capacitor is None:
+        return [
+            "* control with the filter capacitor, settled within a few picoseconds of the start",
+            f"vctrl ctrl_source 0 dc {WINDOW[0]}",
+            "rctrl ctrl_source ctrl 10",
+            "cctrl ctrl 0 0.6p",
+        ]
+    hold_end = START_TIME
+    return [
+        "* control held through a hold switch, then left on the filter's Cc",
+        f"vctrl ctrl_source 0 dc {WINDOW[0]}",
+        f"vhold hold 0 pwl(0 {vdd} {hold_end - RELEASE:.4g} {vdd} {hold_end:.4g} 0)",
+        f"vhold_n hold_n 0 pwl(0 0 {hold_end - RELEASE:.4g} 0 {hold_end:.4g} {vdd})",
+        "xhold_n ctrl hold ctrl_source 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6",
+        "xhold_p ctrl hold_n ctrl_source vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6",
+        f"xcc ctrl 0 {capacitor}",
+        "cw_ctrl ctrl 0 6f",
+    ]
+
+
+def filter_capacitor(path=None):
+    """Model and size of the loop filter's Cc, from its line in the loop filter netlist."""
+    path = Path(path) if path else spice.ROOT / "circuits" / "loop_filter.sp"
+    if not path.exists():
+        raise SimulationError(f"{path} not found, so Cc is unknown")
+    found = [match for match in (CC_LINE.match(line) for line in path.read_text().splitlines()) if match]
+    if len(found) != 1:
+        raise SimulationError(f"{path}: {len(found)} Cc lines on ctrl, exactly one expected")
+    return found[0].group(1).strip()
+
+
+def circuit(env, capacitor=None):
     """Free-running ring with its next-stage loads, arm and ref held low."""
     vdd = env["vdd"]
     load = ("sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
@@ -60,17 +113,16 @@ def circuit(env):
         "varm arm_source 0 dc 0",
         "rarm arm_source arm 100",
         "",
-        "* control with the filter capacitor, settled within a few picoseconds of the start",
-        f"vctrl ctrl_source 0 dc {WINDOW[0]}",
-        "rctrl ctrl_source ctrl 10",
-        "cctrl ctrl 0 0.6p",
+    ]
+    lines += control_drive(vdd, capacitor)
+    lines += [
         "",
         "* band bits",
     ]
     lines += [f"vb{bit} band{bit} 0 dc 0" for bit in range(4)]
     lines += [
         "",
-        "xring ref arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd 0 ring",
+        "xring ref arm arm arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd 0 ring",
         "",
         "* next stages: counter clock on x0, buffer on x2, detector and mux on x4",
     ]
@@ -86,25 +138,33 @@ def data_name(name, index):
     return f"{name}_{index:03d}.txt"
 
 
-def deck(env, points, spans, name):
+def deck(env, points, spans, name, conditions=None, capacitor=None):
     """One deck that runs every (band, control) point in turn.
 
-    Each point's (shortest, longest) expected period sizes its stop time and step.
+    Each point's (shortest, longest) expected period sizes its stop time and step, after
+    START_TIME. conditions, when given, holds a (temperature, supply) pair for each point.
+    With capacitor, ctrl is held until START_TIME and then left on Cc.
     """
-    vdd = env["vdd"]
     body = []
     for index, ((band, control), (shortest, longest)) in enumerate(zip(points, spans)):
         stop, largest = run_times(shortest, longest)
+        stop += START_TIME
+        vdd = env["vdd"]
         body.append(f"echo point {index} band {band} ctrl {control}")
+        if conditions is not None:
+            temperature, vdd = conditions[index]
+            body.append(f"option temp={temperature:g}")
+            body.append(f"alter vsupply dc = {vdd}")
+            body.append(f"alter vloads dc = {vdd}")
         body.append(f"alter vctrl dc = {control}")
         for bit, level in enumerate(bits(band)):
             body.append(f"alter vb{bit} dc = {level * vdd}")
         # Start from all nodes at 0 V, not from the ring's metastable operating point,
         # where the solver has returned spurious mux release-timer states (tens of volts).
         body.append(f"tran {largest:.4g} {stop:.4g} 0 {largest:.4g} uic")
-        body.append(f"wrdata {data_name(name, index)} v(x4) v(x2) i(vsupply)")
+        body.append(f"wrdata {data_name(name, index)} v(x4) v(x2) i(vsupply) v(ctrl)")
         body.append("destroy all")
-    return circuit(env) + spice.control("\n".join(body)) + ".end\n"
+    return circuit(env, capacitor) + spice.control("\n".join(body)) + ".end\n"
 
 
 def oscillation(time, wave, vdd, settle=SETTLE_CYCLES, least=MEASURED_CYCLES):
@@ -132,30 +192,58 @@ def oscillation(time, wave, vdd, settle=SETTLE_CYCLES, least=MEASURED_CYCLES):
     return (edges[-1] - edges[0]) / cycles, (edges[0], edges[-1])
 
 
-def band_curves(env, workdir, bands=BANDS, controls=WINDOW, name="ring_bands"):
+def band_curves(env, workdir, bands=BANDS, controls=WINDOW, name="ring_bands", sizing=None):
     """Free-running frequency in Hz and ring supply power in W for each band and control.
 
     Both come back as arrays shaped (len(bands), len(controls)).
     """
-    workdir = Path(workdir)
-
-    # scout the corner on band 0 at the window top
-    scout = f"{name}_scout"
-    run(deck(env, [(0, WINDOW[1])], [SCOUT_PERIOD], scout), scout, workdir, 1)
-    reference, _ = measure(env, workdir, scout, 0)
-
-    # run every point sized from the scout
     points = [(band, control) for band in bands for control in controls]
-    spans = [(reference * relative_period(band, control) / MARGIN,
-              reference * relative_period(band, control) * MARGIN) for band, control in points]
-    run(deck(env, points, spans, name), name, workdir, len(points))
-    frequency = np.empty(len(points))
-    power = np.empty(len(points))
-    for index in range(len(points)):
-        period, power[index] = measure(env, workdir, name, index)
-        frequency[index] = 1 / period
+    result = point_runs(env, workdir, points, name, sizing=sizing)
     shape = (len(bands), len(controls))
-    return frequency.reshape(shape), power.reshape(shape)
+    return result["frequency"].reshape(shape), result["power"].reshape(shape)
+
+
+def scout(env, workdir, name):
+    """Period model of the corner: band 0 at three controls, then the last band at mid-window.
+
+    Returns a function of (band, control) that gives the expected period in seconds. Between
+    scouted controls the period is interpolated, and it grows linearly with the band code.
+    """
+    workdir = Path(workdir)
+    controls = (WINDOW[0], MIDDLE, WINDOW[1])
+    first = f"{name}_scout"
+    run(deck(env, [(0, control) for control in controls], [SCOUT_PERIOD] * 3, first), first, workdir, 3)
+    periods = [measure(env, workdir, first, index)[0] for index in range(3)]
+
+    # last band, sized from the band-code growth guess
+    last = f"{name}_scout_band"
+    guess = periods[1] * relative_period(BANDS[-1], WINDOW[1])
+    run(deck(env, [(BANDS[-1], MIDDLE)], [(guess / 2, guess * 2)], last), last, workdir, 1)
+    growth = (measure(env, workdir, last, 0)[0] / periods[1] - 1) / BANDS[-1]
+
+    def period(band, control):
+        return float(np.interp(control, controls, periods)) * (1 + growth * band)
+    return period
+
+
+def point_runs(env, workdir, points, name, conditions=None, capacitor=None, spread=MARGIN, sizing=None):
+    """Frequency, supply power and ctrl ripple of each (band, control) point.
+
+    sizing is the period model from scout(), made here when not given; spread widens the
+    period span for runs at other temperatures and supplies.
+    """
+    workdir = Path(workdir)
+    sizing = sizing or scout(env, workdir, name)
+    spans = [(sizing(band, control) / spread, sizing(band, control) * spread) for band, control in points]
+    run(deck(env, points, spans, name, conditions, capacitor), name, workdir, len(points))
+    result = {key: np.empty(len(points)) for key in ("frequency", "power", "ripple")}
+    for index in range(len(points)):
+        vdd = conditions[index][1] if conditions is not None else env["vdd"]
+        period, power, ripple = measure(env, workdir, name, index, vdd, START_TIME)
+        result["frequency"][index] = 1 / period
+        result["power"][index] = power
+        result["ripple"][index] = ripple
+    return result
 
 
 def run(text, name, workdir, count):
@@ -165,13 +253,36 @@ def run(text, name, workdir, count):
     spice.run(text, name, workdir)
 
 
-def measure(env, workdir, name, index):
-    """Period and ring supply power of one run."""
-    data = spice.read_wrdata(Path(workdir) / data_name(name, index), ["x4", "x2", "supply"])
-    period, (start, stop) = oscillation(data["time"], data["x4"], env["vdd"])
-    span = (data["time"] >= start) & (data["time"] <= stop)
-    charge = np.trapezoid(data["supply"][span], data["time"][span])
-    return period, -charge * env["vdd"] / (stop - start)
+def measure(env, workdir, name, index, vdd=None, start=START_TIME):
+    """Period, ring supply power and peak-to-peak ctrl ripple of one run after start."""
+    vdd = env["vdd"] if vdd is None else vdd
+    data = spice.read_wrdata(Path(workdir) / data_name(name, index), ["x4", "x2", "supply", "ctrl"])
+    late = data["time"] >= start
+    time = data["time"][late]
+    period, (first, last) = oscillation(time, data["x4"][late], vdd)
+    span = (time >= first) & (time <= last)
+    charge = np.trapezoid(data["supply"][late][span], time[span])
+    edges = crossings(time, data["x4"][late], vdd / 2, "rising")
+    edges = edges[(edges >= first) & (edges <= last)]
+    return period, -charge * vdd / (last - first), cycle_ripple(time, data["ctrl"][late], edges)
+
+
+def cycle_ripple(time, wave, edges):
+    """Largest peak-to-peak swing of wave within any one cycle between successive edges."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.size < 2 or time.shape != wave.shape or not np.all(np.isfinite(wave)):
+        raise SimulationError("ctrl waveform missing or garbled")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise SimulationError("need at least two increasing edges to bound a cycle")
+    swings = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise SimulationError(f"cycle from {begin:.4g} s holds too few samples")
+        swings.append(np.ptp(wave[inside]))
+    return float(max(swings))
 
 
 def span_overlap_pct(first, second):
@@ -216,3 +327,56 @@ def relative_gain(controls, frequency):
     slope = np.diff(frequency) / np.diff(controls)
     middle = (frequency[1:] + frequency[:-1]) / 2
     return slope / middle
+
+
+def gain_ratio(controls, frequency):
+    """Largest over smallest relative gain of one band across the window.
+
+    A curve that does not rise with control at every step is refused.
+    """
+    gain = relative_gain(controls, frequency)
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise ValueError("band curve does not rise with control across the window")
+    return float(gain.max() / gain.min())
+
+
+def nearest_band(middles, target):
+    """Code of the band whose mid-window frequency is nearest the target.
+
+    middles are listed by band code. Of two equally near bands the lower code is taken.
+    """
+    middles = np.asarray(middles, dtype=float)
+    if middles.ndim != 1 or middles.size == 0 or not np.all(np.isfinite(middles)) or np.any(middles <= 0):
+        raise ValueError("mid-window frequencies must be a list of positive numbers")
+    if not (np.isfinite(target) and target > 0):
+        raise ValueError(f"target {target!r} is not a positive frequency")
+    return int(np.argmin(np.abs(middles - target)))
+
+
+def drift_margins(targets, middles, lows, highs):
+    """Least room left inside the window for each target after drift, in percent.
+
+    Each target locks in its nearest band at mid-window (middles, by band code, at the
+    bench's conditions). lows and highs hold each band's frequency at the window's low and
+    high ends, one row per temperature and supply, NaN where a band was not run. The lock
+    point stays inside the window while low <= target <= high, so the room is the smaller of
+    high / target - 1 and 1 - low / target, taken over every row. Negative means the lock
+    point leaves the window.
+    """
+    lows = np.atleast_2d(np.asarray(lows, dtype=float))
+    highs = np.atleast_2d(np.asarray(highs, dtype=float))
+    middles = np.asarray(middles, dtype=float)
+    if lows.shape != highs.shape or lows.shape[1] != middles.size:
+        raise ValueError("window-end frequencies must be rows of one value a band")
+    margins = []
+    for target in np.asarray(targets, dtype=float):
+        band = nearest_band(middles, target)
+        low, high = lows[:, band], highs[:, band]
+        if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))) or np.any(low <= 0) \
+                or np.any(high <= low):
+            raise ValueError(f"band {band} lacks a drift run for target {target / 1e6:.1f} MHz")
+        room = np.minimum(high / target - 1, 1 - low / target)
+        margins.append(100 * float(room.min()))
+    if not margins:
+        raise ValueError("no targets")
+    return np.array(margins)

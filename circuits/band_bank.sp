@@ -2,8 +2,11 @@
 
 .subckt band_bank node b0 b1 b2 b3 vss
 
+* fixed load
+xcf node vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ about 16 fF, fixed load that shrinks the top band step and the top frequency
+
 * bit 0
-xc0 node c0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ unit, about 9 fF, sets the top band step
+xc0 node c0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ unit, about 9 fF
 xs0 c0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ on-resistance well below the stage delay
 
 * bit 1

@@ -137,3 +137,134 @@ def test_band_bits_are_lsb_first():
     assert ring.bits(12) == [0, 0, 1, 1]
     with pytest.raises(ValueError):
         ring.bits(16)
+
+
+def test_gain_ratio_of_a_linear_curve_is_its_tuning():
+    controls = np.linspace(0.45, 1.25, 5)
+    frequency = 500 * MHZ * (1 + 0.625 * (controls - 0.45))
+    middles = (frequency[1:] + frequency[:-1]) / 2
+    assert ring.gain_ratio(controls, frequency) == pytest.approx(middles[-1] / middles[0])
+
+
+def test_gain_ratio_of_an_exponential_curve_is_one():
+    controls = np.linspace(0.45, 1.25, 5)
+    assert ring.gain_ratio(controls, 500 * MHZ * np.exp(0.5 * controls)) == pytest.approx(1, abs=1e-3)
+
+
+def test_a_falling_curve_has_no_gain_ratio():
+    with pytest.raises(ValueError):
+        ring.gain_ratio([0.45, 0.85, 1.25], [500 * MHZ, 520 * MHZ, 510 * MHZ])
+
+
+# nearest band and drift margin
+
+MIDDLES = [900 * MHZ, 760 * MHZ, 650 * MHZ]
+
+
+@pytest.mark.parametrize("target, band", [(880 * MHZ, 0), (835 * MHZ, 0), (825 * MHZ, 1), (720 * MHZ, 1), (700 * MHZ, 2),
+                                          (600 * MHZ, 2), (1200 * MHZ, 0)])
+def test_nearest_band_at_mid_window(target, band):
+    assert ring.nearest_band(MIDDLES, target) == band
+
+
+def test_equally_near_bands_give_the_lower_code():
+    assert ring.nearest_band(MIDDLES, 830 * MHZ) == 0
+    assert ring.nearest_band(MIDDLES[::-1], 830 * MHZ) == 1
+
+
+@pytest.mark.parametrize("middles, target", [([], 800 * MHZ), ([900 * MHZ, np.nan], 800 * MHZ),
+                                             ([900 * MHZ, -1.0], 800 * MHZ), (MIDDLES, np.nan),
+                                             (MIDDLES, 0.0)])
+def test_garbled_band_pick_is_refused(middles, target):
+    with pytest.raises(ValueError):
+        ring.nearest_band(middles, target)
+
+
+DRIFT_LOWS = [[700 * MHZ, 600 * MHZ, 500 * MHZ], [770 * MHZ, 660 * MHZ, 550 * MHZ]]
+DRIFT_HIGHS = [[1000 * MHZ, 850 * MHZ, 720 * MHZ], [1100 * MHZ, 935 * MHZ, 792 * MHZ]]
+
+
+def test_drift_margin_of_known_bands():
+    # 800 MHz locks in band 1 (760 MHz at mid-window): 850/800 - 1 is 6.25% at the first row,
+    # and the second row, 10% faster, leaves 1 - 660/800 = 17.5% below and 16.9% above.
+    margins = ring.drift_margins([800 * MHZ], MIDDLES, DRIFT_LOWS, DRIFT_HIGHS)
+    assert margins == pytest.approx([6.25])
+
+
+def test_drift_that_leaves_the_window_is_negative():
+    # 560 MHz locks in band 2, and a row 5% faster than the fast one puts the window's
+    # low end at 577.5 MHz, above the lock point.
+    lows = DRIFT_LOWS + [[808.5 * MHZ, 693 * MHZ, 577.5 * MHZ]]
+    highs = DRIFT_HIGHS + [[1155 * MHZ, 981.75 * MHZ, 831.6 * MHZ]]
+    margins = ring.drift_margins([560 * MHZ], MIDDLES, lows, highs)
+    assert margins == pytest.approx([100 * (1 - 577.5 / 560)])
+    assert margins[0] < 0
+
+
+def test_drift_margin_takes_the_worst_row_in_either_order():
+    forward = ring.drift_margins([700 * MHZ, 880 * MHZ], MIDDLES, DRIFT_LOWS, DRIFT_HIGHS)
+    backward = ring.drift_margins([700 * MHZ, 880 * MHZ], MIDDLES, DRIFT_LOWS[::-1], DRIFT_HIGHS[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx([100 * (720 / 700 - 1), 100 * (1 - 770 / 880)])
+
+
+def test_drift_margin_needs_a_run_of_every_band_used():
+    lows = [row[:] for row in DRIFT_LOWS]
+    lows[1][1] = np.nan
+    with pytest.raises(ValueError):
+        ring.drift_margins([800 * MHZ], MIDDLES, lows, DRIFT_HIGHS)
+    ring.drift_margins([900 * MHZ], MIDDLES, lows, DRIFT_HIGHS)
+
+
+@pytest.mark.parametrize("lows, highs", [(DRIFT_LOWS, DRIFT_HIGHS[:1]), ([row[:2] for row in DRIFT_LOWS], [row[:2] for row in DRIFT_HIGHS]),
+                                         (DRIFT_HIGHS, DRIFT_LOWS)])
+def test_garbled_drift_rows_are_refused(lows, highs):
+    with pytest.raises(ValueError):
+        ring.drift_margins([800 * MHZ], MIDDLES, lows, highs)
+
+
+# ctrl ripple
+
+def test_ripple_of_a_known_kick_train():
+    time = np.linspace(0, 10e-9, 20001)
+    ctrl = 0.85 + 0.002 * np.sin(2 * np.pi * 4e9 * time) + 1e5 * time * 1e-3
+    edges = np.arange(1e-9, 9.1e-9, 1e-9)
+    assert ring.cycle_ripple(time, ctrl, edges) == pytest.approx(0.004, rel=0.01)
+
+
+def test_ripple_takes_the_largest_cycle():
+    time = np.linspace(0, 4e-9, 4001)
+    ctrl = np.where(time < 2e-9, 0.001, 0.003) * np.sin(2 * np.pi * 5e9 * time)
+    assert ring.cycle_ripple(time, ctrl, [0, 1e-9, 2e-9, 3e-9]) == pytest.approx(0.006, rel=0.01)
+    assert ring.cycle_ripple(time[::-1] * -1 + 4e-9, ctrl[::-1], [0, 1e-9, 2e-9, 3e-9]) == pytest.approx(0.006, rel=0.01)
+
+
+@pytest.mark.parametrize("time, ctrl, edges", [
+    (np.linspace(0, 1e-9, 11), np.full(11, 0.85), [0.5e-9]),
+    (np.linspace(0, 1e-9, 11), np.full(10, 0.85), [0, 1e-9]),
+    (np.linspace(0, 1e-9, 11), np.r_[np.full(10, 0.85), np.nan], [0, 1e-9]),
+    (np.linspace(0, 1e-9, 11), np.full(11, 0.85), [0, 0.01e-9]),
+])
+def test_garbled_ripple_input_fails(time, ctrl, edges):
+    with pytest.raises(SimulationError):
+        ring.cycle_ripple(time, ctrl, edges)
+
+
+# filter capacitor
+
+def test_cc_is_read_from_the_filter_netlist(tmp_path):
+    netlist = tmp_path / "loop_filter.sp"
+    netlist.write_text("* filter\nxcp pump vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ Cp\n"
+                       "xcc ctrl vss sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pF\n")
+    assert ring.filter_capacitor(netlist) == "sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2"
+
+
+@pytest.mark.parametrize("text", ["* filter\n", "xcc pump vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n",
+                                  "xcc ctrl vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n" * 2])
+def test_a_missing_or_doubled_cc_fails(tmp_path, text):
+    netlist = tmp_path / "loop_filter.sp"
+    netlist.write_text(text)
+    with pytest.raises(SimulationError):
+        ring.filter_capacitor(netlist)
+    with pytest.raises(SimulationError):
+        ring.filter_capacitor(tmp_path / "absent.sp")
