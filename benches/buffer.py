@@ -8,7 +8,7 @@ import numpy as np
 from capstrobe import edges, measure, ring, spice
 from capstrobe.edges import MeasurementError
 
-TARGET_MHZ = 800.0
+TARGETS_MHZ = (400.0, 800.0)
 LOAD_PF = 0.3
 
 # operating point search
@@ -58,11 +58,15 @@ vring vdd_ring 0 {vdd}
 vbuffer vdd_buffer 0 {vdd}
 vload vdd_load 0 {vdd}
 
-* ring free-running: arm and ref held low through a driver's resistance
+* ring free-running: arm, ref and close held low and win_rst high through a driver's resistance
 vref ref_source 0 0
 rref ref_source ref 100
 varm arm_source 0 0
 rarm arm_source arm 100
+vwin_rst win_rst_source 0 {vdd}
+rwin_rst win_rst_source win_rst 1k
+vclose close_source 0 0
+rclose close_source close 1k
 {bits}
 
 * control through the filter capacitor
@@ -70,7 +74,7 @@ vctrl ctrl_source 0 {ctrl:.6f}
 rctrl ctrl_source ctrl 10
 cctrl ctrl 0 0.6p
 
-xring ref arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd_ring 0 ring
+xring ref arm arm arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd_ring 0 ring
 xbuffer x2 out vdd_buffer 0 clock_buffer
 
 * clock tree and the ring's other next stages
@@ -131,41 +135,58 @@ class Bench:
         raise MeasurementError(f"ring at band {band} and ctrl {ctrl:.3f} V gave no clean "
                                f"{SEARCH_CYCLES} cycles in {SEARCH_RETRIES + 1} runs")
 
-    def operating_point(self):
-        """Band and control voltage nearest the target frequency.
+    def operating_point(self, target):
+        """Band and control voltage that give the target frequency.
 
-        The band is the fastest one at or below the target with ctrl at the
-        window's low end, as the band search picks it. Period is close to
-        linear in the band code, so two runs predict the band and a third
-        confirms it.
+        The band is the one nearest the target with ctrl at mid-window, as
+        the band search picks it. Period is close to linear in the band code,
+        so two runs predict the band and its neighbours confirm it.
         """
         low_end, high_end = ring.WINDOW
-        target = TARGET_MHZ
+        middle = (low_end + high_end) / 2
 
-        # predict the band from band 0 and band 8 at the low end
-        fastest = self.frequency_mhz(0, low_end, target)
+        # predict the band from band 0 and band 8 at mid-window
+        fastest = self.frequency_mhz(0, middle, target)
         if fastest <= target:
             band = 0
         else:
-            growth = ring.relative_period(8, low_end) / ring.relative_period(0, low_end)
-            middle = self.frequency_mhz(8, low_end, fastest / growth)
-            per_code = (1 / middle - 1 / fastest) / 8
+            growth = ring.relative_period(8, middle) / ring.relative_period(0, middle)
+            slower = self.frequency_mhz(8, middle, fastest / growth)
+            per_code = (1 / slower - 1 / fastest) / 8
             if per_code <= 0:
-                raise MeasurementError(f"band 8 runs at {middle:.1f} MHz, not slower than band 0")
+                raise MeasurementError(f"band 8 runs at {slower:.1f} MHz, not slower than band 0")
             code = (1 / target - 1 / fastest) / per_code
-            band = int(min(max(np.ceil(code - 1e-9), 0), len(ring.BANDS) - 1))
+            band = int(min(max(np.rint(code), 0), len(ring.BANDS) - 1))
 
-        # step to a slower band while the prediction is still too fast
-        while self.frequency_mhz(band, low_end, target) > target and band < len(ring.BANDS) - 1:
-            band += 1
+        # step towards the target while the next band is nearer
+        here = self.frequency_mhz(band, middle, target)
+        while True:
+            other = band + (1 if here > target else -1)
+            if other not in ring.BANDS:
+                break
+            there = self.frequency_mhz(other, middle, target)
+            if abs(there - target) >= abs(here - target):
+                break
+            band, here = other, there
+
+        # bracket the target between mid-window and the window end on its side
+        if abs(here - target) <= CTRL_TOLERANCE * target:
+            return band, middle, here
+        if here > target:
+            low, bottom = low_end, self.frequency_mhz(band, low_end, target)
+            high, top = middle, here
+        else:
+            low, bottom = middle, here
+            high, top = high_end, self.frequency_mhz(band, high_end, target)
+        if bottom >= target:
+            print(f"search: band {band} runs above {target:.0f} MHz over the whole window", flush=True)
+            return band, low, bottom
+        if top <= target:
+            print(f"search: band {band} stays below {target:.0f} MHz over the whole window", flush=True)
+            return band, high, top
 
         # solve for ctrl by false position with the Illinois step
-        bottom = self.frequency_mhz(band, low_end, target)
-        top = self.frequency_mhz(band, high_end, target)
-        if top <= target:
-            return band, high_end, top
-        low, low_error = low_end, bottom - target
-        high, high_error = high_end, top - target
+        low_error, high_error = bottom - target, top - target
         best = min(((low, bottom), (high, top)), key=lambda point: abs(point[1] - target))
         side = 0
         for _ in range(CTRL_STEPS):
@@ -188,13 +209,13 @@ class Bench:
                 side = -1
         return (band,) + best
 
-    def measure(self, band, ctrl, frequency):
+    def measure(self, band, ctrl, frequency, name):
         """Duty, edges and power at the load over whole cycles after settling."""
         vdd = self.env["vdd"]
         stop_ns = STOP_MARGIN * (SETTLE_CYCLES + MEASURE_CYCLES + 2) * 1e3 / frequency
-        text = deck(self.env, band, ctrl, stop_ns, FINAL_STEP_PS, ["v(out)", "v(x2)", "i(vbuffer)"], "final.dat")
-        spice.run(text, "final", self.env["dir"])
-        wave = edges.load_wave(self.env["dir"] / "final.dat", ["out", "x2", "current"])
+        text = deck(self.env, band, ctrl, stop_ns, FINAL_STEP_PS, ["v(out)", "v(x2)", "i(vbuffer)"], f"{name}.dat")
+        spice.run(text, name, self.env["dir"])
+        wave = edges.load_wave(self.env["dir"] / f"{name}.dat", ["out", "x2", "current"])
         time = wave["time"]
 
         start, stop, cycles = edges.whole_cycles(time, wave["out"], vdd / 2, SETTLE_CYCLES, MEASURE_CYCLES)
@@ -216,9 +237,18 @@ def main():
     print(f"buffer: corner {env['corner']}, {env['vdd']} V, {env['temp']} C, seed {env['seed'] or 'none'}",
           flush=True)
     bench = Bench(env)
-    band, ctrl, frequency = bench.operating_point()
-    print(f"buffer: band {band}, ctrl {ctrl:.4f} V after {bench.runs} search runs", flush=True)
-    spice.print_figures(bench.measure(band, ctrl, frequency))
+    results = {}
+    for target in TARGETS_MHZ:
+        band, ctrl, frequency = bench.operating_point(target)
+        print(f"buffer: {target:.0f} MHz in band {band}, ctrl {ctrl:.4f} V after {bench.runs} search runs",
+              flush=True)
+        results[target] = bench.measure(band, ctrl, frequency, f"final{target:.0f}")
+
+    # duty_pct once for each frequency, so that each value is judged
+    for figures in results.values():
+        spice.print_figures({"duty_pct": figures["duty_pct"]})
+    for target, figures in results.items():
+        spice.print_figures({f"{name}_{target:.0f}": value for name, value in figures.items()})
     return 0
 
 

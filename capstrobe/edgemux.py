@@ -159,3 +159,115 @@ def stretched_cycles(rises, period):
         raise MeasurementError(f"{rises.size} rising edges, too few to judge the ring")
     cycles = np.diff(rises)
     return cycles[cycles > 1.25 * period]
+
+
+def first_after(edges, start, name="edges"):
+    """The first edge after start, or MeasurementError when there is none."""
+    edges = edge_list(edges, name)
+    later = edges[edges > start]
+    if later.size == 0:
+        raise MeasurementError(f"no {name} after {start * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def count_between(edges, start, stop, name="edges"):
+    """Number of edges in the open span from start to stop."""
+    edges = edge_list(edges, name)
+    if not stop > start:
+        raise MeasurementError("span ends before it starts")
+    return int(np.count_nonzero((edges > start) & (edges < stop)))
+
+
+def refp_leads(refp_falls, refp_rises, x0_rises, fb_rises, latest):
+    """Lead of refp_n rising over fb rising after each injected edge, in seconds.
+
+    An injection is a refp_n fall followed by an x0 rise within latest seconds. Its lead is
+    the first fb rise after that x0 rise less the first refp_n rise after the fall, so a
+    negative lead means fb rose first. Injections with no fb rise left in the record are
+    skipped.
+    """
+    refp_falls = edge_list(refp_falls, "refp_n falls")
+    refp_rises = edge_list(refp_rises, "refp_n rises")
+    x0_rises = edge_list(x0_rises, "x0 rises")
+    fb_rises = edge_list(fb_rises, "fb rises")
+    leads = []
+    for fall in refp_falls:
+        injected = x0_rises[(x0_rises >= fall) & (x0_rises <= fall + latest)]
+        if injected.size == 0:
+            continue
+        fb_after = fb_rises[fb_rises > injected[0]]
+        if fb_after.size == 0:
+            continue
+        release = refp_rises[refp_rises > fall]
+        if release.size == 0:
+            raise MeasurementError(f"refp_n never rises after its fall at {fall * 1e9:.3f} ns")
+        leads.append(fb_after[0] - release[0])
+    if not leads:
+        raise MeasurementError("no injected edge with a later fb rise")
+    return np.array(leads)
+
+
+def hold_timeout(close_rise, sel_rises, x0_rises, stop, period):
+    """Close timeout with no reference: (time from close rising to the first free x0 edge, runs free).
+
+    The hold starts when sel rises after close. The ring runs free when at least 80% of the
+    free cycles that fit between the restart and stop are there, and at least three.
+    """
+    stopped = first_after(sel_rises, close_rise, "sel rises")
+    restart = first_after(x0_rises, stopped, "x0 rises")
+    running = count_between(x0_rises, restart, stop, "x0 rises")
+    expected = int(0.8 * (stop - restart) / period)
+    return restart - close_rise, expected >= 3 and running >= expected
+
+
+def closure_restart(edges, close_rise, first_reference, release, period, windows_after):
+    """Judge a closure with a reference from its edge lists.
+
+    edges maps x0_rises, refp_n_falls, refp_n_rises, sel_rises, sel_falls and x4_rises to
+    times. The ring must stop (sel rises) before the first reference with no x0 rise in
+    between, refp_n must fall once until release, that fall must give exactly one x0 rise
+    within half a period, the ring must run six cycles after it, and each of the next
+    windows_after windows must inject once. Returns the figures as a dict.
+    """
+    latest = 0.5 * period
+    stopped = first_after(edges["sel_rises"], close_rise, "sel rises")
+    quiet = stopped < first_reference and count_between(edges["x0_rises"], stopped, first_reference, "x0 rises") == 0
+    refp_in_hold = count_between(edges["refp_n_falls"], stopped, release, "refp_n falls")
+    restart = first_after(edges["refp_n_falls"], stopped, "refp_n falls")
+    injected = count_between(edges["x0_rises"], restart, restart + latest, "x0 rises")
+    running = count_between(edges["x0_rises"], restart, restart + 6.5 * period, "x0 rises")
+    leads = refp_leads([restart], edges["refp_n_rises"], edges["x0_rises"], edges["x4_rises"], latest)
+
+    # windows opened by the counter after the restart
+    sel_rises = edge_list(edges["sel_rises"], "sel rises")
+    sel_falls = edge_list(edges["sel_falls"], "sel falls")
+    later = sel_rises[sel_rises > restart + latest]
+    ends = sel_falls[sel_falls > later[0]] if later.size else np.array([])
+    count = min(later.size, ends.size, windows_after)
+    counts = injections(edges["refp_n_falls"], edges["x0_rises"], later[:count], ends[:count], latest)
+    windows_ok = count == windows_after and bool(np.all(counts == 1))
+    ok = quiet and refp_in_hold == 1 and injected == 1 and running >= 6 and windows_ok
+    return {
+        "restart_ok": int(ok),
+        "stop_ns": stopped * 1e9,
+        "restart_ns": restart * 1e9,
+        "injected": injected,
+        "later_windows": count,
+        "refp_lead_ps": float(leads[0]) * 1e12,
+    }
+
+
+def power_up(time, sel, x0_rises, vdd, sel_at_start, free_from, stop, period, sample_at=0.2e-9):
+    """Judge a power-up case: (ok, sel level sampled at sample_at, x0 rises from free_from to stop).
+
+    It passes when sel starts at sel_at_start (0 or 1), is low from free_from to stop with no
+    rise in between, and the ring gives at least 80% of the free cycles that fit.
+    """
+    started = int(sample_bits(time, sel, [sample_at], vdd)[0])
+    sel_rises = crossings(*samples(time, sel), vdd / 2, "rising")
+    low = sample_bits(time, sel, [free_from, stop], vdd)
+    running = count_between(x0_rises, free_from, stop, "x0 rises")
+    expected = int(0.8 * (stop - free_from) / period)
+    ok = (started == sel_at_start and count_between(sel_rises, free_from, stop, "sel rises") == 0
+          and bool(np.all(low == 0)) and expected >= 3 and running >= expected)
+    return ok, started, running

@@ -1,9 +1,9 @@
 * capstrobe ring oscillator core
 
-.subckt ring ref arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd vss
+.subckt ring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd vss
 
 * edge mux closes the ring, fb = x4
-xmux x4 arm ref x0 sel refp_n vdd vss edge_mux
+xmux x4 arm ref win_rst close x0 sel refp_n vdd vss edge_mux
 
 * four starved stages
 xd1 x0 x1 ctrl pbias vdd vss delay_stage

@@ -167,3 +167,107 @@ def test_stretched_cycles_finds_the_long_one():
     assert edgemux.stretched_cycles(rises, 1e-9) == pytest.approx([2.2e-9])
     with pytest.raises(MeasurementError):
         edgemux.stretched_cycles([0, 1e-9], 1e-9)
+
+
+# Closure and release timing
+
+def test_first_after_and_count_between():
+    edges = [1e-9, 2e-9, 3e-9]
+    assert edgemux.first_after(edges, 1.5e-9) == 2e-9
+    assert edgemux.count_between(edges, 0.5e-9, 2.5e-9) == 2
+    assert edgemux.count_between(edges, 3.5e-9, 9e-9) == 0
+    with pytest.raises(MeasurementError):
+        edgemux.first_after(edges, 3e-9)
+    with pytest.raises(MeasurementError):
+        edgemux.count_between(edges, 2e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        edgemux.first_after([2e-9, 1e-9], 0)
+
+
+def test_refp_leads_measures_each_injection_with_its_sign():
+    # one injection where refp_n rises 300 ps before fb, one where fb rises 20 ps first
+    refp_falls = [1.0e-9, 11.0e-9]
+    refp_rises = [1.4e-9, 11.6e-9]
+    x0_rises = [1.2e-9, 11.2e-9]
+    fb_rises = [0.5e-9, 1.7e-9, 11.58e-9]
+    leads = edgemux.refp_leads(refp_falls, refp_rises, x0_rises, fb_rises, 0.5e-9)
+    assert leads == pytest.approx([300e-12, -20e-12], abs=1e-15)
+
+
+def test_refp_leads_skips_windows_without_injection_and_refuses_gaps():
+    # refp_n falls at 5 ns with no x0 rise after it, so that window is skipped
+    leads = edgemux.refp_leads([1e-9, 5e-9], [1.4e-9, 5.5e-9], [1.2e-9], [1.6e-9], 0.5e-9)
+    assert leads == pytest.approx([200e-12], abs=1e-15)
+    with pytest.raises(MeasurementError):
+        edgemux.refp_leads([1e-9], [], [1.2e-9], [1.6e-9], 0.5e-9)
+    with pytest.raises(MeasurementError):
+        edgemux.refp_leads([1e-9], [1.4e-9], [1.2e-9], [], 0.5e-9)
+
+
+def test_hold_timeout_times_the_first_free_edge():
+    # close at 0.3 ns, ring stops at 1 ns, runs again from 11 ns with a 1 ns period
+    x0_rises = [0.5e-9] + [11e-9 + index * 1e-9 for index in range(10)]
+    timeout, runs = edgemux.hold_timeout(0.3e-9, [1e-9], x0_rises, 21e-9, 1e-9)
+    assert timeout == pytest.approx(10.7e-9, abs=1e-15)
+    assert runs
+
+
+def test_hold_timeout_flags_a_ring_that_stays_stopped_or_never_holds():
+    timeout, runs = edgemux.hold_timeout(0.3e-9, [1e-9], [0.5e-9, 11e-9, 12e-9], 21e-9, 1e-9)
+    assert timeout == pytest.approx(10.7e-9, abs=1e-15)
+    assert not runs
+    with pytest.raises(MeasurementError):
+        edgemux.hold_timeout(0.3e-9, [], [0.5e-9, 11e-9], 21e-9, 1e-9)
+
+
+def closure_edges(period=1e-9, extra_x0=()):
+    """A closure: stop at 1 ns, reference at 3 ns, restart at 3.2 ns, two later windows."""
+    restart = 3.2e-9
+    x0 = sorted([0.4e-9, *extra_x0] + [restart + index * period for index in range(30)])
+    return {
+        "x0_rises": x0,
+        "x4_rises": [restart + 0.45e-9 + index * period for index in range(30)],
+        "refp_n_falls": [3.05e-9, 13.05e-9, 23.05e-9],
+        "refp_n_rises": [3.3e-9, 13.3e-9, 23.3e-9],
+        "sel_rises": [1e-9, 12.9e-9, 22.9e-9],
+        "sel_falls": [3.35e-9, 13.35e-9, 23.35e-9],
+    }
+
+
+def test_closure_restart_passes_a_clean_restart_and_times_the_lead():
+    # the ring's 1 ns cycle puts an x0 rise 0.15 ns after each later refp_n fall
+    result = edgemux.closure_restart(closure_edges(), 0.3e-9, 3e-9, 3.7e-9, 1e-9, 2)
+    assert result["restart_ok"] == 1
+    assert result["stop_ns"] == pytest.approx(1.0)
+    assert result["refp_lead_ps"] == pytest.approx(350.0, abs=1e-6)
+
+
+def test_closure_restart_fails_when_the_ring_did_not_stop_or_a_window_is_empty():
+    edges = closure_edges(extra_x0=[2e-9])
+    assert edgemux.closure_restart(edges, 0.3e-9, 3e-9, 3.7e-9, 1e-9, 0)["restart_ok"] == 0
+    edges = closure_edges()
+    edges["x0_rises"] = [rise for rise in edges["x0_rises"] if not 23e-9 < rise < 23.6e-9]
+    assert edgemux.closure_restart(edges, 0.3e-9, 3e-9, 3.7e-9, 1e-9, 2)["restart_ok"] == 0
+    edges["sel_rises"] = []
+    with pytest.raises(MeasurementError):
+        edgemux.closure_restart(edges, 0.3e-9, 3e-9, 3.7e-9, 1e-9, 0)
+
+
+def test_power_up_reads_the_start_state_and_the_free_ring():
+    time = np.linspace(0, 20e-9, 20001)
+    high_then_low = square(time, [2e-9], start_high=True)
+    x0_rises = [3e-9 + index * 1e-9 for index in range(17)]
+    ok, started, running = edgemux.power_up(time, high_then_low, x0_rises, VDD, 1, 2.5e-9, 19.9e-9, 1e-9)
+    assert (ok, started, running) == (True, 1, 17)
+
+    # the same record does not pass as a latch that started clear
+    assert not edgemux.power_up(time, high_then_low, x0_rises, VDD, 0, 2.5e-9, 19.9e-9, 1e-9)[0]
+
+    # a stalled ring fails, and a sel that sets again fails
+    assert not edgemux.power_up(time, high_then_low, x0_rises[:3], VDD, 1, 2.5e-9, 19.9e-9, 1e-9)[0]
+    sets_again = square(time, [2e-9, 10e-9], start_high=True)
+    assert not edgemux.power_up(time, sets_again, x0_rises, VDD, 1, 2.5e-9, 19.9e-9, 1e-9)[0]
+    garbled = high_then_low.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasurementError):
+        edgemux.power_up(time, garbled, x0_rises, VDD, 1, 2.5e-9, 19.9e-9, 1e-9)
