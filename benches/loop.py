@@ -1,23 +1,24 @@
 #!/usr/bin/env python3
 """Closed transistor loop bench."""
 
-import os
 import resource
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
-from capstrobe import calibrate, edges, loopdeck, measure, ring, spice
+from capstrobe import edges, fit, loopdeck, measure, model, spice
 from capstrobe.edges import MeasurementError
+from capstrobe.fit import FitError
 from capstrobe.loopdeck import F_REF
+from capstrobe.model import Mdll, ModelError, Reference
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model as model_bench  # noqa: E402  the model bench's script, carried on here
 
 N = 8
-F_OUT = N * F_REF
-CONTROLS = (0.45, 0.65, 0.85, 1.05, 1.25)
 LAST = 30
-PUMP_CODE = 16
-PULSE = 1.25e-9
 
 
 def children_cpu():
@@ -30,54 +31,35 @@ def log(message):
     print(f"[loop] {message}", file=sys.stderr, flush=True)
 
 
-def pick_band(env, work):
-    """Band nearest F_OUT at mid-window, found by a binary search as the sequencer does it."""
-    middle = (ring.WINDOW[0] + ring.WINDOW[1]) / 2
-    measured = {}
-
-    def frequency(band):
-        if band not in measured:
-            curve, _ = ring.band_curves(env, work, bands=(band,), controls=(middle,), name=f"loop_band{band}")
-            measured[band] = curve[0, 0]
-        return measured[band]
-
-    # Band codes add capacitance, so frequency falls as the code rises
-    low, high = ring.BANDS[0], ring.BANDS[-1]
-    while high - low > 1:
-        probe = (low + high) // 2
-        if frequency(probe) >= F_OUT:
-            low = probe
-        else:
-            high = probe
-    band = min((low, high), key=lambda code: abs(np.log(frequency(code) / F_OUT)))
-    fine, power = ring.band_curves(env, work, bands=(band,), controls=CONTROLS, name="loop_band_fine")
-    if not fine[0, 0] < F_OUT < fine[0, -1]:
-        raise MeasurementError(f"band {band} spans {fine[0, 0] / 1e6:.0f} to {fine[0, -1] / 1e6:.0f} MHz, "
-                               f"not {F_OUT / 1e6:.0f} MHz")
-    return band, fine[0], power[0]
+def start_state(env, work):
+    """Band, trim and preset ctrl that the sequencer leaves at N = 8, against the model fitted here."""
+    params, corner = model_bench.measure_params(env, work)
+    params, _ = model_bench.settled_lock_runs(params, corner, (N,), "lock")
+    state = model_bench.state_at_n8(params, work)
+    log(f"band {state['band']}, trim {state['trim']}, preset ctrl {state['ctrl']:.4f} V, "
+        f"first compare error {state['first_error'] * 1e12:.1f} ps")
+    start = loopdeck.LoopStart(n=N, band=state["band"], trim=state["trim"], ctrl=state["ctrl"])
+    return params, start, {"band": state["band"], "trim": state["trim"], "ctrl_preset_v": state["ctrl"]}
 
 
-def start_state(env, work, behavioural):
-    """Band, trim and preset ctrl as the sequencer would leave them."""
-    band, curve, _ = pick_band(env, work)
-    lock_ctrl = calibrate.control_for(F_OUT, CONTROLS, curve)
-    gain = calibrate.gain_at(lock_ctrl, CONTROLS, curve)
-    step = calibrate.pump_step(env, work, PUMP_CODE, lock_ctrl, width=PULSE, behavioural=behavioural)
-    slope = step / PULSE / PUMP_CODE
-    trim, k = calibrate.trim_for_gain(gain, slope)
-
-    # Preset half a pump pulse fast, the worst first error the preset allows
-    offset = k / (2 * N)
-    preset = calibrate.control_for(F_OUT * (1 + offset), CONTROLS, curve)
-    log(f"band {band}, lock ctrl {lock_ctrl:.3f} V, g {gain:.3f} /V, step {step * 1e3:.2f} mV "
-        f"at code {PUMP_CODE}, trim {trim}, K {k:.3f}, preset {preset:.3f} V")
-    start = loopdeck.LoopStart(n=N, band=band, trim=trim, ctrl=preset, behavioural=behavioural)
-    return start, {"band": band, "trim": trim, "k_set": k, "gain_per_v": gain, "ctrl_lock_v": lock_ctrl,
-                   "ctrl_preset_v": preset}
+def model_errors(params, start):
+    """Compare errors of the model from the transistor run's state, with its reference step."""
+    first = start.first_edge
+    at = first + (start.step_cycle - 0.5) / F_REF
+    mdll = Mdll(params, Reference(first=first, steps=((at, start.step),)))
+    model.restart(mdll, start.n, start.band, start.trim, start.ctrl, lead=first)
+    mdll.run_until(first + (start.cycles + 0.5) / F_REF)
+    return [(when, error) for when, error in mdll.compare_errors]
 
 
-def figures(env, data):
-    """Lock, phase error, spur and power from the loop's waveforms."""
+def settling(errors, step_index):
+    """K, a and settling time constant fitted to the compare errors after the step."""
+    result = fit.fit_recurrence(errors[step_index:])
+    return result, result.time_constant(F_REF)
+
+
+def figures(env, data, start):
+    """Lock, phase error, spur, duty and power from the loop's waveforms."""
     vdd = env["vdd"]
     time_axis = data["time"]
     level = vdd / 2
@@ -107,11 +89,18 @@ def figures(env, data):
     # Judge the last whole reference cycles before the final window
     tail_edges = injected_edges[-LAST - 2:-1]
     tail_start = tail_edges[0]
-    tail = clock_rises[(clock_rises >= tail_start) & (clock_rises < tail_edges[-1] + 1 / F_OUT)]
+    tail_stop = tail_start + LAST / F_REF
+    tail = clock_rises[(clock_rises >= tail_start) & (clock_rises < tail_edges[-1] + 1 / F_REF)]
     phase_error = measure.static_phase_error(tail, tail_edges, N)
     spur = measure.spur_dbc(tail, F_REF)
-    power = measure.mean_power(time_axis, -data["i(vdd)"], vdd, tail_start, tail_start + LAST / F_REF)
-    return {
+    power = measure.mean_power(time_axis, -data["i(vdd)"], vdd, tail_start, tail_stop)
+    span = (time_axis >= tail_start) & (time_axis <= tail_stop)
+    duty = edges.duty_pct(time_axis[span], data["clk"][span], level)
+
+    # Windows from the step's compare on
+    step_time = start.first_edge + (start.step_cycle - 0.5) / F_REF
+    step_index = int(np.searchsorted(window_starts, step_time))
+    return errors, step_index, {
         "locked": locked,
         "windows": int(errors.size),
         "windows_injected": int(np.sum(injected)),
@@ -119,15 +108,15 @@ def figures(env, data):
         "phase_error_ps": phase_error * 1e12,
         "spur_dbc": spur,
         "power_mw": power * 1e3,
+        "clk_duty_pct": duty,
     }
 
 
 def main():
     env = spice.environment()
     work = env["dir"]
-    behavioural = tuple(name for name in os.environ.get("CAPSTROBE_BEHAVIOURAL", "").split(",") if name)
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C")
-    start, values = start_state(env, work, behavioural)
+    params, start, values = start_state(env, work)
 
     # Closed loop from the sequencer's state
     log("closed loop run")
@@ -135,16 +124,35 @@ def main():
     spice.run(loopdeck.deck(env, start), "loop", work, minutes=40)
     loop_cpu = children_cpu() - before
     data = spice.read_wrdata(work / "loop.txt", list(loopdeck.PROBES) + ["i(vdd)"])
-    values |= figures(env, data)
-    values["behavioural_blocks"] = len(behavioural)
-    values["loop_cpu_s"] = loop_cpu
-    values["bench_cpu_s"] = time.process_time() + children_cpu()
+    errors, step_index, found = figures(env, data, start)
+    values |= found
+
+    # Settling after the step, transistors against the model from the same state
+    transistor, tau_transistor = settling(errors, step_index)
+    timed = model_errors(params, start)
+    step_time = start.first_edge + (start.step_cycle - 0.5) / F_REF
+    modelled = np.array([error for when, error in timed if when > step_time])
+    log("model compare errors after the step (ps): " + " ".join(f"{value * 1e12:.1f}" for value in modelled))
+    fitted, tau_model = settling(modelled, 0)
+    log(f"transistors K {transistor.gain:.3f}, a {transistor.share:.3f}, tau {tau_transistor * 1e9:.1f} ns; "
+        f"model K {fitted.gain:.3f}, a {fitted.share:.3f}, tau {tau_model * 1e9:.1f} ns")
+    values |= {
+        "k_transistor": transistor.gain,
+        "a_transistor": transistor.share,
+        "k_model": fitted.gain,
+        "a_model": fitted.share,
+        "tau_transistor_ns": tau_transistor * 1e9,
+        "tau_model_ns": tau_model * 1e9,
+        "settle_error_pct": 100 * abs(tau_transistor - tau_model) / tau_model,
+        "loop_cpu_s": loop_cpu,
+        "bench_cpu_s": time.process_time() + children_cpu(),
+    }
     spice.print_figures(values)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, spice.SimulationError, ValueError) as error:
+    except (MeasurementError, FitError, ModelError, spice.SimulationError, ValueError, KeyError) as error:
         print(f"[loop] failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,22 +6,21 @@ import sys
 import numpy as np
 
 from capstrobe import spice
-from capstrobe.edges import MeasurementError
+from capstrobe.edges import MeasurementError, crossings
 
 RING = 1.25e-9
 SLOT = 8 * RING
 COMPARE = 5 * RING
 EDGE = 50e-12
 SOURCE_OHMS = 100
-LOAD = 10e-15
-SEL_LEAD = 0.5e-9
+# The window opens 100 ps after fb rises, as the mux's latch does.
+SEL_OPEN = 100e-12
 # The window closes 100 ps after the later edge and refp_n rises 50 ps after that. The
 # short slot closes it after 50 ps, to show that the set does not depend on how long
 # refp_n stays low.
 SEL_LAG = 100e-12
 SHORT_SEL_LAG = 50e-12
 REF_RELEASE = 50e-12
-CAL_WIDTH = 1e-9
 OFFSETS_PS = [0, 1, -1, 2, -2, 5, -5, 10, -10, 20, -20, 50, -50, 100, -100, 150, -150, 200, -200]
 HOLD_OFFSET_PS = 100
 RECOVER_OFFSET_PS = 30
@@ -29,6 +28,25 @@ GAIN_SPAN_PS = 200
 TRACK_SHARE = 0.2
 TRACK_FLOOR_PS = 2.0
 EDGE_KEYS = ("up_rise", "up_fall", "dn_rise", "dn_fall")
+
+# calibration requests, in ring periods from the slot start, held two and six periods
+CAL_REQUESTS = {"cal_up": (2.3, 5.3), "cal_dn": (1.3, 7.3)}
+# an empty window: the release timer closes it 1.2 ns after fb falls
+EMPTY_RELEASE = 1.2e-9
+
+# loop-like edges: the band nearest each target at mid-window and ctrl at the target, by corner
+# Read from the ring bench's band curves (schematic) at tt, ss and ff.
+LOOP_BANDS = {
+    "tt": {800: (2, 0.883), 400: (10, 0.894)},
+    "ss": {800: (0, 0.788), 400: (6, 0.925)},
+    "ff": {800: (5, 0.879), 400: (15, 0.751)},
+}
+LOOP_OFFSETS_PS = (-20, 0, 20)
+X2_EDGE = 120e-12
+# The mux lets refp_n rise again soon after x0 has risen, a few hundred ps after the later edge.
+LOOP_SEL_LAG = 300e-12
+PROBE_CYCLES = 6
+
 
 def need(found, name):
     if name not in found:
@@ -86,10 +104,55 @@ def gain_error_pct(differences, span=GAIN_SPAN_PS):
     return (slope - 1.0) * 100.0
 
 
-def edge(time, low, high, rising):
+def pulses(time, value, level, begin, end):
+    """(rise, fall) pairs of the pulses that start and end inside [begin, end].
+
+    A signal high at either end of the span, or a rise without its fall, is refused,
+    because it cannot be counted.
+    """
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no samples from {begin:.4g} to {end:.4g} s")
+    span_time, span_value = time[inside], value[inside]
+    if span_value[0] >= level or span_value[-1] >= level:
+        raise MeasurementError(f"signal high at an end of {begin:.4g} to {end:.4g} s")
+    rises = crossings(span_time, span_value, level, "rising")
+    falls = crossings(span_time, span_value, level, "falling")
+    if rises.size != falls.size or np.any(falls <= rises):
+        raise MeasurementError(f"unpaired edges from {begin:.4g} to {end:.4g} s")
+    return list(zip(rises, falls))
+
+
+def loop_offset_ps(slots):
+    """Mean of UP minus DN width less the input offset, over slots measured at their inputs.
+
+    Each slot holds the detector edges and the half-supply crossings of refp_n and fb
+    falling, all in seconds. A positive figure means UP is wider than the inputs call for.
+    """
+    if not slots:
+        raise MeasurementError("no loop-edge slot measured")
+    values = []
+    for edges in slots:
+        difference = width_differences({0: edges})[0]
+        for key in ("ref_fall", "fb_fall"):
+            if key not in edges or not np.isfinite(edges[key]):
+                raise MeasurementError(f"{key} missing")
+        values.append(difference - (edges["fb_fall"] - edges["ref_fall"]) * 1e12)
+    return float(np.mean(values))
+
+
+def worst(values):
+    """The value furthest from zero, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("nothing to pick a worst from")
+    return max(values, key=abs)
+
+
+def edge(time, low, high, rising, width=EDGE):
     """PWL corner points of one edge centred on time."""
     start, end = (low, high) if rising else (high, low)
-    return [(time - EDGE / 2, start), (time + EDGE / 2, end)]
+    return [(time - width / 2, start), (time + width / 2, end)]
 
 
 def pwl(points):
@@ -102,16 +165,18 @@ def stimulus(vdd):
     refp = [(0.0, vdd)]
     sel = [(0.0, 0.0)]
     enable = [(0.0, 0.0)] + edge(3e-9, 0.0, vdd, True)
-    cal = [(0.0, 0.0)]
+    requests = {"cal_up": [(0.0, 0.0)], "cal_dn": [(0.0, 0.0)]}
     slots = []
 
-    # plan sweep, short pulse, hold, calibration and restart slots
+    # plan sweep, short pulse, hold, calibration, empty window and restart slots
     plan = [("sweep", offset) for offset in OFFSETS_PS]
-    plan += [("short", 0), ("hold", HOLD_OFFSET_PS), ("cal", None), ("sweep", RECOVER_OFFSET_PS)]
+    plan += [("short", 0), ("hold", HOLD_OFFSET_PS), ("cal_up", None), ("cal_dn", None), ("empty", None),
+             ("sweep", RECOVER_OFFSET_PS)]
     for index, (kind, offset) in enumerate(plan):
         start = (index + 1) * SLOT
         compare = start + COMPARE
         shift = (offset or 0) * 1e-12
+        slot = {"kind": kind, "offset": offset, "start": start, "compare": compare}
 
         # move the compare edge of the 800 MHz feedback by the offset
         for cycle in range(8):
@@ -119,23 +184,50 @@ def stimulus(vdd):
             fb += edge(fall - RING / 2, 0.0, vdd, True) + edge(fall, 0.0, vdd, False)
 
         # open the window half a ring period early, close it after both edges
-        if kind != "cal":
+        if kind in ("sweep", "short", "hold"):
             lag = SHORT_SEL_LAG if kind == "short" else SEL_LAG
             release = max(compare, compare + shift) + lag
-            sel += edge(compare - SEL_LEAD, 0.0, vdd, True) + edge(release, 0.0, vdd, False)
+            sel += edge(compare + shift - RING / 2 + SEL_OPEN, 0.0, vdd, True) + edge(release, 0.0, vdd, False)
             refp += edge(compare, 0.0, vdd, False) + edge(release + REF_RELEASE, 0.0, vdd, True)
 
-        # drop the loop enable, then pass one calibration pulse
+        # open a window that no reference edge reaches
+        if kind == "empty":
+            slot["release"] = compare + EMPTY_RELEASE
+            sel += edge(compare - RING / 2 + SEL_OPEN, 0.0, vdd, True) + edge(slot["release"], 0.0, vdd, False)
+
+        # drop the loop enable, request one pulse on each output, then enable again
         if kind == "hold":
             enable += edge(start + 1e-9, 0.0, vdd, False)
-        if kind == "cal":
-            cal += edge(compare, 0.0, vdd, True) + edge(compare + CAL_WIDTH, 0.0, vdd, False)
+        if kind in CAL_REQUESTS:
+            rise, fall = CAL_REQUESTS[kind]
+            requests[kind] += edge(start + rise * RING, 0.0, vdd, True) + edge(start + fall * RING, 0.0, vdd, False)
+            slot["first_fall"] = start + np.ceil(rise) * RING
+        if kind == "cal_dn":
             enable += edge(start + SLOT - 1e-9, 0.0, vdd, True)
 
-        slots.append({"kind": kind, "offset": offset, "start": start, "compare": compare})
+        slots.append(slot)
 
     stop = (len(plan) + 1) * SLOT
-    return {"fb": fb, "refp": refp, "sel": sel, "enable": enable, "cal": cal}, slots, stop
+    waves = {"fb": fb, "refp": refp, "sel": sel, "enable": enable, **requests}
+    return waves, slots, stop
+
+
+def loads(up="up", dn="dn"):
+    """Pump switch inputs and the lock sampler on the detector outputs, with their routes."""
+    model_p = "sky130_fd_pr__pfet_01v8 l=0.15 w=2.52 ad=0.7308 as=0.7308 pd=5.62 ps=5.62"
+    model_n = "sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1"
+    return [
+        "* copies of the pump's input inverters, the lock sampler and the routes",
+        f"xpump_up_p pump_up {up} vdd vdd {model_p}",
+        f"xpump_up_n pump_up {up} vss vss {model_n}",
+        f"xpump_dn_p pump_dn {dn} vdd vdd {model_p}",
+        f"xpump_dn_n pump_dn {dn} vss vss {model_n}",
+        "cpump_up pump_up 0 5f",
+        "cpump_dn pump_dn 0 5f",
+        f"xlock {up} {dn} refp_n late early vdd vss lock_sampler",
+        f"cwire_up {up} 0 4f",
+        f"cwire_dn {dn} 0 4f",
+    ]
 
 
 def deck(env, waves, slots, stop):
@@ -146,6 +238,7 @@ def deck(env, waves, slots, stop):
         spice.preamble(env),
         ".options method=trap reltol=1e-4",
         f"vsup vdd 0 {vdd}",
+        f"vdut vdd_dut 0 {vdd}",
         "vgnd vss 0 0",
         "",
         "* inputs through a source resistance",
@@ -153,43 +246,102 @@ def deck(env, waves, slots, stop):
         f"vfb src_fb 0 {pwl(waves['fb'])}",
         f"vsel src_sel 0 {pwl(waves['sel'])}",
         f"ven src_en 0 {pwl(waves['enable'])}",
-        f"vcal src_cal 0 {pwl(waves['cal'])}",
+        f"vcalup src_calup 0 {pwl(waves['cal_up'])}",
+        f"vcaldn src_caldn 0 {pwl(waves['cal_dn'])}",
         f"rrefp src_refp refp_n {SOURCE_OHMS}",
         f"rfb src_fb fb {SOURCE_OHMS}",
         f"rsel src_sel sel {SOURCE_OHMS}",
         f"ren src_en loop_en {SOURCE_OHMS}",
-        f"rcal src_cal cal_pulse {SOURCE_OHMS}",
+        f"rcalup src_calup cal_up {SOURCE_OHMS}",
+        f"rcaldn src_caldn cal_dn {SOURCE_OHMS}",
         "",
-        "* detector with the pump switch load on each output",
-        "xdut refp_n fb sel cal_pulse loop_en up dn vdd vss pfd",
-        f"cup up 0 {LOAD}",
-        f"cdn dn 0 {LOAD}",
+        "* detector on its own supply, so its power leaves out the loads",
+        "xdut refp_n fb sel cal_up cal_dn loop_en up dn empty vdd_dut vss pfd",
+        "cempty empty 0 5f",
+        *loads(),
     ]
 
     # run with 5 ps steps at most, 250 a ring cycle
     steps = [f"tran 1p {stop:.5e} 0 5p"]
 
-    # measure edges, peaks and quiet time of every slot
+    # measure edges, peaks and quiet time of every compare slot
     for index, slot in enumerate(slots):
+        if slot["kind"] not in ("sweep", "short", "hold"):
+            continue
         begin = slot["compare"] - 0.5e-9
         end = slot["compare"] + 1.5e-9
         quiet_begin = slot["compare"] + 2e-9
         quiet_end = min(slot["start"] + SLOT + COMPARE - 0.6e-9, stop - 0.1e-9)
-        nodes = {"sweep": ("up", "dn"), "short": ("up", "dn"), "cal": ("up",), "hold": ()}[slot["kind"]]
+        nodes = ("up", "dn") if slot["kind"] != "hold" else ()
         for node in nodes:
             steps.append(f"meas tran {node}_rise_{index} when v({node})={half} rise=1 from={begin:.5e} to={end:.5e}")
             steps.append(f"meas tran {node}_fall_{index} when v({node})={half} fall=1 from={begin:.5e} to={end:.5e}")
         if slot["kind"] == "hold":
             steps.append(f"meas tran up_peak_{index} max v(up) from={begin:.5e} to={end:.5e}")
-        if slot["kind"] in ("hold", "cal"):
             steps.append(f"meas tran dn_peak_{index} max v(dn) from={begin:.5e} to={end:.5e}")
-        steps.append(f"meas tran up_quiet_{index} max v(up) from={quiet_begin:.5e} to={quiet_end:.5e}")
-        steps.append(f"meas tran dn_quiet_{index} max v(dn) from={quiet_begin:.5e} to={quiet_end:.5e}")
+        if slot["kind"] != "hold":
+            steps.append(f"meas tran up_quiet_{index} max v(up) from={quiet_begin:.5e} to={quiet_end:.5e}")
+            steps.append(f"meas tran dn_quiet_{index} max v(dn) from={quiet_begin:.5e} to={quiet_end:.5e}")
 
-    # average the supply over the sweep
+    # average the supply over the sweep, keep the outputs for the pulse counts
     sweep_end = slots[len(OFFSETS_PS) - 1]["start"] + SLOT
-    steps.append(f"meas tran supply_avg avg i(vsup) from={slots[0]['start']:.5e} to={sweep_end:.5e}")
+    steps.append(f"meas tran supply_avg avg i(vdut) from={slots[0]['start']:.5e} to={sweep_end:.5e}")
+    steps.append("wrdata pfd_outputs.txt v(up) v(dn) v(empty)")
     return "\n".join(lines) + "\n" + spice.control("\n".join(steps)) + ".end\n"
+
+
+def count_figures(waves, slots, vdd):
+    """Calibration, release and empty-window figures from the written outputs."""
+    level = vdd / 2
+    time = waves["time"]
+    figures = {}
+    counts = []
+    widths = []
+    stray = 0
+    cal_stray = 0
+    empty_width = None
+    release = None
+    for index, slot in enumerate(slots):
+        begin = slot["start"] + 0.1e-9
+        end = slot["start"] + SLOT - 0.1e-9
+        kind = slot["kind"]
+        found = {node: pulses(time, waves[node], level, begin, end) for node in ("up", "dn", "empty")}
+
+        # one pulse on the requested output, from one fb fall to the next
+        if kind in CAL_REQUESTS:
+            node, other = ("up", "dn") if kind == "cal_up" else ("dn", "up")
+            counts.append(len(found[node]))
+            cal_stray += len(found[other])
+            if found[node]:
+                rise, fall = found[node][0]
+                widths.append(((fall - rise) - RING) / RING * 100.0)
+                figures[f"{kind}_latency_ps"] = (rise - slot["first_fall"]) * 1e12
+
+        # dn reset at the release, one empty pulse and no up
+        if kind == "empty":
+            if len(found["dn"]) != 1 or len(found["empty"]) != 1:
+                raise MeasurementError(f"empty window: {len(found['dn'])} dn and {len(found['empty'])} empty pulses")
+            stray += len(found["up"])
+            release = (found["dn"][0][1] - slot["release"]) * 1e9
+            rise, fall = found["empty"][0]
+            empty_width = (fall - rise) * 1e9
+        else:
+            stray += len(found["empty"])
+
+    if not counts or empty_width is None:
+        raise MeasurementError("no calibration or empty-window slot")
+    if min(counts) == 0:
+        raise MeasurementError("a calibration request gave no pulse")
+    figures.update({
+        "cal_pulses_min": min(counts),
+        "cal_pulses_max": max(counts),
+        "cal_width_error_pct": worst(widths),
+        "cal_stray": cal_stray,
+        "release_clear_ns": release,
+        "empty_width_ns": empty_width,
+        "empty_stray": stray,
+    })
+    return figures
 
 
 def evaluate(found, slots, vdd):
@@ -207,14 +359,13 @@ def evaluate(found, slots, vdd):
                 times[slot["offset"]] = edges
             else:
                 results["short_error_ps"] = width_differences({0: edges})[0]
+            for node in ("up", "dn"):
+                if need(found, f"{node}_quiet_{index}") > vdd / 2:
+                    stray += 1
         if kind == "hold":
-            results["held_peak_mv"] = 1e3 * max(need(found, f"up_peak_{index}"), need(found, f"dn_peak_{index}"))
-        if kind == "cal":
-            width = need(found, f"up_fall_{index}") - need(found, f"up_rise_{index}")
-            results["cal_width_error_ps"] = (width - CAL_WIDTH) * 1e12
-            results["cal_dn_peak_mv"] = 1e3 * need(found, f"dn_peak_{index}")
-        for node in ("up", "dn"):
-            if need(found, f"{node}_quiet_{index}") > vdd / 2:
+            peak = max(need(found, f"up_peak_{index}"), need(found, f"dn_peak_{index}"))
+            results["held_peak_mv"] = 1e3 * peak
+            if peak > vdd / 2:
                 stray += 1
     if 0 not in times:
         raise MeasurementError("the sweep has no zero offset")
@@ -238,14 +389,204 @@ def evaluate(found, slots, vdd):
     return figures, differences
 
 
+# loop-like edges
+
+def loop_circuit(env, band, control):
+    """Reference gate copy and the last two ring stages with their band loads."""
+    vdd = env["vdd"]
+    bits = spice.bits(band, 4)
+    lines = [
+        f"vsup vdd 0 {vdd}",
+        "vgnd vss 0 0",
+        f"vctrl ctrl 0 {control}",
+        "",
+        "* copy of the edge mux's reference gate, refp_n = !(ref & reset_n & sel), reset_n high",
+        "xgp1 refp_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xgp2 refp_n sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xgp3 refp_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xgn1 refp_n ref gatem1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58",
+        "xgn2 gatem1 vdd gatem2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58",
+        "xgn3 gatem2 sel vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58",
+        "",
+        "* refp_n load: the mux output stage and closure hold inputs, and the routes",
+        "xlr_p x0_load refp_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.26 l=0.15 ad=0.95 as=0.95 pd=7.1 ps=7.1",
+        "xlr_n x0_load refp_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58",
+        "xlr_n2 x0_load refp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+        "cx0_load x0_load 0 15f",
+        "cw_refp refp_n 0 5f",
+        "",
+        "* stages three and four of the ring, fb = x4",
+        "xd3 x2 x3 ctrl pbias vdd vss delay_stage",
+        "xd4 x3 fb ctrl pbias vdd vss delay_stage",
+        f"xb3 x3 {' '.join(f'band{bit}' for bit in range(4))} vss band_bank",
+        f"xb4 fb {' '.join(f'band{bit}' for bit in range(4))} vss band_bank",
+        *[f"vband{bit} band{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits)],
+        "xcp pbias vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+        "cw_x3 x3 0 10f",
+        "cw_fb fb 0 10f",
+        "cw_pbias pbias 0 5f",
+        "",
+        "* fb load: the mux's output stage, inverter and set gate",
+        "xlf_p fb_load fb vdd vdd sky130_fd_pr__pfet_01v8 w=6.1 l=0.15 ad=1.77 as=1.77 pd=12.8 ps=12.8",
+        "xlf_n fb_load fb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xlf_n2 fb_load fb vss vss sky130_fd_pr__nfet_01v8 w=1.49 l=0.15 ad=0.43 as=0.43 pd=4.14 ps=4.14",
+        "cfb_load fb_load 0 10f",
+    ]
+    return lines
+
+
+def loop_stimulus(vdd, period, ref_delay, fb_delay, offsets):
+    """x2, ref, sel, loop_en and request waveforms for compare slots, then two calibration slots.
+
+    ref_delay and fb_delay are the measured delays from the source edges to the half-supply
+    falls of refp_n and fb, so each compare meets its offset at the detector inputs.
+    """
+    slot = 8 * period
+    x2 = [(0.0, 0.0)]
+    ref = [(0.0, 0.0)]
+    sel = [(0.0, 0.0)]
+    enable = [(0.0, 0.0)] + edge(3e-9, 0.0, vdd, True)
+    requests = {"cal_up": [(0.0, 0.0)], "cal_dn": [(0.0, 0.0)]}
+    slots = []
+    plan = [("compare", offset) for offset in offsets] + [("cal_up", None), ("cal_dn", None)]
+    for index, (kind, offset) in enumerate(plan):
+        start = (index + 1) * slot
+        compare = start + 5 * period
+        for cycle in range(8):
+            fall = start + cycle * period - fb_delay
+            x2 += edge(fall - period / 2, 0.0, vdd, True, X2_EDGE) + edge(fall, 0.0, vdd, False, X2_EDGE)
+        entry = {"kind": kind, "offset": offset, "start": start, "compare": compare}
+        if kind == "compare":
+            ref_time = compare - offset * 1e-12 - ref_delay
+            release = compare + max(0.0, -offset * 1e-12) + LOOP_SEL_LAG
+            sel += edge(compare - period / 2 + SEL_OPEN, 0.0, vdd, True) + edge(release, 0.0, vdd, False)
+            ref += edge(ref_time, 0.0, vdd, True) + edge(ref_time + 2e-9, 0.0, vdd, False)
+        else:
+            rise, fall = CAL_REQUESTS[kind]
+            requests[kind] += edge(start + rise * period, 0.0, vdd, True) + \
+                edge(start + fall * period, 0.0, vdd, False)
+            entry["first_fall"] = start + np.ceil(rise) * period
+            if kind == "cal_up":
+                enable += edge(start - 1e-9, 0.0, vdd, False)
+        slots.append(entry)
+    stop = (len(plan) + 1) * slot
+    return {"x2": x2, "ref": ref, "sel": sel, "enable": enable, **requests}, slots, stop
+
+
+def loop_deck(env, band, control, waves, stop, steps, title):
+    lines = [
+        title,
+        spice.preamble(env),
+        ".options method=trap reltol=1e-4",
+        *loop_circuit(env, band, control),
+        "",
+        "* sources through a driver's resistance",
+        f"vx2 src_x2 0 {pwl(waves['x2'])}",
+        f"rx2 src_x2 x2 {SOURCE_OHMS}",
+        f"vref src_ref 0 {pwl(waves['ref'])}",
+        f"vsel src_sel 0 {pwl(waves['sel'])}",
+        f"ven src_en 0 {pwl(waves['enable'])}",
+        f"vcalup src_calup 0 {pwl(waves['cal_up'])}",
+        f"vcaldn src_caldn 0 {pwl(waves['cal_dn'])}",
+        f"rref src_ref ref {SOURCE_OHMS}",
+        f"rsel src_sel sel {SOURCE_OHMS}",
+        f"ren src_en loop_en {SOURCE_OHMS}",
+        f"rcalup src_calup cal_up {SOURCE_OHMS}",
+        f"rcaldn src_caldn cal_dn {SOURCE_OHMS}",
+        "",
+        "xdut refp_n fb sel cal_up cal_dn loop_en up dn empty vdd vss pfd",
+        "cempty empty 0 5f",
+        *loads(),
+    ]
+    return "\n".join(lines) + "\n" + spice.control("\n".join(steps)) + ".end\n"
+
+
+def loop_case(env, target, band, control):
+    """Offset with loop-like edges and calibration width at one band, from two runs."""
+    vdd = env["vdd"]
+    half = vdd / 2
+    period = 1 / (target * 1e6)
+    name = f"pfd_loop{target}"
+
+    # measure the source-to-input delays of refp_n and fb
+    waves, slots, stop = loop_stimulus(vdd, period, 0.0, 0.0, [0])
+    compare = slots[0]["compare"]
+    steps = [f"tran 1p {stop:.5e} 0 5p",
+             f"meas tran ref_delay when v(refp_n)={half} fall=1 from={compare - 0.2e-9:.5e}",
+             f"meas tran fb_delay when v(fb)={half} fall=1 from={compare - 0.2e-9:.5e}",
+             *[f"meas tran {label}_{level} when v({node})={fraction * vdd} fall=1 from={compare - 0.2e-9:.5e}"
+               for node, label in (("refp_n", "ref"), ("fb", "fb")) for level, fraction in (("high", 0.8), ("low", 0.2))]]
+    found = spice.figures(spice.run(loop_deck(env, band, control, waves, stop, steps, "PFD input delays"),
+                                    f"{name}_probe", env["dir"], minutes=10))
+    ref_delay = need(found, "ref_delay") - compare
+    fb_delay = need(found, "fb_delay") - compare
+    slews = {f"{label}_fall_ps": (need(found, f"{label}_low") - need(found, f"{label}_high")) * 1e12 for label in ("ref", "fb")}
+
+    # compare at small offsets, then one request on each output
+    waves, slots, stop = loop_stimulus(vdd, period, ref_delay, fb_delay, LOOP_OFFSETS_PS)
+    steps = [f"tran 1p {stop:.5e} 0 5p"]
+    for index, slot in enumerate(slots):
+        if slot["kind"] != "compare":
+            continue
+        begin = slot["compare"] - 0.4e-9
+        end = slot["compare"] + 1.2e-9
+        for node, label in (("refp_n", "ref"), ("fb", "fb")):
+            steps.append(f"meas tran {label}_fall_{index} when v({node})={half} fall=1 from={begin:.5e} to={end:.5e}")
+        for node in ("up", "dn"):
+            steps.append(f"meas tran {node}_rise_{index} when v({node})={half} rise=1 from={begin:.5e} to={end:.5e}")
+            steps.append(f"meas tran {node}_fall_{index} when v({node})={half} fall=1 from={begin:.5e} to={end:.5e}")
+    steps.append(f"wrdata {name}_outputs.txt v(up) v(dn)")
+    found = spice.figures(spice.run(loop_deck(env, band, control, waves, stop, steps, "PFD with loop edges"),
+                                    name, env["dir"], minutes=10))
+    compares = []
+    for index, slot in enumerate(slots):
+        if slot["kind"] == "compare":
+            keys = EDGE_KEYS + ("ref_fall", "fb_fall")
+            compares.append({key: need(found, f"{key}_{index}") for key in keys})
+    offset = loop_offset_ps(compares)
+
+    # calibration width against this period
+    data = spice.read_wrdata(env["dir"] / f"{name}_outputs.txt", ["up", "dn"])
+    widths = []
+    for slot in slots:
+        if slot["kind"] == "compare":
+            continue
+        node = "up" if slot["kind"] == "cal_up" else "dn"
+        found_pulses = pulses(data["time"], data[node], half, slot["start"] + 0.1e-9, slot["start"] + 8 * period - 0.1e-9)
+        if len(found_pulses) != 1:
+            raise MeasurementError(f"{target} MHz {slot['kind']}: {len(found_pulses)} pulses")
+        rise, fall = found_pulses[0]
+        widths.append(((fall - rise) - period) / period * 100.0)
+    return {"offset_ps": offset, "cal_width_error_pct": worst(widths), **slews}
+
+
 def main():
     env = spice.environment()
     print(f"pfd: corner {env['corner']}, {env['vdd']} V, {env['temp']} C", flush=True)
+
+    # compare sweep, calibration and empty window with clean edges
     waves, slots, stop = stimulus(env["vdd"])
     text = spice.run(deck(env, waves, slots, stop), "pfd", env["dir"], minutes=10)
     figures, differences = evaluate(spice.figures(text), slots, env["vdd"])
     for offset in sorted(differences):
         print(f"offset {offset:+5d} ps: up - dn {differences[offset]:+8.2f} ps", flush=True)
+    outputs = spice.read_wrdata(env["dir"] / "pfd_outputs.txt", ["up", "dn", "empty"])
+    figures.update(count_figures(outputs, slots, env["vdd"]))
+
+    # offset and calibration width with the loop's own edges
+    if env["corner"] not in LOOP_BANDS:
+        raise MeasurementError(f"no band table for corner {env['corner']}")
+    offsets = []
+    widths = [figures["cal_width_error_pct"]]
+    for target, (band, control) in sorted(LOOP_BANDS[env["corner"]].items()):
+        print(f"loop edges: {target} MHz, band {band}, ctrl {control} V", flush=True)
+        case = loop_case(env, target, band, control)
+        print(f"loop edges {target} MHz: refp_n fall {case['ref_fall_ps']:.1f} ps, fb fall {case['fb_fall_ps']:.1f} ps, "
+              f"offset {case['offset_ps']:+.2f} ps, calibration width {case['cal_width_error_pct']:+.2f}%", flush=True)
+        offsets.append(case["offset_ps"])
+        widths.append(case["cal_width_error_pct"])
+    figures["offset_loop_ps"] = worst(offsets)
+    figures["cal_width_error_pct"] = worst(widths)
     spice.print_figures(figures)
 
 

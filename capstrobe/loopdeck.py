@@ -1,11 +1,12 @@
 """Closed-loop deck of the transistor MDLL."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from capstrobe import spice
 
 F_REF = 100e6
-PROBES = ("ref", "xdut.refp_n", "xdut.x4", "xdut.sel", "xdut.x0", "clk", "up", "dn", "xdut.ctrl", "xdut.pump")
+PROBES = ("ref", "xdut.refp_n", "xdut.x4", "xdut.sel", "xdut.x0", "clk", "up", "dn", "xdut.ctrl", "xdut.pump",
+          "late", "early")
 
 
 @dataclass
@@ -17,11 +18,11 @@ class LoopStart:
     ctrl: float = 0.85
     cycles: int = 100
     step_cycle: int = 40
-    step: float = 50e-12
-    first_edge: float = 0.5e-9
+    step: float = 200e-12
+    close: float = 0.3e-9
+    first_edge: float = 3e-9
     edge: float = 50e-12
     max_step: float = 20e-12
-    behavioural: tuple = field(default_factory=tuple)
 
 
 def reference_pwl(start, vdd):
@@ -35,38 +36,19 @@ def reference_pwl(start, vdd):
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
-def model(block, behavioural):
-    """Subcircuit name of a block, or of its bring-up stand-in."""
-    return block + "_behav" if block in behavioural else block
-
-
-def top_level(env, behavioural):
-    """mdll.sp, or a bring-up copy in the run folder with some blocks behavioural."""
-    source = spice.ROOT / "circuits" / "mdll.sp"
-    if not behavioural:
-        return source
-    lines = []
-    for line in source.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] in behavioural:
-            line = line[: -len(words[-1])] + model(words[-1], behavioural)
-        lines.append(line)
-    copy = env["dir"] / "mdll_bringup.sp"
-    copy.write_text("\n".join(lines) + "\n")
-    return copy
-
-
 def deck(env, start):
-    """The loop deck: mdll at N, band and trim, ring stopped in its window, ctrl and Cp preset."""
+    """The loop deck: mdll at N, band and trim, ctrl and Cp preset, started from closure.
+
+    At the operating point win_rst holds the window latch clear and the ring runs free. close then
+    stops the ring in its window, and the first reference edge restarts it in phase.
+    """
     vdd = env["vdd"]
     n_code = spice.bits(start.n % 8, 3)
     band = spice.bits(start.band, 4)
     trim = spice.bits(start.trim, 5)
     stop = start.first_edge + start.cycles / F_REF + 0.5e-9
     lines = [f"* capstrobe closed loop, N = {start.n}", spice.preamble(env).rstrip(),
-             f".include {top_level(env, start.behavioural)}"]
-    if start.behavioural:
-        lines.append(f".include {spice.ROOT / 'benches' / 'behavioural' / 'blocks.sp'}")
+             f".include {spice.ROOT / 'circuits' / 'mdll.sp'}"]
     lines += [
         "vdd vdd 0 {vdd}",
         "",
@@ -79,28 +61,39 @@ def deck(env, start):
     static = {f"n{index}": bit for index, bit in enumerate(n_code)}
     static |= {f"band{index}": bit for index, bit in enumerate(band)}
     static |= {f"trim{index}": bit for index, bit in enumerate(trim)}
-    static |= {"hold": 0, "cal_pulse": 0, "inj_en": 1}
+    static |= {"hold": 0, "cal_up": 0, "cal_dn": 0, "inj_en": 1}
     for name, bit in static.items():
         lines.append(f"v{name} {name}src 0 {vdd if bit else 0:g}")
         lines.append(f"r{name} {name}src {name} 1k")
+
+    # Closure as the sequencer drives it
     release = start.first_edge + 0.7e-9
+    ramp = 50e-12
     lines += [
+        "",
+        "* closure: win_rst lifts after close rises, close drops after the restart",
+        f"vwin_rst win_rstsrc 0 pwl(0 {vdd:g} {start.close + 0.2e-9:.4e} {vdd:g} "
+        f"{start.close + 0.2e-9 + ramp:.4e} 0)",
+        "rwin_rst win_rstsrc win_rst 1k",
+        f"vclose closesrc 0 pwl(0 0 {start.close:.4e} 0 {start.close + ramp:.4e} {vdd:g} "
+        f"{release:.4e} {vdd:g} {release + ramp:.4e} 0)",
+        "rclose closesrc close 1k",
         "",
         "* counter reset and detector off until the restart edge has passed",
         "* The restart edge has no ring edge to pair with, so the detector must not see it.",
-        f"vrst rst_nsrc 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd:g})",
+        f"vrst rst_nsrc 0 pwl(0 0 {release:.4e} 0 {release + ramp:.4e} {vdd:g})",
         "rrst rst_nsrc rst_n 1k",
-        f"vloop_en loop_ensrc 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd:g})",
+        f"vloop_en loop_ensrc 0 pwl(0 0 {release:.4e} 0 {release + ramp:.4e} {vdd:g})",
         "rloop_en loop_ensrc loop_en 1k",
         "",
         "xdut ref n0 n1 n2 band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4",
-        "+ hold cal_pulse loop_en inj_en rst_n clk clk_div s0 s1 s2 up dn vdd 0 mdll",
+        "+ hold cal_up cal_dn loop_en inj_en win_rst close rst_n clk clk_div g0 g1 g2 g3",
+        "+ late early up dn vdd 0 mdll",
         "cload clk 0 0.3p",
         "",
-        "* ring stopped in its window, ctrl and Cp preset",
-        f".ic v(xdut.ctrl)={start.ctrl:.5f} v(xdut.pump)={start.ctrl:.5f} v(xdut.sel)={vdd:g}",
-        f"+ v(xdut.x0)=0 v(xdut.x1)={vdd:g} v(xdut.x2)=0 v(xdut.x3)={vdd:g} v(xdut.x4)=0",
-        "+ " + ("" if "ring" in start.behavioural else "v(xdut.xring.xmux.ramp)=0"),
+        "* ctrl and Cp preset, ring nodes kicked off the free ring's balance point",
+        f".ic v(xdut.ctrl)={start.ctrl:.5f} v(xdut.pump)={start.ctrl:.5f}",
+        f"+ v(xdut.x0)=0 v(xdut.x1)={vdd:g} v(xdut.x2)=0 v(xdut.x3)={vdd:g} v(xdut.x4)={vdd:g}",
         ".options method=trap",
         f".tran 5p {stop:.5e} 0 {start.max_step:.3e}",
     ]

@@ -172,15 +172,11 @@ def synthetic_run(vdd=1.8, reset_ps=140.0, skip=None):
             edges = pulses(slot["offset"], reset_ps=reset_ps, start=slot["compare"] + 150e-12)
             for key, value in edges.items():
                 found[f"{key}_{index}"] = value
+            found[f"up_quiet_{index}"] = 0.0
+            found[f"dn_quiet_{index}"] = 0.0
         if kind == "hold":
             found[f"up_peak_{index}"] = 0.01
-        if kind in ("hold", "cal"):
             found[f"dn_peak_{index}"] = 0.02
-        if kind == "cal":
-            found[f"up_rise_{index}"] = slot["compare"] + 100e-12
-            found[f"up_fall_{index}"] = slot["compare"] + 100e-12 + pfd.CAL_WIDTH - 20e-12
-        found[f"up_quiet_{index}"] = 0.0
-        found[f"dn_quiet_{index}"] = 0.0
     found["supply_avg"] = -25e-6
     if skip:
         del found[skip]
@@ -197,10 +193,8 @@ def test_evaluate_gives_the_known_figures():
     assert figures["offset_ps"] == pytest.approx(0.0, abs=1e-6)
     assert figures["latency_ps"] == pytest.approx(150.0, abs=1e-6)
     assert figures["power_uw"] == pytest.approx(45.0, abs=1e-6)
-    assert figures["cal_width_error_ps"] == pytest.approx(-20.0, abs=1e-6)
     assert figures["stray_pulses"] == 0
     assert figures["held_peak_mv"] == pytest.approx(20.0)
-    assert figures["cal_dn_peak_mv"] == pytest.approx(20.0)
     assert differences[pfd.RECOVER_OFFSET_PS] == pytest.approx(pfd.RECOVER_OFFSET_PS, abs=1e-6)
 
 
@@ -209,6 +203,10 @@ def test_evaluate_counts_stray_pulses():
     found["dn_quiet_3"] = 1.7
     figures, _ = pfd.evaluate(found, slots, 1.8)
     assert figures["stray_pulses"] == 1
+    hold = next(index for index, slot in enumerate(slots) if slot["kind"] == "hold")
+    found[f"up_peak_{hold}"] = 1.7
+    figures, _ = pfd.evaluate(found, slots, 1.8)
+    assert figures["stray_pulses"] == 2
 
 
 @pytest.mark.parametrize("name", ["up_fall_0", "supply_avg", "dn_quiet_2", "up_peak_20"])
@@ -234,3 +232,136 @@ def test_stimulus_moves_only_the_compare_edge():
             shifted += 1
     offsets = [slot["offset"] for slot in slots if slot["offset"]]
     assert shifted == len(offsets)
+
+
+def test_stimulus_opens_each_window_after_fb_rises():
+    waves, slots, _ = pfd.stimulus(1.8)
+    rises = [time for (time, value), (_, following) in zip(waves["sel"][:-1], waves["sel"][1:])
+             if value == 0.0 and following == 1.8]
+    fb_rises = np.array([time for (time, value), (_, following) in zip(waves["fb"][:-1], waves["fb"][1:])
+                         if value == 0.0 and following == 1.8])
+    assert rises
+    for rise in rises:
+        lead = rise - fb_rises[fb_rises <= rise].max()
+        assert lead == pytest.approx(pfd.SEL_OPEN, abs=1e-15)
+
+
+# pulse counts
+
+def square(edges, stop=20e-9, vdd=1.8, step=1e-12):
+    """A sampled waveform high between each (rise, fall) pair, with 1 ps ramps."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for rise, fall in edges:
+        value[(time >= rise) & (time < fall)] = vdd
+    return time, value
+
+
+def test_pulses_finds_each_pulse_with_its_width():
+    time, value = square([(2e-9, 3.25e-9), (6e-9, 6.5e-9)])
+    found = pfd.pulses(time, value, 0.9, 1e-9, 10e-9)
+    assert len(found) == 2
+    assert found[0][1] - found[0][0] == pytest.approx(1.25e-9, abs=2e-12)
+    assert found[1][0] == pytest.approx(6e-9, abs=2e-12)
+
+
+def test_pulses_refuses_a_signal_high_at_an_end():
+    time, value = square([(2e-9, 12e-9)])
+    with pytest.raises(pfd.MeasurementError):
+        pfd.pulses(time, value, 0.9, 1e-9, 10e-9)
+    with pytest.raises(pfd.MeasurementError):
+        pfd.pulses(time, value, 0.9, 25e-9, 30e-9)
+
+
+def synthetic_outputs(vdd=1.8, cal_widths=(1.25e-9, 1.25e-9), extra=None, empty_width=0.5e-9):
+    """Written outputs of an ideal detector for the calibration and empty-window slots."""
+    _, slots, stop = pfd.stimulus(vdd)
+    edges = {"up": [], "dn": [], "empty": []}
+    for slot in slots:
+        if slot["kind"] == "cal_up":
+            edges["up"].append((slot["first_fall"] + 300e-12, slot["first_fall"] + 300e-12 + cal_widths[0]))
+        if slot["kind"] == "cal_dn":
+            edges["dn"].append((slot["first_fall"] + 300e-12, slot["first_fall"] + 300e-12 + cal_widths[1]))
+        if slot["kind"] == "empty":
+            edges["dn"].append((slot["compare"] + 200e-12, slot["release"] + 0.8e-9))
+            edges["empty"].append((slot["release"] + 0.1e-9, slot["release"] + 0.1e-9 + empty_width))
+    if extra:
+        node, time = extra
+        edges[node].append((time, time + 100e-12))
+    time = np.arange(0.0, stop, 2e-12)
+    waves = {"time": time}
+    for node, pairs in edges.items():
+        value = np.zeros_like(time)
+        for rise, fall in pairs:
+            value[(time >= rise) & (time < fall)] = vdd
+        waves[node] = value
+    return waves, slots
+
+
+def test_count_figures_give_the_known_values():
+    waves, slots = synthetic_outputs(cal_widths=(1.25e-9 * 1.02, 1.25e-9 * 0.97), empty_width=0.5e-9)
+    figures = pfd.count_figures(waves, slots, 1.8)
+    assert figures["cal_pulses_min"] == 1
+    assert figures["cal_pulses_max"] == 1
+    assert figures["cal_width_error_pct"] == pytest.approx(-3.0, abs=0.2)
+    assert figures["cal_up_latency_ps"] == pytest.approx(300.0, abs=3)
+    assert figures["empty_width_ns"] == pytest.approx(0.5, abs=0.005)
+    assert figures["release_clear_ns"] == pytest.approx(0.8, abs=0.005)
+    assert figures["cal_stray"] == 0
+    assert figures["empty_stray"] == 0
+
+
+def test_count_figures_pick_the_worst_width_in_either_order():
+    waves, slots = synthetic_outputs(cal_widths=(1.25e-9 * 0.97, 1.25e-9 * 1.02))
+    assert pfd.count_figures(waves, slots, 1.8)["cal_width_error_pct"] == pytest.approx(-3.0, abs=0.2)
+
+
+def test_count_figures_count_a_second_pulse_and_stray_ones():
+    _, slots = synthetic_outputs()
+    cal_up = next(slot for slot in slots if slot["kind"] == "cal_up")
+    waves, slots = synthetic_outputs(extra=("up", cal_up["start"] + 7 * pfd.RING))
+    assert pfd.count_figures(waves, slots, 1.8)["cal_pulses_max"] == 2
+    waves, slots = synthetic_outputs(extra=("dn", cal_up["start"] + 7 * pfd.RING))
+    assert pfd.count_figures(waves, slots, 1.8)["cal_stray"] == 1
+    waves, slots = synthetic_outputs(extra=("empty", slots[0]["start"] + 1e-9))
+    assert pfd.count_figures(waves, slots, 1.8)["empty_stray"] == 1
+
+
+def test_count_figures_fail_without_a_calibration_pulse():
+    waves, slots = synthetic_outputs()
+    waves["up"] = np.zeros_like(waves["up"])
+    with pytest.raises(pfd.MeasurementError):
+        pfd.count_figures(waves, slots, 1.8)
+
+
+# offset with loop-like edges
+
+def loop_slot(offset_ps, detector_ps=0.0, start=20e-9):
+    """Edges of a detector that sees fb late by detector_ps beyond the input offset."""
+    edges = pulses(offset_ps + detector_ps, start=start + 200e-12)
+    edges["ref_fall"] = start
+    edges["fb_fall"] = start + offset_ps * 1e-12
+    return edges
+
+
+def test_loop_offset_is_the_width_difference_beyond_the_inputs():
+    slots = [loop_slot(offset, detector_ps=7.0) for offset in (-20, 0, 20)]
+    assert pfd.loop_offset_ps(slots) == pytest.approx(7.0, abs=1e-6)
+    slots = [loop_slot(offset, detector_ps=-4.0) for offset in (-20, 0, 20)]
+    assert pfd.loop_offset_ps(slots) == pytest.approx(-4.0, abs=1e-6)
+
+
+def test_loop_offset_fails_on_a_missing_input_edge():
+    slot = loop_slot(0)
+    del slot["fb_fall"]
+    with pytest.raises(pfd.MeasurementError):
+        pfd.loop_offset_ps([slot])
+    with pytest.raises(pfd.MeasurementError):
+        pfd.loop_offset_ps([])
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert pfd.worst([2.0, -5.0, 4.0]) == -5.0
+    assert pfd.worst([-5.0, 6.0]) == 6.0
+    with pytest.raises(pfd.MeasurementError):
+        pfd.worst([])
