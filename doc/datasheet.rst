@@ -24,15 +24,23 @@ reference edge, once UP and DN have opened, the SHARE switch spreads that charge
 the control capacitor Cc. ctrl therefore moves by one small step a reference cycle, with no
 pump ripple. A higher ctrl makes the ring faster.
 
+A window that closes with DN set and no reference edge seen is empty. The PFD then raises
+its ``empty`` pulse and resets at the release, the loop filter restores Cp from a buffered
+copy of ctrl, and no SHARE follows. A missing reference edge therefore leaves ctrl where it
+was.
+
 The loop gain of one compare is
 
     K = g * I_cp / (f_ref * (Cp + Cc))
 
 where g is the ring's relative gain (df/dV)/f at the lock point. The pump trim sets I_cp to
-bring K to 0.30, which gives a bandwidth of about 6.5 MHz.
+bring K to 0.30, which gives a bandwidth of about 6.1 MHz.
 
 Ports
 -----
+
+The analog loop is the subcircuit ``mdll`` in ``circuits/mdll.sp``. Its control inputs are
+1.8 V logic levels driven by the logic described in the next section.
 
 .. list-table:: mdll ports
    :header-rows: 1
@@ -45,40 +53,400 @@ Ports
      - 100 MHz reference, 50% duty
    * - n0, n1, n2
      - in
-     - N: binary 4 to 7, 0 selects 8
+     - N, with n2 the most significant bit: 100 to 111 select 4 to 7, and 000 selects 8
    * - band0 to band3
      - in
-     - Band code, a higher code adds capacitance and lowers the frequency
+     - Band code, band0 the least significant bit. A higher code adds capacitance and
+       lowers the frequency.
    * - trim0 to trim4
      - in
-     - Pump current in units of about 4 uA, codes 8 to 31
+     - Pump current in units of about 2.8 uA (tt, 27 °C), trim0 the least significant bit.
+       The unit falls with temperature to cancel the ring's rising gain. The logic uses codes
+       8 to 31 in its search.
    * - hold
      - in
-     - Ties ctrl to the window's low end and Cp to ctrl
-   * - cal_pulse
+     - High ties ctrl to vcal_mid (the control window's middle, 0.85 V at 1.8 V) and Cp to
+       ctrl
+   * - cal_up, cal_dn
      - in
-     - Calibration pump pulse, passed to UP
+     - Calibration requests, taken only while loop_en is low. Each rising edge gives exactly
+       one UP (DN) pump pulse one ring period wide, from the next fb fall to the following
+       one. Hold the request high for at least two ring periods.
    * - loop_en
      - in
-     - Enables the PFD
+     - Enables the PFD compare. While it is low the PFD is held reset and only calibration
+       pulses reach the pump.
    * - inj_en
      - in
-     - Enables the window, and so injection
+     - Enables ``arm``, and so the window and injection
+   * - win_rst
+     - in
+     - High clears the window latch and keeps it clear, so the ring runs free without
+       injection
+   * - close
+     - in
+     - A rising edge sets the window latch and stops the release timer, so the ring stops
+       with x0 low at its next pass. The next rising reference edge injects and restarts the
+       ring, after which the latch works normally even if close stays high. close acts
+       again only after it has been low. Without a reference edge within about one reference
+       period (8 to 15 ns), the hold ends and the ring runs free.
    * - rst_n
      - in
-     - Resets the select counter
+     - Low resets the select counter, including its Gray count
    * - clk
      - out
      - Output clock into the 0.3 pF clock tree
-   * - clk_div, s0 to s2
+   * - clk_div
      - out
-     - Ring divided by N, and the counter state in Gray code
+     - Ring divided by N, rising on the window's edge
+   * - g0 to g3
+     - out
+     - 16-state Gray count of ring cycles, g0 the least significant bit. Exactly one bit
+       changes each ring cycle, so the logic samples all four at the reference edge.
+   * - late, early
+     - out
+     - Lock sampler flags. late is set when UP is still high a fixed delay after the compare
+       (the ring is late), early when DN is. Each flag holds until the next compare and
+       marks a compare error above about 50 ps (30 to 80 ps at every corner).
    * - up, dn
      - out
-     - PFD outputs, for the calibration and lock logic
+     - PFD outputs. The logic does not use them.
    * - vdd, vss
      - supply
      - 1.8 V ± 5%
+
+Logic
+-----
+
+The logic top level is ``capstrobe_top`` in ``rtl/``. It runs the start-up sequence, detects
+lock and loss of reference, and contains the register block. It has three clocks. clk_ref
+is the 100 MHz reference, clk_div is the ring divided by N from the select counter, and pclk
+is the bus clock of the register block. Signals cross between the domains through two-flop
+synchronisers.
+
+reset_n is asynchronous and active low. Each clock domain leaves reset on its own second
+clock edge after reset_n rises. Note that clk_div only starts once the sequencer has released
+the select counter on the first reference edge, so the clk_div domain leaves reset a few
+reference cycles after the others. Loss of reference is detected in the clk_div domain,
+because clk_ref stops with the reference, and the ``locked`` and ``ref_lost`` pins are driven
+from that domain.
+
+.. list-table:: capstrobe_top ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - reset_n
+     - in
+     - Asynchronous reset, active low
+   * - clk_ref
+     - in
+     - 100 MHz reference
+   * - clk_div
+     - in
+     - From mdll clk_div
+   * - gray[3:0]
+     - in
+     - From mdll g3 to g0, sampled on clk_ref
+   * - late, early
+     - in
+     - From the mdll, synchronised to clk_ref
+   * - n[2:0]
+     - out
+     - To mdll n2 to n0. Holds 000 (N = 8) until closure, then the configured N.
+   * - band[3:0]
+     - out
+     - To mdll band3 to band0
+   * - trim[4:0]
+     - out
+     - To mdll trim4 to trim0
+   * - hold, cal_up, cal_dn
+     - out
+     - To the mdll pins of the same names
+   * - loop_en, inj_en
+     - out
+     - To the mdll, forced low while ref_lost is high
+   * - win_rst, close
+     - out
+     - To the mdll, driven on the falling edge of clk_ref
+   * - rst_n
+     - out
+     - Select counter reset, to mdll rst_n
+   * - locked
+     - out
+     - High while locked, driven from the clk_div domain and low while ref_lost is high
+   * - ref_lost
+     - out
+     - High from loss of reference until the sequence has restarted, driven from the
+       clk_div domain
+   * - pclk
+     - in
+     - APB clock
+   * - psel, penable, pwrite
+     - in
+     - APB control. A write takes place when all three are high.
+   * - paddr[7:0]
+     - in
+     - Byte address
+   * - pwdata[31:0]
+     - in
+     - Write data
+   * - prdata[31:0]
+     - out
+     - Read data, 0 while psel is low or at an unused address
+   * - pready
+     - out
+     - Always high, so every access ends without wait states
+   * - pslverr
+     - out
+     - High during a CTRL write whose N lies outside 4 to 8
+
+Registers
+---------
+
+The register block runs on pclk and answers while clk_ref is stopped. Status reaches it
+through synchronisers, so it lags the logic by a few pclk cycles and reads 0 while reset_n is
+low. A multi-bit status field is taken only when two successive samples agree, so you never
+read a value caught while it changed. Bits not listed read 0 and ignore writes.
+
+.. list-table:: Register map
+   :header-rows: 1
+
+   * - Register
+     - Address
+     - Bits
+     - Field
+     - Access
+     - Reset
+     - Meaning
+   * - CTRL
+     - 0x00
+     - 0
+     - enable
+     - RW
+     - 1
+     - Runs the sequence. 0 stops it in OFF.
+   * -
+     -
+     - 7:4
+     - n
+     - RW
+     - 8
+     - N, 4 to 8
+   * -
+     -
+     - 9
+     - band_override
+     - RW
+     - 0
+     - Skips the band search and uses the BAND value
+   * -
+     -
+     - 10
+     - trim_override
+     - RW
+     - 0
+     - Uses the TRIM value as the pump trim
+   * - STATUS
+     - 0x04
+     - 0
+     - locked
+     - RO
+     - 0
+     - The locked pin, synchronised to pclk
+   * -
+     -
+     - 1
+     - lock_lost
+     - W1C
+     - 0
+     - Lock was lost
+   * -
+     -
+     - 2
+     - ref_lost
+     - W1C
+     - 0
+     - The reference was lost
+   * -
+     -
+     - 3
+     - cal_fail
+     - W1C
+     - 0
+     - Band search or gain calibration failed
+   * -
+     -
+     - 4
+     - bad_config
+     - W1C
+     - 0
+     - A CTRL write was refused
+   * -
+     -
+     - 11:8
+     - state
+     - RO
+     - 0
+     - Sequencer state, as numbered in the sequence table
+   * - BAND
+     - 0x08
+     - 3:0
+     - band
+     - RW
+     - 8
+     - Written value is the override band. Reads the override band while band_override is
+       set, otherwise the band in use.
+   * - TRIM
+     - 0x0C
+     - 4:0
+     - trim
+     - RW
+     - 16
+     - Written value is the override trim. Reads the override trim while trim_override is
+       set, otherwise the trim in use.
+   * - COUNT
+     - 0x10
+     - 11:0
+     - count
+     - RO
+     - 0
+     - Change in the ring count made by the calibration pulse (256·K at trim 16), 0 after a
+       failed calibration and limited to 4095
+
+The reset values of BAND and TRIM are those of the written override values. With the
+overrides off, both registers read 0 in reset and then the codes in use, which are 8 and 16
+at the start of the sequence.
+
+Every accepted write to CTRL, BAND or TRIM restarts the sequence, which takes the
+configuration at that moment. To run with a fixed band, write BAND first and then CTRL with
+band_override set. The last write decides.
+
+A CTRL write with N outside 4 to 8 changes nothing, answers with pslverr and sets
+STATUS.bad_config. The sticky flags in STATUS are cleared by writing 1 to them. A flag that
+is set again in the same pclk cycle stays set, and ref_lost cannot be cleared while the
+ref_lost pin is high.
+
+Start-up sequence
+-----------------
+
+CTRL resets with enable set and N = 8, so the sequence starts by itself once reset_n rises.
+The times below are in reference cycles (10 ns). Band search and gain calibration count ring
+cycles with the select counter at N = 8, and the N set in CTRL reaches the counter only at
+closure. In each reference cycle the logic takes the ring cycles modulo 16 from the Gray
+count and picks the multiple of 16 from the clk_div edges.
+
+.. list-table:: Sequence
+   :header-rows: 1
+
+   * - State
+     - Action
+     - Reference cycles
+   * - 1 BIAS
+     - hold and win_rst are high, loop_en and inj_en low, band 8, trim 16 and N = 8. The
+       select counter's reset is released on the first edge. The bias and ctrl settle with
+       the ring free.
+     - 100
+   * - 2 SEARCH
+     - Binary search for the band, starting at 8 with ctrl held at vcal_mid. Each trial waits
+       4 cycles for the count to settle and then counts ring cycles for the rest of its 68
+       cycles. A band whose count reaches 64·N is fast and keeps its bit, because a higher
+       code runs slower. Band 0 is counted in a fifth trial only when every earlier trial was
+       slow. The search then picks the slowest fast band or the next slower band, whichever
+       count lies nearer 64·N, and releases hold. With band_override the search is skipped
+       and the band is taken from BAND.
+     - 273, or 341 with band 0
+   * - 3 GAIN_FIRST
+     - hold is low and trim is 16. Waits 4 cycles, then counts ring cycles over 256.
+     - 260
+   * - 4 GAIN_PULSE
+     - cal_up is high for one cycle, which gives one UP pulse one ring period wide. The
+       state waits for the SHARE that follows.
+     - 4
+   * - 5 GAIN_SECOND
+     - Counts again as in GAIN_FIRST. The difference of the two counts is COUNT, which is
+       256·K at trim 16 (about 77 at K = 0.30).
+     - 260
+   * - 6 TRIM
+     - Picks the trim code from 8 to 31 whose K (COUNT × code / 16 / 256) lies nearest 0.30,
+       or the TRIM value with trim_override. It then finds the number of preset pulses (0 to
+       15) at that code that brings the second count nearest 256·N.
+     - 50
+   * - 7 PRESET
+     - Gives the preset pulses on cal_up (ring slow) or cal_dn (ring fast), each one cycle
+       high and one every two cycles, then waits 3 cycles for the last SHARE. It ends by
+       asserting the select counter reset and setting n to the configured N.
+     - 4 with no pulse, 2p + 3 with p pulses
+   * - 8 CLOSE
+     - close rises and win_rst falls on the falling reference edge, so the ring stops in its
+       window. The next rising reference edge, 5 ns later, injects and restarts the ring.
+       That edge also releases the counter reset and raises inj_en. close falls on the
+       following falling edge.
+     - 1
+   * - 9 SETTLE
+     - Injection runs with loop_en low. The first frame after the counter reset is longer
+       than N at N = 4 to 7, so the first windows open late and take the reference on its
+       level. The compare waits until the frames are back in step.
+     - 8
+   * - 10 TRACK
+     - loop_en is high and the loop runs. locked is set after 64 clean cycles in a row.
+       Without lock within 1024 cycles the loop is opened and the sequence restarts at BIAS.
+     - 64 or more
+   * - 11 FAIL
+     - The search found no band, or the calibration pulse moved the count by less than 8.
+       hold stays high and the loop open until the next restart.
+     -
+   * - 0 OFF
+     - Entered when CTRL.enable is 0. The select counter is held in reset, hold and win_rst
+       are high, and loop_en and inj_en are low.
+     -
+
+A start that locks at the first attempt takes 1024 to 1121 reference cycles plus a few cycles
+of synchroniser delay, which is about 10.2 to 11.2 µs. With band_override set it takes 751 to
+780 cycles.
+
+The search fails, and sets STATUS.cal_fail, when even band 0 is too slow or even band 15 is
+too fast at vcal_mid. Calibration fails when the second count exceeds the first by less than
+8. After a failed search BAND reads the last band tried, and after a failed calibration
+COUNT reads 0.
+
+The edge mux ends its closure hold 8 to 15 ns after close rises, so the restart edge 5 ns
+after close falls inside it. If the reference stops during CLOSE, clk_div stays
+stopped with the counter in reset and the watchdog cannot see the loss. The counter reset is
+therefore released after 64 pclk cycles in CLOSE.
+
+Lock and loss of lock
+---------------------
+
+A reference cycle is clean when neither late nor early is set and the ring made exactly N
+cycles in it. The lock detector runs only in TRACK. locked is set after 64 clean cycles in a
+row and reaches the pin a few clk_div cycles later. Once locked, flagged cycles are counted,
+and 16 clean cycles in a row clear the count. The fourth flagged cycle clears locked, sets
+STATUS.lock_lost and restarts the sequence at BIAS with the configuration in force.
+
+Loss of reference
+-----------------
+
+A watchdog in the clk_div domain watches a Gray count of reference edges. ref_lost rises when
+that count has not moved for 3 clk_div cycles once injection is on, or for 5 clk_div cycles
+before that. While ref_lost is high, loop_en and inj_en are
+forced low and the locked pin is low. With no reference there is no SHARE either, so the ring
+runs free at the frequency that Cc holds.
+
+When the reference returns, the sequence restarts at BIAS and takes the register
+configuration again. ref_lost falls once the restart has been acknowledged in the clk_div
+domain. STATUS.ref_lost stays set until you clear it.
+
+Restarts
+--------
+
+The sequence restarts at BIAS after an accepted write to CTRL, BAND or TRIM, after loss of
+lock, after the return of the reference and after a TRACK time-out. Each restart first sets
+band 8, trim 16 and N = 8, raises hold, and turns the loop and injection off. A write that
+clears CTRL.enable sends the sequence to OFF instead. The configuration is taken from the
+registers at a register write or at the return of the reference, and is kept at loss of lock
+and at a time-out.
 
 Characteristics
 ---------------
