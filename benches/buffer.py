@@ -18,7 +18,7 @@ SEARCH_STEP_PS = 20.0
 STEPS_PER_CYCLE = 50
 STOP_MARGIN = 1.3
 STEP_MARGIN = 1.5
-CTRL_STEPS = 4
+CTRL_STEPS = 6
 CTRL_TOLERANCE = 0.005
 
 # final run
@@ -58,7 +58,7 @@ vring vdd_ring 0 {vdd}
 vbuffer vdd_buffer 0 {vdd}
 vload vdd_load 0 {vdd}
 
-* ring free-running: arm, ref and close held low and win_rst high through a driver's resistance
+* ring free-running, arm, ref and close held low and win_rst high through a driver's resistance
 vref ref_source 0 0
 rref ref_source ref 100
 varm arm_source 0 0
@@ -74,18 +74,16 @@ vctrl ctrl_source 0 {ctrl:.6f}
 rctrl ctrl_source ctrl 10
 cctrl ctrl 0 0.6p
 
-xring ref arm arm arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd_ring 0 ring
+xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd_ring 0 ring
 xbuffer x2 out vdd_buffer 0 clock_buffer
 
 * clock tree and the ring's other next stages
 ctree out 0 {LOAD_PF}p
 {loads}
 
-* kick the ring off its metastable point, with the window latch clear
-* A latch that comes up set holds x0 low while arm is low, and some mismatch
-* samples stall there. This bench judges the buffer, so it starts the ring as
-* the loop leaves it after a window.
-.ic v(x1)=0 v(sel)=0
+* kick the ring off its metastable point
+* The window latch may power up set and stall the ring, so win_rst holds it clear.
+.ic v(x1)=0
 
 {spice.control(f'''
 tran {step_ps / 4:.4g}p {stop_ns:.6g}n 0 {step_ps:.4g}p

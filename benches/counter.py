@@ -5,11 +5,11 @@ import sys
 
 import numpy as np
 
-from capstrobe import edgemux, spice
+from capstrobe import counter, edgemux, ring, spice
 from capstrobe.edges import MeasurementError, crossings
 
-# Clock at or above each corner's top band rate, 1.75 GHz at ff
-CLOCK_HZ = {"tt": 1.4e9, "ss": 1.0e9, "ff": 1.75e9}
+# Clock margin over the ring's top rate at the run's own corner, temperature and supply
+CLOCK_MARGIN = 1.1
 EDGE = 60e-12
 STEPS_PER_CYCLE = 60
 
@@ -24,7 +24,8 @@ FRAMES_AGAIN = 2
 POWER_HZ = 800e6
 POWER_CYCLES = 24
 
-OUTPUTS = ("s0", "s1", "s2", "arm", "clk_div")
+GRAY = ("g0", "g1", "g2", "g3")
+OUTPUTS = GRAY + ("arm", "clk_div")
 LOAD_N = "sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 LOAD_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 
@@ -122,7 +123,7 @@ def circuit(env):
         "vinj inj_source 0 dc 0",
         "rinj inj_source inj_en 1k",
         "",
-        "xcounter clk n0 n1 n2 inj_en rst_n arm clk_div s0 s1 s2 vdd 0 select_counter",
+        "xcounter clk n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd 0 select_counter",
         "",
         "* next stages: window set gate on arm, logic inputs on the rest",
     ]
@@ -147,8 +148,14 @@ def deck(env, frequency):
     return text + spice.control(body) + ".end\n", segments, power_span
 
 
+def top_rate(env):
+    """Free-running ring frequency in band 0 at the control window's top, at the run's own conditions."""
+    frequency, _ = ring.band_curves(env, env["dir"], [0], [ring.WINDOW[1]], name="ring_top")
+    return float(frequency[0, 0])
+
+
 def check_run(wave, n, begin, end, frequency, vdd):
-    """Errors in one setting's span: wrong or mid-rail outputs a cycle, and arm falling late."""
+    """Errors in one setting's span: wrong or mid-rail outputs, wrong Gray steps, and arm falling late."""
     time = wave["time"]
     period = 1 / frequency
     edges = crossings(time, wave["clk"], vdd / 2, "rising")
@@ -162,15 +169,22 @@ def check_run(wave, n, begin, end, frequency, vdd):
     reset_n = [edgemux.logic_level(level, vdd) for level in np.interp(edges, time, wave["rst_n"])]
     inject = [edgemux.logic_level(level, vdd) for level in np.interp(edges, time, wave["inj_en"])]
     expected = np.array(edgemux.expected_counter(n, reset_n, inject))
+    codes = counter.expected_gray(reset_n)
 
     # Sample each output just before the next edge
     at = edges + 0.9 * period
     bits = {node: edgemux.sample_bits(time, wave[node], at, vdd) for node in OUTPUTS}
-    state = bits["s0"] + 2 * bits["s1"] + 4 * bits["s2"]
-    unknown = (bits["s0"] < 0) | (bits["s1"] < 0) | (bits["s2"] < 0)
-    errors = int(np.count_nonzero(unknown | (state != expected[:, 0])))
-    errors += int(np.count_nonzero(bits["arm"] != expected[:, 1]))
-    errors += int(np.count_nonzero(bits["clk_div"] != expected[:, 2]))
+    state = sum(bits[node] << index for index, node in enumerate(GRAY))
+    unknown = np.any([bits[node] < 0 for node in GRAY], axis=0)
+    errors = {
+        "gray": int(np.count_nonzero(unknown | (state != np.array(codes)))),
+        "arm": int(np.count_nonzero(bits["arm"] != expected[:, 1])),
+        "clk_div": int(np.count_nonzero(bits["clk_div"] != expected[:, 2])),
+    }
+
+    # Every Gray bit crossing between two edges, so a glitch or a two-bit step counts
+    changes = counter.bit_changes(time, [wave[node] for node in GRAY], edges, vdd)
+    errors["gray_step"] = counter.step_errors(codes, changes, reset_n)
 
     # arm must fall within 0.4 of a period of the window's edge
     arm_falls = crossings(time, wave["arm"], vdd / 2, "falling")
@@ -178,17 +192,24 @@ def check_run(wave, n, begin, end, frequency, vdd):
     if window_edges.size == 0:
         raise MeasurementError(f"setting {n}: no window edge in the run")
     delays = edgemux.edge_delays(window_edges, arm_falls, period)
-    errors += window_edges.size - delays.size
-    errors += int(np.count_nonzero(delays > 0.4 * period))
+    errors["arm_late"] = window_edges.size - delays.size + int(np.count_nonzero(delays > 0.4 * period))
     return errors, delays
 
 
 def main():
     env = spice.environment()
     vdd = env["vdd"]
-    frequency = CLOCK_HZ.get(env["corner"], max(CLOCK_HZ.values()))
-    print(f"counter bench: settings {SETTINGS} at {frequency / 1e9:.2f} GHz, {env['corner']}, "
-          f"{vdd} V, {env['temp']} C", flush=True)
+    print(f"counter bench: {env['corner']}, {vdd} V, {env['temp']} C", flush=True)
+
+    # measure the ring's top rate, then clock the counter above it
+    try:
+        top = top_rate(env)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"counter bench failed: ring top rate: {error}", file=sys.stderr)
+        return 1
+    frequency = CLOCK_MARGIN * top
+    print(f"counter bench: ring top {top / 1e9:.3f} GHz, settings {SETTINGS} clocked at "
+          f"{frequency / 1e9:.3f} GHz", flush=True)
 
     # simulate every setting, then the power point
     text, segments, power_span = deck(env, frequency)
@@ -200,15 +221,17 @@ def main():
         return 1
 
     # compare every cycle with the expected sequence
-    errors, worst_arm = 0, 0.0
+    errors, gray_steps, worst_arm = 0, 0, 0.0
     try:
         for n, begin, end in segments:
             found, delays = check_run(wave, n, begin, end, frequency, vdd)
 
             # a window edge with no arm fall is already an error, and scores a whole period
             latest = float(delays.max()) if delays.size else 1 / frequency
-            print(f"setting {n}: {found} errors, arm falls {latest * 1e12:.0f} ps after the window edge", flush=True)
-            errors += found
+            print(f"setting {n}: errors " + ", ".join(f"{name} {count}" for name, count in found.items())
+                  + f"; arm falls {latest * 1e12:.0f} ps after the window edge", flush=True)
+            errors += sum(found.values())
+            gray_steps += found["gray_step"]
             worst_arm = max(worst_arm, latest)
 
         # mean supply power over whole cycles at the lock point
@@ -223,7 +246,9 @@ def main():
 
     spice.print_figures({
         "counter_errors": errors,
+        "gray_step_errors": gray_steps,
         "arm_fall_ps": worst_arm * 1e12,
+        "ring_top_mhz": top / 1e6,
         "clock_mhz": frequency / 1e6,
         "power_mw": power_mw,
     })

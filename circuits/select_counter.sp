@@ -1,27 +1,28 @@
 * capstrobe select counter
 
-.subckt select_counter clk n0 n1 n2 inj_en rst_n arm clk_div s0 s1 s2 vdd vss
+.subckt select_counter clk n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd vss
 
-* The binary index b runs from L to H (H - L = N - 1) and reloads L after H. The range is
-* centred in 0 to 7, so s = gray(b) changes one bit at every step, the wrap included, for
-* N = 4, 6 and 8:
+* The window index b runs from L to H (H - L = N - 1) and reloads L after H. arm and tc are
+* high in state H, the last ring cycle before the window, and clk_div is !b2, so it rises on
+* the window's edge. The first frame after a reset runs from b = 0 to H.
 *
-*   n[2:0]  N  L  H  s[2:0] sequence
-*   000     8  0  7  000 001 011 010 110 111 101 100
-*   100     4  2  5  011 010 110 111
-*   101     5  2  6  011 010 110 111 101
-*   110     6  1  6  001 011 010 110 111 101
-*   111     7  1  7  001 011 010 110 111 101 100
+*   n[2:0]  N  L  H
+*   000     8  0  7
+*   100     4  2  5
+*   101     5  2  6
+*   110     6  1  6
+*   111     7  1  7
 *
-* A Gray cycle of odd length cannot close in one bit. At N = 5 the wrap from 101 to 011
-* changes s2 and s1 together, and at N = 7 the wrap from 100 to 001 changes s2 and s0, so a
-* reader must not sample s on that edge. arm and tc are high in state H, the last ring cycle
-* before the window. clk_div is !b2, so it rises on the window's edge. rst_n clears every
-* flop, and the first frame after a reset runs from b = 0 to H.
+* g[3:0] is a Gray count of ring cycles modulo 16, apart from N, so exactly one bit changes
+* at every clock edge, the wrap included, and the logic can sample all four at any time.
+* rst_n clears every flop.
 
 * clock phases
+* Every flop takes the same two phases. xck1 stays as small as the ring's next-stage load
+* on x0 assumes, and a Gray group clocked later took rst_n released while clk is high as a
+* count.
 xck1 clk ckn vdd vss sc_inv wp=2 wn=1
-xck2 ckn ckp vdd vss sc_inv wp=2.5 wn=1.25
+xck2 ckn ckp vdd vss sc_inv wp=3.5 wn=1.75
 xrst rst_n rst vdd vss sc_inv wp=0.84 wn=0.42
 
 * static decode of N
@@ -63,39 +64,52 @@ xbn1i bn1n bn1 vdd vss sc_inv wp=1.26 wn=0.65
 xbn0 tc l0 tcn b0n bn0n vdd vss sc_aoi22
 xbn0i bn0n bn0 vdd vss sc_inv wp=1.26 wn=0.65
 
-* next Gray state, straight from b so that it does not wait for the next index
-* gray(b + 1) has bit 1 = b2 ^ (b1 | b0) and bit 0 = !b1; after H it is gray(L) = (0, l1, l1 | l0).
-xo b1n b0n or vdd vss sc_nand2
-xon b1 b0 orn vdd vss sc_nor2
-xg1 b2 or b2n orn g1 vdd vss sc_aoi22
-xgl0n l1 l0 gl0n vdd vss sc_nor2
-xgl0 gl0n gl0 vdd vss sc_inv wp=0.84 wn=0.42
-xsn1 tc l1 tcn g1 sn1n vdd vss sc_aoi22
-xsn1i sn1n sn1 vdd vss sc_inv wp=1.26 wn=0.65
-xsn0 tc gl0 tcn b1n sn0n vdd vss sc_aoi22
-xsn0i sn0n sn0 vdd vss sc_inv wp=1.26 wn=0.65
+* toggle terms of the Gray count
+* p is bit 0 of the binary count. While p is low g0 toggles, otherwise the bit above the
+* lowest set bit of g toggles, and g3 also takes the wrap from 1000 to 0000.
+xgt1 gp gq0 gt1n vdd vss sc_nand2
+xgt1i gt1n gt1 vdd vss sc_inv wp=0.84 wn=0.42
+xgt2 gp gq0n gq1 gt2n vdd vss sc_nand3
+xgt2i gt2n gt2 vdd vss sc_inv wp=0.84 wn=0.42
+xgt3 gp gq0n gq1n gt3n vdd vss sc_nand3
+xgt3i gt3n gt3 vdd vss sc_inv wp=0.84 wn=0.42
+
+* next Gray state, each bit xor its toggle term
+xgd0 gq0 gpn gq0n gp gd0 vdd vss sc_aoi22
+xgd1 gq1 gt1 gq1n gt1n gd1 vdd vss sc_aoi22
+xgd2 gq2 gt2 gq2n gt2n gd2 vdd vss sc_aoi22
+xgd3 gq3 gt3 gq3n gt3n gd3 vdd vss sc_aoi22
+xgdp gp gdp vdd vss sc_inv wp=0.84 wn=0.42
 
 * state flops
 xfb2 bn2 ckp ckn rst_n rst b2 b2n vdd vss sc_dff
 xfb1 bn1 ckp ckn rst_n rst b1 b1n vdd vss sc_dff
 xfb0 bn0 ckp ckn rst_n rst b0 b0n vdd vss sc_dff
-xfs1 sn1 ckp ckn rst_n rst s1q s1qn vdd vss sc_dff
-xfs0 sn0 ckp ckn rst_n rst s0q s0qn vdd vss sc_dff
 xftc tcd ckp ckn rst_n rst tc tcn vdd vss sc_dff
 xfar armd ckp ckn rst_n rst armq armqn vdd vss sc_dff
+xfg0 gd0 ckp ckn rst_n rst gq0 gq0n vdd vss sc_dff
+xfg1 gd1 ckp ckn rst_n rst gq1 gq1n vdd vss sc_dff
+xfg2 gd2 ckp ckn rst_n rst gq2 gq2n vdd vss sc_dff
+xfg3 gd3 ckp ckn rst_n rst gq3 gq3n vdd vss sc_dff
+xfgp gdp ckp ckn rst_n rst gp gpn vdd vss sc_dff
 
 * outputs
 xoa armqn arm vdd vss sc_inv wp=1.26 wn=0.65
-xos2 b2n s2 vdd vss sc_inv wp=1.26 wn=0.65
-xos1 s1qn s1 vdd vss sc_inv wp=1.26 wn=0.65
-xos0 s0qn s0 vdd vss sc_inv wp=1.26 wn=0.65
 xod b2 clk_div vdd vss sc_inv wp=1.26 wn=0.65
+xog0 gq0n g0 vdd vss sc_inv wp=1.26 wn=0.65
+xog1 gq1n g1 vdd vss sc_inv wp=1.26 wn=0.65
+xog2 gq2n g2 vdd vss sc_inv wp=1.26 wn=0.65
+xog3 gq3n g3 vdd vss sc_inv wp=1.26 wn=0.65
 
 * wire load estimate: clock spine and output routes
-cw_ckn ckn vss 3f
-cw_ckp ckp vss 3f
+cw_ckn ckn vss 4f
+cw_ckp ckp vss 4f
 cw_arm arm vss 2f
 cw_clk_div clk_div vss 2f
+cw_g0 g0 vss 2f
+cw_g1 g1 vss 2f
+cw_g2 g2 vss 2f
+cw_g3 g3 vss 2f
 .ends
 
 * inverter

@@ -178,7 +178,7 @@ module capstrobe_sequencer #(
 
     assign target_search = 12'(divide_q) * 12'(SEARCH_CYCLES);
     assign target_gain   = 15'(divide_q) * 15'(GAIN_CYCLES);
-    assign fast          = total[14:12] == 3'd0 && total[11:0] >= target_search;
+    assign fast          = sum[14:12] == 3'd0 && sum[11:0] >= target_search;
 
     // Settle this bit of the code, then try the one below
     assign search_bit = 4'b1000 >> step;
@@ -319,10 +319,10 @@ module capstrobe_sequencer #(
                         // A band fast enough keeps its bit, since a higher code runs slower
                         if (fast) begin
                             have_fast  <= 1'b1;
-                            fast_count <= total[11:0];
+                            fast_count <= sum[11:0];
                         end else begin
                             have_slow  <= 1'b1;
-                            slow_count <= total[11:0];
+                            slow_count <= sum[11:0];
                         end
 
                         if (step == 3'd4 || (step == 3'd3 && (fast || have_fast))) begin
