@@ -25,7 +25,8 @@ def main():
         for row in rows:
             print(f"  {row['level']:.2f} V: up {row['i_up'] * 1e6:.2f} uA, down {row['i_dn'] * 1e6:.2f} uA, "
                   f"net {row['i_net'] * 1e9:.1f} nA, overlap {row['charge'] * 1e15:.3f} fC, "
-                  f"dummy {row['dummy_offset'] * 1e3:.1f} mV", file=sys.stderr, flush=True)
+                  f"dummy {row['dummy_offset'] * 1e3:.1f} mV, lone pulses {row['pulse_up'] * 1e12:.0f} and "
+                  f"{row['pulse_dn'] * 1e12:.0f} ps", file=sys.stderr, flush=True)
 
     # pick the worst of each code
     figures = {}
@@ -57,7 +58,17 @@ def main():
     figures["bias_power_mw"] = supply["bias_current"] * env["vdd"] * 1e3
     figures["power_mw"] = figures["pump_power_mw"] + figures["bias_power_mw"]
     figures["i_ref_ua"] = supply["reference_current"] * 1e6
-    figures["vcal_lo_v"] = supply["vcal_lo"]
+    figures["vcal_mid_v"] = supply["vcal_mid"]
+
+    # solve the unit current at three temperatures
+    print(f"unit current at {', '.join(f'{temp:g}' for temp in pump.TEMPS)} C", file=sys.stderr, flush=True)
+    text = spice.run(pump.unit_current_deck(env), "temperature", env["dir"])
+    currents = pump.unit_currents(text)
+    for name, temp in zip(("cold", "room", "hot"), pump.TEMPS):
+        figures[f"i_unit_{name}_ua"] = currents[temp] * 1e6
+    figures["i_unit_ratio"] = pump.hot_over_cold(currents)
+    print("  " + ", ".join(f"{currents[temp] * 1e6:.3f} uA at {temp:g} C" for temp in pump.TEMPS)
+          + f", hot over cold {figures['i_unit_ratio']:.3f}", file=sys.stderr, flush=True)
 
     # measure the load that the idle pump adds to its output
     text = spice.run(pump.cap_deck(env), "capacitance", env["dir"])

@@ -34,11 +34,14 @@ PROBE_EVERY = 10e-9
 PROBE_COUNT = 15
 PROBE_WIDTH = 3e-9
 RECOVERED_PCT = 2.0
+TEMPS = (-40.0, 27.0, 105.0)
 
 # event times inside a slot
 BOTH_AT = SETTLE
 UP_AT = SETTLE + 0.1e-6
 OVERLAP_AT = SETTLE + 0.3e-6
+LONE_UP_AT = SETTLE + 0.4e-6
+LONE_DN_AT = SETTLE + 0.5e-6
 
 
 class MeasurementError(ValueError):
@@ -69,18 +72,19 @@ def staircase(levels):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def bench_circuit(env, code, up_pulses, dn_pulses, pump_wave, supply_wave=None):
+def bench_circuit(env, code, up_pulses, dn_pulses, pump_wave, supply_wave=None, up_high=False):
     """Bias and pump with real input edges, trim levels and a held pump node."""
     vdd = env["vdd"]
     supply = f"PWL({supply_wave})" if supply_wave else f"{vdd}"
+    up_wave = f"{vdd}" if up_high else f"PWL({pwl(up_pulses, vdd)})"
     lines = [spice.preamble(env),
              f"vsup_pump vdd_pump 0 {supply}",
              f"vsup_bias vdd_bias 0 {supply}",
-             "xbias ibias_bias vcal_lo vdd_bias 0 bias",
+             "xbias ibias_bias vcal_mid vdd_bias 0 bias",
              "vref ibias ibias_bias 0",
-             f"cload_vcal vcal_lo 0 {VCAL_LOAD}",
+             f"cload_vcal vcal_mid 0 {VCAL_LOAD}",
              "xpump up dn trim0 trim1 trim2 trim3 trim4 ibias pump vdd_pump 0 charge_pump",
-             f"vup_src up_src 0 PWL({pwl(up_pulses, vdd)})",
+             f"vup_src up_src 0 {up_wave}",
              f"rup up_src up {SOURCE_OHMS}",
              f"vdn_src dn_src 0 PWL({pwl(dn_pulses, vdd)})",
              f"rdn dn_src dn {SOURCE_OHMS}",
@@ -100,12 +104,15 @@ def level_deck(env, code, levels):
 
     The down current is taken as I_up minus the net current with both switches on,
     because a lone DN pulse lets the replica loop move vbn within nanoseconds.
+    A lone UP and a lone DN pulse of the overlap's width follow the overlap, so a
+    drive that swallows short pulses can't pass as a zero overlap charge.
     """
     up, down, meas = [], [], []
     for index, _ in enumerate(levels):
         base = index * SLOT
-        up += [(base + BOTH_AT, BOTH_ON), (base + UP_AT, SINGLE), (base + OVERLAP_AT, OVERLAP)]
-        down += [(base + BOTH_AT, BOTH_ON), (base + OVERLAP_AT, OVERLAP)]
+        up += [(base + BOTH_AT, BOTH_ON), (base + UP_AT, SINGLE), (base + OVERLAP_AT, OVERLAP),
+               (base + LONE_UP_AT, OVERLAP)]
+        down += [(base + BOTH_AT, BOTH_ON), (base + OVERLAP_AT, OVERLAP), (base + LONE_DN_AT, OVERLAP)]
         quiet = base + OVERLAP_AT - 20e-9
         meas += [
             f"meas tran inet{index} avg i(vpump) from={base + BOTH_AT + NET_FROM:.6e} to={base + BOTH_AT + NET_TO:.6e}",
@@ -116,11 +123,15 @@ def level_deck(env, code, levels):
             f"meas tran vdum{index} find v(xpump.dummy) at={quiet:.6e}",
             f"meas tran vlev{index} find v(pump) at={quiet:.6e}",
         ]
+        for kind, at in (("up", base + LONE_UP_AT), ("dn", base + LONE_DN_AT)):
+            start = at - 0.5e-9
+            meas += [f"meas tran q{kind}idle{index} avg i(vpump) from={start - CHARGE_SPAN:.6e} to={start:.6e}",
+                     f"meas tran q{kind}{index} integ i(vpump) from={start:.6e} to={start + CHARGE_SPAN:.6e}"]
     stop = len(levels) * SLOT
     names = [f"{kind}{index}" for index in range(len(levels))
-             for kind in ("inet", "iup", "idle", "qraw", "vdum", "vlev")]
+             for kind in ("inet", "iup", "idle", "qraw", "vdum", "vlev", "qup", "qupidle", "qdn", "qdnidle")]
     body = ("op\nlet supply_pump = i(vsup_pump)\nlet supply_bias = i(vsup_bias)\n"
-            "let reference = i(vref)\nlet vcal = v(vcal_lo)\nprint supply_pump supply_bias reference vcal\n"
+            "let reference = i(vref)\nlet vcal = v(vcal_mid)\nprint supply_pump supply_bias reference vcal\n"
             f"tran 20p {stop:.6e} 0 {MAX_STEP:.3g}\n" + "\n".join(meas) + "\n" + "print " + " ".join(names) + "\n")
     title = f"* charge pump levels, code {code}\n"
     return title + bench_circuit(env, code, up, down, staircase(list(levels))) + spice.control(body)
@@ -142,6 +153,8 @@ def parse_levels(text, levels):
         idle = number(found, f"idle{index}")
         i_up = number(found, f"iup{index}")
         i_net = number(found, f"inet{index}")
+        q_up = number(found, f"qup{index}") - number(found, f"qupidle{index}") * CHARGE_SPAN
+        q_dn = number(found, f"qdn{index}") - number(found, f"qdnidle{index}") * CHARGE_SPAN
         rows.append({
             "level": level,
             "i_up": i_up,
@@ -149,12 +162,14 @@ def parse_levels(text, levels):
             "i_net": i_net,
             "charge": number(found, f"qraw{index}") - idle * CHARGE_SPAN,
             "dummy_offset": number(found, f"vdum{index}") - number(found, f"vlev{index}"),
+            "pulse_up": q_up / i_up if i_up > 0 else math.nan,
+            "pulse_dn": -q_dn / (i_up - i_net) if i_up - i_net > 0 else math.nan,
         })
     supply = {
         "pump_current": -number(found, "supply_pump"),
         "bias_current": -number(found, "supply_bias"),
         "reference_current": number(found, "reference"),
-        "vcal_lo": number(found, "vcal"),
+        "vcal_mid": number(found, "vcal"),
     }
     return rows, supply
 
@@ -171,8 +186,27 @@ def mismatch_pct(row):
     return abs(row["i_net"]) / mean * 100.0
 
 
+def pulses_passed(row):
+    """Lone UP and DN pulse widths in seconds, from their charge over their current.
+
+    Each must lie within half and twice the overlap width, else the overlap
+    charge at that level means nothing.
+    """
+    widths = []
+    for key in ("pulse_up", "pulse_dn"):
+        width = row.get(key)
+        if width is None or not math.isfinite(width):
+            raise MeasurementError(f"no {key} width at {row.get('level')} V")
+        if not OVERLAP / 2 <= width <= 2 * OVERLAP:
+            raise MeasurementError(f"a {OVERLAP * 1e12:.0f} ps pulse gave {width * 1e12:.1f} ps of charge "
+                                   f"({key}) at {row.get('level')} V")
+        widths.append(width)
+    return tuple(widths)
+
+
 def overlap_ps(row):
     """Net overlap charge over the mean current, as the equivalent phase offset in ps."""
+    pulses_passed(row)
     mean = (row["i_up"] + row["i_dn"]) / 2
     if not math.isfinite(row["charge"]) or not mean > 0:
         raise MeasurementError(f"no overlap charge or current at {row.get('level')} V")
@@ -233,6 +267,39 @@ def started(text, reference):
     return int(steady and abs(end - reference) <= 0.05 * reference), end
 
 
+def unit_current_deck(env, code=CODE, level=MID, temps=TEMPS):
+    """Deck that holds UP on at the window middle and solves it at each temperature at the deck's corner.
+
+    Each temperature gets its own operating point, because a DC sweep of the
+    temperature carries a poly resistor overflow from one point into the next.
+    """
+    points = [f"option temp={temp:g}\nop\nlet iup{index} = i(vpump)\nprint iup{index}"
+              for index, temp in enumerate(temps)]
+    body = "\n".join(points) + "\n"
+    title = f"* pump unit current over temperature, code {code}\n"
+    return title + bench_circuit(env, code, [], [], f"0 {level}", up_high=True) + spice.control(body)
+
+
+def unit_currents(text, code=CODE, temps=TEMPS):
+    """Unit current in amperes by temperature, from a unit current deck's output."""
+    found = spice.figures(text)
+    currents = {temp: number(found, f"iup{index}") / code for index, temp in enumerate(temps)}
+    if not all(current > 0 for current in currents.values()):
+        raise MeasurementError("the up source delivers no current at some temperature")
+    return currents
+
+
+def hot_over_cold(currents):
+    """Unit current at the hottest temperature over that at the coldest."""
+    if len(currents) < 2:
+        raise MeasurementError("two temperatures at least are needed for a ratio")
+    cold = currents[min(currents)]
+    hot = currents[max(currents)]
+    if not (math.isfinite(cold) and math.isfinite(hot)) or cold <= 0 or hot <= 0:
+        raise MeasurementError("no unit current at a temperature end")
+    return hot / cold
+
+
 def characterise(env, code=CODE, level=MID, workdir=None):
     """I_unit, I_cp and the net overlap charge at one trim code and pump level, at the deck's corner."""
     if bits(code) == [0] * 5:
@@ -250,7 +317,7 @@ def characterise(env, code=CODE, level=MID, workdir=None):
         "mismatch_pct": mismatch_pct(row),
         "overlap_charge": row["charge"],
         "overlap": OVERLAP,
-        "vcal_lo": supply["vcal_lo"],
+        "vcal_mid": supply["vcal_mid"],
     }
 
 

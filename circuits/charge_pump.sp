@@ -19,7 +19,7 @@ xmti4_p trim_n4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as
 xmti4_n trim_n4 trim4 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum
 
 * up source legs, binary
-xmup0 cu gp0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ unit of 4 uA, saturated down to 0.3 V
+xmup0 cu gp0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ unit of 2.8 uA at tt and 27 C, saturated down to 0.3 V
 xmup1 cu gp1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58  $ 2 units
 xmup2 cu gp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=4 ad=2.9 as=2.9 pd=11.16 ps=11.16  $ 4 units
 xmup3 cu gp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=20 nf=8 ad=5.8 as=5.8 pd=22.32 ps=22.32  $ 8 units
@@ -43,7 +43,7 @@ xmgp4_p gp4 trim_n4 ibias vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as
 xmgp4_off gp4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ parks the leg off, minimum
 
 * down source legs, binary
-xmdn0 cd gn0 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit of 4 uA, saturated down to 0.3 V
+xmdn0 cd gn0 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit of 2.8 uA at tt and 27 C, saturated down to 0.3 V
 xmdn1 cd gn1 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ 2 units
 xmdn2 cd gn2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=4 ad=1.16 as=1.16 pd=5.16 ps=5.16  $ 4 units
 xmdn3 cd gn3 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=8 ad=2.32 as=2.32 pd=10.32 ps=10.32  $ 8 units
@@ -89,19 +89,19 @@ xmdnc_p dn_c dn_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=
 xmdnc_n dn_c dn_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives an NMOS and a PMOS switch gate
 
 * steering switches
-xmsup_pump_n pump up_t cu vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.87 as=0.87 pd=3.58 ps=3.58  $ carries the low end of the window at code 31
-xmsup_pump_p pump up_c cu vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58  $ carries the high end of the window at code 31
-xmsup_dum_n dummy up_c cu vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.87 as=0.87 pd=3.58 ps=3.58  $ same as the pump side, so the source sees no step
-xmsup_dum_p dummy up_t cu vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58  $ same as the pump side, so the source sees no step
-xmsdn_pump_n pump dn_t cd vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.87 as=0.87 pd=3.58 ps=3.58  $ carries the low end of the window at code 31
-xmsdn_pump_p pump dn_c cd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58  $ carries the high end of the window at code 31
-xmsdn_dum_n dummy dn_c cd vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.87 as=0.87 pd=3.58 ps=3.58  $ same as the pump side, so the source sees no step
-xmsdn_dum_p dummy dn_t cd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58  $ same as the pump side, so the source sees no step
-xccd cd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF evens the switching charge of the up and down sides
+xmsup_pump_n pump up_t cu vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, so the channel charge stays small against 12 uA at code 8 and ss
+xmsup_pump_p pump up_c cu vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as narrow as the mismatch at code 31 and 1.25 V allows, since its channel charge sets the code 8 figure at the top of the window
+xmsup_dum_n dummy up_c cu vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as the pump side, so the source sees no step
+xmsup_dum_p dummy up_t cu vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as the pump side, so the source sees no step
+xmsdn_pump_n pump dn_t cd vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ narrow, so the channel charge stays small against 12 uA at code 8 and ss
+xmsdn_pump_p pump dn_c cd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as the up side
+xmsdn_dum_n dummy dn_c cd vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as the pump side, so the source sees no step
+xmsdn_dum_p dummy dn_t cd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as the pump side, so the source sees no step
+xccd cd vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 25 fF, balances the up and down switch charge, and 50 fF slowed cd past the mismatch window
 xcdum dummy vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4.0 pF, dominant pole of the replica loop
 
 * The replica amplifier compares the dummy node with the pump node and trims vbn,
-* so the down current equals the up current wherever the pump node sits.
+* so the down current equals the up current wherever the pump node sits in the window.
 
 * down bias diode
 xmfeed vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58  $ two units of current
@@ -114,18 +114,61 @@ xmcpn vcp nb vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 p
 xmcpb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 l=1.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak diode, cascode gates about 1.3 V below vdd
 
 * replica amplifier, p pair
-xmtp tp ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=4 ad=2.9 as=2.9 pd=11.16 ps=11.16  $ 16 uA tail
+xmtp tp ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=4 ad=2.9 as=2.9 pd=11.16 ps=11.16  $ four units of tail
 xmpa b1 dummy tp tp sky130_fd_pr__pfet_01v8 l=0.5 w=20 nf=4 ad=5.8 as=5.8 pd=21.16 ps=21.16  $ wide for weak inversion, own well lowers the threshold
-xmpb vbn pump tp tp sky130_fd_pr__pfet_01v8 l=0.5 w=20 nf=4 ad=5.8 as=5.8 pd=21.16 ps=21.16  $ wide for weak inversion, own well lowers the threshold
+xmpb vbn pump_sense tp tp sky130_fd_pr__pfet_01v8 l=0.5 w=20 nf=4 ad=5.8 as=5.8 pd=21.16 ps=21.16  $ wide for weak inversion, own well lowers the threshold
 
 * replica amplifier, n pair
-xmtn tn nb vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=4 ad=1.16 as=1.16 pd=5.16 ps=5.16  $ 16 uA tail
+xmtn tn nb vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=4 ad=1.16 as=1.16 pd=5.16 ps=5.16  $ four units of tail
 xmna f1 dummy tn vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2 ad=2.9 as=2.9 pd=10.58 ps=10.58  $ wide for weak inversion, covers the upper window
-xmnb2 f2 pump tn vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2 ad=2.9 as=2.9 pd=10.58 ps=10.58  $ wide for weak inversion, covers the upper window
+xmnb2 f2 pump_sense tn vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2 ad=2.9 as=2.9 pd=10.58 ps=10.58  $ wide for weak inversion, covers the upper window
+
+* window detector
+* The replica amplifier follows the pump node only inside the window. Outside it
+* the amplifier holds the dummy at the window middle, where hold brings the pump
+* node back, so vbn does not wind up while the node sits at a rail.
+xrw0 vdd wh vss sky130_fd_pr__res_high_po w=0.35 l=10.825  $ taps at 0.22, 0.47 and 0.78 of vdd, 40 uA, because at 10 uA the middle tap left the amplifier input 0.3 V off for over 5 ns at ss
+xrw1 wh wm vss sky130_fd_pr__res_high_po w=0.35 l=15.175  $ see xrw0
+xrw2 wm wl vss sky130_fd_pr__res_high_po w=0.35 l=12.4  $ see xrw0
+xrw3 wl vss vss sky130_fd_pr__res_high_po w=0.35 l=10.825  $ high_po, because short xhigh_po segments overflowed their model in some operating points
+
+* low comparator, p pair
+xmlt lt ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58  $ two units of tail
+xmla lo_raw pump lt vdd sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ input pair, works near the low rail
+xmlb lo_m wl lt vdd sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ input pair, works near the low rail
+xmlm lo_m lo_m vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ mirror load
+xmlo lo_raw lo_m vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ mirror load, lo_raw rises below the low tap
+
+* high comparator, n pair
+xmht ht nb vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=2 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ two units of tail
+xmha hi_raw pump ht vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input pair, works near the high rail
+xmhb hi_m wh ht vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input pair, works near the high rail
+xmhm hi_m hi_m vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58  $ mirror load
+xmho hi_raw hi_m vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=5 nf=2 ad=1.45 as=1.45 pd=5.58 ps=5.58  $ mirror load, hi_raw falls above the high tap
+
+* window flag
+xmlon_p lo_n lo_raw vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum
+xmlon_n lo_n lo_raw vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xmhi_p hi hi_raw vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum
+xmhi_n hi hi_raw vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xmhin_p hi_n hi vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum
+xmhin_n hi_n hi vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xmout_pa outside lo_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ nand, minimum
+xmout_pb outside hi_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ nand, minimum
+xmout_na outside lo_n out_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ nand, series pair
+xmout_nb out_m hi_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ nand, series pair
+xmin_p inside outside vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum
+xmin_n inside outside vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+
+* replica input select
+xmsel_pn pump_sense inside pump vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes the pump node inside the window
+xmsel_pp pump_sense outside pump vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ passes the pump node inside the window
+xmsel_dn pump_sense outside wm vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes the middle tap outside it
+xmsel_dp pump_sense inside wm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ passes the middle tap outside it
 
 * folded cascode and summing mirror
-xmf1 f1 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=12.5 nf=5 ad=3.625 as=3.625 pd=16.74 ps=16.74  $ 20 uA, above the n pair's 16 uA
-xmf2 f2 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=12.5 nf=5 ad=3.625 as=3.625 pd=16.74 ps=16.74  $ 20 uA, above the n pair's 16 uA
+xmf1 f1 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=12.5 nf=5 ad=3.625 as=3.625 pd=16.74 ps=16.74  $ five units, above the n pair's four
+xmf2 f2 ibias vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=12.5 nf=5 ad=3.625 as=3.625 pd=16.74 ps=16.74  $ five units, above the n pair's four
 xmc1 b1 vcp f1 vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=8.58 ps=8.58  $ folds the n pair's current
 xmc2 vbn vcp f2 vdd sky130_fd_pr__pfet_01v8 l=0.5 w=8 nf=2 ad=2.32 as=2.32 pd=8.58 ps=8.58  $ folds the n pair's current
 xmb1 b1 b1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=6 nf=3 ad=1.74 as=1.74 pd=8.32 ps=8.32  $ sums both pairs into vbn, long against offset
@@ -136,5 +179,9 @@ cw_cu cu vss 6f  $ wire load estimate
 cw_cd cd vss 6f  $ wire load estimate
 cw_dummy dummy vss 8f  $ wire load estimate
 cw_vbn vbn vss 10f  $ wire load estimate
+cw_pump_sense pump_sense vss 6f  $ wire load estimate
+cw_wm wm vss 3f  $ wire load estimate
+cw_inside inside vss 3f  $ wire load estimate
+cw_outside outside vss 3f  $ wire load estimate
 cw_ibias ibias vss 10f  $ wire load estimate
 .ends

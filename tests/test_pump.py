@@ -11,9 +11,9 @@ UA = 1e-6
 FC = 1e-15
 
 
-def row(level, i_up=64 * UA, i_net=0.0, charge=0.0, offset=0.0):
+def row(level, i_up=64 * UA, i_net=0.0, charge=0.0, offset=0.0, pulse_up=pump.OVERLAP, pulse_dn=pump.OVERLAP):
     return {"level": level, "i_up": i_up, "i_dn": i_up - i_net, "i_net": i_net,
-            "charge": charge, "dummy_offset": offset}
+            "charge": charge, "dummy_offset": offset, "pulse_up": pulse_up, "pulse_dn": pulse_dn}
 
 
 def level_output(levels, values):
@@ -109,13 +109,34 @@ def test_overlap_ps_known_answer():
     assert pump.overlap_ps(row(0.85, 50 * UA, charge=-1 * FC)) == pytest.approx(20.0, rel=1e-9)
 
 
+@pytest.mark.parametrize("key", ["pulse_up", "pulse_dn"])
+@pytest.mark.parametrize("width", [10e-12, 70e-12, 310e-12, math.nan, None])
+def test_overlap_fails_when_a_lone_pulse_was_swallowed_or_stretched(key, width):
+    broken = row(0.85, 50 * UA, charge=0.0)
+    if width is None:
+        del broken[key]
+    else:
+        broken[key] = width
+    with pytest.raises(MeasurementError):
+        pump.overlap_ps(broken)
+
+
+def test_lone_pulses_within_range_pass_in_both_orders():
+    assert pump.pulses_passed(row(0.85, pulse_up=80e-12, pulse_dn=290e-12)) == (80e-12, 290e-12)
+    assert pump.pulses_passed(row(0.85, pulse_up=290e-12, pulse_dn=80e-12)) == (290e-12, 80e-12)
+
+
 # parsing ngspice output
+
+LONE = {"qup": 9.6e-15, "qupidle": 0.0, "qdn": -9.6e-15, "qdnidle": 0.0}
+
 
 def test_parse_levels_known_values():
     levels = [0.45, 1.25]
     values = [
-        {"inet": 0.5e-6, "iup": 64e-6, "idle": 1e-9, "qraw": 2e-15, "vdum": 0.455, "vlev": 0.45},
-        {"inet": -1e-6, "iup": 60e-6, "idle": 0.0, "qraw": -1e-15, "vdum": 1.24, "vlev": 1.25},
+        {"inet": 0.5e-6, "iup": 64e-6, "idle": 1e-9, "qraw": 2e-15, "vdum": 0.455, "vlev": 0.45,
+         "qup": 9.6e-15 + 2e-9 * pump.CHARGE_SPAN, "qupidle": 2e-9, "qdn": -3.175e-15, "qdnidle": 0.0},
+        {"inet": -1e-6, "iup": 60e-6, "idle": 0.0, "qraw": -1e-15, "vdum": 1.24, "vlev": 1.25, **LONE},
     ]
     rows, supply = pump.parse_levels(level_output(levels, values), levels)
     assert rows[0]["i_dn"] == pytest.approx(63.5e-6)
@@ -124,18 +145,22 @@ def test_parse_levels_known_values():
     assert rows[1]["dummy_offset"] == pytest.approx(-0.01)
     assert supply["pump_current"] == pytest.approx(1.2e-4)
     assert supply["reference_current"] == pytest.approx(8.1e-6)
+    # 9.6 fC over 64 uA up, 3.175 fC over 63.5 uA down
+    assert rows[0]["pulse_up"] == pytest.approx(150e-12)
+    assert rows[0]["pulse_dn"] == pytest.approx(50e-12)
 
 
 def test_parse_levels_fails_on_a_missing_line():
     levels = [0.85]
-    values = [{"inet": 0.5e-6, "iup": 64e-6, "idle": 0.0, "qraw": 2e-15, "vdum": 0.85}]
+    values = [{"inet": 0.5e-6, "iup": 64e-6, "idle": 0.0, "qraw": 2e-15, "vdum": 0.85, "vlev": 0.85,
+               "qup": 9.6e-15, "qupidle": 0.0, "qdn": -9.6e-15}]
     with pytest.raises(MeasurementError):
         pump.parse_levels(level_output(levels, values), levels)
 
 
 def test_parse_levels_fails_on_a_garbled_line():
     levels = [0.85]
-    values = [{"inet": 0.5e-6, "iup": 64e-6, "idle": 0.0, "qraw": 2e-15, "vdum": 0.85, "vlev": 0.85}]
+    values = [{"inet": 0.5e-6, "iup": 64e-6, "idle": 0.0, "qraw": 2e-15, "vdum": 0.85, "vlev": 0.85, **LONE}]
     text = level_output(levels, values).replace("iup0 = 6.400000e-05", "iup0 = failed")
     with pytest.raises(MeasurementError):
         pump.parse_levels(text, levels)
@@ -203,6 +228,7 @@ def test_level_deck_settings():
     assert "method=trap" in deck
     assert ".include header.spice" in deck and ".include cells.spice" in deck
     assert "vtrim4 trim4 0 1.8" in deck and "vtrim3 trim3 0 0" in deck
+    assert "meas tran qup4 integ" in deck and "meas tran qdnidle0 avg" in deck
 
 
 # recovery from a railed pump node
@@ -254,3 +280,59 @@ def test_recovery_deck_rails_the_node():
     assert "set num_threads=1" in deck and "method=trap" in deck
     assert f"{pump.SETTLE + pump.RAIL_DOWN:.6e} 0 " in deck
     assert deck.count("meas tran inet") == pump.PROBE_COUNT
+
+
+# unit current over temperature
+
+def temperature_output(currents):
+    return "\n".join(f"iup{index} = {value:.6e}" for index, value in enumerate(currents)) + "\n"
+
+
+def test_unit_currents_known_answer():
+    # code 16: 64, 48 and 32 uA of up current are 4, 3 and 2 uA a unit
+    currents = pump.unit_currents(temperature_output([64e-6, 48e-6, 32e-6]), 16, (-40.0, 27.0, 105.0))
+    assert currents[-40.0] == pytest.approx(4e-6)
+    assert currents[27.0] == pytest.approx(3e-6)
+    assert currents[105.0] == pytest.approx(2e-6)
+
+
+def test_unit_currents_fail_on_a_missing_garbled_or_dead_line():
+    with pytest.raises(MeasurementError):
+        pump.unit_currents(temperature_output([64e-6, 48e-6]), 16, (-40.0, 27.0, 105.0))
+    text = temperature_output([64e-6, 48e-6, 32e-6]).replace("iup1 = 4.800000e-05", "iup1 = failed")
+    with pytest.raises(MeasurementError):
+        pump.unit_currents(text, 16, (-40.0, 27.0, 105.0))
+    with pytest.raises(MeasurementError):
+        pump.unit_currents(temperature_output([64e-6, 0.0, 32e-6]), 16, (-40.0, 27.0, 105.0))
+
+
+def test_hot_over_cold_in_both_orders():
+    forward = {-40.0: 5e-6, 27.0: 4e-6, 105.0: 2.3e-6}
+    backward = {105.0: 2.3e-6, 27.0: 4e-6, -40.0: 5e-6}
+    for currents in (forward, backward):
+        assert pump.hot_over_cold(currents) == pytest.approx(0.46)
+
+
+def test_hot_over_cold_is_not_inverted():
+    # a current that rises with temperature gives a ratio above one
+    assert pump.hot_over_cold({-40.0: 2e-6, 105.0: 4e-6}) == pytest.approx(2.0)
+
+
+def test_hot_over_cold_fails_without_two_ends():
+    with pytest.raises(MeasurementError):
+        pump.hot_over_cold({27.0: 4e-6})
+    with pytest.raises(MeasurementError):
+        pump.hot_over_cold({-40.0: 0.0, 105.0: 2e-6})
+    with pytest.raises(MeasurementError):
+        pump.hot_over_cold({-40.0: 4e-6, 105.0: math.nan})
+
+
+def test_unit_current_deck_holds_up_at_each_temperature():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    deck = pump.unit_current_deck(env)
+    assert deck.startswith("* ")
+    assert "set num_threads=1" in deck
+    assert "vup_src up_src 0 1.8" in deck
+    assert "option temp=-40\nop\nlet iup0 = i(vpump)" in deck
+    assert "option temp=105\nop\nlet iup2 = i(vpump)" in deck
+    assert "vtrim4 trim4 0 1.8" in deck
