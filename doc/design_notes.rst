@@ -195,3 +195,769 @@ Pump recovery and overlap
    amplifier follows the pump node out of the window and winds up vbn and the 4 pF dummy.
    A 1 pF or 2 pF dummy recovered within 20 ns but broke the mismatch row, and cascoded or
    single-type steering switches did not bring the overlap charge under 21 ps.
+
+Logic
+-----
+
+The figures below come from the logic bench, which runs the RTL in Icarus against the edge
+model at its nominal figures, so no corner or netlist applies.
+
+Ring-cycle count
+   The first count joined the select counter's Gray count to the number of clk_div rising
+   edges in each reference cycle. It read the two gain counts at N = 8 as 2156 and 2226
+   against the model's 2109 and 2195, three and two cycles of 16 too many. clk_div trails
+   the ring by the counter's delay, so the rising-edge count can be 8 cycles off the true
+   figure, which is a tie between two multiples of 16. Both clk_div edges are now counted,
+   which halves the step, and the gain count reads 86 against the model's 86.0.
+
+Reference lost during closure
+   The select counter is held in reset from the CLOSE edge to the restart edge. With the
+   reference stopped in between, clk_div stopped too, so the watchdog never set ref_lost.
+   A guard on pclk now lets the counter reset go after 64 bus cycles, and ref_lost is set
+   1.4 us into the stop. The guard needs pclk to run.
+
+First frames after closure
+   The select counter's first frame after its reset is N + 2 cycles long at N = 4 and 5 and
+   N + 1 at N = 6 and 7, so the first windows after the restart miss the reference. With the
+   compare on 4 cycles after the restart, the first compare error was -1.16 ns at N = 5 and
+   -1.04 ns at N = 7. loop_en now waits 8 cycles, and the first errors are 272, -245, -74,
+   -115 and 6 ps at N = 4, 5, 6, 7 and 8. A detector that waited for a ring count of exactly
+   N was tried first. It fired at N = 7 before any window had injected, because a free ring
+   within 2% of its target also counts N cycles a reference period.
+
+One missing reference edge
+   At N = 8 the ring does not take the reference back after one missing edge in the model.
+   Six windows in a row were empty, with a frame of about 10.18 ns, so lock cleared after
+   four flagged cycles and the sequence restarted. The loop locked again 11 us after the
+   edge, and ref_lost was never set. The level-sensitive reference gate was expected to
+   recapture the next edge within one frame, so this stays open for the model.
+
+Counter reset at the restart edge
+   The counter reset ends on the restart edge's clock-to-output delay, which must fall
+   between the injected x0 rise and the ring's next rising edge for the first frame to be N
+   cycles long. The logic bench drives the model 0.4 ns after each logic edge. At N = 8 a
+   delay of 0.05 ns (before the injected edge) lost the first window, and 1.5 ns (after the
+   next ring edge) lost the first four, yet both locked at the same time as 0.4 ns and
+   1.0 ns, because the compare starts 8 cycles after the restart.
+
+Pump and bias
+-------------
+
+Every figure in this section is from the schematic. Scratch runs used the pump bench's own
+decks and corner files unless a note says otherwise.
+
+Unit current with a temperature coefficient
+   The beta multiplier gave 3.93 to 4.05 uA a unit in the pump bench at tt, ss and ff, so
+   the unit current hardly moved with temperature, while the ring's relative gain at the
+   800 MHz lock point rises from 0.29 to 0.63 /V at ss (0.41 to 0.67 at tt, 0.55 to 0.66 at
+   ff, from the ring bench's band curves at -40 and 105 C). The bias is now a threshold
+   reference: a weak-inversion nfet's gate voltage across a poly resistor
+   in series with a triode nfet. The pump bench gives 3.89, 2.76 and 1.82 uA at -40, 27 and
+   105 C at tt (ratio 0.468) and 3.20, 2.31 and 1.56 uA at ss (ratio 0.487). The bias
+   output was then scaled to 0.7 so that trim codes 8 to 31 reach K = 0.30 at every
+   corner and temperature, with Cp + Cc of 906, 802 and 705 fF at ss, tt and ff. The code
+   that gives K = 0.30 runs from 8.1 at ff and -40 C to 29.3 at ss and -40 C. At a fixed
+   code, K moves by +6% from -40 to 105 C at ss and by -24% at tt, but by -47% at ff, where
+   the ring's gain rises only 1.2 times and the current's coefficient overshoots it.
+
+Triode gate on the loop node
+   The triode nfet's gate first sat on n1, which made its resistance fall with the loop's
+   own current. The reference then had a second operating point, and the pump bench at tt
+   read 0.28 uA a unit in its transient and 1.9 uA of reference after the supply ramp. The
+   gate now sits on vdd.
+
+Reference start-up relaxing
+   With 50 fF on n1 the reference relaxed through the start-up leg after the supply ramp
+   at tt and at ff and 105 C, with the reference swinging between 0.6 and 42 uA. The
+   weak-inversion nfet puts about 3 pF on vx, so the loop's fast path through the mirror
+   outran its slow path through the resistor. A 1.25 pF capacitor on n1 makes n1 the
+   dominant pole, and the bias starts at tt, ss and ff at -40, 27 and 105 C.
+
+Recovery from a railed pump node
+   A clamp on the replica amplifier's pump input alone (an ideal clamp at the window ends in
+   a scratch run at tt) left the recovery at 56 ns, because the amplifier still pulled the
+   dummy to the clamp and the dummy climbs back at I_up over 4 pF. A diode feed four times
+   larger, which limits how far vbn can wind up, gave 46 ns in the same run. The pump now
+   has a window detector (two comparators on taps at 0.22 and 0.78 of vdd). Outside the
+   window the amplifier's pump input is switched to a tap at the window middle, so the dummy
+   rests where hold brings the node back. The pump bench gives 16 ns at tt and 6 ns at ff.
+   The detector's inputs and the select switch raise the idle pump's load on its node from
+   38 to 55 fF at tt. At ss the figure is 56 ns: the unit current there is 0.56 of tt, the
+   detector trips about 3.5 ns after the node leaves the window, and in that time the
+   amplifier winds vbn up while it follows the node. Switching the input to the dummy
+   instead of the middle tap gave 46 ns at ss and 26 ns at ff in the pump bench, and a 1.5
+   times larger amplifier current made the replica loop ring in a scratch run at ss.
+
+Window detector taps
+   The detector's taps were first a string of short xhigh_po segments. In 2 of 13 mismatch
+   samples of the pump bench at tt, the operating point before the code 31 transient then
+   held the replica input at -0.93 V, with the resistor model's voltage term overflowing
+   during gmin stepping, and the dummy sat at 0.07 V (one run ended in a time step too
+   small). The string is now high_po, whose model has no voltage term, and the same
+   sample's operating point is correct.
+
+Overlap charge
+   In a scratch run at tt, code 31 and 1.05 V (unit current 3.9 uA), a 150 ps overlap put
+   19.7 fC through the up switches and 17.2 fC through the down switches onto the pump
+   node, against 17.8 fC for 150 ps. The dummy side of each source lost what its pump side
+   gained, and cu rose by about 90 mV while both of its switches were off near the gate
+   drives' crossing. The charge stored there goes to whichever side turns on next, so the
+   up and down pulses act 15 ps longer and 6 ps shorter than their inputs, by an amount
+   that follows the level. Four attempts did not bring the worst figure near 4 ps:
+
+   - gates from a NOR and a NAND of the pulse and a delayed copy, for make-before-break:
+     the AND of a 150 ps pulse and its copy was too short to turn the dummy side off;
+   - skewed final inverters (fast on, slow off): code 31 within 1.4 fC, but code 8
+     1.1 fC, which is 50 ps at the new unit current;
+   - final drivers twice as strong: 2.6 fC at code 31 and 1.05 V;
+   - final drivers half as strong: the worst went from 22 to 20 ps at tt.
+
+   The driver was kept. The pump bench reads 22.2 ps at tt and 60.1 ps at ss, where the
+   unit current is lowest.
+
+Replica loop ringing at ss and -40 C
+   At the ss and -40 C crossing the replica loop rings after the railed node, with a
+   period of about 40 ns. The committed design already did so (96 ns of recovery in a
+   scratch run there). With the window detector the ringing had not died out by the last
+   probe 150 ns after the node returned, so the pump bench fails there, and it read
+   2.92% of mismatch at code 16 and 1.25 V. A poly resistor of about 2.8 kohm in series
+   with the dummy capacitor damped the ringing (36 ns in a scratch run) but left the net
+   current drifting by about 3% of I_cp at tt, so it was not adopted.
+
+Select counter Gray count
+   The select counter now gives a 16-state Gray count g[3:0] of ring cycles in place of
+   s[2:0]. Four Gray flops and a parity flop step once every ring cycle at every N, so
+   exactly one bit changes at each clock edge, the wrap from 1000 to 0000 included. A first
+   netlist clocked these five flops two inverters after ckp, which left the window flops'
+   clock load as it was. The counter bench (schematic) then found 138 wrong Gray values at
+   ss and 181 at ff, but no wrong Gray step. The bench releases rst_n a quarter period after
+   a rising clk edge, which fell inside the later group's clock edge, so the parity flop
+   took that edge as a count and g0 did not. Every flop now takes the same two phases, and
+   xck2 went from 2.5/1.25 um to 3.5/1.75 um. The heavier clock delays arm, which falls
+   375.6 ps after the window edge at ss (counter bench, schematic) against 339 ps before,
+   at the same 1024 MHz clock. With the current ring the bench allows 410 ps at ss, and at
+   ff arm falls at 214 ps against 224 ps allowed. A chain with ckp two stages and ckn three
+   stages after clk gained only 7 ps and drew 13% more power, so it was not kept. The
+   counter draws 0.45 mW at tt (counter bench, schematic), up from 0.35 mW.
+
+Counter bench clock
+   The bench took its clock from the corner's name (1.75 GHz at ff), so at ff, 105 °C and
+   1.71 V it ran above the ring's top and failed. It now runs the free ring in band 0 at
+   the window's top (1.25 V) at its own corner, temperature and supply, and clocks the
+   counter at 1.1 times that rate. At that crossing the ring tops out at 1305 MHz and the
+   counter counts without an error at 1435 MHz (counter bench, schematic).
+
+Clock buffer at 400 MHz
+   The buffer's skew correction was chosen at 800 MHz, so the duty is now also judged at
+   400 MHz, in the band nearest each frequency at mid-window, with 20 mismatch samples a
+   corner (buffer bench, schematic). At 400 MHz x2 sits at 45.5 to 46.7% and the output at
+   49.4 to 50.5%, against 49.7 to 51.6% at 800 MHz, so the buffer was left as it was. At
+   ss and -40 °C two samples read 48.2 to 48.6% at 800 MHz and 49.0% at 400 MHz. The
+   bench now starts the free ring with win_rst held high in place of an .ic on sel. With
+   that start and the ring with split starve devices, two samples read 50.2 to 50.8% at tt
+   and 50.6 to 51.6% at ss, because x2 now sits about 1% higher.
+
+Edge model
+----------
+
+The model bench fits the edge model to ngspice runs of the schematics at its own corner,
+then runs the RTL sequencer against it. A figure below names its corner, and a figure from
+the model's nominal figures (the logic bench's set) says so.
+
+Reference already high when the window opens
+   With one reference edge missing at N = 8, the release lets the ring run on 1.2 ns late.
+   That is more than half a ring period at 800 MHz, so the next reference is already high
+   when arm and fb open the window. x0 then stays high, because the latch's set term holds
+   sel against the release, and UP stays high with it until the reference falls. In the
+   model at its nominal figures that compare reads 5.0 ns, ctrl steps by about 0.24 V, and
+   several empty windows follow before the loop takes the reference back. At 400 MHz the
+   margin is half a period of 1.25 ns against the release delay. The model keeps the
+   gates' behaviour, so the case stays open for the edge mux. The release delay must stay
+   under half a ring period at the top band, or a reference already high as the window
+   opens must not raise UP.
+
+Operating point of the detector and pump run
+   The operating point of the pump, filter and bias overflowed a poly resistor's
+   expression in the filter during gmin stepping. Where source stepping then failed,
+   ngspice took a transient operating point that left ctrl near the rail, and the pump
+   slopes came out negative. The run now sets ``rshunt`` to 1 Tohm, which gives every node
+   a path to ground, and the operating point converges by gmin stepping (model bench, tt,
+   schematic). The shunts carry under 1 pA.
+
+Ring period taken before the mirror settled
+   The window run first took the ring's period with the loop's loads from the first 8 ns
+   after an all-zero start, where the ring had not settled (1263 ps against 1181 ps), and
+   read a mux skew of -245 ps (model bench, tt, schematic). The ring's mirror follows ctrl
+   with a time constant of several nanoseconds, which also bent the band curves when every
+   point followed the last after one and a half periods (band 0 read 1142 MHz at 1.05 V and
+   1054 MHz at 1.25 V). The period now comes from the middle of each injected frame, the
+   curve points run in order of ctrl and wait 8 ns after each ctrl step, and a curve whose
+   period does not fall with ctrl fails the bench.
+
+Window run that missed the reference
+   The window run sets its reference period from the ring's curve and a guess of the
+   loop's loads. Where the guess was 5% off, the ring ran ahead by more than the release
+   delay and only the closure's frame injected. Each frame is now taken from its injected
+   edge to the eighth fb fall after it, so the frame no longer needs the next reference to
+   inject, and the guess only places the empty window.
+
+Edge mux
+--------
+
+Every figure in this section is from the edge mux bench on the schematic unless a scratch
+deck is named. The scratch decks ran the ring with the mux and timed the closure restart
+against the free edges at one band and control point. Figures marked as old stages were
+measured before the delay stages gained their ctrl filter and the band banks their fixed
+16 fF load; the rest are with the new stages.
+
+Capture cases in the bands in use
+   The bench ran the ring free at (10 ns + offset) / N, so the 800 MHz case with the
+   reference 0.8 ns late needed the ring at 870 MHz. With the new stages band 0 at ss tops
+   out at 1.18 ns at 1.25 V (scratch deck), so that case could not run, nor any capture
+   case at ss and -40 °C. The ring now runs at 10 ns / N, in the bands used for 400 and
+   800 MHz, and the reference period is 10 ns less the offset, which puts the same offset
+   in every window. Every capture case then injects once a window with no runt at tt, ss,
+   ff and ss at -40 °C.
+
+Latch reset and closure hold
+   The window latch now has a reset (``win_rst``) and a closure input (``close``). ``close``
+   acts like ``arm`` until the ring has stopped, so the latch sets while fb is high and x0
+   is already low, and no pulse is cut short. It also stops the release timer. The first
+   refp_n fall, or a timeout of about one reference period, ends the hold, and the hold
+   comes back only after ``close`` has been low. With a 24 um poly resistor and an nmos
+   gate capacitor the timeout followed the resistor corner (11.5 ns at tt, 15.3 ns at ss
+   and 8.7 ns at ff in a scratch deck, old stages), so the timeout ramp now uses the
+   release timer's sensing, a pmos gate capacitor and a trip point near the nfet
+   threshold. From close rising to the first free x0 edge it is 10.8 ns at tt,
+   12.6 ns at ss, 9.0 ns at ff, 13.4 ns at ss and -40 °C, and 8.7 ns at ff, 105 °C
+   and 1.71 V (old stages). Both power-up states, the closure with a reference and the
+   timeout pass at every one of these.
+
+refp_n released from x0
+   refp_n now rises from reset_n, one gate after x0 has risen with fb low, instead of after
+   sel falls. The output stage holds x0 low in the window through sel and reset_n in
+   series, so that branch lets go before refp_n rises again. In the first cut a single
+   1 um pmos carried x0 up once refp_n was high again and sel had not yet fallen. At ff in
+   the top band x0 then stayed below 90% of the rail through its 292 ps high pulse
+   (refp_n rose at 3.397 ns, sel fell at 3.431 ns, fb rose at 3.496 ns, old stages), and the
+   bench counted a runt. That pmos is now 4 um. With the new stages the lead of refp_n over
+   fb in the top band at ff was 85.4 ps with a 3 um release pmos, so the release pmos is
+   now 5 um and the reset gate's nmos 2.5 um, which gave 120 ps in a scratch deck. The
+   bench gives 176.3 ps at tt, 119.9 ps at ff, and with the 3 um pmos 196.0 ps at ss and
+   194.7 ps at ss and -40 °C. A reference that comes early holds refp_n low until fb has
+   fallen, so its lead is shorter and is printed apart (``refp_lead_early_ps``).
+
+Release stretch, not met at ss
+   The ring runs on with a stretched cycle of 1.556 ns at ss and 1.511 ns at ss and -40 °C
+   (limit 1.5 ns), against 1.27 ns at tt and 1.02 ns at ff. With the old stages a
+   4.8 um release resistor gave 1.467 ns at ss, but at ff the release then came 984 ps
+   after fb fell in the first window of the 800 MHz late case, 18 ps after the reference
+   edge and before refp_n could fall, and that window took no injection. The late limit
+   needs the release at ff at least 0.8 ns plus the fb to x0 delay plus the reference gate
+   after fb falls, about 1.06 ns at 400 MHz, while the stretch limit holds it to about
+   1.65 ns at ss. A scratch deck of the timer alone gave a ratio of 1.45 from ss to ff with
+   xhigh and high poly alike, and a weaker sensing pmos did not move it, so the resistor
+   stays at 5.2 um. Faster release gates cut the stretch at ss to 1.512 ns, but at ff the
+   release then came 1050 ps after fb fell in the first window of the 400 MHz late case,
+   36 ps after the reference edge, and that window took no injection, so they were not
+   kept.
+
+Mux skew, not met
+   The delay from refp_n to the rising x0 less the delay from fb is -35.4 and +16.1 ps at tt,
+   -14.3 and +43.4 ps at ss, -51.2 and +5.3 ps at ff and -35.2 and +32.6 ps at ss and -40 °C (400 and
+   800 MHz bands, ``skew_400_ps`` and ``skew_800_ps``). A scratch deck at tt and 0.85 V
+   (old stages) shows the cause. The fb to x0 delay grows from 183 ps to 293 ps as fb's 10
+   to 90% fall grows from 178 ps (band 0) to 704 ps (band 15), 0.21 ps a ps, while the
+   refp_n path stays at 200 ps with a 109 ps fall. The mux has neither ctrl nor the band
+   among its ports, so the replica reference edge cannot be built inside it.
+
+   A three-inversion output stage was tried (old stages). fb and refp_n each entered
+   through a matched inverter with a wide pmos (12 to 18 um) against a small nmos, whose
+   delay barely moves with the input slew, then an AOI gate and an x0 driver. In the
+   scratch deck the skew came to +3.1 ps at band 0 and -5.0 ps at band 7 (tt). In the
+   bench, however, it was -9.8 and -9.4 ps at the 400 MHz bands at tt, the injected low
+   pulse of the 800 MHz early case was 301 ps wide and died in the ring (3 runts), and band
+   0 at ss ran at 1.173 ns at 1.15 V, slower than the 1.150 ns that the bench then needed.
+   The small nmos of the input inverter keeps the AOI pull-down on while fb rises, which
+   slows the falling x0 edge and shortens x0's low time. A 1.68 um nmos brought band 0 at
+   ss to 1.14 ns at 1.15 V, where the single stage gives 1.150 ns at 0.965 V, and left the
+   skew at +5.6 and -5.2 ps (bands 0 and 5, ss). The single-stage output was kept. With
+   the new stages, a single stage with an 8 um fb pull-up stack and a 1.5 um fb nmos moved
+   the skew from +14.8, -7.3 and -31.4 ps to +87.5, +70.6 and +53.2 ps at bands 0, 3 and 7
+   (tt, 0.85 V, scratch deck), a slope of 34 against 46 ps, and was not kept.
+
+Replica reference edge, second attempt
+   refp_n was made to fall through a copy of the last stage's starved pull-down (switch,
+   both starve devices with the degeneration, fixed leg and the stage's ctrl filter),
+   loaded by a copy of the band bank, with ctrl and band[3:0] brought into the mux from
+   the ring. Every figure below is from the edge mux bench on the schematic, and the skew
+   is given as ``skew_400_ps`` and ``skew_800_ps``.
+
+   With ref, reset_n and sel in series above a full-current replica and the 2 um injected
+   pmos, the skew was +69.3 and +55.0 ps at tt and +82.2 and +60.1 ps at ss. The spread
+   between the bands fell from about 51 ps to 14 to 22 ps, but refp_n fell in two parts. The stack's
+   inner nodes took a share of its charge at once, then the starved tail followed, and
+   its 10 to 90% fall at band 2 (tt) was 321 ps against fb's 186 ps in a scratch deck. The
+   lead of refp_n over fb in the top band was 93.5 ps at tt, under the 100 ps limit.
+
+   An AND of ref, sel and reset_n then drove a single switch into a half-current replica,
+   with refp_n released from reset_n through its own 5 um pmos and a 4.6 um injected pmos.
+   The skew was -7.6 and -21.1 ps at tt and -17.0 and -39.9 ps at ss. At tt the first
+   window of the 400 MHz late case took no injection, because the release timer let sel
+   fall 290 ps after the reference rose while refp_n was still falling.
+
+   A reference that has reached the switch then held the window open against the release
+   timer, and the injected pmos went to 3.6 um. Every capture case injected once with no
+   runt, but the skew was +29.1 and +6.5 ps at tt and +25.6 and -14.5 ps at ss, the
+   stretch grew to 1.305 ns at tt and 1.617 ns at ss, and the lead of refp_n over fb at
+   the 800 MHz point at ss fell to 108 ps.
+
+Runt with the replica edge near lock
+   The bench has a lock case at the 800 MHz point, in which the reference period is
+   corrected until refp_n falls 0 or 30 ps before fb in every window. With the replica
+   edge at ss the case could not be built. The window opens about 270 ps before fb falls
+   there (sel rose at 11.572 ns, fb fell at 11.840 ns), and the replica needs about 360 ps
+   from the window's opening to refp_n's midpoint. A reference timed for lock therefore
+   arrives before the window opens, and the level-sensitive gate lets refp_n fall when sel
+   rises, 91 ps after fb, whatever the reference does. The reference then no longer sets
+   the injected edge, and the early release of C1 does not change this. This is the likely
+   cause of the runt and the early clear that the closed loop showed at ss. A replica edge
+   needs a window that opens at least the replica's delay plus the lead before fb falls,
+   which means a faster set path or a latch that opens a half cycle earlier. Neither was
+   built, so the mux is back to the single-stage design of the first pass.
+
+Lock cases with the single-stage mux
+   With the single-stage mux every lock case is built within two or three runs, and each
+   window injects once with no runt. The skew in lock is close to the capture cases' skew
+   at the same band.
+
+   ============  =================  ==================
+   Corner        skew, lead 0 ps    skew, lead 30 ps
+   ============  =================  ==================
+   tt            +7.8 ps            +9.4 ps
+   ss            +36.7 ps           +38.5 ps
+   ff            +2.0 ps            +2.9 ps
+   ss, -40 C     +27.7 ps           +31.1 ps
+   ============  =================  ==================
+
+   With the select counter's present netlist the capture cases give -11.1 and +46.9 ps at
+   ss, against -14.3 and +43.4 ps before, and the same figures as before at tt and ff.
+
+Loop filter, empty windows
+--------------------------
+
+After an empty window the filter restores Cp from a buffered copy of ctrl and opens no
+SHARE. The empty pulse empties a timer node, and for the next 4.3 to 7.5 ns (restore) a
+switch connects Cp to the output of a follower whose input is ctrl. The restore also holds
+the quiet gate low, so a reference edge that arrives just after the release opens no SHARE
+until Cp is back at ctrl. The empty bench runs the filter with the charge pump and bias at
+trim code 8 (the lowest in use), with ctrl preset to 0.45, 0.85 and 1.25 V. It drives one
+empty window, followed 0.2 ns later by a late reference edge, and then four empty windows of
+a free-running ring, each after three normal compares. Every figure below is from the
+schematic. At ss and -40 °C the moves are 0.95 and 0.86 mV, and at ff, 105 °C and 1.71 V they
+are 1.76 and 1.73 mV with 5.2 mV left on Cp at the window's low end, the least margin found.
+
+.. list-table:: Empty bench, code 8
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ctrl move across one empty window (mV)
+     - 0.79
+     - 1.06
+     - 1.23
+   * - ctrl move across four empty windows (mV)
+     - 0.87
+     - 0.99
+     - 1.09
+   * - Cp minus ctrl before the next compare (mV)
+     - 3.03
+     - 3.54
+     - 2.35
+   * - Restore length (ns)
+     - 5.64
+     - 7.48
+     - 4.28
+   * - ctrl excursion during the window (mV)
+     - 5.3
+     - 3.2
+     - 10.3
+
+The 2 mV limit on ctrl's move is about a sixteenth of what one empty window moved ctrl
+before the restore (32 uA for 1.2 ns on Cp and Cc, about 32 mV), and of the 33 mV step of
+one code 8 calibration pulse. Each move is taken less the mean drift of one normal compare
+(up to 1.6 mV, the pump's overlap charge). During the window's DN pulse ctrl follows the
+pump node by about 9%, through the junctions of the ctrl-side switch devices that sit in
+the pump wells, and comes back as Cp is restored.
+
+Restore buffer offset
+   A follower of two five-transistor stages (an n pair with a pfet mirror and a p pair
+   with an nfet mirror) was tried first. In a DC sweep at tt it followed ctrl with +5.6 mV
+   at 0.45 V and -31 mV at 1.25 V, because the kit's pfet threshold of about 1 V puts the
+   pfet mirror's diode near 0.55 V and leaves the p pair no headroom above about 0.5 V. The
+   buffer is now a folded cascode with a native nfet pair (nfet_03v3_nvt), which works over
+   the whole window. Its offset is within 3.1 mV from 0.45 to 1.25 V at tt, ss, ff and ss at
+   -40 °C (DC sweep in a scratch deck, schematic). The filter now draws 92 to 154 uA, most of
+   it in the buffer (0.23 mW at tt).
+
+Restore too slow
+   With a 16 um native pair of 0.9 um length and a 40 uA tail, the pair ran at about
+   0.14 mS. Cp with the pump's output (about 0.55 pF) then settled with a time constant near
+   4 ns, and 24 mV was left as the restore ended (empty bench, tt). The pair is now 48 um at
+   0.5 um with a 60 uA tail. The current sources and cascodes were widened until the pair
+   and the cascodes stay saturated at 1.25 V on a 1.71 V supply, because at ss the pair
+   first went into triode there and the offset reached -7.5 mV.
+
+Restore switch charge
+   The restore switch first sat in the pump wells, like the share switch. Each gate's
+   charge to its well then went to Cp as the switch opened, which left +15 mV with slow
+   gate edges and a 4 um nfet and 8 um pfet, and from -1.3 to +7 mV with other sizes,
+   because the two couplings cancel at one pump level only (empty bench, tt). The switch
+   now sits in wells tied to the buffer's output, and its gates switch with sharp edges.
+
+Restore timer
+   With a 1 um discharge device the 0.3 ns empty pulse emptied the timer node only partly,
+   so at ss a restore lasted 6.1 ns alone and 9.2 to 9.6 ns in the run of four windows. The
+   discharge device is now 4 um wide. With a MIM timer capacitor the restore lasted 4.4 ns at
+   ff and 8.9 ns at ss, close to the 9 ns by which it must end (empty bench, schematic), so
+   the capacitor is now an nfet gate. The restore now lasts 4.3 ns at ff, 5.6 ns at tt and
+   7.5 ns at ss.
+
+Hold at mid-window
+   hold now ties ctrl to vcal_mid (0.85 V) instead of the window's low end. At ss and -40 °C
+   the hold switch, with its bulks at vss and vdd, was all but off there, and ctrl moved
+   from 0.963 V to only 0.917 V in 200 ns (filter bench, schematic). The hold switch now sits
+   in wells tied to vcal_mid and is 4 and 8 um wide.
+
+SHARE width at ff, 105 °C and 1.71 V
+   The restore joined up and dn in the quiet gate as a third stacked pfet. That delayed
+   SHARE after the reset pulses, and the SHARE width fell to 0.769 ns against 0.8 ns at ff,
+   105 °C and 1.71 V (filter bench, schematic). The three stacked pfets are now 4.5 um wide,
+   which gives 0.816 ns there. At 5 um the transient at 0.85 V stopped at its first time
+   point ("timestep too small") at that crossing.
+
+Injection after the changes
+   The buffer's input and the new junctions moved the injected charge to 0.297 fC at ff
+   (filter bench, schematic). The ctrl-side pfet fine dummy went from 4.2 to 4.1 um, which
+   gives 0.097 fC at tt, 0.249 fC at ss, 0.239 fC at ff, 0.269 fC at ss and -40 °C and
+   0.276 fC at ff, 105 °C and 1.71 V.
+
+Operating point with the pump's window detectors
+   At 1.25 V the empty bench's operating point put ctrl at 2.26 V and the pump node at the
+   rail. The deck now sets .nodeset on ctrl and the pump node at the preset, and the bench
+   refuses a run in which hold has not brought both to the preset.
+
+ctrl kickback sampled by SHARE
+   The filter bench couples a kick onto ctrl across one SHARE, from before SHARE closes to
+   after it opens, and compares that SHARE with a clean one. A 43.6 mV kick leaves Cp
+   38.0 mV above ctrl at tt (37.0 mV at ss, 38.7 mV at ff, filter bench, schematic), so SHARE
+   samples nearly the whole kick. The next SHARE shares it back, so a kick that changes from
+   cycle to cycle moves ctrl by about a third of it for one reference period. The ctrl ripple
+   target of 5 mV is therefore needed at the ring.
+
+Mismatch samples
+   The pump bench's 20 mismatch samples at tt give 0.77% to 3.27% of mismatch, with one
+   sample over 2%. In that sample the replica amplifier's offset reaches 26 mV, and the
+   worst level is 1.25 V at code 31, where the up source's output conductance is largest.
+   The committed design gave 2.24% in its worst sample. The unit current ratio over
+   temperature stays within 0.464 to 0.477, vcal_mid within 0.841 to 0.859 V, and the
+   recovery within 6 to 26 ns.
+
+PFD and lock sampler
+--------------------
+
+The detector now also runs the calibration pulses, clears itself at each release and flags
+an empty window, and a lock sampler next to it flags large compare errors for the lock
+logic. Every figure below is from the schematic.
+
+.. list-table:: Detector ports
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - refp_n, fb
+     - Compared on their falling edges while the window is open
+   * - sel
+     - Opens the window, and its fall starts the release that clears both states
+   * - cal_up, cal_dn
+     - With loop_en low, a rising request gives one UP (DN) pulse from the next fb fall
+       to the one after
+   * - loop_en
+     - Low holds the compare in reset and lets the requests through
+   * - up, dn
+     - To the pump switches and the lock sampler
+   * - empty
+     - Pulse when a window closes with DN set and no reference edge seen
+
+Calibration pulses
+   Each request passes two static flops clocked on fb falling, and the pulse runs while
+   the first is set and the second still clear. With the clock stopped while the loop is
+   on, the flops are held idle, so a power-up state never leaves UP or DN on. Three faults
+   were met on the way. The first flop's slave node drove the second flop's master, and the
+   two keepers held each other, so the flops stuck after one pulse. A buffer now feeds the
+   second flop. The inverted clock came one inverter after the clock, so a high passed the
+   slave about 95 ps later than a low and the pulse was 160 ps short at tt. The inverted
+   clock now has its own path from fb, and the slave gate and output inverter were sized
+   for equal edges. With the calibration pfet stack's middle node on the output, UP minus
+   DN grew by 6% of the offset in the compare sweep, because that node charged with the
+   output. The device that is on during a compare now sits at the rail.
+
+Release and empty windows
+   The states are held clear from a fixed delay after sel falls until sel rises again. The
+   first version released them three gates after sel rose, and at a -200 ps offset fb fell
+   before the states could set, which lost 28 ps of DN. The release now opens one gate after
+   sel rises. The empty pulse lasts from sel falling until the release, and a latch that the
+   UP clock discharges tells an empty window from a normal one.
+
+Offset with the loop's own edges
+   With refp_n from a copy of the edge mux's reference gate and fb from the last two ring
+   stages with their band banks, UP came 49 ps wider than the inputs called for at
+   400 MHz (fb falling in 375 ps, refp_n in 79 ps, tt), and 14 ps at 800 MHz. The clock
+   stage's pfet only conducts well far below mid-rail, so the slow fb edge was seen late.
+   A minimum inverter ahead of each input still left about 40 ps, because its delay grows
+   with the input's fall time. The buffers are now strong inverters with a light load and a
+   threshold above mid-rail, which meets the slow edge earlier and cancels most of that
+   growth. The remaining offset does not follow the fall time in a straight line, so
+   sizing trades the 400 MHz band against the 800 MHz band. A weaker nfet in the buffer
+   gave 3.6 ps at 400 MHz but held the buffer's rise 430 ps late at 800 MHz, long enough
+   for the window to open on a low buffer output and set DN falsely. The window therefore
+   opens two gates after sel rises, which the bench also does 100 ps after fb rises.
+
+Lock sampler
+   The sample clock starts at the first of UP and DN and runs through a short gate chain,
+   and a cross-coupled pair keeps only the output that rose first. A chain of long-channel
+   stages swallowed the 170 ps pulse of a small error, so the flags kept the previous
+   compare. Near the threshold both outputs are still high when sampled, because the later
+   one is not yet reset, and without the pair a late ring also raised early. refp_n is not
+   used, because an early ring's DN is already reset when the reference edge arrives. A
+   keeper with a 2 um channel took more than 1.5 ns to settle a sample taken at the
+   threshold at ss. The threshold tracks the reset loop only in part, so the delay chain is
+   trimmed by channel length and the ss and ff thresholds sit near the two ends of the
+   30 to 80 ps range.
+
+.. list-table:: PFD and lock benches, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+
+   * - Reset loop, over the sweep (ps)
+     - 139.5 to 152.5
+     - 165.5 to 180.2
+     - 108.4 to 118.2
+   * - Offset with clean edges (ps)
+     - -1.06
+     - -0.87
+     - -1.13
+   * - Offset with loop edges, 400 and 800 MHz (ps)
+     - +3.82, -1.11 (unmet)
+     - -0.80, -2.13
+     - +7.02, +1.74 (unmet)
+   * - Calibration width against the period, worst (%)
+     - +0.64
+     - +2.50
+     - -0.69
+   * - Pulses a calibration request
+     - 1
+     - 1
+     - 1
+   * - DN cleared after the release (ns)
+     - 1.16
+     - 1.56
+     - 0.87
+   * - Empty pulse (ns)
+     - 1.01
+     - 1.37
+     - 0.74
+   * - Detector power, compare sweep (uW)
+     - 168
+     - 157
+     - 182
+   * - Lock thresholds, late and early (ps)
+     - 45, 35
+     - 80, 70
+     - 35, 30
+
+The loop-edge offset misses its 3 ps row at tt and ff on the 400 MHz band, where fb falls
+in 230 to 290 ps against refp_n's 90 to 130 ps. These runs copy the reference gate as a
+three-input NAND. The edge mux now drives refp_n through a copy of the last ring stage with
+its band bank, so the two inputs will fall at similar rates, and the bench's copy of the
+gate must follow that change before this row is judged again. The detector draws about three
+times the 50 uW of the plan, mostly in the input buffers that switch with fb every ring
+cycle and in the reset held between windows.
+
+Ring and band banks
+-------------------
+
+Every figure in this section is from the ring bench on the schematic unless a scratch run is
+named. The scratch runs used the ring bench's own decks with trial netlists.
+
+The ring bench measures the drift margin itself. After the band curves at its own corner it
+runs every band that is nearest at mid-window (0.85 V) to a target from 400 to 800 MHz, in
+10 MHz steps, again at both window ends at -40 and 105 °C and at 1.71 and 1.89 V. A lock
+point stays inside the window while the target lies between the band's window-end
+frequencies at the drifted conditions, and ``drift_margin_pct`` is the least room left over
+every target and condition. The band is chosen and locked at the bench's own conditions, so
+at ss and ff the drift spans the whole box from one of its corners. The kickback is measured
+with ctrl held through a switch for 20 ns and then left on the loop filter's Cc, whose
+device line the bench reads from the loop filter netlist.
+
+Supply drift
+   The first delay stages ran about 21% faster from 1.71 to 1.89 V at every control and band
+   (tt, 27 °C), and the bench gave a drift margin of -8.8% at tt: 740 MHz in band 3 left the
+   window at -40 °C and 1.71 V. Each edge was set mostly by the supply-gated fixed legs and
+   by the charge that the wide starve devices' drains share with the output, and little by
+   the starved current, which is also why the upper half of the window tuned by only 15%.
+   Smaller fixed legs, a low-Vt pmos mirror, doubled switches and smaller starve junctions
+   each still left 16 to 26% of supply drift in scratch runs. No regulated supply is
+   available inside the ring, so the tuning was widened instead. The pull-down now has two
+   starve devices in parallel, a degenerated low-Vt device that conducts from the window's
+   low end and an undegenerated regular-Vt device for the upper half, and the pull-up mirror
+   uses low-Vt pmos devices so that its legs keep their headroom at 1.71 V. The supply drift
+   is unchanged (the window ends move by -9.9 to +14.2% over the box at tt), but each band
+   now tunes by at least 1.76 at tt, 1.78 at ss and 1.71 at ff, and the drift margin is
+   11.8% at tt, 8.3% at ss and 7.0% at ff.
+
+Kickback on ctrl
+   With ctrl left on Cc (0.6 pF) the first stages put 58.9 mV peak to peak on ctrl at band
+   15 and 1.25 V (tt). The degenerated starve device's source swings with every edge and
+   couples through its gate capacitance. An undegenerated starve device alone cut this to
+   4.8 mV in a scratch run (tt), and the degenerated device that the lower window needs
+   brought it back to 12.3 mV (scratch, ss). Every stage now takes ctrl through its own 5 kΩ
+   poly resistor and a 400 fF MIM capacitor (about 2.5 ns), and the ripple is 2.97 mV at tt,
+   2.83 mV at ss and 3.11 mV at ff. Note that the loop sees each SHARE step at the starve
+   gates after this lag, which the edge model must include. In a scratch run a 1.4 ns filter
+   left 7.0 mV at ff.
+
+Relative gain
+   The relative gain g = (df/dV)/f varied 3.24 times across the window at tt (worst band)
+   before this change. Every stage that starves its edges through a threshold device turns
+   on over the lower part of the window and runs into its own switching speed near the top,
+   so g peaks between 0.65 and 0.85 V. In scratch runs, mixes of low-Vt and regular-Vt
+   starve devices, with and without degeneration, gave 3.4 to 50 (the regular-Vt device
+   alone is flat below 0.65 V at -40 °C). The chosen mix gives 3.87 at tt, 4.28 at ss and
+   4.82 at ff. In the band nearest 800 MHz at tt, g runs from 0.36 to 1.35 /V against 0.24
+   to 0.78 /V before, so the pump trim for K = 0.30 is lower by up to about 1.7 times.
+   Doubling the fixed legs took the ratio from 5.3 to 3.9 at tt and the drift margin at ff
+   from 20.5% (scratch run) to 7.0%.
+
+Band plan
+   Each bank has a fixed 16 fF MIM capacitor, which shrinks the top band step and holds the
+   top band near 1.65 GHz at ff, close to the first ring's 1.54 GHz, for the select counter.
+   The range is 246 to 1205 MHz at tt, 168 to 893 MHz at ss and 370 to 1647 MHz at ff. The
+   ring draws 1.21 mW at 800 MHz at tt (0.93 mW before) and 1.60 mW at ff.
+
+Charge pump overlap and recovery
+--------------------------------
+
+Every figure in this section is from the schematic. Scratch runs used the pump bench's
+own level and recovery decks, corner files and conditions (ss at 105 °C and 1.71 V, tt at
+27 °C and 1.8 V, ff at -40 °C and 1.89 V).
+
+Where the overlap charge goes
+   Zero-volt probes in series with each steering switch split the overlap charge of the
+   committed pump by switch (scratch, ss). At code 8 and 1.25 V the up switches put 1.35 fC
+   on the pump node and the down switches took 2.07 fC, against 1.80 fC for 150 ps at
+   12 uA. At code 31 and 0.85 V they moved 5.80 and 4.90 fC against 7.15 fC. Removing the
+   drain junctions of the source legs from cu and cd left the worst level at 59 ps (single
+   levels moved by up to 14 ps), while switches twice as wide took the code 8 figure from
+   60 to 144 ps. At code 8 the net
+   charge is therefore the switches' own channel charge, 0.4 to 0.7 fC a pulse, which does
+   not scale with the trim code. At the rising edge the final drivers turn the dummy side
+   off 13 ps before the pump side is fully on, and at the falling edge only 4 ps, so the
+   source node floats at one edge and is held at the other, and the channel charge splits
+   differently between the pump node and the source node at the two edges. At code 31 the
+   net charge grows with the current and is positive from 0.85 to 1.05 V at every corner
+   (about 20 ps). Only the pmos of each gate conducts there, and cu sits 170 mV above the
+   pump node while cd sits 120 mV below it, so the up and down gates reach their thresholds
+   at different points of the same edge.
+
+Lone pulses in the level deck
+   Each level of the level deck now ends with a lone 150 ps UP pulse and a lone 150 ps DN
+   pulse, and the bench prints the charge of each as a width. A width outside 75 to 300 ps
+   fails the bench, because a drive that swallows short pulses would otherwise read as no
+   overlap charge. A variant with pre-drivers twice as wide did exactly that at ss and read
+   0.002 fC at every level. The difference between the UP and DN widths at a level tracks
+   the overlap figure (124 against 153 ps at code 8 and 1.25 V, ss).
+
+Overlap attempts
+   The table gives the worst overlap at ss from scratch level decks at codes 8 and 31, and
+   the worst mismatch of those codes. The last two rows are the pump bench at codes 8, 16
+   and 31.
+
+   =====================================================  =========  ========  ====
+   Change                                                 Overlap    Mismatch  Kept
+   =====================================================  =========  ========  ====
+   Committed pump (pump bench)                            60.1 ps    1.08%     
+   Switches twice as wide                                 144 ps     1.04%     no
+   Switches half as wide (1.5 and 2.5 um)                 29.6 ps    1.89%     no
+   Half width, pmos switches 1.5 um, 50 fF on cd          16.4 ps    2.10%     no
+   Half width, final drivers twice as wide                17.0 ps    1.93%     no
+   Half width, final drivers 1.5 times as wide            23.0 ps    2.05%     no
+   Half width, no capacitor on cd                         40.7 ps    1.06%     no
+   Half width, separate skewed drivers for each side      44.8 ps    1.09%     no
+   Half width, 25 fF on cd (pump bench)                   29.2 ps    1.18%     no
+   Half width, pmos switches 1.5 um, 25 fF on cd          18.8 ps    1.56%     yes
+   =====================================================  =========  ========  ====
+
+   With twice as wide final drivers the 150 ps pulse reached the pmos gates only 86 ps wide,
+   because the pre-drivers no longer swing fully at ss, so the figure was not a real gain.
+   The separate drivers turn the pump side on before the dummy side turns off at both edges
+   (make before break), with ratioed final inverters (4 and 0.42 um for the fast edge,
+   1.0 and 2 um for the slow one). They bring code 31 to -7.9 to +1.0 ps at ss, but code 8
+   to -44.8 ps at 1.25 V, and at tt the worst was 20.3 ps. With the 1.5 um pmos switches
+   they gave code 31 within -1.4 to +3.9 ps at ss, but +11.8 ps at tt (1.05 V), and code 8
+   reached -22.1 ps at ss and -19.1 ps at tt, so they were not kept. The pump bench with the kept
+   change reads 18.8 ps at ss (code 8, 1.25 V), 15.3 ps at tt and 15.7 ps at ff (code 31,
+   1.05 V). The worst mismatch is 1.56% at ss, 0.67% at tt and 0.82% at ff. The unit current
+   with UP held on at 0.85 V fell by 2 to 3% with the narrower switches (3.12 uA at ss and
+   -40 °C against 3.20 uA), which takes K at code 31 there from 0.317 to about 0.309.
+
+   The mismatch row follows the switch width, because the net current of the 3 ns both-on
+   pulse is still settling inside the bench's window at code 8. With half-width switches and
+   50 fF on cd, the net current at 1.05 V was -0.32 uA from 1.0 to 1.9 ns and -0.13 uA from
+   1.9 to 2.8 ns (scratch, ss). The source nodes settle through the switch resistance, so
+   cd now carries 25 fF, which also let the pmos switches go down to 1.5 um.
+
+   What remains needs switch charge that scales with I_cp. Steering pairs per trim bit,
+   each sized for its bit's current, with drivers gated by the trim bit so that an unused
+   bit's pump switch stays off, would give every code the code 31 figure. With the
+   separate skewed drivers that figure is within 4 ps at ss but not at tt, so the drivers
+   would need work as well. A larger unit current lowers
+   the code 8 figure in proportion, but K at a given code rises with it, so Cp + Cc would
+   have to grow by the same factor (1.81, 1.60 and 1.41 pF at ss, tt and ff for twice the
+   current) to keep codes 8 to 31 at K = 0.30. Neither was built.
+
+Middle tap speed
+   At 10 uA the window detector's middle tap drove pump_sense slowly at ss. Eleven
+   nanoseconds into the railing DN, pump_sense was at 0.48 V on its way to 0.80 V, and the
+   amplifier pulled the dummy down to 0.75 V meanwhile (scratch recovery deck, ss). The
+   string now carries 40 uA (each resistor a quarter as long), the dummy rests at 0.80 V,
+   and the pump bench gives 46 ns at ss, 16 ns at tt and 6 ns at ff. The pump draws
+   0.257 mW at tt, up from 0.212 mW. The rest of the ss figure is the dummy's climb from the
+   tap (0.47 of vdd, 0.80 V at 1.71 V) to the 0.85 V that the bench returns the node to,
+   at no more than I_up over 4 pF. With the node returned to vcal_mid (0.808 V) instead,
+   the recovery was 26 ns, so the amplifier's wind-up while it follows the node down inside
+   the window costs about as much again.
+
+Replica amplifier input pair
+   Mismatch sample 16 at tt reads 3.14% at code 31 and 1.25 V with half-width switches
+   (scratch deck on that sample's model file). In the earlier 20-sample run its dummy sat
+   13 mV below the node at 0.45 V and 22 to 26 mV below it at 1.25 V at every code. Both
+   input pairs at 1 um long and 20 um wide gave 3.12%, so the pairs are not what sets this
+   sample's offset. They were left as they were, because at 1 um they would add up to about
+   200 fF of gate capacitance on pump_sense, which the pump node carries inside the window.
+   The amplifier's other matched devices (the folded sources f1 and f2, the summing mirror
+   and the down diode) were not yet sized against this sample.
+
+   The pump bench with 20 mismatch samples at tt (kept design) gives 0.88 to 3.37%, with
+   two samples over 2%. Sample 16 reads 3.37% at code 16 and 1.25 V, where its dummy sits
+   25.8 mV below the node, and 1.77% at code 31. Sample 6 reads 2.02% at code 31 and
+   0.45 V, against 1.98% before the switch change. Under mismatch the overlap figure runs
+   from 13.7 to 86.2 ps, and the lone UP and DN widths of one sample differ by up to 83 ps
+   (sample 6, code 8, 0.45 V), so the switch and driver devices need sizing for matching as
+   well.
