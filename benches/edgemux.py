@@ -23,6 +23,12 @@ CASES = (
     ("800_late", 8, -0.8e-9),
 )
 
+# Lock cases at the 800 MHz point, with refp_n falling this long before fb as the loop holds it
+LOCK_LEADS = (0.0, 30e-12)
+LOCK_TOLERANCE = 5e-12
+LOCK_TRIES = 4
+GATE_GUESS = 0.15e-9
+
 # Reference cycles judged with injection, then with the reference stopped
 INJECTED_CYCLES = 4
 STOPPED_CYCLES = 2
@@ -287,7 +293,7 @@ def start_run(env, name, n, band, control, free_period):
     delays = edgemux.edge_delays(before, x0_rises, 0.5 * free_period)
     if closing.size == 0 or delays.size == 0:
         raise MeasurementError("start run too short to time the first window")
-    return period, closing[0] + float(np.median(delays))
+    return period, closing[0] + float(np.median(delays)), closing[0]
 
 
 def settle_control(env, name, n, band, control, slope, target):
@@ -297,10 +303,10 @@ def settle_control(env, name, n, band, control, slope, target):
     """
     history = []
     for _ in range(REFINE_STEPS):
-        period, own_edge = start_run(env, name, n, band, control, target)
+        period, own_edge, fb_edge = start_run(env, name, n, band, control, target)
         print(f"{name}: ctrl {control:.4f} V gives {period * 1e9:.4f} ns", flush=True)
         if abs(period / target - 1) <= TOLERANCE:
-            return control, period, own_edge
+            return control, period, own_edge, fb_edge
         history.append((control, period))
         if len(history) > 1:
             (first_control, first_period), (last_control, last_period) = history[-2:]
@@ -379,6 +385,45 @@ def judge_case(path, vdd, n, free_period, first_edge, stopped, stop, reference_p
         "runs_on": int(runs_on),
         "stretch_ns": stretch * 1e9,
     }
+
+
+def lock_case(env, name, band, control, period, fb_edge, lead):
+    """Capture case with refp_n falling lead seconds before fb in every window.
+
+    After the first injection fb's fall follows the reference period against eight ring
+    periods, as in lock, and the first window follows the reference gate's delay. Neither
+    is known ahead, so both are corrected by the measured error until the lead is within
+    LOCK_TOLERANCE.
+    """
+    vdd = env["vdd"]
+    reference_period = 8 * period
+    gate = GATE_GUESS
+    for attempt in range(LOCK_TRIES):
+        first_edge = fb_edge - lead - gate - REFERENCE_EDGE / 2
+        stopped = first_edge + INJECTED_CYCLES * reference_period
+        stop = stopped + STOPPED_CYCLES * REFERENCE_PERIOD
+        reference = reference_source(vdd, INJECTED_CYCLES, first_edge, reference_period)
+        edges = run_case(env, name, case_deck(env, 8, band, control, period, reference, stop))
+
+        # lead of refp_n over fb in the windows while the reference runs
+        refp_falls = edges["refp_n_falls"]
+        judged = refp_falls[(refp_falls >= first_edge) & (refp_falls <= stopped)]
+        offsets = edgemux.nearest_offsets(judged, edges["x4_falls"], 0.5 * period)
+        if offsets.size < INJECTED_CYCLES:
+            raise MeasurementError(f"{offsets.size} refp_n falls near an fb fall, {INJECTED_CYCLES} expected")
+        first, later = float(offsets[0]), float(np.median(offsets[1:]))
+        print(f"{name}: try {attempt + 1}, refp_n before fb by "
+              + ", ".join(f"{offset * 1e12:.1f}" for offset in offsets) + " ps", flush=True)
+        if abs(first - lead) <= LOCK_TOLERANCE and abs(later - lead) <= LOCK_TOLERANCE:
+            result = judge_case(env["dir"] / name / "case.txt", vdd, 8, period, first_edge, stopped, stop,
+                                reference_period)
+            result["lead_min_ps"] = float(offsets.min()) * 1e12
+            result["lead_max_ps"] = float(offsets.max()) * 1e12
+            return result
+        gate += lead - first
+        reference_period += later - lead
+    raise MeasurementError(f"refp_n lead {first * 1e12:.1f} ps in the first window and {later * 1e12:.1f} ps "
+                           f"in the later ones after {LOCK_TRIES} tries, {lead * 1e12:.0f} ps wanted")
 
 
 def closure_controls(vdd, reference_comes):
@@ -462,7 +507,9 @@ def main():
     vdd = env["vdd"]
     cases = [case for case in CASES if case[0] == "800_early"] if args.start_only else CASES
     captures = 0 if args.start_only else len(cases)
-    print(f"edgemux bench: {captures} capture cases and 6 start cases at {env['corner']}, {vdd} V, {env['temp']} C",
+    locks = 0 if args.start_only else len(LOCK_LEADS)
+    print(f"edgemux bench: {captures} capture cases, {locks} lock cases and 6 start cases at {env['corner']}, "
+          f"{vdd} V, {env['temp']} C",
           flush=True)
 
     # find band and control for each case's free-running period
@@ -480,7 +527,7 @@ def main():
         try:
             if n not in settled:
                 settled[n] = (band, *settle_control(env, name, n, band, control, slope, target), slope)
-            band, control, period, own_edge, slope = settled[n]
+            band, control, period, own_edge, _, slope = settled[n]
             if args.start_only:
                 continue
             reference_period = REFERENCE_PERIOD - offset
@@ -500,8 +547,22 @@ def main():
         print(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items()), flush=True)
         results.append(result)
 
+    # lock timing at the 800 MHz point
+    locked = []
+    if not args.start_only:
+        band, control, period, _, fb_edge, _ = settled[8]
+        for lead in LOCK_LEADS:
+            name = f"800_lock_{lead * 1e12:.0f}"
+            try:
+                result = lock_case(env, name, band, control, period, fb_edge, lead)
+            except (spice.SimulationError, MeasurementError) as error:
+                print(f"edgemux bench failed in {name}: {error}", file=sys.stderr)
+                return 1
+            print(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items()), flush=True)
+            locked.append(result)
+
     # start cases at the 800 MHz point
-    band, control, period, _, _ = settled[8]
+    band, control, period, _, _, _ = settled[8]
     try:
         top_period = free_periods(env, [(TOP_BAND, TOP_CONTROL)], [guess_period(TOP_BAND)], 2.5, "edgemux_top")[0]
         starts = closure_cases(env, band, control, period, top_period)
@@ -526,15 +587,16 @@ def main():
     by_band = {label: [result["skew_ps"] for (name, _, _), result in zip(CASES, results) if name.startswith(label)]
                for label in ("400", "800")}
     figures = {
-        "injected_min": min(result["injected_min"] for result in results),
-        "injected_max": max(result["injected_max"] for result in results),
-        "runts": sum(result["runts"] for result in results),
+        "injected_min": min(result["injected_min"] for result in results + locked),
+        "injected_max": max(result["injected_max"] for result in results + locked),
+        "runts": sum(result["runts"] for result in results + locked),
         "runs_on": min(result["runs_on"] for result in results),
-        "mux_skew_ps": edgemux.worst_abs([result["skew_ps"] for result in results]),
+        "mux_skew_ps": edgemux.worst_abs([result["skew_ps"] for result in results + locked]),
         "skew_400_ps": edgemux.worst_abs(by_band["400"]),
         "skew_800_ps": edgemux.worst_abs(by_band["800"]),
+        "skew_lock_ps": edgemux.worst_abs([result["skew_ps"] for result in locked]),
         "stretch_max_ns": max(result["stretch_ns"] for result in results),
-        "shortest_pulse_ps": min(result["shortest_ps"] for result in results),
+        "shortest_pulse_ps": min(result["shortest_ps"] for result in results + locked),
         "refp_lead_ps": min([result["refp_lead_ps"] for (_, _, offset), result in zip(CASES, results) if offset < 0]
                             + [starts[name]["refp_lead_ps"] for name in ("closure", "closure_top")]),
         "refp_lead_top_ps": starts["closure_top"]["refp_lead_ps"],

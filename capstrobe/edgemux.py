@@ -142,6 +142,24 @@ def edge_delays(causes, effects, longest):
     return np.array(delays)
 
 
+def nearest_offsets(causes, effects, longest):
+    """Signed time from each cause edge to the nearest effect edge, within longest seconds.
+
+    Positive when the effect comes after the cause. Causes with no effect that near are
+    skipped.
+    """
+    causes = edge_list(causes, "cause edges")
+    effects = edge_list(effects, "effect edges")
+    if effects.size == 0:
+        return np.array([])
+    offsets = []
+    for cause in causes:
+        nearest = effects[np.argmin(np.abs(effects - cause))] - cause
+        if abs(nearest) <= longest:
+            offsets.append(nearest)
+    return np.array(offsets)
+
+
 def worst_abs(values):
     """The value of largest magnitude, sign kept. Fails on an empty or non-finite list."""
     values = np.asarray(values, dtype=float)

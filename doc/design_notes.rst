@@ -495,10 +495,11 @@ Replica reference edge, second attempt
 
    With ref, reset_n and sel in series above a full-current replica and the 2 um injected
    pmos, the skew was +69.3 and +55.0 ps at tt and +82.2 and +60.1 ps at ss. The spread
-   between the bands fell from about 51 ps to 14 to 22 ps, but refp_n fell in two parts. The stack's
-   inner nodes took a share of its charge at once, then the starved tail followed, and
-   its 10 to 90% fall at band 2 (tt) was 321 ps against fb's 186 ps in a scratch deck. The
-   lead of refp_n over fb in the top band was 93.5 ps at tt, under the 100 ps limit.
+   between the bands fell from about 51 ps to 14 to 22 ps, but refp_n fell in two parts.
+   The stack's inner nodes took a share of its charge at once, then the starved tail
+   followed, and its 10 to 90% fall at band 2 (tt) was 321 ps against fb's 186 ps in a
+   scratch deck. The lead of refp_n over fb in the top band was 93.5 ps at tt, below the
+   100 ps of the mux_refp_lead row.
 
    An AND of ref, sel and reset_n then drove a single switch into a half-current replica,
    with refp_n released from reset_n through its own 5 um pmos and a 4.6 um injected pmos.
@@ -531,17 +532,20 @@ Lock cases with the single-stage mux
    window injects once with no runt. The skew in lock is close to the capture cases' skew
    at the same band.
 
-   ============  =================  ==================
-   Corner        skew, lead 0 ps    skew, lead 30 ps
-   ============  =================  ==================
-   tt            +7.8 ps            +9.4 ps
-   ss            +36.7 ps           +38.5 ps
-   ff            +2.0 ps            +2.9 ps
-   ss, -40 C     +27.7 ps           +31.1 ps
-   ============  =================  ==================
+   ==================  =================  ==================
+   Corner              skew, lead 0 ps    skew, lead 30 ps
+   ==================  =================  ==================
+   tt                  +7.8 ps            +9.4 ps
+   ss                  +36.7 ps           +38.5 ps
+   ff                  +2.0 ps            +2.9 ps
+   ss, -40 C           +27.7 ps           +31.1 ps
+   ff, 105 C, 1.71 V   +23.7 ps           +23.8 ps
+   ==================  =================  ==================
 
-   With the select counter's present netlist the capture cases give -11.1 and +46.9 ps at
-   ss, against -14.3 and +43.4 ps before, and the same figures as before at tt and ff.
+   In these runs the capture cases give the same skew as the first pass at tt and ff,
+   -11.1 and +46.9 ps at ss (-14.3 and +43.4 ps before), -33.1 and
+   +35.7 ps at ss and -40 C, and -19.8 and +30.5 ps at ff, 105 C and 1.71 V. The stretch
+   is 1.570 ns at ss and 1.524 ns at ss and -40 C.
 
 Loop filter, empty windows
 --------------------------

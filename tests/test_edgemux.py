@@ -148,6 +148,22 @@ def test_edge_delays_are_timed_and_missing_effects_skipped():
 
 # Worst pick
 
+def test_nearest_offsets_keep_the_sign_and_skip_far_edges():
+    print("nearest offsets: signed, far edges skipped")
+    offsets = edgemux.nearest_offsets([1e-9, 2e-9, 3e-9], [0.97e-9, 2.02e-9, 3.4e-9], 0.1e-9)
+    assert offsets == pytest.approx([-30e-12, 20e-12])
+    swapped = edgemux.nearest_offsets([0.97e-9, 2.02e-9], [1e-9, 2e-9], 0.1e-9)
+    assert swapped == pytest.approx([30e-12, -20e-12])
+    assert edgemux.nearest_offsets([1e-9], [], 0.1e-9).size == 0
+
+
+def test_nearest_offsets_refuse_garbled_edges():
+    with pytest.raises(MeasurementError):
+        edgemux.nearest_offsets([2e-9, 1e-9], [1e-9], 0.1e-9)
+    with pytest.raises(MeasurementError):
+        edgemux.nearest_offsets([1e-9], [float("nan")], 0.1e-9)
+
+
 def test_worst_abs_keeps_the_sign_in_either_order():
     assert edgemux.worst_abs([-7.0, 3.0]) == -7.0
     assert edgemux.worst_abs([3.0, -7.0]) == -7.0
