@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from capstrobe import edges, fit, loopdeck, measure, model, spice
+from capstrobe import calibrate, cosim, edges, fit, loopdeck, measure, model, ring, spice
 from capstrobe.edges import MeasurementError
 from capstrobe.fit import FitError
 from capstrobe.loopdeck import F_REF
@@ -32,14 +32,44 @@ def log(message):
 
 
 def start_state(env, work):
-    """Band, trim and preset ctrl that the sequencer leaves at N = 8, against the model fitted here."""
-    params, corner = model_bench.measure_params(env, work)
-    params, _ = model_bench.settled_lock_runs(params, corner, (N,), "lock")
-    state = model_bench.state_at_n8(params, work)
+    """Band, trim and preset ctrl that the sequencer leaves at N = 8, against the model fitted here.
+
+    When the model's block runs fail, the loop still starts from a state measured directly
+    (band, trim and preset from the ring's curves and a pump step), so the transistor rows
+    are judged, and the model's own rows fail in the model bench.
+    """
+    try:
+        params, corner = model_bench.measure_params(env, work)
+        params, _ = model_bench.settled_lock_runs(params, corner, (N,), "lock")
+        state = model_bench.state_at_n8(params, work)
+    except (MeasurementError, FitError, ModelError, cosim.CosimError, spice.SimulationError) as error:
+        log(f"model start failed ({error}); starting from the measured ring and pump instead")
+        return None, *direct_start(env, work)
     log(f"band {state['band']}, trim {state['trim']}, preset ctrl {state['ctrl']:.4f} V, "
         f"first compare error {state['first_error'] * 1e12:.1f} ps")
     start = loopdeck.LoopStart(n=N, band=state["band"], trim=state["trim"], ctrl=state["ctrl"])
-    return params, start, {"band": state["band"], "trim": state["trim"], "ctrl_preset_v": state["ctrl"]}
+    return params, start, {"band": state["band"], "trim": state["trim"], "ctrl_preset_v": state["ctrl"],
+                           "model_start": 1}
+
+
+def direct_start(env, work):
+    """Band nearest 800 MHz at mid-window, trim for K = 0.30 and a preset half a pump pulse fast."""
+    middle = (ring.WINDOW[0] + ring.WINDOW[1]) / 2
+    target = N * F_REF
+    mids, _ = ring.band_curves(env, work, bands=ring.BANDS, controls=(middle,), name="direct_bands")
+    band = int(ring.BANDS[int(np.argmin(np.abs(np.log(mids[:, 0] / target))))])
+    controls = np.linspace(ring.WINDOW[0], ring.WINDOW[1], 5)
+    curve, _ = ring.band_curves(env, work, bands=(band,), controls=tuple(controls), name="direct_curve")
+    lock_ctrl = calibrate.control_for(target, controls, curve[0])
+    gain = calibrate.gain_at(lock_ctrl, controls, curve[0])
+    width = 1 / target
+    step = calibrate.pump_step(env, work, 16, lock_ctrl, width=width, name="direct_pump")
+    trim, k = calibrate.trim_for_gain(gain, step / width / 16)
+    preset = calibrate.control_for(target * (1 + k / (2 * N)), controls, curve[0])
+    log(f"direct start: band {band}, lock ctrl {lock_ctrl:.3f} V, g {gain:.3f} /V, trim {trim}, "
+        f"K {k:.3f}, preset {preset:.3f} V")
+    start = loopdeck.LoopStart(n=N, band=band, trim=trim, ctrl=preset)
+    return start, {"band": band, "trim": trim, "ctrl_preset_v": preset, "k_set": k, "model_start": 0}
 
 
 def model_errors(params, start):
@@ -56,6 +86,23 @@ def settling(errors, step_index):
     """K, a and settling time constant fitted to the compare errors after the step."""
     result = fit.fit_recurrence(errors[step_index:])
     return result, result.time_constant(F_REF)
+
+
+def settle_figures(params, start, errors, step_index):
+    """Fitted K, a and time constants of transistors and model after the step, and their difference."""
+    transistor, tau_transistor = settling(errors, step_index)
+    found = {"k_transistor": transistor.gain, "a_transistor": transistor.share,
+             "tau_transistor_ns": tau_transistor * 1e9}
+    log(f"transistors K {transistor.gain:.3f}, a {transistor.share:.3f}, tau {tau_transistor * 1e9:.1f} ns")
+    if params is None:
+        return found
+    step_time = start.first_edge + (start.step_cycle - 0.5) / F_REF
+    modelled = np.array([error for when, error in model_errors(params, start) if when > step_time])
+    log("model compare errors after the step (ps): " + " ".join(f"{value * 1e12:.1f}" for value in modelled))
+    fitted, tau_model = settling(modelled, 0)
+    log(f"model K {fitted.gain:.3f}, a {fitted.share:.3f}, tau {tau_model * 1e9:.1f} ns")
+    return found | {"k_model": fitted.gain, "a_model": fitted.share, "tau_model_ns": tau_model * 1e9,
+                    "settle_error_pct": 100 * abs(tau_transistor - tau_model) / tau_model}
 
 
 def figures(env, data, start):
@@ -126,33 +173,22 @@ def main():
     data = spice.read_wrdata(work / "loop.txt", list(loopdeck.PROBES) + ["i(vdd)"])
     errors, step_index, found = figures(env, data, start)
     values |= found
+    values["loop_cpu_s"] = loop_cpu
 
     # Settling after the step, transistors against the model from the same state
-    transistor, tau_transistor = settling(errors, step_index)
-    timed = model_errors(params, start)
-    step_time = start.first_edge + (start.step_cycle - 0.5) / F_REF
-    modelled = np.array([error for when, error in timed if when > step_time])
-    log("model compare errors after the step (ps): " + " ".join(f"{value * 1e12:.1f}" for value in modelled))
-    fitted, tau_model = settling(modelled, 0)
-    log(f"transistors K {transistor.gain:.3f}, a {transistor.share:.3f}, tau {tau_transistor * 1e9:.1f} ns; "
-        f"model K {fitted.gain:.3f}, a {fitted.share:.3f}, tau {tau_model * 1e9:.1f} ns")
-    values |= {
-        "k_transistor": transistor.gain,
-        "a_transistor": transistor.share,
-        "k_model": fitted.gain,
-        "a_model": fitted.share,
-        "tau_transistor_ns": tau_transistor * 1e9,
-        "tau_model_ns": tau_model * 1e9,
-        "settle_error_pct": 100 * abs(tau_transistor - tau_model) / tau_model,
-        "loop_cpu_s": loop_cpu,
-        "bench_cpu_s": time.process_time() + children_cpu(),
-    }
+    # A fit that fails leaves settle_error_pct unprinted, so its row fails and the rest stand.
+    try:
+        values |= settle_figures(params, start, errors, step_index)
+    except (FitError, ModelError) as error:
+        log(f"no settling comparison: {error}")
+    values["bench_cpu_s"] = time.process_time() + children_cpu()
     spice.print_figures(values)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, FitError, ModelError, spice.SimulationError, ValueError, KeyError) as error:
+    except (MeasurementError, FitError, ModelError, cosim.CosimError, spice.SimulationError, ValueError,
+            KeyError) as error:
         print(f"[loop] failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -401,6 +401,37 @@ Window run that missed the reference
    edge to the eighth fb fall after it, so the frame no longer needs the next reference to
    inject, and the guess only places the empty window.
 
+Compare charge against compare error
+   The pump's ctrl step per compare is measured at 13 errors from -300 to 300 ps at code 16,
+   and the model takes that table rather than a straight line. It is not straight. At tt
+   the steps for 25 to 150 ps sat within a few millivolts of each other, while 300 ps gave
+   about five times the step of 150 ps, so the loop settles where the table crosses zero,
+   29 to 41 ps from the reference (model bench, tt, schematic, pump and sampler as they
+   stood at 04:45). The lock sampler flags 35 ps there, so at N = 7 the loop never held
+   lock and the sequence restarted. With the pump as it stands at 05:20 the down side of the
+   table no longer rises with the error (down to up slope 0.32), and no N gave a step
+   response that the loop recurrence explains (71 to 78% against the 90% the fit needs).
+
+Calibration pulse against the compare slope
+   One calibration pulse one ring period wide moved ctrl by 0.37 to 0.42 (up) of what the
+   compare slope predicts at tt and 0.74 to 0.79 at ff, with the circuits as they stood
+   from 04:20 to 05:00. The gain count then reads K low, the trim ran to codes 25 to 31 at
+   tt, and the bandwidth after trim came out 13 to 22 MHz against the 10 MHz limit (model
+   bench, tt, schematic). At 05:20 the ratios read 0.78 (up) and 3.3 (down) at tt. The
+   model carries both ratios, so the logic sees the pulse that the circuits give.
+
+Band search at the fast corner
+   At ff the slowest band at mid-window lies above 400 and 500 MHz, so the search never
+   brackets those targets and sets cal_fail at N = 4 and 5, and the loop does not lock
+   there (model bench, ff, schematic, ring as it stood at 05:00).
+
+Pump at the hot end
+   At ss the pump run's up side gives a ctrl step that falls as the error grows (slope
+   -48 mV/ns at code 16), so the bench stops before the sequencer runs. At tt the step at
+   code 16 is 62 mV/ns at -40 °C and 24.5 mV/ns at 105 °C, a ratio of 2.5 to 3.1 over the
+   runs since 04:45, which moved the bandwidth after a 27 °C trim from 9.2 to 25 MHz
+   (model bench, tt, schematic).
+
 Edge mux
 --------
 
@@ -965,3 +996,191 @@ Replica amplifier input pair
    from 13.7 to 86.2 ps, and the lone UP and DN widths of one sample differ by up to 83 ps
    (sample 6, code 8, 0.45 V), so the switch and driver devices need sizing for matching as
    well.
+
+Phase-error budget
+------------------
+
+In lock the detector holds each compare at the offset where the pump's net charge over the
+compare is zero, the zero-net-charge offset. The ring's own x0 edge would come that offset
+plus the mux's fb delay after refp_n falls, while the injected edge comes the reference
+path's delay after it. The static phase error is therefore the zero-net-charge offset less
+the mux skew, plus what SHARE leaves on ctrl each cycle. Each term of the budget has its
+own figure below, read from the block benches as ``signoff sim`` prints them (schematics,
+nominal devices, one run a corner). The budget adds magnitudes.
+
+.. list-table:: Static phase error terms, schematics, nominal devices
+   :header-rows: 1
+
+   * - Term
+     - Budget
+     - tt
+     - ss
+     - ff
+     - Bench and printed figure
+   * - Mux path asymmetry at 800 MHz
+     - 5 ps
+     - 16.1 ps
+     - 46.8 ps
+     - 5.35 ps
+     - edge mux bench, ``skew_800_ps``
+   * - refp_n high before fb rises
+     - 0 ps while at least 100 ps
+     - 176 ps, so 0
+     - 251 ps, so 0
+     - 120 ps, so 0
+     - edge mux bench, ``refp_lead_ps``
+   * - Pump overlap charge and mismatch, 150 ps overlap, code 16, mid-window
+     - 4 ps
+     - -3.98 ps
+     - 6.15 ps
+     - -7.18 ps
+     - pump bench, ``pulse_charge_ps``
+   * - Detector offset with loop edges at 800 MHz
+     - 3 ps
+     - -1.11 ps
+     - -2.13 ps
+     - 1.74 ps
+     - PFD bench, the 800 MHz line behind ``offset_loop_ps``
+   * - SHARE injection, as time
+     - 2 ps with the ripple
+     - 2.95 ps
+     - 13.4 ps
+     - 4.2 ps
+     - filter bench, ``injected_fc`` (0.097, 0.249 and 0.239 fC), over the pump bench's ``i_cp_ua``
+   * - ctrl ripple on Cc
+     - in the 2 ps above
+     - 3.87 mV
+     - 3.59 mV
+     - 4.19 mV
+     - ring bench, ``ctrl_ripple_mv``
+   * - Sum of the magnitudes in ps
+     - 14 ps
+     - 24.1 ps
+     - 68.5 ps
+     - 18.5 ps
+     - the rows above
+   * - Mux, detector and pump together, loop edges
+     - 12 ps
+     - -42.4 ps
+     - -61.9 ps
+     - -35.5 ps
+     - offset bench, ``phase_ps``
+   * - Closed transistor loop
+     - 25 ps
+     - not yet run on these blocks
+     - not yet run on these blocks
+     - not yet run on these blocks
+     - loop bench, ``phase_error_ps``
+
+The block benches ran once at each corner while the edge mux, detector, pump and filter
+were still being changed, so a row can come from an older netlist than its neighbour. The mux and detector rows
+were run again after the last changes, the pump, filter and ring rows were not. The offset
+bench's row is the one run of all three blocks together on the latest netlists.
+
+SHARE injection is turned into time as (Cp + Cc) / Cc times the charge over I_cp, with Cp
+of 0.2 pF and Cc of 0.6 pF. That is the pump charge that cancels a net injection, so it is
+an upper bound. A charge that only moves between Cp and Cc is undone at the next SHARE and
+costs no phase. The ctrl ripple has no time figure of its own. SHARE conserves the charge on
+Cp and Cc, so a ripple that repeats every ring cycle moves ctrl's level but not the
+equilibrium, and what remains of it is in the closed loop's figure.
+
+Mismatch offset bench
+~~~~~~~~~~~~~~~~~~~~~
+
+The offset bench (``benches/offset.py``) runs the ring with its edge mux, the PFD with the
+lock sampler, the pump at trim 16, the loop filter and the bias, wired as in ``mdll``. The
+ring sits in the band nearest 800 MHz with ctrl at mid-window (0.85 V), as the band search
+leaves it, so fb is the ring's own x4 and refp_n comes from the real reference gate. The
+ring's ctrl is held from a source through 1 kohm on 0.6 pF rather than taken from the
+filter, because the ring's kickback otherwise reaches Cp through the share switch wells and
+reads as pump charge. The sequencer's closure starts the ring, one frame warms the pump and
+filter up, and six reference frames follow, each N = 8 ring periods long plus a shift that
+steps from +90 to -90 ps by 36 ps. The pump node's change from 0.3 ns before each reference
+edge to 50 ps before the SHARE drive moves is that compare's net charge, and the
+zero-net-charge offset is interpolated between the two compares on either side of zero
+charge. A run whose steps all have one sign is repeated with the frames moved by the
+offsets it found, and a band more than 6% from 800 MHz gives way to its neighbour.
+
+.. list-table:: Offset bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``offset_ps``
+     - zero-net-charge offset, fb fall less refp_n fall at the detector's inputs
+   * - ``mux_skew_ps``
+     - x0 rise after refp_n less x0 rise after fb, medians over the run
+   * - ``phase_ps``
+     - ``offset_ps`` less ``mux_skew_ps``, the ring's own edge against the injected one
+   * - ``gain_uv_per_ps``
+     - pump node step per ps of offset at the zero
+   * - ``band``, ``ring_mhz``, ``ring_ctrl_v``
+     - the ring's band, frequency and mean ctrl in the frames
+   * - ``runs``, ``cpu_s``
+     - ngspice runs and their CPU time
+
+Run the nominal case with ``signoff sim signoff/capstrobe.toml offset --corner ss
+--samples 0``, and the mismatch case with ``--samples 20``. Row ``offset_nominal``
+(stretch) holds the nominal offset to the budget's pump and detector terms, 7 ps in all.
+Row ``offset_mismatch`` holds the sigma of 20 samples at tt, ss and ff to 3.7 ps, so that
+3 sigma fits in the 11 ps between the budget's worst sum and the 25 ps phase error. signoff
+judges a sampled row by its samples alone, so the row carries the spread rather than each
+sample's distance from the nominal, and the closed loop's phase error must be taken
+together with it (phase error plus 3 sigma).
+
+.. list-table:: Offset bench, schematics, band nearest 800 MHz at mid-window
+   :header-rows: 1
+
+   * - Corner
+     - Band and ring
+     - ``offset_ps``
+     - ``mux_skew_ps``
+     - ``phase_ps``
+     - Samples with a figure
+     - Sigma of ``offset_ps``
+     - Furthest sample from the nominal
+   * - tt
+     - 1, 818.4 MHz
+     - -9.2 ps
+     - 33.2 ps
+     - -42.4 ps
+     - 8 of 16 (see below)
+     - 9.6 ps
+     - +13.7 ps
+   * - ss
+     - 0, 693.9 MHz
+     - -1.5 ps
+     - 60.4 ps
+     - -61.9 ps
+     - 15 of 20
+     - 18.8 ps
+     - +55.2 ps
+   * - ff
+     - 5, 820.9 MHz
+     - -17.8 ps
+     - 17.7 ps
+     - -35.5 ps
+     - 20 of 20
+     - 11.0 ps
+     - -21.6 ps
+
+The nominal figures come from runs made after the last changes to the mux and pump. The
+samples ran on the blocks as they were about half an hour earlier, when the nominal offset
+was -11.2 ps at tt and -17.0 ps at ff, and the furthest sample is measured from that
+nominal. At ss, band 0 reaches only about 694 MHz at mid-window, so the ss run is at that
+frequency.
+
+The spread is three to five times the row's 3.7 ps, so ``offset_mismatch`` is not met,
+and 3 sigma (29 to 56 ps) alone exceeds the 25 ps phase error. Its cause was not traced. The
+pump's overlap charge is the likely term, because it comes from charge held on the steering
+switches' source nodes and so follows their thresholds, and it reaches 22 ps with nominal
+devices (pump bench, tt, schematic).
+
+At tt, 16 samples were started and 8 gave a figure before the run was stopped. In 4
+(seeds 1, 10, 11 and 13) every pump step read +107 to +143 mV whatever the offset, and in
+seed 1 the filter's ctrl and the pump node sat at 0.19 V from the first frame. In 2 (seeds
+6 and 8) the transient stopped at its first point with a time step too small in the
+filter's ``xd_hold_nwell`` diode, and seed 7 ran past the 10-minute limit. Neither cause
+was traced further. Both sit in the filter and bias, and the row fails until every sample
+gives a figure. At ss, 4 of the 20 samples (seeds 8, 9, 15 and 19) showed the same large
+steps, and in seed 11 four runs did not bring the compares either side of zero charge.

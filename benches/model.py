@@ -1,0 +1,679 @@
+#!/usr/bin/env python3
+"""Edge model bench."""
+
+import resource
+import sys
+import time
+
+import numpy as np
+
+from capstrobe import cosim, fit, model, spice
+from capstrobe.edges import MeasurementError
+from capstrobe.fit import FitError
+from capstrobe.model import BANDS, CODES, CONTROLS, Mdll, ModelError, Params, Reference
+from capstrobe.ring import oscillation
+from capstrobe.spice import SimulationError
+
+F_REF = 100e6
+DIVIDES = (4, 5, 6, 7, 8)
+DRIFT_DIVIDES = (4, 8)
+DRIFT_TEMPERATURES = (-40.0, 105.0)
+TRIM_TEMPERATURE = 27.0
+LOCK_LIMIT = 40e-6
+
+# free-running ring runs: settling before each point, cycles measured, steps a cycle
+SEGMENT_SETTLE = 1.5
+CTRL_SETTLE = 8e-9
+START_SETTLE = 12e-9
+MEASURED_CYCLES = 5
+STEPS_PER_CYCLE = 50
+
+# window run: free-running time before the closure, and injected frames after it
+FREE_RUN = 16e-9
+FRAMES = 3
+# The run's ctrl assumes the loop's loads slow the ring by LOAD_GUESS; the reference then
+# comes WAIT after the ring's compare edge, inside the release delay for a guess 1.5% off.
+LOAD_GUESS = 1.05
+WAIT = 0.35e-9
+
+# phase step of the bandwidth runs, the loop bench's step, well clear of the compare offsets
+STEP = 200e-12
+STEP_CYCLE = 30
+AFTER_STEP = 40
+
+# pump cycles: (trim, compare error, kind), kind "compare" or a calibration pulse
+PUMP_ERRORS = (300e-12, -300e-12, 150e-12, -150e-12, 0.0)
+SAMPLER_ERRORS = (25e-12, -25e-12, 45e-12, -45e-12, 65e-12, -65e-12, 90e-12, -90e-12)
+# compare error of each trim bit's pair, about 30 mV of ctrl at the nominal unit current
+BIT_ERRORS = {1: 2e-9, 2: 2e-9, 4: 1.2e-9, 8: 0.6e-9}
+WARM_CYCLES = 3
+
+LOADS = ("sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+         "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+
+
+def log(message):
+    print(f"[model] {message}", file=sys.stderr, flush=True)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{when:.6e} {value:g}" for when, value in points) + ")"
+
+
+def step_wave(changes, vdd, edge=50e-12):
+    """PWL points of a logic level that starts low and takes each (time, level) in turn."""
+    points = [(0.0, 0.0)]
+    level = 0
+    for when, value in changes:
+        if value != level:
+            points += [(when, level * vdd), (when + edge, value * vdd)]
+            level = value
+    return points
+
+
+# ring runs
+
+
+def ring_deck(env, name):
+    """Ring and select counter loaded by the detector and the clock buffer with its tree.
+
+    Every logic input is a source set per run; ctrl is a stiff source on Cc.
+    """
+    vdd = env["vdd"]
+    lines = [f"* capstrobe model bench, ring and counter ({name})", spice.preamble(env).rstrip(),
+             ".options method=trap", "", "vsupply vdd 0 dc {vdd}", "vloads vdd_load 0 dc {vdd}", "",
+             "* logic inputs through a driver's resistance"]
+    for pin in ("ref", "win_rst", "close", "rst_n", "inj_en", "n0", "n1", "n2", "band0", "band1", "band2",
+                "band3"):
+        lines.append(f"v{pin} {pin}_source 0 dc 0")
+        lines.append(f"r{pin} {pin}_source {pin} 100")
+    lines += [
+        "",
+        "* control from a stiff source onto the filter's Cc",
+        "vctrl ctrl_source 0 dc 0.85",
+        "rctrl ctrl_source ctrl 10",
+        "cctrl ctrl 0 0.6p",
+        "",
+        "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd 0 ring",
+        "xcounter x0 n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd 0 select_counter",
+        "",
+        "* next stages: the detector, held off, and the clock buffer with its tree",
+        "xpfd refp_n x4 sel 0 0 0 up dn empty vdd 0 pfd",
+        "xbuffer x2 clk vdd_load 0 clock_buffer",
+        "cclk clk 0 0.3p",
+    ]
+    for node in ("up", "dn"):
+        lines.append(f"xload_n_{node} load_{node} {node} 0 0 {LOADS[0]}")
+        lines.append(f"xload_p_{node} load_{node} {node} vdd_load vdd_load {LOADS[1]}")
+        lines.append(f"cload_{node} load_{node} 0 5f")
+    return "\n".join(lines) + "\n"
+
+
+def data_name(name, index):
+    return f"{name}_{index:03d}.txt"
+
+
+def run_deck(text, name, work, count, minutes=20):
+    """Run a deck after clearing its data files, so no earlier run's data is read."""
+    for index in range(count):
+        (work / data_name(name, index)).unlink(missing_ok=True)
+    spice.run(text, name, work, minutes)
+
+
+def free_deck(env, name):
+    """Ring with its latch cleared and the counter, buffer and detector inputs as its loads."""
+    vdd = env["vdd"]
+    lines = [f"* capstrobe model bench, free-running ring ({name})", spice.preamble(env).rstrip(),
+             ".options method=trap", "", "vsupply vdd 0 dc {vdd}", "vloads vdd_load 0 dc {vdd}", "",
+             "vref ref 0 dc 0", "varm arm 0 dc 0", "vwin_rst win_rst 0 dc {vdd}", "vclose close 0 dc 0", "",
+             "* next stages: counter clock on x0, buffer on x2, detector and mux on x4"]
+    for node in ("x0", "x2", "x4"):
+        lines.append(f"xload_n_{node} load_{node} {node} 0 0 {LOADS[0]}")
+        lines.append(f"xload_p_{node} load_{node} {node} vdd_load vdd_load {LOADS[1]}")
+        lines.append(f"cload_{node} load_{node} 0 5f")
+    lines += ["", "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd 0 ring"]
+    return "\n".join(lines) + "\n"
+
+
+def free_run_points(env, work, points, name, temperature=None, retry=False):
+    """Free-running period of each (band, ctrl, (shortest, longest)) point, from x4.
+
+    The points run in one transient, one segment each, in order of ctrl and then band.
+    The ring's mirror follows ctrl slowly, so a segment that changes ctrl first waits
+    CTRL_SETTLE, and the first waits START_SETTLE after the all-zero start; a segment
+    that changes only the band waits SEGMENT_SETTLE of its longest periods.
+    """
+    vdd = env["vdd"]
+    group = sorted(range(len(points)), key=lambda index: (points[index][1], points[index][0]))
+    bounds = []
+    start = 0.0
+    previous = None
+    for index in group:
+        band, control, (shortest, longest) = points[index]
+        wait = SEGMENT_SETTLE * longest
+        if previous is None:
+            wait += START_SETTLE
+        elif control != previous:
+            wait += CTRL_SETTLE
+        bounds.append((start, start + wait, start + wait + longest * (MEASURED_CYCLES + 1)))
+        start = bounds[-1][2]
+        previous = control
+    first = points[group[0]]
+    ctrl = [(0.0, first[1])]
+    bits = {bit: [(0.0, spice.bits(first[0], 4)[bit] * vdd)] for bit in range(4)}
+    for index, (begin, _, _) in zip(group[1:], bounds[1:]):
+        band, control, _ = points[index]
+        ctrl += [(begin, ctrl[-1][1]), (begin + 20e-12, control)]
+        for bit, level in enumerate(spice.bits(band, 4)):
+            bits[bit] += [(begin, bits[bit][-1][1]), (begin + 20e-12, level * vdd)]
+    largest = min(shortest for _, _, (shortest, _) in points) / (1.1 * STEPS_PER_CYCLE)
+    lines = [free_deck(env, name).rstrip(), f"vctrl ctrl_source 0 {pwl(ctrl)}", "rctrl ctrl_source ctrl 10",
+             "cctrl ctrl 0 0.6p"]
+    lines += [f"vband{bit} band{bit} 0 {pwl(wave)}" for bit, wave in bits.items()]
+    body = []
+    if temperature is not None:
+        body.append(f"option temp={temperature:g}")
+    # Start from all nodes at 0 V, as the ring bench does, not from the ring's metastable operating point
+    body += [f"tran {largest:.4g} {start:.5g} 0 {largest:.4g} uic", f"wrdata {data_name(name, 0)} v(x4)"]
+    run_deck("\n".join(lines) + "\n" + spice.control("\n".join(body)) + ".end\n", name, work, 1)
+    data = spice.read_wrdata(work / data_name(name, 0), ["x4"])
+
+    periods = [None] * len(points)
+    misses = []
+    for index, (_, settled, end) in zip(group, bounds):
+        band, control, (shortest, longest) = points[index]
+        inside = (data["time"] >= settled) & (data["time"] <= end)
+        try:
+            period, _ = oscillation(data["time"][inside], data["x4"][inside], vdd, 0, MEASURED_CYCLES - 2)
+        except (SimulationError, MeasurementError):
+            period = None
+        if period is None or not shortest / 1.1 < period < longest:
+            misses.append(index)
+        else:
+            periods[index] = period
+
+    # run a point whose guess was off again over a span twice as wide each way
+    if misses and not retry:
+        log(f"{name}: {len(misses)} points outside their sized spans, run again over wider spans")
+        wider = [(points[index][0], points[index][1], (points[index][2][0] / 2, points[index][2][1] * 2))
+                 for index in misses]
+        for index, period in zip(misses, free_run_points(env, work, wider, f"{name}_wide", temperature, True)):
+            periods[index] = period
+    elif misses:
+        band, control, _ = points[misses[0]]
+        raise MeasurementError(f"{name}: band {band} at {control:.2f} V gave no period inside its span")
+    return periods
+
+
+def band_table(env, work, bands_fine, temperature=None, tag="ring", middle_bands=range(BANDS), scale=None,
+               known=None):
+    """Ring periods, every band of middle_bands at mid-window and bands_fine at every control point,
+    and the scale of this corner against the nominal curves.
+
+    A scout on band 0 at mid-window sizes the runs unless scale is given. Points in known
+    are not run again.
+    """
+    middle = CONTROLS[len(CONTROLS) // 2]
+    nominal = Params.nominal()
+    known = known or {}
+    table = {}
+    if scale is None:
+        scout, = free_run_points(env, work, [(0, middle, (0.25e-9, 2.5e-9))], f"{tag}_scout", temperature)
+        scale = scout / nominal.period(0, middle)
+        table[(0, middle)] = scout
+
+    # The ring tunes further with ctrl than the nominal curves, so spans widen away from mid-window
+    def span(band, control):
+        guess = nominal.period(band, control) * scale
+        if (band, middle) in known:
+            guess = nominal.period(band, control) * known[(band, middle)] / nominal.period(band, middle)
+        spread = 1.3 * (1 + 0.8 * abs(control - middle))
+        return guess / spread, guess * spread
+
+    wanted = [(band, middle) for band in middle_bands]
+    wanted += [(band, control) for band in bands_fine for control in CONTROLS]
+    wanted = [key for key in dict.fromkeys(wanted) if key not in table and key not in known]
+    points = [(band, control, span(band, control)) for band, control in wanted]
+    periods = free_run_points(env, work, points, tag, temperature)
+    table |= {(band, control): period for (band, control, _), period in zip(points, periods)}
+    return table, scale
+
+
+def searched_bands(table, work, tag, divides=DIVIDES):
+    """Bands that the sequencer's search picks at each N, run against the mid-window periods.
+
+    The search holds ctrl at mid-window, so only those periods bear on it; the rest of
+    each curve and the pump are nominal in this run.
+    """
+    nominal = Params.nominal()
+    middle = CONTROLS[len(CONTROLS) // 2]
+    periods = [[value * LOAD_GUESS * table[(band, middle)] / nominal.period(band, middle)
+                for value in nominal.periods[band]] for band in range(BANDS)]
+    records = lock_runs(Params(periods=periods, pump_slope=nominal.pump_slope, source="search").check(), work,
+                        divides, tag)
+    return sorted({record["band"] for record in records})
+
+
+# window runs: closure, injected frames, a missing reference and the close timeout
+
+
+def window_run(env, work, band, ctrl, period, temperature=None, name="window"):
+    """Free run, closure at N = 8, injected frames, a missing reference, then close held with no reference.
+
+    Returns the injected frame, the ring's period inside it with the loop's loads, the
+    release delay and the close timeout, all from the run's own edges.
+    """
+    vdd = env["vdd"]
+    spacing = 8 * period + WAIT
+    free = FREE_RUN
+    first = free + 3e-9
+    rises = [first + index * spacing for index in range(FRAMES)]
+    missing_at = first + FRAMES * spacing
+    ref_points = [(0.0, 0.0)]
+    for rise in rises:
+        ref_points += [(rise, 0.0), (rise + 50e-12, vdd), (rise + spacing / 2, vdd),
+                       (rise + spacing / 2 + 50e-12, 0.0)]
+    close_again = missing_at + spacing
+    stop = close_again + 20e-9
+    sources = {
+        "ref": ref_points,
+        "win_rst": [(0.0, vdd), (free + 0.8e-9, vdd), (free + 0.85e-9, 0.0)],
+        "close": step_wave([(free + 0.5e-9, 1), (missing_at + spacing / 2, 0), (close_again, 1)], vdd),
+        "rst_n": step_wave([(first + 0.6e-9, 1)], vdd),
+        "inj_en": step_wave([(0.1e-9, 1)], vdd),
+    }
+    body = []
+    if temperature is not None:
+        body.append(f"option temp={temperature:g}")
+    body.append(f"alter vctrl dc = {ctrl:.4f}")
+    for bit, level in enumerate(spice.bits(band, 4)):
+        body.append(f"alter vband{bit} dc = {level * vdd:g}")
+    text = ring_deck(env, name)
+    for pin, points in sources.items():
+        text = text.replace(f"v{pin} {pin}_source 0 dc 0\n", f"v{pin} {pin}_source 0 {pwl(points)}\n")
+    largest = period / STEPS_PER_CYCLE
+
+    # Start from 0 V, as the ring bench does, not from the ring's metastable operating point
+    body.append(f"tran {largest:.4g} {stop:.4g} 0 {largest:.4g} uic")
+    body.append(f"wrdata {data_name(name, 0)} v(x0) v(x4) v(sel) v(refp_n) v(close)")
+    run_deck(text + spice.control("\n".join(body)) + ".end\n", name, work, 1)
+    data = spice.read_wrdata(work / data_name(name, 0), ["x0", "x4", "sel", "refp_n", "close"])
+    return fit.window_figures(data, vdd, rises, close_again)
+
+
+# detector, pump, filter and lock sampler run
+
+
+def pump_cycles(full=True):
+    """(trim, compare error, kind) for every reference cycle of the pump run.
+
+    Without full, the lock sampler's and the calibration pulses' cycles are left out.
+    """
+    cycles = [(16, 0.0, "compare")] * WARM_CYCLES
+    cycles += [(16, error, "compare") for error in PUMP_ERRORS]
+    if full:
+        cycles += [(16, error, "compare") for error in SAMPLER_ERRORS]
+    for code, error in BIT_ERRORS.items():
+        cycles += [(code, error, "compare"), (code, -error, "compare")]
+    if full:
+        cycles += [(16, 0.0, "cal_up"), (16, 0.0, "cal_dn")]
+    return cycles + [(16, 0.0, "idle")]
+
+
+def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=True):
+    """Detector, lock sampler, pump, filter and bias driven by window edges at set compare errors."""
+    vdd = env["vdd"]
+    cycles = pump_cycles(full)
+    first = 2e-9
+    period = 1 / F_REF
+    rises = [first + index * period for index in range(len(cycles) + 1)]
+    gate = 60e-12
+    ref, refp, fb, sel, trims = [], [], [], [], {bit: [] for bit in range(5)}
+    loop_en, cal_up, cal_dn = [], [], []
+    for index, (code, error, kind) in enumerate(cycles):
+        rise = rises[index]
+        ref.append((rise, 1))
+        ref.append((rise + period / 2, 0))
+        for bit, level in enumerate(spice.bits(code, 5)):
+            trims[bit].append((max(rise - period / 2, 0.1e-9), level))
+        if kind == "compare":
+            loop_en.append((max(rise - 3e-9, 0.1e-9), 1))
+            # The later edge of every compare comes a gate after the reference, so a long
+            # pulse has ended before SHARE whatever its sign
+            # fb is high as the window opens, as the ring's own fb is when arm sets the latch
+            reference = rise + gate - max(error, 0.0)
+            feedback = reference + error
+            high = min(feedback - ring_period / 2, reference - 0.3e-9)
+            fb += [(high, 1), (feedback, 0)]
+            sel += [(high + 0.1e-9, 1), (rise + gate + 0.2e-9, 0)]
+            refp += [(reference, 0), (rise + gate + 0.3e-9, 1)]
+        elif kind != "idle":
+            # Requests come after the SHARE of the cycle before, so each pulse is shared alone
+            loop_en.append((max(rise - 3e-9, 0.1e-9), 0))
+            request = cal_up if kind == "cal_up" else cal_dn
+            request += [(rise + 4e-9, 1), (rise + 4e-9 + 4 * ring_period, 0)]
+            start = rise + 4.5e-9
+            for count in range(6):
+                fall = start + count * ring_period
+                fb += [(fall - ring_period / 2, 1), (fall, 0)]
+    stop = rises[-1] + 1e-9
+    # The operating point overflows a poly resistor in the filter unless every node has a
+    # path to ground; 1 Tohm moves no figure here.
+    lines = [f"* capstrobe model bench, detector and pump ({name})", spice.preamble(env).rstrip(),
+             ".options method=trap rshunt=1e12", "vsupply vdd 0 dc {vdd}", ""]
+    waves = {"ref": ref, "fb": fb, "sel": sel, "loop_en": loop_en, "cal_up": cal_up, "cal_dn": cal_dn}
+    for pin, changes in waves.items():
+        lines.append(f"v{pin} {pin}_source 0 {pwl(step_wave(sorted(changes), vdd))}")
+        lines.append(f"r{pin} {pin}_source {pin} 100")
+    refp_points = [(0.0, vdd)]
+    level = 1
+    for when, value in sorted(refp):
+        if value != level:
+            refp_points += [(when, level * vdd), (when + 50e-12, value * vdd)]
+            level = value
+    lines.append(f"vrefp refp_source 0 {pwl(refp_points)}")
+    lines.append("rrefp refp_source refp_n 100")
+    for bit, changes in trims.items():
+        initial = spice.bits(cycles[0][0], 5)[bit]
+        points = [(0.0, initial * vdd)]
+        level = initial
+        for when, value in changes:
+            if value != level:
+                points += [(when, level * vdd), (when + 50e-12, value * vdd)]
+                level = value
+        lines.append(f"vtrim{bit} trim{bit} 0 {pwl(points)}")
+    lines += [
+        "vhold hold 0 0",
+        "",
+        "xpfd refp_n fb sel cal_up cal_dn loop_en up dn empty vdd 0 pfd",
+        "xsampler up dn refp_n late early vdd 0 lock_sampler",
+        "xpump up dn trim0 trim1 trim2 trim3 trim4 ibias pump vdd 0 charge_pump",
+        "xfilter ref up dn loop_en hold empty vcal_mid pump ctrl vdd 0 loop_filter",
+        "xbias ibias vcal_mid vdd 0 bias",
+        "* ring's control input, starve gates of four stages and the mirror",
+        "cring ctrl 0 20f",
+        f".ic v(ctrl)={ctrl:.4f} v(pump)={ctrl:.4f}",
+    ]
+    body = []
+    if temperature is not None:
+        body.append(f"option temp={temperature:g}")
+    body += [f"tran 5p {stop:.5e} 0 50p", f"wrdata {data_name(name, 0)} v(ref) v(ctrl) v(up) v(dn) v(late) v(early) v(vcal_mid)"]
+    run_deck("\n".join(lines) + "\n" + spice.control("\n".join(body)) + ".end\n", name, work, 1)
+    data = spice.read_wrdata(work / data_name(name, 0), ["ref", "ctrl", "up", "dn", "late", "early", "vcal_mid"])
+    return fit.pump_figures(data, vdd, rises[:-1], cycles, ring_period, full, WARM_CYCLES)
+
+
+# parameters at the corner
+
+
+def measure_params(env, work, temperature=None, bands_fine=None, window=None, full=True, tag="", divides=DIVIDES):
+    """Every model parameter from ngspice runs made now at the bench's corner, or at a temperature.
+
+    With bands_fine given, only those bands are measured (the drift runs, whose band is
+    already chosen); with window given, its loop-load ratio, skew, release and timeout are
+    taken instead of a window run of its own. full=False leaves out the lock sampler and
+    calibration cycles of the pump run. Returns the parameters and the measurements that
+    made them, which extend() takes to add bands.
+    """
+    temp = env["temp"] if temperature is None else temperature
+    corner = {"env": env, "work": work, "temperature": temperature, "tag": tag, "full": full,
+              "label": f"{env['corner']} at {temp:g} C", "temp": temp}
+    label = corner["label"]
+    middle = CONTROLS[len(CONTROLS) // 2]
+    if bands_fine is None:
+        log(f"{label}: ring at mid-window, every band")
+        table, scale = band_table(env, work, [], temperature, f"{tag}ring_middle")
+        bands_fine = searched_bands(table, work, f"{tag}search", divides)
+        log(f"{label}: curves of bands {bands_fine}, which the band search picks")
+        table |= band_table(env, work, bands_fine, temperature, f"{tag}ring_fine", (), scale, table)[0]
+    else:
+        log(f"{label}: curves of bands {bands_fine}")
+        table, scale = band_table(env, work, bands_fine, temperature, f"{tag}ring_fine", ())
+    corner |= {"table": table, "scale": scale, "bands": list(bands_fine)}
+    free = Params(periods=fit.fill_curves(table, bands_fine, CONTROLS), pump_slope=[0.0] * CODES, source="ring").check()
+
+    # lock points of the bands in use
+    locks = {}
+    for divide in divides:
+        band = min(bands_fine, key=lambda item: abs(np.log(free.period(item, middle) * divide * F_REF)))
+        try:
+            locks[divide] = (band, cosim.ctrl_for(free, band, 1 / (divide * F_REF)))
+        except cosim.CosimError:
+            continue
+    if not locks:
+        raise MeasurementError(f"{label}: no band reaches any N times the reference inside the window")
+    band, ctrl = locks[max(locks)]
+    if window is None:
+        ctrl = cosim.ctrl_for(free, band, 1 / (max(locks) * F_REF * LOAD_GUESS))
+        period = free.period(band, ctrl) * LOAD_GUESS
+        log(f"{label}: window run, band {band} at {ctrl:.3f} V")
+        window = window_run(env, work, band, ctrl, period, temperature, f"{tag}window")
+        window["load"] = window["period"] / free.period(band, ctrl)
+    level = float(np.median([item[1] for item in locks.values()]))
+    log(f"{label}: detector and pump run at {level:.3f} V")
+    pump = pump_run(env, work, level, 1 / (max(locks) * F_REF), temperature, f"{tag}pump", full)
+    corner |= {"window": window, "pump": pump}
+
+    figures = {"load_ratio": window["load"], "skew_ps": window["skew"] * 1e12, "release_ns": window["release"] * 1e9,
+               "close_timeout_ns": window["timeout"] * 1e9, "share_delay_ns": pump["share_delay"] * 1e9,
+               "pfd_reset_ps": pump["reset"] * 1e12, "overlap_ps": pump["overlap"] * 1e12,
+               "dn_ratio": pump["dn_ratio"], "slope_16_mv_per_ns": pump["slope"][16] * 1e-6,
+               "vcal_mid_v": pump["vcal_mid"]}
+    if full:
+        figures |= {"sampler_late_ps": pump["late"] * 1e12, "sampler_early_ps": pump["early"] * 1e12,
+                    "cal_up_gain": pump["calibration"]["cal_up"], "cal_dn_gain": pump["calibration"]["cal_dn"]}
+    log(f"{label}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
+    return assemble(corner), corner
+
+
+def assemble(corner):
+    """Model parameters from a corner's ring table, window run and pump run."""
+    window, pump = corner["window"], corner["pump"]
+
+    # The loop's loads slow the ring by the ratio seen in the window run, on every band alike
+    rows = fit.fill_curves(corner["table"], corner["bands"], CONTROLS)
+    periods = [[value * window["load"] for value in row] for row in rows]
+    values = dict(periods=periods, mux_skew=float(window["skew"]), pump_slope=pump["slope"],
+                  dn_ratio=pump["dn_ratio"], pump_overlap=pump["overlap"], charge_errors=pump["charge_errors"],
+                  charge_steps=pump["charge_steps"], cp_fraction=0.25,
+                  pfd_reset=pump["reset"], share_delay=pump["share_delay"], release_delay=window["release"],
+                  close_timeout=window["timeout"], vcal_mid=pump["vcal_mid"], vdd=corner["env"]["vdd"],
+                  temp=corner["temp"], source=f"ngspice runs of the model bench, {corner['label']}")
+    if corner["full"]:
+        values |= dict(sampler_late=pump["late"], sampler_early=pump["early"],
+                       cal_up_gain=pump["calibration"]["cal_up"], cal_dn_gain=pump["calibration"]["cal_dn"])
+    return Params(**values).check()
+
+
+def extend(corner, bands):
+    """Measure the curves of more bands at a corner and return the parameters with them."""
+    log(f"{corner['label']}: curves of bands {bands} as well")
+    extra, _ = band_table(corner["env"], corner["work"], bands, corner["temperature"],
+                          f"{corner['tag']}ring_extra{len(corner['bands'])}", (), corner["scale"], corner["table"])
+    corner["table"] |= extra
+    corner["bands"] = sorted(set(corner["bands"]) | set(bands))
+    return assemble(corner)
+
+
+def settled_lock_runs(params, corner, divides, tag):
+    """Lock runs at each N, with the curves of any band the search picks that had none measured."""
+    records = lock_runs(params, corner["work"], divides, tag)
+    for attempt in range(3):
+        strays = sorted({record["band"] for record in records} - set(corner["bands"]))
+        if not strays:
+            return params, records
+        params = extend(corner, strays)
+        records = lock_runs(params, corner["work"], divides, f"{tag}_{attempt + 1}")
+    raise MeasurementError(f"the sequencer still picked bands {strays}, whose curves were not measured")
+
+
+# logic against the model
+
+
+def lock_runs(params, work, divides=DIVIDES, tag="lock"):
+    """RTL sequencer against the model from reset at each N; records with band, trim and lock time."""
+    folder = work / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    cases = [{"name": f"n{divide}", "n": divide, "limit": LOCK_LIMIT} for divide in divides]
+    records = cosim.run_lock(folder, params, cases, tag)
+    found = {record.get("divide"): record for record in records}
+    missing = [divide for divide in divides if divide not in found]
+    if missing:
+        raise MeasurementError(f"lock runs gave no record at N = {missing}")
+    return [found[divide] for divide in divides]
+
+
+def corner_params(env, work):
+    """Model parameters at the bench's corner, from block runs made now, with the curves of
+    every band the search picks at N = 4 to 8."""
+    params, corner = measure_params(env, work)
+    params, _ = settled_lock_runs(params, corner, DIVIDES, "lock")
+    return params
+
+
+def state_at_n8(params, work):
+    """Band, trim and preset ctrl that the sequencer leaves at N = 8 against the model.
+
+    The preset is the ctrl that gives the first compare error after closure, read back
+    through the band's curve, because ctrl holds the preset until that compare's SHARE.
+    """
+    record, = lock_runs(params, work, (8,), "lock_n8")
+    if not record["locked"]:
+        raise MeasurementError("the sequencer did not lock at N = 8 against the model")
+    after = [error for when, error in record["compare_errors"] if when > record["close_time"]]
+    if not after:
+        raise MeasurementError("no compare followed the closure at N = 8")
+    band = record["band"]
+    period = (1 / F_REF + after[0] - params.mux_skew) / 8
+    return {"band": band, "trim": record["trim"], "ctrl": cosim.ctrl_for(params, band, period),
+            "first_error": after[0], "lock_time": record["lock_time"]}
+
+
+# bandwidth from the model's response
+
+
+def step_response(params, divide, band, trim, ctrl, step=STEP, temp=None):
+    """Compare errors from the step on, the model started at ctrl and stepped after STEP_CYCLE cycles."""
+    at = 2e-9 + (STEP_CYCLE + 0.5) / F_REF
+    mdll = Mdll(params, Reference(first=2e-9, steps=((at, step),)), temp=temp)
+    model.restart(mdll, divide, band, trim, ctrl)
+    mdll.run_until(at + (AFTER_STEP + 0.5) / F_REF)
+    errors = [error for when, error in mdll.compare_errors if when > at]
+    if len(mdll.empty_windows):
+        raise MeasurementError(f"N = {divide}, band {band}: {len(mdll.empty_windows)} empty windows in the "
+                               "bandwidth run")
+    return np.array(errors)
+
+
+def loop_bandwidth(params, divide, band, trim, ctrl, temp=None):
+    """-3 dB bandwidth and the fitted K and a from the model's response to a small phase step."""
+    errors = step_response(params, divide, band, trim, ctrl, temp=temp)
+    result = fit.fit_recurrence(errors)
+    return result.bandwidth(F_REF), result
+
+
+def lock_point(params, divide, band):
+    """ctrl at which N periods and the mux skew fill one reference period."""
+    return cosim.ctrl_for(params, band, (1 / F_REF - params.mux_skew) / divide)
+
+
+def main():
+    env = spice.environment()
+    work = env["dir"]
+    log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C")
+
+    # blocks at the corner
+    params, corner = measure_params(env, work)
+
+    # lock from reset at every N, and the bandwidth that each lock leaves
+    log("sequencer against the model, N = " + ", ".join(map(str, DIVIDES)))
+    params, records = settled_lock_runs(params, corner, DIVIDES, "lock")
+    params.save(work / "params.json")
+    # An N that does not lock, or whose step response gives no fit, leaves the rows over
+    # every N unprinted, so they fail; the figures of each N are printed all the same
+    values = {}
+    widths = []
+    for record in records:
+        if not record["locked"]:
+            log(f"N = {record['divide']}: no lock within {LOCK_LIMIT * 1e6:.0f} us (band {record['band']}, trim "
+                f"{record['trim']}, cal_fail {record['cal_fail']}, {record['empty_windows']} empty windows)")
+            continue
+        values[f"lock_n{record['divide']}_us"] = record["lock_time"] * 1e6
+        try:
+            width = record_bandwidth(params, record)
+        except (FitError, cosim.CosimError) as error:
+            log(f"N = {record['divide']}: no bandwidth, {error}")
+            continue
+        widths.append(width)
+        values[f"bw_n{record['divide']}_mhz"] = width / 1e6
+    values["locked_cases"] = sum(1 for record in records if record["locked"])
+    if values["locked_cases"] == len(records):
+        values["lock_time_us"] = max(record["lock_time"] for record in records) * 1e6
+    if len(widths) == len(records):
+        values["bw_min_mhz"] = min(widths) / 1e6
+        values["bw_max_mhz"] = max(widths) / 1e6
+
+    # trim made at 27 C, run at both ends of the temperature range
+    # A failed drift case leaves its rows unprinted, so they fail, and the rows above stand.
+    try:
+        values |= drift(env, work, params, corner["window"], records)
+    except (MeasurementError, ModelError, cosim.CosimError, spice.SimulationError) as error:
+        log(f"drift case failed: {error}")
+    values["python_cpu_s"] = time.process_time()
+    values["ngspice_cpu_s"] = children_cpu()
+    spice.print_figures(values)
+
+
+def record_bandwidth(params, record, label=""):
+    """Bandwidth at the band and trim that a lock run left, from the model's step response there."""
+    divide, band, trim = record["divide"], record["band"], record["trim"]
+    if not record["locked"]:
+        raise MeasurementError(f"{label}no lock at N = {divide} within {LOCK_LIMIT * 1e6:.0f} us (band {band}, "
+                               f"trim {trim}, cal_fail {record['cal_fail']}, {record['empty_windows']} empty windows)")
+    ctrl = lock_point(params, divide, band)
+    width, result = loop_bandwidth(params, divide, band, trim, ctrl)
+    log(f"{label}N = {divide}: lock {record['lock_time'] * 1e6:.2f} us, band {band}, trim {trim}, ctrl {ctrl:.3f} V, "
+        f"K {result.gain:.3f}, a {result.share:.3f}, bandwidth {width / 1e6:.2f} MHz")
+    return width
+
+
+def drift(env, work, params, window, records):
+    """Bandwidth after a trim made at 27 C, with ring and pump measured at -40 and 105 C."""
+    if env["temp"] == TRIM_TEMPERATURE:
+        trimmed = [record for record in records if record["divide"] in DRIFT_DIVIDES]
+    else:
+        base, corner = measure_params(env, work, TRIM_TEMPERATURE, window=window, tag="trim_",
+                                      divides=DRIFT_DIVIDES)
+        _, trimmed = settled_lock_runs(base, corner, DRIFT_DIVIDES, "lock_trim")
+    used = sorted({record["band"] for record in trimmed})
+    widths = []
+    for temperature in DRIFT_TEMPERATURES:
+        if temperature == env["temp"]:
+            hot = params
+        else:
+            hot, _ = measure_params(env, work, temperature, bands_fine=used, window=window, full=False,
+                                    tag=f"t{temperature:+.0f}_", divides=DRIFT_DIVIDES)
+        for record in trimmed:
+            label = f"trim at {TRIM_TEMPERATURE:g} C, run at {temperature:g} C, "
+            try:
+                widths.append(record_bandwidth(hot, record, label))
+            except (cosim.CosimError, MeasurementError) as error:
+                log(f"{label}N = {record['divide']}: left out, {error}")
+    if not widths:
+        raise MeasurementError("no drift case has a lock point inside the window")
+    return {"bw_drift_min_mhz": min(widths) / 1e6, "bw_drift_max_mhz": max(widths) / 1e6,
+            "drift_cases": len(widths)}
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, FitError, ModelError, cosim.CosimError, spice.SimulationError, ValueError,
+            KeyError) as error:
+        print(f"[model] failed: {error}", file=sys.stderr)
+        sys.exit(1)

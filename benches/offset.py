@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+"""Mismatch offset bench"""
+
+import resource
+import sys
+
+import numpy as np
+
+from capstrobe import offset, spice
+from capstrobe.edges import MeasurementError
+
+TARGET_PERIOD = 1.25e-9
+N = 8
+TRIM = 16
+SOURCE_OHMS = 100
+CONTROL_OHMS = 1000
+EDGE = 50e-12
+REFERENCE_EDGE = 80e-12
+
+# Band nearest 800 MHz with ctrl at mid-window, as the band search leaves it, with the ring's
+# period there and the frame shift that brings the compares about the zero-net-charge offset,
+# from this bench's own runs. A wrong guess costs more runs. A period further than HALF_STEP
+# from 800 MHz moves the band one step, whose period is guessed BAND_STEP shorter or longer.
+MID_WINDOW = 0.85
+BANDS = {"tt": (1, 1.2221e-9, 85.0), "ss": (0, 1.4349e-9, 66.0), "ff": (5, 1.2183e-9, 35.0)}
+HALF_STEP = 0.06
+BAND_STEP = 0.11
+TRIES = 4
+
+# closure as the sequencer drives it, then one compare a frame
+CLOSE_RISE = 0.3e-9
+WIN_RST_FALL = 0.5e-9
+RESTART = 3e-9
+RELEASE = 0.7e-9
+
+# Reference frames are N ring periods plus the centre shift and each of these. A positive
+# shift brings the reference late and the offset negative. The spread covers a mismatch
+# sample's own ring period, which moves every compare by up to about 60 ps. The first frame
+# after the restart only warms the pump and filter up. The shifts step evenly, because a
+# compare's pump step depends a little on the one before, and the two compares either side
+# of the zero then follow compares of nearly their own size.
+WARM_UP_PS = 90
+SHIFTS_PS = (90, 54, 18, -18, -54, -90)
+ARM_LEAD = 0.75
+ARM_LAG = 0.3e-9
+MAX_STEP = 20e-12
+PUMP_BEFORE = 0.3e-9
+SHARE_GUARD = 50e-12
+AFTER_LAST = 2.5e-9
+
+PROBES = ("refp_n", "x4", "x0", "pump", "xfilter.share", "xfilter.share_n", "up", "dn", "ctrl", "ring_ctrl", "sel")
+LOAD_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+LOAD_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {level:.5g}" for time, level in points) + ")"
+
+
+def toggles(vdd, start, at, edge=EDGE):
+    """Level that starts at start (0 or 1) and toggles at each time in at."""
+    level, points = start, [(0.0, start * vdd)]
+    for time in at:
+        points += [(time, level * vdd), (time + edge, (1 - level) * vdd)]
+        level = 1 - level
+    return pwl(points)
+
+
+def reference_wave(vdd, edges):
+    """Reference rising at each edge time, high for 5 ns."""
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        points += [(rise, 0.0), (rise + REFERENCE_EDGE, vdd), (rise + 5e-9, vdd), (rise + 5e-9 + REFERENCE_EDGE, 0.0)]
+    return pwl(points)
+
+
+def circuit(env, band, waves):
+    """Ring, detector, lock sampler, pump, filter and bias as the loop wires them.
+
+    Every run of one sample uses these lines in this order, so each device draws the same
+    mismatch in every run.
+    """
+    vdd = env["vdd"]
+    static = {f"band{bit}": level for bit, level in enumerate(spice.bits(band, 4))}
+    static |= {f"trim{bit}": level for bit, level in enumerate(spice.bits(TRIM, 5))}
+    static |= {"cal_up": 0, "cal_dn": 0}
+    lines = [
+        "* capstrobe mismatch offset bench",
+        spice.preamble(env).rstrip(),
+        "* Plain Newton at time zero overflowed a kit model's expression in a tt sample, so the",
+        "* operating point starts with gmin stepping.",
+        ".options method=trap reltol=1e-4 noopiter",
+        f"vsupply vdd 0 dc {vdd}",
+        f"vloads vdd_load 0 dc {vdd}",
+        "",
+        "* reference through a driver's resistance",
+        f"vref ref_source 0 {waves['ref']}",
+        f"rref ref_source ref {SOURCE_OHMS}",
+        "",
+        "* sequencer and counter outputs",
+    ]
+    for name in ("arm", "win_rst", "close", "hold", "loop_en"):
+        lines += [f"v{name} {name}_source 0 {waves[name]}", f"r{name} {name}_source {name} {CONTROL_OHMS}"]
+    for name, level in static.items():
+        lines += [f"v{name} {name}_source 0 dc {level * vdd}", f"r{name} {name}_source {name} {CONTROL_OHMS}"]
+    lines += [
+        "",
+        "* ring, detector and filter path",
+        "xring ref arm win_rst close ring_ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd 0 ring",
+        "xpfd refp_n x4 sel cal_up cal_dn loop_en up dn empty vdd 0 pfd",
+        "xsampler up dn refp_n late early vdd 0 lock_sampler",
+        "xpump up dn trim0 trim1 trim2 trim3 trim4 ibias pump vdd 0 charge_pump",
+        "xfilter ref up dn loop_en hold empty vcal_mid pump ctrl vdd 0 loop_filter",
+        "xbias ibias vcal_mid vdd 0 bias",
+        "",
+        "* next stages: counter clock on x0, clock buffer on x2",
+        f"xload_n_x0 load_x0 x0 0 0 {LOAD_N}",
+        f"xload_p_x0 load_x0 x0 vdd_load vdd_load {LOAD_P}",
+        f"xload_n_x2 load_x2 x2 0 0 {LOAD_N}",
+        f"xload_p_x2 load_x2 x2 vdd_load vdd_load {LOAD_P}",
+        "",
+        "* routes between blocks",
+        "cw_arm arm 0 3f",
+        "cw_sel sel 0 3f",
+        "cw_refp refp_n 0 3f",
+        "cw_up up 0 4f",
+        "cw_dn dn 0 4f",
+        "cw_pump pump 0 5f",
+        "cw_ctrl ctrl 0 8f",
+        "",
+        "* ring control at mid-window on a copy of Cc",
+        "* The ring's kickback would reach Cp through the share switch wells and read as pump charge,",
+        "* so the ring runs on a control node of its own, held from a source.",
+        f"vring_ctrl ring_ctrl_source 0 dc {MID_WINDOW}",
+        "rring_ctrl ring_ctrl_source ring_ctrl 1k",
+        "cring_ctrl ring_ctrl 0 0.6p",
+        "cw_ibias ibias 0 5f",
+        "",
+        "* start the ring off its balance point",
+        "* A single held node let the operating point at tt pass through an overflow in the",
+        "* kit's models, so every ring node is held, with fb set against x3.",
+        f".ic v(x0)=0 v(x1)={vdd} v(x2)=0 v(x3)={vdd} v(x4)={vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def compare_waves(vdd, period, centre):
+    """Closure, then reference frames of N periods plus the shifts, with arm before each compare."""
+    edges = [RESTART]
+    for shift in (WARM_UP_PS,) + SHIFTS_PS:
+        edges.append(edges[-1] + N * period + (centre + shift) * 1e-12)
+    release = RESTART + RELEASE
+    arm = []
+    for edge in edges[1:]:
+        arm += [edge - ARM_LEAD * period, edge + ARM_LAG]
+    waves = {
+        "ref": reference_wave(vdd, edges),
+        "arm": toggles(vdd, 0, arm),
+        "win_rst": toggles(vdd, 1, [WIN_RST_FALL]),
+        "close": toggles(vdd, 0, [CLOSE_RISE, release]),
+        "hold": toggles(vdd, 1, [release]),
+        "loop_en": toggles(vdd, 0, [release]),
+    }
+    return waves, edges, edges[-1] + AFTER_LAST
+
+
+def compare_run(env, band, period, centre, name):
+    """Ring period, compare offsets, pump steps and mux skew over the reference frames."""
+    vdd = env["vdd"]
+    waves, edges, stop = compare_waves(vdd, period, centre)
+    body = (f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}\n"
+            f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in PROBES))
+    deck = circuit(env, band, waves) + spice.control(body) + ".end\n"
+    spice.run(deck, name, env["dir"], minutes=10)
+    wave = spice.read_wrdata(env["dir"] / f"{name}.txt", list(PROBES))
+    time, compares = wave["time"], edges[2:]
+    result = {"period": offset.frame_period(time, wave["x0"], vdd, edges), "ring_ctrl": float(np.mean(wave["ring_ctrl"]))}
+
+    # A reference far from its window leaves the frames without compares, and the caller
+    # runs again on the period measured here.
+    counts = offset.frame_rises(time, wave["x0"], vdd, edges)
+    try:
+        if any(count != N for count in counts):
+            raise MeasurementError(f"x0 rises in each frame {counts}, {N} expected")
+        result["offsets"] = offset.compare_offsets(time, wave["refp_n"], wave["x4"], vdd, compares, period)
+    except MeasurementError as error:
+        print(f"{name}: {error}", flush=True)
+        result["offsets"] = None
+        return result
+    result["steps"] = offset.pump_steps(time, wave["pump"], wave["xfilter.share"], wave["xfilter.share_n"], vdd,
+                                        compares, PUMP_BEFORE, SHARE_GUARD)
+    result["skew"] = offset.mux_skew(time, wave["refp_n"], wave["x4"], wave["x0"], vdd, compares, period)
+    return result
+
+
+def recentre(result, period, centre):
+    """Centre shift for another run on the ring's measured period.
+
+    A straight line through the last run's compares stands in for the zero-net-charge
+    offset. Each compare's offset plus its shift, less what the frames' period error put
+    in, gives the frame's own offset.
+    """
+    offsets, steps = result["offsets"] * 1e12, result["steps"]
+    slope, intercept = np.polyfit(offsets, steps, 1)
+    if slope <= 0:
+        raise MeasurementError("pump step falls as fb comes later, so UP and DN or an edge are swapped")
+    own = np.median(offsets + centre + np.array(SHIFTS_PS)) - N * (result["period"] - period) * 1e12
+    return float(own + intercept / slope)
+
+
+def ngspice_cpu():
+    """CPU seconds of every ngspice run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    env = spice.environment()
+    label = f"sample seed {env['seed']}" if env["seed"] else "nominal"
+    print(f"offset bench at {env['corner']}, {env['vdd']} V, {env['temp']} C, {label}", flush=True)
+
+    # run the frames until the band is nearest 800 MHz and the compares hold the zero, each run
+    # placed by the one before
+    if env["corner"] not in BANDS:
+        raise MeasurementError(f"no band for corner {env['corner']}")
+    band, period, centre = BANDS[env["corner"]]
+    tried = {}
+    for attempt in range(TRIES):
+        print(f"run {attempt + 1}: band {band}, frames of {N} x {period * 1e12:.1f} ps, centre shift {centre:+.1f} ps",
+              flush=True)
+        result = compare_run(env, band, period, centre, f"compares{attempt + 1}")
+        tried[band] = error = result["period"] / TARGET_PERIOD - 1
+        print(f"run {attempt + 1}: ring period {result['period'] * 1e12:.1f} ps, {error * 100:+.1f}% from 800 MHz",
+              flush=True)
+
+        # step towards 800 MHz unless the band beyond was further
+        step = -1 if error > 0 else 1
+        if abs(error) > HALF_STEP and 0 <= band + step <= 15 and \
+                abs(tried.get(band + step, float("inf"))) > abs(error):
+            band, period = band + step, result["period"] * (1 + step * BAND_STEP)
+            continue
+        if result["offsets"] is None:
+            period = result["period"]
+            continue
+        for index, (value, charge) in enumerate(zip(result["offsets"], result["steps"])):
+            print(f"compare {index + 1}: fb - refp_n {value * 1e12:+7.2f} ps, pump step {charge * 1e3:+8.3f} mV", flush=True)
+        try:
+            zero, slope = offset.zero_charge_offset(result["offsets"], result["steps"])
+            break
+        except offset.NotBracketed as error:
+            print(f"run {attempt + 1}: {error}", flush=True)
+            period, centre = result["period"], recentre(result, period, centre)
+    else:
+        raise MeasurementError(f"no run in {TRIES} had the band nearest 800 MHz and compares either side of zero charge")
+
+    # phase of the ring's own edge against the injected one
+    spice.print_figures({
+        "offset_ps": zero * 1e12,
+        "mux_skew_ps": result["skew"] * 1e12,
+        "phase_ps": (zero - result["skew"]) * 1e12,
+        "gain_uv_per_ps": slope * 1e-6,
+        "band": band,
+        "ring_mhz": 1e-6 / result["period"],
+        "ring_ctrl_v": result["ring_ctrl"],
+        "runs": attempt + 1,
+        "cpu_s": ngspice_cpu(),
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError, ValueError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
