@@ -23,9 +23,9 @@ sim:
 
 # Corner crossings, run outside CI
 crossings:
-	for bench in ring edgemux counter pfd pump filter buffer; do \
-	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 || exit 1; \
-	  signoff sim $(CONFIG) $$bench --corner ff --at temp=105 --at vdd=1.71 || exit 1; \
+	for bench in ring edgemux counter pfd lock pump filter empty buffer model loop; do \
+	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 --out build/crossings/$$bench-ss-cold || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner ff --at temp=105 --at vdd=1.71 --out build/crossings/$$bench-ff-hot || exit 1; \
 	done
 
 # Redraw the committed plots from the last sign-off run

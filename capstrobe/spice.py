@@ -70,7 +70,7 @@ def recovered(following):
     corners; ngspice then falls back to true gmin or source stepping. Only a
     failed step followed by a completed one is accepted.
     """
-    for line in following[:6]:
+    for line in following[:12]:
         lowered = line.lower()
         if "stepping failed" in lowered:
             continue

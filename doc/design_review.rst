@@ -113,10 +113,8 @@ Second review
      - The band search runs at mid-window and takes the nearest band, and preset pulses go
        both ways. The window must cover half a band step plus the full temperature and
        supply drift at fixed ctrl.
-     - The loop bench picks its band this way. The ring's drift at fixed ctrl was run at
-       -40, 27 and 105 °C and 1.71, 1.8 and 1.89 V: the window covers half a step plus the
-       drift at tt and ff, and falls 0.7% short at ss (still open, listed). The sequencer is
-       next milestone.
+     - Ring bench row ``drift_margin`` at tt, ss and ff (met, 7.0 to 11.8%), the sequencer's
+       band search in ``rtl/`` and the logic bench's lock cases.
    * - S2
      - Injection alone makes every window inject and the clk_div count exact, so lock is
        flagged with the ring 4% off and a 400 ps phase error.
@@ -124,28 +122,135 @@ Second review
      - A detector at the PFD flags a compare error above about 50 ps. Lock needs 64
        unflagged cycles and clears after several flagged ones, and lock time is taken from
        the same condition.
-     - The loop bench already judges lock from the compare error. The lock detector is next
-       milestone (listed).
+     - Lock sampler rows ``lock_threshold_min`` and ``lock_threshold_max``, and the logic
+       bench's case with the ring 4% off and every window injected.
    * - S3
      - The registers run on clk_ref, so when the reference stops STATUS keeps locked = 1 and
        ref_lost = 0 and an APB access never completes.
      - major
      - The APB block runs on its own bus clock, and locked and ref_lost also leave as pins
        driven from the clk_div domain, tested with clk_ref stopped.
-     - Next milestone (listed).
+     - Logic bench cases with the reference lost while locked, during calibration and
+       during closure, which read STATUS over APB with clk_ref stopped.
    * - S4
      - The phase-error budget is mostly matching, yet the loop bench runs nominal devices,
        so a chip with 10% pump mismatch passes the rows on paper.
      - major
      - A 20-sample mismatch run of mux, PFD and pump finds the zero-net-charge offset at each
        corner, and its worst deviation is added to the phase error and carried into the spur.
-     - The pump mismatch row runs 20 samples, and the PFD offset was run with 20 samples.
-       The combined mismatch run is not built (still open, listed).
+     - Offset bench row ``offset_mismatch`` (20 samples at tt, ss and ff) and the goals
+       ``phase_error_mismatch_ps`` and ``spur_mismatch_ratio``; all three are unmet and
+       listed.
    * - S5
      - An odd Gray cycle changes two bits at its wrap, and clk_div and the state cross
        separately, so a calibration count can be off by N and K by 1.5.
      - major
      - Calibrate at N = 8 with a 16-state Gray counter sampled at once at the reference
        edge, and correct the clk_div count with the extra bit.
-     - The select counter's netlist states which bits change at the wrap for N = 5 and 7.
-       The calibration counter is next milestone (listed).
+     - Counter bench Gray step check (``counter_errors``) and the logic bench's calibration
+       counts at N = 5 and 7.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first closed loop was read period by period from its waveforms and run at two crossings. Figures in this table are from the block benches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss refp_n rose 5 ps after fb, so the x0 fall after each injection waited on the refp_n-gated foot device and the period after injection was 41 ps long.
+     - blocker
+     - refp_n is released from the latch's reset term as soon as x0 has risen, not through the latch.
+     - Edge mux row ``mux_refp_lead`` (120 to 251 ps against 100 ps, met at tt, ss and ff).
+   * - C2
+     - The reference path into x0 has a fixed slew while fb's follows the band, so the skew ran from -12 ps at ff to +44 ps at ss.
+     - blocker
+     - Replica reference edges, a three-inversion stage and a skewed single stage were tried; none held 5 ps, because at ss the window opens only 270 ps before fb falls.
+     - Edge mux row ``mux_skew`` (unmet, listed with its three attempts), loop ``phase_error`` and ``spur``.
+   * - C3
+     - The loop settled with a 23.6 ps compare offset at ss, from the pump's overlap charge and the detector seeing refp_n and fb at different slews.
+     - major
+     - Narrower pump switches, and detector input buffers that square both edges. The budget is given term by term in the design notes.
+     - Rows ``pump_overlap`` and ``pfd_offset_loop`` (both unmet, listed) and the offset bench.
+   * - C4
+     - ctrl carried about 45 mV of ring kickback at every edge, which SHARE samples.
+     - major
+     - A poly resistor and MIM capacitor between ctrl and each stage's starve gates.
+     - Ring bench row ``ctrl_ripple`` (2.8 to 3.1 mV against 5 mV, met).
+   * - C5
+     - A railed pump node took 56 ns to recover.
+     - major
+     - A window detector switches the replica amplifier's input to a mid-window tap while the pump node is outside the window.
+     - Pump row ``pump_recovery`` (16 ns at tt, 6 ns at ff, 46 ns at ss unmet, listed).
+   * - C6
+     - The window latch could power up set with nothing to clear it, and the loop bench started the ring through an .ic inside the mux.
+     - major
+     - win_rst clears the latch, and close holds it with the release timer stopped until the first reference edge or a timeout.
+     - Edge mux rows ``mux_power_up``, ``mux_close_restart``, ``mux_close_timeout`` and ``mux_close_runs_free``; the loop bench starts from closure.
+   * - C7
+     - The counter bench picked its clock by corner name and failed at ff, 105 °C and 1.71 V.
+     - minor
+     - The counter bench measures the ring's top frequency at its own conditions and clocks the counter 1.1 times faster.
+     - Row ``counter_errors`` at tt, ss and ff, and at both crossings.
+   * - C8
+     - The loop deck could not start at ff, 105 °C and 1.71 V.
+     - major
+     - The loop starts from closure with no .ic inside a block.
+     - Loop bench at the crossings, not run yet (listed as ``crossing_loop``).
+   * - C9
+     - At ss and -40 °C the trim ran out (trim 31 gave K = 0.200) and the lock point sat near the window's top.
+     - major
+     - The pump's unit current falls with temperature (0.45 to 0.49 of its cold value at 105 °C) and the bands were widened.
+     - Rows ``pump_unit_tc`` and ``drift_margin``; the model's bandwidth rows are unmet (listed).
+   * - C10
+     - Duty was judged only at 800 MHz on a free-running ring.
+     - minor
+     - The duty bench runs its samples at the bands nearest 400 and 800 MHz, and the loop bench prints the locked clk's duty.
+     - Row ``duty`` and the loop's ``clk_duty_pct``.
+
+Review of the plan for the logic and the model
+----------------------------------------------
+
+The changes for the logic and the model were reviewed before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With one reference edge missing the ring restarts late and the next frame was taken as lost.
+     - minor
+     - None to the architecture.
+     - Logic bench case with one missing edge; it locks again without ref_lost, but only after the sequence restarts (listed as ``missing_edge_relock``).
+   * - L2
+     - Loss of reference before closure was never seen and corrupted the calibration.
+     - major
+     - A reference watchdog in the clk_div domain in every step, and a close timeout in the mux.
+     - Logic bench cases with the reference lost during calibration and closure; row ``mux_close_runs_free``.
+   * - L3
+     - Equalising Cp to ctrl passed an empty window's DN charge onto ctrl.
+     - major
+     - The PFD resets at each release and flags the empty window, and the filter restores Cp from a follower of ctrl with no SHARE after it.
+     - Empty bench rows ``filter_empty_one`` and ``filter_empty_four`` (0.8 to 1.2 mV against 2 mV), ``filter_empty_shares``, PFD rows ``pfd_release`` and ``pfd_empty_width``.
+   * - L4
+     - A band tuning of 1.28 left about 1% of the window for drift.
+     - major
+     - A drift margin row replaces the tuning rule, and the bands now tune 1.71 to 1.78 times.
+     - Ring bench row ``drift_margin``.
+   * - L5
+     - Settling counted in whole reference cycles passed a model 65% off in bandwidth.
+     - major
+     - K and a are fitted by least squares on the loop recurrence after a 200 ps step, and the time constants are compared.
+     - Row ``model_agreement`` (unmet, listed) and the fit's tests on synthetic sequences.

@@ -13,17 +13,18 @@ charge to the control node, so the ring sees one small step a reference cycle an
  REF --[reference gate]--refp_n--+
           ^ sel                  v
           |       +--fb--[edge mux + window latch]--x0--[D1]-[D2]-[D3]-[D4]--+
-          |       |              ^ arm                band bank on D1..D4     |
+          |       |              ^ arm, win_rst, close  band bank on D1..D4   |
           |       +-------------------------------------------------------fb = x4
           |                      |                            x2 --[clock buffer]--> CLK (0.3 pF)
-          |             [select counter /N]--clk_div, s[2:0]
+          |             [select counter /N]--clk_div, g[3:0]--> logic
           v
-       [PFD]<-- fb inside the window
-        up dn
+       [PFD]<-- fb inside the window, cal_up/cal_dn one-shots, empty
+        up dn --[lock sampler]--late, early--> logic
           v
  [charge pump + replica amp]--pump--[Cp]--SHARE--[Cc]--ctrl--> ring
-          ^ trim[4:0]                          ^ hold, vcal_lo
-       [beta-multiplier bias]
+          ^ trim[4:0]                 ^ empty: Cp restored from ctrl
+       [threshold-reference bias]--vcal_mid, hold
+       [logic: sequencer, lock detector, APB registers, trim] on clk_ref, clk_div and pclk
 ```
 
 ## Results
@@ -80,7 +81,10 @@ compare error of 6.2 ps and a reference spur of −38.3 dBc.
 
 ## Set-up
 
-You need the machine's `signoff` command, ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
+You need the machine's `signoff` command, ngspice 45, the SKY130 PDK under `$PDK_ROOT` and
+Icarus Verilog (`.ci/run` installs Debian's `iverilog` where it is missing). cocotb comes from
+PyPI with the project's test extra, and the logic bench drives its APB port with a small
+driver of its own.
 `signoff` is the project's sign-off tool. Its last line is the verdict: only `SIGNOFF PASS`
 means signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with its
 reason.
@@ -94,7 +98,7 @@ Run the tests alone:
     make install test
 
 Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner while you design,
-`make crossings` runs the block benches at the corner crossings (outside CI), and `make plots`
+`make crossings` runs the block benches, the model bench and the loop at the corner crossings (outside CI), and `make plots`
 redraws the committed plots from the last sign-off run.
 
 ## Layout of the repository
@@ -102,8 +106,9 @@ redraws the committed plots from the last sign-off run.
 | Folder | Holds |
 |---|---|
 | circuits/ | One block a file, hand-written SPICE subcircuits, and the `mdll` top level |
-| benches/ | Bench scripts, and the bring-up stand-ins in `benches/behavioural/` |
-| capstrobe/ | Python measurements, loop deck, calibration and plots |
-| tests/ | pytest cases, with inputs the project writes in `tests/cases/` |
-| signoff/ | `capstrobe.toml`, the locked limits copy and `pending` |
+| benches/ | Bench scripts, and the cocotb test modules of the logic bench in `benches/logic/` |
+| rtl/ | SystemVerilog of the logic: sequencer, lock detector, registers, trim and their top |
+| capstrobe/ | Python edge model, fits, measurements, cocotb harness, loop deck and plots |
+| tests/ | pytest cases, with inputs the project writes in `tests/cases/` and planted faults in `tests/faults/` |
+| signoff/ | `capstrobe.toml`, the locked limits copies and `pending` |
 | doc/ | Datasheet, design review, design notes and plots |
