@@ -65,7 +65,9 @@ def direct_start(env, work):
     width = 1 / target
     step = calibrate.pump_step(env, work, 16, lock_ctrl, width=width, name="direct_pump")
     trim, k = calibrate.trim_for_gain(gain, step / width / 16)
-    preset = calibrate.control_for(target * (1 + k / (2 * N)), controls, curve[0])
+    # Aim the preset fast by the loop's own loads, so the first compares find the ring early,
+    # where the compare is linear; a ring late by more than the window reads a small steady UP
+    preset = calibrate.control_for(target * (1 + k / (2 * N)) * model_bench.LOAD_GUESS, controls, curve[0])
     log(f"direct start: band {band}, lock ctrl {lock_ctrl:.3f} V, g {gain:.3f} /V, trim {trim}, "
         f"K {k:.3f}, preset {preset:.3f} V")
     start = loopdeck.LoopStart(n=N, band=band, trim=trim, ctrl=preset)

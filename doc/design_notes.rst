@@ -1184,3 +1184,65 @@ filter's ``xd_hold_nwell`` diode, and seed 7 ran past the 10-minute limit. Neith
 was traced further. Both sit in the filter and bias, and the row fails until every sample
 gives a figure. At ss, 4 of the 20 samples (seeds 8, 9, 15 and 19) showed the same large
 steps, and in seed 11 four runs did not bring the compares either side of zero charge.
+
+Closed loop
+-----------
+
+The loop bench now starts from closure. At the operating point win_rst holds the window latch
+clear with the ring nodes kicked off the free ring's balance point, close then stops the ring
+in its window, and the first reference edge restarts it. Only ctrl, the pump node and the ring
+nodes, which are nets of the top level, carry an ``.ic``. The reference steps 200 ps late at
+cycle 40.
+
+Model start failing at every corner
+   The loop bench is the model bench's script carried on, but the model's block runs failed at
+   every corner on the final circuits (the sequencer against the model did not lock at N = 8
+   at tt, the detector and pump run read a falling up step at ss, and the window run could not
+   place band 6 at ff). The bench then starts from a state measured directly: the band nearest
+   800 MHz at mid-window from the ring's curves, the trim for K = 0.30 from a pump step through
+   SHARE, and a preset half a pump pulse fast. It prints ``model_start`` as 0 and no
+   ``settle_error_pct``, so the model's agreement row fails and is listed.
+
+Operating point error read as a failed run
+   The first runs of the new loop deck stopped after the whole transient, because a poly
+   resistor of the filter overflowed in dynamic gmin stepping and ngspice printed its recovery
+   by true gmin stepping eight lines after the error. The runner now accepts a recovery up to
+   twelve lines after the error, still only a failed step followed by a completed one.
+
+Phase error at tt
+   The loop bench at tt (schematic, direct start in band 2 with trim 12) locks with all 100
+   windows injected and a final compare error of -6.9 ps, and gives a static phase error of
+   50.3 ps and a spur of -27.5 dBc. Read period by period over the last frames, the period
+   that ends on the injected edge is 1287.1 ps against 1243.3 to 1243.8 ps for the others,
+   and the one after it 1251.4 ps. refp_n's fall reaches x0 in 220.7 ps against 185.8 ps for
+   fb's fall, a 35 ps mux skew where the edge mux bench reads 9.4 ps in its lock case. The
+   detector's new input buffers load refp_n, which the edge mux bench does not model. The
+   fitted loop gain after the step is 0.10 (0.288 set), because the error after the step
+   decays in two parts: most of the step is taken in one cycle, and the rest falls by about
+   1.2 ps a cycle. ctrl spans 896 to 932 mV in the locked tail.
+
+No lock at ss
+   At ss (direct start in band 0, trim 31, K 0.233 set) the ring in the loop runs at 1287 ps,
+   3.6% slower than the free-running curve that set the preset (the detector, counter and
+   buffer load the ring nodes more than the ring bench's stubs; the model bench's window runs
+   read 1.042 at tt and 1.038 at ff for the same ratio). The reference therefore rises before
+   the window opens, and the level-sensitive reference gate pulls refp_n low as the window
+   opens, about 10.36 ns after the last one, not at the reference edge. The detector then
+   compares the window's opening with fb's fall and reads a steady UP lead of about 25 ps
+   (UP 203 ps wide against DN 177 ps) whatever the true error, so ctrl climbs by only about
+   0.7 mV a cycle. Every 15 cycles or so the ring slips a whole frame, DN stays high for
+   10.6 ns, the empty-window restore runs, and ctrl falls back by about 13 mV. The fix is a
+   preset that accounts for the loop's own loads, so that the first compares find the ring
+   early, where the compare is linear; the sequencer's own preset counts ring cycles with
+   those loads in place. The direct start now aims its preset fast by the model bench's
+   load factor of 1.05. In the loop bench (schematic) the loop then locks at ss with all 100
+   windows injected, and tt and ff give the same figures as before (50.3 and 23.2 ps).
+
+Phase error at ss
+   With that preset the loop at ss settles with a final compare error of -25.9 ps, and the
+   static phase error is 116.9 ps with a spur of -20.4 dBc. The period that ends on the
+   injected edge is 1339.9 ps against 1235.3 to 1235.7 ps, and the one after it 1246.9 ps.
+   refp_n's fall reaches x0 in 276.9 ps against 199.1 ps for fb's fall, a 78 ps mux skew,
+   and the compare offset adds 26 ps. Before the step the error falls only about 1 ps a
+   cycle from -69 ps, so the first 40 cycles do not settle, and after the step the error is
+   back within 1 ps of its final value in three cycles, too few for the recurrence fit.
