@@ -392,7 +392,7 @@ def lock_case(env, name, band, control, period, fb_edge, lead):
 
     After the first injection fb's fall follows the reference period against eight ring
     periods, as in lock, and the first window follows the reference gate's delay. Neither
-    is known ahead, so both are corrected by the measured error until the lead is within
+    is known ahead, so both are corrected by the measured error until that lead is within
     LOCK_TOLERANCE.
     """
     vdd = env["vdd"]

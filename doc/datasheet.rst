@@ -451,8 +451,9 @@ and at a time-out.
 Characteristics
 ---------------
 
-Every figure below is from the CI run of the loop and block benches on the schematics with
-estimated wire loads. No layout is extracted yet, and no figure comes from the model.
+Every figure below is from the loop and block benches on the schematics with estimated wire
+loads, in the CI run of the block benches and the loop bench's runs at each corner. No layout is
+extracted yet, and no figure comes from the model.
 
 .. list-table:: Characteristics, schematic
    :header-rows: 1
@@ -463,49 +464,49 @@ estimated wire loads. No layout is extracted yet, and no figure comes from the m
      - ff
      - Bench
    * - Ring range, bottom band at 0.45 V to top band at 1.25 V (MHz)
-     - 236 to 1183
-     - 162 to 930
-     - 353 to 1540
+     - 245 to 1197
+     - 168 to 888
+     - 369 to 1637
      - ring
    * - Least band overlap (%)
-     - 56.2
-     - 53.2
-     - 58.7
+     - 78.3
+     - 76.7
+     - 79.9
      - ring
    * - Band and trim chosen for 800 MHz
-     - 2, 15
-     - 0, 14
-     - 5, 15
+     - 2, 12
+     - 0, 31
+     - 6, 8
      - loop
    * - Static phase error (ps)
-     - 7.9
-     - 25.5
-     - 10.0
+     - 50.3
+     - 116.9
+     - 23.2
      - loop
    * - Reference spur at 800 MHz (dBc)
-     - -38.3
-     - -26.1
-     - -45.4
+     - -27.5
+     - -20.4
+     - -34.4
      - loop
    * - Power at 800 MHz with the 0.3 pF load (mW)
-     - 3.02
-     - 2.60
+     - 3.90
      - 3.52
+     - 4.66
      - loop
-   * - Output duty cycle over 20 mismatch samples (%)
-     - 49.3 to 51.0
-     - 49.6 to 51.5
-     - 49.5 to 51.0
+   * - Output duty cycle over 20 mismatch samples at 400 and 800 MHz (%)
+     - 49.7 to 51.0
+     - 50.0 to 51.8
+     - 49.4 to 50.9
      - buffer
    * - PFD reset pulse (ps)
-     - 145
-     - 188
-     - 112
+     - 152
+     - 180
+     - 118
      - pfd
    * - Pump up/down mismatch over the window (%)
-     - 0.90
-     - 1.19
-     - 1.25
+     - 0.67
+     - 1.56
+     - 0.82
      - pump
    * - SHARE delay after the reference edge (ns)
      - 1.38
@@ -513,9 +514,10 @@ estimated wire loads. No layout is extracted yet, and no figure comes from the m
      - 1.16
      - filter
 
-The static phase error at ss and the spur at ss miss their limits, and ``signoff/pending``
-lists them with the other open items. Random jitter, lock time, loop bandwidth, the ring's
-figure of merit and the area are not given yet.
+The static phase error at tt and ss and the spur at ss miss their limits, mostly from the edge
+mux's skew with the detector's load on refp_n, and ``signoff/pending`` lists them with the other
+open items. Random jitter, lock time, loop bandwidth, the ring's figure of merit and the area
+are not given yet.
 
 Band curves
 -----------

@@ -406,30 +406,30 @@ Compare charge against compare error
    and the model takes that table rather than a straight line. It is not straight. At tt
    the steps for 25 to 150 ps sat within a few millivolts of each other, while 300 ps gave
    about five times the step of 150 ps, so the loop settles where the table crosses zero,
-   29 to 41 ps from the reference (model bench, tt, schematic, pump and sampler as they
-   stood at 04:45). The lock sampler flags 35 ps there, so at N = 7 the loop never held
-   lock and the sequence restarted. With the pump as it stands at 05:20 the down side of the
+   29 to 41 ps from the reference (model bench, tt, schematic, with an earlier pump
+   netlist). The lock sampler flags 35 ps there, so at N = 7 the loop never held
+   lock and the sequence restarted. With the final pump netlist the down side of the
    table no longer rises with the error (down to up slope 0.32), and no N gave a step
    response that the loop recurrence explains (71 to 78% against the 90% the fit needs).
 
 Calibration pulse against the compare slope
    One calibration pulse one ring period wide moved ctrl by 0.37 to 0.42 (up) of what the
-   compare slope predicts at tt and 0.74 to 0.79 at ff, with the circuits as they stood
-   from 04:20 to 05:00. The gain count then reads K low, the trim ran to codes 25 to 31 at
+   compare slope predicts at tt and 0.74 to 0.79 at ff, with earlier netlists of the
+   pump and detector. The gain count then reads K low, the trim ran to codes 25 to 31 at
    tt, and the bandwidth after trim came out 13 to 22 MHz against the 10 MHz limit (model
-   bench, tt, schematic). At 05:20 the ratios read 0.78 (up) and 3.3 (down) at tt. The
+   bench, tt, schematic). With the final netlists the ratios read 0.78 (up) and 3.3 (down) at tt. The
    model carries both ratios, so the logic sees the pulse that the circuits give.
 
 Band search at the fast corner
    At ff the slowest band at mid-window lies above 400 and 500 MHz, so the search never
    brackets those targets and sets cal_fail at N = 4 and 5, and the loop does not lock
-   there (model bench, ff, schematic, ring as it stood at 05:00).
+   there (model bench, ff, schematic, final ring).
 
 Pump at the hot end
    At ss the pump run's up side gives a ctrl step that falls as the error grows (slope
    -48 mV/ns at code 16), so the bench stops before the sequencer runs. At tt the step at
    code 16 is 62 mV/ns at -40 °C and 24.5 mV/ns at 105 °C, a ratio of 2.5 to 3.1 over the
-   runs since 04:45, which moved the bandwidth after a 27 °C trim from 9.2 to 25 MHz
+   runs on the later pump netlists, which moved the bandwidth after a 27 °C trim from 9.2 to 25 MHz
    (model bench, tt, schematic).
 
 Edge mux
@@ -471,7 +471,7 @@ refp_n released from x0
    1 um pmos carried x0 up once refp_n was high again and sel had not yet fallen. At ff in
    the top band x0 then stayed below 90% of the rail through its 292 ps high pulse
    (refp_n rose at 3.397 ns, sel fell at 3.431 ns, fb rose at 3.496 ns, old stages), and the
-   bench counted a runt. That pmos is now 4 um. With the new stages the lead of refp_n over
+   bench counted a runt. That pmos is now 4 um. With the new stages refp_n's lead over
    fb in the top band at ff was 85.4 ps with a 3 um release pmos, so the release pmos is
    now 5 um and the reset gate's nmos 2.5 um, which gave 120 ps in a scratch deck. The
    bench gives 176.3 ps at tt, 119.9 ps at ff, and with the 3 um pmos 196.0 ps at ss and
@@ -529,7 +529,7 @@ Replica reference edge, second attempt
    between the bands fell from about 51 ps to 14 to 22 ps, but refp_n fell in two parts.
    The stack's inner nodes took a share of its charge at once, then the starved tail
    followed, and its 10 to 90% fall at band 2 (tt) was 321 ps against fb's 186 ps in a
-   scratch deck. The lead of refp_n over fb in the top band was 93.5 ps at tt, below the
+   scratch deck. refp_n's lead over fb in the top band was 93.5 ps at tt, below the
    100 ps of the mux_refp_lead row.
 
    An AND of ref, sel and reset_n then drove a single switch into a half-current replica,
@@ -541,7 +541,7 @@ Replica reference edge, second attempt
    A reference that has reached the switch then held the window open against the release
    timer, and the injected pmos went to 3.6 um. Every capture case injected once with no
    runt, but the skew was +29.1 and +6.5 ps at tt and +25.6 and -14.5 ps at ss, the
-   stretch grew to 1.305 ns at tt and 1.617 ns at ss, and the lead of refp_n over fb at
+   stretch grew to 1.305 ns at tt and 1.617 ns at ss, and refp_n's lead over fb at
    the 800 MHz point at ss fell to 108 ps.
 
 Runt with the replica edge near lock
@@ -554,7 +554,7 @@ Runt with the replica edge near lock
    rises, 91 ps after fb, whatever the reference does. The reference then no longer sets
    the injected edge, and the early release of C1 does not change this. This is the likely
    cause of the runt and the early clear that the closed loop showed at ss. A replica edge
-   needs a window that opens at least the replica's delay plus the lead before fb falls,
+   needs a window that opens at least the replica's delay plus the wanted lead before fb falls,
    which means a faster set path or a latch that opens a half cycle earlier. Neither was
    built, so the mux is back to the single-stage design of the first pass.
 
@@ -1067,10 +1067,10 @@ nominal devices, one run a corner). The budget adds magnitudes.
      - offset bench, ``phase_ps``
    * - Closed transistor loop
      - 25 ps
-     - not yet run on these blocks
-     - not yet run on these blocks
-     - not yet run on these blocks
-     - loop bench, ``phase_error_ps``
+     - 50.3 ps
+     - 116.9 ps
+     - 23.2 ps
+     - loop bench, ``phase_error_ps``, direct start
 
 The block benches ran once at each corner while the edge mux, detector, pump and filter
 were still being changed, so a row can come from an older netlist than its neighbour. The mux and detector rows

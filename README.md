@@ -29,55 +29,73 @@ charge to the control node, so the ring sees one small step a reference cycle an
 
 ## Results
 
-All figures come from one CI run of `signoff run signoff/capstrobe.toml` on the schematics with
-estimated wire loads (no layout is extracted yet). The worst corner is named. The whole of `.ci/run`
-took 762 s on 8 cores.
+The block figures come from one CI run of `signoff run signoff/capstrobe.toml` on a clean clone,
+on the schematics with estimated wire loads (no layout is extracted yet). The loop rows come from
+`signoff sim signoff/capstrobe.toml loop` at each corner on the final loop bench, whose only change
+since that CI run is the direct start's preset. The worst corner is named. The whole of `.ci/run`
+took 3390 s on 8 cores, over the 30 minutes aimed at; the 60 mismatch runs of the offset bench
+and the 120 of the duty bench take most of it.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| range_low | ≤ 400 MHz | 353.5 MHz | ff | ring bench, schematic |
-| range_high | ≥ 800 MHz | 930.1 MHz | ss | ring bench, schematic |
-| band_overlap | ≥ 10% | 53.2% | ss | ring bench, schematic |
-| phase_error | ≤ 25 ps | 25.5 ps (tt 7.9, ff 10.0), unmet | ss | loop bench, schematic |
-| spur | ≤ −35 dBc | −26.1 dBc, unmet | ss | loop bench, schematic |
-| duty | 47 to 53% | 49.3 to 51.5% over 60 samples | ss (high end) | buffer bench, 20 mismatch samples a corner, schematic |
-| power | ≤ 12 mW | 3.02 mW | tt | loop bench, schematic |
+| range_low | ≤ 400 MHz | 369.0 MHz | ff | ring bench, schematic |
+| range_high | ≥ 800 MHz | 887.6 MHz | ss | ring bench, schematic |
+| band_overlap | ≥ 10% | 76.7% | ss | ring bench, schematic |
+| phase_error | ≤ 25 ps | 116.9 ps (tt 50.3, ff 23.2), unmet | ss | loop bench, schematic |
+| spur | ≤ −35 dBc | −20.4 dBc, unmet | ss | loop bench, schematic |
+| duty | 47 to 53% | 49.4 to 51.8% over 120 samples | ss (high end) | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
+| power | ≤ 12 mW | 3.90 mW | tt | loop bench, schematic |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
-| lock_time | ≤ 20 µs | not built | every | model |
-| bandwidth_min, bandwidth_max | 4 to 10 MHz | not built | every | model |
+| lock_time | ≤ 20 µs | not met: the model bench stops at its block runs (see below) | every | model |
+| bandwidth_min, bandwidth_max | 4 to 10 MHz | not met: not measured | every | model |
 | lock_typical | locked | 1 | tt | loop bench, schematic |
 | lock_corners | locked | 1 at tt, ss and ff | every | loop bench, schematic |
-| model_agreement | ≤ 20% | not built | every | loop bench against the model |
-| logic and flow rows | | not built | | logic bench, flow script |
-| phase_error_stretch | ≤ 10 ps | 7.9 ps at tt, 10.0 ps at ff, 25.5 ps at ss | every | loop bench, schematic |
+| model_agreement | ≤ 20% | not measured: the loop starts from a measured state because the model's block runs fail | every | loop bench against the model |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 14 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
+| flow rows | | not built | | flow script |
+| phase_error_stretch | ≤ 10 ps | 23.2 ps at ff, 50.3 ps at tt, 116.9 ps at ss | every | loop bench, schematic |
 | ripple_jitter (stretch) | ≤ 15 ps | not built | tt | ripple bench |
 
-Block rows of the project's own, from the same run:
+In the loop bench the ring in the loop runs about 4% slower than its free-running curve, because
+the detector, counter and buffer load its nodes. Most of the static phase error is the edge mux's
+skew in the loop: refp_n reaches x0 35 ps (tt) and 78 ps (ss) later than fb does, where the edge
+mux bench, which does not load refp_n with the detector's input buffers, reads 9 and 38 ps in its
+lock cases.
+
+The model bench fits the edge model to its own ngspice runs at each corner, then runs the RTL
+sequencer against it under cocotb. On the final circuits it gives no lock time or bandwidth: at tt
+the sequencer never locks at N = 8 and takes 30.3 µs at N = 4, at ss its detector and pump run reads
+an up step that falls as the compare error grows, and at ff the band search sets cal_fail at N = 4
+and 5 (9.6 to 11.3 MHz at N = 6 to 8). The causes stand in `signoff/pending`.
+
+Block rows of the project's own, from the CI run:
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| band_tuning | ≥ 1.28 | 1.40 | ff | ring bench |
+| drift_margin | ≥ 0% | 6.6% | ff | ring bench |
+| ctrl_ripple | ≤ 5 mV | 2.8 to 3.1 mV | every | ring bench |
+| band_tuning | ≥ 1.28 | 1.71 | ff | ring bench |
 | mux_injected_min, mux_injected_max, mux_runts | 1, 1, 0 | 1, 1, 0 | every | edge mux bench |
-| mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.72 ns, unmet | ss | edge mux bench |
-| mux_skew | ±5 ps | −65.7 ps, unmet | ff | edge mux bench |
-| counter_errors | 0 | 0 | every | counter bench |
-| pfd_reset | 100 to 200 ps | 112.4 to 188.1 ps | ff, ss | PFD bench |
-| pfd_dead_zone | 0 ps | 0 ps | every | PFD bench |
-| pfd_offset | ±3 ps | −0.81 ps | ff | PFD bench |
-| pump_mismatch | ≤ 2% | 1.25% | ff | pump bench |
-| pump_mismatch_samples | ≤ 2% | 2.24% in 1 of 20, unmet | tt | pump bench, 20 mismatch samples |
-| pump_overlap | ≤ 4 ps | 30.8 ps, unmet | ss | pump bench |
-| pump_recovery | ≤ 20 ns | 56 ns, unmet | every | pump bench |
-| bias_start, vcal_lo | 1, 0.42 to 0.48 V | 1, 0.428 to 0.473 V | every | pump bench |
-| filter_share_gap | ≥ 200 ps | 433 ps | tt | filter bench |
-| filter_injection | ≤ 0.3 fC | 0.244 fC | ff | filter bench |
-| filter_share_error | ≤ 0.5% | 0.40% | ss | filter bench |
+| mux_refp_lead | ≥ 100 ps | 119.9 ps | ff | edge mux bench |
+| mux_power_up, mux_close_restart, mux_close_runs_free | 1 | 1 | every | edge mux bench |
+| mux_close_timeout | 8 to 15 ns | 9.0 to 12.6 ns | ff, ss | edge mux bench |
+| mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.57 ns, unmet | ss | edge mux bench |
+| mux_skew | ±5 ps | −51.2 ps (400 MHz band), +46.8 ps (800 MHz band), unmet | ff, ss | edge mux bench |
+| counter_errors | 0 | 0, clocked at 1.1 times the ring's measured top | every | counter bench |
+| pfd_reset | 100 to 200 ps | 108.4 to 180.2 ps | ff, ss | PFD bench |
+| pfd_offset, pfd_offset_loop | ±3 ps | −1.13 ps; +7.0 ps with loop edges, unmet | ff | PFD bench |
+| pfd_cal_width | ±3% | +2.50% | ss | PFD bench |
+| lock_threshold_min, lock_threshold_max | ≥ 30 ps, ≤ 80 ps | 30 ps, 80 ps | ff, ss | lock sampler bench |
+| pump_mismatch | ≤ 2% | 1.56% | ss | pump bench |
+| pump_mismatch_samples | ≤ 2% | 3.37% in 1 of 20, unmet | tt | pump bench, 20 mismatch samples |
+| pump_overlap | ≤ 4 ps | 18.8 ps, unmet | ss | pump bench |
+| pump_recovery | ≤ 20 ns | 46 ns, unmet | ss | pump bench |
+| pump_unit_tc | 0.38 to 0.56 | 0.449 to 0.493 | ff, ss | pump bench |
+| bias_start, vcal_mid | 1, 0.80 to 0.90 V | 1, 0.808 to 0.893 V | every | pump bench |
+| filter_share_gap, filter_injection | ≥ 200 ps, ≤ 0.3 fC | 439 ps, 0.249 fC | tt, ss | filter bench |
 | filter_share_delay | 1.0 to 2.0 ns | 1.16 to 1.57 ns | ff, ss | filter bench |
-| loop_all_transistors | 0 stand-ins | 0 | every | loop bench |
-
-The closed transistor loop (N = 8, 100 reference cycles, a 50 ps late step at cycle 40) took
-675 s of ngspice CPU time at tt, 546 s at ss and 711 s at ff. At tt it locks in band 2 with trim 15, a final
-compare error of 6.2 ps and a reference spur of −38.3 dBc.
+| filter_empty_one, filter_empty_four | ≤ 2 mV | 1.39 mV, 1.13 mV | ff | empty-window bench |
+| offset_mismatch | sigma ≤ 3.7 ps | no figure: 14 of 60 sample runs failed; 9.6 to 18.8 ps over the samples that ran in the offset bench's runs before CI, unmet | every | offset bench, 20 mismatch samples |
 
 ## Set-up
 
