@@ -53,7 +53,7 @@ def start_state(env, work):
 
 
 def direct_start(env, work):
-    """Band nearest 800 MHz at mid-window, trim for K = 0.30 and a preset half a pump pulse fast."""
+    """Band nearest 800 MHz at mid-window, trim for the calibrated K and a preset half a pump pulse fast."""
     middle = (ring.WINDOW[0] + ring.WINDOW[1]) / 2
     target = N * F_REF
     mids, _ = ring.band_curves(env, work, bands=ring.BANDS, controls=(middle,), name="direct_bands")
@@ -76,10 +76,10 @@ def direct_start(env, work):
 
 def model_errors(params, start):
     """Compare errors of the model from the transistor run's state, with its reference step."""
-    first = start.first_edge
+    first = start.first_rise
     at = first + (start.step_cycle - 0.5) / F_REF
     mdll = Mdll(params, Reference(first=first, steps=((at, start.step),)))
-    model.restart(mdll, start.n, start.band, start.trim, start.ctrl, lead=first)
+    model.restart(mdll, start.n, start.band, start.trim, start.ctrl, lead=start.first_edge)
     mdll.run_until(first + (start.cycles + 0.5) / F_REF)
     return [(when, error) for when, error in mdll.compare_errors]
 
@@ -98,7 +98,7 @@ def settle_figures(params, start, errors, step_index):
     log(f"transistors K {transistor.gain:.3f}, a {transistor.share:.3f}, tau {tau_transistor * 1e9:.1f} ns")
     if params is None:
         return found
-    step_time = start.first_edge + (start.step_cycle - 0.5) / F_REF
+    step_time = start.first_rise + (start.step_cycle - 0.5) / F_REF
     modelled = np.array([error for when, error in model_errors(params, start) if when > step_time])
     log("model compare errors after the step (ps): " + " ".join(f"{value * 1e12:.1f}" for value in modelled))
     fitted, tau_model = settling(modelled, 0)
@@ -147,7 +147,7 @@ def figures(env, data, start):
     duty = edges.duty_pct(time_axis[span], data["clk"][span], level)
 
     # Windows from the step's compare on
-    step_time = start.first_edge + (start.step_cycle - 0.5) / F_REF
+    step_time = start.first_rise + (start.step_cycle - 0.5) / F_REF
     step_index = int(np.searchsorted(window_starts, step_time))
     return errors, step_index, {
         "locked": locked,

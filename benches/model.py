@@ -46,7 +46,15 @@ PUMP_ERRORS = (300e-12, -300e-12, 150e-12, -150e-12, 0.0)
 SAMPLER_ERRORS = (25e-12, -25e-12, 45e-12, -45e-12, 65e-12, -65e-12, 90e-12, -90e-12)
 # compare error of each trim bit's pair, about 30 mV of ctrl at the nominal unit current
 BIT_ERRORS = {1: 2e-9, 2: 2e-9, 4: 1.2e-9, 8: 0.6e-9}
-WARM_CYCLES = 3
+# The replica loop brings the pump's 4 pF dummy up from 0 V to the pump node in about five
+# cycles at tt and ten at ss; until then each compare also shares the dummy's offset onto Cp.
+WARM_CYCLES = 14
+# After a change of trim code the leg gates' charge on the bias line settles within about
+# three reference cycles; a calibration pulse right after a code change gave half its charge.
+SETTLE_CYCLES = 3
+# After a calibration pulse and its SHARE the replica loop holds the down current low for
+# about 10 ns at tt; the pump bench's recovery row reads up to 46 ns at ss.
+RECOVERY_CYCLES = 5
 
 LOADS = ("sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
          "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
@@ -312,17 +320,23 @@ def window_run(env, work, band, ctrl, period, temperature=None, name="window"):
 def pump_cycles(full=True):
     """(trim, compare error, kind) for every reference cycle of the pump run.
 
-    Without full, the lock sampler's and the calibration pulses' cycles are left out.
+    Without full, the lock sampler's and the calibration pulses' cycles are left out. Each
+    new trim code first runs SETTLE_CYCLES compares at zero error, because switching a leg's
+    gate onto the bias line disturbs every leg's current for some tens of ns.
     """
     cycles = [(16, 0.0, "compare")] * WARM_CYCLES
     cycles += [(16, error, "compare") for error in PUMP_ERRORS]
     if full:
         cycles += [(16, error, "compare") for error in SAMPLER_ERRORS]
+        # The calibration pulses run at the code that the compares above have settled. The
+        # down pulse waits until the pump's replica loop has recovered from the up pulse and
+        # its SHARE, as it has in the sequence, where the two never follow each other.
+        cycles += [(16, 0.0, "cal_up")] + [(16, 0.0, "idle")] * RECOVERY_CYCLES
+        cycles += [(16, 0.0, "cal_dn"), (16, 0.0, "idle")]
     for code, error in BIT_ERRORS.items():
+        cycles += [(code, 0.0, "compare")] * SETTLE_CYCLES
         cycles += [(code, error, "compare"), (code, -error, "compare")]
-    if full:
-        cycles += [(16, 0.0, "cal_up"), (16, 0.0, "cal_dn")]
-    return cycles + [(16, 0.0, "idle")]
+    return cycles
 
 
 def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=True):
@@ -395,8 +409,7 @@ def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=T
         "xpump up dn trim0 trim1 trim2 trim3 trim4 ibias pump vdd 0 charge_pump",
         "xfilter ref up dn loop_en hold empty vcal_mid pump ctrl vdd 0 loop_filter",
         "xbias ibias vcal_mid vdd 0 bias",
-        "* ring's control input, starve gates of four stages and the mirror",
-        "cring ctrl 0 20f",
+        *spice.ring_control_load(),
         f".ic v(ctrl)={ctrl:.4f} v(pump)={ctrl:.4f}",
     ]
     body = []

@@ -66,9 +66,30 @@ def sweep(env):
     figures["gain_ratio"] = max(ratios)
     figures["gain_ratio_band"] = int(np.argmax(ratios))
 
+    figures |= search(env, sizing)
     figures |= drift(env, frequency, sizing)
     figures |= ripple(env, sizing)
     return figures
+
+
+def search(env, sizing):
+    """Fastest and slowest band where the band search holds ctrl, against the search's targets."""
+    control = ring.search_control(env["vdd"])
+    fastest, slowest = ring.BANDS[0], ring.BANDS[-1]
+    print(f"ring bench: bands {fastest} and {slowest} at vcal_mid, {control} V", flush=True)
+    result = ring.point_runs(env, env["dir"], [(fastest, control), (slowest, control)], "ring_search",
+                             sizing=sizing)
+    top, bottom = result["frequency"] / 1e6
+    margin = ring.bracket_margin_pct(result["frequency"])
+    low, high = np.array(ring.SEARCH_TARGETS) / 1e6
+    print(f"band {fastest} {top:.1f} MHz (at least {high * ring.LOAD_ALLOWANCE:.0f}), band {slowest} {bottom:.1f} MHz "
+          f"(at most {low / ring.LOAD_ALLOWANCE:.1f}), bracket margin {margin:.1f}%", flush=True)
+    return {
+        "search_ctrl_v": control,
+        "search_fastest_mhz": top,
+        "search_slowest_mhz": bottom,
+        "search_bracket_margin_pct": margin,
+    }
 
 
 def drift(env, frequency, sizing):

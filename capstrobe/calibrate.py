@@ -6,8 +6,8 @@ from capstrobe import spice
 from capstrobe.edges import MeasurementError
 from capstrobe.loopdeck import F_REF
 
-K_TARGET = 0.30
-TRIM_CODES = range(8, 32)
+K_TARGET = 0.23
+TRIM_CODES = range(4, 32)
 
 
 def pump_step(env, workdir, code, ctrl, width=1.25e-9, name="pump_step"):
@@ -34,7 +34,7 @@ def pump_step(env, workdir, code, ctrl, width=1.25e-9, name="pump_step"):
               "xpump up dn trim0 trim1 trim2 trim3 trim4 ibias pump vdd 0 charge_pump",
               "xfilter ref up dn loop_en hold 0 vcal_mid pump ctrl vdd 0 loop_filter",
               "xbias ibias vcal_mid vdd 0 bias",
-              "cring ctrl 0 2f",
+              *spice.ring_control_load(),
               f".ic v(ctrl)={ctrl:.4f} v(pump)={ctrl:.4f}",
               ".options method=trap",
               f".tran 5p {4 * period:.4e}"]

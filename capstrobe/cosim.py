@@ -98,9 +98,9 @@ def expected_gain(params, band, code=16, f_ref=100e6, cycles=256):
     return cycles * (1 / after - 1 / period) / f_ref
 
 
-def trim_for(gain, cal_code=16, first=8, last=31):
-    """Trim code that the logic derives from a gain count, nearest K = 0.30."""
-    goal = 384 * cal_code
+def trim_for(gain, cal_code=16, first=4, last=31):
+    """Trim code that the logic derives from a gain count, nearest a calibrated K of 0.23."""
+    goal = 294 * cal_code
     misses = {code: abs(5 * code * gain - goal) for code in range(first, last + 1)}
     return min(misses, key=lambda code: (misses[code], code))
 

@@ -205,16 +205,22 @@ def cycle_steps(time, ctrl, rises, lead=0.5e-9):
     return np.diff(levels_at(time, ctrl, marks))
 
 
-def share_instant(time, ctrl, rise, before, after):
-    """Time after a reference edge at which ctrl has moved half way from before to after."""
+def share_instant(time, ctrl, rise, before, after, quiet=0.8e-9):
+    """Time after a reference edge at which SHARE first moves ctrl by half its step.
+
+    The search starts quiet after the edge, once the detector's pulses have ended, because
+    the pump node couples onto ctrl through the share switches' wells while they run. The
+    switches' own kick counts in either direction, since it marks the instant as well as
+    the charge does; before is kept for the caller's record.
+    """
     time = np.asarray(time, dtype=float)
     ctrl = np.asarray(ctrl, dtype=float)
-    direction = "rising" if after > before else "falling"
-    span = (time >= rise) & (time <= rise + 8e-9)
-    found = crossings(time[span], ctrl[span], 0.5 * (before + after), direction)
-    if found.size == 0:
-        raise MeasurementError(f"ctrl never crosses its mid-step after the edge at {rise * 1e9:.2f} ns")
-    return float(found[0] - rise)
+    start = float(np.interp(rise + quiet, time, ctrl))
+    span = (time >= rise + quiet) & (time <= rise + 8e-9)
+    moved = np.abs(ctrl[span] - start) >= 0.5 * abs(after - start)
+    if abs(after - start) == 0 or not np.any(moved):
+        raise MeasurementError(f"ctrl never moves half its step after the edge at {rise * 1e9:.2f} ns")
+    return float(time[span][np.argmax(moved)] - rise)
 
 
 def pump_figures(data, vdd, rises, cycles, ring_period, full=True, warm=3):

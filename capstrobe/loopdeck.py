@@ -23,6 +23,19 @@ class LoopStart:
     first_edge: float = 3e-9
     edge: float = 50e-12
     max_step: float = 20e-12
+    # The bias and the pump's replica loop settle for this long with the ring free before
+    # closure, as they do through calibration; from the operating point the pump's dummy
+    # needs about 90 ns to reach the pump node at ss.
+    settle: float = 100e-9
+
+    @property
+    def first_rise(self):
+        """Time of the first reference edge, which restarts the ring."""
+        return self.settle + self.first_edge
+
+    @property
+    def close_time(self):
+        return self.settle + self.close
 
 
 def reference_pwl(start, vdd):
@@ -30,7 +43,7 @@ def reference_pwl(start, vdd):
     period = 1 / F_REF
     points = [(0.0, 0.0)]
     for cycle in range(start.cycles + 1):
-        rise = start.first_edge + cycle * period + (start.step if cycle >= start.step_cycle else 0.0)
+        rise = start.first_rise + cycle * period + (start.step if cycle >= start.step_cycle else 0.0)
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + start.edge, vdd), (fall, vdd), (fall + start.edge, 0.0)]
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
@@ -46,7 +59,7 @@ def deck(env, start):
     n_code = spice.bits(start.n % 8, 3)
     band = spice.bits(start.band, 4)
     trim = spice.bits(start.trim, 5)
-    stop = start.first_edge + start.cycles / F_REF + 0.5e-9
+    stop = start.first_rise + start.cycles / F_REF + 0.5e-9
     lines = [f"* capstrobe closed loop, N = {start.n}", spice.preamble(env).rstrip(),
              f".include {spice.ROOT / 'circuits' / 'mdll.sp'}"]
     lines += [
@@ -67,15 +80,15 @@ def deck(env, start):
         lines.append(f"r{name} {name}src {name} 1k")
 
     # Closure as the sequencer drives it
-    release = start.first_edge + 0.7e-9
+    release = start.first_rise + 0.7e-9
     ramp = 50e-12
     lines += [
         "",
         "* closure: win_rst lifts after close rises, close drops after the restart",
-        f"vwin_rst win_rstsrc 0 pwl(0 {vdd:g} {start.close + 0.2e-9:.4e} {vdd:g} "
-        f"{start.close + 0.2e-9 + ramp:.4e} 0)",
+        f"vwin_rst win_rstsrc 0 pwl(0 {vdd:g} {start.close_time + 0.2e-9:.4e} {vdd:g} "
+        f"{start.close_time + 0.2e-9 + ramp:.4e} 0)",
         "rwin_rst win_rstsrc win_rst 1k",
-        f"vclose closesrc 0 pwl(0 0 {start.close:.4e} 0 {start.close + ramp:.4e} {vdd:g} "
+        f"vclose closesrc 0 pwl(0 0 {start.close_time:.4e} 0 {start.close_time + ramp:.4e} {vdd:g} "
         f"{release:.4e} {vdd:g} {release + ramp:.4e} 0)",
         "rclose closesrc close 1k",
         "",

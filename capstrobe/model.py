@@ -10,7 +10,9 @@ import numpy as np
 
 BANDS = 16
 CODES = 32
-CONTROLS = (0.45, 0.65, 0.85, 1.05, 1.25)
+# Ring curves are measured at these controls. The points either side of mid-window are
+# closer, because calibration and lock both sit there and the ring's gain changes fastest.
+CONTROLS = (0.45, 0.65, 0.75, 0.85, 0.95, 1.05, 1.25)
 
 # x0 to fb through the four starved stages, in ring cycles
 CHAIN = 0.4
@@ -120,7 +122,13 @@ class Params:
         return self
 
     def period(self, band, control):
-        """Ring period of a band at a control voltage, linear between measured points."""
+        """Ring period of a band at a control voltage.
+
+        Between measured points the curve is the monotone cubic of Fritsch and Carlson, so
+        the ring's gain is continuous across each point; straight segments gave the gain a
+        step at mid-window, where calibration and lock both sit. Beyond the ends it runs on
+        along the end segment.
+        """
         controls = np.asarray(self.controls, dtype=float)
         row = np.asarray(self.periods[band], dtype=float)
         if control <= controls[0]:
@@ -130,9 +138,34 @@ class Params:
             slope = (row[-1] - row[-2]) / (controls[-1] - controls[-2])
             value = row[-1] + slope * (control - controls[-1])
         else:
-            value = float(np.interp(control, controls, row))
+            tangents = self._tangents(band, row, controls)
+            index = min(int(np.searchsorted(controls, control, side="right")) - 1, controls.size - 2)
+            width = controls[index + 1] - controls[index]
+            t = (control - controls[index]) / width
+            value = float((2 * t**3 - 3 * t**2 + 1) * row[index] + (t**3 - 2 * t**2 + t) * width * tangents[index]
+                          + (-2 * t**3 + 3 * t**2) * row[index + 1] + (t**3 - t**2) * width * tangents[index + 1])
         # Clamp outside the measured span, because the slope there is an extrapolation
         return max(value, 0.5 * float(row.min()))
+
+    def _tangents(self, band, row, controls):
+        """Fritsch-Carlson tangents of one band's curve, kept until its points change."""
+        cache = self.__dict__.setdefault("_tangent_cache", {})
+        key = (band, tuple(row), tuple(controls))
+        if cache.get(band, (None,))[0] != key:
+            secants = np.diff(row) / np.diff(controls)
+            tangents = np.empty_like(row)
+            tangents[0], tangents[-1] = secants[0], secants[-1]
+            for index in range(1, row.size - 1):
+                left, right = secants[index - 1], secants[index]
+                # a flat or turning point keeps a zero tangent, so the curve never overshoots
+                if left * right <= 0:
+                    tangents[index] = 0.0
+                else:
+                    w1 = 2 * (controls[index + 1] - controls[index]) + (controls[index] - controls[index - 1])
+                    w2 = (controls[index + 1] - controls[index]) + 2 * (controls[index] - controls[index - 1])
+                    tangents[index] = (w1 + w2) / (w1 / left + w2 / right)
+            cache[band] = (key, tangents)
+        return cache[band][1]
 
     def compare_step(self, error, trim):
         """ctrl step of one compare at a trim code, from the measured steps at code 16.

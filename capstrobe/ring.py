@@ -13,6 +13,13 @@ BANDS = tuple(range(16))
 WINDOW = (0.45, 1.25)
 MIDDLE = 0.85
 
+# The band search holds ctrl at vcal_mid, the bias string's tap at 17 of 36 parts of vdd
+SEARCH_SHARE = 17 / 36
+
+# Band search targets, and the share by which the loop's loads slow the ring
+SEARCH_TARGETS = (400e6, 800e6)
+LOAD_ALLOWANCE = 1.05
+
 # Temperature and supply box of the specification, for the drift runs
 TEMPERATURES = (-40.0, 105.0)
 SUPPLIES = (1.71, 1.89)
@@ -380,3 +387,27 @@ def drift_margins(targets, middles, lows, highs):
     if not margins:
         raise ValueError("no targets")
     return np.array(margins)
+
+
+def search_control(vdd):
+    """Control voltage at which the band search holds ctrl, vcal_mid at this supply."""
+    return round(SEARCH_SHARE * vdd, 4)
+
+
+def bracket_margin_pct(middles, targets=SEARCH_TARGETS, allowance=LOAD_ALLOWANCE):
+    """Room by which the bands at the search's control bracket both targets, in percent.
+
+    middles are the free-running frequencies of the bands at that control. The fastest must
+    reach the upper target times allowance, and the slowest must stay under the lower target
+    over allowance. The figure is the smaller room of the two, and negative means the
+    search cannot bracket that target.
+    """
+    middles = np.asarray(middles, dtype=float)
+    if middles.ndim != 1 or middles.size < 2 or not np.all(np.isfinite(middles)) or np.any(middles <= 0):
+        raise ValueError("band frequencies must be a list of at least two positive numbers")
+    low, high = targets
+    if not (0 < low < high) or allowance < 1:
+        raise ValueError(f"targets {targets!r} and allowance {allowance!r} do not describe a search")
+    fast = middles.max() / (high * allowance) - 1
+    slow = low / (allowance * middles.min()) - 1
+    return 100 * float(min(fast, slow))

@@ -126,6 +126,19 @@ def control(body):
     return (".control\nset num_threads=1\nset ngbehavior=hsa\n" + body.rstrip() + "\nquit\n.endc\n")
 
 
+def ring_control_load(ctrl="ctrl"):
+    """Deck lines that load a control node as the ring's four stages do, with the ring stopped.
+
+    Each stage's control filter (about 5 kohm into 400 fF) and starve gates hang on ctrl,
+    about 1.6 pF in all behind the resistors, so a SHARE's step on Cc spreads onto them
+    within a few ns. The stages need the ring cell in the deck's netlist.
+    """
+    lines = ["* ring's control input, four stopped stages"]
+    for stage in range(1, 5):
+        lines.append(f"xload_stage{stage} 0 load_out{stage} {ctrl} load_pbias vdd 0 delay_stage")
+    return lines
+
+
 def bits(value, width):
     """A control code as its bits, LSB first, refusing anything but a whole number in range."""
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** width:

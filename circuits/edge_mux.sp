@@ -8,7 +8,7 @@
 * release cannot pull the injected edge back down.
 xpr x0 refp_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ injected edge, single device as strong as the fb stack
 xps stack sel vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail side, static during free run
-xpk stack reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the injected edge to the rail once refp_n is high again
+xpk stack reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ finishes the injected edge to the rail once refp_n is high again
 xpf x0 fb stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ring edge, next to the output for speed
 xnf x0 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring falling edge, low vt for speed
 xns x0 sel selx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds x0 low in the window
@@ -39,10 +39,12 @@ xsn2 setm arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xsn3 setm closing vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high stack
 
 * reset term reset_n = !(x0 & fb_n)
+* The pull-down uses low vt devices so that reset_n, and refp_n after it, follow x0 early in
+* its rise. In the top band at ff the ring returns fb high about 180 ps after x0 crosses mid-rail.
 xrp1 reset_n x0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
 xrp2 reset_n fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
-xrn1 reset_n x0 resm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ fast fall, it starts the refp_n release
-xrn2 resm fb_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ fast fall, it starts the refp_n release
+xrn1 reset_n x0 resm vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ low vt, trips early in the x0 rise
+xrn2 resm fb_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ matches xrn1 in the stack
 
 * window latch sel = !(win_rst + set_n & keep_n), keep_n = !(sel & reset_n & release_n)
 xlp0 selp win_rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with the set devices, kept wide

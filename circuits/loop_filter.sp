@@ -124,9 +124,13 @@ cw_share share vss 3f $ wire load estimate
 cw_share_n share_n vss 3f $ wire load estimate
 
 * fine phases, closing with share and opening later
+* R4 and R5 are high_po, whose body is a plain resistor. The kit's xhigh_po body
+* has a voltage coefficient that turns its resistance negative above about 150 V
+* across it, and the operating point of the detector and pump run settled there,
+* with lag_ramp at -1e9 V, so the fine switch opened with the share switch.
 xmn_lag_in lag_in drive_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well under R4
 xmp_lag_in lag_in drive_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance well under R4
-xr4 lag_in lag_ramp vss sky130_fd_pr__res_xhigh_po w=0.69 l=20 $ about 63 kohm, with C4 about 0.6 ns of fine switch lag
+xr4 lag_in lag_ramp vss sky130_fd_pr__res_high_po w=0.35 l=55 $ about 50 kohm, with C4 about 0.5 ns of fine switch lag; high_po, see the note above
 xc4 lag_ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2 $ 11 fF
 xmn_lag lag lag_ramp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small crowbar on the slow ramp
 xmp_lag lag lag_ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, small crowbar on the slow ramp
@@ -140,7 +144,7 @@ xmp_fine_n_drv fine_n fine vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as
 * fine dummy phases, off with fine closing and on later
 xmn_lag2_in lag2_in fine_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well under R5
 xmp_lag2_in lag2_in fine_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance well under R5
-xr5 lag2_in lag2_ramp vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.5 $ about 8 kohm, with C5 the dummy lag
+xr5 lag2_in lag2_ramp vss sky130_fd_pr__res_high_po w=0.35 l=8.5 $ about 8 kohm, with C5 the dummy lag; high_po, see the note above
 xc5 lag2_ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF
 xmn_lag2 lag2 lag2_ramp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small crowbar on the slow ramp
 xmp_lag2 lag2 lag2_ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, small crowbar on the slow ramp

@@ -82,11 +82,13 @@ xgd3 gq3 gt3 gq3n gt3n gd3 vdd vss sc_aoi22
 xgdp gp gdp vdd vss sc_inv wp=0.84 wn=0.42
 
 * state flops
-xfb2 bn2 ckp ckn rst_n rst b2 b2n vdd vss sc_dff
-xfb1 bn1 ckp ckn rst_n rst b1 b1n vdd vss sc_dff
-xfb0 bn0 ckp ckn rst_n rst b0 b0n vdd vss sc_dff
+* The index flops drive the increment and the compare through output buffers, because that
+* fanout on the slave's pass gate alone held b too late for the next edge at ff.
+xfb2 bn2 ckp ckn rst_n rst b2 b2n vdd vss sc_dff_buffered
+xfb1 bn1 ckp ckn rst_n rst b1 b1n vdd vss sc_dff_buffered
+xfb0 bn0 ckp ckn rst_n rst b0 b0n vdd vss sc_dff_buffered
 xftc tcd ckp ckn rst_n rst tc tcn vdd vss sc_dff
-xfar armd ckp ckn rst_n rst armq armqn vdd vss sc_dff
+xfar armd ckp ckn rst_n rst armq armqn armmn vdd vss sc_dff_core
 xfg0 gd0 ckp ckn rst_n rst gq0 gq0n vdd vss sc_dff
 xfg1 gd1 ckp ckn rst_n rst gq1 gq1n vdd vss sc_dff
 xfg2 gd2 ckp ckn rst_n rst gq2 gq2n vdd vss sc_dff
@@ -94,7 +96,12 @@ xfg3 gd3 ckp ckn rst_n rst gq3 gq3n vdd vss sc_dff
 xfgp gdp ckp ckn rst_n rst gp gpn vdd vss sc_dff
 
 * outputs
-xoa armqn arm vdd vss sc_inv wp=1.26 wn=0.65
+* arm falls straight from ckn through arm_stop rather than through the slave, which is too
+* slow for 0.4 of a period at the top clock rate. arm_end_n opens the stop only in state H
+* once the master holds the low armd, so arm_stop switches once a frame.
+xae armq armmn arm_end_n vdd vss sc_nand2
+xas arm_end_n ckn arm_stop vdd vss sc_nor2 wp=1.68 wn=0.42
+xoa armqn arm_stop arm vdd vss sc_nor2 wp=1.68 wn=1.3
 xod b2 clk_div vdd vss sc_inv wp=1.26 wn=0.65
 xog0 gq0n g0 vdd vss sc_inv wp=1.26 wn=0.65
 xog1 gq1n g1 vdd vss sc_inv wp=1.26 wn=0.65
@@ -143,11 +150,11 @@ xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 
 .ends
 
 * y = !(a | b)
-.subckt sc_nor2 a b y vdd vss
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high pfet stack
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high pfet stack
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+.subckt sc_nor2 a b y vdd vss wp=1.26 wn=0.42
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ two-high pfet stack
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ two-high pfet stack
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ set by the caller
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ set by the caller
 .ends
 
 * y = !(a & b | c & d), an XOR of a and b when c and d are their complements
@@ -162,8 +169,20 @@ xnc y c midc vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 p
 xnd midc d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ two-high stack
 .ends
 
-* rising-edge master-slave flop with active-low clear, q and its complement qn
+* rising-edge flop with active-low clear
 .subckt sc_dff d ckp ckn rst_n rst q qn vdd vss
+xcore d ckp ckn rst_n rst q qn mn vdd vss sc_dff_core
+.ends
+
+* flop with both outputs buffered for a wide fanout
+.subckt sc_dff_buffered d ckp ckn rst_n rst q qn vdd vss
+xcore d ckp ckn rst_n rst qi qni mn vdd vss sc_dff_core
+xq qni q vdd vss sc_inv wp=1.26 wn=0.65
+xqn qi qn vdd vss sc_inv wp=1.26 wn=0.65
+.ends
+
+* master-slave flop, the master's output mn brought out
+.subckt sc_dff_core d ckp ckn rst_n rst q qn mn vdd vss
 
 * master, open while the clock is low
 xmtn d ckn m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ input pass gate, minimum for clock power

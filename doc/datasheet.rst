@@ -33,8 +33,11 @@ The loop gain of one compare is
 
     K = g * I_cp / (f_ref * (Cp + Cc))
 
-where g is the ring's relative gain (df/dV)/f at the lock point. The pump trim sets I_cp to
-bring K to 0.30, which gives a bandwidth of about 6.1 MHz.
+where g is the ring's relative gain (df/dV)/f at the lock point. The pump trim sets I_cp so
+that the gain count reads K = 0.23. The loop's own K at lock comes out 1.3 to 1.6 times
+higher, because a compare's small-signal charge per ps exceeds that of the long calibration
+pulse and the ring's gain falls above mid-window, so the bandwidth lands between about 5 and
+8 MHz.
 
 Ports
 -----
@@ -62,7 +65,7 @@ The analog loop is the subcircuit ``mdll`` in ``circuits/mdll.sp``. Its control 
      - in
      - Pump current in units of about 2.8 uA (tt, 27 °C), trim0 the least significant bit.
        The unit falls with temperature to cancel the ring's rising gain. The logic uses codes
-       8 to 31 in its search.
+       4 to 31 in its search.
    * - hold
      - in
      - High ties ctrl to vcal_mid (the control window's middle, 0.85 V at 1.8 V) and Cp to
@@ -366,10 +369,10 @@ count and picks the multiple of 16 from the clk_div edges.
      - 4
    * - 5 GAIN_SECOND
      - Counts again as in GAIN_FIRST. The difference of the two counts is COUNT, which is
-       256·K at trim 16 (about 77 at K = 0.30).
+       256·K at trim 16 (about 59 at K = 0.23).
      - 260
    * - 6 TRIM
-     - Picks the trim code from 8 to 31 whose K (COUNT × code / 16 / 256) lies nearest 0.30,
+     - Picks the trim code from 4 to 31 whose K (COUNT × code / 16 / 256) lies nearest 0.23,
        or the TRIM value with trim_override. It then finds the number of preset pulses (0 to
        15) at that code that brings the second count nearest 256·N.
      - 50
@@ -452,8 +455,8 @@ Characteristics
 ---------------
 
 Every figure below is from the loop and block benches on the schematics with estimated wire
-loads, in the CI run of the block benches and the loop bench's runs at each corner. No layout is
-extracted yet, and no figure comes from the model.
+loads, except the lock time and bandwidth, which come from the model bench (the sequencer's RTL
+against the edge model fitted at each corner). No layout is extracted yet.
 
 .. list-table:: Characteristics, schematic
    :header-rows: 1
@@ -464,35 +467,45 @@ extracted yet, and no figure comes from the model.
      - ff
      - Bench
    * - Ring range, bottom band at 0.45 V to top band at 1.25 V (MHz)
-     - 245 to 1197
-     - 168 to 888
-     - 369 to 1637
+     - 164 to 1422
+     - 112 to 1072
+     - 247 to 1913
      - ring
    * - Least band overlap (%)
-     - 78.3
-     - 76.7
-     - 79.9
+     - 62.9
+     - 63.1
+     - 63.6
      - ring
    * - Band and trim chosen for 800 MHz
-     - 2, 12
+     - 2, 23
      - 0, 31
-     - 6, 8
+     - 4, 13
      - loop
    * - Static phase error (ps)
-     - 50.3
-     - 116.9
-     - 23.2
+     - 42.0
+     - no lock
+     - 20.8
      - loop
    * - Reference spur at 800 MHz (dBc)
-     - -27.5
-     - -20.4
-     - -34.4
+     - -29.0
+     - no lock
+     - -35.1
      - loop
    * - Power at 800 MHz with the 0.3 pF load (mW)
-     - 3.90
-     - 3.52
-     - 4.66
+     - 4.01
+     - no lock
+     - 4.75
      - loop
+   * - Lock time from reset, worst N (us)
+     - 10.49
+     - 11.14
+     - 10.49
+     - model
+   * - Loop bandwidth after trim over N = 4 to 8 (MHz)
+     - 4.95 to 6.73
+     - 2.99 to 5.39
+     - 6.36 to 7.64
+     - model
    * - Output duty cycle over 20 mismatch samples at 400 and 800 MHz (%)
      - 49.7 to 51.0
      - 50.0 to 51.8
@@ -514,9 +527,10 @@ extracted yet, and no figure comes from the model.
      - 1.16
      - filter
 
-The static phase error at tt and ss and the spur at ss miss their limits, mostly from the edge
-mux's skew with the detector's load on refp_n, and ``signoff/pending`` lists them with the other
-open items. Random jitter, lock time, loop bandwidth, the ring's figure of merit and the area
+The static phase error at tt misses its limit, mostly from the edge mux's skew with the
+detector's load on refp_n. At ss the transistor loop does not lock, so the spur, which is
+specified there, has no figure, and the bandwidth at ss falls under 4 MHz. ``signoff/pending``
+lists these with the other open items. Random jitter, the ring's figure of merit and the area
 are not given yet.
 
 Band curves

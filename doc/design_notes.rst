@@ -347,6 +347,17 @@ Counter bench clock
    counter at 1.1 times that rate. At that crossing the ring tops out at 1305 MHz and the
    counter counts without an error at 1435 MHz (counter bench, schematic).
 
+Counter at the wider band plan
+   With the wider band bank the ring tops out at 1912 MHz at ff, so the bench clocks the
+   counter at 2.10 GHz there, and it counted 37 errors (25 at tt and 39 at ss). arm fell
+   215 ps after the clock edge against 190 ps (0.4 of a period), and at setting 5 the index
+   flop b0, which drives about 16 um of gate through a 0.65 um pass gate, settled 317 ps
+   after the edge, so bn1 settled 6 ps after the next edge and the count ran 3 to 6. The
+   index flops b0 to b2 now drive their outputs through inverters, and arm falls two gates
+   after the clock through a stop gate that is enabled once a frame. The bench gives no
+   error at tt, ss and ff, with arm falling 191, 251 and 145 ps after the edge, and
+   counter_power rises about 0.03 mW to 0.475 mW at tt (counter bench, schematic).
+
 Clock buffer at 400 MHz
    The buffer's skew correction was chosen at 800 MHz, so the duty is now also judged at
    400 MHz, in the band nearest each frequency at mid-window, with 20 mismatch samples a
@@ -411,6 +422,8 @@ Compare charge against compare error
    lock and the sequence restarted. With the final pump netlist the down side of the
    table no longer rises with the error (down to up slope 0.32), and no N gave a step
    response that the loop recurrence explains (71 to 78% against the 90% the fit needs).
+   Both came from the run itself, as the notes on the fine switch lag and the pump run's
+   start-up below describe.
 
 Calibration pulse against the compare slope
    One calibration pulse one ring period wide moved ctrl by 0.37 to 0.42 (up) of what the
@@ -418,19 +431,141 @@ Calibration pulse against the compare slope
    pump and detector. The gain count then reads K low, the trim ran to codes 25 to 31 at
    tt, and the bandwidth after trim came out 13 to 22 MHz against the 10 MHz limit (model
    bench, tt, schematic). With the final netlists the ratios read 0.78 (up) and 3.3 (down) at tt. The
-   model carries both ratios, so the logic sees the pulse that the circuits give.
+   model carries both ratios, so the logic sees the pulse that the circuits give. The
+   ratios came from the run's order of cycles (see the calibration pulse after a trim
+   change, below).
 
-Band search at the fast corner
-   At ff the slowest band at mid-window lies above 400 and 500 MHz, so the search never
-   brackets those targets and sets cal_fail at N = 4 and 5, and the loop does not lock
-   there (model bench, ff, schematic, final ring).
+Band search at the corners
+   At ff the slowest band at mid-window lay above 400 and 500 MHz, so the search never
+   bracketed those targets, set cal_fail at N = 4 and 5, and the loop did not lock there
+   (model bench, ff, schematic). At ss the fastest band at vcal_mid ran 705 MHz, below 700
+   and 800 MHz once the loop's loads slow it by 3.8%, so N = 7 and 8 failed the same way.
+   The bands at mid-window spanned 2.67 times at every corner, and about 3.7 is needed. The
+   bank's fixed load went from about 16 to 4 fF, which lifts band 0, the switches from 0.8
+   to 0.6 um a unit, because the off switches' drain capacitance slowed band 0, and the
+   unit capacitor from about 10 to 17 fF, with each side sized so that the bits are truly
+   binary once the capacitor's edge term is counted (the old bit 3 was 8% short). The
+   ring bench's new search_bracket_margin row reads 39.1% at tt, 3.2% at ss and 2.5% at
+   ff, and drift_margin 10.5%, 9.0% and 6.2% (ring bench, schematic). The top of band 0 at
+   1.25 V rose at ff from 1637 to 1912 MHz, so the select counter must run at 2.1 GHz in
+   its bench there.
+
+Ring's control input in the detector and pump run
+   The pump run loaded ctrl with 20 fF for the ring, but each delay stage filters ctrl
+   through about 5 kohm into 400 fF, so 1.6 pF sits behind the resistors against Cc's
+   0.6 pF. In the transistor loop at tt the step response gave K = 0.163 where the model,
+   fitted without that load, gave 0.494 (loop bench, tt, schematic, settle_error_pct of
+   391%). The run, and the loop bench's own pump step, now hang four stopped delay stages on
+   ctrl. The compare slope at code 16 falls from 34.9 to 11.7 mV/ns at tt (18.1 to 6.3 at
+   ss and 60 to 20 at ff), and the trim lands at codes 12 to 31. ctrl now jumps as SHARE
+   opens and then spreads into the stages within about 2 ns, so the SHARE instant is
+   taken where ctrl first moves by half its final step after the detector's pulses end,
+   and not at the half-way crossing, which the pump node's coupling through the switch
+   wells reached during the pulses (0.33 ns read at tt). With the load in place the loop
+   bench fits K = 0.250 and a settling time constant of 32.8 ns to the transistors and
+   K = 0.260 and 31.8 ns to the model from the same state, a settle_error_pct of 3.0% (loop
+   bench, tt, schematic). The filter and empty-window benches still load ctrl with the
+   starve gates alone.
 
 Pump at the hot end
    At ss the pump run's up side gives a ctrl step that falls as the error grows (slope
    -48 mV/ns at code 16), so the bench stops before the sequencer runs. At tt the step at
    code 16 is 62 mV/ns at -40 °C and 24.5 mV/ns at 105 °C, a ratio of 2.5 to 3.1 over the
    runs on the later pump netlists, which moved the bandwidth after a 27 °C trim from 9.2 to 25 MHz
-   (model bench, tt, schematic).
+   (model bench, tt, schematic). The falling step at ss was the run's start-up (below).
+
+Fine switch lag in a false operating point
+   The operating point of the detector and pump run put the filter's lag_ramp at -1.05e9 V
+   and lag2_ramp at -1.37e9 V, with lag_in and lag2_in above the supply (model bench, tt,
+   schematic). The kit's xhigh_po body resistance carries a voltage term with a negative
+   coefficient under a square root, so above about 150 V across the 20 um resistor it turns
+   negative, and gmin stepping settled there. The fine switch then opened with the share
+   switch, each SHARE left Cp 1 to 4 mV away from ctrl, and the compare steps scattered by
+   about 2 mV from cycle to cycle. R4 and R5 are now high_po, whose body has no voltage
+   term. After a SHARE, Cp now sits within 0.3 mV of ctrl. With R4 at the same 63 kohm the
+   fine switch opened late at ss, and the filter bench read 0.375 fC of injection there and
+   the empty-window bench 2.62 mV of ctrl move. R4 is now about 50 kohm, which gives
+   0.093, 0.222 and 0.232 fC at tt, ss and ff (0.097, 0.249 and 0.239 fC before) and a
+   0.96 mV move at ss (filter and empty-window benches, schematic).
+
+Pump run start-up
+   The pump's 4 pF dummy starts the run near 0 V, and the replica loop brings it to the
+   pump node in about five reference cycles at tt and ten at ss. The compares at 150 and
+   300 ps fell inside that time, where each one also shared the dummy's offset of up to
+   49 mV onto Cp. That gave the down to up slope ratio of 0.32 at tt and 0.07 at ss. The
+   run now begins with 14 cycles at zero error, and the ratio reads 0.99 at tt, 1.08 at ss
+   and 1.04 at ff.
+
+Calibration pulse after a trim change
+   A calibration pulse one reference cycle after a change of trim code delivered about half
+   the charge that the compare slope predicts (0.52 up at tt). A leg switched on shares its
+   gate charge, parked at vdd, with the bias line, and every leg's current then recovers
+   over some tens of ns. In the sequence the gain pulse follows a count of 256 reference
+   cycles at the same code, so the pump run now gives each new code three cycles before it
+   is measured, and runs the calibration pulses at the code of the compares before them.
+   The down pulse waits five cycles after the up pulse, because after a large pump step and
+   its SHARE the replica loop holds the down current low for about 10 ns at tt. The ratios
+   now read 1.005 (up) and 1.085 (down) at tt, 1.04 and 1.01 at ss, and 1.02 and 1.21 at ff.
+
+Ring curves between measured points
+   With straight segments between five control points, the ring's gain stepped at
+   mid-window (band 1 at tt: 1.9 ns/V below 0.85 V and 0.86 ns/V above), which is where
+   calibration and lock both sit. At N = 8 the lock at 0.832 V saw 1.4 times the gain that
+   the calibration pulse measured above mid-window, and the bandwidth came out 22 MHz
+   (model bench, tt, schematic). The curves now have seven points, two of them 0.1 V either
+   side of mid-window, joined by a monotone cubic, and the same case gives 12.2 MHz.
+
+Calibrated gain against the loop's gain
+   With the pump run repaired, the loop's K fitted from the step response is 1.3 times the
+   K that the gain count reads at tt for N = 4 to 7 and 1.65 times at N = 8, 1.2 to 1.6 times
+   at ss and 1.4 to 1.5 times at ff (model bench, schematic). Two causes were measured. A
+   compare moves ctrl by 45 mV/ns for errors within 65 ps at tt but by 35 mV/ns over 300 ps
+   (37 against 18 at ss, 70 to 80 against 61 at ff), and the calibration pulse, one ring
+   period long, sees the larger-signal figure. The pulse also lifts ctrl 44 to 102 mV above
+   mid-window, where the ring's gain is lower than at most lock points. Aiming at K = 0.30
+   gave 8.0 to 12.2 MHz at tt, 7.8 to 12.0 MHz at ss and 9.1 to 10.7 MHz at ff, where the
+   trim stopped at its lowest code of 8. The logic now aims at a calibrated K of 0.23 and
+   may pick codes from 4.
+
+Loop start with the pump unsettled
+   In the loop bench at ss the first compares after closure read -1075 and -933 ps, ctrl
+   fell from its preset of 0.780 V to 0.768 V, and the ring ran 1.3% slow (loop bench, ss,
+   schematic). From there each window opened 3.2 to 3.7 ns after the reference edge, with
+   the reference still high, so the reference was injected as the window opened, UP and DN
+   started together, and the compare read about -21 ps while the ring drifted later until
+   windows ran empty and the bench stopped. The pump's dummy starts from the operating
+   point about 0.5 V under the pump node at ss and takes about 90 ns to reach it, and until
+   then each compare shares that offset onto Cp. The sequencer gives the pump microseconds
+   before closure, so the loop deck now runs the ring free for 100 ns before closure. The
+   blind compare of a ring that late stays open.
+
+Bandwidth at ss, not met
+   The bandwidth after trim was tried three times against the 4 to 10 MHz rows (model
+   bench, schematic). First, with K = 0.30 as the target and the pump run as it was, no N
+   at tt gave a step response that the recurrence explains. Second, with the pump run
+   repaired, a target of 0.21 and codes from 4, the locked cases gave 4.3 to 7.7 MHz at tt,
+   6.8 to 7.2 MHz at ss and 5.6 to 7.0 MHz at ff, but N = 7 and 8 at ss and N = 4 and 5 at
+   ff did not lock, because the search could not bracket them. Third, with the wider band
+   bank, the ring's control input in the pump run and a target of 0.23, every N locks at
+   every corner in 10.3 to 11.1 us, and the bandwidth is 4.95 to 6.73 MHz at tt and 6.36
+   to 7.64 MHz at ff, but 3.06 to 4.94 MHz at ss. At ss the wider band steps leave the lock
+   points of N = 5 and 6 65 to 85 mV above vcal_mid, where the ring's gain is about a
+   quarter lower than where the gain pulse measures it, and at N = 7 and 8 the trim stops at
+   its top code of 31. The loop's K there is 0.75 to 0.84 of the calibrated K, against 1.3 to
+   1.6 at tt and ff, so no single target fits every corner while the ring's relative gain
+   varies 4 to 5 times across the window. A flatter ring gain, or a gain pulse taken at the
+   lock point, is what the row needs.
+
+Bandwidth over temperature, not met
+   With a trim made at 27 C the bandwidth at tt reads 6.29 and 5.14 MHz at -40 C but 2.42
+   and 1.66 MHz at 105 C for N = 4 and 8 (model bench, tt, schematic). From 27 to 105 C the
+   pump's compare slope falls 1.5 times by the bias's design, and the rest of the drop,
+   about 1.6 to 1.75 times, comes with the ring's gain and the compare's small-signal
+   charge at the hot lock point. At ss the range is 3.37 to 4.46 MHz. At ff the lock runs
+   made at 27 C for the trim never leave the band search (band 8, trim 16) at N = 4 and 8,
+   and at ss N = 8 at 27 C sets cal_fail in band 0, so those drift cases give no figure.
+   Earlier attempts were a flat beta-multiplier current and the threshold reference that the
+   pump now has (see the unit current with a temperature coefficient).
 
 Edge mux
 --------
@@ -477,6 +612,13 @@ refp_n released from x0
    bench gives 176.3 ps at tt, 119.9 ps at ff, and with the 3 um pmos 196.0 ps at ss and
    194.7 ps at ss and -40 °C. A reference that comes early holds refp_n low until fb has
    fallen, so its lead is shorter and is printed apart (``refp_lead_early_ps``).
+   With the wider band bank the top band at ff runs at 1912 MHz, x0 to fb took only 179 ps,
+   and refp_n's lead fell to 76.7 ps, while x0's injected pulse peaked at 1.683 V, under 90% of
+   the rail, so the closure restart counted a runt. The reset gate's regular-Vt nmos
+   tripped only near 1.2 V on x0's slow rise (57 ps from x0 to reset_n). They are now
+   low-Vt and 3.5 um, and the pmos that carries x0 to the rail once refp_n is high is 6 um.
+   The bench gives 159.5 ps at tt, 212.7 ps at ss and 119.4 ps at ff, and x0 peaks at
+   1.761 V at ff (edge mux bench, schematic).
 
 Release stretch, not met at ss
    The ring runs on with a stretched cycle of 1.556 ns at ss and 1.511 ns at ss and -40 °C

@@ -2,10 +2,12 @@
 
 module capstrobe_trim #(
     parameter int CAL_CODE   = 16,
-    parameter int FIRST_CODE = 8,
+    parameter int FIRST_CODE = 4,
     parameter int LAST_CODE  = 31,
-    // 256 * K at the target K = 0.30, as a fraction
-    parameter int GAIN_NUM   = 384,
+    // 256 * K at the calibrated target K = 0.23, as a fraction. The loop's own K comes out
+    // 1.3 to 1.6 times higher, because a compare's small-signal charge per ps exceeds the
+    // long calibration pulse's and the ring's gain falls above mid-window.
+    parameter int GAIN_NUM   = 294,
     parameter int GAIN_DEN   = 5,
     parameter int MAX_PULSES = 15
 ) (

@@ -55,12 +55,12 @@ def test_expected_gain_matches_a_hand_count():
 
 
 def test_trim_for_known_gains():
-    # 256 K = 76.8 counts at code 16 is the target itself
-    assert cosim.trim_for(77) == 16
-    assert cosim.trim_for(154) == 8
-    assert cosim.trim_for(40) == 31
+    # 256 K = 58.8 counts at code 16 is the target itself
+    assert cosim.trim_for(59) == 16
+    assert cosim.trim_for(118) == 8
+    assert cosim.trim_for(30) == 31
     # out of range gains stop at the ends of the codes in use
-    assert cosim.trim_for(1000) == 8
+    assert cosim.trim_for(1000) == 4
     assert cosim.trim_for(5) == 31
     # a larger gain never gives a larger code
     codes = [cosim.trim_for(gain) for gain in range(30, 200)]

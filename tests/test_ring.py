@@ -223,6 +223,39 @@ def test_garbled_drift_rows_are_refused(lows, highs):
         ring.drift_margins([800 * MHZ], MIDDLES, lows, highs)
 
 
+# band search bracket
+
+def test_search_control_is_vcal_mid():
+    assert ring.search_control(1.8) == pytest.approx(0.85)
+    assert ring.search_control(1.71) == pytest.approx(0.8075)
+    assert ring.search_control(1.89) == pytest.approx(0.8925)
+
+
+def test_bracket_margin_takes_the_tighter_end():
+    # 882 MHz is 5% over 840 MHz, and 370 MHz leaves 400/(1.05 * 370) - 1, about 2.96%.
+    middles = [882 * MHZ, 600 * MHZ, 370 * MHZ]
+    assert ring.bracket_margin_pct(middles) == pytest.approx(100 * (400 / (1.05 * 370) - 1))
+    assert ring.bracket_margin_pct(middles[::-1]) == pytest.approx(ring.bracket_margin_pct(middles))
+
+
+def test_a_band_range_that_misses_a_target_is_negative():
+    assert ring.bracket_margin_pct([705 * MHZ, 252 * MHZ]) == pytest.approx(100 * (705 / 840 - 1))
+    assert ring.bracket_margin_pct([1244 * MHZ, 493 * MHZ]) == pytest.approx(100 * (400 / (1.05 * 493) - 1))
+    assert ring.bracket_margin_pct([840 * MHZ, 400 / 1.05 * MHZ]) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("middles, targets, allowance", [
+    ([900 * MHZ], (400e6, 800e6), 1.05),
+    ([900 * MHZ, np.nan], (400e6, 800e6), 1.05),
+    ([900 * MHZ, 0.0], (400e6, 800e6), 1.05),
+    ([900 * MHZ, 350 * MHZ], (800e6, 400e6), 1.05),
+    ([900 * MHZ, 350 * MHZ], (400e6, 800e6), 0.95),
+])
+def test_garbled_bracket_input_is_refused(middles, targets, allowance):
+    with pytest.raises(ValueError):
+        ring.bracket_margin_pct(middles, targets, allowance)
+
+
 # ctrl ripple
 
 def test_ripple_of_a_known_kick_train():

@@ -29,61 +29,63 @@ charge to the control node, so the ring sees one small step a reference cycle an
 
 ## Results
 
-The block figures come from one CI run of `signoff run signoff/capstrobe.toml` on a clean clone,
-on the schematics with estimated wire loads (no layout is extracted yet). The loop rows come from
-`signoff sim signoff/capstrobe.toml loop` at each corner on the final loop bench, whose only change
-since that CI run is the direct start's preset. The worst corner is named. The whole of `.ci/run`
-took 3390 s on 8 cores, over the 30 minutes aimed at; the 60 mismatch runs of the offset bench
-and the 120 of the duty bench take most of it.
+The figures come from `signoff run signoff/capstrobe.toml` on the schematics with estimated
+wire loads (no layout is extracted yet), and from the bench runs named where a later change of
+a block moved them: the ring bench after the band bank was widened, the edge mux bench after
+its reset gate was changed, and the loop bench after the loop deck gave the pump time to settle
+before closure. The worst corner is named. The last whole `.ci/run` before these changes took
+2497 s on 8 cores.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| range_low | ≤ 400 MHz | 369.0 MHz | ff | ring bench, schematic |
-| range_high | ≥ 800 MHz | 887.6 MHz | ss | ring bench, schematic |
-| band_overlap | ≥ 10% | 76.7% | ss | ring bench, schematic |
-| phase_error | ≤ 25 ps | 116.9 ps (tt 50.3, ff 23.2), unmet | ss | loop bench, schematic |
-| spur | ≤ −35 dBc | −20.4 dBc, unmet | ss | loop bench, schematic |
-| duty | 47 to 53% | 49.4 to 51.8% over 120 samples | ss (high end) | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
-| power | ≤ 12 mW | 3.90 mW | tt | loop bench, schematic |
+| range_low | ≤ 400 MHz | 247.1 MHz | ff | ring bench, schematic |
+| range_high | ≥ 800 MHz | 1071.8 MHz | ss | ring bench, schematic |
+| band_overlap | ≥ 10% | 62.9% | tt | ring bench, schematic |
+| phase_error | ≤ 25 ps | 42.0 ps at tt, 20.8 ps at ff, no figure at ss, unmet | tt | loop bench, schematic |
+| spur | ≤ −35 dBc | no figure at ss, where it is specified (−29.0 dBc at tt, −35.1 dBc at ff), unmet | ss | loop bench, schematic |
+| duty | 47 to 53% | up to 51.8% over 120 samples | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
+| power | ≤ 12 mW | 4.01 mW | tt | loop bench, schematic |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
-| lock_time | ≤ 20 µs | not met: the model bench stops at its block runs (see below) | every | model |
-| bandwidth_min, bandwidth_max | 4 to 10 MHz | not met: not measured | every | model |
+| lock_time | ≤ 20 µs | 11.14 µs (10.49 µs at tt and ff) | ss | model bench, sequencer RTL against the edge model |
+| bandwidth_min, bandwidth_max | 4 to 10 MHz | 2.99 to 5.39 MHz at ss, unmet; 4.95 to 6.73 MHz at tt, 6.36 to 7.64 MHz at ff | ss | model bench |
 | lock_typical | locked | 1 | tt | loop bench, schematic |
-| lock_corners | locked | 1 at tt, ss and ff | every | loop bench, schematic |
-| model_agreement | ≤ 20% | not measured: the loop starts from a measured state because the model's block runs fail | every | loop bench against the model |
+| lock_corners | locked | 1 at tt and ff, no lock at ss, unmet | ss | loop bench, schematic |
+| model_agreement | ≤ 20% | 2.6% at tt, 7.1% at ff, no figure at ss, unmet | ss | loop bench against the model |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 14 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
 | flow rows | | not built | | flow script |
-| phase_error_stretch | ≤ 10 ps | 23.2 ps at ff, 50.3 ps at tt, 116.9 ps at ss | every | loop bench, schematic |
+| phase_error_stretch | ≤ 10 ps | 20.8 ps at ff, 42.0 ps at tt | every | loop bench, schematic |
 | ripple_jitter (stretch) | ≤ 15 ps | not built | tt | ripple bench |
 
 In the loop bench the ring in the loop runs about 4% slower than its free-running curve, because
 the detector, counter and buffer load its nodes. Most of the static phase error is the edge mux's
-skew in the loop: refp_n reaches x0 35 ps (tt) and 78 ps (ss) later than fb does, where the edge
-mux bench, which does not load refp_n with the detector's input buffers, reads 9 and 38 ps in its
-lock cases.
+skew in the loop: refp_n reaches x0 later than fb does, where the detector's input buffers load
+refp_n. At ss the transistor loop does not lock: its first compares after closure read about
+−1.4 ns against the model's +0.15 ns, and from there each window opens with the reference
+already high, so the compare reads about zero while the ring stays late.
 
 The model bench fits the edge model to its own ngspice runs at each corner, then runs the RTL
-sequencer against it under cocotb. On the final circuits it gives no lock time or bandwidth: at tt
-the sequencer never locks at N = 8 and takes 30.3 µs at N = 4, at ss its detector and pump run reads
-an up step that falls as the compare error grows, and at ff the band search sets cal_fail at N = 4
-and 5 (9.6 to 11.3 MHz at N = 6 to 8). The causes stand in `signoff/pending`.
+sequencer against it under cocotb. Every N locks at every corner. The bandwidth misses its lower
+limit at ss, where the lock points sit up to 85 mV above the control window's middle, where the
+gain pulse measures the ring, and the ring's gain there is about a quarter lower. The bandwidth
+after a 27 °C trim falls to 1.66 MHz at 105 °C at tt. The causes stand in `signoff/pending`.
 
-Block rows of the project's own, from the CI run:
+Block rows of the project's own, from the same runs:
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| drift_margin | ≥ 0% | 6.6% | ff | ring bench |
-| ctrl_ripple | ≤ 5 mV | 2.8 to 3.1 mV | every | ring bench |
-| band_tuning | ≥ 1.28 | 1.71 | ff | ring bench |
+| drift_margin | ≥ 0% | 6.2% | ff | ring bench |
+| search_bracket_margin | ≥ 0% | 2.5% | ff | ring bench |
+| ctrl_ripple | ≤ 5 mV | 4.1 to 4.6 mV | every | ring bench |
+| band_tuning | ≥ 1.28 | 1.66 | ff | ring bench |
 | mux_injected_min, mux_injected_max, mux_runts | 1, 1, 0 | 1, 1, 0 | every | edge mux bench |
-| mux_refp_lead | ≥ 100 ps | 119.9 ps | ff | edge mux bench |
+| mux_refp_lead | ≥ 100 ps | 119.4 ps | ff | edge mux bench |
 | mux_power_up, mux_close_restart, mux_close_runs_free | 1 | 1 | every | edge mux bench |
 | mux_close_timeout | 8 to 15 ns | 9.0 to 12.6 ns | ff, ss | edge mux bench |
-| mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.57 ns, unmet | ss | edge mux bench |
-| mux_skew | ±5 ps | −51.2 ps (400 MHz band), +46.8 ps (800 MHz band), unmet | ff, ss | edge mux bench |
-| counter_errors | 0 | 0, clocked at 1.1 times the ring's measured top | every | counter bench |
+| mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.58 ns, unmet | ss | edge mux bench |
+| mux_skew | ±5 ps | −44.3 ps, +41.4 ps, unmet | ff, ss | edge mux bench |
+| counter_errors | 0 | 0, clocked at 1.1 times the ring's measured top (2.10 GHz at ff) | every | counter bench |
 | pfd_reset | 100 to 200 ps | 108.4 to 180.2 ps | ff, ss | PFD bench |
-| pfd_offset, pfd_offset_loop | ±3 ps | −1.13 ps; +7.0 ps with loop edges, unmet | ff | PFD bench |
+| pfd_offset, pfd_offset_loop | ±3 ps | −1.13 ps; +7.62 ps with loop edges, unmet | ff | PFD bench |
 | pfd_cal_width | ±3% | +2.50% | ss | PFD bench |
 | lock_threshold_min, lock_threshold_max | ≥ 30 ps, ≤ 80 ps | 30 ps, 80 ps | ff, ss | lock sampler bench |
 | pump_mismatch | ≤ 2% | 1.56% | ss | pump bench |
@@ -92,9 +94,9 @@ Block rows of the project's own, from the CI run:
 | pump_recovery | ≤ 20 ns | 46 ns, unmet | ss | pump bench |
 | pump_unit_tc | 0.38 to 0.56 | 0.449 to 0.493 | ff, ss | pump bench |
 | bias_start, vcal_mid | 1, 0.80 to 0.90 V | 1, 0.808 to 0.893 V | every | pump bench |
-| filter_share_gap, filter_injection | ≥ 200 ps, ≤ 0.3 fC | 439 ps, 0.249 fC | tt, ss | filter bench |
+| filter_share_gap, filter_injection | ≥ 200 ps, ≤ 0.3 fC | 439 ps, 0.232 fC | tt, ff | filter bench |
 | filter_share_delay | 1.0 to 2.0 ns | 1.16 to 1.57 ns | ff, ss | filter bench |
-| filter_empty_one, filter_empty_four | ≤ 2 mV | 1.39 mV, 1.13 mV | ff | empty-window bench |
+| filter_empty_one, filter_empty_four | ≤ 2 mV | 1.38 mV, 1.13 mV | ff | empty-window bench |
 | offset_mismatch | sigma ≤ 3.7 ps | no figure: 14 of 60 sample runs failed; 9.6 to 18.8 ps over the samples that ran in the offset bench's runs before CI, unmet | every | offset bench, 20 mismatch samples |
 
 ## Set-up
