@@ -477,34 +477,34 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - 63.6
      - ring
    * - Band and trim chosen for 800 MHz
-     - 2, 23
+     - 2, 22
      - 0, 31
      - 4, 13
      - loop
    * - Static phase error (ps)
-     - 42.0
+     - 41.9
      - no lock
-     - 20.8
+     - 17.0
      - loop
    * - Reference spur at 800 MHz (dBc)
      - -29.0
      - no lock
-     - -35.1
+     - -36.5
      - loop
    * - Power at 800 MHz with the 0.3 pF load (mW)
-     - 4.01
+     - 4.00
      - no lock
-     - 4.75
+     - 4.77
      - loop
    * - Lock time from reset, worst N (us)
      - 10.49
-     - 11.14
+     - 11.19
      - 10.49
      - model
    * - Loop bandwidth after trim over N = 4 to 8 (MHz)
-     - 4.95 to 6.73
-     - 2.99 to 5.39
-     - 6.36 to 7.64
+     - 4.55 to 6.62
+     - 2.94 to 5.14
+     - 5.85 to 7.09
      - model
    * - Output duty cycle over 20 mismatch samples at 400 and 800 MHz (%)
      - 49.7 to 51.0

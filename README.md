@@ -29,31 +29,29 @@ charge to the control node, so the ring sees one small step a reference cycle an
 
 ## Results
 
-The figures come from `signoff run signoff/capstrobe.toml` on the schematics with estimated
-wire loads (no layout is extracted yet), and from the bench runs named where a later change of
-a block moved them: the ring bench after the band bank was widened, the edge mux bench after
-its reset gate was changed, and the loop bench after the loop deck gave the pump time to settle
-before closure. The worst corner is named. The last whole `.ci/run` before these changes took
-2497 s on 8 cores.
+The loop, model and lock time figures come from one CI run of `signoff run
+signoff/capstrobe.toml` on a clean clone, on the schematics with estimated wire loads (no layout
+is extracted yet). The block rows come from the same state's bench runs. The worst corner is
+named. The last whole `.ci/run` before this state took 2497 s on 8 cores.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | range_low | ≤ 400 MHz | 247.1 MHz | ff | ring bench, schematic |
 | range_high | ≥ 800 MHz | 1071.8 MHz | ss | ring bench, schematic |
 | band_overlap | ≥ 10% | 62.9% | tt | ring bench, schematic |
-| phase_error | ≤ 25 ps | 42.0 ps at tt, 20.8 ps at ff, no figure at ss, unmet | tt | loop bench, schematic |
-| spur | ≤ −35 dBc | no figure at ss, where it is specified (−29.0 dBc at tt, −35.1 dBc at ff), unmet | ss | loop bench, schematic |
+| phase_error | ≤ 25 ps | 41.9 ps at tt, 17.0 ps at ff, no figure at ss, unmet | tt | loop bench, schematic |
+| spur | ≤ −35 dBc | no figure at ss, where it is specified (−29.0 dBc at tt, −36.5 dBc at ff), unmet | ss | loop bench, schematic |
 | duty | 47 to 53% | up to 51.8% over 120 samples | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
-| power | ≤ 12 mW | 4.01 mW | tt | loop bench, schematic |
+| power | ≤ 12 mW | 4.00 mW | tt | loop bench, schematic |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
-| lock_time | ≤ 20 µs | 11.14 µs (10.49 µs at tt and ff) | ss | model bench, sequencer RTL against the edge model |
-| bandwidth_min, bandwidth_max | 4 to 10 MHz | 2.99 to 5.39 MHz at ss, unmet; 4.95 to 6.73 MHz at tt, 6.36 to 7.64 MHz at ff | ss | model bench |
+| lock_time | ≤ 20 µs | 11.19 µs (10.49 µs at tt and ff) | ss | model bench, sequencer RTL against the edge model |
+| bandwidth_min, bandwidth_max | 4 to 10 MHz | 2.94 to 5.14 MHz at ss, unmet; 4.55 to 6.62 MHz at tt, 5.85 to 7.09 MHz at ff | ss | model bench |
 | lock_typical | locked | 1 | tt | loop bench, schematic |
 | lock_corners | locked | 1 at tt and ff, no lock at ss, unmet | ss | loop bench, schematic |
-| model_agreement | ≤ 20% | 2.6% at tt, 7.1% at ff, no figure at ss, unmet | ss | loop bench against the model |
+| model_agreement | ≤ 20% | 0.9% at tt, 19.4% at ff, no figure at ss, unmet | ss | loop bench against the model |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 14 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
 | flow rows | | not built | | flow script |
-| phase_error_stretch | ≤ 10 ps | 20.8 ps at ff, 42.0 ps at tt | every | loop bench, schematic |
+| phase_error_stretch | ≤ 10 ps | 17.0 ps at ff, 41.9 ps at tt | every | loop bench, schematic |
 | ripple_jitter (stretch) | ≤ 15 ps | not built | tt | ripple bench |
 
 In the loop bench the ring in the loop runs about 4% slower than its free-running curve, because
@@ -67,7 +65,7 @@ The model bench fits the edge model to its own ngspice runs at each corner, then
 sequencer against it under cocotb. Every N locks at every corner. The bandwidth misses its lower
 limit at ss, where the lock points sit up to 85 mV above the control window's middle, where the
 gain pulse measures the ring, and the ring's gain there is about a quarter lower. The bandwidth
-after a 27 °C trim falls to 1.66 MHz at 105 °C at tt. The causes stand in `signoff/pending`.
+after a 27 °C trim falls to 1.61 MHz at 105 °C at tt. The causes stand in `signoff/pending`.
 
 Block rows of the project's own, from the same runs:
 
