@@ -205,13 +205,13 @@ def cycle_steps(time, ctrl, rises, lead=0.5e-9):
     return np.diff(levels_at(time, ctrl, marks))
 
 
-def share_instant(time, ctrl, rise, before, after, quiet=0.8e-9):
+def share_instant(time, ctrl, rise, after, quiet=0.8e-9):
     """Time after a reference edge at which SHARE first moves ctrl by half its step.
 
     The search starts quiet after the edge, once the detector's pulses have ended, because
     the pump node couples onto ctrl through the share switches' wells while they run. The
     switches' own kick counts in either direction, since it marks the instant as well as
-    the charge does; before is kept for the caller's record.
+    the charge does. after is ctrl's level once the step has settled.
     """
     time = np.asarray(time, dtype=float)
     ctrl = np.asarray(ctrl, dtype=float)
@@ -282,10 +282,10 @@ def pump_figures(data, vdd, rises, cycles, ring_period, full=True, warm=3):
     delays = []
     for index, (code, error, kind) in enumerate(cycles):
         if kind == "compare" and code == 16 and abs(error) == 300e-12:
-            before, after = levels_at(time, data["ctrl"], [rises[index] - 0.5e-9, rises[index] + 8e-9])
+            after = float(levels_at(time, data["ctrl"], [rises[index] + 8e-9])[0])
             ref_rise = crossings(time, data["ref"], level, "rising")
             edge = ref_rise[np.argmin(np.abs(ref_rise - rises[index]))]
-            delays.append(share_instant(time, data["ctrl"], edge, before, after))
+            delays.append(share_instant(time, data["ctrl"], edge, after))
     share_delay = float(np.median(delays))
 
     figures = {"slope": slope, "dn_ratio": float(ratio), "overlap": float(overlap), "reset": reset,

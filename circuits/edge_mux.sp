@@ -31,12 +31,17 @@ xip fb_n fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1
 xin fb_n fb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ small load on the ring node
 
 * set term set_n = !((arm + closing) & fb)
+* The window can open only once fb is high, and at ss it opened 0.40 ns after fb rose,
+* 0.19 ns before fb fell, so a ring 0.2 ns late met a reference already high and the
+* compare read DN. The set gate and the latch pull-up are sized for that edge, so that
+* refp_n then falls ahead of fb and a late ring reads UP; the keep stack is sized with
+* them, so a set pulse cut short by fb falling latches instead of leaving a runt on sel.
 xsp1 setp arm vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high stack
 xsp2 set_n closing setp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high stack
 xsp3 set_n fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
-xsn1 set_n fb setm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high stack
-xsn2 setm arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high stack
-xsn3 setm closing vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high stack
+xsn1 set_n fb setm vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two-high stack, the window's opening edge
+xsn2 setm arm vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26 $ two-high stack, off the ring node so sized freely
+xsn3 setm closing vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.26 ps=3.26 $ two-high stack, matches xsn2
 
 * reset term reset_n = !(x0 & fb_n)
 * The pull-down uses low vt devices so that reset_n, and refp_n after it, follow x0 early in
@@ -47,8 +52,8 @@ xrn1 reset_n x0 resm vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.02 as=1.0
 xrn2 resm fb_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ matches xrn1 in the stack
 
 * window latch sel = !(win_rst + set_n & keep_n), keep_n = !(sel & reset_n & release_n)
-xlp0 selp win_rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with the set devices, kept wide
-xlp1 sel set_n selp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sel drives eight device gates
+xlp0 selp win_rst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ in series with the set devices, twice xlp1
+xlp1 sel set_n selp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sel drives eight device gates and the detector; opens the window early in fb's high half
 xlp2 sel keep_n selp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sel drives eight device gates
 xln0 sel win_rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clears the latch, not timing critical
 xln1 sel set_n selm vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast window close
@@ -56,9 +61,9 @@ xln2 selm keep_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xhp1 keep_n sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives the wide latch nfet
 xhp2 keep_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives the wide latch nfet
 xhp3 keep_n release_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives the wide latch nfet
-xhn1 keep_n sel keepm1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three-high stack
-xhn2 keepm1 reset_n keepm2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three-high stack
-xhn3 keepm2 release_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three-high stack
+xhn1 keep_n sel keepm1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ three-high stack, latches a short set
+xhn2 keepm1 reset_n keepm2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ three-high stack, latches a short set
+xhn3 keepm2 release_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ three-high stack, latches a short set
 
 * closure hold closing = close & !done
 * done is set by the restart injection (refp_n low) or by the timeout while the hold is on,

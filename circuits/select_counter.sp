@@ -15,7 +15,7 @@
 *
 * g[3:0] is a Gray count of ring cycles modulo 16, apart from N, so exactly one bit changes
 * at every clock edge, the wrap included, and the logic can sample all four at any time.
-* rst_n clears every flop.
+* rst_n clears every flop at once; they leave reset on the first clock fall after it rises.
 
 * clock phases
 * Every flop takes the same two phases. xck1 stays as small as the ring's next-stage load
@@ -23,7 +23,20 @@
 * count.
 xck1 clk ckn vdd vss sc_inv wp=2 wn=1
 xck2 ckn ckp vdd vss sc_inv wp=3.5 wn=1.75
-xrst rst_n rst vdd vss sc_inv wp=0.84 wn=0.42
+* reset release retimed to the clock's fall
+* rst_n clears at once but leaves on the first falling edge after it rises, so no flop sees
+* its release near a rising edge. Released straight, it came 0.25 ns after the restart edge
+* reached the flops at ss and was taken as a count. d is rst_n itself, so the master holds
+* 0 through the reset at either clock level and the release has no keeper race.
+xrst rst_n rste vdd vss sc_inv wp=0.84 wn=0.42
+xfrs rst_n ckn ckp rst_n rste rsq rsqn rsmn vdd vss sc_dff_core $ clock ports swapped: master open while clk is high
+* The reset sets the slave node rsqn at once, so the clear gates driven from it assert
+* within two gate delays at either clock level; without xrsf it followed only through the
+* slave or its keeper and left the Gray flops mid-rail at ff. The release then reaches the
+* flops two stages after the clock's fall, inside half a period at the bench's 2.1 GHz.
+xrsf rsqn rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets the slave on reset; the slave's own drive agrees, so no fight
+xrsn rsqn rsn vdd vss sc_inv wp=2.5 wn=1.25 $ drives the clear gates of eleven flops, about 30 fF
+xrsp rsq rst vdd vss sc_inv wp=2.5 wn=1.25 $ drives the clear devices of eleven flops, about 30 fF
 
 * static decode of N
 xnb2 n2 n2n vdd vss sc_inv wp=0.84 wn=0.42
@@ -84,16 +97,16 @@ xgdp gp gdp vdd vss sc_inv wp=0.84 wn=0.42
 * state flops
 * The index flops drive the increment and the compare through output buffers, because that
 * fanout on the slave's pass gate alone held b too late for the next edge at ff.
-xfb2 bn2 ckp ckn rst_n rst b2 b2n vdd vss sc_dff_buffered
-xfb1 bn1 ckp ckn rst_n rst b1 b1n vdd vss sc_dff_buffered
-xfb0 bn0 ckp ckn rst_n rst b0 b0n vdd vss sc_dff_buffered
-xftc tcd ckp ckn rst_n rst tc tcn vdd vss sc_dff
-xfar armd ckp ckn rst_n rst armq armqn armmn vdd vss sc_dff_core
-xfg0 gd0 ckp ckn rst_n rst gq0 gq0n vdd vss sc_dff
-xfg1 gd1 ckp ckn rst_n rst gq1 gq1n vdd vss sc_dff
-xfg2 gd2 ckp ckn rst_n rst gq2 gq2n vdd vss sc_dff
-xfg3 gd3 ckp ckn rst_n rst gq3 gq3n vdd vss sc_dff
-xfgp gdp ckp ckn rst_n rst gp gpn vdd vss sc_dff
+xfb2 bn2 ckp ckn rsn rst b2 b2n vdd vss sc_dff_buffered
+xfb1 bn1 ckp ckn rsn rst b1 b1n vdd vss sc_dff_buffered
+xfb0 bn0 ckp ckn rsn rst b0 b0n vdd vss sc_dff_buffered
+xftc tcd ckp ckn rsn rst tc tcn vdd vss sc_dff
+xfar armd ckp ckn rsn rst armq armqn armmn vdd vss sc_dff_core
+xfg0 gd0 ckp ckn rsn rst gq0 gq0n vdd vss sc_dff
+xfg1 gd1 ckp ckn rsn rst gq1 gq1n vdd vss sc_dff
+xfg2 gd2 ckp ckn rsn rst gq2 gq2n vdd vss sc_dff
+xfg3 gd3 ckp ckn rsn rst gq3 gq3n vdd vss sc_dff
+xfgp gdp ckp ckn rsn rst gp gpn vdd vss sc_dff
 
 * outputs
 * arm falls straight from ckn through arm_stop rather than through the slave, which is too

@@ -86,6 +86,68 @@ Counter reset released into the restart edge
    count, armed one cycle early, and the window fell before the reference. The loop bench now
    releases ``rst_n`` and ``loop_en`` 0.7 ns after the first reference edge, while x0 is high.
 
+Counter reset released on the restart edge at ss
+   In the loop bench at ss (N = 8, band 0, trim 31; clean-clone CI run of the pump-run
+   repairs, schematic) the first compare read -1399 ps against the model's +148 ps. Read
+   period by period, the first window opened after the sixth ring edge instead of the
+   seventh. x0 crossed mid-rail 0.44 ns after the reference edge, the flops' clock followed
+   about 0.25 ns later, and ``rst_n``, released 0.7 ns after the reference edge, reached the
+   flops as their clock rose, so the index took the restart edge as a count. A scratch deck
+   of the counter at ss, 105 C and 1.71 V with a 0.5 ns clock edge counted the restart for a
+   release up to 0.2 ns after the clock's mid-rail and not from 0.25 ns. The counter now
+   retimes the release to the first clock fall after ``rst_n`` rises: a flop on the inverted
+   clock takes ``rst_n`` as its data and clears at once, so any release from the stopped ring
+   to the restart edge's fall gives an N-cycle first frame, and the same scratch deck counted
+   right for releases from 0.5 ns before to 0.35 ns after the restart edge. A release after
+   that fall loses one count. The first version took the flops' clear from the retiming
+   flop's slave node, which the reset reached only through the keeper, and left two Gray
+   samples mid-rail just after a reset at ff (counter bench); the reset now sets that node
+   directly. The counter bench then counted without an error at tt, ss and ff (1.55, 1.17
+   and 2.08 GHz) and draws 0.485 mW at tt and 0.525 mW at ff, 10 uW more (counter bench,
+   schematic). With the count right the first window at ss opened after the seventh edge,
+   and the next fault showed (late window opening, below).
+
+Window opening late in fb's high half at ss
+   With the counter's first frame right, the ss loop (N = 8, band 0, trim 31, loop bench,
+   schematic) still started late: the eight ring periods after the restart took 10.37 ns
+   (1.306 ns for the first, 1.294 to 1.295 ns for the rest), where the model had put the
+   first compare at +245 ps. The window can open only once fb is high; fb rose 0.48 ns
+   after x0, sel followed 0.40 ns later and fb fell 0.19 ns after that, so the reference,
+   already high, was injected as the window opened. refp_n fell 0.23 ns after sel, 38 ps
+   after fb, the blind compare read DN, and each such compare slowed the ring further until
+   windows ran empty (late_ring_blind). Three sizings of the set path were run:
+
+   * set gate (arm, closing and fb nfets) and the latch pull-up both doubled: sel rose
+     0.30 ns after fb, 0.31 ns ahead of fb's fall, the blind compare read UP by 78 ps and
+     pulled the ring in by about 1 ps a cycle, and the loop locked at the reference step
+     with a final error of -5.7 ps and a phase error of 70.7 ps. At tt, however, win_rst
+     fell as fb fell in the edge mux bench's closure-timeout case; the stronger pull-up
+     lifted sel to 1.1 V in the short set pulse, the latch let it fall again, and the bench
+     read a window that opened and ran free after 0.69 ns (close_restart, close_timeout
+     and close_runs_free missed).
+   * set gate alone: every edge mux row as before, but the blind compare read DN by 10 to
+     43 ps and the ss loop never locked (97 of 99 windows injected).
+   * set gate and a pull-up 1.5 times the first: the ss loop locked (final error -10.5 ps,
+     phase error 75.7 ps, transistor K 0.184 against the model's 0.233, settle error 34%),
+     and the tt closure-timeout case failed as with the doubled pull-up.
+   * the last, kept: set gate and the 1.5-times pull-up, with the keep stack (2.5 um
+     nfets instead of 1.26 um) so that a set pulse cut short by fb falling latches. Every
+     edge mux row met before is met at tt, ss and ff, and the tt closure-timeout case
+     times out at 10.9 ns; the ss release stretch grows from 1.59 to 1.67 ns (mux_stretch,
+     already open). The ss loop locks: the blind compares read UP by 35 ps falling to 5 ps
+     over the first 45 cycles, the reference step then leaves the ring early, and the loop
+     settles to a final error of -12.4 ps, with a phase error of 78.1 ps and a spur of
+     -23.8 dBc (loop bench, ss, schematic). The tt loop gives 42.4 ps, -29.0 dBc and a
+     settle error of 6.4% (loop bench, tt, schematic).
+
+   The window's lead over fb is bounded by fb's high half less the set delay, about 0.3 ns
+   at ss, so a ring started later than that still opens its windows blind; the blind
+   compare now pulls it in, at about 0.7 ps a cycle. The sequencer now leaves the ring
+   early after the preset (Preset toward the fast side), but in the loop bench at ss the
+   model's first compare of +17 ps met a transistor ring about 0.35 ns late, because the
+   model's ring runs about 1.1% fast at that control point and the model opens the window
+   at fb's rise with no set delay. Both stay open (late_ring_blind, model_window_open).
+
 Pump slow to recover from a railed pump node
    After the 11 ns DN pulse of the early window the pump node sat at 0 V, and for about
    100 ns each 386 ps UP pulse moved ctrl by about 1 mV instead of about 12 mV. The replica
@@ -239,6 +301,16 @@ Counter reset at the restart edge
    delay of 0.05 ns (before the injected edge) lost the first window, and 1.5 ns (after the
    next ring edge) lost the first four, yet both locked at the same time as 0.4 ns and
    1.0 ns, because the compare starts 8 cycles after the restart.
+
+Preset toward the fast side
+   The preset took the pulse count nearest the frequency error, so it left the ring up to
+   half a pulse step late as often as early. A late ring beyond the window's lead over fb
+   (about 0.3 ns at ss) meets a reference already high and its compare reads only tens of
+   ps, where an early one is compared in full. The trim block now takes the nearest count
+   that leaves the ring fast: at least the error when speeding up, at most it when slowing
+   down, and 15 pulses if none is enough. The logic bench passes its 14 cases with it, and
+   in the model at ss (N = 8, band 0, trim 31) the first compare moved from +245 to +17 ps
+   (loop bench's model start, ss, schematic fits).
 
 Pump and bias
 -------------
@@ -537,7 +609,9 @@ Loop start with the pump unsettled
    point about 0.5 V under the pump node at ss and takes about 90 ns to reach it, and until
    then each compare shares that offset onto Cp. The sequencer gives the pump microseconds
    before closure, so the loop deck now runs the ring free for 100 ns before closure. The
-   blind compare of a ring that late stays open.
+   first compares of about -1 ns were later traced to the counter's first frame, one ring
+   cycle short at ss (Counter reset released on the restart edge at ss), and the blind
+   compare to the late window opening (Window opening late in fb's high half at ss).
 
 Bandwidth at ss, not met
    The bandwidth after trim was tried three times against the 4 to 10 MHz rows (model

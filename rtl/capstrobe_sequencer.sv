@@ -197,8 +197,8 @@ module capstrobe_sequencer #(
 
     capstrobe_trim #(.CAL_CODE(CAL_CODE)) trimmer (
         .clk(clk_ref), .rst_n(rst_ref_n), .start(trim_start), .gain(gain_count), .error(error_size),
-        .override(trim_override_q), .override_code(trim_value_q), .code(trim_code), .pulses(trim_pulses),
-        .busy(trim_busy)
+        .speed_up(speed_up), .override(trim_override_q), .override_code(trim_value_q), .code(trim_code),
+        .pulses(trim_pulses), .busy(trim_busy)
     );
 
     // Sequence

@@ -16,6 +16,7 @@ module capstrobe_trim #(
     input  logic        start,
     input  logic [11:0] gain,
     input  logic [14:0] error,
+    input  logic        speed_up,
     input  logic        override,
     input  logic [4:0]  override_code,
     output logic [4:0]  code,
@@ -31,7 +32,7 @@ module capstrobe_trim #(
     logic [3:0]  count;
     logic [23:0] product, step, best_product, best_miss;
     logic [23:0] scaled, miss, target, pulse_miss;
-    logic        allowed;
+    logic        allowed, early, have_early;
 
     // Distance of this code from the target gain
     assign scaled  = product * 24'(GAIN_DEN);
@@ -42,6 +43,12 @@ module capstrobe_trim #(
     // Distance of this pulse count from the frequency error
     assign target     = 24'(error) * 24'(CAL_CODE);
     assign pulse_miss = (step > target) ? step - target : target - step;
+
+    // A count that leaves the ring fast of its target: at least the error when speeding up, at
+    // most it when slowing down. The reference gate is level-sensitive, so a ring left late by
+    // more than the window's lead over fb (about 0.3 ns at ss) meets a reference already high,
+    // and its compare reads only tens of ps; a ring left early is compared in full.
+    assign early = speed_up ? (step >= target) : (step <= target);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -54,6 +61,7 @@ module capstrobe_trim #(
             best_miss    <= '1;
             code         <= 5'(CAL_CODE);
             pulses       <= '0;
+            have_early   <= 1'b0;
         end else begin
             case (phase)
                 IDLE: if (start) begin
@@ -77,15 +85,19 @@ module capstrobe_trim #(
                         count     <= '0;
                         step      <= '0;
                         best_miss <= '1;
+                        have_early <= 1'b0;
                     end
                 end
 
-                // Walk the pulse counts, each one step of gain at the chosen code
+                // Walk the pulse counts, each one step of gain at the chosen code, for the
+                // nearest that leaves the ring early; the most pulses if none does
                 PULSES: begin
-                    if (pulse_miss < best_miss) begin
-                        best_miss <= pulse_miss;
-                        pulses    <= count;
-                    end
+                    if (early && pulse_miss < best_miss) begin
+                        best_miss  <= pulse_miss;
+                        pulses     <= count;
+                        have_early <= 1'b1;
+                    end else if (!have_early && !early && count == 4'(MAX_PULSES))
+                        pulses <= count;
                     step  <= step + best_product;
                     count <= count + 4'd1;
                     if (count == 4'(MAX_PULSES))

@@ -94,15 +94,15 @@ def test_cycle_steps_and_share_instant():
     ctrl = 0.8 + 0.01 * (time > 6.5e-9) - 0.02 * (time > 16.5e-9)
     steps = cycle_steps(time, ctrl, rises)
     assert np.allclose(steps, [0.01, -0.02, 0.0], atol=1e-6)
-    assert share_instant(time, ctrl, 5e-9, 0.8, 0.81) == pytest.approx(1.5e-9, abs=2e-12)
-    assert share_instant(time, ctrl, 15e-9, 0.81, 0.79) == pytest.approx(1.5e-9, abs=2e-12)
+    assert share_instant(time, ctrl, 5e-9, 0.81) == pytest.approx(1.5e-9, abs=2e-12)
+    assert share_instant(time, ctrl, 15e-9, 0.79) == pytest.approx(1.5e-9, abs=2e-12)
     with pytest.raises(Exception):
-        share_instant(time, ctrl, 25e-9, 0.79, 0.80)
+        share_instant(time, ctrl, 25e-9, 0.80)
 
     # coupling during the pulses and the switches' kick before the charge settles
     loaded = 0.8 + 0.002 * ((time > 5.2e-9) & (time < 6.5e-9)) + 0.012 * ((time > 6.4e-9) & (time < 6.6e-9)) \
         - 0.004 * (time > 6.6e-9)
-    assert share_instant(time, loaded, 5e-9, 0.8, 0.796) == pytest.approx(1.4e-9, abs=2e-12)
+    assert share_instant(time, loaded, 5e-9, 0.796) == pytest.approx(1.4e-9, abs=2e-12)
     with pytest.raises(Exception):
         cycle_steps(time, ctrl, [0.2e-9, 10.2e-9])
 
