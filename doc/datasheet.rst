@@ -378,14 +378,17 @@ count and picks the multiple of 16 from the clk_div edges.
      - 50
    * - 7 PRESET
      - Gives the preset pulses on cal_up (ring slow) or cal_dn (ring fast), each one cycle
-       high and one every two cycles, then waits 3 cycles for the last SHARE. It ends by
+       high and one every two cycles, then waits 3 cycles for the last SHARE. The count is
+       the nearest that leaves the ring fast of its target, because a late ring's windows
+       open with the reference already high. It ends by
        asserting the select counter reset and setting n to the configured N.
      - 4 with no pulse, 2p + 3 with p pulses
    * - 8 CLOSE
      - close rises and win_rst falls on the falling reference edge, so the ring stops in its
        window. The next rising reference edge, 5 ns later, injects and restarts the ring.
-       That edge also releases the counter reset and raises inj_en. close falls on the
-       following falling edge.
+       That edge also releases the counter reset and raises inj_en; the counter lets its
+       flops go on the ring's first clock fall after the release, so the restart edge is not
+       counted. close falls on the following falling edge.
      - 1
    * - 9 SETTLE
      - Injection runs with loop_en low. The first frame after the counter reset is longer
@@ -467,44 +470,44 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - ff
      - Bench
    * - Ring range, bottom band at 0.45 V to top band at 1.25 V (MHz)
-     - 164 to 1422
-     - 112 to 1072
-     - 247 to 1913
+     - 164 to 1408
+     - 112 to 1062
+     - 247 to 1891
      - ring
    * - Least band overlap (%)
-     - 62.9
+     - 63.0
      - 63.1
-     - 63.6
+     - 63.8
      - ring
    * - Band and trim chosen for 800 MHz
-     - 2, 22
+     - 2, 23
      - 0, 31
      - 4, 13
      - loop
    * - Static phase error (ps)
-     - 41.9
-     - no lock
-     - 17.0
+     - 42.4
+     - 78.1
+     - 17.8
      - loop
    * - Reference spur at 800 MHz (dBc)
      - -29.0
-     - no lock
-     - -36.5
+     - -23.8
+     - -36.2
      - loop
    * - Power at 800 MHz with the 0.3 pF load (mW)
-     - 4.00
-     - no lock
-     - 4.77
+     - 4.03
+     - 3.19
+     - 4.79
      - loop
    * - Lock time from reset, worst N (us)
      - 10.49
-     - 11.19
-     - 10.49
+     - 11.09
+     - 10.44
      - model
    * - Loop bandwidth after trim over N = 4 to 8 (MHz)
-     - 4.55 to 6.62
-     - 2.94 to 5.14
-     - 5.85 to 7.09
+     - 5.02 to 6.81
+     - 2.79 to 5.37
+     - 5.87 to 7.14
      - model
    * - Output duty cycle over 20 mismatch samples at 400 and 800 MHz (%)
      - 49.7 to 51.0
@@ -527,9 +530,9 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - 1.16
      - filter
 
-The static phase error at tt misses its limit, mostly from the edge mux's skew with the
-detector's load on refp_n. At ss the transistor loop does not lock, so the spur, which is
-specified there, has no figure, and the bandwidth at ss falls under 4 MHz. ``signoff/pending``
+The static phase error misses its limit at tt and ss, and the spur at ss, mostly from the edge
+mux's skew in the loop. At ss the transistor loop starts with the ring about 0.35 ns late and
+locks after its first 45 windows, and the bandwidth at ss falls under 4 MHz. ``signoff/pending``
 lists these with the other open items. Random jitter, the ring's figure of merit and the area
 are not given yet.
 

@@ -254,3 +254,29 @@ The changes for the logic and the model were reviewed before they were built.
      - major
      - K and a are fitted by least squares on the loop recurrence after a 200 ps step, and the time constants are compared.
      - Row ``model_agreement`` (unmet, listed) and the fit's tests on synthetic sequences.
+
+Found in the closed loop at ss
+------------------------------
+
+These came from reading the ss loop's waveforms period by period after the first
+clean-clone run of this milestone, where the ss loop did not lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The counter's reset, released 0.7 ns after the restart's reference edge, reached the flops as the restart edge's clock rose at ss, so the first frame was one ring cycle short.
+     - blocker
+     - The counter releases its flops on the first clock fall after ``rst_n`` rises.
+     - Row ``counter_errors`` (the bench releases reset with the clock high); the ss loop's first window.
+   * - W2
+     - The window opened 0.19 ns before fb fell at ss, so a ring 0.2 ns late met a reference already high, and the blind compare read DN and pushed it later.
+     - blocker
+     - The window's set path is faster (lead about 0.3 ns) and its keep stack stronger, so a blind compare reads UP; the preset leaves the ring early.
+     - Loop bench at ss (``lock_corners``); the blind start itself stays open (``late_ring_blind``, ``model_window_open``).

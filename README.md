@@ -32,56 +32,58 @@ charge to the control node, so the ring sees one small step a reference cycle an
 The loop, model and lock time figures come from one CI run of `signoff run
 signoff/capstrobe.toml` on a clean clone, on the schematics with estimated wire loads (no layout
 is extracted yet). The block rows come from the same state's bench runs. The worst corner is
-named. The last whole `.ci/run` before this state took 2497 s on 8 cores.
+named. The last whole `.ci/run` before this state took 5005 s on 8 cores, against the 30 minutes aimed at: 3887 s for the spec rows, where the loop bench alone takes 1835 to 2088 s of CPU a corner, and 1107 s for the three planted faults.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| range_low | ≤ 400 MHz | 247.1 MHz | ff | ring bench, schematic |
-| range_high | ≥ 800 MHz | 1071.8 MHz | ss | ring bench, schematic |
-| band_overlap | ≥ 10% | 62.9% | tt | ring bench, schematic |
-| phase_error | ≤ 25 ps | 41.9 ps at tt, 17.0 ps at ff, no figure at ss, unmet | tt | loop bench, schematic |
-| spur | ≤ −35 dBc | no figure at ss, where it is specified (−29.0 dBc at tt, −36.5 dBc at ff), unmet | ss | loop bench, schematic |
+| range_low | ≤ 400 MHz | 246.6 MHz | ff | ring bench, schematic |
+| range_high | ≥ 800 MHz | 1062.3 MHz | ss | ring bench, schematic |
+| band_overlap | ≥ 10% | 63.0% | tt | ring bench, schematic |
+| phase_error | ≤ 25 ps | 78.1 ps at ss, 42.4 ps at tt, 17.8 ps at ff, unmet | ss | loop bench, schematic |
+| spur | ≤ −35 dBc | −23.8 dBc at ss, where it is specified (−29.0 dBc at tt, −36.2 dBc at ff), unmet | ss | loop bench, schematic |
 | duty | 47 to 53% | up to 51.8% over 120 samples | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
-| power | ≤ 12 mW | 4.00 mW | tt | loop bench, schematic |
+| power | ≤ 12 mW | 4.03 mW | tt | loop bench, schematic |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
-| lock_time | ≤ 20 µs | 11.19 µs (10.49 µs at tt and ff) | ss | model bench, sequencer RTL against the edge model |
-| bandwidth_min, bandwidth_max | 4 to 10 MHz | 2.94 to 5.14 MHz at ss, unmet; 4.55 to 6.62 MHz at tt, 5.85 to 7.09 MHz at ff | ss | model bench |
+| lock_time | ≤ 20 µs | 11.09 µs (10.49 µs at tt, 10.44 µs at ff) | ss | model bench, sequencer RTL against the edge model |
+| bandwidth_min, bandwidth_max | 4 to 10 MHz | 2.79 to 5.37 MHz at ss, unmet; 5.02 to 6.81 MHz at tt, 5.87 to 7.14 MHz at ff | ss | model bench |
 | lock_typical | locked | 1 | tt | loop bench, schematic |
-| lock_corners | locked | 1 at tt and ff, no lock at ss, unmet | ss | loop bench, schematic |
-| model_agreement | ≤ 20% | 0.9% at tt, 19.4% at ff, no figure at ss, unmet | ss | loop bench against the model |
+| lock_corners | locked | 1 at tt, ss and ff (at ss the first 45 windows open with the reference already high) | ss | loop bench, schematic |
+| model_agreement | ≤ 20% | 6.4% at tt, 15.1% at ff, no figure at ss, unmet | ss | loop bench against the model |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 14 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
 | flow rows | | not built | | flow script |
-| phase_error_stretch | ≤ 10 ps | 17.0 ps at ff, 41.9 ps at tt | every | loop bench, schematic |
+| phase_error_stretch | ≤ 10 ps | 17.8 ps at ff, 42.4 ps at tt, 78.1 ps at ss | every | loop bench, schematic |
 | ripple_jitter (stretch) | ≤ 15 ps | not built | tt | ripple bench |
 
 In the loop bench the ring in the loop runs about 4% slower than its free-running curve, because
 the detector, counter and buffer load its nodes. Most of the static phase error is the edge mux's
-skew in the loop: refp_n reaches x0 later than fb does, where the detector's input buffers load
-refp_n. At ss the transistor loop does not lock: its first compares after closure read about
-−1.4 ns against the model's +0.15 ns, and from there each window opens with the reference
-already high, so the compare reads about zero while the ring stays late.
+skew in the loop: refp_n reaches x0 later than fb does at tt and ff, and earlier at ss. At ss the
+transistor loop starts about 0.35 ns late, later than the window's lead over fb (about 0.3 ns),
+so its first 45 windows open with the reference already high; the compare then reads UP by 35 to
+5 ps and pulls the ring in slowly, and the loop settles once the reference step leaves the ring
+early. The model, which opens the window at fb's rise, put that first compare at +17 ps.
 
 The model bench fits the edge model to its own ngspice runs at each corner, then runs the RTL
 sequencer against it under cocotb. Every N locks at every corner. The bandwidth misses its lower
-limit at ss, where the lock points sit up to 85 mV above the control window's middle, where the
-gain pulse measures the ring, and the ring's gain there is about a quarter lower. The bandwidth
-after a 27 °C trim falls to 1.61 MHz at 105 °C at tt. The causes stand in `signoff/pending`.
+limit at ss (2.79 MHz at N = 6), where the lock points sit up to 85 mV above the control
+window's middle, where the gain pulse measures the ring, and the ring's gain there is about a
+quarter lower. The bandwidth after a 27 °C trim falls to 1.63 MHz at 105 °C at tt. The causes
+stand in `signoff/pending`.
 
 Block rows of the project's own, from the same runs:
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| drift_margin | ≥ 0% | 6.2% | ff | ring bench |
-| search_bracket_margin | ≥ 0% | 2.5% | ff | ring bench |
+| drift_margin | ≥ 0% | 5.8% | ff | ring bench |
+| search_bracket_margin | ≥ 0% | 2.4% | ss | ring bench |
 | ctrl_ripple | ≤ 5 mV | 4.1 to 4.6 mV | every | ring bench |
 | band_tuning | ≥ 1.28 | 1.66 | ff | ring bench |
 | mux_injected_min, mux_injected_max, mux_runts | 1, 1, 0 | 1, 1, 0 | every | edge mux bench |
-| mux_refp_lead | ≥ 100 ps | 119.4 ps | ff | edge mux bench |
+| mux_refp_lead | ≥ 100 ps | 116.5 ps | ff | edge mux bench |
 | mux_power_up, mux_close_restart, mux_close_runs_free | 1 | 1 | every | edge mux bench |
-| mux_close_timeout | 8 to 15 ns | 9.0 to 12.6 ns | ff, ss | edge mux bench |
-| mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.58 ns, unmet | ss | edge mux bench |
-| mux_skew | ±5 ps | −44.3 ps, +41.4 ps, unmet | ff, ss | edge mux bench |
-| counter_errors | 0 | 0, clocked at 1.1 times the ring's measured top (2.10 GHz at ff) | every | counter bench |
+| mux_close_timeout | 8 to 15 ns | 9.1 to 12.7 ns | ff, ss | edge mux bench |
+| mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.67 ns, unmet | ss | edge mux bench |
+| mux_skew | ±5 ps | −44.2 ps, +41.5 ps, unmet | ff, ss | edge mux bench |
+| counter_errors | 0 | 0, clocked at 1.1 times the ring's measured top (2.08 GHz at ff), reset released with the clock high | every | counter bench |
 | pfd_reset | 100 to 200 ps | 108.4 to 180.2 ps | ff, ss | PFD bench |
 | pfd_offset, pfd_offset_loop | ±3 ps | −1.13 ps; +7.62 ps with loop edges, unmet | ff | PFD bench |
 | pfd_cal_width | ±3% | +2.50% | ss | PFD bench |
