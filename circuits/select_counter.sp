@@ -25,9 +25,10 @@ xck1 clk ckn vdd vss sc_inv wp=2 wn=1
 xck2 ckn ckp vdd vss sc_inv wp=3.5 wn=1.75
 * reset release retimed to the clock's fall
 * rst_n clears at once but leaves on the first falling edge after it rises, so no flop sees
-* its release near a rising edge. Released straight, it came 0.25 ns after the restart edge
-* reached the flops at ss and was taken as a count. d is rst_n itself, so the master holds
-* 0 through the reset at either clock level and the release has no keeper race.
+* its release near a rising edge. Released straight, 0.7 ns after the reference edge, it
+* reached the flops as the restart edge's clock rose at ss and was taken as a count. d is
+* rst_n itself, so the master holds 0 through the reset at either clock level and the
+* release has no keeper race.
 xrst rst_n rste vdd vss sc_inv wp=0.84 wn=0.42
 xfrs rst_n ckn ckp rst_n rste rsq rsqn rsmn vdd vss sc_dff_core $ clock ports swapped: master open while clk is high
 * The reset sets the slave node rsqn at once, so the clear gates driven from it assert
