@@ -300,7 +300,11 @@ Counter reset at the restart edge
    cycles long. The logic bench drives the model 0.4 ns after each logic edge. At N = 8 a
    delay of 0.05 ns (before the injected edge) lost the first window, and 1.5 ns (after the
    next ring edge) lost the first four, yet both locked at the same time as 0.4 ns and
-   1.0 ns, because the compare starts 8 cycles after the restart.
+   1.0 ns, because the compare starts 8 cycles after the restart. The counter circuit now
+   lets its flops go on the first clock fall after the release (Counter reset released on
+   the restart edge at ss), so the circuit's span runs from the stopped ring to the restart
+   edge's fall; the model still releases its counter at the ``rst_n`` level
+   (model_counter_release).
 
 Preset toward the fast side
    The preset took the pulse count nearest the frequency error, so it left the ring up to
@@ -915,6 +919,17 @@ Mismatch samples
    The committed design gave 2.24% in its worst sample. The unit current ratio over
    temperature stays within 0.464 to 0.477, vcal_mid within 0.841 to 0.859 V, and the
    recovery within 6 to 26 ns.
+
+Filter bench with the ring's control input, not adopted
+   The filter and empty-window benches load ctrl with four starve gates and the mirror,
+   while the model and loop benches hang the ring's four stage filters (about 1.6 pF behind
+   5 kohm) on it. With those stages in place of the stand-ins, the share error read 0.70% at
+   tt and 0.66% at ss (limit 0.5): current still flows into the stage filters when SHARE
+   opens. The injection read 0.46 fC at tt as the bench reads it, because the bench takes
+   ctrl 4 ns after SHARE before the stage filters settle; read as the charge added to Cp
+   and Cc once they settle, 6 ns after, it was 0.00 to 0.24 fC at tt but 0.64 fC at ss. The
+   hold check failed at ss. The empty-window rows held at tt (0.43 and 0.45 mV). The benches
+   were put back to the stand-ins, and the case stays open (filter_bench_ring_load).
 
 PFD and lock sampler
 --------------------

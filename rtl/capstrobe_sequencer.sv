@@ -398,8 +398,9 @@ module capstrobe_sequencer #(
                     end
 
                     // close rose on the falling edge, so this edge restarts the ring. The counter
-                    // reset must end after the injected x0 rise and before the ring's next rise, so
-                    // counter_rst_n leaves on this edge's clock-to-output delay.
+                    // lets its flops go on the ring's first clock fall after counter_rst_n rises, so
+                    // the release may come any time from the stopped ring to the restart edge's
+                    // fall; it leaves on this edge's clock-to-output delay.
                     CLOSE: begin
                         counter_rst_n <= 1'b1;
                         inj_en        <= 1'b1;
