@@ -1477,3 +1477,58 @@ Phase error at ss
    and the compare offset adds 26 ps. Before the step the error falls only about 1 ps a
    cycle from -69 ps, so the first 40 cycles do not settle, and after the step the error is
    back within 1 ps of its final value in three cycles, too few for the recurrence fit.
+
+Model and loop at the crossings
+   The model bench and the loop bench ran once with ``signoff sim`` at the two crossings,
+   ss at 1.71 V and -40 °C and ff at 1.71 V and 105 °C, on the schematics of commit 02470bd
+   (``make crossings`` for those two benches). Both benches ran side by side with other
+   work on the 8 cores.
+
+   .. list-table:: Loop bench at the crossings, schematic, N = 8
+      :header-rows: 1
+
+      * - Figure
+        - ss, 1.71 V, -40 °C
+        - ff, 1.71 V, 105 °C
+      * - Start
+        - direct, band 0, trim 23, K 0.228, preset 0.900 V
+        - direct, band 3, trim 31, K 0.184, preset 0.878 V
+      * - ``locked``, windows injected
+        - 1, 100 of 100
+        - 1, 100 of 100
+      * - ``final_error_ps``
+        - -25.6
+        - -1.6
+      * - ``phase_error_ps``
+        - 77.9
+        - 49.4
+      * - ``spur_dbc``
+        - -23.9
+        - -27.8
+      * - ``power_mw``, ``clk_duty_pct``
+        - 3.24, 49.5
+        - 3.90, 51.3
+      * - ``settle_error_pct``
+        - none, the recurrence explains 75% of the error changes after the step (90% needed)
+        - none, no model start
+      * - ``bench_cpu_s``
+        - 2527
+        - 2461
+
+   The loop starts from closure at both crossings, so the start that failed at ff, 105 °C
+   and 1.71 V in the first loop now runs. At both crossings the model's start failed
+   (the sequencer did not lock at N = 8 against the model) and the bench started from the
+   measured ring and pump. The phase error and spur miss as at the corners, for the same
+   cause (the mux's path skew, see the edge mux section). At ss and -40 °C the loop rests
+   26 ps off, and after the step the error overshoots to +20 ps and falls back over about
+   15 cycles, which the recurrence fit does not take.
+
+   The model bench fails at both crossings, as found at the review of the second loop. At
+   ss and -40 °C the lock-sampler thresholds fit to no finite value, the sequencer sets
+   cal_fail at N = 8 (band 0, trim 16), and at N = 4 to 7 the reference step shows in only
+   3 compare errors, so no bandwidth is read. At ff, 1.71 V and 105 °C the sampler's
+   thresholds fit to 0 ps, the pump's overlap to -52.6 ps and its down/up ratio to 0.866,
+   and no N locks within 40 µs (band 8 and trim 16 when the run stops). Both runs then
+   passed the bench's 20-minute limit in the drift runs and printed no figure. These
+   failures stand in ``signoff/pending`` as ``crossing_model`` and ``crossing_loop``.
+
