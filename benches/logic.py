@@ -11,7 +11,7 @@ from capstrobe.model import Params
 
 CASES = ["lock_n8", "lock_n4", "cal_fail", "missing_edge", "lost_while_locked", "lost_in_calibration",
          "lost_in_closure", "ring_off", "gain_n5", "gain_n7", "write_n_locked", "bad_n", "overrides",
-         "ring_off_at_closure"]
+         "ring_off_at_closure", "preset_direction"]
 MODULES = Path(__file__).resolve().parent / "logic"
 
 

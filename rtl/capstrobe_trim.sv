@@ -9,7 +9,10 @@ module capstrobe_trim #(
     // long calibration pulse's and the ring's gain falls above mid-window.
     parameter int GAIN_NUM   = 294,
     parameter int GAIN_DEN   = 5,
-    parameter int MAX_PULSES = 15
+    parameter int MAX_PULSES = 15,
+    // The preset leaves the ring at least FAST_NUM / FAST_DEN of a pulse step fast of its target
+    parameter int FAST_NUM   = 1,
+    parameter int FAST_DEN   = 4
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -32,6 +35,7 @@ module capstrobe_trim #(
     logic [3:0]  count;
     logic [23:0] product, step, best_product, best_miss;
     logic [23:0] scaled, miss, target, pulse_miss;
+    logic [28:0] reach, aim;
     logic        allowed, early, have_early;
 
     // Distance of this code from the target gain
@@ -44,11 +48,17 @@ module capstrobe_trim #(
     assign target     = 24'(error) * 24'(CAL_CODE);
     assign pulse_miss = (step > target) ? step - target : target - step;
 
-    // A count that leaves the ring fast of its target: at least the error when speeding up, at
-    // most it when slowing down. The reference gate is level-sensitive, so a ring left late by
-    // more than the window's lead over fb (about 0.3 ns at ss) meets a reference already high,
-    // and its compare reads only tens of ps; a ring left early is compared in full.
-    assign early = speed_up ? (step >= target) : (step <= target);
+    // A count that leaves the ring fast of its target by a margin: the error plus FAST_NUM /
+    // FAST_DEN of a step when speeding up, the error less that much when slowing down. The
+    // reference gate is level-sensitive, so a ring left late by more than the window's lead
+    // over fb (about 0.3 ns at ss) meets a reference already high and its compare reads only
+    // tens of ps, while a ring left early is compared in full. The margin covers the gain
+    // error of the pulses above mid-window; at N = 4 a whole step and the margin stay inside
+    // the 0.8 ns late reference that the edge mux takes.
+    assign reach = 29'(step) * 29'(FAST_DEN);
+    assign aim   = 29'(target) * 29'(FAST_DEN);
+    assign early = speed_up ? (reach >= aim + 29'(best_product) * 29'(FAST_NUM))
+                            : (reach + 29'(best_product) * 29'(FAST_NUM) <= aim);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

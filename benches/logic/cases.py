@@ -376,3 +376,60 @@ async def ring_off_at_closure(dut, record):
     record.check("loop closed throughout", not left, f"{len(left)} state changes")
     record.check("never locked with the ring 4% off", harness.first("locked", 1) is None, us(harness.first("locked", 1)))
     harness.stop()
+
+
+async def preset_run(dut, record, offset):
+    """Run from reset to closure with the reference offset; returns the preset's direction and
+    the ring's lead over its target once the preset has been shared."""
+    reference = Reference(offset=offset)
+    harness = await start(dut, reference=reference)
+    closing = None
+    while closing is None and harness.now < LOCK_LIMIT:
+        await harness.wait(20e-9)
+        closing = harness.first("close", 1)
+    record.check(f"closure reached with the reference {100 * offset:+.1f}% off", closing is not None, us(closing))
+    if closing is None:
+        harness.stop()
+        return None
+    mdll = harness.mdll
+    preset = harness.first("state_code", STATES.index("preset"))
+    pulses = [kind for begin, _, kind in mdll.cal_pulses if begin > preset]
+    shares = [abs(step) for when, step in mdll.shares if when > preset and abs(step) > 1e-6]
+    divide, band = harness.levels["n"], harness.levels["band"]
+    target = reference.period / (1 + offset) / divide
+    lead = target / mdll.params.period(band, mdll.ctrl) - 1
+
+    # One pulse's step in frequency, from the mean ctrl step of the preset's SHAREs
+    unit = sum(shares) / len(shares) if shares else 0.0
+    step = mdll.params.period(band, mdll.ctrl) / mdll.params.period(band, mdll.ctrl + unit) - 1 if unit else 0.0
+
+    # first compare after closure
+    await harness.wait(20 * T_REF)
+    first = next((error for when, error in mdll.compare_errors if when > closing), None)
+    harness.stop()
+    return {"pulses": pulses, "lead": lead, "step": step, "first": first}
+
+
+@case
+async def preset_direction(dut, record):
+    # A reference 1.5% fast of 100 MHz leaves the ring above its target after the gain pulse, and
+    # one 3% slow puts the next band 5.7% under it at mid-window, so the presets run both ways
+    found = {}
+    for offset in (0.015, -0.03):
+        result = await preset_run(dut, record, offset)
+        if result is None:
+            continue
+        kinds = set(result["pulses"])
+        direction = "up" if kinds == {"up"} else "dn" if kinds == {"dn"} else None
+        found[direction] = result
+        detail = (f"{len(result['pulses'])} {direction} pulses, ring {100 * result['lead']:+.2f}% fast, "
+                  f"step {100 * result['step']:.2f}%, first compare "
+                  + ("none" if result["first"] is None else f"{result['first'] * 1e12:+.0f} ps"))
+        record.check(f"preset leaves the ring fast by a quarter step or more ({100 * offset:+.1f}%)",
+                     direction is not None and result["step"] > 0 and result["lead"] >= 0.2 * result["step"],
+                     detail)
+        record.check(f"lead under a step and a half ({100 * offset:+.1f}%)",
+                     result["step"] > 0 and result["lead"] < 1.5 * result["step"], detail)
+        record.check(f"first compare finds the ring early ({100 * offset:+.1f}%)",
+                     result["first"] is not None and -0.8e-9 < result["first"] < 0, detail)
+    record.check("presets run in both directions", set(found) == {"up", "dn"}, f"directions {sorted(map(str, found))}")
