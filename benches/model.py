@@ -473,6 +473,8 @@ def measure_params(env, work, temperature=None, bands_fine=None, window=None, fu
     corner |= {"window": window, "pump": pump}
 
     figures = {"load_ratio": window["load"], "skew_ps": window["skew"] * 1e12, "release_ns": window["release"] * 1e9,
+               "set_delay_ps": window["set_delay"] * 1e12, "ref_x0_ps": window["ref_x0_delay"] * 1e12,
+               "fb_x0_ps": window["fb_x0_delay"] * 1e12,
                "close_timeout_ns": window["timeout"] * 1e9, "share_delay_ns": pump["share_delay"] * 1e9,
                "pfd_reset_ps": pump["reset"] * 1e12, "overlap_ps": pump["overlap"] * 1e12,
                "dn_ratio": pump["dn_ratio"], "slope_16_mv_per_ns": pump["slope"][16] * 1e-6,
@@ -495,6 +497,8 @@ def assemble(corner):
                   dn_ratio=pump["dn_ratio"], pump_overlap=pump["overlap"], charge_errors=pump["charge_errors"],
                   charge_steps=pump["charge_steps"], cp_fraction=0.25,
                   pfd_reset=pump["reset"], share_delay=pump["share_delay"], release_delay=window["release"],
+                  set_delay=window["set_delay"], ref_x0_delay=window["ref_x0_delay"],
+                  fb_x0_delay=window["fb_x0_delay"],
                   close_timeout=window["timeout"], vcal_mid=pump["vcal_mid"], vdd=corner["env"]["vdd"],
                   temp=corner["temp"], source=f"ngspice runs of the model bench, {corner['label']}")
     if corner["full"]:

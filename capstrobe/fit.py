@@ -147,12 +147,17 @@ def window_figures(data, vdd, rises, close_again, divide=8):
     Its period is the median x0 period over the middle of the frame, and the skew is the
     frame less divide such periods. The first frame after the closure is used only when
     it is the only one.
+
+    The run also gives the window's set delay (fb rising to sel rising, over the windows that
+    open within a ring period of fb), and the two edge delays into x0: refp_n falling to the
+    injected x0 rise, and fb falling to x0's own rise outside the windows.
     """
     level = vdd / 2
     time = data["time"]
     starts, ends = high_intervals(time, data["sel"], level)
     refp_falls = crossings(time, data["refp_n"], level, "falling")
     fb_falls = crossings(time, data["x4"], level, "falling")
+    fb_rises = crossings(time, data["x4"], level, "rising")
     x0_rises = crossings(time, data["x0"], level, "rising")
 
     # frames from each injected reference edge
@@ -171,6 +176,7 @@ def window_figures(data, vdd, rises, close_again, divide=8):
     frame, period = float(np.median(frames)), float(np.median(periods))
     if not 0.5 < frame / (divide * period) < 1.5:
         raise MeasurementError(f"frame {frame * 1e9:.3f} ns is not {divide} periods of {period * 1e12:.1f} ps")
+    delays = edge_delays(starts, ends, refp_falls, fb_falls, fb_rises, x0_rises, period, rises[-1] + 1e-9)
 
     # release: the first window after the last reference closes on the timer
     spacing = float(np.median(np.diff(rises))) if len(rises) > 1 else 10e-9
@@ -194,7 +200,36 @@ def window_figures(data, vdd, rises, close_again, divide=8):
     if not 0 < timeout < 50e-9:
         raise MeasurementError(f"close timeout {timeout * 1e9:.2f} ns is not a time-out")
     return {"frame": frame, "period": period, "skew": frame - divide * period, "release": float(release),
-            "timeout": float(timeout), "frames": len(frames)}
+            "timeout": float(timeout), "frames": len(frames)} | delays
+
+
+def edge_delays(starts, ends, refp_falls, fb_falls, fb_rises, x0_rises, period, last):
+    """Set delay of the window and the delays of refp_n and fb into x0, medians in seconds.
+
+    Only windows and reference edges before last count, so the empty window and the close
+    timeout at the end of the run stay out.
+    """
+    def following(edges, after, within):
+        later = edges[(edges > after) & (edges < after + within)]
+        return float(later[0] - after) if later.size else None
+
+    opened = []
+    for start in starts[starts < last]:
+        before = fb_rises[fb_rises < start]
+        if before.size and start - before[-1] < period:
+            opened.append(float(start - before[-1]))
+    injected = [following(x0_rises, fall, period) for fall in refp_falls[refp_falls < last]]
+    outside = [fall for fall in fb_falls[fb_falls < last]
+               if not np.any((starts <= fall) & (ends >= fall))]
+    natural = [following(x0_rises, fall, period) for fall in outside]
+    injected = [value for value in injected if value is not None]
+    natural = [value for value in natural if value is not None]
+    for name, values in (("window opening after fb rose", opened), ("x0 rise after refp_n fell", injected),
+                         ("x0 rise after fb fell outside a window", natural)):
+        if not values:
+            raise MeasurementError(f"no {name} in the window run")
+    return {"set_delay": float(np.median(opened)), "ref_x0_delay": float(np.median(injected)),
+            "fb_x0_delay": float(np.median(natural))}
 
 
 def cycle_steps(time, ctrl, rises, lead=0.5e-9):

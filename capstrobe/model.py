@@ -24,6 +24,10 @@ RUNT = 0.1
 # n[2:0] code, first and last index of the select counter for each N
 COUNTER_RANGE = {8: (0, 7), 4: (2, 5), 5: (2, 6), 6: (1, 6), 7: (1, 7)}
 
+# edges the detector compares: refp_n and fb themselves, or x0's injected rise and the
+# natural-edge replica's rise, which follow them by ref_x0_delay and fb_x0_delay
+COMPARE_EDGES = ("refp_n/fb", "x0/nat")
+
 LEVELS = ("n", "band", "trim", "hold", "cal_up", "cal_dn", "loop_en", "inj_en", "win_rst", "close", "rst_n")
 
 
@@ -56,6 +60,10 @@ class Params:
     share_delay: float = 1.5e-9
     share_gap: float = 200e-12
     release_delay: float = 1.2e-9
+    set_delay: float = 0.0
+    ref_x0_delay: float = 0.0
+    fb_x0_delay: float = 0.0
+    compare_edges: str = "refp_n/fb"
     sampler_late: float = 50e-12
     sampler_early: float = 50e-12
     close_timeout: float = 10e-9
@@ -119,7 +127,18 @@ class Params:
         for name in ("pfd_reset", "share_delay", "release_delay", "close_timeout", "counter_delay", "gray_lead"):
             if not getattr(self, name) > 0:
                 raise ModelError(f"{name} must be positive")
+        for name in ("set_delay", "ref_x0_delay", "fb_x0_delay"):
+            if not 0 <= getattr(self, name) < 2e-9:
+                raise ModelError(f"{name} must lie in 0 to 2 ns")
+        if self.compare_edges not in COMPARE_EDGES:
+            raise ModelError(f"compare_edges must be one of {COMPARE_EDGES}")
         return self
+
+    def compare_delays(self):
+        """Delays from refp_n's fall and fb's fall to the two edges that the detector compares."""
+        if self.compare_edges == "x0/nat":
+            return self.ref_x0_delay, self.fb_x0_delay
+        return 0.0, 0.0
 
     def period(self, band, control):
         """Ring period of a band at a control voltage.
@@ -294,7 +313,9 @@ class Mdll:
         self.chain = [[CHAIN, 1]]
         self.x0_due = None
 
-        # edge mux latch, release timer and closure
+        # edge mux latch, its set gate, release timer and closure
+        self.set_due = None
+        self.set_on = False
         self.timer_due = None
         self.released = False
         self.closing = False
@@ -308,7 +329,8 @@ class Mdll:
         self.cal_running = {}
         self.pump_busy_until = -1.0
 
-        # counter
+        # counter, whose flops leave reset on the first x0 fall after rst_n rises
+        self.counter_run = False
         self.index = 0
         self.count = 0
         self.arm = 0
@@ -423,6 +445,8 @@ class Mdll:
         # a pulse narrower than RUNT collapses before fb
         if len(self.chain) >= 2 and self.chain[-1][0] - self.chain[-2][0] < RUNT:
             self.chain = self.chain[:-2]
+        if not level and self.levels["rst_n"]:
+            self.counter_run = True
         if level:
             self.x0_rises += 1
             self.count_cycle()
@@ -440,7 +464,7 @@ class Mdll:
             self.latch()
         else:
             if self.sel and self.levels["loop_en"]:
-                self.detector_edge("dn")
+                self.compare_edge("dn")
             self.cal_edge()
             self.latch()
         self.timer()
@@ -449,10 +473,29 @@ class Mdll:
     # window latch and release timer
 
     def latch(self):
-        """sel = !(win_rst + set_n & keep_n): the set term wins over the reset and the release."""
-        setting = (self.arm or self.closing) and self.fb
+        """sel = !(win_rst + set_n & keep_n): the set term wins over the reset and the release.
+
+        The set gate takes set_delay to pull sel up, and a set pulse cut short inside that
+        time still latches, as the keep stack does in the circuit.
+        """
+        setting = bool((self.arm or self.closing) and self.fb)
+        if not setting:
+            self.set_on = False
+        elif not self.set_on and self.set_due is None:
+            if self.params.set_delay > 0:
+                self.set_due = self.now + self.params.set_delay
+                self.post(self.set_due, "set", self.set_due)
+            else:
+                self.set_on = True
         keeping = self.sel and self.reset_n() and not self.released
-        self.set_sel(int(not self.levels["win_rst"] and bool(setting or keeping)))
+        self.set_sel(int(not self.levels["win_rst"] and bool(self.set_on or keeping)))
+
+    def set_done(self):
+        """The set gate has pulled sel up."""
+        self.set_due = None
+        self.set_on = bool((self.arm or self.closing) and self.fb)
+        if not self.levels["win_rst"]:
+            self.set_sel(1)
 
     def set_sel(self, level):
         if level == self.sel:
@@ -478,7 +521,7 @@ class Mdll:
     def window_opened(self):
         self.compare = {"up": None, "dn": None}
         if not self.refp_n() and self.levels["loop_en"]:
-            self.detector_edge("up")
+            self.compare_edge("up")
 
     def window_closed(self):
         """The detector resets as sel falls; a window that saw only DN is empty."""
@@ -487,6 +530,10 @@ class Mdll:
             return
         if compare["up"] is not None and compare["dn"] is not None:
             return
+        if compare.get("flight"):
+            # an edge still on its way to the detector decides the window when it arrives
+            compare["closed"] = True
+            return
         self.pfd_reset()
         if compare["dn"] is not None:
             # Cp is restored from ctrl, so the empty window's DN charge never reaches ctrl
@@ -494,6 +541,16 @@ class Mdll:
             self.pending = 0.0
 
     # detector, pump and lock sampler
+
+    def compare_edge(self, which):
+        """Pass refp_n's fall (up) or fb's fall (dn) to the detector after its edge's delay."""
+        ref_delay, fb_delay = self.params.compare_delays()
+        delay = ref_delay if which == "up" else fb_delay
+        if delay > 0 and self.compare is not None:
+            self.compare.setdefault("flight", set()).add(which)
+            self.post(self.now + delay, "detect", (which, self.compare))
+        else:
+            self.detector_edge(which)
 
     def detector_edge(self, which):
         compare = self.compare
@@ -576,7 +633,7 @@ class Mdll:
     # counter
 
     def count_cycle(self):
-        if not self.levels["rst_n"]:
+        if not self.counter_run:
             return
         self.count += 1
         low, high = COUNTER_RANGE[self.levels["n"]]
@@ -585,7 +642,7 @@ class Mdll:
 
     def counter_outputs(self):
         low, high = COUNTER_RANGE[self.levels["n"]]
-        self.arm = int(self.index == high and bool(self.levels["inj_en"]) and bool(self.levels["rst_n"]))
+        self.arm = int(self.index == high and bool(self.levels["inj_en"]) and self.counter_run)
         self.clk_div_level = int(self.index < 4)
         self.show("clk_div", self.clk_div_level)
         self.latch()
@@ -598,7 +655,7 @@ class Mdll:
         if level:
             self.post(self.now + self.params.share_delay, "share", None)
             if not self.refp_n() and self.levels["loop_en"]:
-                self.detector_edge("up")
+                self.compare_edge("up")
         self.update_x0(through_reference=True)
 
     # logic side
@@ -635,6 +692,7 @@ class Mdll:
         elif name == "loop_en" and not value:
             self.pfd_reset()
         elif name == "rst_n" and not value:
+            self.counter_run = False
             self.index = 0
             self.count = 0
             self.post(self.now + self.params.counter_delay, "counter", None)
@@ -707,6 +765,17 @@ class Mdll:
             self.show("gray", gray(self.count))
         elif kind == "share":
             self.share()
+        elif kind == "set":
+            if self.set_due == data:
+                self.set_done()
+        elif kind == "detect":
+            which, compare = data
+            if self.compare is compare:
+                compare["flight"].discard(which)
+                self.detector_edge(which)
+                if compare.get("closed") and not compare["flight"] and self.compare is compare:
+                    compare["closed"] = False
+                    self.window_closed()
         elif kind == "release":
             if self.timer_due == data:
                 self.timer_due = None
@@ -751,12 +820,15 @@ def restart(model, n, band, trim, ctrl, lead=2e-9):
 
     # stop the ring with x0 and fb low and the latch held
     low, high = COUNTER_RANGE[n]
+    model.counter_run = True
     model.index = high
     model.counter_outputs()
     model.chain = []
     model.x0_due = None
     model.x0 = model.fb = 0
     model.sel = 1
+    model.set_due = None
+    model.set_on = False
     model.compare = None
     model.closing = True
     model.timer_due = None

@@ -162,6 +162,19 @@ def test_window_figures_on_synthetic_edges():
     assert figures["skew"] == pytest.approx(delay - 0.1 * period, abs=10e-12)
     assert figures["release"] == pytest.approx(release, abs=5e-12)
     assert figures["timeout"] == pytest.approx(timeout, abs=5e-12)
+    assert figures["set_delay"] == pytest.approx(0.05e-9, abs=3e-12)
+    assert figures["ref_x0_delay"] == pytest.approx(delay, abs=3e-12)
+    assert figures["fb_x0_delay"] == pytest.approx(0.1 * period, abs=3e-12)
+
+    # a window that opens more than a period after fb rose gives no set delay
+    from capstrobe.fit import edge_delays
+    fb_rise = np.array([10e-9])
+    found = edge_delays(np.array([10.3e-9]), np.array([11e-9]), np.array([10.5e-9]), np.array([9.2e-9]),
+                        fb_rise, np.array([9.3e-9, 10.7e-9]), period, 20e-9)
+    assert (found["set_delay"], found["ref_x0_delay"], found["fb_x0_delay"]) == pytest.approx((0.3e-9, 0.2e-9, 0.1e-9))
+    with pytest.raises(Exception):
+        edge_delays(np.array([11.5e-9]), np.array([12e-9]), np.array([10.5e-9]), np.array([9.2e-9]),
+                    fb_rise, np.array([9.3e-9, 10.7e-9]), period, 20e-9)
 
     # no window closes after the last reference
     data["sel"] = square(time, sel_edges[:8])

@@ -322,3 +322,63 @@ def test_temperature_selects_its_own_parameters():
     assert Mdll(params, Reference()).params.period(3, 0.85) == pytest.approx(1.25e-9)
     with pytest.raises(ModelError):
         Mdll(params, Reference(), temp=105)
+
+
+def first_error(params, ctrl, n=8, band=3):
+    model = Mdll(params, Reference())
+    restart(model, n, band, 16, ctrl)
+    model.run_until(model.now + 12e-9)
+    return model.compare_errors[0][1], model
+
+
+def test_set_delay_blinds_a_late_window():
+    """A ring later than its fb high half less the set delay meets a reference already high as
+    the window opens, so the compare reads fb's fall less the window's opening."""
+    params = linear_params()
+    ctrl = lock_ctrl(params, 3, 8) - 0.28
+    plain, model = first_error(params, ctrl)
+    half = params.period(3, ctrl) / 2
+    blind, _ = first_error(linear_params(set_delay=0.3e-9), ctrl)
+    print(f"late ring: {plain * 1e12:.1f} ps without a set delay, {blind * 1e12:.1f} ps with 0.3 ns, "
+          f"fb high {half * 1e12:.1f} ps")
+    assert 0.35e-9 < plain < half
+    assert blind == pytest.approx(half - 0.3e-9, abs=15e-12)
+
+    # an early ring is compared in full either way
+    early, _ = first_error(params, ctrl + 0.3)
+    assert first_error(linear_params(set_delay=0.3e-9), ctrl + 0.3)[0] == pytest.approx(early, abs=1e-15)
+
+
+def test_counter_leaves_reset_on_the_first_x0_fall():
+    params = linear_params()
+    model = Mdll(params, Reference())
+    model.set(band=3, rst_n=0)
+    model.preset(0.85)
+    model.run_until(50e-9)
+
+    # release while x0 is low: the next rise is not counted, the one after it is
+    while model.x0:
+        model.step()
+    model.set(rst_n=1)
+    rises = model.x0_rises
+    while model.x0_rises == rises:
+        model.step()
+    assert model.count == 0
+    while model.x0_rises == rises + 1:
+        model.step()
+    assert model.count == 1
+
+
+@pytest.mark.parametrize("ref_delay, fb_delay", [(0.2e-9, 0.1e-9), (0.1e-9, 0.2e-9)])
+def test_compare_takes_the_x0_and_replica_delays(ref_delay, fb_delay):
+    params = linear_params()
+    ctrl = lock_ctrl(params, 3, 8) + 0.05
+    plain, _ = first_error(params, ctrl)
+    delays = dict(ref_x0_delay=ref_delay, fb_x0_delay=fb_delay)
+    same, _ = first_error(linear_params(**delays), ctrl)
+    shifted, _ = first_error(linear_params(compare_edges="x0/nat", **delays), ctrl)
+    print(f"compare {plain * 1e12:.1f} ps on refp_n and fb, {shifted * 1e12:.1f} ps on x0 and nat")
+    assert same == pytest.approx(plain, abs=1e-15)
+    assert shifted == pytest.approx(plain + fb_delay - ref_delay, abs=1e-13)
+    with pytest.raises(ModelError):
+        linear_params(compare_edges="x0/fb")
