@@ -19,6 +19,9 @@ import model as model_bench  # noqa: E402  the model bench's script, carried on 
 
 N = 8
 LAST = 30
+# The sequencer's preset leaves the ring between a quarter and one and a quarter pulse steps
+# fast of its target; the direct start takes the middle of that span
+PRESET_LEAD = 0.75
 
 
 def children_cpu():
@@ -53,7 +56,7 @@ def start_state(env, work):
 
 
 def direct_start(env, work):
-    """Band nearest 800 MHz at mid-window, trim for the calibrated K and a preset half a pump pulse fast."""
+    """Band nearest 800 MHz at mid-window, trim for the calibrated K and a preset fast as the sequencer's."""
     middle = (ring.WINDOW[0] + ring.WINDOW[1]) / 2
     target = N * F_REF
     mids, _ = ring.band_curves(env, work, bands=ring.BANDS, controls=(middle,), name="direct_bands")
@@ -67,7 +70,8 @@ def direct_start(env, work):
     trim, k = calibrate.trim_for_gain(gain, step / width / 16)
     # Aim the preset fast by the loop's own loads, so the first compares find the ring early,
     # where the compare is linear; a ring late by more than the window reads a small steady UP
-    preset = calibrate.control_for(target * (1 + k / (2 * N)) * model_bench.LOAD_GUESS, controls, curve[0])
+    preset = calibrate.control_for(target * (1 + PRESET_LEAD * k / N) * model_bench.LOAD_GUESS, controls,
+                                   curve[0])
     log(f"direct start: band {band}, lock ctrl {lock_ctrl:.3f} V, g {gain:.3f} /V, trim {trim}, "
         f"K {k:.3f}, preset {preset:.3f} V")
     start = loopdeck.LoopStart(n=N, band=band, trim=trim, ctrl=preset)

@@ -43,7 +43,7 @@ AFTER_STEP = 40
 
 # pump cycles: (trim, compare error, kind), kind "compare" or a calibration pulse
 PUMP_ERRORS = (300e-12, -300e-12, 150e-12, -150e-12, 0.0)
-SAMPLER_ERRORS = (25e-12, -25e-12, 45e-12, -45e-12, 65e-12, -65e-12, 90e-12, -90e-12)
+SAMPLER_ERRORS = (10e-12, -10e-12, 25e-12, -25e-12, 45e-12, -45e-12, 65e-12, -65e-12, 90e-12, -90e-12)
 # compare error of each trim bit's pair, about 30 mV of ctrl at the nominal unit current
 BIT_ERRORS = {1: 2e-9, 2: 2e-9, 4: 1.2e-9, 8: 0.6e-9}
 # The replica loop brings the pump's 4 pF dummy up from 0 V to the pump node in about five
@@ -553,6 +553,12 @@ def corner_params(env, work):
     return params
 
 
+def first_error(record):
+    """First compare error after the closure of a lock run, or None without one."""
+    after = [error for when, error in record["compare_errors"] if when > record["close_time"]]
+    return after[0] if after else None
+
+
 def state_at_n8(params, work):
     """Band, trim and preset ctrl that the sequencer leaves at N = 8 against the model.
 
@@ -562,13 +568,13 @@ def state_at_n8(params, work):
     record, = lock_runs(params, work, (8,), "lock_n8")
     if not record["locked"]:
         raise MeasurementError("the sequencer did not lock at N = 8 against the model")
-    after = [error for when, error in record["compare_errors"] if when > record["close_time"]]
-    if not after:
+    first = first_error(record)
+    if first is None:
         raise MeasurementError("no compare followed the closure at N = 8")
     band = record["band"]
-    period = (1 / F_REF + after[0] - params.mux_skew) / 8
+    period = (1 / F_REF + first - params.mux_skew) / 8
     return {"band": band, "trim": record["trim"], "ctrl": cosim.ctrl_for(params, band, period),
-            "first_error": after[0], "lock_time": record["lock_time"]}
+            "first_error": first, "lock_time": record["lock_time"]}
 
 
 # bandwidth from the model's response
@@ -621,6 +627,9 @@ def main():
                 f"{record['trim']}, cal_fail {record['cal_fail']}, {record['empty_windows']} empty windows)")
             continue
         values[f"lock_n{record['divide']}_us"] = record["lock_time"] * 1e6
+        first = first_error(record)
+        if first is not None:
+            values[f"first_error_n{record['divide']}_ps"] = first * 1e12
         try:
             width = record_bandwidth(params, record)
         except (FitError, cosim.CosimError) as error:
@@ -638,7 +647,7 @@ def main():
     # trim made at 27 C, run at both ends of the temperature range
     # A failed drift case leaves its rows unprinted, so they fail, and the rows above stand.
     try:
-        values |= drift(env, work, params, corner["window"], records)
+        values |= drift(env, work, params, records)
     except (MeasurementError, ModelError, cosim.CosimError, spice.SimulationError) as error:
         log(f"drift case failed: {error}")
     values["python_cpu_s"] = time.process_time()
@@ -659,22 +668,30 @@ def record_bandwidth(params, record, label=""):
     return width
 
 
-def drift(env, work, params, window, records):
-    """Bandwidth after a trim made at 27 C, with ring and pump measured at -40 and 105 C."""
+def drift(env, work, params, records):
+    """Bandwidth after a trim made at 27 C, with ring and pump measured at -40 and 105 C.
+
+    Every temperature takes its window run and its whole pump run, lock sampler included,
+    from its own runs. The corner's window at another temperature gave the trim's lock runs
+    the wrong loop loads and release.
+    """
     if env["temp"] == TRIM_TEMPERATURE:
         trimmed = [record for record in records if record["divide"] in DRIFT_DIVIDES]
     else:
-        base, corner = measure_params(env, work, TRIM_TEMPERATURE, window=window, tag="trim_",
-                                      divides=DRIFT_DIVIDES)
+        base, corner = measure_params(env, work, TRIM_TEMPERATURE, tag="trim_", divides=DRIFT_DIVIDES)
         _, trimmed = settled_lock_runs(base, corner, DRIFT_DIVIDES, "lock_trim")
+        for record in trimmed:
+            log(f"trim at {TRIM_TEMPERATURE:g} C, N = {record['divide']}: locked {record['locked']}, band "
+                f"{record['band']}, trim {record['trim']}, cal_fail {record['cal_fail']}, "
+                f"{record['empty_windows']} empty windows")
     used = sorted({record["band"] for record in trimmed})
     widths = []
     for temperature in DRIFT_TEMPERATURES:
         if temperature == env["temp"]:
             hot = params
         else:
-            hot, _ = measure_params(env, work, temperature, bands_fine=used, window=window, full=False,
-                                    tag=f"t{temperature:+.0f}_", divides=DRIFT_DIVIDES)
+            hot, _ = measure_params(env, work, temperature, bands_fine=used, tag=f"t{temperature:+.0f}_",
+                                    divides=DRIFT_DIVIDES)
         for record in trimmed:
             label = f"trim at {TRIM_TEMPERATURE:g} C, run at {temperature:g} C, "
             try:

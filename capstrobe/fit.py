@@ -329,10 +329,10 @@ def pump_figures(data, vdd, rises, cycles, ring_period, full=True, warm=3):
     if not full:
         return figures
 
-    # lock sampler flags, read 4 ns after each compare
+    # lock sampler flags, read 4 ns after each compare, the zero-error compares among them
     late, early = [], []
     for index, (code, error, kind) in enumerate(cycles):
-        if kind == "compare" and code == 16 and error != 0.0 and index >= warm:
+        if kind == "compare" and code == 16 and index >= warm:
             late.append((error, levels_at(time, data["late"], [rises[index] + 4e-9])[0] > level))
             early.append((-error, levels_at(time, data["early"], [rises[index] + 4e-9])[0] > level))
     late_threshold = threshold(late, "late")
@@ -354,9 +354,11 @@ def threshold(flags, name):
     """Compare error at which a lock-sampler flag starts, half way between the last clear and first set.
 
     flags holds (error toward the flag, flag raised) pairs; errors away from the flag must
-    never raise it. A flag that never rises gives infinity, one that always rises zero.
+    never raise it. A flag that never rises gives infinity, one that rises at zero error
+    zero. A zero error counts toward the flag, so a flag that is clear there and raised at
+    the smallest error tried gets half that error, not zero.
     """
-    toward = sorted((error, raised) for error, raised in flags if error > 0)
+    toward = sorted((error, raised) for error, raised in flags if error >= 0)
     away = [raised for error, raised in flags if error < 0]
     if not toward:
         raise MeasurementError(f"no error toward the {name} flag was tried")

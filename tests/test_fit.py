@@ -114,6 +114,8 @@ def test_sampler_threshold_between_clear_and_raised():
     assert threshold(flags, "late") == pytest.approx(47.5e-12)
     assert threshold(list(reversed(flags)), "late") == pytest.approx(47.5e-12)
     assert threshold([(25e-12, True), (40e-12, True)], "late") == 0.0
+    assert threshold([(0.0, False), (25e-12, True), (40e-12, True)], "late") == pytest.approx(12.5e-12)
+    assert threshold([(0.0, True), (25e-12, True)], "late") == 0.0
     assert threshold([(25e-12, False), (40e-12, False)], "late") == float("inf")
     with pytest.raises(Exception):
         threshold([(-25e-12, False)], "late")
@@ -207,8 +209,7 @@ def pump_case(slope=60e6, ratio=1.0, threshold_ps=50, cal_gain=0.5, swap=False):
             ctrl[time >= rise + 1.5e-9] += step
             start = rise + max(-error, 0.0)
             dn[(time >= start) & (time < start + 150e-12)] = 1.8
-            if error != 0.0:
-                flags = (int(error > threshold_ps * 1e-12), int(-error > threshold_ps * 1e-12))
+            flags = (int(error > threshold_ps * 1e-12), int(-error > threshold_ps * 1e-12))
         elif kind == "cal_up":
             ctrl[time >= rises[index + 1] + 1.5e-9] += cal_gain * slope * units / 16 * ring
         elif kind == "cal_dn":
@@ -233,6 +234,11 @@ def test_pump_figures_of_a_linear_pump():
     assert figures["reset"] == pytest.approx(150e-12, abs=10e-12)
     assert figures["share_delay"] == pytest.approx(1.5e-9, abs=10e-12)
     assert figures["late"] == pytest.approx(55e-12) and figures["early"] == pytest.approx(55e-12)
+
+    # a sampler that flags the smallest error tried is placed half way to it, not at zero
+    data, rises, cycles, ring = pump_case(threshold_ps=10)
+    figures = pump_figures(data, 1.8, rises, cycles, ring)
+    assert figures["late"] == pytest.approx(12.5e-12) and figures["early"] == pytest.approx(12.5e-12)
     assert figures["calibration"]["cal_up"] == pytest.approx(0.5 * 60e6 / figures["slope"][16], rel=1e-3)
     assert len(figures["charge_errors"]) == 13
 
