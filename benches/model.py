@@ -672,8 +672,7 @@ def drift(env, work, params, records):
     """Bandwidth after a trim made at 27 C, with ring and pump measured at -40 and 105 C.
 
     Every temperature takes its window run and its whole pump run, lock sampler included,
-    from its own runs. The corner's window at another temperature gave the trim's lock runs
-    the wrong loop loads and release.
+    from its own runs.
     """
     if env["temp"] == TRIM_TEMPERATURE:
         trimmed = [record for record in records if record["divide"] in DRIFT_DIVIDES]
