@@ -374,13 +374,14 @@ count and picks the multiple of 16 from the clk_div edges.
    * - 6 TRIM
      - Picks the trim code from 4 to 31 whose K (COUNT × code / 16 / 256) lies nearest 0.23,
        or the TRIM value with trim_override. It then finds the number of preset pulses (0 to
-       15) at that code that brings the second count nearest 256·N.
+       15) at that code that brings the second count nearest 256·N while leaving the ring
+       fast of it by at least a quarter of one pulse's step.
      - 50
    * - 7 PRESET
      - Gives the preset pulses on cal_up (ring slow) or cal_dn (ring fast), each one cycle
-       high and one every two cycles, then waits 3 cycles for the last SHARE. The count is
-       the nearest that leaves the ring fast of its target, because a late ring's windows
-       open with the reference already high. It ends by
+       high and one every two cycles, then waits 3 cycles for the last SHARE. The ring is
+       left a quarter to one and a quarter steps fast of its target, because a late ring's
+       windows open with the reference already high. It ends by
        asserting the select counter reset and setting n to the configured N.
      - 4 with no pulse, 2p + 3 with p pulses
    * - 8 CLOSE

@@ -57,8 +57,10 @@ module capstrobe_trim #(
     // the 0.8 ns late reference that the edge mux takes.
     assign reach = 29'(step) * 29'(FAST_DEN);
     assign aim   = 29'(target) * 29'(FAST_DEN);
+    // A ring already fast by less than the margin takes no pulse, since every pulse down
+    // would leave it slower.
     assign early = speed_up ? (reach >= aim + 29'(best_product) * 29'(FAST_NUM))
-                            : (reach + 29'(best_product) * 29'(FAST_NUM) <= aim);
+                            : (count == '0 || reach + 29'(best_product) * 29'(FAST_NUM) <= aim);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -425,7 +425,8 @@ async def preset_direction(dut, record):
         detail = (f"{len(result['pulses'])} {direction} pulses, ring {100 * result['lead']:+.2f}% fast, "
                   f"step {100 * result['step']:.2f}%, first compare "
                   + ("none" if result["first"] is None else f"{result['first'] * 1e12:+.0f} ps"))
-        record.check(f"preset leaves the ring fast by a quarter step or more ({100 * offset:+.1f}%)",
+        # a fifth, not a quarter, because the pulses' ctrl steps differ a little from the mean
+        record.check(f"preset leaves the ring fast by a fifth of a step or more ({100 * offset:+.1f}%)",
                      direction is not None and result["step"] > 0 and result["lead"] >= 0.2 * result["step"],
                      detail)
         record.check(f"lead under a step and a half ({100 * offset:+.1f}%)",
@@ -433,3 +434,10 @@ async def preset_direction(dut, record):
         record.check(f"first compare finds the ring early ({100 * offset:+.1f}%)",
                      result["first"] is not None and -0.8e-9 < result["first"] < 0, detail)
     record.check("presets run in both directions", set(found) == {"up", "dn"}, f"directions {sorted(map(str, found))}")
+
+    # 6.8% fast puts band 2 3.7% under its target at mid-window, so the gain pulse alone leaves
+    # the ring fast by less than the quarter step, which pulses down could only make slower
+    result = await preset_run(dut, record, 0.068)
+    if result is not None:
+        record.check("a ring fast by under the margin takes no pulse", not result["pulses"] and result["lead"] >= 0,
+                     f"{len(result['pulses'])} pulses, ring {100 * result['lead']:+.2f}% fast")
