@@ -253,7 +253,7 @@ def band_table(env, work, bands_fine, temperature=None, tag="ring", middle_bands
 
 
 def searched_bands(table, work, tag, divides=DIVIDES):
-    """Bands that the sequencer's search picks at each N, run against the mid-window periods.
+    """Band that the sequencer's search picks at each N, run against the mid-window periods.
 
     The search holds ctrl at mid-window, so only those periods bear on it; the rest of
     each curve and the pump are nominal in this run.
@@ -264,7 +264,7 @@ def searched_bands(table, work, tag, divides=DIVIDES):
                 for value in nominal.periods[band]] for band in range(BANDS)]
     records = lock_runs(Params(periods=periods, pump_slope=nominal.pump_slope, source="search").check(), work,
                         divides, tag)
-    return sorted({record["band"] for record in records})
+    return {record["divide"]: record["band"] for record in records}
 
 
 # window runs: closure, injected frames, a missing reference and the close timeout
@@ -424,14 +424,17 @@ def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=T
 # parameters at the corner
 
 
-def measure_params(env, work, temperature=None, bands_fine=None, window=None, full=True, tag="", divides=DIVIDES):
+def measure_params(env, work, temperature=None, bands_fine=None, window=None, full=True, tag="", divides=DIVIDES,
+                   window_band=None):
     """Every model parameter from ngspice runs made now at the bench's corner, or at a temperature.
 
     With bands_fine given, only those bands are measured (the drift runs, whose band is
     already chosen); with window given, its loop-load ratio, skew, release and timeout are
     taken instead of a window run of its own. full=False leaves out the lock sampler and
-    calibration cycles of the pump run. Returns the parameters and the measurements that
-    made them, which extend() takes to add bands.
+    calibration cycles of the pump run. The window run takes window_band, by default the band
+    that the search picks at the largest N, because the loop's loads slow the ring by
+    different ratios in different bands and controls. Returns the parameters and the
+    measurements that made them, which extend() takes to add bands.
     """
     temp = env["temp"] if temperature is None else temperature
     corner = {"env": env, "work": work, "temperature": temperature, "tag": tag, "full": full,
@@ -441,7 +444,10 @@ def measure_params(env, work, temperature=None, bands_fine=None, window=None, fu
     if bands_fine is None:
         log(f"{label}: ring at mid-window, every band")
         table, scale = band_table(env, work, [], temperature, f"{tag}ring_middle")
-        bands_fine = searched_bands(table, work, f"{tag}search", divides)
+        searched = searched_bands(table, work, f"{tag}search", divides)
+        bands_fine = sorted(set(searched.values()))
+        if window_band is None:
+            window_band = searched[max(divides)]
         log(f"{label}: curves of bands {bands_fine}, which the band search picks")
         table |= band_table(env, work, bands_fine, temperature, f"{tag}ring_fine", (), scale, table)[0]
     else:
@@ -462,6 +468,12 @@ def measure_params(env, work, temperature=None, bands_fine=None, window=None, fu
         raise MeasurementError(f"{label}: no band reaches any N times the reference inside the window")
     band, ctrl = locks[max(locks)]
     if window is None:
+        if window_band in bands_fine:
+            try:
+                cosim.ctrl_for(free, window_band, 1 / (max(locks) * F_REF * LOAD_GUESS))
+                band = window_band
+            except cosim.CosimError:
+                log(f"{label}: band {window_band} cannot run the window at N = {max(locks)}, band {band} instead")
         ctrl = cosim.ctrl_for(free, band, 1 / (max(locks) * F_REF * LOAD_GUESS))
         period = free.period(band, ctrl) * LOAD_GUESS
         log(f"{label}: window run, band {band} at {ctrl:.3f} V")
@@ -689,8 +701,9 @@ def drift(env, work, params, records):
         if temperature == env["temp"]:
             hot = params
         else:
+            largest = max(trimmed, key=lambda record: record["divide"])
             hot, _ = measure_params(env, work, temperature, bands_fine=used, tag=f"t{temperature:+.0f}_",
-                                    divides=DRIFT_DIVIDES)
+                                    divides=DRIFT_DIVIDES, window_band=largest["band"])
         for record in trimmed:
             label = f"trim at {TRIM_TEMPERATURE:g} C, run at {temperature:g} C, "
             try:

@@ -303,8 +303,8 @@ Counter reset at the restart edge
    1.0 ns, because the compare starts 8 cycles after the restart. The counter circuit now
    lets its flops go on the first clock fall after the release (Counter reset released on
    the restart edge at ss), so the circuit's span runs from the stopped ring to the restart
-   edge's fall; the model still releases its counter at the ``rst_n`` level
-   (model_counter_release).
+   edge's fall. The model's counter now does the same: it runs from the first x0 fall after
+   ``rst_n`` rises, and stops as soon as ``rst_n`` falls.
 
 Preset toward the fast side
    The preset took the pulse count nearest the frequency error, so it left the ring up to
@@ -315,6 +315,20 @@ Preset toward the fast side
    down, and 15 pulses if none is enough. The logic bench passes its 14 cases with it, and
    in the model at ss (N = 8, band 0, trim 31) the first compare moved from +245 to +17 ps
    (loop bench's model start, ss, schematic fits).
+
+   That count can still leave the ring a hair fast, and the pulses above mid-window move the
+   ring by less than the gain count measured there, so the model's ring at ss still started
+   late. The trim block now asks for a margin of a quarter of one pulse's step: the count is
+   the nearest that reaches the error plus a quarter step when speeding up, or stays under
+   the error less a quarter step when slowing down, so the ring is left a quarter to one and
+   a quarter steps fast. At N = 4 a step is about 5.7% at the calibrated K of 0.23, or about
+   575 ps of compare error, so the widest lead of about 720 ps stays inside the edge mux
+   bench's 0.8 ns late-reference case. The logic bench's new preset_direction case runs the
+   reference 1.5% fast and 3% slow, which gives one down pulse and one up pulse, and checks
+   that both leave the ring fast by more than a fifth of a step (the pulses' own spread
+   taken off the quarter) and by less than a step and a half, and that the first compare
+   after closure finds the ring early. It reads leads of 1.05 and 0.55 steps and first
+   compares of -274 and -155 ps. All 15 cases pass (logic bench).
 
 Pump and bias
 -------------
