@@ -44,6 +44,10 @@ AFTER_STEP = 40
 # pump cycles: (trim, compare error, kind), kind "compare" or a calibration pulse
 PUMP_ERRORS = (300e-12, -300e-12, 150e-12, -150e-12, 0.0)
 SAMPLER_ERRORS = (10e-12, -10e-12, 25e-12, -25e-12, 45e-12, -45e-12, 65e-12, -65e-12, 90e-12, -90e-12)
+# A single compare under 20 ps moves ctrl by less than the cycle-to-cycle scatter of the
+# steps (about 0.3 mV at code 16 at tt), so the 10 ps cycles set the sampler's threshold
+# only; in the table they put a false kink at zero error that the loop settled on.
+TABLE_LEAST = 20e-12
 # compare error of each trim bit's pair, about 30 mV of ctrl at the nominal unit current
 BIT_ERRORS = {1: 2e-9, 2: 2e-9, 4: 1.2e-9, 8: 0.6e-9}
 # The replica loop brings the pump's 4 pF dummy up from 0 V to the pump node in about five
@@ -418,7 +422,7 @@ def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=T
     body += [f"tran 5p {stop:.5e} 0 50p", f"wrdata {data_name(name, 0)} v(ref) v(ctrl) v(up) v(dn) v(late) v(early) v(vcal_mid)"]
     run_deck("\n".join(lines) + "\n" + spice.control("\n".join(body)) + ".end\n", name, work, 1)
     data = spice.read_wrdata(work / data_name(name, 0), ["ref", "ctrl", "up", "dn", "late", "early", "vcal_mid"])
-    return fit.pump_figures(data, vdd, rises[:-1], cycles, ring_period, full, WARM_CYCLES)
+    return fit.pump_figures(data, vdd, rises[:-1], cycles, ring_period, full, WARM_CYCLES, TABLE_LEAST)
 
 
 # parameters at the corner

@@ -258,12 +258,13 @@ def share_instant(time, ctrl, rise, after, quiet=0.8e-9):
     return float(time[span][np.argmax(moved)] - rise)
 
 
-def pump_figures(data, vdd, rises, cycles, ring_period, full=True, warm=3):
+def pump_figures(data, vdd, rises, cycles, ring_period, full=True, warm=3, table_least=0.0):
     """Pump slope per code, down/up ratio, zero-error charge, reset width, SHARE delay, sampler
     thresholds and vcal_mid from the detector and pump run.
 
     cycles lists (trim, compare error, kind) for each reference edge in rises; the first
-    warm cycles are left out.
+    warm cycles are left out. Non-zero errors under table_least set the sampler's
+    thresholds but stay out of the compare-step table.
     """
     time = data["time"]
     steps = cycle_steps(time, data["ctrl"], rises)
@@ -279,7 +280,8 @@ def pump_figures(data, vdd, rises, cycles, ring_period, full=True, warm=3):
         return float(np.mean(found))
 
     # ctrl step against compare error at code 16, and the slopes of its large-error ends
-    table = sorted((key * 1e-15, step(16, key * 1e-15)) for code, key in compares if code == 16)
+    table = sorted((key * 1e-15, step(16, key * 1e-15)) for code, key in compares
+                   if code == 16 and (key == 0 or abs(key) * 1e-15 >= table_least))
     errors = [error for error, _ in table]
     if len(errors) < 5 or min(errors) > -300e-12 or max(errors) < 300e-12:
         raise MeasurementError("the compare steps at code 16 do not span -300 to 300 ps")

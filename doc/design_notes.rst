@@ -659,6 +659,45 @@ Bandwidth over temperature, not met
    Earlier attempts were a flat beta-multiplier current and the threshold reference that the
    pump now has (see the unit current with a temperature coefficient).
 
+Window opening in the model
+   The model opened the window at fb's rise, where the circuit's set gate and latch take a
+   set delay of their own. The window run now reads that delay from fb's rise to sel's rise
+   over its windows (288 ps at ss and 152 ps at ff, model bench's window runs, schematic),
+   and the model's latch raises sel that long after arm and fb are both high. A set cut short
+   by fb falling inside that time still latches, as the keep stack does. A ring later than
+   fb's high half less the set delay now meets a reference already high in the model as in
+   the circuit, and its compare reads fb's fall less the window's opening.
+
+Compare edges
+   The window run also reads refp_n's fall to the injected x0 rise (284 ps at ss, 186 ps at
+   ff) and fb's fall to x0's own rise outside the windows (210 and 169 ps). The model keeps
+   both as parameters. Its detector compares refp_n and fb, as the present PFD does; with
+   ``compare_edges`` set to ``x0/nat`` it compares the injected x0 rise with the natural-edge
+   replica's rise instead, each edge reaching the detector after its own delay. A window that
+   closes while one of those edges is still on its way is decided when the edge arrives.
+
+Window run in another band than the loop's
+   At ss the model bench's window run took the band nearest 800 MHz on the free-running
+   curves (band 1 at 1.045 V), while the sequencer's search, which counts with the loop's
+   loads, picks band 0 and locks near 0.80 V. The window run's load ratio of 1.045 then
+   set every band. In the loop bench the transistor ring at 0.80 V ran free at 1262 ps and
+   1257 ps after the restart, 2.1% slower than the model's 1231 ps, so the model's first
+   compare of -68.5 ps met a transistor ring 289 ps late (loop bench, ss, schematic). The
+   window run now takes the band that the search picks at the largest N.
+
+Lock sampler under its smallest tried error
+   At ff the drift case's lock runs at 27 C never locked, and the run ended in band 8 and
+   trim 16. Those are the values that a restart sets: the sequencer had trimmed and closed,
+   the model's loop settled with a compare error of +10.2 ps at N = 4 and 8, and the lock sampler's fitted thresholds of 0 ps flagged every compare as late,
+   so lock never came and the track state timed out after 1024 cycles, again and again
+   (model bench, ff, 27 C runs, schematic). The pump run at 27 C does include the sampler.
+   Its sampler flagged 25 ps, the smallest error tried, and not the zero-error compares,
+   which the fit left out, so the threshold came out as 0 ps. The fit now counts the
+   zero-error compares as clear, and the run tries 10 ps as well, so the threshold reads
+   17.5 ps there, and both lock runs lock. Every drift temperature now also takes its own
+   window run and its whole pump run; before, the trim at 27 C and the drift temperatures
+   used the corner's window run.
+
 Edge mux
 --------
 

@@ -235,12 +235,19 @@ def test_pump_figures_of_a_linear_pump():
     assert figures["share_delay"] == pytest.approx(1.5e-9, abs=10e-12)
     assert figures["late"] == pytest.approx(55e-12) and figures["early"] == pytest.approx(55e-12)
 
+    assert figures["calibration"]["cal_up"] == pytest.approx(0.5 * 60e6 / figures["slope"][16], rel=1e-3)
+    assert len(figures["charge_errors"]) == 13
+
     # a sampler that flags the smallest error tried is placed half way to it, not at zero
     data, rises, cycles, ring = pump_case(threshold_ps=10)
     figures = pump_figures(data, 1.8, rises, cycles, ring)
     assert figures["late"] == pytest.approx(12.5e-12) and figures["early"] == pytest.approx(12.5e-12)
-    assert figures["calibration"]["cal_up"] == pytest.approx(0.5 * 60e6 / figures["slope"][16], rel=1e-3)
-    assert len(figures["charge_errors"]) == 13
+
+    # errors under the table's least set the thresholds and stay out of the table
+    figures = pump_figures(data, 1.8, rises, cycles, ring, table_least=30e-12)
+    assert len(figures["charge_errors"]) == 11
+    assert min(abs(error) for error in figures["charge_errors"] if error) == pytest.approx(45e-12)
+    assert figures["late"] == pytest.approx(12.5e-12)
 
 
 def test_pump_figures_show_swapped_trim_legs():
