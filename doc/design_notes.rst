@@ -148,6 +148,29 @@ Window opening late in fb's high half at ss
    model's ring runs about 1.1% fast at that control point and the model opens the window
    at fb's rise with no set delay. Both stay open (late_ring_blind, model_window_open).
 
+Blind start at ss, cleared
+   With the quarter-step preset margin and the model's set delay, the model put the first
+   compare at ss at -68.5 ps, yet the transistor ring still started 289 ps late and its first
+   27 windows opened with the reference already high (loop bench, ss, schematic). The ring
+   after the restart ran at 1257 ps against the model's 1231 ps, because the model's load
+   ratio came from a window run in band 1 at 1.045 V while the loop runs band 0 near 0.80 V
+   (Window run in another band than the loop's). With the window run in band 0 the load
+   ratio reads 1.057 instead of 1.045, the sequencer presets ctrl to 0.818 V, and the model
+   puts the first compare at -183.9 ps. The transistor ring then runs at 1232 to 1233 ps,
+   still about 1.2% slower than the model's 1218 ps, but every one of the 100 windows opens
+   before its reference (by 129 to 152 ps over the first six), the compares read -49 to
+   -62 ps and settle to -13.4 ps before the step, and the loop settles to a final error of
+   -12.2 ps with a phase error of 77.9 ps and a spur of -23.8 dBc (loop bench, ss,
+   schematic).
+
+Settling at ss, not met
+   settle_error_pct still has no figure at ss. After the 200 ps step the transistor loop
+   takes 197 ps of it in one cycle, overshoots to +9.8 ps and then settles by about 1 ps a
+   cycle to -12.2 ps, a two-part response that the loop recurrence explains to 87% (90%
+   needed), so the transistor fit fails before the model's is compared (loop bench, ss,
+   schematic). With the blind start the same fit explained 89%. The cause of the fast first
+   cycle is not traced.
+
 Pump slow to recover from a railed pump node
    After the 11 ns DN pulse of the early window the pump node sat at 0 V, and for about
    100 ns each 386 ps UP pulse moved ctrl by about 1 mV instead of about 12 mV. The replica
@@ -697,6 +720,15 @@ Lock sampler under its smallest tried error
    17.5 ps there, and both lock runs lock. Every drift temperature now also takes its own
    window run and its whole pump run; before, the trim at 27 C and the drift temperatures
    used the corner's window run.
+
+Small compares in the compare-step table
+   The 10 ps cycles first went into the compare-step table as well. At tt their steps read
+   -0.14 and +0.32 mV at code 16 around -0.23 mV at zero error, off the slope of the larger
+   errors by about 0.3 mV, which is the scatter of a single cycle's step. The model's loop
+   then settled on that false kink at about 4 ps, and the step responses at N = 6 to 8 fitted
+   the recurrence to 88 to 89% only, so they gave no bandwidth (model bench, tt, schematic).
+   Without the 10 ps points the same parameters fit to 99.9%. The table now leaves out
+   errors under 20 ps other than zero, and those cycles set the sampler's threshold only.
 
 Edge mux
 --------

@@ -47,20 +47,20 @@ named. The last whole `.ci/run` before this state took 5005 s on 8 cores, agains
 | lock_time | ≤ 20 µs | 11.09 µs (10.49 µs at tt, 10.44 µs at ff) | ss | model bench, sequencer RTL against the edge model |
 | bandwidth_min, bandwidth_max | 4 to 10 MHz | 2.79 to 5.37 MHz at ss, unmet; 5.02 to 6.81 MHz at tt, 5.87 to 7.14 MHz at ff | ss | model bench |
 | lock_typical | locked | 1 | tt | loop bench, schematic |
-| lock_corners | locked | 1 at tt, ss and ff (at ss the first 45 windows open with the reference already high) | ss | loop bench, schematic |
-| model_agreement | ≤ 20% | 6.4% at tt, 15.1% at ff, no figure at ss, unmet | ss | loop bench against the model |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 14 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
+| lock_corners | locked | 1 at tt, ss and ff (at ss every window opens before its reference) | ss | loop bench, schematic |
+| model_agreement | ≤ 20% | 6.4% at tt, 15.1% at ff, no figure at ss (the transistor step response fits the recurrence to 87%), unmet | ss | loop bench against the model |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 15 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
 | flow rows | | not built | | flow script |
 | phase_error_stretch | ≤ 10 ps | 17.8 ps at ff, 42.4 ps at tt, 78.1 ps at ss | every | loop bench, schematic |
 | ripple_jitter (stretch) | ≤ 15 ps | not built | tt | ripple bench |
 
 In the loop bench the ring in the loop runs about 4% slower than its free-running curve, because
 the detector, counter and buffer load its nodes. Most of the static phase error is the edge mux's
-skew in the loop: refp_n reaches x0 later than fb does at tt and ff, and earlier at ss. At ss the
-transistor loop starts about 0.35 ns late, later than the window's lead over fb (about 0.3 ns),
-so its first 45 windows open with the reference already high; the compare then reads UP by 35 to
-5 ps and pulls the ring in slowly, and the loop settles once the reference step leaves the ring
-early. The model, which opens the window at fb's rise, put that first compare at +17 ps.
+skew in the loop: refp_n reaches x0 later than fb does at tt and ff, and earlier at ss. The
+preset leaves the ring a quarter to one and a quarter pulse steps fast of its target, and the
+model opens its window after the set delay measured at the corner, so at ss every window of the
+loop bench opens before its reference and the first compares read -49 to -62 ps. The ring in
+the loop still runs about 1.2% slower there than the model that set its preset.
 
 The model bench fits the edge model to its own ngspice runs at each corner, then runs the RTL
 sequencer against it under cocotb. Every N locks at every corner. The bandwidth misses its lower
