@@ -502,13 +502,13 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - loop
    * - Lock time from reset, worst N (us)
      - 10.49
-     - 11.09
-     - 10.44
+     - 11.10
+     - 10.49
      - model
    * - Loop bandwidth after trim over N = 4 to 8 (MHz)
-     - 5.02 to 6.81
-     - 2.79 to 5.37
-     - 5.87 to 7.14
+     - 4.77 to 6.89
+     - 3.28 to 5.05
+     - 5.84 to 7.12
      - model
    * - Output duty cycle over 20 mismatch samples at 400 and 800 MHz (%)
      - 49.7 to 51.0
@@ -532,8 +532,8 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - filter
 
 The static phase error misses its limit at tt and ss, and the spur at ss, mostly from the edge
-mux's skew in the loop. At ss the transistor loop starts with the ring about 0.35 ns late and
-locks after its first 45 windows, and the bandwidth at ss falls under 4 MHz. ``signoff/pending``
+mux's skew in the loop. At ss every window of the transistor loop opens before its reference
+and the loop locks, and the bandwidth at ss falls under 4 MHz. ``signoff/pending``
 lists these with the other open items. Random jitter, the ring's figure of merit and the area
 are not given yet.
 

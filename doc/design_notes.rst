@@ -346,12 +346,21 @@ Preset toward the fast side
    the error less a quarter step when slowing down, so the ring is left a quarter to one and
    a quarter steps fast. At N = 4 a step is about 5.7% at the calibrated K of 0.23, or about
    575 ps of compare error, so the widest lead of about 720 ps stays inside the edge mux
-   bench's 0.8 ns late-reference case. The logic bench's new preset_direction case runs the
+   bench's 0.8 ns late-reference case. Against the fitted model the first compares at N = 4
+   read -597 ps at tt and -160 ps at ff (model bench, schematic). The logic bench's new preset_direction case runs the
    reference 1.5% fast and 3% slow, which gives one down pulse and one up pulse, and checks
    that both leave the ring fast by more than a fifth of a step (the pulses' own spread
    taken off the quarter) and by less than a step and a half, and that the first compare
    after closure finds the ring early. It reads leads of 1.05 and 0.55 steps and first
    compares of -274 and -155 ps. All 15 cases pass (logic bench).
+
+   The first version of the margin had no count for a ring that the gain pulse had already
+   left fast by less than a quarter step, since no count of down pulses leaves it fast
+   enough, and it gave the 15 pulses meant for a ring too slow to reach. In the model at ff
+   (N = 7, band 6) that drove ctrl to 0.33 V and the first compare to +3.9 ns (model bench,
+   ff, schematic). Such a ring now takes no pulse. The case's third run, with the reference
+   6.8% fast, leaves the ring 0.43% fast with no pulse, where the first version gave 15
+   pulses and a ring 30% slow (logic bench).
 
 Pump and bias
 -------------
@@ -681,6 +690,13 @@ Bandwidth over temperature, not met
    and at ss N = 8 at 27 C sets cal_fail in band 0, so those drift cases give no figure.
    Earlier attempts were a flat beta-multiplier current and the threshold reference that the
    pump now has (see the unit current with a temperature coefficient).
+
+   With every temperature measured from its own runs (Lock sampler under its smallest tried
+   error), the tt range is 3.00 to 6.39 MHz, the low end at 105 C and N = 8 (K = 0.169), and
+   ff gives its first figures: 5.63 to 13.14 MHz. The high end is the 27 C trim run at
+   -40 C, where the pump's compare slope at code 16 reads 20.1 mV/ns against 14.5 mV/ns at
+   27 C, so codes 18 and 22 give K = 0.50 and 0.52 (model bench, schematic), the pump
+   coefficient that pump_trim_drift describes.
 
 Window opening in the model
    The model opened the window at fb's rise, where the circuit's set gate and latch take a

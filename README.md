@@ -44,8 +44,8 @@ named. The last whole `.ci/run` before this state took 5005 s on 8 cores, agains
 | duty | 47 to 53% | up to 51.8% over 120 samples | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
 | power | ≤ 12 mW | 4.03 mW | tt | loop bench, schematic |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
-| lock_time | ≤ 20 µs | 11.09 µs (10.49 µs at tt, 10.44 µs at ff) | ss | model bench, sequencer RTL against the edge model |
-| bandwidth_min, bandwidth_max | 4 to 10 MHz | 2.79 to 5.37 MHz at ss, unmet; 5.02 to 6.81 MHz at tt, 5.87 to 7.14 MHz at ff | ss | model bench |
+| lock_time | ≤ 20 µs | 11.10 µs (10.49 µs at tt and at ff) | ss | model bench, sequencer RTL against the edge model |
+| bandwidth_min, bandwidth_max | 4 to 10 MHz | 3.28 to 5.05 MHz at ss, unmet; 4.77 to 6.89 MHz at tt, 5.84 to 7.12 MHz at ff | ss | model bench |
 | lock_typical | locked | 1 | tt | loop bench, schematic |
 | lock_corners | locked | 1 at tt, ss and ff (at ss every window opens before its reference) | ss | loop bench, schematic |
 | model_agreement | ≤ 20% | 6.4% at tt, 15.1% at ff, no figure at ss (the transistor step response fits the recurrence to 87%), unmet | ss | loop bench against the model |
@@ -64,10 +64,10 @@ the loop still runs about 1.2% slower there than the model that set its preset.
 
 The model bench fits the edge model to its own ngspice runs at each corner, then runs the RTL
 sequencer against it under cocotb. Every N locks at every corner. The bandwidth misses its lower
-limit at ss (2.79 MHz at N = 6), where the lock points sit up to 85 mV above the control
-window's middle, where the gain pulse measures the ring, and the ring's gain there is about a
-quarter lower. The bandwidth after a 27 °C trim falls to 1.63 MHz at 105 °C at tt. The causes
-stand in `signoff/pending`.
+limit at ss (3.28 MHz at N = 7), where the trim stops at its top code and the lock point sits
+62 mV above the control window's middle, where the gain pulse measures the ring. With a 27 °C
+trim the bandwidth spans 3.00 to 6.39 MHz from −40 to 105 °C at tt and 5.63 to 13.14 MHz at
+ff. The causes stand in `signoff/pending`.
 
 Block rows of the project's own, from the same runs:
 
