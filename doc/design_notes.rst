@@ -347,7 +347,9 @@ Preset toward the fast side
    a quarter steps fast. At N = 4 a step is about 5.7% at the calibrated K of 0.23, or about
    575 ps of compare error, so the widest lead of about 720 ps stays inside the edge mux
    bench's 0.8 ns late-reference case. Against the fitted model the first compares at N = 4
-   read -597 ps at tt and -160 ps at ff (model bench, schematic). The logic bench's new preset_direction case runs the
+   read -597 ps at tt, -23 ps at ss and -160 ps at ff, and the latest first compare over
+   N = 4 to 8 is +72 ps (N = 7 at ss), far inside fb's high half less the set delay (model
+   bench, schematic). The logic bench's new preset_direction case runs the
    reference 1.5% fast and 3% slow, which gives one down pulse and one up pulse, and checks
    that both leave the ring fast by more than a fifth of a step (the pulses' own spread
    taken off the quarter) and by less than a step and a half, and that the first compare
@@ -692,8 +694,10 @@ Bandwidth over temperature, not met
    pump now has (see the unit current with a temperature coefficient).
 
    With every temperature measured from its own runs (Lock sampler under its smallest tried
-   error), the tt range is 3.00 to 6.39 MHz, the low end at 105 C and N = 8 (K = 0.169), and
-   ff gives its first figures: 5.63 to 13.14 MHz. The high end is the 27 C trim run at
+   error), the tt range is 3.00 to 6.39 MHz, the low end at 105 C and N = 8 (K = 0.169). At
+   ss only N = 4 at 105 C gives a figure, 3.22 MHz: N = 8 sets cal_fail in band 0 at 27 C, and
+   N = 4 at -40 C gives a step response that the recurrence explains to 45%. ff gives its
+   first figures, 5.63 to 13.14 MHz. The high end is the 27 C trim run at
    -40 C, where the pump's compare slope at code 16 reads 20.1 mV/ns against 14.5 mV/ns at
    27 C, so codes 18 and 22 give K = 0.50 and 0.52 (model bench, schematic), the pump
    coefficient that pump_trim_drift describes.
@@ -701,18 +705,19 @@ Bandwidth over temperature, not met
 Window opening in the model
    The model opened the window at fb's rise, where the circuit's set gate and latch take a
    set delay of their own. The window run now reads that delay from fb's rise to sel's rise
-   over its windows (288 ps at ss and 152 ps at ff, model bench's window runs, schematic),
+   over its windows (192 ps at tt, 285 ps at ss and 152 ps at ff, model bench, schematic),
    and the model's latch raises sel that long after arm and fb are both high. A set cut short
    by fb falling inside that time still latches, as the keep stack does. A ring later than
    fb's high half less the set delay now meets a reference already high in the model as in
    the circuit, and its compare reads fb's fall less the window's opening.
 
 Compare edges
-   The window run also reads refp_n's fall to the injected x0 rise (284 ps at ss, 186 ps at
-   ff) and fb's fall to x0's own rise outside the windows (210 and 169 ps). The model keeps
-   both as parameters. Its detector compares refp_n and fb, as the present PFD does; with
-   ``compare_edges`` set to ``x0/nat`` it compares the injected x0 rise with the natural-edge
-   replica's rise instead, each edge reaching the detector after its own delay. A window that
+   The window run also reads refp_n's fall to the injected x0 rise (227, 281 and 186 ps at
+   tt, ss and ff) and fb's fall to x0's own rise outside the windows (193, 221 and 169 ps).
+   The model keeps both as parameters. Its detector compares refp_n and fb, as the present
+   PFD does. With ``compare_edges`` set to ``x0/nat`` it compares the injected x0 rise with
+   the natural-edge replica's rise instead, each edge reaching the detector after its own
+   delay, so the compare error becomes the injected rise less the replica's. A window that
    closes while one of those edges is still on its way is decided when the edge arrives.
 
 Window run in another band than the loop's

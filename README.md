@@ -66,8 +66,8 @@ The model bench fits the edge model to its own ngspice runs at each corner, then
 sequencer against it under cocotb. Every N locks at every corner. The bandwidth misses its lower
 limit at ss (3.28 MHz at N = 7), where the trim stops at its top code and the lock point sits
 62 mV above the control window's middle, where the gain pulse measures the ring. With a 27 °C
-trim the bandwidth spans 3.00 to 6.39 MHz from −40 to 105 °C at tt and 5.63 to 13.14 MHz at
-ff. The causes stand in `signoff/pending`.
+trim the bandwidth spans 3.00 to 6.39 MHz from −40 to 105 °C at tt, 5.63 to 13.14 MHz at ff,
+and 3.22 MHz in the one ss case that gives a figure. The causes stand in `signoff/pending`.
 
 Block rows of the project's own, from the same runs:
 
