@@ -115,7 +115,7 @@ Window opening late in fb's high half at ss
    after x0, sel followed 0.40 ns later and fb fell 0.19 ns after that, so the reference,
    already high, was injected as the window opened. refp_n fell 0.23 ns after sel, 38 ps
    after fb, the blind compare read DN, and each such compare slowed the ring further until
-   windows ran empty (late_ring_blind). Three sizings of the set path were run:
+   windows ran empty. Three sizings of the set path were run:
 
    * set gate (arm, closing and fb nfets) and the latch pull-up both doubled: sel rose
      0.30 ns after fb, 0.31 ns ahead of fb's fall, the blind compare read UP by 78 ps and
@@ -146,7 +146,8 @@ Window opening late in fb's high half at ss
    early after the preset (Preset toward the fast side), but in the loop bench at ss the
    model's first compare of +17 ps met a transistor ring about 0.35 ns late, because the
    model's ring runs about 1.1% fast at that control point and the model opens the window
-   at fb's rise with no set delay. Both stay open (late_ring_blind, model_window_open).
+   at fb's rise with no set delay. The preset margin and the model's set delay and window
+   band later cleared the blind start (Blind start at ss, cleared).
 
 Blind start at ss, cleared
    With the quarter-step preset margin and the model's set delay, the model put the first

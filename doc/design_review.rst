@@ -279,4 +279,4 @@ clean-clone run of this milestone, where the ss loop did not lock.
      - The window opened 0.19 ns before fb fell at ss, so a ring 0.2 ns late met a reference already high, and the blind compare read DN and pushed it later.
      - blocker
      - The window's set path is faster (lead about 0.3 ns) and its keep stack stronger, so a blind compare reads UP; the preset leaves the ring early.
-     - Loop bench at ss (``lock_corners``); the blind start itself stays open (``late_ring_blind``, ``model_window_open``).
+     - Loop bench at ss (``lock_corners``); the blind start was cleared later by a preset margin of a quarter step, the model's measured set delay and its window run in the loop's band; the model's ring still runs 1.2% fast at the ss preset (``model_window_open``).

@@ -52,9 +52,9 @@ module capstrobe_trim #(
     // FAST_DEN of a step when speeding up, the error less that much when slowing down. The
     // reference gate is level-sensitive, so a ring left late by more than the window's lead
     // over fb (about 0.3 ns at ss) meets a reference already high and its compare reads only
-    // tens of ps, while a ring left early is compared in full. The margin covers the gain
-    // error of the pulses above mid-window; at N = 4 a whole step and the margin stay inside
-    // the 0.8 ns late reference that the edge mux takes.
+    // tens of ps, while a ring left early is compared in full. The margin is for the pulses'
+    // gain, which falls above mid-window where the count measured it; at N = 4 a whole step
+    // and the margin stay inside the 0.8 ns late reference that the edge mux takes.
     assign reach = 29'(step) * 29'(FAST_DEN);
     assign aim   = 29'(target) * 29'(FAST_DEN);
     // A ring already fast by less than the margin takes no pulse, since every pulse down
