@@ -43,7 +43,11 @@ AFTER_STEP = 40
 
 # pump cycles: (trim, compare error, kind), kind "compare" or a calibration pulse
 PUMP_ERRORS = (300e-12, -300e-12, 150e-12, -150e-12, 0.0)
-SAMPLER_ERRORS = (25e-12, -25e-12, 45e-12, -45e-12, 65e-12, -65e-12, 90e-12, -90e-12)
+SAMPLER_ERRORS = (10e-12, -10e-12, 25e-12, -25e-12, 45e-12, -45e-12, 65e-12, -65e-12, 90e-12, -90e-12)
+# A single compare under 20 ps moves ctrl by less than the cycle-to-cycle scatter of the
+# steps (about 0.3 mV at code 16 at tt), so the 10 ps cycles set the sampler's threshold
+# only; in the table they put a false kink at zero error that the loop settled on.
+TABLE_LEAST = 20e-12
 # compare error of each trim bit's pair, about 30 mV of ctrl at the nominal unit current
 BIT_ERRORS = {1: 2e-9, 2: 2e-9, 4: 1.2e-9, 8: 0.6e-9}
 # The replica loop brings the pump's 4 pF dummy up from 0 V to the pump node in about five
@@ -253,7 +257,7 @@ def band_table(env, work, bands_fine, temperature=None, tag="ring", middle_bands
 
 
 def searched_bands(table, work, tag, divides=DIVIDES):
-    """Bands that the sequencer's search picks at each N, run against the mid-window periods.
+    """Band that the sequencer's search picks at each N, run against the mid-window periods.
 
     The search holds ctrl at mid-window, so only those periods bear on it; the rest of
     each curve and the pump are nominal in this run.
@@ -264,7 +268,7 @@ def searched_bands(table, work, tag, divides=DIVIDES):
                 for value in nominal.periods[band]] for band in range(BANDS)]
     records = lock_runs(Params(periods=periods, pump_slope=nominal.pump_slope, source="search").check(), work,
                         divides, tag)
-    return sorted({record["band"] for record in records})
+    return {record["divide"]: record["band"] for record in records}
 
 
 # window runs: closure, injected frames, a missing reference and the close timeout
@@ -418,20 +422,23 @@ def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=T
     body += [f"tran 5p {stop:.5e} 0 50p", f"wrdata {data_name(name, 0)} v(ref) v(ctrl) v(up) v(dn) v(late) v(early) v(vcal_mid)"]
     run_deck("\n".join(lines) + "\n" + spice.control("\n".join(body)) + ".end\n", name, work, 1)
     data = spice.read_wrdata(work / data_name(name, 0), ["ref", "ctrl", "up", "dn", "late", "early", "vcal_mid"])
-    return fit.pump_figures(data, vdd, rises[:-1], cycles, ring_period, full, WARM_CYCLES)
+    return fit.pump_figures(data, vdd, rises[:-1], cycles, ring_period, full, WARM_CYCLES, TABLE_LEAST)
 
 
 # parameters at the corner
 
 
-def measure_params(env, work, temperature=None, bands_fine=None, window=None, full=True, tag="", divides=DIVIDES):
+def measure_params(env, work, temperature=None, bands_fine=None, window=None, full=True, tag="", divides=DIVIDES,
+                   window_band=None):
     """Every model parameter from ngspice runs made now at the bench's corner, or at a temperature.
 
     With bands_fine given, only those bands are measured (the drift runs, whose band is
     already chosen); with window given, its loop-load ratio, skew, release and timeout are
     taken instead of a window run of its own. full=False leaves out the lock sampler and
-    calibration cycles of the pump run. Returns the parameters and the measurements that
-    made them, which extend() takes to add bands.
+    calibration cycles of the pump run. The window run takes window_band, by default the band
+    that the search picks at the largest N, because the loop's loads slow the ring by
+    different ratios in different bands and controls. Returns the parameters and the
+    measurements that made them, which extend() takes to add bands.
     """
     temp = env["temp"] if temperature is None else temperature
     corner = {"env": env, "work": work, "temperature": temperature, "tag": tag, "full": full,
@@ -441,7 +448,10 @@ def measure_params(env, work, temperature=None, bands_fine=None, window=None, fu
     if bands_fine is None:
         log(f"{label}: ring at mid-window, every band")
         table, scale = band_table(env, work, [], temperature, f"{tag}ring_middle")
-        bands_fine = searched_bands(table, work, f"{tag}search", divides)
+        searched = searched_bands(table, work, f"{tag}search", divides)
+        bands_fine = sorted(set(searched.values()))
+        if window_band is None:
+            window_band = searched[max(divides)]
         log(f"{label}: curves of bands {bands_fine}, which the band search picks")
         table |= band_table(env, work, bands_fine, temperature, f"{tag}ring_fine", (), scale, table)[0]
     else:
@@ -462,6 +472,12 @@ def measure_params(env, work, temperature=None, bands_fine=None, window=None, fu
         raise MeasurementError(f"{label}: no band reaches any N times the reference inside the window")
     band, ctrl = locks[max(locks)]
     if window is None:
+        if window_band in bands_fine:
+            try:
+                cosim.ctrl_for(free, window_band, 1 / (max(locks) * F_REF * LOAD_GUESS))
+                band = window_band
+            except cosim.CosimError:
+                log(f"{label}: band {window_band} cannot run the window at N = {max(locks)}, band {band} instead")
         ctrl = cosim.ctrl_for(free, band, 1 / (max(locks) * F_REF * LOAD_GUESS))
         period = free.period(band, ctrl) * LOAD_GUESS
         log(f"{label}: window run, band {band} at {ctrl:.3f} V")
@@ -473,6 +489,8 @@ def measure_params(env, work, temperature=None, bands_fine=None, window=None, fu
     corner |= {"window": window, "pump": pump}
 
     figures = {"load_ratio": window["load"], "skew_ps": window["skew"] * 1e12, "release_ns": window["release"] * 1e9,
+               "set_delay_ps": window["set_delay"] * 1e12, "ref_x0_ps": window["ref_x0_delay"] * 1e12,
+               "fb_x0_ps": window["fb_x0_delay"] * 1e12,
                "close_timeout_ns": window["timeout"] * 1e9, "share_delay_ns": pump["share_delay"] * 1e9,
                "pfd_reset_ps": pump["reset"] * 1e12, "overlap_ps": pump["overlap"] * 1e12,
                "dn_ratio": pump["dn_ratio"], "slope_16_mv_per_ns": pump["slope"][16] * 1e-6,
@@ -495,6 +513,8 @@ def assemble(corner):
                   dn_ratio=pump["dn_ratio"], pump_overlap=pump["overlap"], charge_errors=pump["charge_errors"],
                   charge_steps=pump["charge_steps"], cp_fraction=0.25,
                   pfd_reset=pump["reset"], share_delay=pump["share_delay"], release_delay=window["release"],
+                  set_delay=window["set_delay"], ref_x0_delay=window["ref_x0_delay"],
+                  fb_x0_delay=window["fb_x0_delay"],
                   close_timeout=window["timeout"], vcal_mid=pump["vcal_mid"], vdd=corner["env"]["vdd"],
                   temp=corner["temp"], source=f"ngspice runs of the model bench, {corner['label']}")
     if corner["full"]:
@@ -549,6 +569,12 @@ def corner_params(env, work):
     return params
 
 
+def first_error(record):
+    """First compare error after the closure of a lock run, or None without one."""
+    after = [error for when, error in record["compare_errors"] if when > record["close_time"]]
+    return after[0] if after else None
+
+
 def state_at_n8(params, work):
     """Band, trim and preset ctrl that the sequencer leaves at N = 8 against the model.
 
@@ -558,13 +584,13 @@ def state_at_n8(params, work):
     record, = lock_runs(params, work, (8,), "lock_n8")
     if not record["locked"]:
         raise MeasurementError("the sequencer did not lock at N = 8 against the model")
-    after = [error for when, error in record["compare_errors"] if when > record["close_time"]]
-    if not after:
+    first = first_error(record)
+    if first is None:
         raise MeasurementError("no compare followed the closure at N = 8")
     band = record["band"]
-    period = (1 / F_REF + after[0] - params.mux_skew) / 8
+    period = (1 / F_REF + first - params.mux_skew) / 8
     return {"band": band, "trim": record["trim"], "ctrl": cosim.ctrl_for(params, band, period),
-            "first_error": after[0], "lock_time": record["lock_time"]}
+            "first_error": first, "lock_time": record["lock_time"]}
 
 
 # bandwidth from the model's response
@@ -617,6 +643,9 @@ def main():
                 f"{record['trim']}, cal_fail {record['cal_fail']}, {record['empty_windows']} empty windows)")
             continue
         values[f"lock_n{record['divide']}_us"] = record["lock_time"] * 1e6
+        first = first_error(record)
+        if first is not None:
+            values[f"first_error_n{record['divide']}_ps"] = first * 1e12
         try:
             width = record_bandwidth(params, record)
         except (FitError, cosim.CosimError) as error:
@@ -634,7 +663,7 @@ def main():
     # trim made at 27 C, run at both ends of the temperature range
     # A failed drift case leaves its rows unprinted, so they fail, and the rows above stand.
     try:
-        values |= drift(env, work, params, corner["window"], records)
+        values |= drift(env, work, params, records)
     except (MeasurementError, ModelError, cosim.CosimError, spice.SimulationError) as error:
         log(f"drift case failed: {error}")
     values["python_cpu_s"] = time.process_time()
@@ -655,22 +684,30 @@ def record_bandwidth(params, record, label=""):
     return width
 
 
-def drift(env, work, params, window, records):
-    """Bandwidth after a trim made at 27 C, with ring and pump measured at -40 and 105 C."""
+def drift(env, work, params, records):
+    """Bandwidth after a trim made at 27 C, with ring and pump measured at -40 and 105 C.
+
+    Every temperature takes its window run and its whole pump run, lock sampler included,
+    from its own runs.
+    """
     if env["temp"] == TRIM_TEMPERATURE:
         trimmed = [record for record in records if record["divide"] in DRIFT_DIVIDES]
     else:
-        base, corner = measure_params(env, work, TRIM_TEMPERATURE, window=window, tag="trim_",
-                                      divides=DRIFT_DIVIDES)
+        base, corner = measure_params(env, work, TRIM_TEMPERATURE, tag="trim_", divides=DRIFT_DIVIDES)
         _, trimmed = settled_lock_runs(base, corner, DRIFT_DIVIDES, "lock_trim")
+        for record in trimmed:
+            log(f"trim at {TRIM_TEMPERATURE:g} C, N = {record['divide']}: locked {record['locked']}, band "
+                f"{record['band']}, trim {record['trim']}, cal_fail {record['cal_fail']}, "
+                f"{record['empty_windows']} empty windows")
     used = sorted({record["band"] for record in trimmed})
     widths = []
     for temperature in DRIFT_TEMPERATURES:
         if temperature == env["temp"]:
             hot = params
         else:
-            hot, _ = measure_params(env, work, temperature, bands_fine=used, window=window, full=False,
-                                    tag=f"t{temperature:+.0f}_", divides=DRIFT_DIVIDES)
+            largest = max(trimmed, key=lambda record: record["divide"])
+            hot, _ = measure_params(env, work, temperature, bands_fine=used, tag=f"t{temperature:+.0f}_",
+                                    divides=DRIFT_DIVIDES, window_band=largest["band"])
         for record in trimmed:
             label = f"trim at {TRIM_TEMPERATURE:g} C, run at {temperature:g} C, "
             try:

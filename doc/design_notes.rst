@@ -115,7 +115,7 @@ Window opening late in fb's high half at ss
    after x0, sel followed 0.40 ns later and fb fell 0.19 ns after that, so the reference,
    already high, was injected as the window opened. refp_n fell 0.23 ns after sel, 38 ps
    after fb, the blind compare read DN, and each such compare slowed the ring further until
-   windows ran empty (late_ring_blind). Three sizings of the set path were run:
+   windows ran empty. Three sizings of the set path were run:
 
    * set gate (arm, closing and fb nfets) and the latch pull-up both doubled: sel rose
      0.30 ns after fb, 0.31 ns ahead of fb's fall, the blind compare read UP by 78 ps and
@@ -146,7 +146,31 @@ Window opening late in fb's high half at ss
    early after the preset (Preset toward the fast side), but in the loop bench at ss the
    model's first compare of +17 ps met a transistor ring about 0.35 ns late, because the
    model's ring runs about 1.1% fast at that control point and the model opens the window
-   at fb's rise with no set delay. Both stay open (late_ring_blind, model_window_open).
+   at fb's rise with no set delay. The preset margin and the model's set delay and window
+   band later cleared the blind start (Blind start at ss, cleared).
+
+Blind start at ss, cleared
+   With the quarter-step preset margin and the model's set delay, the model put the first
+   compare at ss at -68.5 ps, yet the transistor ring still started 289 ps late and its first
+   27 windows opened with the reference already high (loop bench, ss, schematic). The ring
+   after the restart ran at 1257 ps against the model's 1231 ps, because the model's load
+   ratio came from a window run in band 1 at 1.045 V while the loop runs band 0 near 0.80 V
+   (Window run in another band than the loop's). With the window run in band 0 the load
+   ratio reads 1.057 instead of 1.045, the sequencer presets ctrl to 0.818 V, and the model
+   puts the first compare at -183.9 ps. The transistor ring then runs at 1232 to 1233 ps,
+   still about 1.2% slower than the model's 1218 ps, but every one of the 100 windows opens
+   before its reference (by 129 to 152 ps over the first six), the compares read -49 to
+   -62 ps and settle to -13.4 ps before the step, and the loop settles to a final error of
+   -12.2 ps with a phase error of 77.9 ps and a spur of -23.8 dBc (loop bench, ss,
+   schematic).
+
+Settling at ss, not met
+   settle_error_pct still has no figure at ss. After the 200 ps step the transistor loop
+   takes 197 ps of it in one cycle, overshoots to +9.8 ps and then settles by about 1 ps a
+   cycle to -12.2 ps, a two-part response that the loop recurrence explains to 87% (90%
+   needed), so the transistor fit fails before the model's is compared (loop bench, ss,
+   schematic). With the blind start the same fit explained 89%. The cause of the fast first
+   cycle is not traced.
 
 Pump slow to recover from a railed pump node
    After the 11 ns DN pulse of the early window the pump node sat at 0 V, and for about
@@ -303,8 +327,8 @@ Counter reset at the restart edge
    1.0 ns, because the compare starts 8 cycles after the restart. The counter circuit now
    lets its flops go on the first clock fall after the release (Counter reset released on
    the restart edge at ss), so the circuit's span runs from the stopped ring to the restart
-   edge's fall; the model still releases its counter at the ``rst_n`` level
-   (model_counter_release).
+   edge's fall. The model's counter now does the same: it runs from the first x0 fall after
+   ``rst_n`` rises, and stops as soon as ``rst_n`` falls.
 
 Preset toward the fast side
    The preset took the pulse count nearest the frequency error, so it left the ring up to
@@ -315,6 +339,31 @@ Preset toward the fast side
    down, and 15 pulses if none is enough. The logic bench passes its 14 cases with it, and
    in the model at ss (N = 8, band 0, trim 31) the first compare moved from +245 to +17 ps
    (loop bench's model start, ss, schematic fits).
+
+   That count can still leave the ring a hair fast, and the pulses above mid-window move the
+   ring by less than the gain count measured there, so the model's ring at ss still started
+   late. The trim block now asks for a margin of a quarter of one pulse's step: the count is
+   the nearest that reaches the error plus a quarter step when speeding up, or stays under
+   the error less a quarter step when slowing down, so the ring is left a quarter to one and
+   a quarter steps fast. At N = 4 a step is about 5.7% at the calibrated K of 0.23, or about
+   575 ps of compare error, so the widest lead of about 720 ps stays inside the edge mux
+   bench's 0.8 ns late-reference case. Against the fitted model the first compares at N = 4
+   read -597 ps at tt, -23 ps at ss and -160 ps at ff, and the latest first compare over
+   N = 4 to 8 is +72 ps (N = 7 at ss), far inside fb's high half less the set delay (model
+   bench, schematic). The logic bench's new preset_direction case runs the
+   reference 1.5% fast and 3% slow, which gives one down pulse and one up pulse, and checks
+   that both leave the ring fast by more than a fifth of a step (the pulses' own spread
+   taken off the quarter) and by less than a step and a half, and that the first compare
+   after closure finds the ring early. It reads leads of 1.05 and 0.55 steps and first
+   compares of -274 and -155 ps. All 15 cases pass (logic bench).
+
+   The first version of the margin had no count for a ring that the gain pulse had already
+   left fast by less than a quarter step, since no count of down pulses leaves it fast
+   enough, and it gave the 15 pulses meant for a ring too slow to reach. In the model at ff
+   (N = 7, band 6) that drove ctrl to 0.33 V and the first compare to +3.9 ns (model bench,
+   ff, schematic). Such a ring now takes no pulse. The case's third run, with the reference
+   6.8% fast, leaves the ring 0.43% fast with no pulse, where the first version gave 15
+   pulses and a ring 30% slow (logic bench).
 
 Pump and bias
 -------------
@@ -644,6 +693,64 @@ Bandwidth over temperature, not met
    and at ss N = 8 at 27 C sets cal_fail in band 0, so those drift cases give no figure.
    Earlier attempts were a flat beta-multiplier current and the threshold reference that the
    pump now has (see the unit current with a temperature coefficient).
+
+   With every temperature measured from its own runs (Lock sampler under its smallest tried
+   error), the tt range is 3.00 to 6.39 MHz, the low end at 105 C and N = 8 (K = 0.169). At
+   ss only N = 4 at 105 C gives a figure, 3.22 MHz: N = 8 sets cal_fail in band 0 at 27 C, and
+   N = 4 at -40 C gives a step response that the recurrence explains to 45%. ff gives its
+   first figures, 5.63 to 13.14 MHz. The high end is the 27 C trim run at
+   -40 C, where the pump's compare slope at code 16 reads 20.1 mV/ns against 14.5 mV/ns at
+   27 C, so codes 18 and 22 give K = 0.50 and 0.52 (model bench, schematic), the pump
+   coefficient that pump_trim_drift describes.
+
+Window opening in the model
+   The model opened the window at fb's rise, where the circuit's set gate and latch take a
+   set delay of their own. The window run now reads that delay from fb's rise to sel's rise
+   over its windows (192 ps at tt, 285 ps at ss and 152 ps at ff, model bench, schematic),
+   and the model's latch raises sel that long after arm and fb are both high. A set cut short
+   by fb falling inside that time still latches, as the keep stack does. A ring later than
+   fb's high half less the set delay now meets a reference already high in the model as in
+   the circuit, and its compare reads fb's fall less the window's opening.
+
+Compare edges
+   The window run also reads refp_n's fall to the injected x0 rise (227, 281 and 186 ps at
+   tt, ss and ff) and fb's fall to x0's own rise outside the windows (193, 221 and 169 ps).
+   The model keeps both as parameters. Its detector compares refp_n and fb, as the present
+   PFD does. With ``compare_edges`` set to ``x0/nat`` it compares the injected x0 rise with
+   the natural-edge replica's rise instead, each edge reaching the detector after its own
+   delay, so the compare error becomes the injected rise less the replica's. A window that
+   closes while one of those edges is still on its way is decided when the edge arrives.
+
+Window run in another band than the loop's
+   At ss the model bench's window run took the band nearest 800 MHz on the free-running
+   curves (band 1 at 1.045 V), while the sequencer's search, which counts with the loop's
+   loads, picks band 0 and locks near 0.80 V. The window run's load ratio of 1.045 then
+   set every band. In the loop bench the transistor ring at 0.80 V ran free at 1262 ps and
+   1257 ps after the restart, 2.1% slower than the model's 1231 ps, so the model's first
+   compare of -68.5 ps met a transistor ring 289 ps late (loop bench, ss, schematic). The
+   window run now takes the band that the search picks at the largest N.
+
+Lock sampler under its smallest tried error
+   At ff the drift case's lock runs at 27 C never locked, and the run ended in band 8 and
+   trim 16. Those are the values that a restart sets: the sequencer had trimmed and closed,
+   the model's loop settled with a compare error of +10.2 ps at N = 4 and 8, and the lock sampler's fitted thresholds of 0 ps flagged every compare as late,
+   so lock never came and the track state timed out after 1024 cycles, again and again
+   (model bench, ff, 27 C runs, schematic). The pump run at 27 C does include the sampler.
+   Its sampler flagged 25 ps, the smallest error tried, and not the zero-error compares,
+   which the fit left out, so the threshold came out as 0 ps. The fit now counts the
+   zero-error compares as clear, and the run tries 10 ps as well, so the threshold reads
+   17.5 ps there, and both lock runs lock. Every drift temperature now also takes its own
+   window run and its whole pump run; before, the trim at 27 C and the drift temperatures
+   used the corner's window run.
+
+Small compares in the compare-step table
+   The 10 ps cycles first went into the compare-step table as well. At tt their steps read
+   -0.14 and +0.32 mV at code 16 around -0.23 mV at zero error, off the slope of the larger
+   errors by about 0.3 mV, which is the scatter of a single cycle's step. The model's loop
+   then settled on that false kink at about 4 ps, and the step responses at N = 6 to 8 fitted
+   the recurrence to 88 to 89% only, so they gave no bandwidth (model bench, tt, schematic).
+   Without the 10 ps points the same parameters fit to 99.9%. The table now leaves out
+   errors under 20 ps other than zero, and those cycles set the sampler's threshold only.
 
 Edge mux
 --------
