@@ -74,7 +74,7 @@ vctrl ctrl_source 0 {ctrl:.6f}
 rctrl ctrl_source ctrl 10
 cctrl ctrl 0 0.6p
 
-xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd_ring 0 ring
+xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd_ring 0 ring
 xbuffer x2 out vdd_buffer 0 clock_buffer
 
 * clock tree and the ring's other next stages

@@ -23,11 +23,11 @@ CASES = (
     ("800_late", 8, -0.8e-9),
 )
 
-# Lock cases at the 800 MHz point, with refp_n falling this long before fb as the loop holds it
-LOCK_LEADS = (0.0, 30e-12)
-LOCK_TOLERANCE = 5e-12
-LOCK_TRIES = 4
-GATE_GUESS = 0.15e-9
+# Lock case at the 800 MHz point, the injected x0 rise placed on nat's as the loop holds it
+LOCK_TOLERANCE = 2e-12
+LOCK_TRIES = 5
+# reference source to injected x0 rise, less fb fall to nat rise
+ADVANCE_GUESS = 0.2e-9
 
 # Reference cycles judged with injection, then with the reference stopped
 INJECTED_CYCLES = 4
@@ -60,7 +60,10 @@ TOP_CONTROL = 1.25
 LOAD_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 LOAD_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 DETECTOR_P = "sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58"
-PROBES = ["x0", "x4", "sel", "refp_n", "ref"]
+# detector input stage and calibration clock gates, the same on x0 and nat
+INPUT_N = "sky130_fd_pr__nfet_01v8 w=3.18 l=0.15 ad=0.92 as=0.92 pd=6.94 ps=6.94"
+INPUT_P = "sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 ad=1.19 as=1.19 pd=8.78 ps=8.78"
+PROBES = ["x0", "x4", "sel", "refp_n", "ref", "nat"]
 
 
 def counter_line(env):
@@ -130,7 +133,7 @@ def circuit(env, n, band, reference, win_rst=None, close=None, rst_n=None, count
         f"vrst rst_source 0 {rst_n}",
         "rrst rst_source rst_n 1k",
         "",
-        "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd 0 ring",
+        "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd 0 ring",
     ]
     if counter:
         lines.append(counter_line(env))
@@ -141,11 +144,14 @@ def circuit(env, n, band, reference, win_rst=None, close=None, rst_n=None, count
                   "rarm arm_source arm 1k"]
     lines += [
         "",
-        "* next stages: clock buffer on x2, detector on x4, refp_n and sel",
+        "* next stages: clock buffer on x2, detector on x0, nat, refp_n and sel",
         f"xload_n_x2 load_x2 x2 0 0 {LOAD_N}",
         f"xload_p_x2 load_x2 x2 vdd_load vdd_load {LOAD_P}",
     ]
-    for node in ("x4", "refp_n", "sel"):
+    for node in ("x0", "nat"):
+        lines.append(f"xinput_n_{node} input_{node} {node} 0 0 {INPUT_N}")
+        lines.append(f"xinput_p_{node} input_{node} {node} vdd_load vdd_load {INPUT_P}")
+    for node in ("refp_n", "sel"):
         lines.append(f"xload_n_{node} load_{node} {node} 0 0 {LOAD_N}")
         lines.append(f"xload_p_{node} load_{node} {node} vdd_load vdd_load {DETECTOR_P}")
     lines += ["", "* kick the ring off its metastable point", f".ic v(x1)=0 {start_ic}".rstrip(), ""]
@@ -273,7 +279,7 @@ def start_run(env, name, n, band, control, free_period):
     stop = COUNTER_RELEASE + (10 + (8 if n % 8 == 0 else n)) * free_period
     workdir = env["dir"] / name
     spice.run(case_deck(env, n, band, control, free_period, "dc 0", stop), f"edgemux_{name}_start", workdir)
-    wave = spice.read_wrdata(workdir / "case.txt", ["x0", "x4", "sel", "refp_n", "ref"])
+    wave = spice.read_wrdata(workdir / "case.txt", PROBES)
     time = wave["time"]
     sel_rises = crossings(time, wave["sel"], vdd / 2, "rising")
     fb_falls = crossings(time, wave["x4"], vdd / 2, "falling")
@@ -324,6 +330,7 @@ def judge_case(path, vdd, n, free_period, first_edge, stopped, stop, reference_p
     time = wave["time"]
     middle = vdd / 2
     x0_rises = crossings(time, wave["x0"], middle, "rising")
+    nat_rises = crossings(time, wave["nat"], middle, "rising")
     fb_falls = crossings(time, wave["x4"], middle, "falling")
     fb_rises = crossings(time, wave["x4"], middle, "rising")
     refp_falls = crossings(time, wave["refp_n"], middle, "falling")
@@ -352,7 +359,7 @@ def judge_case(path, vdd, n, free_period, first_edge, stopped, stop, reference_p
     period = REFERENCE_PERIOD / n
     runt_count, shortest = edgemux.runts(time, wave["x0"], vdd, period, start=judged_from)
 
-    # rising x0 delay from refp_n (injected) and from fb (free cycles)
+    # rising x0 delay from refp_n (injected) and from fb (free cycles), and nat against x0
     judged_falls = refp_falls[(refp_falls >= judged_from) & (refp_falls <= stopped)]
     from_refp = edgemux.edge_delays(judged_falls, x0_rises, latest)
     inside = np.zeros(fb_falls.size, dtype=bool)
@@ -363,6 +370,11 @@ def judge_case(path, vdd, n, free_period, first_edge, stopped, stop, reference_p
     if from_refp.size == 0 or from_fb.size == 0:
         raise MeasurementError("no edges to time the mux paths")
     skew = float(np.median(from_refp) - np.median(from_fb))
+    replica = edgemux.replica_errors(free_falls, x0_rises, nat_rises, latest)
+    if replica.size < 3:
+        raise MeasurementError(f"{replica.size} free cycles with x0 and nat rises, 3 or more expected")
+    window_falls = fb_falls[inside & (fb_falls >= judged_from) & (fb_falls <= stopped)]
+    zero = edgemux.zero_skews(window_falls, nat_rises, float(np.median(from_fb)), latest)
 
     # refp_n back high ahead of the ring's next fb rise
     leads = edgemux.refp_leads(judged_falls, refp_rises, x0_rises, fb_rises, latest)
@@ -380,50 +392,56 @@ def judge_case(path, vdd, n, free_period, first_edge, stopped, stop, reference_p
         "injected_max": int(injected.max()),
         "runts": runt_count,
         "shortest_ps": shortest * 1e12,
-        "skew_ps": skew * 1e12,
+        "path_skew_ps": skew * 1e12,
+        "nat_error_ps": edgemux.worst_abs(replica) * 1e12,
+        "nat_median_ps": float(np.median(replica)) * 1e12,
+        "zero_skew_ps": edgemux.worst_abs(zero) * 1e12 if zero.size else float("nan"),
         "refp_lead_ps": float(leads.min()) * 1e12,
         "runs_on": int(runs_on),
         "stretch_ns": stretch * 1e9,
     }
 
 
-def lock_case(env, name, band, control, period, fb_edge, lead):
-    """Capture case with refp_n falling lead seconds before fb in every window.
+def lock_case(env, name, band, control, period, fb_edge):
+    """Capture case with the injected x0 rise on nat's rise in every window, as the detector holds it.
 
     After the first injection fb's fall follows the reference period against eight ring
-    periods, as in lock, and the first window follows the reference gate's delay. Neither
-    is known ahead, so both are corrected by the measured error until that lead is within
-    LOCK_TOLERANCE.
+    periods, as in lock, and the first window follows the reference gate's and the mux's
+    delays. Neither is known ahead, so both are corrected by the measured error until nat
+    less x0 is within LOCK_TOLERANCE in every window.
     """
     vdd = env["vdd"]
     reference_period = 8 * period
-    gate = GATE_GUESS
+    advance = ADVANCE_GUESS
     for attempt in range(LOCK_TRIES):
-        first_edge = fb_edge - lead - gate - REFERENCE_EDGE / 2
+        first_edge = fb_edge - advance - REFERENCE_EDGE / 2
         stopped = first_edge + INJECTED_CYCLES * reference_period
         stop = stopped + STOPPED_CYCLES * REFERENCE_PERIOD
         reference = reference_source(vdd, INJECTED_CYCLES, first_edge, reference_period)
         edges = run_case(env, name, case_deck(env, 8, band, control, period, reference, stop))
 
-        # lead of refp_n over fb in the windows while the reference runs
+        # nat less the injected x0 rise in the windows while the reference runs
         refp_falls = edges["refp_n_falls"]
         judged = refp_falls[(refp_falls >= first_edge) & (refp_falls <= stopped)]
-        offsets = edgemux.nearest_offsets(judged, edges["x4_falls"], 0.5 * period)
+        x0_rises = edges["x0_rises"]
+        x0_injected = [x0_rises[x0_rises >= fall][0] for fall in judged
+                       if np.any((x0_rises >= fall) & (x0_rises <= fall + 0.5 * period))]
+        offsets = edgemux.nearest_offsets(x0_injected, edges["nat_rises"], 0.5 * period)
         if offsets.size < INJECTED_CYCLES:
-            raise MeasurementError(f"{offsets.size} refp_n falls near an fb fall, {INJECTED_CYCLES} expected")
+            raise MeasurementError(f"{offsets.size} injected x0 rises near a nat rise, {INJECTED_CYCLES} expected")
         first, later = float(offsets[0]), float(np.median(offsets[1:]))
-        print(f"{name}: try {attempt + 1}, refp_n before fb by "
+        print(f"{name}: try {attempt + 1}, nat after the injected x0 by "
               + ", ".join(f"{offset * 1e12:.1f}" for offset in offsets) + " ps", flush=True)
-        if abs(first - lead) <= LOCK_TOLERANCE and abs(later - lead) <= LOCK_TOLERANCE:
+        if abs(first) <= LOCK_TOLERANCE and abs(later) <= LOCK_TOLERANCE:
             result = judge_case(env["dir"] / name / "case.txt", vdd, 8, period, first_edge, stopped, stop,
                                 reference_period)
-            result["lead_min_ps"] = float(offsets.min()) * 1e12
-            result["lead_max_ps"] = float(offsets.max()) * 1e12
+            result["lock_error_min_ps"] = float(offsets.min()) * 1e12
+            result["lock_error_max_ps"] = float(offsets.max()) * 1e12
             return result
-        gate += lead - first
-        reference_period += later - lead
-    raise MeasurementError(f"refp_n lead {first * 1e12:.1f} ps in the first window and {later * 1e12:.1f} ps "
-                           f"in the later ones after {LOCK_TRIES} tries, {lead * 1e12:.0f} ps wanted")
+        advance -= first
+        reference_period += later
+    raise MeasurementError(f"nat after x0 by {first * 1e12:.1f} ps in the first window and {later * 1e12:.1f} ps "
+                           f"in the later ones after {LOCK_TRIES} tries")
 
 
 def closure_controls(vdd, reference_comes):
@@ -507,7 +525,7 @@ def main():
     vdd = env["vdd"]
     cases = [case for case in CASES if case[0] == "800_early"] if args.start_only else CASES
     captures = 0 if args.start_only else len(cases)
-    locks = 0 if args.start_only else len(LOCK_LEADS)
+    locks = 0 if args.start_only else 1
     print(f"edgemux bench: {captures} capture cases, {locks} lock cases and 6 start cases at {env['corner']}, "
           f"{vdd} V, {env['temp']} C",
           flush=True)
@@ -551,15 +569,14 @@ def main():
     locked = []
     if not args.start_only:
         band, control, period, _, fb_edge, _ = settled[8]
-        for lead in LOCK_LEADS:
-            name = f"800_lock_{lead * 1e12:.0f}"
-            try:
-                result = lock_case(env, name, band, control, period, fb_edge, lead)
-            except (spice.SimulationError, MeasurementError) as error:
-                print(f"edgemux bench failed in {name}: {error}", file=sys.stderr)
-                return 1
-            print(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items()), flush=True)
-            locked.append(result)
+        name = "800_lock"
+        try:
+            result = lock_case(env, name, band, control, period, fb_edge)
+        except (spice.SimulationError, MeasurementError) as error:
+            print(f"edgemux bench failed in {name}: {error}", file=sys.stderr)
+            return 1
+        print(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items()), flush=True)
+        locked.append(result)
 
     # start cases at the 800 MHz point
     band, control, period, _, _, _ = settled[8]
@@ -584,17 +601,18 @@ def main():
 
     # worst over the cases
     # An early reference holds refp_n low until fb has fallen, so its lead is printed apart.
-    by_band = {label: [result["skew_ps"] for (name, _, _), result in zip(CASES, results) if name.startswith(label)]
+    by_band = {label: [result["nat_error_ps"] for (name, _, _), result in zip(CASES, results) if name.startswith(label)]
                for label in ("400", "800")}
     figures = {
         "injected_min": min(result["injected_min"] for result in results + locked),
         "injected_max": max(result["injected_max"] for result in results + locked),
         "runts": sum(result["runts"] for result in results + locked),
         "runs_on": min(result["runs_on"] for result in results),
-        "mux_skew_ps": edgemux.worst_abs([result["skew_ps"] for result in results + locked]),
-        "skew_400_ps": edgemux.worst_abs(by_band["400"]),
-        "skew_800_ps": edgemux.worst_abs(by_band["800"]),
-        "skew_lock_ps": edgemux.worst_abs([result["skew_ps"] for result in locked]),
+        "mux_skew_ps": edgemux.worst_abs([result["zero_skew_ps"] for result in locked]),
+        "nat_error_ps": edgemux.worst_abs([result["nat_error_ps"] for result in results + locked]),
+        "nat_400_ps": edgemux.worst_abs(by_band["400"]),
+        "nat_800_ps": edgemux.worst_abs(by_band["800"]),
+        "path_skew_ps": edgemux.worst_abs([result["path_skew_ps"] for result in results + locked]),
         "stretch_max_ns": max(result["stretch_ns"] for result in results),
         "shortest_pulse_ps": min(result["shortest_ps"] for result in results + locked),
         "refp_lead_ps": min([result["refp_lead_ps"] for (_, _, offset), result in zip(CASES, results) if offset < 0]

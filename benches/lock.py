@@ -16,7 +16,9 @@ SOURCE_OHMS = 100
 SEL_OPEN = 100e-12
 SEL_LAG = 100e-12
 REF_RELEASE = 50e-12
-# compare errors in ps, fb falling late (ring late) when positive
+# refp_n's fall reaches x0's rise about this much later in the mux
+MUX_DELAY = 230e-12
+# compare errors in ps, nat rising late (ring late) when positive
 STEPS_PS = [10, 20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75, 80, 85, 90, 100, 120]
 ERRORS_PS = [sign * step for step in STEPS_PS for sign in (1, -1)]
 SMALL_PS = 10
@@ -94,12 +96,15 @@ def pwl(points):
 
 
 def stimulus(vdd, errors=ERRORS_PS):
-    """fb, refp_n and sel waveforms with one compare a slot, and the judged compare times.
+    """x0, nat, refp_n and sel waveforms with one compare a slot, and the judged compare times.
 
-    A first compare at zero error is not judged, because the flags and the detector
-    start from the operating point.
+    nat rises where the ring's own x0 edge would, and the injected x0 rise comes MUX_DELAY
+    after refp_n falls. A positive error moves nat's compare rise late (ring late). A first
+    compare at zero error is not judged, because the flags and the detector start from the
+    operating point.
     """
-    fb = [(0.0, 0.0)]
+    nat = [(0.0, vdd)]
+    x0 = [(0.0, vdd)]
     refp = [(0.0, vdd)]
     sel = [(0.0, 0.0)]
     compares = []
@@ -108,15 +113,16 @@ def stimulus(vdd, errors=ERRORS_PS):
         compare = start + COMPARE
         shift = error * 1e-12
         for cycle in range(8):
-            fall = start + cycle * RING + (shift if cycle == 5 else 0.0)
-            fb += edge(fall - RING / 2, 0.0, vdd, True) + edge(fall, 0.0, vdd, False)
+            rise = start + cycle * RING + (shift if cycle == 5 else 0.0)
+            nat += edge(rise - RING / 2, 0.0, vdd, False) + edge(rise, 0.0, vdd, True)
+            x0 += edge(rise - RING / 2, 0.0, vdd, False) + edge(compare if cycle == 5 else rise, 0.0, vdd, True)
         release = max(compare, compare + shift) + SEL_LAG
         sel += edge(compare + shift - RING / 2 + SEL_OPEN, 0.0, vdd, True) + edge(release, 0.0, vdd, False)
-        refp += edge(compare, 0.0, vdd, False) + edge(release + REF_RELEASE, 0.0, vdd, True)
+        refp += edge(compare - MUX_DELAY, 0.0, vdd, False) + edge(release + REF_RELEASE, 0.0, vdd, True)
         if index:
             compares.append(compare)
     stop = (len(errors) + 3) * SLOT
-    return {"fb": fb, "refp": refp, "sel": sel}, compares, stop
+    return {"x0": x0, "nat": nat, "refp": refp, "sel": sel}, compares, stop
 
 
 def deck(env, waves, compares, stop):
@@ -133,16 +139,18 @@ def deck(env, waves, compares, stop):
         "",
         "* detector inputs through a source resistance, loop on, no calibration",
         f"vrefp src_refp 0 {pwl(waves['refp'])}",
-        f"vfb src_fb 0 {pwl(waves['fb'])}",
+        f"vx0 src_x0 0 {pwl(waves['x0'])}",
+        f"vnat src_nat 0 {pwl(waves['nat'])}",
         f"vsel src_sel 0 {pwl(waves['sel'])}",
         f"rrefp src_refp refp_n {SOURCE_OHMS}",
-        f"rfb src_fb fb {SOURCE_OHMS}",
+        f"rx0 src_x0 x0 {SOURCE_OHMS}",
+        f"rnat src_nat nat {SOURCE_OHMS}",
         f"rsel src_sel sel {SOURCE_OHMS}",
         f"ven loop_en 0 {vdd}",
         "vcalup cal_up 0 0",
         "vcaldn cal_dn 0 0",
         "",
-        "xpfd refp_n fb sel cal_up cal_dn loop_en up dn empty vdd vss pfd",
+        "xpfd x0 nat refp_n sel cal_up cal_dn loop_en up dn empty vdd vss pfd",
         "cempty empty 0 5f",
         "",
         "* copies of the pump's input inverters and the routes",

@@ -19,6 +19,8 @@ import model as model_bench  # noqa: E402  the model bench's script, carried on 
 
 N = 8
 LAST = 30
+# nat can rise after sel falls in a late ring's window, and the detector holds its window this long
+DETECTOR_HOLD = 0.4e-9
 
 
 def children_cpu():
@@ -114,15 +116,16 @@ def figures(env, data, start):
     level = vdd / 2
     window_starts, window_ends = edges.high_intervals(time_axis, data["xdut.sel"], level)
     ref_falls = edges.crossings(time_axis, data["xdut.refp_n"], level, "falling")
-    fb_falls = edges.crossings(time_axis, data["xdut.x4"], level, "falling")
-    errors, injected = measure.compare_errors(ref_falls, fb_falls, window_starts, window_ends)
+    x0_rises = edges.crossings(time_axis, data["xdut.x0"], level, "rising")
+    nat_rises = edges.crossings(time_axis, data["xdut.nat"], level, "rising")
+    errors, injected = measure.injected_errors(ref_falls, x0_rises, nat_rises, window_starts, window_ends,
+                                               DETECTOR_HOLD)
     log("compare errors (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
     rows = [f"{index},{error * 1e12:.4f},{int(flag)}" for index, (error, flag) in enumerate(zip(errors, injected))]
     (env["dir"] / "loop_compare.csv").write_text("window,error_ps,injected\n" + "\n".join(rows) + "\n")
     locked, final = measure.lock(errors, injected, last=LAST)
 
     # Injected ring edges are the x0 rises that follow each refp_n fall
-    x0_rises = edges.crossings(time_axis, data["xdut.x0"], level, "rising")
     index = np.searchsorted(x0_rises, ref_falls)
     injected_edges = x0_rises[index[index < x0_rises.size]]
 

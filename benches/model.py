@@ -107,11 +107,11 @@ def ring_deck(env, name):
         "rctrl ctrl_source ctrl 10",
         "cctrl ctrl 0 0.6p",
         "",
-        "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd 0 ring",
+        "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd 0 ring",
         "xcounter x0 n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd 0 select_counter",
         "",
         "* next stages: the detector, held off, and the clock buffer with its tree",
-        "xpfd refp_n x4 sel 0 0 0 up dn empty vdd 0 pfd",
+        "xpfd x0 nat refp_n sel 0 0 0 up dn empty vdd 0 pfd",
         "xbuffer x2 clk vdd_load 0 clock_buffer",
         "cclk clk 0 0.3p",
     ]
@@ -144,7 +144,7 @@ def free_deck(env, name):
         lines.append(f"xload_n_{node} load_{node} {node} 0 0 {LOADS[0]}")
         lines.append(f"xload_p_{node} load_{node} {node} vdd_load vdd_load {LOADS[1]}")
         lines.append(f"cload_{node} load_{node} 0 5f")
-    lines += ["", "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd 0 ring"]
+    lines += ["", "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd 0 ring"]
     return "\n".join(lines) + "\n"
 
 
@@ -347,7 +347,7 @@ def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=T
     period = 1 / F_REF
     rises = [first + index * period for index in range(len(cycles) + 1)]
     gate = 60e-12
-    ref, refp, fb, sel, trims = [], [], [], [], {bit: [] for bit in range(5)}
+    ref, refp, x0, nat, sel, trims = [], [], [], [], [], {bit: [] for bit in range(5)}
     loop_en, cal_up, cal_dn = [], [], []
     for index, (code, error, kind) in enumerate(cycles):
         rise = rises[index]
@@ -363,9 +363,11 @@ def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=T
             reference = rise + gate - max(error, 0.0)
             feedback = reference + error
             high = min(feedback - ring_period / 2, reference - 0.3e-9)
-            fb += [(high, 1), (feedback, 0)]
+            # x0 rises with the reference edge and nat with the ring's, as the mux hands them on
+            x0 += [(high, 0), (reference, 1)]
+            nat += [(high, 0), (feedback, 1)]
             sel += [(high + 0.1e-9, 1), (rise + gate + 0.2e-9, 0)]
-            refp += [(reference, 0), (rise + gate + 0.3e-9, 1)]
+            refp += [(reference - 0.15e-9, 0), (rise + gate + 0.3e-9, 1)]
         elif kind != "idle":
             # Requests come after the SHARE of the cycle before, so each pulse is shared alone
             loop_en.append((max(rise - 3e-9, 0.1e-9), 0))
@@ -374,13 +376,14 @@ def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=T
             start = rise + 4.5e-9
             for count in range(6):
                 fall = start + count * ring_period
-                fb += [(fall - ring_period / 2, 1), (fall, 0)]
+                x0 += [(fall - ring_period / 2, 0), (fall, 1)]
+                nat += [(fall - ring_period / 2, 0), (fall, 1)]
     stop = rises[-1] + 1e-9
     # The operating point overflows a poly resistor in the filter unless every node has a
     # path to ground; 1 Tohm moves no figure here.
     lines = [f"* capstrobe model bench, detector and pump ({name})", spice.preamble(env).rstrip(),
              ".options method=trap rshunt=1e12", "vsupply vdd 0 dc {vdd}", ""]
-    waves = {"ref": ref, "fb": fb, "sel": sel, "loop_en": loop_en, "cal_up": cal_up, "cal_dn": cal_dn}
+    waves = {"ref": ref, "x0": x0, "nat": nat, "sel": sel, "loop_en": loop_en, "cal_up": cal_up, "cal_dn": cal_dn}
     for pin, changes in waves.items():
         lines.append(f"v{pin} {pin}_source 0 {pwl(step_wave(sorted(changes), vdd))}")
         lines.append(f"r{pin} {pin}_source {pin} 100")
@@ -404,7 +407,7 @@ def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=T
     lines += [
         "vhold hold 0 0",
         "",
-        "xpfd refp_n fb sel cal_up cal_dn loop_en up dn empty vdd 0 pfd",
+        "xpfd x0 nat refp_n sel cal_up cal_dn loop_en up dn empty vdd 0 pfd",
         "xsampler up dn refp_n late early vdd 0 lock_sampler",
         "xpump up dn trim0 trim1 trim2 trim3 trim4 ibias pump vdd 0 charge_pump",
         "xfilter ref up dn loop_en hold empty vcal_mid pump ctrl vdd 0 loop_filter",

@@ -106,8 +106,8 @@ def circuit(env, band, waves):
     lines += [
         "",
         "* ring, detector and filter path",
-        "xring ref arm win_rst close ring_ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd 0 ring",
-        "xpfd refp_n x4 sel cal_up cal_dn loop_en up dn empty vdd 0 pfd",
+        "xring ref arm win_rst close ring_ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd 0 ring",
+        "xpfd x0 nat refp_n sel cal_up cal_dn loop_en up dn empty vdd 0 pfd",
         "xsampler up dn refp_n late early vdd 0 lock_sampler",
         "xpump up dn trim0 trim1 trim2 trim3 trim4 ibias pump vdd 0 charge_pump",
         "xfilter ref up dn loop_en hold empty vcal_mid pump ctrl vdd 0 loop_filter",

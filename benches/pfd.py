@@ -13,7 +13,7 @@ SLOT = 8 * RING
 COMPARE = 5 * RING
 EDGE = 50e-12
 SOURCE_OHMS = 100
-# The window opens 100 ps after fb rises, as the mux's latch does.
+# The window opens 100 ps after fb rises (nat falls), as the mux's latch does.
 SEL_OPEN = 100e-12
 # The window closes 100 ps after the later edge and refp_n rises 50 ps after that. The
 # short slot closes it after 50 ps, to show that the set does not depend on how long
@@ -31,8 +31,11 @@ EDGE_KEYS = ("up_rise", "up_fall", "dn_rise", "dn_fall")
 
 # calibration requests, in ring periods from the slot start, held two and six periods
 CAL_REQUESTS = {"cal_up": (2.3, 5.3), "cal_dn": (1.3, 7.3)}
-# an empty window: the release timer closes it 1.2 ns after fb falls
+# an empty window: the release timer closes it 1.2 ns after fb falls, and x0 rises soon after
 EMPTY_RELEASE = 1.2e-9
+EMPTY_X0 = 30e-12
+# refp_n's fall reaches x0's rise about this much later in the mux
+MUX_DELAY = 230e-12
 
 # loop-like edges: the band nearest each target at mid-window and ctrl at the target, by corner
 # Read from the ring bench's band curves (schematic) at tt, ss and ff.
@@ -43,8 +46,9 @@ LOOP_BANDS = {
 }
 LOOP_OFFSETS_PS = (-20, 0, 20)
 X2_EDGE = 120e-12
-# The mux lets refp_n rise again soon after x0 has risen, a few hundred ps after the later edge.
-LOOP_SEL_LAG = 300e-12
+REF_EDGE = 80e-12
+# first guess of the reference source's delay to the injected x0 rise
+REF_GUESS = 0.35e-9
 PROBE_CYCLES = 6
 
 
@@ -126,18 +130,18 @@ def pulses(time, value, level, begin, end):
 def loop_offset_ps(slots):
     """Mean of UP minus DN width less the input offset, over slots measured at their inputs.
 
-    Each slot holds the detector edges and the half-supply crossings of refp_n and fb
-    falling, all in seconds. A positive figure means UP is wider than the inputs call for.
+    Each slot holds the detector edges and the half-supply crossings of x0 and nat
+    rising, all in seconds. A positive figure means UP is wider than the inputs call for.
     """
     if not slots:
         raise MeasurementError("no loop-edge slot measured")
     values = []
     for edges in slots:
         difference = width_differences({0: edges})[0]
-        for key in ("ref_fall", "fb_fall"):
+        for key in ("x0_rise", "nat_rise"):
             if key not in edges or not np.isfinite(edges[key]):
                 raise MeasurementError(f"{key} missing")
-        values.append(difference - (edges["fb_fall"] - edges["ref_fall"]) * 1e12)
+        values.append(difference - (edges["nat_rise"] - edges["x0_rise"]) * 1e12)
     return float(np.mean(values))
 
 
@@ -160,8 +164,13 @@ def pwl(points):
 
 
 def stimulus(vdd):
-    """Source waveforms, the slots and the stop time."""
-    fb = [(0.0, 0.0)]
+    """Source waveforms, the slots and the stop time.
+
+    nat rises where the ring's own x0 edge would and x0 rises MUX_DELAY after refp_n falls.
+    A positive offset moves nat's compare rise late, as a late ring does.
+    """
+    nat = [(0.0, vdd)]
+    x0 = [(0.0, vdd)]
     refp = [(0.0, vdd)]
     sel = [(0.0, 0.0)]
     enable = [(0.0, 0.0)] + edge(3e-9, 0.0, vdd, True)
@@ -177,22 +186,31 @@ def stimulus(vdd):
         compare = start + COMPARE
         shift = (offset or 0) * 1e-12
         slot = {"kind": kind, "offset": offset, "start": start, "compare": compare}
+        if kind == "empty":
+            slot["release"] = compare + EMPTY_RELEASE
 
-        # move the compare edge of the 800 MHz feedback by the offset
+        # move nat's compare edge by the offset; x0 waits for refp_n, or for the release
         for cycle in range(8):
-            fall = start + cycle * RING + (shift if cycle == 5 else 0.0)
-            fb += edge(fall - RING / 2, 0.0, vdd, True) + edge(fall, 0.0, vdd, False)
+            rise = start + cycle * RING + (shift if cycle == 5 else 0.0)
+            nat += edge(rise - RING / 2, 0.0, vdd, False) + edge(rise, 0.0, vdd, True)
+            if kind == "empty" and cycle == 6:
+                continue
+            x0_rise = rise
+            if kind in ("sweep", "short", "hold") and cycle == 5:
+                x0_rise = compare
+            if kind == "empty" and cycle == 5:
+                x0_rise = slot["release"] + EMPTY_X0
+            x0 += edge(rise - RING / 2, 0.0, vdd, False) + edge(x0_rise, 0.0, vdd, True)
 
         # open the window half a ring period early, close it after both edges
         if kind in ("sweep", "short", "hold"):
             lag = SHORT_SEL_LAG if kind == "short" else SEL_LAG
             release = max(compare, compare + shift) + lag
             sel += edge(compare + shift - RING / 2 + SEL_OPEN, 0.0, vdd, True) + edge(release, 0.0, vdd, False)
-            refp += edge(compare, 0.0, vdd, False) + edge(release + REF_RELEASE, 0.0, vdd, True)
+            refp += edge(compare - MUX_DELAY, 0.0, vdd, False) + edge(release + REF_RELEASE, 0.0, vdd, True)
 
         # open a window that no reference edge reaches
         if kind == "empty":
-            slot["release"] = compare + EMPTY_RELEASE
             sel += edge(compare - RING / 2 + SEL_OPEN, 0.0, vdd, True) + edge(slot["release"], 0.0, vdd, False)
 
         # drop the loop enable, request one pulse on each output, then enable again
@@ -201,14 +219,14 @@ def stimulus(vdd):
         if kind in CAL_REQUESTS:
             rise, fall = CAL_REQUESTS[kind]
             requests[kind] += edge(start + rise * RING, 0.0, vdd, True) + edge(start + fall * RING, 0.0, vdd, False)
-            slot["first_fall"] = start + np.ceil(rise) * RING
+            slot["first_clock"] = start + np.ceil(rise) * RING
         if kind == "cal_dn":
             enable += edge(start + SLOT - 1e-9, 0.0, vdd, True)
 
         slots.append(slot)
 
     stop = (len(plan) + 1) * SLOT
-    waves = {"fb": fb, "refp": refp, "sel": sel, "enable": enable, **requests}
+    waves = {"x0": x0, "nat": nat, "refp": refp, "sel": sel, "enable": enable, **requests}
     return waves, slots, stop
 
 
@@ -243,20 +261,22 @@ def deck(env, waves, slots, stop):
         "",
         "* inputs through a source resistance",
         f"vrefp src_refp 0 {pwl(waves['refp'])}",
-        f"vfb src_fb 0 {pwl(waves['fb'])}",
+        f"vx0 src_x0 0 {pwl(waves['x0'])}",
+        f"vnat src_nat 0 {pwl(waves['nat'])}",
         f"vsel src_sel 0 {pwl(waves['sel'])}",
         f"ven src_en 0 {pwl(waves['enable'])}",
         f"vcalup src_calup 0 {pwl(waves['cal_up'])}",
         f"vcaldn src_caldn 0 {pwl(waves['cal_dn'])}",
         f"rrefp src_refp refp_n {SOURCE_OHMS}",
-        f"rfb src_fb fb {SOURCE_OHMS}",
+        f"rx0 src_x0 x0 {SOURCE_OHMS}",
+        f"rnat src_nat nat {SOURCE_OHMS}",
         f"rsel src_sel sel {SOURCE_OHMS}",
         f"ren src_en loop_en {SOURCE_OHMS}",
         f"rcalup src_calup cal_up {SOURCE_OHMS}",
         f"rcaldn src_caldn cal_dn {SOURCE_OHMS}",
         "",
         "* detector on its own supply, so its power leaves out the loads",
-        "xdut refp_n fb sel cal_up cal_dn loop_en up dn empty vdd_dut vss pfd",
+        "xdut x0 nat refp_n sel cal_up cal_dn loop_en up dn empty vdd_dut vss pfd",
         "cempty empty 0 5f",
         *loads(),
     ]
@@ -315,7 +335,7 @@ def count_figures(waves, slots, vdd):
             if found[node]:
                 rise, fall = found[node][0]
                 widths.append(((fall - rise) - RING) / RING * 100.0)
-                figures[f"{kind}_latency_ps"] = (rise - slot["first_fall"]) * 1e12
+                figures[f"{kind}_latency_ps"] = (rise - slot["first_clock"]) * 1e12
 
         # dn reset at the release, one empty pulse and no up
         if kind == "empty":
@@ -392,59 +412,58 @@ def evaluate(found, slots, vdd):
 # loop-like edges
 
 def loop_circuit(env, band, control):
-    """Reference gate copy and the last two ring stages with their band loads."""
+    """The ring's last two stages, its edge mux and x0's loads, so x0 and nat are the loop's own."""
     vdd = env["vdd"]
     bits = spice.bits(band, 4)
+    bands = " ".join(f"band{bit}" for bit in range(4))
     lines = [
         f"vsup vdd 0 {vdd}",
         "vgnd vss 0 0",
         f"vctrl ctrl 0 {control}",
+        *[f"vband{bit} band{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits)],
+        "vclose close 0 0",
         "",
-        "* copy of the edge mux's reference gate, refp_n = !(ref & reset_n & sel), reset_n high",
-        "xgp1 refp_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xgp2 refp_n sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xgp3 refp_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xgn1 refp_n ref gatem1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58",
-        "xgn2 gatem1 vdd gatem2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58",
-        "xgn3 gatem2 sel vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58",
-        "",
-        "* refp_n load: the mux output stage and closure hold inputs, and the routes",
-        "xlr_p x0_load refp_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.26 l=0.15 ad=0.95 as=0.95 pd=7.1 ps=7.1",
-        "xlr_n x0_load refp_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58",
-        "xlr_n2 x0_load refp_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-        "cx0_load x0_load 0 15f",
-        "cw_refp refp_n 0 5f",
-        "",
-        "* stages three and four of the ring, fb = x4",
+        "* stages three and four of the ring, fb = x4, and the edge mux",
         "xd3 x2 x3 ctrl pbias vdd vss delay_stage",
         "xd4 x3 fb ctrl pbias vdd vss delay_stage",
-        f"xb3 x3 {' '.join(f'band{bit}' for bit in range(4))} vss band_bank",
-        f"xb4 fb {' '.join(f'band{bit}' for bit in range(4))} vss band_bank",
-        *[f"vband{bit} band{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits)],
+        f"xb3 x3 {bands} vss band_bank",
+        f"xb4 fb {bands} vss band_bank",
+        "xmux fb arm ref win_rst close x0 sel refp_n nat vdd vss edge_mux",
         "xcp pbias vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
         "cw_x3 x3 0 10f",
         "cw_fb fb 0 10f",
+        "cw_x0 x0 0 10f",
+        "cw_nat nat 0 10f",
         "cw_pbias pbias 0 5f",
         "",
-        "* fb load: the mux's output stage, inverter and set gate",
-        "xlf_p fb_load fb vdd vdd sky130_fd_pr__pfet_01v8 w=6.1 l=0.15 ad=1.77 as=1.77 pd=12.8 ps=12.8",
-        "xlf_n fb_load fb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xlf_n2 fb_load fb vss vss sky130_fd_pr__nfet_01v8 w=1.49 l=0.15 ad=0.43 as=0.43 pd=4.14 ps=4.14",
-        "cfb_load fb_load 0 10f",
+        "* x0's loads in the ring: the first stage with its band bank and the counter's clock inverters",
+        "xd1 x0 x1 ctrl pbias vdd vss delay_stage",
+        f"xb1 x1 {bands} vss band_bank",
+        "cw_x1 x1 0 10f",
+        "xlx1 x1_load x1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.64 l=0.15 ad=2.51 as=2.51 pd=17.9 ps=17.9",
+        "xlx2 x1_load x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.32 l=0.15 ad=1.25 as=1.25 pd=9.22 ps=9.22",
+        "xlc1p ckn x0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xlc1n ckn x0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xlc2p ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58",
+        "xlc2n ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.51 as=0.51 pd=4.08 ps=4.08",
+        "cckp ckp 0 10f",
     ]
     return lines
 
 
-def loop_stimulus(vdd, period, ref_delay, fb_delay, offsets):
-    """x2, ref, sel, loop_en and request waveforms for compare slots, then two calibration slots.
+def loop_stimulus(vdd, period, fb_delay, ref_delay, offsets):
+    """x2, arm, ref, win_rst, loop_en and request waveforms for compare slots, then two calibration slots.
 
-    ref_delay and fb_delay are the measured delays from the source edges to the half-supply
-    falls of refp_n and fb, so each compare meets its offset at the detector inputs.
+    fb_delay runs from a falling x2 source edge to nat's half-supply rise and ref_delay from
+    the reference source edge to the injected x0 rise, so each compare meets its offset at
+    the detector inputs. arm is high for the fb-high half before each compare, as the
+    counter drives it.
     """
     slot = 8 * period
     x2 = [(0.0, 0.0)]
+    arm = [(0.0, 0.0)]
     ref = [(0.0, 0.0)]
-    sel = [(0.0, 0.0)]
+    win_rst = [(0.0, vdd)] + edge(1e-9, 0.0, vdd, False)
     enable = [(0.0, 0.0)] + edge(3e-9, 0.0, vdd, True)
     requests = {"cal_up": [(0.0, 0.0)], "cal_dn": [(0.0, 0.0)]}
     slots = []
@@ -458,19 +477,18 @@ def loop_stimulus(vdd, period, ref_delay, fb_delay, offsets):
         entry = {"kind": kind, "offset": offset, "start": start, "compare": compare}
         if kind == "compare":
             ref_time = compare - offset * 1e-12 - ref_delay
-            release = compare + max(0.0, -offset * 1e-12) + LOOP_SEL_LAG
-            sel += edge(compare - period / 2 + SEL_OPEN, 0.0, vdd, True) + edge(release, 0.0, vdd, False)
-            ref += edge(ref_time, 0.0, vdd, True) + edge(ref_time + 2e-9, 0.0, vdd, False)
+            arm += edge(compare - 0.75 * period, 0.0, vdd, True) + edge(compare + 0.25 * period, 0.0, vdd, False)
+            ref += edge(ref_time, 0.0, vdd, True, REF_EDGE) + edge(ref_time + 2e-9, 0.0, vdd, False, REF_EDGE)
         else:
             rise, fall = CAL_REQUESTS[kind]
             requests[kind] += edge(start + rise * period, 0.0, vdd, True) + \
                 edge(start + fall * period, 0.0, vdd, False)
-            entry["first_fall"] = start + np.ceil(rise) * period
+            entry["first_clock"] = start + np.ceil(rise) * period
             if kind == "cal_up":
                 enable += edge(start - 1e-9, 0.0, vdd, False)
         slots.append(entry)
     stop = (len(plan) + 1) * slot
-    return {"x2": x2, "ref": ref, "sel": sel, "enable": enable, **requests}, slots, stop
+    return {"x2": x2, "arm": arm, "ref": ref, "win_rst": win_rst, "enable": enable, **requests}, slots, stop
 
 
 def loop_deck(env, band, control, waves, stop, steps, title):
@@ -481,20 +499,13 @@ def loop_deck(env, band, control, waves, stop, steps, title):
         *loop_circuit(env, band, control),
         "",
         "* sources through a driver's resistance",
-        f"vx2 src_x2 0 {pwl(waves['x2'])}",
-        f"rx2 src_x2 x2 {SOURCE_OHMS}",
-        f"vref src_ref 0 {pwl(waves['ref'])}",
-        f"vsel src_sel 0 {pwl(waves['sel'])}",
-        f"ven src_en 0 {pwl(waves['enable'])}",
-        f"vcalup src_calup 0 {pwl(waves['cal_up'])}",
-        f"vcaldn src_caldn 0 {pwl(waves['cal_dn'])}",
-        f"rref src_ref ref {SOURCE_OHMS}",
-        f"rsel src_sel sel {SOURCE_OHMS}",
-        f"ren src_en loop_en {SOURCE_OHMS}",
-        f"rcalup src_calup cal_up {SOURCE_OHMS}",
-        f"rcaldn src_caldn cal_dn {SOURCE_OHMS}",
+    ]
+    for name, node in (("x2", "x2"), ("arm", "arm"), ("ref", "ref"), ("win_rst", "win_rst"), ("enable", "loop_en"),
+                       ("cal_up", "cal_up"), ("cal_dn", "cal_dn")):
+        lines += [f"v{name} src_{name} 0 {pwl(waves[name])}", f"r{name} src_{name} {node} {SOURCE_OHMS}"]
+    lines += [
         "",
-        "xdut refp_n fb sel cal_up cal_dn loop_en up dn empty vdd vss pfd",
+        "xdut x0 nat refp_n sel cal_up cal_dn loop_en up dn empty vdd vss pfd",
         "cempty empty 0 5f",
         *loads(),
     ]
@@ -502,51 +513,53 @@ def loop_deck(env, band, control, waves, stop, steps, title):
 
 
 def loop_case(env, target, band, control):
-    """Offset with loop-like edges and calibration width at one band, from two runs."""
+    """Offset with the loop's own x0 and nat and calibration width at one band, from two runs."""
     vdd = env["vdd"]
     half = vdd / 2
     period = 1 / (target * 1e6)
     name = f"pfd_loop{target}"
 
-    # measure the source-to-input delays of refp_n and fb
-    waves, slots, stop = loop_stimulus(vdd, period, 0.0, 0.0, [0])
+    # measure the source-to-input delays of nat and the injected x0
+    waves, slots, stop = loop_stimulus(vdd, period, 0.0, REF_GUESS, [0])
     compare = slots[0]["compare"]
     steps = [f"tran 1p {stop:.5e} 0 5p",
-             f"meas tran ref_delay when v(refp_n)={half} fall=1 from={compare - 0.2e-9:.5e}",
-             f"meas tran fb_delay when v(fb)={half} fall=1 from={compare - 0.2e-9:.5e}",
-             *[f"meas tran {label}_{level} when v({node})={fraction * vdd} fall=1 from={compare - 0.2e-9:.5e}"
-               for node, label in (("refp_n", "ref"), ("fb", "fb")) for level, fraction in (("high", 0.8), ("low", 0.2))]]
+             f"meas tran nat_delay when v(nat)={half} rise=1 from={compare - 0.4 * period:.5e}",
+             f"meas tran x0_delay when v(x0)={half} rise=1 from={compare - 0.4 * period:.5e}",
+             *[f"meas tran {node}_{level} when v({node})={fraction * vdd} rise=1 from={compare - 0.4 * period:.5e}"
+               for node in ("x0", "nat") for level, fraction in (("low", 0.2), ("high", 0.8))]]
     found = spice.figures(spice.run(loop_deck(env, band, control, waves, stop, steps, "PFD input delays"),
                                     f"{name}_probe", env["dir"], minutes=10))
-    ref_delay = need(found, "ref_delay") - compare
-    fb_delay = need(found, "fb_delay") - compare
-    slews = {f"{label}_fall_ps": (need(found, f"{label}_low") - need(found, f"{label}_high")) * 1e12 for label in ("ref", "fb")}
+    fb_delay = need(found, "nat_delay") - compare
+    ref_delay = REF_GUESS + need(found, "x0_delay") - compare
+    slews = {f"{node}_rise_ps": (need(found, f"{node}_high") - need(found, f"{node}_low")) * 1e12
+             for node in ("x0", "nat")}
 
     # compare at small offsets, then one request on each output
-    waves, slots, stop = loop_stimulus(vdd, period, ref_delay, fb_delay, LOOP_OFFSETS_PS)
+    waves, slots, stop = loop_stimulus(vdd, period, fb_delay, ref_delay, LOOP_OFFSETS_PS)
     steps = [f"tran 1p {stop:.5e} 0 5p"]
     for index, slot in enumerate(slots):
         if slot["kind"] != "compare":
             continue
-        begin = slot["compare"] - 0.4e-9
-        end = slot["compare"] + 1.2e-9
-        for node, label in (("refp_n", "ref"), ("fb", "fb")):
-            steps.append(f"meas tran {label}_fall_{index} when v({node})={half} fall=1 from={begin:.5e} to={end:.5e}")
+        begin = slot["compare"] - 0.4 * period
+        end = slot["compare"] + 0.6 * period
+        for node in ("x0", "nat"):
+            steps.append(f"meas tran {node}_rise_{index} when v({node})={half} rise=1 from={begin:.5e} to={end:.5e}")
         for node in ("up", "dn"):
             steps.append(f"meas tran {node}_rise_{index} when v({node})={half} rise=1 from={begin:.5e} to={end:.5e}")
             steps.append(f"meas tran {node}_fall_{index} when v({node})={half} fall=1 from={begin:.5e} to={end:.5e}")
-    steps.append(f"wrdata {name}_outputs.txt v(up) v(dn)")
+    steps.append(f"wrdata {name}_outputs.txt v(up) v(dn) v(x0) v(nat) v(refp_n) v(sel)")
     found = spice.figures(spice.run(loop_deck(env, band, control, waves, stop, steps, "PFD with loop edges"),
                                     name, env["dir"], minutes=10))
     compares = []
     for index, slot in enumerate(slots):
         if slot["kind"] == "compare":
-            keys = EDGE_KEYS + ("ref_fall", "fb_fall")
+            keys = EDGE_KEYS + ("x0_rise", "nat_rise")
             compares.append({key: need(found, f"{key}_{index}") for key in keys})
     offset = loop_offset_ps(compares)
+    inputs = [(edges["nat_rise"] - edges["x0_rise"]) * 1e12 for edges in compares]
 
     # calibration width against this period
-    data = spice.read_wrdata(env["dir"] / f"{name}_outputs.txt", ["up", "dn"])
+    data = spice.read_wrdata(env["dir"] / f"{name}_outputs.txt", ["up", "dn", "x0", "nat", "refp_n", "sel"])
     widths = []
     for slot in slots:
         if slot["kind"] == "compare":
@@ -557,7 +570,7 @@ def loop_case(env, target, band, control):
             raise MeasurementError(f"{target} MHz {slot['kind']}: {len(found_pulses)} pulses")
         rise, fall = found_pulses[0]
         widths.append(((fall - rise) - period) / period * 100.0)
-    return {"offset_ps": offset, "cal_width_error_pct": worst(widths), **slews}
+    return {"offset_ps": offset, "cal_width_error_pct": worst(widths), "inputs_ps": inputs, **slews}
 
 
 def main():
@@ -581,7 +594,8 @@ def main():
     for target, (band, control) in sorted(LOOP_BANDS[env["corner"]].items()):
         print(f"loop edges: {target} MHz, band {band}, ctrl {control} V", flush=True)
         case = loop_case(env, target, band, control)
-        print(f"loop edges {target} MHz: refp_n fall {case['ref_fall_ps']:.1f} ps, fb fall {case['fb_fall_ps']:.1f} ps, "
+        print(f"loop edges {target} MHz: x0 rise {case['x0_rise_ps']:.1f} ps, nat rise {case['nat_rise_ps']:.1f} ps, "
+              "nat after x0 " + ", ".join(f"{value:+.1f}" for value in case["inputs_ps"]) + " ps, "
               f"offset {case['offset_ps']:+.2f} ps, calibration width {case['cal_width_error_pct']:+.2f}%", flush=True)
         offsets.append(case["offset_ps"])
         widths.append(case["cal_width_error_pct"])

@@ -160,6 +160,42 @@ def nearest_offsets(causes, effects, longest):
     return np.array(offsets)
 
 
+def replica_errors(fb_falls, x0_rises, nat_rises, latest):
+    """nat's rise less x0's rise after each fb fall, both within latest seconds of it.
+
+    fb falls without both rises that near are skipped.
+    """
+    fb_falls = edge_list(fb_falls, "fb falls")
+    x0_rises = edge_list(x0_rises, "x0 rises")
+    nat_rises = edge_list(nat_rises, "nat rises")
+    errors = []
+    for fall in fb_falls:
+        x0 = x0_rises[(x0_rises >= fall) & (x0_rises <= fall + latest)]
+        nat = nat_rises[(nat_rises >= fall) & (nat_rises <= fall + latest)]
+        if x0.size and nat.size:
+            errors.append(nat[0] - x0[0])
+    return np.array(errors)
+
+
+def zero_skews(fb_falls, nat_rises, free_delay, latest):
+    """Injected x0 rise against the free one in each window, read at the detector's zero.
+
+    At the zero the injected rise comes with nat's, so the skew is nat's rise less the
+    free x0 rise that fb's fall in the window would give (fb fall plus free_delay). fb falls
+    without a nat rise within latest seconds are skipped.
+    """
+    fb_falls = edge_list(fb_falls, "fb falls")
+    nat_rises = edge_list(nat_rises, "nat rises")
+    if not (np.isfinite(free_delay) and free_delay > 0):
+        raise MeasurementError("free delay must be positive")
+    skews = []
+    for fall in fb_falls:
+        nat = nat_rises[(nat_rises >= fall) & (nat_rises <= fall + latest)]
+        if nat.size:
+            skews.append(nat[0] - fall - free_delay)
+    return np.array(skews)
+
+
 def worst_abs(values):
     """The value of largest magnitude, sign kept. Fails on an empty or non-finite list."""
     values = np.asarray(values, dtype=float)

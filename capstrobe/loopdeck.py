@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from capstrobe import spice
 
 F_REF = 100e6
-PROBES = ("ref", "xdut.refp_n", "xdut.x4", "xdut.sel", "xdut.x0", "clk", "up", "dn", "xdut.ctrl", "xdut.pump",
+PROBES = ("ref", "xdut.refp_n", "xdut.x4", "xdut.sel", "xdut.x0", "xdut.nat", "clk", "up", "dn", "xdut.ctrl", "xdut.pump",
           "late", "early")
 
 

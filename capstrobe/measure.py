@@ -32,6 +32,41 @@ def compare_errors(ref_fall_times, fb_fall_times, window_starts, window_ends):
     return errors, injected
 
 
+def injected_errors(ref_fall_times, x0_rise_times, nat_rise_times, window_starts, window_ends, hold):
+    """Compare error per window as the detector reads it, and its injection flag.
+
+    The error is nat's rise less the injected x0 rise, NaN unless the window holds one
+    refp_n fall with an x0 rise after it and one nat rise. Both rises may come up to hold
+    seconds after the window closes, because sel can fall before nat has risen when the
+    ring is late, and the detector holds its own window that long.
+    """
+    refs = edge_list(ref_fall_times, "refp_n falls")
+    x0 = edge_list(x0_rise_times, "x0 rises")
+    nat = edge_list(nat_rise_times, "nat rises")
+    starts = edge_list(window_starts, "window starts")
+    ends = edge_list(window_ends, "window ends")
+    if starts.size == 0:
+        raise MeasurementError("no windows")
+    if starts.size != ends.size:
+        raise MeasurementError(f"{starts.size} window starts but {ends.size} window ends")
+    if np.any(ends <= starts) or np.any(starts[1:] < ends[:-1]):
+        raise MeasurementError("windows are empty, reversed or overlapping")
+
+    # one refp_n fall, the first x0 rise after it and nat's rise, each window
+    errors = np.full(starts.size, np.nan)
+    injected = np.zeros(starts.size, dtype=bool)
+    for index, (start, end) in enumerate(zip(starts, ends)):
+        falls = refs[(refs >= start) & (refs < end)]
+        injected[index] = falls.size == 1
+        if not injected[index]:
+            continue
+        rises = x0[(x0 >= falls[0]) & (x0 < end + hold)]
+        own = nat[(nat >= start) & (nat < end + hold)]
+        if rises.size and own.size == 1:
+            errors[index] = own[0] - rises[0]
+    return errors, injected
+
+
 def lock(errors, injected, last=30, tolerance_ps=2.0):
     """Locked flag (1 or 0) and the mean compare error of the last cycles in seconds."""
     errors = np.asarray(errors, dtype=float)

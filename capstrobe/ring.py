@@ -129,7 +129,7 @@ def circuit(env, capacitor=None):
     lines += [f"vb{bit} band{bit} 0 dc 0" for bit in range(4)]
     lines += [
         "",
-        "xring ref arm arm arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd 0 ring",
+        "xring ref arm arm arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd 0 ring",
         "",
         "* next stages: counter clock on x0, buffer on x2, detector and mux on x4",
     ]

@@ -1,6 +1,6 @@
 * capstrobe edge multiplexer
 
-.subckt edge_mux fb arm ref win_rst close x0 sel refp_n vdd vss
+.subckt edge_mux fb arm ref win_rst close x0 sel refp_n nat vdd vss
 
 * output stage x0 = !(refp_n & (fb + sel & reset_n))
 * reset_n drops once x0 has risen with fb low, which lets refp_n rise again before the
@@ -14,6 +14,44 @@ xnf x0 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xns x0 sel selx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds x0 low in the window
 xnk selx reset_n tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lets go of x0 as soon as the injection is seen
 xnr tail refp_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ in series with fb, sized up to keep the fall fast
+
+* natural-edge replica nat = !fb, the output stage with refp_n held high and sel low
+* A copy of the output stage and its reset gate with x0's loads, so nat rises when x0
+* would in a free cycle. The detector compares the injected x0 rise against it. No copy of
+* the injection path is kept, because x0's injected rise is finished by reset_n and xpk.
+xnpr nat vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xpr, held off
+xnps nstack vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xps, held on
+xnpk nstack reset_nat vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of xpk
+xnpf nat fb nstack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xpf
+xnnf nat fb ntail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xnf
+xnns nat vss nselx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xns, held off
+xnnk nselx reset_nat ntail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xnk
+xnnr ntail vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ copy of xnr, held on
+
+* replica reset gate reset_nat = !(nat & fb_n), on the shared fb inverter
+xnrp1 reset_nat nat vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copy of xrp1
+xnrp2 reset_nat fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ copy of xrp2
+xnrn1 reset_nat nat nresm vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ copy of xrn1
+xnrn2 nresm fb_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ copy of xrn2
+
+* reset_n's other gate loads on reset_nat
+xnlg3 vdd reset_nat vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ as xgp3
+xnlg2 vss reset_nat vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as xgn2
+xnlh2 vdd reset_nat vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as xhp2
+xnlh3 vss reset_nat vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ as xhn2
+
+* x0's other loads on nat: start gate, D1's input pair and the counter's clock inverter
+* Dummies hold their channels at a rail. D1's output moves slowly under the starve
+* devices, so its Miller charge is left out. The counter's inverter is copied with its
+* own next stage, because its output swings fast.
+xnlt3 vdd nat vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xtp3
+xnlt4 vss nat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xtn3
+xnld1p vdd nat vdd vdd sky130_fd_pr__pfet_01v8 w=8.64 l=0.15 ad=2.51 as=2.51 pd=17.9 ps=17.9 $ as D1's input pfet
+xnld1n vss nat vss vss sky130_fd_pr__nfet_01v8_lvt w=4.32 l=0.15 ad=1.25 as=1.25 pd=9.22 ps=9.22 $ as D1's input nfet
+xnlcp nat_ck nat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the counter's first clock inverter
+xnlcn nat_ck nat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the counter's first clock inverter
+xnlc2p vdd nat_ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ as the counter's second clock inverter
+xnlc2n vss nat_ck vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ as the counter's second clock inverter
 
 * reference gate refp_n = !(ref & sel & reset_n)
 * The gate is level-sensitive, so a reference that is already high when the window opens
@@ -125,6 +163,9 @@ xqn release_n ramp vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49
 
 * wire load estimate: output, window and internal nets
 cw_x0 x0 vss 3f
+cw_nat nat vss 3f
+cw_reset_nat reset_nat vss 2f
+cw_nat_ck nat_ck vss 1f
 cw_sel sel vss 3f
 cw_refp refp_n vss 2f
 cw_reset reset_n vss 2f

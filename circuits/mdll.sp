@@ -4,13 +4,13 @@
 + hold cal_up cal_dn loop_en inj_en win_rst close rst_n clk clk_div g0 g1 g2 g3 late early up dn vdd vss
 
 * ring with edge mux and band banks
-xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd vss ring
+xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd vss ring
 
 * window counter clocked by the ring
 xcounter x0 n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd vss select_counter
 
 * detector, pump and sample-reset filter
-xpfd refp_n x4 sel cal_up cal_dn loop_en up dn empty vdd vss pfd
+xpfd x0 nat refp_n sel cal_up cal_dn loop_en up dn empty vdd vss pfd
 xlock up dn refp_n late early vdd vss lock_sampler
 xpump up dn trim0 trim1 trim2 trim3 trim4 ibias pump vdd vss charge_pump
 xfilter ref up dn loop_en hold empty vcal_mid pump ctrl vdd vss loop_filter

@@ -1,16 +1,16 @@
 * capstrobe phase-frequency detector
 
-.subckt pfd refp_n fb sel cal_up cal_dn loop_en up dn empty vdd vss
+.subckt pfd x0 nat refp_n sel cal_up cal_dn loop_en up dn empty vdd vss
 
 * window, opened three gates after sel rises and held four gates after it falls
-* sel rises soon after fb, so the opening waits for the fb buffer to follow fb high.
+* sel rises soon after fb, so the opening waits until x0 and nat are low and their stages high.
 xmseld1_p sel_d1 sel vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay only, minimum
 xmseld1_n sel_d1 sel vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay only, minimum
 xmseld2_p sel_d2 sel_d1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay only, minimum
 xmseld2_n sel_d2 sel_d1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay only, minimum
 xmseln_p1 sel_m sel_d2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two-high stack, closing is not timed
 xmseln_p2 sel_n sel_d4 sel_m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two-high stack, closing is not timed
-xmseln_n1 sel_n sel_d2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens the window after fb_b has risen
+xmseln_n1 sel_n sel_d2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens the window after the input stages are high
 xmseln_n2 sel_n sel_d4 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the other leg
 
 * release, clears both states a fixed delay after sel falls
@@ -33,30 +33,42 @@ xmclear_n3 clear_a sel_dl vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.121
 xmwin_p win clear vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xmwin_n win clear vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* input buffers
-* Each input is squared by a strong inverter with a light load and a threshold above
-* mid-rail before the clock stage. The clock stage's pfet alone saw a slow fb edge about
-* 50 ps late against the sharp refp_n, and a plain inverter still about 40 ps late.
-xmrefp_i_p refp_i refp_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12.6 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ strong against its load, so a slow fall is seen early
-xmrefp_i_n refp_i refp_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ raises the threshold, which offsets the slow-edge delay
-xmrefp_b_p refp_b refp_i vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the first inverter
-xmrefp_b_n refp_b refp_i vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the first inverter
-xmfb_i_p fb_i fb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12.6 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ same as the refp_n buffer
-xmfb_i_n fb_i fb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ same as the refp_n buffer
-xmfb_b_p fb_b fb_i vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the refp_n buffer
-xmfb_b_n fb_b fb_i vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the refp_n buffer
-cw_refp_i refp_i vss 0.5f $ wire load estimate
-cw_fb_i fb_i vss 0.5f $ wire load estimate
+* input stages
+* The two stages are the same inverter, ratioed to switch near the threshold of D1's
+* input pair, so both x0 edges are timed at the level at which the ring takes them.
+xmx0_p x0_b x0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched pair, sized for matching
+xmx0_n x0_b x0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched pair, wide to bring the threshold near D1's
+xmnat_p nat_b nat vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the x0 stage
+xmnat_n nat_b nat vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the x0 stage
+cw_x0_b x0_b vss 1f $ wire load estimate
+cw_nat_b nat_b vss 1f $ wire load estimate
+
+* reference flag, flag_n low once refp_n has fallen in this window
+* The flag gates UP's clock, so the release of an empty window, which lets x0 rise
+* with no reference, never reads as a reference edge. It is set two gates after refp_n
+* falls, well before x0 rises from it.
+xmrefp_i_p refp_i refp_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on refp_n
+xmrefp_i_n refp_i refp_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on refp_n
+xmflag_pre flag_n sel vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the flag while sel is low
+xmflag_n1 flag_n refp_i flag_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two-high stack, sets the flag
+xmflag_n2 flag_m sel vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two-high stack, only inside the window
+xmflagb_p flag flag_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
+xmflagb_n flag flag_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
+xmflagk_p flag_n flag vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xmflagk_n flag_n flag vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, holds the flag after refp_n rises
+cw_flag_n flag_n vss 1f $ wire load estimate
 
 * loop enable
 xmenn_p loop_en_n loop_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 xmenn_n loop_en_n loop_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 
 * up clock
-* The clock has no pull-down from its input, so it holds the first falling edge until
-* the window closes. A short refp_n pulse then sets the state as fully as a long one.
-xmup_ck_p1 up_ck_m sel_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-high stack, sets the input-to-clock delay
-xmup_ck_p2 up_ck refp_b up_ck_m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-high stack, sets the input-to-clock delay
+* The clock has no pull-down from its input, so it holds the first x0 rise until the
+* window closes. The flag device sits on the rail side and is on before x0 rises, so it
+* adds no delay of its own to the timed edge.
+xmup_ck_p1 up_ck_m sel_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three-high stack, sets the input-to-clock delay
+xmup_ck_p2 up_ck_f flag_n up_ck_m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference flag, static at the timed edge
+xmup_ck_p3 up_ck x0_b up_ck_f vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ timed input next to the output
 xmup_ck_n up_ck sel_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the clock, not timed
 xmup_ckb_p up_ck_b up_ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
 xmup_ckb_n up_ck_b up_ck vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
@@ -86,8 +98,9 @@ xmup_q_p up_q up_st vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.25 ad=0.6525 as=0
 xmup_q_n up_q up_st vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.12 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ starts the reset, drives the reset gate
 
 * dn clock
-xmdn_ck_p1 dn_ck_m sel_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-high stack, sets the input-to-clock delay
-xmdn_ck_p2 dn_ck fb_b dn_ck_m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-high stack, sets the input-to-clock delay
+xmdn_ck_p1 dn_ck_m sel_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three-high stack, as in the up clock
+xmdn_ck_p2 dn_ck_f vss dn_ck_m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ held on, matches the up clock's flag device
+xmdn_ck_p3 dn_ck nat_b dn_ck_f vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ timed input next to the output
 xmdn_ck_n dn_ck sel_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the clock, not timed
 xmdn_ckb_p dn_ck_b dn_ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
 xmdn_ckb_n dn_ck_b dn_ck vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
@@ -160,21 +173,28 @@ xmrqd_p2 req_dn_n loop_en_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2
 xmrqd_n1 req_dn_n cal_dn rqd_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop input
 xmrqd_n2 rqd_m loop_en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop input
 
-* calibration clock on fb falling, stopped while the loop is on
-* The inverted clock has its own path from fb, so both slave gates open together and
-* a high passes the slave as fast as a low.
+* calibration clock on nat rising, stopped while the loop is on
+* cck_b follows nat one gate ahead of cck. The flop inputs are static at the clock
+* edge, so the skew does not matter. x0 carries copies of these gates, so both
+* detector inputs see the same load.
+xmcnat_p cnat_n nat vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on nat
+xmcnat_n cnat_n nat vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on nat
 xmcck_p1 cck_m loop_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two-high stack
-xmcck_p2 cck fb cck_m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two-high stack, light load on the ring node
-xmcck_n1 cck fb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the ring node
+xmcck_p2 cck cnat_n cck_m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two-high stack
+xmcck_n1 cck cnat_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmcck_n2 cck loop_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the clock low while the loop is on
-xmcfb_p cfb_n fb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the ring node
-xmcfb_n cfb_n fb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the ring node
-xmcckb_p1 cck_b cfb_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ in parallel with the clock, not after it
+xmcckb_p1 cck_b nat vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ in parallel with the clock, not after it
 xmcckb_p2 cck_b loop_en_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ held high while the loop is on
-xmcckb_n1 cck_b cfb_n cckb_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two-high stack
+xmcckb_n1 cck_b nat cckb_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two-high stack
 xmcckb_n2 cckb_m loop_en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two-high stack
+xmcx0_p cx0_n x0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the nat inverter
+xmcx0_n cx0_n x0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the nat inverter
+xmcx0l_p vdd cx0_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the clock's input pfet
+xmcx0l_n vss cx0_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the clock's input nfet
+xmcx0b_p vdd x0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as the inverted clock's input pfet
+xmcx0b_n vss x0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as the inverted clock's input nfet
 
-* calibration pulses, one ring period from one fb fall to the next
+* calibration pulses, one ring period from one nat rise to the next
 * The first flop takes the request, the second the first one's state a period
 * later, so the pulse runs while the first is set and the second still clear.
 * While the loop is on the clock stops and each flop is held in its idle state.
@@ -207,8 +227,9 @@ xmdn_n2 dn_x cd1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.5 ad=1.015 as=1.015 
 xmdn_n3 dn_x cd2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ ends the calibration pulse
 
 * wire loads
-cw_refp_b refp_b vss 1f $ wire load estimate
-cw_fb_b fb_b vss 1f $ wire load estimate
+cw_refp_i refp_i vss 1f $ wire load estimate
+cw_cnat_n cnat_n vss 1f $ wire load estimate
+cw_cx0_n cx0_n vss 1f $ wire load estimate
 cw_sel_n sel_n vss 1f $ wire load estimate
 cw_up_ck up_ck vss 1f $ wire load estimate
 cw_dn_ck dn_ck vss 1f $ wire load estimate

@@ -1,9 +1,9 @@
 * capstrobe ring oscillator core
 
-.subckt ring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n vdd vss
+.subckt ring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd vss
 
 * edge mux closes the ring, fb = x4
-xmux x4 arm ref win_rst close x0 sel refp_n vdd vss edge_mux
+xmux x4 arm ref win_rst close x0 sel refp_n nat vdd vss edge_mux
 
 * four starved stages
 xd1 x0 x1 ctrl pbias vdd vss delay_stage
@@ -22,6 +22,7 @@ xcp pbias vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, holds pbias aga
 
 * wire load estimate: ring nodes and bias lines
 cw_x0 x0 vss 10f
+cw_nat nat vss 10f
 cw_x1 x1 vss 10f
 cw_x2 x2 vss 10f
 cw_x3 x3 vss 10f

@@ -164,6 +164,35 @@ def test_nearest_offsets_refuse_garbled_edges():
         edgemux.nearest_offsets([1e-9], [float("nan")], 0.1e-9)
 
 
+def test_replica_errors_keep_the_sign_and_skip_incomplete_cycles():
+    falls = np.array([1e-9, 2.25e-9, 3.5e-9, 4.75e-9])
+    x0 = falls[[0, 1, 2]] + 200e-12
+    nat = np.array([falls[0] + 203e-12, falls[1] + 196e-12, falls[3] + 200e-12])
+    errors = edgemux.replica_errors(falls, x0, nat, 0.5e-9)
+    assert errors == pytest.approx([3e-12, -4e-12], abs=1e-18)
+
+
+def test_replica_errors_refuse_garbled_edges():
+    with pytest.raises(MeasurementError):
+        edgemux.replica_errors([2e-9, 1e-9], [1.2e-9], [1.2e-9], 0.5e-9)
+    with pytest.raises(MeasurementError):
+        edgemux.replica_errors([1e-9], [np.nan], [1.2e-9], 0.5e-9)
+
+
+def test_zero_skews_take_off_the_free_delay_with_its_sign():
+    falls = np.array([1e-9, 11e-9, 21e-9])
+    nat = np.array([1e-9 + 230e-12, 11e-9 + 196e-12, 30e-9])
+    skews = edgemux.zero_skews(falls, nat, 200e-12, 0.5e-9)
+    assert skews == pytest.approx([30e-12, -4e-12], abs=1e-18)
+
+
+def test_zero_skews_refuse_a_missing_free_delay():
+    with pytest.raises(MeasurementError):
+        edgemux.zero_skews([1e-9], [1.2e-9], float("nan"), 0.5e-9)
+    with pytest.raises(MeasurementError):
+        edgemux.zero_skews([1e-9], [1.2e-9], 0.0, 0.5e-9)
+
+
 def test_worst_abs_keeps_the_sign_in_either_order():
     assert edgemux.worst_abs([-7.0, 3.0]) == -7.0
     assert edgemux.worst_abs([3.0, -7.0]) == -7.0

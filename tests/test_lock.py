@@ -107,9 +107,16 @@ def test_read_flags_fails_on_a_missing_value():
         lock.read_flags(found, [40], 1.8)
 
 
+def rises_of(points, vdd=1.8):
+    return [time + lock.EDGE / 2 for (time, value), (_, following) in zip(points[:-1], points[1:])
+            if value == 0.0 and following == vdd]
+
+
 def test_stimulus_moves_the_compare_edge_by_the_error():
     waves, compares, _ = lock.stimulus(1.8, [40, -30])
-    falls = [time + lock.EDGE / 2 for (time, value), (_, following) in zip(waves["fb"][:-1], waves["fb"][1:])
-             if value == 1.8 and following == 0.0]
+    nat = rises_of(waves["nat"])
+    x0 = rises_of(waves["x0"])
     for compare, error in zip(compares, [40, -30]):
-        assert min(abs(fall - (compare + error * 1e-12)) for fall in falls) < 1e-15
+        assert min(abs(rise - (compare + error * 1e-12)) for rise in nat) < 1e-15
+        assert min(abs(rise - compare) for rise in x0) < 1e-15
+        assert min(abs(rise - (compare + error * 1e-12)) for rise in x0) > 20e-12

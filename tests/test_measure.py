@@ -36,6 +36,56 @@ def test_fb_edges_outside_windows_are_ignored():
     assert injected.all()
 
 
+def ring_rises(starts, inside, period=1.25e-9, count=8):
+    """x0-like rises every ring period from 2 ns before each window, with one rise moved inside it."""
+    rises = []
+    for start, moved in zip(starts, inside):
+        rises += [start - 2e-9 + index * period for index in range(count) if index != 2] + [moved]
+    return np.sort(np.array(rises))
+
+
+def test_injected_error_is_nat_less_the_injected_x0_rise():
+    starts, ends = windows(3)
+    refs = starts + 0.2e-9
+    x0 = ring_rises(starts, refs + 0.23e-9)
+    nat = ring_rises(starts, refs + 0.23e-9 + np.array([4 * PS, -7 * PS, 0.0]))
+    errors, injected = measure.injected_errors(refs, x0, nat, starts, ends, 0.3e-9)
+    assert errors == pytest.approx([4 * PS, -7 * PS, 0.0], abs=1e-18)
+    assert injected.tolist() == [True, True, True]
+
+
+def test_injected_error_takes_a_nat_rise_after_the_window_within_the_hold():
+    starts, ends = windows(2)
+    refs = ends - 0.3e-9
+    x0 = ring_rises(starts, refs + 0.2e-9)
+    nat = ring_rises(starts, ends + np.array([0.1e-9, 0.5e-9]))
+    errors, injected = measure.injected_errors(refs, x0, nat, starts, ends, 0.3e-9)
+    assert errors[0] == pytest.approx(0.2e-9, abs=1e-18)
+    assert np.isnan(errors[1])
+    assert injected.all()
+
+
+def test_injected_error_skips_an_empty_window_and_its_release():
+    starts, ends = windows(2)
+    refs = starts[[1]] + 0.2e-9
+    x0 = ring_rises(starts, [ends[0] + 0.05e-9, refs[0] + 0.23e-9])
+    nat = ring_rises(starts, [starts[0] + 0.5e-9, refs[0] + 0.23e-9 - 3 * PS])
+    errors, injected = measure.injected_errors(refs, x0, nat, starts, ends, 0.3e-9)
+    assert injected.tolist() == [False, True]
+    assert np.isnan(errors[0])
+    assert errors[1] == pytest.approx(-3 * PS, abs=1e-18)
+
+
+def test_injected_errors_fail_on_garbled_windows():
+    starts, ends = windows(2)
+    with pytest.raises(MeasurementError):
+        measure.injected_errors(starts, starts, starts, starts, ends[:1], 0.3e-9)
+    with pytest.raises(MeasurementError):
+        measure.injected_errors(starts, starts, starts, ends, starts, 0.3e-9)
+    with pytest.raises(MeasurementError):
+        measure.injected_errors([np.nan], starts, starts, starts, ends, 0.3e-9)
+
+
 def test_missing_edges_are_flagged_not_skipped():
     starts, ends = windows(4)
     refs = starts[[0, 2, 3]] + 0.5e-9

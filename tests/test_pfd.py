@@ -220,9 +220,9 @@ def test_evaluate_fails_on_a_missing_measurement(name):
 
 def test_stimulus_moves_only_the_compare_edge():
     waves, slots, _ = pfd.stimulus(1.8)
-    falls = [time for (time, value), (_, previous) in zip(waves["fb"][1:], waves["fb"][:-1])
-             if value == 0.0 and previous == 1.8]
-    centres = np.array(falls) - pfd.EDGE / 2
+    rises = [time for (time, value), (_, previous) in zip(waves["nat"][1:], waves["nat"][:-1])
+             if value == 1.8 and previous == 0.0]
+    centres = np.array(rises) - pfd.EDGE / 2
     moved = np.array([slot["compare"] + (slot["offset"] or 0) * 1e-12 for slot in slots])
     shifted = 0
     for centre in centres:
@@ -234,15 +234,30 @@ def test_stimulus_moves_only_the_compare_edge():
     assert shifted == len(offsets)
 
 
+def test_stimulus_injects_x0_after_refp_n_and_the_release_after_the_window():
+    waves, slots, _ = pfd.stimulus(1.8)
+    x0_rises = np.array([time for (time, value), (_, following) in zip(waves["x0"][:-1], waves["x0"][1:])
+                         if value == 0.0 and following == 1.8]) + pfd.EDGE / 2
+    refp_falls = np.array([time for (time, value), (_, following) in zip(waves["refp"][:-1], waves["refp"][1:])
+                           if value == 1.8 and following == 0.0]) + pfd.EDGE / 2
+    for slot in slots:
+        if slot["kind"] in ("sweep", "short", "hold"):
+            assert np.min(np.abs(x0_rises - slot["compare"])) < 1e-15
+            assert np.min(np.abs(refp_falls - (slot["compare"] - pfd.MUX_DELAY))) < 1e-15
+        if slot["kind"] == "empty":
+            assert np.min(np.abs(x0_rises - slot["compare"])) > 0.5e-9
+            assert np.min(np.abs(x0_rises - slot["release"] - pfd.EMPTY_X0)) < 1e-15
+
+
 def test_stimulus_opens_each_window_after_fb_rises():
     waves, slots, _ = pfd.stimulus(1.8)
     rises = [time for (time, value), (_, following) in zip(waves["sel"][:-1], waves["sel"][1:])
              if value == 0.0 and following == 1.8]
-    fb_rises = np.array([time for (time, value), (_, following) in zip(waves["fb"][:-1], waves["fb"][1:])
-                         if value == 0.0 and following == 1.8])
+    nat_falls = np.array([time for (time, value), (_, following) in zip(waves["nat"][:-1], waves["nat"][1:])
+                          if value == 1.8 and following == 0.0])
     assert rises
     for rise in rises:
-        lead = rise - fb_rises[fb_rises <= rise].max()
+        lead = rise - nat_falls[nat_falls <= rise].max()
         assert lead == pytest.approx(pfd.SEL_OPEN, abs=1e-15)
 
 
@@ -279,9 +294,9 @@ def synthetic_outputs(vdd=1.8, cal_widths=(1.25e-9, 1.25e-9), extra=None, empty_
     edges = {"up": [], "dn": [], "empty": []}
     for slot in slots:
         if slot["kind"] == "cal_up":
-            edges["up"].append((slot["first_fall"] + 300e-12, slot["first_fall"] + 300e-12 + cal_widths[0]))
+            edges["up"].append((slot["first_clock"] + 300e-12, slot["first_clock"] + 300e-12 + cal_widths[0]))
         if slot["kind"] == "cal_dn":
-            edges["dn"].append((slot["first_fall"] + 300e-12, slot["first_fall"] + 300e-12 + cal_widths[1]))
+            edges["dn"].append((slot["first_clock"] + 300e-12, slot["first_clock"] + 300e-12 + cal_widths[1]))
         if slot["kind"] == "empty":
             edges["dn"].append((slot["compare"] + 200e-12, slot["release"] + 0.8e-9))
             edges["empty"].append((slot["release"] + 0.1e-9, slot["release"] + 0.1e-9 + empty_width))
@@ -337,10 +352,10 @@ def test_count_figures_fail_without_a_calibration_pulse():
 # offset with loop-like edges
 
 def loop_slot(offset_ps, detector_ps=0.0, start=20e-9):
-    """Edges of a detector that sees fb late by detector_ps beyond the input offset."""
+    """Edges of a detector that sees nat late by detector_ps beyond the input offset."""
     edges = pulses(offset_ps + detector_ps, start=start + 200e-12)
-    edges["ref_fall"] = start
-    edges["fb_fall"] = start + offset_ps * 1e-12
+    edges["x0_rise"] = start
+    edges["nat_rise"] = start + offset_ps * 1e-12
     return edges
 
 
@@ -353,7 +368,7 @@ def test_loop_offset_is_the_width_difference_beyond_the_inputs():
 
 def test_loop_offset_fails_on_a_missing_input_edge():
     slot = loop_slot(0)
-    del slot["fb_fall"]
+    del slot["nat_rise"]
     with pytest.raises(pfd.MeasurementError):
         pfd.loop_offset_ps([slot])
     with pytest.raises(pfd.MeasurementError):
