@@ -47,8 +47,9 @@ LOOP_BANDS = {
 LOOP_OFFSETS_PS = (-20, 0, 20)
 X2_EDGE = 120e-12
 REF_EDGE = 80e-12
-# first guess of the reference source's delay to the injected x0 rise
-REF_GUESS = 0.35e-9
+# first guesses of the delays from the x2 and reference sources to nat's and x0's rises
+FB_GUESS = 0.45e-9
+REF_GUESS = 0.3e-9
 PROBE_CYCLES = 6
 
 
@@ -520,7 +521,9 @@ def loop_case(env, target, band, control):
     name = f"pfd_loop{target}"
 
     # measure the source-to-input delays of nat and the injected x0
-    waves, slots, stop = loop_stimulus(vdd, period, 0.0, REF_GUESS, [0])
+    # The guesses put the reference after the window opens, so the probe times the gate and
+    # not the window's opening.
+    waves, slots, stop = loop_stimulus(vdd, period, FB_GUESS, REF_GUESS, [0])
     compare = slots[0]["compare"]
     steps = [f"tran 1p {stop:.5e} 0 5p",
              f"meas tran nat_delay when v(nat)={half} rise=1 from={compare - 0.4 * period:.5e}",
@@ -529,7 +532,7 @@ def loop_case(env, target, band, control):
                for node in ("x0", "nat") for level, fraction in (("low", 0.2), ("high", 0.8))]]
     found = spice.figures(spice.run(loop_deck(env, band, control, waves, stop, steps, "PFD input delays"),
                                     f"{name}_probe", env["dir"], minutes=10))
-    fb_delay = need(found, "nat_delay") - compare
+    fb_delay = FB_GUESS + need(found, "nat_delay") - compare
     ref_delay = REF_GUESS + need(found, "x0_delay") - compare
     slews = {f"{node}_rise_ps": (need(found, f"{node}_high") - need(found, f"{node}_low")) * 1e12
              for node in ("x0", "nat")}

@@ -174,25 +174,26 @@ xmrqd_n1 req_dn_n cal_dn rqd_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.24
 xmrqd_n2 rqd_m loop_en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the flop input
 
 * calibration clock on nat rising, stopped while the loop is on
-* cck_b follows nat one gate ahead of cck. The flop inputs are static at the clock
-* edge, so the skew does not matter. x0 carries copies of these gates, so both
-* detector inputs see the same load.
+* cck and cck_b each have their own path from cnat_n, one gate apart as the flops
+* were sized for, so both slave gates open together and a high passes the slave as fast
+* as a low. x0 carries a copy of the nat inverter and its load, so both detector inputs
+* see the same load.
 xmcnat_p cnat_n nat vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on nat
 xmcnat_n cnat_n nat vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on nat
 xmcck_p1 cck_m loop_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two-high stack
 xmcck_p2 cck cnat_n cck_m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two-high stack
 xmcck_n1 cck cnat_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmcck_n2 cck loop_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the clock low while the loop is on
-xmcckb_p1 cck_b nat vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ in parallel with the clock, not after it
+xmcnatb_p cnat_b cnat_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the inverted clock
+xmcnatb_n cnat_b cnat_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the inverted clock
+xmcckb_p1 cck_b cnat_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ in parallel with the clock, not after it
 xmcckb_p2 cck_b loop_en_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ held high while the loop is on
-xmcckb_n1 cck_b nat cckb_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two-high stack
+xmcckb_n1 cck_b cnat_b cckb_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two-high stack
 xmcckb_n2 cckb_m loop_en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two-high stack
 xmcx0_p cx0_n x0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the nat inverter
 xmcx0_n cx0_n x0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the nat inverter
-xmcx0l_p vdd cx0_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the clock's input pfet
-xmcx0l_n vss cx0_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the clock's input nfet
-xmcx0b_p vdd x0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as the inverted clock's input pfet
-xmcx0b_n vss x0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as the inverted clock's input nfet
+xmcx0l_p vdd cx0_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.52 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as the clock and the inverter on cnat_n
+xmcx0l_n vss cx0_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the clock and the inverter on cnat_n
 
 * calibration pulses, one ring period from one nat rise to the next
 * The first flop takes the request, the second the first one's state a period
@@ -229,6 +230,7 @@ xmdn_n3 dn_x cd2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.5 ad=1.015 as=1.015 
 * wire loads
 cw_refp_i refp_i vss 1f $ wire load estimate
 cw_cnat_n cnat_n vss 1f $ wire load estimate
+cw_cnat_b cnat_b vss 1f $ wire load estimate
 cw_cx0_n cx0_n vss 1f $ wire load estimate
 cw_sel_n sel_n vss 1f $ wire load estimate
 cw_up_ck up_ck vss 1f $ wire load estimate
