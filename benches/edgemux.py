@@ -61,8 +61,8 @@ LOAD_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 LOAD_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 DETECTOR_P = "sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58"
 # detector input stage and calibration clock gates, the same on x0 and nat
-INPUT_N = "sky130_fd_pr__nfet_01v8 w=3.18 l=0.15 ad=0.92 as=0.92 pd=6.94 ps=6.94"
-INPUT_P = "sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 ad=1.19 as=1.19 pd=8.78 ps=8.78"
+INPUT_N = "sky130_fd_pr__nfet_01v8 w=3.42 l=0.15 ad=0.99 as=0.99 pd=7.42 ps=7.42"
+INPUT_P = "sky130_fd_pr__pfet_01v8 w=2.84 l=0.15 ad=0.82 as=0.82 pd=6.26 ps=6.26"
 PROBES = ["x0", "x4", "sel", "refp_n", "ref", "nat"]
 
 

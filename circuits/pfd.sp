@@ -37,9 +37,9 @@ xmwin_n win clear vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1
 * The two stages are the same inverter, ratioed to switch near the threshold of D1's
 * input pair, so both x0 edges are timed at the level at which the ring takes them.
 xmx0_p x0_b x0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched pair, sized for matching
-xmx0_n x0_b x0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched pair, wide to bring the threshold near D1's
+xmx0_n x0_b x0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched pair, wide for D1's threshold (0.78 V at tt, ctrl 0.88 V)
 xmnat_p nat_b nat vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the x0 stage
-xmnat_n nat_b nat vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the x0 stage
+xmnat_n nat_b nat vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the x0 stage
 cw_x0_b x0_b vss 1f $ wire load estimate
 cw_nat_b nat_b vss 1f $ wire load estimate
 

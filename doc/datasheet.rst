@@ -18,8 +18,11 @@ fb edge no longer raises x0, and the reference edge, gated to ``refp_n``, raises
 The latch clears once x0 is high and fb is low. If no reference comes, a release timer clears
 it about 1.2 ns after fb falls, and the ring runs on with one stretched cycle.
 
-The PFD compares the falling ``refp_n`` edge with the falling fb edge inside the window, and
-the charge pump puts the difference on its own capacitor Cp. About 1.5 ns after the
+The PFD compares the two x0 edges that injection chooses between. The injected edge is x0's
+rise inside the window, taken only once ``refp_n`` has fallen in that window. The ring's own
+edge comes from ``nat``, a copy of the mux's output stage driven by fb with the same loads as
+x0, which rises when x0 would have risen without injection. The charge pump puts the
+difference on its own capacitor Cp. About 1.5 ns after the
 reference edge, once UP and DN have opened, the SHARE switch spreads that charge over Cp and
 the control capacitor Cc. ctrl therefore moves by one small step a reference cycle, with no
 pump ripple. A higher ctrl makes the ring faster.
@@ -73,7 +76,7 @@ The analog loop is the subcircuit ``mdll`` in ``circuits/mdll.sp``. Its control 
    * - cal_up, cal_dn
      - in
      - Calibration requests, taken only while loop_en is low. Each rising edge gives exactly
-       one UP (DN) pump pulse one ring period wide, from the next fb fall to the following
+       one UP (DN) pump pulse one ring period wide, from the next nat rise to the following
        one. Hold the request high for at least two ring periods.
    * - loop_en
      - in
