@@ -47,6 +47,9 @@ LOOP_BANDS = {
 LOOP_OFFSETS_PS = (-20, 0, 20)
 X2_EDGE = 120e-12
 REF_EDGE = 80e-12
+# compare slots in ring periods, and the start-up before the first slot
+COMPARE_PERIODS = 4
+LOOP_LEAD = 4e-9
 # first guesses of the delays from the x2 and reference sources to nat's and x0's rises
 FB_GUESS = 0.45e-9
 REF_GUESS = 0.3e-9
@@ -452,15 +455,15 @@ def loop_circuit(env, band, control):
     return lines
 
 
-def loop_stimulus(vdd, period, fb_delay, ref_delay, offsets):
+def loop_stimulus(vdd, period, fb_delay, ref_delay, offsets, calibration=True):
     """x2, arm, ref, win_rst, loop_en and request waveforms for compare slots, then two calibration slots.
 
     fb_delay runs from a falling x2 source edge to nat's half-supply rise and ref_delay from
     the reference source edge to the injected x0 rise, so each compare meets its offset at
     the detector inputs. arm is high for the fb-high half before each compare, as the
-    counter drives it.
+    counter drives it. Compare slots are COMPARE_PERIODS long, calibration slots eight
+    periods, and the run ends one period after the last compare when calibration is off.
     """
-    slot = 8 * period
     x2 = [(0.0, 0.0)]
     arm = [(0.0, 0.0)]
     ref = [(0.0, 0.0)]
@@ -468,11 +471,14 @@ def loop_stimulus(vdd, period, fb_delay, ref_delay, offsets):
     enable = [(0.0, 0.0)] + edge(3e-9, 0.0, vdd, True)
     requests = {"cal_up": [(0.0, 0.0)], "cal_dn": [(0.0, 0.0)]}
     slots = []
-    plan = [("compare", offset) for offset in offsets] + [("cal_up", None), ("cal_dn", None)]
-    for index, (kind, offset) in enumerate(plan):
-        start = (index + 1) * slot
-        compare = start + 5 * period
-        for cycle in range(8):
+    plan = [("compare", offset) for offset in offsets]
+    if calibration:
+        plan += [("cal_up", None), ("cal_dn", None)]
+    start = np.ceil(LOOP_LEAD / period) * period
+    for kind, offset in plan:
+        length = COMPARE_PERIODS if kind == "compare" else 8
+        compare = start + (COMPARE_PERIODS - 2) * period
+        for cycle in range(length):
             fall = start + cycle * period - fb_delay
             x2 += edge(fall - period / 2, 0.0, vdd, True, X2_EDGE) + edge(fall, 0.0, vdd, False, X2_EDGE)
         entry = {"kind": kind, "offset": offset, "start": start, "compare": compare}
@@ -488,7 +494,8 @@ def loop_stimulus(vdd, period, fb_delay, ref_delay, offsets):
             if kind == "cal_up":
                 enable += edge(start - 1e-9, 0.0, vdd, False)
         slots.append(entry)
-    stop = (len(plan) + 1) * slot
+        start += length * period
+    stop = start if calibration else slots[-1]["compare"] + period
     return {"x2": x2, "arm": arm, "ref": ref, "win_rst": win_rst, "enable": enable, **requests}, slots, stop
 
 
@@ -523,7 +530,7 @@ def loop_case(env, target, band, control):
     # measure the source-to-input delays of nat and the injected x0
     # The guesses put the reference after the window opens, so the probe times the gate and
     # not the window's opening.
-    waves, slots, stop = loop_stimulus(vdd, period, FB_GUESS, REF_GUESS, [0])
+    waves, slots, stop = loop_stimulus(vdd, period, FB_GUESS, REF_GUESS, [0], calibration=False)
     compare = slots[0]["compare"]
     steps = [f"tran 1p {stop:.5e} 0 5p",
              f"meas tran nat_delay when v(nat)={half} rise=1 from={compare - 0.4 * period:.5e}",
