@@ -27,7 +27,7 @@ CASES = (
 LOCK_TOLERANCE = 2e-12
 LOCK_TRIES = 5
 # reference source to injected x0 rise, less fb fall to nat rise
-ADVANCE_GUESS = 0.2e-9
+ADVANCE_GUESS = 0.08e-9
 
 # Reference cycles judged with injection, then with the reference stopped
 INJECTED_CYCLES = 4

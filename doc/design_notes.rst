@@ -943,12 +943,14 @@ logic. Every figure below is from the schematic.
 
    * - Port
      - Use
-   * - refp_n, fb
-     - Compared on their falling edges while the window is open
+   * - x0, nat
+     - Compared on their rising edges while the window is open, x0 only once refp_n has fallen
+   * - refp_n
+     - Sets the reference flag while sel is high
    * - sel
      - Opens the window, and its fall starts the release that clears both states
    * - cal_up, cal_dn
-     - With loop_en low, a rising request gives one UP (DN) pulse from the next fb fall
+     - With loop_en low, a rising request gives one UP (DN) pulse from the next nat rise
        to the one after
    * - loop_en
      - Low holds the compare in reset and lets the requests through
@@ -958,7 +960,8 @@ logic. Every figure below is from the schematic.
      - Pulse when a window closes with DN set and no reference edge seen
 
 Calibration pulses
-   Each request passes two static flops clocked on fb falling, and the pulse runs while
+   Each request passes two static flops clocked on nat rising (fb falling before the
+   x0 compare), and the pulse runs while
    the first is set and the second still clear. With the clock stopped while the loop is
    on, the flops are held idle, so a power-up state never leaves UP or DN on. Three faults
    were met on the way. The first flop's slave node drove the second flop's master, and the
