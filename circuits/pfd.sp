@@ -145,7 +145,20 @@ xmseen_b_p seen seen_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 a
 xmseen_b_n seen seen_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
 xmseen_k_p seen_n seen vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 xmseen_k_n seen_n seen vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xmdn_ck_dummy vss dn_ck vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same load on both clocks
+
+* copy of the seen latch on the dn clock
+* The discharge device's drain swings as the clock rises, so a copy with its own
+* precharged node loads dn_ck as seen_n loads up_ck.
+xmdseen_pre dseen_n win vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmseen_pre
+xmdseen_dis dseen_n dn_ck vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xmseen_dis
+xmdseen_b_p dseen dseen_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmseen_b_p
+xmdseen_b_n dseen dseen_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmseen_b_n
+xmdseen_k_p dseen_n dseen vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmseen_k_p
+xmdseen_k_n dseen_n dseen vss vss sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmseen_k_n
+xmdseen_ln vss dseen_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the empty gate's nfet on seen_n
+xmdseen_lp vdd dseen_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the empty gate's pfet on seen_n
+cw_seen_n seen_n vss 1f $ wire load estimate
+cw_dseen_n dseen_n vss 1f $ wire load estimate
 
 * empty window, dn set and no reference when the window closes
 xmsel_b_p sel_b sel vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
