@@ -798,6 +798,52 @@ Lock cases with the single-stage mux
    +35.7 ps at ss and -40 C, and -19.8 and +30.5 ps at ff, 105 C and 1.71 V. The stretch
    is 1.570 ns at ss and 1.524 ns at ss and -40 C.
 
+Natural-edge replica and the x0 compare
+   The detector used to align refp_n's fall with fb's, and the two paths to x0 differ, so
+   the loop held the injected edge 42.4, 78.1 and 17.8 ps off at tt, ss and ff. It now
+   compares the two x0 edges that injection chooses between. The injected edge is x0's own
+   rise, taken only after refp_n has fallen in the window. The ring's own edge is ``nat``,
+   a copy of the output stage with fb on its inputs, refp_n held high and sel low. The copy
+   has its own reset gate and keep device on the shared fb inverter, so it finishes its
+   rise as x0 does in a free cycle. Its loads are copies of x0's: the start gate and the
+   reset gate's other inputs, D1's input pair and the counter's clock inverter with its
+   next stage, held at the rails, and the same wires. No copy of the injection path is
+   kept, because x0's injected rise is finished by reset_n and xpk, which a tied-off copy
+   cannot reproduce.
+
+   The edge mux bench reads nat against x0's rise in the free cycles of every capture and
+   lock case (``nat_error_ps``) and, in the lock case at 800 MHz with the reference placed
+   so that the injected x0 rise meets nat's within 2 ps, the injected rise against the free
+   x0 rise that fb's fall in the window would give (``mux_skew_ps``).
+
+   .. list-table:: Edge mux bench, schematic
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - nat against x0 in free cycles, 400 MHz band (ps)
+        - +1.34
+        - +1.78
+        - FF400
+      * - nat against x0 in free cycles, 800 MHz band (ps)
+        - +1.53
+        - +3.15 (unmet)
+        - FF800
+      * - Injected against free x0 rise at the detector's zero (ps)
+        - +1.26
+        - +2.67
+        - FFSKEW
+      * - refp_n path less fb path, for comparison (ps)
+        - -41.9 to +15.9
+        - -21.5 to +41.8
+        - FFPATH
+
+   The tt column is from the first commit of the replica (edge mux bench, tt, schematic) and
+   the ss column from the same circuit. nat comes late by 3.0 ps (median) at ss in band 0,
+   where the edges are fastest. NATCAUSE
+
 Loop filter, empty windows
 --------------------------
 
