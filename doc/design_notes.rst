@@ -807,14 +807,16 @@ Natural-edge replica and the x0 compare
    has its own reset gate and keep device on the shared fb inverter, so it finishes its
    rise as x0 does in a free cycle. Its loads are copies of x0's: the start gate and the
    reset gate's other inputs, D1's input pair and the counter's clock inverter with its
-   next stage, held at the rails, and the same wires. No copy of the injection path is
+   next stage, all held at the rails, and the same wires. No copy of the injection path is
    kept, because x0's injected rise is finished by reset_n and xpk, which a tied-off copy
    cannot reproduce.
 
    The edge mux bench reads nat against x0's rise in the free cycles of every capture and
-   lock case (``nat_error_ps``) and, in the lock case at 800 MHz with the reference placed
-   so that the injected x0 rise meets nat's within 2 ps, the injected rise against the free
-   x0 rise that fb's fall in the window would give (``mux_skew_ps``).
+   lock case (``nat_error_ps``). In the lock case at 800 MHz the reference is placed so
+   that the injected x0 rise meets nat's within 2 ps, and the bench reads the injected
+   rise against the free x0 rise that fb's fall in the window would give
+   (``mux_skew_ps``). The refp_n path less the fb path, the old skew, is printed for
+   comparison as ``path_skew_ps``.
 
    .. list-table:: Edge mux bench, schematic
       :header-rows: 1
@@ -824,25 +826,30 @@ Natural-edge replica and the x0 compare
         - ss
         - ff
       * - nat against x0 in free cycles, 400 MHz band (ps)
-        - +1.34
-        - +1.78
-        - FF400
+        - TT400
+        - -1.34
+        - -1.15
       * - nat against x0 in free cycles, 800 MHz band (ps)
-        - +1.53
-        - +3.15 (unmet)
-        - FF800
+        - TT800
+        - +0.39
+        - -0.98
       * - Injected against free x0 rise at the detector's zero (ps)
-        - +1.26
-        - +2.67
-        - FFSKEW
-      * - refp_n path less fb path, for comparison (ps)
-        - -41.9 to +15.9
-        - -21.5 to +41.8
-        - FFPATH
+        - TTSKEW
+        - -0.32
+        - -0.98
+      * - refp_n path less fb path, worst (ps)
+        - TTPATH
+        - +41.8
+        - -46.3
 
-   The tt column is from the first commit of the replica (edge mux bench, tt, schematic) and
-   the ss column from the same circuit. nat comes late by 3.0 ps (median) at ss in band 0,
-   where the edges are fastest. NATCAUSE
+Replica loads
+   With D1's input nfet copied at its full 4.32 um and its channel held at the rail, nat
+   came late in every free cycle, by +1.3 and +1.5 ps at tt, +1.8 and +3.1 ps at ss and
+   +1.7 and +1.2 ps at ff (400 and 800 MHz bands, edge mux bench). The real device's drain
+   is high while x0 rises, so it presents less than its whole channel. A scratch deck of
+   the free ring at 800 MHz moved the error from +3.0 to -2.4 ps at ss with a 2.88 um
+   dummy and to +0.3 ps (tt -0.9 ps) with 3.6 um, which was kept. Leaving out the dummy of
+   xgn2 on reset_nat moved it by +0.3 ps only.
 
 Loop filter, empty windows
 --------------------------
@@ -1040,6 +1047,52 @@ Offset with the loop's own edges
    for the window to open on a low buffer output and set DN falsely. The window therefore
    opens two gates after sel rises, which the bench also does 100 ps after fb rises.
 
+Input stages on x0 and nat
+   UP is now clocked by x0's rise and DN by nat's, each through the same inverter ahead of
+   a three-high pfet stack. The middle device of UP's stack is gated by a reference flag
+   that refp_n sets while sel is high and that clears while sel is low, so the release of
+   an empty window, which lets x0 rise with no reference, never clocks UP. The flag is on
+   well before x0 rises, and DN's stack has the same device held on. The inverters replace
+   the raised-threshold buffers. A DC sweep at tt put D1's input threshold at 0.78 V (ctrl
+   0.88 V) and a 2/1.5 um inverter's at 0.83 V, so the nfet is 3 um (0.78 V). The
+   calibration clock now runs from nat's rise, and x0 carries a copy of its first
+   inverter and that inverter's load.
+
+   Three faults were met. With cck_b one gate from nat and cck two, the calibration pulse
+   was 3.76% long at tt (PFD bench, tt), so cck_b again follows one gate behind cck. The
+   loop-edge probe at first placed the reference before the window opened at 800 MHz, so
+   the injected edge waited for sel and the compares ran 227 ps apart instead of near zero.
+   The probe now starts from guesses of both source delays. The dn clock's load copy of
+   the seen latch's discharge device had its drain at the rail, and the clean-edge offset
+   at ss was -2.56 ps. With a full copy of the latch it is -2.05 ps (PFD bench, ss).
+
+   .. list-table:: PFD bench, schematic
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Offset with clean edges (ps)
+        - PTTCLEAN
+        - -2.05
+        - PFFCLEAN
+      * - Offset with loop edges, 400 and 800 MHz (ps)
+        - PTTLOOP
+        - -2.26, -5.09 (unmet)
+        - PFFLOOP
+      * - Calibration width against the period, worst (%)
+        - PTTCAL
+        - +1.47
+        - PFFCAL
+
+   With the loop's own edges the offset beyond the clean-edge figure is -2.3 and -3.0 ps at
+   800 MHz at tt and ss, and +1.2 and -0.2 ps at 400 MHz. It follows the slope difference
+   of the two edges. At 800 MHz the injected x0 rise is the slower one (20 to 80% in
+   303 ps against nat's 266 ps at ss, 240 against 216 ps at tt), and at 400 MHz the faster
+   one (274 against 297 ps at ss), and the detector, switching near D1's threshold, times
+   the slower edge later than its mid-rail crossing, where the bench measures the inputs.
+
 Lock sampler
    The sample clock starts at the first of UP and DN and runs through a short gate chain,
    and a cross-coupled pair keeps only the output that rose first. A chain of long-channel
@@ -1052,7 +1105,10 @@ Lock sampler
    trimmed by channel length and the ss and ff thresholds sit near the two ends of the
    30 to 80 ps range.
 
-.. list-table:: PFD and lock benches, schematic
+The table below was read with the refp_n and fb compare, before the input stages on x0 and
+nat. Their figures are in the table above.
+
+.. list-table:: PFD and lock benches, refp_n and fb compare, schematic
    :header-rows: 1
 
    * - Figure
