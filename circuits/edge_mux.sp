@@ -42,9 +42,8 @@ xnlh3 vss reset_nat vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73
 
 * x0's other loads on nat: start gate, D1's input pair and the counter's clock inverter
 * Dummies hold their channels at a rail. D1's output moves slowly under the starve
-* devices, so its Miller charge is left out. Its nfet's dummy is 3.6 um against 4.32 um,
-* because a full channel at the rail held nat 3.0 ps late at ss and 1.5 ps at tt, and the
-* narrower one 0.3 and -0.9 ps (scratch deck, free ring at 800 MHz). The counter's
+* devices, so its Miller charge is left out, and its nfet's dummy is narrowed to 3.6 um
+* because a whole channel at the rail held nat about 3 ps late at ss. The counter's
 * inverter is copied with its own next stage, because its output swings fast.
 xnlt3 vdd nat vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xtp3
 xnlt4 vss nat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xtn3

@@ -826,19 +826,19 @@ Natural-edge replica and the x0 compare
         - ss
         - ff
       * - nat against x0 in free cycles, 400 MHz band (ps)
-        - TT400
+        - -1.45
         - -1.34
         - -1.15
       * - nat against x0 in free cycles, 800 MHz band (ps)
-        - TT800
+        - -1.08
         - +0.39
         - -0.98
       * - Injected against free x0 rise at the detector's zero (ps)
-        - TTSKEW
+        - -1.28
         - -0.32
         - -0.98
       * - refp_n path less fb path, worst (ps)
-        - TTPATH
+        - -41.7
         - +41.8
         - -46.3
 
