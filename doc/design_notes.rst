@@ -1074,24 +1074,27 @@ Input stages on x0 and nat
         - ss
         - ff
       * - Offset with clean edges (ps)
-        - PTTCLEAN
+        - -0.55
         - -2.05
-        - PFFCLEAN
+        - -0.31
       * - Offset with loop edges, 400 and 800 MHz (ps)
-        - PTTLOOP
+        - -0.50, -1.30
         - -2.26, -5.09 (unmet)
-        - PFFLOOP
+        - -2.78, +0.22
       * - Calibration width against the period, worst (%)
-        - PTTCAL
+        - +0.08
         - +1.47
-        - PFFCAL
+        - -0.99
 
-   With the loop's own edges the offset beyond the clean-edge figure is -2.3 and -3.0 ps at
-   800 MHz at tt and ss, and +1.2 and -0.2 ps at 400 MHz. It follows the slope difference
-   of the two edges. At 800 MHz the injected x0 rise is the slower one (20 to 80% in
-   303 ps against nat's 266 ps at ss, 240 against 216 ps at tt), and at 400 MHz the faster
-   one (274 against 297 ps at ss), and the detector, switching near D1's threshold, times
-   the slower edge later than its mid-rail crossing, where the bench measures the inputs.
+   With the loop's own edges the offset beyond the clean-edge figure is -0.8 ps at tt,
+   -3.0 ps at ss and +0.5 ps at ff at 800 MHz, and +0.1, -0.2 and -2.5 ps at 400 MHz. With
+   the 1.5 um input nfet it was -2.3 and +1.2 ps at tt. At 800 MHz the injected x0 rise is
+   the slower edge at every corner (20 to 80% in 249, 303 and 214 ps against nat's 222, 266
+   and 188 ps at tt, ss and ff), and at 400 MHz the faster one, but the residue does not
+   follow that difference with one sign, so its cause is not traced.
+
+   The ss column ran with the final detector and the edge mux before its D1 dummy on nat
+   was narrowed to 3.6 um. The tt and ff columns ran with both final.
 
 Lock sampler
    The sample clock starts at the first of UP and DN and runs through a short gate chain,
