@@ -1066,6 +1066,9 @@ Input stages on x0 and nat
    the seen latch's discharge device had its drain at the rail, and the clean-edge offset
    at ss was -2.56 ps. With a full copy of the latch it is -2.05 ps (PFD bench, ss).
 
+   The lock sampler's thresholds with the x0 compare are 35 and 45 ps at tt, 55 and 70 ps
+   at ss and 30 and 35 ps at ff (lock bench, schematic), and every lock row is met.
+
    .. list-table:: PFD bench, schematic
       :header-rows: 1
 
