@@ -1082,22 +1082,23 @@ Input stages on x0 and nat
         - -0.31
       * - Offset with loop edges, 400 and 800 MHz (ps)
         - -0.50, -1.30
-        - -2.26, -5.09 (unmet)
+        - -2.49, -5.36 (unmet)
         - -2.78, +0.22
       * - Calibration width against the period, worst (%)
         - +0.08
-        - +1.47
+        - +1.60
         - -0.99
 
    With the loop's own edges the offset beyond the clean-edge figure is -0.8 ps at tt,
-   -3.0 ps at ss and +0.5 ps at ff at 800 MHz, and +0.1, -0.2 and -2.5 ps at 400 MHz. With
+   -3.3 ps at ss and +0.5 ps at ff at 800 MHz, and +0.1, -0.4 and -2.5 ps at 400 MHz. With
    the 1.5 um input nfet it was -2.3 and +1.2 ps at tt. At 800 MHz the injected x0 rise is
-   the slower edge at every corner (20 to 80% in 249, 303 and 214 ps against nat's 222, 266
+   the slower edge at every corner (20 to 80% in 249, 303 and 214 ps against nat's 222, 262
    and 188 ps at tt, ss and ff), and at 400 MHz the faster one, but the residue does not
    follow that difference with one sign, so its cause is not traced.
 
-   The ss column ran with the final detector and the edge mux before its D1 dummy on nat
-   was narrowed to 3.6 um. The tt and ff columns ran with both final.
+   Every column ran with the final detector and edge mux. The reset loop reads 139.3 to
+   153.2 ps at tt, 175.8 to 191.3 ps at ss and 108.7 to 118.7 ps at ff over the sweep, and
+   the detector draws 212, 202 and 235 uW (PFD bench).
 
 Lock sampler
    The sample clock starts at the first of UP and DN and runs through a short gate chain,
