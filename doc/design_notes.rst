@@ -851,6 +851,22 @@ Replica loads
    dummy and to +0.3 ps (tt -0.9 ps) with 3.6 um, which was kept. Leaving out the dummy of
    xgn2 on reset_nat moved it by +0.3 ps only.
 
+   Every edge mux row but the release stretch is met at tt, ss and ff with the replica. The
+   stretch is 1.38, 1.72 and 1.12 ns (1.67 ns at ss before), and the ring does not run on
+   within the limit at ss, as before.
+
+Closed loop with the x0 compare
+   The loop bench locks at tt and ss, with a static phase error of 8.25 ps at tt and
+   8.44 ps at ss, and spurs of -42.8 and -43.7 dBc, against 42.4 and 78.1 ps and -29.0 and
+   -23.8 dBc with the refp_n and fb compare. The ss run had the detector's 1.5 um input
+   nfet and the 4.32 um D1 dummy on nat, and the tt run the final circuits. The compare
+   settles at -1.5 to -2 ps at tt and +1.3 ps at ss (nat less the injected x0 at mid-rail),
+   while the edge mux bench reads the injected rise within 1.3 ps of the free one at the
+   detector's zero, so most of the 8 ps left is not explained by the mux or the detector at
+   mid-rail and is not traced. The transistor loop now settles with K 0.337 against the
+   model's 0.183 at tt, and settle_error_pct is 51.7% (6.4% before), because the model
+   still times the compare from refp_n and fb. ff has not been run with the x0 compare.
+
 Loop filter, empty windows
 --------------------------
 
