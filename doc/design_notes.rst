@@ -864,8 +864,9 @@ Closed loop with the x0 compare
    while the edge mux bench reads the injected rise within 1.3 ps of the free one at the
    detector's zero, so most of the 8 ps left is not explained by the mux or the detector at
    mid-rail and is not traced. The transistor loop now settles with K 0.337 against the
-   model's 0.183 at tt, and settle_error_pct is 51.7% (6.4% before), because the model
-   still times the compare from refp_n and fb. ff has not been run with the x0 compare.
+   model's 0.183 at tt, and settle_error_pct is 51.7% (6.4% before). The model still
+   times the compare from refp_n and fb, and the cause of the difference is not traced.
+   ff has not been run with the x0 compare.
 
 Loop filter, empty windows
 --------------------------
