@@ -905,6 +905,76 @@ Lock cases with the single-stage mux
    +35.7 ps at ss and -40 C, and -19.8 and +30.5 ps at ff, 105 C and 1.71 V. The stretch
    is 1.570 ns at ss and 1.524 ns at ss and -40 C.
 
+Natural-edge replica and the x0 compare
+   The detector used to align refp_n's fall with fb's, and the two paths to x0 differ, so
+   the loop held the injected edge 42.4, 78.1 and 17.8 ps off at tt, ss and ff. It now
+   compares the two x0 edges that injection chooses between. The injected edge is x0's own
+   rise, taken only after refp_n has fallen in the window. The ring's own edge is ``nat``,
+   a copy of the output stage with fb on its inputs, refp_n held high and sel low. The copy
+   has its own reset gate and keep device on the shared fb inverter, so it finishes its
+   rise as x0 does in a free cycle. Its loads are copies of x0's: the start gate and the
+   reset gate's other inputs, D1's input pair and the counter's clock inverter with its
+   next stage, all held at the rails, and the same wires. No copy of the injection path is
+   kept, because x0's injected rise is finished by reset_n and xpk, which a tied-off copy
+   cannot reproduce.
+
+   The edge mux bench reads nat against x0's rise in the free cycles of every capture and
+   lock case (``nat_error_ps``). In the lock case at 800 MHz the reference is placed so
+   that the injected x0 rise meets nat's within 2 ps, and the bench reads the injected
+   rise against the free x0 rise that fb's fall in the window would give
+   (``mux_skew_ps``). The refp_n path less the fb path, the old skew, is printed for
+   comparison as ``path_skew_ps``.
+
+   .. list-table:: Edge mux bench, schematic
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - nat against x0 in free cycles, 400 MHz band (ps)
+        - -1.45
+        - -1.34
+        - -1.15
+      * - nat against x0 in free cycles, 800 MHz band (ps)
+        - -1.08
+        - +0.39
+        - -0.98
+      * - Injected against free x0 rise at the detector's zero (ps)
+        - -1.28
+        - -0.32
+        - -0.98
+      * - refp_n path less fb path, worst (ps)
+        - -41.7
+        - +41.8
+        - -46.3
+
+Replica loads
+   With D1's input nfet copied at its full 4.32 um and its channel held at the rail, nat
+   came late in every free cycle, by +1.3 and +1.5 ps at tt, +1.8 and +3.1 ps at ss and
+   +1.7 and +1.2 ps at ff (400 and 800 MHz bands, edge mux bench). The real device's drain
+   is high while x0 rises, so it presents less than its whole channel. A scratch deck of
+   the free ring at 800 MHz moved the error from +3.0 to -2.4 ps at ss with a 2.88 um
+   dummy and to +0.3 ps (tt -0.9 ps) with 3.6 um, which was kept. Leaving out the dummy of
+   xgn2 on reset_nat moved it by +0.3 ps only.
+
+   Every edge mux row but the release stretch is met at tt, ss and ff with the replica. The
+   stretch is 1.38, 1.72 and 1.12 ns (1.67 ns at ss before), and the ring does not run on
+   within the limit at ss, as before.
+
+Closed loop with the x0 compare
+   The loop bench locks at tt and ss, with a static phase error of 8.25 ps at tt and
+   8.44 ps at ss, and spurs of -42.8 and -43.7 dBc, against 42.4 and 78.1 ps and -29.0 and
+   -23.8 dBc with the refp_n and fb compare. The ss run had the detector's 1.5 um input
+   nfet and the 4.32 um D1 dummy on nat, and the tt run the final circuits. The compare
+   settles at -1.5 to -2 ps at tt and +1.3 ps at ss (nat less the injected x0 at mid-rail),
+   while the edge mux bench reads the injected rise within 1.3 ps of the free one at the
+   detector's zero, so most of the 8 ps left is not explained by the mux or the detector at
+   mid-rail and is not traced. The transistor loop now settles with K 0.337 against the
+   model's 0.183 at tt, and settle_error_pct is 51.7% (6.4% before). The model still
+   times the compare from refp_n and fb, and the cause of the difference is not traced.
+   ff has not been run with the x0 compare.
+
 Loop filter, empty windows
 --------------------------
 
@@ -1050,12 +1120,14 @@ logic. Every figure below is from the schematic.
 
    * - Port
      - Use
-   * - refp_n, fb
-     - Compared on their falling edges while the window is open
+   * - x0, nat
+     - Compared on their rising edges while the window is open, x0 only once refp_n has fallen
+   * - refp_n
+     - Sets the reference flag while sel is high
    * - sel
      - Opens the window, and its fall starts the release that clears both states
    * - cal_up, cal_dn
-     - With loop_en low, a rising request gives one UP (DN) pulse from the next fb fall
+     - With loop_en low, a rising request gives one UP (DN) pulse from the next nat rise
        to the one after
    * - loop_en
      - Low holds the compare in reset and lets the requests through
@@ -1065,7 +1137,8 @@ logic. Every figure below is from the schematic.
      - Pulse when a window closes with DN set and no reference edge seen
 
 Calibration pulses
-   Each request passes two static flops clocked on fb falling, and the pulse runs while
+   Each request passes two static flops clocked on nat rising (fb falling before the
+   x0 compare), and the pulse runs while
    the first is set and the second still clear. With the clock stopped while the loop is
    on, the flops are held idle, so a power-up state never leaves UP or DN on. Three faults
    were met on the way. The first flop's slave node drove the second flop's master, and the
@@ -1098,6 +1171,59 @@ Offset with the loop's own edges
    for the window to open on a low buffer output and set DN falsely. The window therefore
    opens two gates after sel rises, which the bench also does 100 ps after fb rises.
 
+Input stages on x0 and nat
+   UP is now clocked by x0's rise and DN by nat's, each through the same inverter ahead of
+   a three-high pfet stack. The middle device of UP's stack is gated by a reference flag
+   that refp_n sets while sel is high and that clears while sel is low, so the release of
+   an empty window, which lets x0 rise with no reference, never clocks UP. The flag is on
+   well before x0 rises, and DN's stack has the same device held on. The inverters replace
+   the raised-threshold buffers. A DC sweep at tt put D1's input threshold at 0.78 V (ctrl
+   0.88 V) and a 2/1.5 um inverter's at 0.83 V, so the nfet is 3 um (0.78 V). The
+   calibration clock now runs from nat's rise, and x0 carries a copy of its first
+   inverter and that inverter's load.
+
+   Three faults were met. With cck_b one gate from nat and cck two, the calibration pulse
+   was 3.76% long at tt (PFD bench, tt), so cck_b again follows one gate behind cck. The
+   loop-edge probe at first placed the reference before the window opened at 800 MHz, so
+   the injected edge waited for sel and the compares ran 227 ps apart instead of near zero.
+   The probe now starts from guesses of both source delays. The dn clock's load copy of
+   the seen latch's discharge device had its drain at the rail, and the clean-edge offset
+   at ss was -2.56 ps. With a full copy of the latch it is -2.05 ps (PFD bench, ss).
+
+   The lock sampler's thresholds with the x0 compare are 35 and 45 ps at tt, 55 and 70 ps
+   at ss and 30 and 35 ps at ff (lock bench, schematic), and every lock row is met.
+
+   .. list-table:: PFD bench, schematic
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Offset with clean edges (ps)
+        - -0.55
+        - -2.05
+        - -0.31
+      * - Offset with loop edges, 400 and 800 MHz (ps)
+        - -0.50, -1.30
+        - -2.49, -5.36 (unmet)
+        - -2.78, +0.22
+      * - Calibration width against the period, worst (%)
+        - +0.08
+        - +1.60
+        - -0.99
+
+   With the loop's own edges the offset beyond the clean-edge figure is -0.8 ps at tt,
+   -3.3 ps at ss and +0.5 ps at ff at 800 MHz, and +0.1, -0.4 and -2.5 ps at 400 MHz. With
+   the 1.5 um input nfet it was -2.3 and +1.2 ps at tt. At 800 MHz the injected x0 rise is
+   the slower edge at every corner (20 to 80% in 249, 303 and 214 ps against nat's 222, 262
+   and 188 ps at tt, ss and ff), and at 400 MHz the faster one, but the residue does not
+   follow that difference with one sign, so its cause is not traced.
+
+   Every column ran with the final detector and edge mux. The reset loop reads 139.3 to
+   153.2 ps at tt, 175.8 to 191.3 ps at ss and 108.7 to 118.7 ps at ff over the sweep, and
+   the detector draws 212, 202 and 235 uW (PFD bench).
+
 Lock sampler
    The sample clock starts at the first of UP and DN and runs through a short gate chain,
    and a cross-coupled pair keeps only the output that rose first. A chain of long-channel
@@ -1110,7 +1236,10 @@ Lock sampler
    trimmed by channel length and the ss and ff thresholds sit near the two ends of the
    30 to 80 ps range.
 
-.. list-table:: PFD and lock benches, schematic
+The table below was read with the refp_n and fb compare, before the input stages on x0 and
+nat. Their figures are in the table above.
+
+.. list-table:: PFD and lock benches, refp_n and fb compare, schematic
    :header-rows: 1
 
    * - Figure
