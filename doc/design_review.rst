@@ -280,3 +280,66 @@ clean-clone run of this milestone, where the ss loop did not lock.
      - blocker
      - The window's set path is faster (lead about 0.3 ns) and its keep stack stronger, so a blind compare reads UP; the preset leaves the ring early.
      - Loop bench at ss (``lock_corners``); the blind start was cleared later by a preset margin of a quarter step, the model's measured set delay and its window run in the loop's band; the model's ring still runs 1.2% fast at the ss preset (``model_window_open``).
+
+Review of the second loop
+-------------------------
+
+The landed loop was run again on a clean clone and its clk waveform was read on its own
+(an FFT of the voltage, and the rising edges folded by their place in the reference cycle).
+Both agreed with the loop bench within 0.5 dB and 0.1 ps. The two crossings were run once at
+the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The detector aligned refp_n with fb, whose paths to x0 differ, so the phase error was the mux's path skew (42.4, 78.1 and 17.8 ps at tt, ss and ff).
+     - blocker
+     - The detector compares the two x0 edges that injection chooses between: x0's injected rise, taken once refp_n has fallen in the window, and the rise of a natural-edge replica (nat) of the output stage driven by fb, loaded with copies of x0's loads.
+     - Edge mux rows ``mux_nat`` (nat against x0's free rise) and ``mux_skew`` (injected against free rise at a zero compare); loop rows ``phase_error`` and ``spur``.
+   * - P2
+     - The detector's raised-threshold input buffers turned fb's slow fall into an offset (``pfd_offset_loop`` up to 7.6 ps) and a mismatch spread that was not explained.
+     - major
+     - Two identical inverter input stages that switch near D1's input threshold, with the refp_n flag on the rail side of UP's clock stack and the same device held on in DN's.
+     - Row ``pfd_offset_loop`` with x0 and nat from the ring (unmet at ss, listed); ``offset_mismatch`` (unmet, listed with the offset bench's compare).
+   * - P3
+     - The pump's overlap charge does not scale with its current (15 to 19 ps against 4 ps).
+     - major
+     - A unit current about four times larger with Cp and Cc scaled to keep K and a, and drivers sized for their switches. Not built yet.
+     - Row ``pump_overlap`` (unmet, listed), with ``pump_recovery`` and ``pump_mismatch_samples``.
+   * - P4
+     - The trim is set at vcal_mid where the loop does not run, and the unit current falls with temperature while the ring's gain falls too.
+     - major
+     - A beta-multiplier bias, a flatter ring gain and a second gain measurement at the lock point. Not built yet.
+     - Rows ``bandwidth_min``, ``bandwidth_drift_min`` and ``bandwidth_drift_max`` (unmet, listed), ``ring_gain_flatness``.
+   * - P5
+     - CI took 5005 s of its 7200 s limit before the layout and the flow.
+     - major
+     - Each bench and fault has a measured CPU budget, the loop runs only as long as its settle fit needs, and the sampled benches simulate only the windows they measure.
+     - The CPU table in the design notes and the run time that ``.ci/run`` prints, recorded in the README.
+   * - P6
+     - At ss the preset left the ring late and the loop's first 45 windows opened blind; the model opened its window at fb's rise.
+     - major
+     - The preset leaves the ring a quarter to one and a quarter pulse steps fast, and the model opens the window after the set delay measured at the corner.
+     - Logic bench case ``preset_direction``; the loop bench's first windows at ss; ``model_agreement``.
+   * - P7
+     - The model bench gave no drift figure at ff.
+     - major
+     - The sampler's threshold fit counted no zero-error compare and read 0 ps, so every compare was flagged; each drift temperature now takes its own window and pump runs, sampler included.
+     - Rows ``bandwidth_drift_min`` and ``bandwidth_drift_max``, now with a figure at ff.
+   * - P8
+     - At ss, 1.71 V and -40 °C the band search cannot bracket 800 MHz and the lock sampler misreads.
+     - blocker
+     - Not built yet: a band plan and search for that corner, a drift margin from either end of the temperature range, and a sampler threshold that tracks the detector.
+     - The model and loop benches were run there once (design notes, model and loop at the crossings); listed as ``crossing_model`` and ``crossing_loop``.
+   * - P9
+     - At ff, 1.71 V and 105 °C the model never locks.
+     - blocker
+     - Not built yet: a sampler threshold that tracks the detector over temperature and supply, and the pump's ratio and overlap held there.
+     - As for P8.
