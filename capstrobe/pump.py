@@ -21,8 +21,6 @@ SINGLE = 3e-9
 OVERLAP = 150e-12
 MAX_STEP = 0.25e-9
 CHARGE_SPAN = 5e-9
-CAP_FLAT_END = 1e-6
-CAP_RAMP_END = 1.8e-6
 RAMP = 10e-6
 START_END = 20e-6
 VCAL_LOAD = 20e-15
@@ -222,25 +220,6 @@ def worst(rows, measure):
         raise MeasurementError("a level has no finite value")
     index = int(np.argmax(values))
     return values[index], rows[index]
-
-
-def cap_deck(env, code=CODE):
-    """Deck that ramps the held pump node across the window with the pump idle."""
-    wave = f"0 {WINDOW[0]} {CAP_FLAT_END:.6e} {WINDOW[0]} {CAP_RAMP_END:.6e} {WINDOW[-1]}"
-    body = (f"tran 20p {CAP_RAMP_END + 0.2e-6:.6e} 0 {MAX_STEP:.3g}\n"
-            f"meas tran iflat avg i(vpump) from={CAP_FLAT_END - 0.15e-6:.6e} to={CAP_FLAT_END - 0.01e-6:.6e}\n"
-            f"meas tran iramp avg i(vpump) from={CAP_FLAT_END + 0.1e-6:.6e} to={CAP_RAMP_END - 0.1e-6:.6e}\n"
-            "print iflat iramp\n")
-    title = "* pump node capacitance\n"
-    return title + bench_circuit(env, code, [], [], wave) + spice.control(body)
-
-
-def pump_capacitance(text):
-    """Capacitance that the idle pump adds to its output node, from the ramp current."""
-    found = spice.figures(text)
-    slope = (WINDOW[-1] - WINDOW[0]) / (CAP_RAMP_END - CAP_FLAT_END)
-    # the source delivers the charging current, so it reads negative on a rising ramp
-    return -(number(found, "iramp") - number(found, "iflat")) / slope
 
 
 def start_deck(env, code=CODE):

@@ -190,20 +190,6 @@ def test_started_fails_without_data():
         pump.started("iref_late = 8.1e-06\niref_end = 8.1e-06\n", 0.0)
 
 
-# pump node capacitance
-
-def test_capacitance_known_answer():
-    # 1 V/us into 40 fF draws 40 nA from the source
-    slope = (pump.WINDOW[-1] - pump.WINDOW[0]) / (pump.CAP_RAMP_END - pump.CAP_FLAT_END)
-    text = f"iflat = 1.0e-12\niramp = {1.0e-12 - 40e-15 * slope:.6e}\n"
-    assert pump.pump_capacitance(text) == pytest.approx(40e-15, rel=1e-6)
-
-
-def test_capacitance_fails_without_the_ramp():
-    with pytest.raises(MeasurementError):
-        pump.pump_capacitance("iflat = 1.0e-12\n")
-
-
 # deck text
 
 def test_pulses_must_not_overlap():
