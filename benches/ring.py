@@ -103,36 +103,61 @@ def drift(env, frequency, sizing):
     print(f"ring bench: drift of bands {used} at the window ends, at " +
           ", ".join(f"{temperature:g} C {supply} V" for temperature, supply in conditions), flush=True)
 
-    # window ends of each used band at every other corner of the box
-    points, settings = [], []
-    for temperature, supply in conditions:
-        for band in used:
-            for control in ring.WINDOW:
-                points.append((band, control))
-                settings.append((temperature, supply))
-    result = ring.point_runs(env, env["dir"], points, "ring_drift", conditions=settings, spread=DRIFT_SPREAD,
-                               sizing=sizing)
-    drifted = result["frequency"].reshape(len(conditions), len(used), 2)
+    # outermost bands used at every condition
+    outer = sorted({used[0], used[-1]})
+    drifted = drift_runs(env, sizing, [(row, band, end) for row in range(len(conditions)) for band in outer
+                                       for end in (0, 1)], conditions, "ring_drift")
 
-    # one row per condition, the bench's own first
-    lows = np.full((len(conditions) + 1, len(ring.BANDS)), np.nan)
+    # The low end binds where the ring is fastest there and the high end where it is slowest.
+    # The inner bands run only at those conditions when both outer bands agree on them.
+    inner = [band for band in used if band not in outer]
+    lows = np.array([[drifted[row, band, 0] for band in outer] for row in range(len(conditions))])
+    highs = np.array([[drifted[row, band, 1] for band in outer] for row in range(len(conditions))])
+    binding = ring.binding_conditions(lows, highs)
+    if binding is None:
+        print("ring bench: the outer bands differ in their binding conditions, so every band runs at every one",
+              flush=True)
+        wanted = [(row, band, end) for row in range(len(conditions)) for band in inner for end in (0, 1)]
+    else:
+        print("ring bench: inner bands at " + ", ".join(
+            f"{conditions[row][0]:g} C {conditions[row][1]} V for the {name} end"
+            for row, name in zip(binding, ("low", "high"))), flush=True)
+        wanted = [(binding[end], band, end) for band in inner for end in (0, 1)]
+    if wanted:
+        drifted |= drift_runs(env, sizing, wanted, conditions, "ring_drift_inner")
+    for row, (temperature, supply) in enumerate(conditions):
+        print(f"{temperature:5g} C {supply} V: " + " ".join(
+            f"b{band} {drifted.get((row, band, 0), np.nan) / 1e6:.0f}-{drifted.get((row, band, 1), np.nan) / 1e6:.0f}"
+            for band in used) + " MHz", flush=True)
+
+    # the bench's own row, then the fastest low end and slowest high end of each band
+    lows = np.full((2, len(ring.BANDS)), np.nan)
     highs = np.full_like(lows, np.nan)
     lows[0], highs[0] = frequency[:, 0], frequency[:, -1]
-    lows[1:, used], highs[1:, used] = drifted[:, :, 0], drifted[:, :, 1]
-    for row, (temperature, supply) in enumerate(conditions, start=1):
-        print(f"{temperature:5g} C {supply} V: " + " ".join(
-            f"b{band} {lows[row, band] / 1e6:.0f}-{highs[row, band] / 1e6:.0f}" for band in used) + " MHz", flush=True)
+    for band in used:
+        lows[1, band] = max(value for (_, code, end), value in drifted.items() if code == band and end == 0)
+        highs[1, band] = min(value for (_, code, end), value in drifted.items() if code == band and end == 1)
 
     margins = ring.drift_margins(TARGETS, middles, lows, highs)
     worst = int(np.argmin(margins))
-    ratio = np.concatenate([lows[1:, used] / lows[0, used], highs[1:, used] / highs[0, used]])
+    ratio = np.array([value / frequency[band, 0 if end == 0 else -1] for (_, band, end), value in drifted.items()])
     return {
         "drift_margin_pct": float(margins[worst]),
         "drift_worst_target_mhz": TARGETS[worst] / 1e6,
         "drift_worst_band": ring.nearest_band(middles, TARGETS[worst]),
         "drift_up_pct": 100 * (float(ratio.max()) - 1),
         "drift_down_pct": 100 * (float(ratio.min()) - 1),
+        "drift_points": len(drifted),
     }
+
+
+def drift_runs(env, sizing, wanted, conditions, name):
+    """Frequency of each (condition row, band, window end) in one deck, keyed the same way."""
+    points = [(band, ring.WINDOW[end]) for _, band, end in wanted]
+    settings = [conditions[row] for row, _, _ in wanted]
+    result = ring.point_runs(env, env["dir"], points, name, conditions=settings, spread=DRIFT_SPREAD,
+                             sizing=sizing)
+    return dict(zip(wanted, result["frequency"]))
 
 
 def ripple(env, sizing):

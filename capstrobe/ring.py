@@ -389,6 +389,27 @@ def drift_margins(targets, middles, lows, highs):
     return np.array(margins)
 
 
+def binding_conditions(lows, highs):
+    """Rows that bind the drift margin at each window end, or None when the bands disagree.
+
+    lows and highs hold the window-end frequencies of a few bands, one row per temperature
+    and supply and one column per band. The low end leaves the least room where it runs
+    fastest and the high end where it runs slowest. The pair of rows is returned only when
+    every band picks the same ones.
+    """
+    lows = np.atleast_2d(np.asarray(lows, dtype=float))
+    highs = np.atleast_2d(np.asarray(highs, dtype=float))
+    if lows.shape != highs.shape or lows.size == 0:
+        raise ValueError("window-end frequencies must be rows of one value a band, alike at both ends")
+    if not (np.all(np.isfinite(lows)) and np.all(np.isfinite(highs))) or np.any(lows <= 0) or np.any(highs <= lows):
+        raise ValueError("window-end frequencies must be finite and rise from the low end to the high end")
+    fastest = np.argmax(lows, axis=0)
+    slowest = np.argmin(highs, axis=0)
+    if np.any(fastest != fastest[0]) or np.any(slowest != slowest[0]):
+        return None
+    return int(fastest[0]), int(slowest[0])
+
+
 def search_control(vdd):
     """Control voltage at which the band search holds ctrl, vcal_mid at this supply."""
     return round(SEARCH_SHARE * vdd, 4)

@@ -223,6 +223,30 @@ def test_garbled_drift_rows_are_refused(lows, highs):
         ring.drift_margins([800 * MHZ], MIDDLES, lows, highs)
 
 
+# conditions that bind the drift margin
+
+def test_binding_rows_of_two_bands():
+    # row 2 is fastest at the low end and row 0 slowest at the high end in both bands
+    lows = [[400 * MHZ, 300 * MHZ], [420 * MHZ, 310 * MHZ], [450 * MHZ, 330 * MHZ]]
+    highs = [[900 * MHZ, 600 * MHZ], [950 * MHZ, 640 * MHZ], [930 * MHZ, 620 * MHZ]]
+    assert ring.binding_conditions(lows, highs) == (2, 0)
+    assert ring.binding_conditions(lows[::-1], highs[::-1]) == (0, 2)
+
+
+def test_bands_that_disagree_give_no_binding_rows():
+    lows = [[400 * MHZ, 330 * MHZ], [450 * MHZ, 300 * MHZ]]
+    highs = [[900 * MHZ, 600 * MHZ], [950 * MHZ, 640 * MHZ]]
+    assert ring.binding_conditions(lows, highs) is None
+    assert ring.binding_conditions(lows, [row[::-1] for row in highs]) is None
+
+
+@pytest.mark.parametrize("lows, highs", [([[400 * MHZ]], [[900 * MHZ, 600 * MHZ]]), ([[np.nan]], [[900 * MHZ]]),
+                                         ([[900 * MHZ]], [[400 * MHZ]]), ([[-1.0]], [[900 * MHZ]]), ([], [])])
+def test_garbled_binding_input_is_refused(lows, highs):
+    with pytest.raises(ValueError):
+        ring.binding_conditions(lows, highs)
+
+
 # band search bracket
 
 def test_search_control_is_vcal_mid():
