@@ -19,12 +19,14 @@ REFERENCE_EDGE = 80e-12
 
 # Band nearest 800 MHz with ctrl at mid-window, as the band search leaves it, with the ring's
 # period there and the frame shift that brings the compares about the zero-net-charge offset,
-# from this bench's own runs. A wrong guess costs more runs. A period further than HALF_STEP
-# from 800 MHz moves the band one step, whose period is guessed BAND_STEP shorter or longer.
+# from this bench's own nominal runs. A wrong guess costs more runs. A period further than
+# half a band step from 800 MHz moves the band one step, whose period is guessed BAND_STEP
+# shorter or longer. Every sample must settle in the band of the nominal run, because the
+# offset depends on the band.
 MID_WINDOW = 0.85
-BANDS = {"tt": (1, 1.2221e-9, 85.0), "ss": (0, 1.4349e-9, 66.0), "ff": (5, 1.2183e-9, 35.0)}
-HALF_STEP = 0.06
-BAND_STEP = 0.11
+BANDS = {"tt": (2, 1.3318e-9, 80.0), "ss": (0, 1.1941e-9, 66.0), "ff": (4, 1.2920e-9, 35.0)}
+BAND_STEP = 0.19
+HALF_STEP = BAND_STEP / 2
 TRIES = 4
 
 # closure as the sequencer drives it, then one compare a frame
@@ -164,6 +166,11 @@ def compare_waves(vdd, period, centre):
     return waves, edges, edges[-1] + AFTER_LAST
 
 
+def compared_edges(wave):
+    """Waveforms whose falling edges the detector compares, reference side first."""
+    return wave["refp_n"], wave["x4"]
+
+
 def compare_run(env, band, period, centre, name):
     """Ring period, compare offsets, pump steps and mux skew over the reference frames."""
     vdd = env["vdd"]
@@ -182,7 +189,8 @@ def compare_run(env, band, period, centre, name):
     try:
         if any(count != N for count in counts):
             raise MeasurementError(f"x0 rises in each frame {counts}, {N} expected")
-        result["offsets"] = offset.compare_offsets(time, wave["refp_n"], wave["x4"], vdd, compares, period)
+        reference, ring_edge = compared_edges(wave)
+        result["offsets"] = offset.compare_offsets(time, reference, ring_edge, vdd, compares, period)
     except MeasurementError as error:
         print(f"{name}: {error}", flush=True)
         result["offsets"] = None
@@ -233,11 +241,12 @@ def main():
         print(f"run {attempt + 1}: ring period {result['period'] * 1e12:.1f} ps, {error * 100:+.1f}% from 800 MHz",
               flush=True)
 
-        # step towards 800 MHz unless the band beyond was further
-        step = -1 if error > 0 else 1
-        if abs(error) > HALF_STEP and 0 <= band + step <= 15 and \
-                abs(tried.get(band + step, float("inf"))) > abs(error):
-            band, period = band + step, result["period"] * (1 + step * BAND_STEP)
+        # step towards 800 MHz, guessing the next band's period unless it was run already
+        other = offset.next_band(band, error, tried, HALF_STEP)
+        if other is not None:
+            period = TARGET_PERIOD * (1 + tried[other]) if other in tried else \
+                result["period"] * (1 + (other - band) * BAND_STEP)
+            band = other
             continue
         if result["offsets"] is None:
             period = result["period"]

@@ -13,6 +13,21 @@ class NotBracketed(MeasurementError):
     """Compares whose pump steps all have one sign, so another run must place them."""
 
 
+def next_band(band, error, tried, half_step, bands=16):
+    """Band to run next, or None to keep this one.
+
+    error is this band's period error from the target (positive when slow), and tried maps
+    each band run so far to its error. The band steps towards the target while the error
+    exceeds half_step, unless the band beyond was already found further from the target.
+    """
+    if not (np.isfinite(error) and half_step > 0) or int(band) != band or not 0 <= band < bands:
+        raise MeasurementError(f"band {band} with period error {error} and half step {half_step} is not a valid state")
+    other = band - 1 if error > 0 else band + 1
+    if abs(error) <= half_step or not 0 <= other < bands or abs(tried.get(other, 0.0)) >= abs(error):
+        return None
+    return other
+
+
 def level_at(time, wave, at):
     """Value of a waveform at each time in at, refused outside the record."""
     time, wave = samples(time, wave)

@@ -201,3 +201,33 @@ def test_frame_period_refuses_a_stopped_ring():
     time = np.arange(0.0, 25e-9, STEP)
     with pytest.raises(MeasurementError):
         offset.frame_period(time, np.zeros_like(time), VDD, [10e-9, 20e-9])
+
+
+# band steps towards 800 MHz
+
+def test_band_steps_towards_the_target():
+    # a slow ring moves to the faster band below, a fast one to the slower band above
+    assert offset.next_band(2, 0.12, {2: 0.12}, 0.095) == 1
+    assert offset.next_band(2, -0.12, {2: -0.12}, 0.095) == 3
+
+
+def test_band_within_half_a_step_stays():
+    assert offset.next_band(2, 0.065, {2: 0.065}, 0.095) is None
+    assert offset.next_band(2, -0.09, {2: -0.09}, 0.095) is None
+
+
+def test_band_beyond_found_further_stays_and_nearer_is_taken_back():
+    assert offset.next_band(1, -0.107, {1: -0.107, 2: 0.065}, 0.05) == 2
+    assert offset.next_band(2, 0.065, {1: -0.107, 2: 0.065}, 0.05) is None
+
+
+def test_band_at_the_end_of_the_bank_stays():
+    assert offset.next_band(0, 0.2, {0: 0.2}, 0.095) is None
+    assert offset.next_band(15, -0.2, {15: -0.2}, 0.095) is None
+
+
+@pytest.mark.parametrize("band, error, half_step", [(16, 0.1, 0.095), (-1, 0.1, 0.095), (1.5, 0.1, 0.095),
+                                                    (2, np.nan, 0.095), (2, 0.1, 0.0)])
+def test_garbled_band_state_is_refused(band, error, half_step):
+    with pytest.raises(MeasurementError):
+        offset.next_band(band, error, {}, half_step)
