@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402  the model bench's script, carried on here
 
 N = 8
-LAST = 30
+LAST = 15
 
 
 def children_cpu():

@@ -16,8 +16,11 @@ class LoopStart:
     band: int = 0
     trim: int = 16
     ctrl: float = 0.85
-    cycles: int = 100
-    step_cycle: int = 40
+    # Closure settled within about 12 cycles and the 200 ps step within about 10 in the loop
+    # bench at tt, so 40 cycles after the step leave the slower corners room for the settle
+    # fit and a settled 15-cycle tail.
+    cycles: int = 60
+    step_cycle: int = 20
     step: float = 200e-12
     close: float = 0.3e-9
     first_edge: float = 3e-9
