@@ -171,6 +171,18 @@ def compared_edges(wave):
     return wave["refp_n"], wave["x4"]
 
 
+def free_period(env, band, period, centre, name):
+    """This sample's ring period in the warm-up frame, from the same deck stopped before the first arm."""
+    vdd = env["vdd"]
+    waves, edges, _ = compare_waves(vdd, period, centre)
+    stop = edges[1] - ARM_LEAD * period
+    body = f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}\nwrdata {name}.txt v(x0)"
+    deck = circuit(env, band, waves) + spice.control(body) + ".end\n"
+    spice.run(deck, name, env["dir"], minutes=10)
+    wave = spice.read_wrdata(env["dir"] / f"{name}.txt", ["x0"])
+    return offset.frame_period(wave["time"], wave["x0"], vdd, [RESTART, stop])
+
+
 def compare_run(env, band, period, centre, name):
     """Ring period, compare offsets, pump steps and mux skew over the reference frames."""
     vdd = env["vdd"]
@@ -227,29 +239,37 @@ def main():
     label = f"sample seed {env['seed']}" if env["seed"] else "nominal"
     print(f"offset bench at {env['corner']}, {env['vdd']} V, {env['temp']} C, {label}", flush=True)
 
-    # run the frames until the band is nearest 800 MHz and the compares hold the zero, each run
-    # placed by the one before
+    # Each band's period comes from a short run first, so the frames fit this sample's ring
+    # and the compares sit about the nominal zero. At tt the ring of seed 1 ran 0.7% faster
+    # than the nominal one, which moved every compare by 77 ps.
     if env["corner"] not in BANDS:
         raise MeasurementError(f"no band for corner {env['corner']}")
-    band, period, centre = BANDS[env["corner"]]
-    tried = {}
-    for attempt in range(TRIES):
-        print(f"run {attempt + 1}: band {band}, frames of {N} x {period * 1e12:.1f} ps, centre shift {centre:+.1f} ps",
-              flush=True)
-        result = compare_run(env, band, period, centre, f"compares{attempt + 1}")
-        tried[band] = error = result["period"] / TARGET_PERIOD - 1
-        print(f"run {attempt + 1}: ring period {result['period'] * 1e12:.1f} ps, {error * 100:+.1f}% from 800 MHz",
-              flush=True)
+    band, guess, centre = BANDS[env["corner"]]
+    periods = {}
+    runs = 0
+    while runs < TRIES:
+        if band not in periods:
+            periods[band] = free_period(env, band, guess, centre, f"period{len(periods) + 1}")
+            tried = {code: value / TARGET_PERIOD - 1 for code, value in periods.items()}
+            print(f"band {band}: ring period {periods[band] * 1e12:.1f} ps, {tried[band] * 100:+.1f}% from 800 MHz",
+                  flush=True)
 
-        # step towards 800 MHz, guessing the next band's period unless it was run already
-        other = offset.next_band(band, error, tried, HALF_STEP)
-        if other is not None:
-            period = TARGET_PERIOD * (1 + tried[other]) if other in tried else \
-                result["period"] * (1 + (other - band) * BAND_STEP)
-            band = other
-            continue
+            # step towards 800 MHz, guessing the next band's period unless it was run already
+            other = offset.next_band(band, tried[band], tried, HALF_STEP)
+            if other is not None:
+                guess = periods.get(other, periods[band] * (1 + (other - band) * BAND_STEP))
+                band = other
+                continue
+        period = periods[band]
+
+        # frames about the zero, placed again by the run before while they miss it
+        runs += 1
+        print(f"run {runs}: band {band}, frames of {N} x {period * 1e12:.1f} ps, centre shift {centre:+.1f} ps",
+              flush=True)
+        result = compare_run(env, band, period, centre, f"compares{runs}")
+        print(f"run {runs}: ring period {result['period'] * 1e12:.1f} ps", flush=True)
         if result["offsets"] is None:
-            period = result["period"]
+            periods[band] = result["period"]
             continue
         for index, (value, charge) in enumerate(zip(result["offsets"], result["steps"])):
             print(f"compare {index + 1}: fb - refp_n {value * 1e12:+7.2f} ps, pump step {charge * 1e3:+8.3f} mV", flush=True)
@@ -257,8 +277,9 @@ def main():
             zero, slope = offset.zero_charge_offset(result["offsets"], result["steps"])
             break
         except offset.NotBracketed as error:
-            print(f"run {attempt + 1}: {error}", flush=True)
-            period, centre = result["period"], recentre(result, period, centre)
+            print(f"run {runs}: {error}", flush=True)
+            centre = recentre(result, period, centre)
+            periods[band] = result["period"]
     else:
         raise MeasurementError(f"no run in {TRIES} had the band nearest 800 MHz and compares either side of zero charge")
 
@@ -271,7 +292,8 @@ def main():
         "band": band,
         "ring_mhz": 1e-6 / result["period"],
         "ring_ctrl_v": result["ring_ctrl"],
-        "runs": attempt + 1,
+        "runs": runs,
+        "period_runs": len(periods),
         "cpu_s": ngspice_cpu(),
     })
 
