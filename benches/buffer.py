@@ -20,11 +20,13 @@ STOP_MARGIN = 1.3
 STEP_MARGIN = 1.5
 CTRL_STEPS = 6
 CTRL_TOLERANCE = 0.005
+GAIN_GUESS = 1.3
 
-# final run
+# final run, its length set by the frequency that the search measured
 SETTLE_CYCLES = 6
 MEASURE_CYCLES = 24
 FINAL_STEP_PS = 10.0
+FINAL_MARGIN = 1.05
 
 # The ring's other next stages (select counter clock on x0, PFD on x4) are
 # stood in for by the same inverter loads as in the ring bench, so the band
@@ -167,50 +169,34 @@ class Bench:
                 break
             band, here = other, there
 
-        # bracket the target between mid-window and the window end on its side
+        # Solve for ctrl by secant steps from mid-window, the first from a typical ring gain,
+        # so that no run goes to the window end unless the target lies near it.
         if abs(here - target) <= CTRL_TOLERANCE * target:
             return band, middle, here
-        if here > target:
-            low, bottom = low_end, self.frequency_mhz(band, low_end, target)
-            high, top = middle, here
-        else:
-            low, bottom = middle, here
-            high, top = high_end, self.frequency_mhz(band, high_end, target)
-        if bottom >= target:
-            print(f"search: band {band} runs above {target:.0f} MHz over the whole window", flush=True)
-            return band, low, bottom
-        if top <= target:
-            print(f"search: band {band} stays below {target:.0f} MHz over the whole window", flush=True)
-            return band, high, top
-
-        # solve for ctrl by false position with the Illinois step
-        low_error, high_error = bottom - target, top - target
-        best = min(((low, bottom), (high, top)), key=lambda point: abs(point[1] - target))
-        side = 0
+        points = [(middle, here)]
+        ctrl = middle + (target / here - 1) / GAIN_GUESS
         for _ in range(CTRL_STEPS):
-            ctrl = round((low * high_error - high * low_error) / (high_error - low_error), 4)
+            ctrl = round(min(max(ctrl, low_end), high_end), 4)
             frequency = self.frequency_mhz(band, ctrl, target)
-            if abs(frequency - target) < abs(best[1] - target):
-                best = (ctrl, frequency)
-            error = frequency - target
-            if abs(error) <= CTRL_TOLERANCE * target:
+            points.append((ctrl, frequency))
+            if abs(frequency - target) <= CTRL_TOLERANCE * target:
                 break
-            if error > 0:
-                high, high_error = ctrl, error
-                if side > 0:
-                    low_error /= 2
-                side = 1
-            else:
-                low, low_error = ctrl, error
-                if side < 0:
-                    high_error /= 2
-                side = -1
-        return (band,) + best
+            if ctrl == high_end and frequency < target:
+                print(f"search: band {band} stays below {target:.0f} MHz over the whole window", flush=True)
+                return band, ctrl, frequency
+            if ctrl == low_end and frequency > target:
+                print(f"search: band {band} runs above {target:.0f} MHz over the whole window", flush=True)
+                return band, ctrl, frequency
+            (previous_ctrl, previous), (latest_ctrl, latest) = points[-2], points[-1]
+            if latest == previous:
+                break
+            ctrl = latest_ctrl + (target - latest) * (latest_ctrl - previous_ctrl) / (latest - previous)
+        return (band,) + min(points, key=lambda point: abs(point[1] - target))
 
     def measure(self, band, ctrl, frequency, name):
         """Duty, edges and power at the load over whole cycles after settling."""
         vdd = self.env["vdd"]
-        stop_ns = STOP_MARGIN * (SETTLE_CYCLES + MEASURE_CYCLES + 2) * 1e3 / frequency
+        stop_ns = FINAL_MARGIN * (SETTLE_CYCLES + MEASURE_CYCLES + 2) * 1e3 / frequency
         text = deck(self.env, band, ctrl, stop_ns, FINAL_STEP_PS, ["v(out)", "v(x2)", "i(vbuffer)"], f"{name}.dat")
         spice.run(text, name, self.env["dir"])
         wave = edges.load_wave(self.env["dir"] / f"{name}.dat", ["out", "x2", "current"])
