@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed transistor loop bench."""
 
+import dataclasses
 import resource
 import sys
 import time
@@ -19,6 +20,9 @@ import model as model_bench  # noqa: E402  the model bench's script, carried on 
 
 N = 8
 LAST = 15
+
+# A loop that starts blind needs the longer run of reference cycles, with the step at its cycle.
+LONG_RUN = (100, 40)
 
 
 def children_cpu():
@@ -167,15 +171,19 @@ def main():
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C")
     params, start, values = start_state(env, work)
 
-    # Closed loop from the sequencer's state
-    log("closed loop run")
+    # Closed loop from the sequencer's state, run again at full length when it never settles
     before = children_cpu()
-    spice.run(loopdeck.deck(env, start), "loop", work, minutes=40)
-    loop_cpu = children_cpu() - before
-    data = spice.read_wrdata(work / "loop.txt", list(loopdeck.PROBES) + ["i(vdd)"])
-    errors, step_index, found = figures(env, data, start)
+    runs = [start, dataclasses.replace(start, cycles=LONG_RUN[0], step_cycle=LONG_RUN[1])]
+    for start in runs:
+        log(f"closed loop run of {start.cycles} cycles, step at cycle {start.step_cycle}")
+        spice.run(loopdeck.deck(env, start), "loop", work, minutes=40)
+        data = spice.read_wrdata(work / "loop.txt", list(loopdeck.PROBES) + ["i(vdd)"])
+        errors, step_index, found = figures(env, data, start)
+        if found["locked"]:
+            break
     values |= found
-    values["loop_cpu_s"] = loop_cpu
+    values["loop_runs"] = runs.index(start) + 1
+    values["loop_cpu_s"] = children_cpu() - before
 
     # Settling after the step, transistors against the model from the same state
     # A fit that fails leaves settle_error_pct unprinted, so its row fails and the rest stand.
