@@ -24,7 +24,7 @@ REFERENCE_EDGE = 80e-12
 # shorter or longer. Every sample must settle in the band of the nominal run, because the
 # offset depends on the band.
 MID_WINDOW = 0.85
-BANDS = {"tt": (2, 1.3318e-9, 80.0), "ss": (0, 1.1941e-9, 66.0), "ff": (4, 1.2920e-9, 35.0)}
+BANDS = {"tt": (2, 1.3343e-9, 20.0), "ss": (0, 1.1974e-9, 44.0), "ff": (4, 1.2928e-9, 25.0)}
 BAND_STEP = 0.19
 HALF_STEP = BAND_STEP / 2
 TRIES = 4
@@ -36,19 +36,22 @@ RESTART = 3e-9
 RELEASE = 0.7e-9
 
 # Reference frames are N ring periods plus the centre shift and each of these. A positive
-# shift brings the reference late and the offset negative. The spread covers a mismatch
-# sample's own ring period, which moves every compare by up to about 60 ps. The first frame
-# after the restart only warms the pump and filter up. The shifts step evenly, because a
-# compare's pump step depends a little on the one before, and the two compares either side
-# of the zero then follow compares of nearly their own size.
+# shift brings the reference late and the offset negative. The frames are laid on the
+# sample's own ring period, so the spread need only cover the offset's own spread under
+# mismatch. The first frame after the restart only warms the pump and filter up. The shifts
+# step evenly, because a compare's pump step depends a little on the one before, and the two
+# compares either side of the zero then follow compares of nearly their own size.
 WARM_UP_PS = 90
-SHIFTS_PS = (90, 54, 18, -18, -54, -90)
+SHIFTS_PS = (54, 18, -18, -54)
 ARM_LEAD = 0.75
 ARM_LAG = 0.3e-9
 MAX_STEP = 20e-12
 PUMP_BEFORE = 0.3e-9
 SHARE_GUARD = 50e-12
 AFTER_LAST = 2.5e-9
+
+# Shares of vdd at the bias string's taps, from its resistor lengths (28.5, 28.5, 25.5, 25.5 um)
+STRING_TAPS = (79.5 / 108, 51 / 108, 25.5 / 108)
 
 PROBES = ("refp_n", "x4", "x0", "pump", "xfilter.share", "xfilter.share_n", "up", "dn", "ctrl", "ring_ctrl", "sel")
 LOAD_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
@@ -142,6 +145,12 @@ def circuit(env, band, waves):
         "* A single held node let the operating point at tt pass through an overflow in the",
         "* kit's models, so every ring node is held, with fb set against x3.",
         f".ic v(x0)=0 v(x1)={vdd} v(x2)=0 v(x3)={vdd} v(x4)={vdd}",
+        "",
+        "* bias string from its own division",
+        "* In ss sample 2 the operating point put the string's lower tap at -182 V and vcal_mid",
+        "* at 5.2 V, a spurious solution of the poly resistors' voltage coefficients.",
+        f".nodeset v(xbias.vc1)={vdd * STRING_TAPS[0]:.4f} v(vcal_mid)={vdd * STRING_TAPS[1]:.4f} "
+        f"v(xbias.vc2)={vdd * STRING_TAPS[2]:.4f}",
     ]
     return "\n".join(lines) + "\n"
 
