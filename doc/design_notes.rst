@@ -1477,3 +1477,168 @@ Phase error at ss
    and the compare offset adds 26 ps. Before the step the error falls only about 1 ps a
    cycle from -69 ps, so the first 40 cycles do not settle, and after the step the error is
    back within 1 ps of its final value in three cycles, too few for the recurrence fit.
+
+CI time
+-------
+
+``.ci/run`` installs the package, runs the tests and then ``signoff run
+signoff/capstrobe.toml``, which runs every bench at tt, ss and ff on one core a run, the
+sampled rows' seeds with them, and then the row of each planted fault at every corner. The
+whole must finish within 40 minutes on 8 cores. The figures below are the CPU of one
+``signoff sim -j 1`` command at tt (user and system time of the command, its bench and its
+ngspice runs), except where a figure is marked as the span of the run's files, which is
+close to its CPU because every run had a core of its own. The runs before the changes are
+on the state before them (``before``), the others on this state (``after``), all on
+schematics.
+
+.. list-table:: Bench CPU at tt
+   :header-rows: 1
+
+   * - Bench
+     - Runs at tt
+     - Before
+     - After
+     - Budget
+   * - ring
+     - nominal
+     - 531 s, file span (56 drift points)
+     - 350 s (26 drift points)
+     - 4 min
+   * - counter
+     - nominal
+     - 161 s, file span
+     - unchanged
+     - 2 min
+   * - lock
+     - nominal
+     - 199 s
+     - unchanged
+     - 2 min
+   * - pump
+     - nominal and 2 samples
+     - 231 s, 77 s a run
+     - 184 s, 70 s nominal and 57 s a sample
+     - 60 s a run
+   * - filter
+     - nominal
+     - 150 s
+     - unchanged
+     - 2 min
+   * - empty
+     - nominal
+     - 211 s
+     - unchanged
+     - 3 min
+   * - buffer
+     - 2 samples
+     - 93 s, 46 s a sample
+     - 67 s, 33 s a sample
+     - 20 s a sample
+   * - offset
+     - nominal and 2 samples
+     - 799 s: nominal 355 s in 4 runs, samples 216 and 217 s in 2 runs each
+     - 376 s: nominal 132 s, samples 118 and 126 s, each one period run and one run of four
+       compares (six compares: 93, 113 and 121 s)
+     - 40 s a sample
+   * - logic
+     - no corners
+     - 50 s
+     - unchanged
+     - 2 min
+   * - loop
+     - nominal
+     - 2365 s (``bench_cpu_s``), of which the closed loop 1944 s (``loop_cpu_s``)
+     - 1647 s, of which the closed loop 1271 s; at ss 1338 s for the 60-cycle run alone
+     - 15 min
+
+The edge mux, PFD and model benches were not changed and were not timed here. The
+architecture's table gives about 7, 4 and 10 to 12 minutes a corner for them. Note that
+the machine was shared while these ran: the same 13 ns offset deck took 16 s of CPU at one
+time and 20 to 24 s at another, so figures within about a quarter of each other are not
+told apart. With four compares the offset runs hold 27% fewer time points than with six.
+
+Loop run length
+   The loop bench ran 100 reference cycles with the step at cycle 40 and judged the last 30.
+   At tt the loop settled from closure within 12 cycles and from the step within 10 (loop
+   bench, tt, schematic, before), so the run is now 60 cycles with the step at cycle 20, and
+   lock, phase error and spur are judged over the last 15. At tt the 60-cycle run gives a
+   phase error of 42.44 ps against 42.41 ps, a spur of -29.00 dBc as before and a power of
+   4.027 mW against 4.026 mW. settle_error_pct moves from 6.4% to 8.0%, because the fit
+   after the step has 40 compares instead of 60 and a settled mean of 10 (transistor K 0.285
+   against 0.282, model K 0.267 in both; loop bench, tt, schematic, before and after). At ss
+   the loop's preset leaves the ring late enough that its windows open blind
+   (late_ring_blind), and in the 60-cycle run the compares read +35 ps falling to +5 ps
+   until window 46, so the loop left that state only 13 cycles before the end and ``locked``
+   read 0 (phase error 111.0 ps, spur -20.2 dBc; loop bench, ss, schematic, 1338 s). A run
+   that ends unlocked is therefore run again at 100 cycles with the step at cycle 40, as
+   before, and the bench prints ``loop_runs``. The second run costs the ss corner about
+   1530 s more (scaled from the short run by simulated time) until the preset starts the ss loop
+   near lock.
+
+Offset bench band choice
+   The offset bench's band table dated from before the band bank was widened. At tt it
+   began in band 1 with frames of 1222 ps where the ring now runs 1116 ps in band 1 and
+   1332 ps in band 2, and its band rule stepped back into a band that it had already found
+   further from 800 MHz. The nominal run therefore took four runs and ended in band 1
+   (-10.7% from 800 MHz), while seeds 1 and 2 took two runs each and ended in band 2 (+5.8%
+   and +6.1%), so the sampled spread mixed two bands (offset bench, tt, schematic, before).
+   The table now holds the band, period and centre that this state's nominal runs found,
+   a band steps only towards one not yet found further, and the step threshold is half the
+   band step of 19% that the ring bench reads near 800 MHz. The nominal tt offset moves
+   from -7.2 ps (band 1) to -10.6 ps (band 2, the nearest).
+
+Offset bench frames
+   A sample's ring runs at its own period, and at tt seed 1 ran 0.7% faster than the
+   nominal ring, which moved every compare by 77 ps and left the compares on one side of
+   zero charge, so the run was repeated on a new centre. Each band's period now comes from
+   a short run of the same deck that stops before the first compare (about 16 s at tt),
+   and the frames are laid on it. That period reads 2.1 ps longer at tt, 3.3 ps at ss and
+   0.8 ps at ff than the full run's median, because it holds only the warm-up frame's
+   periods, and the table's centres include that. With the compares placed about the
+   zero, four shifts of 54, 18, -18 and -54 ps replace six from 90 to -90 ps, at the same
+   36 ps spacing. At ss the compare saturates near +30 ps (late_ring_blind), so the ss centre
+   puts the nominal zero at the middle shift. The zero is interpolated between the two
+   compares either side of it, and the charge curve bends at zero offset, so the figure
+   depends on where the compares fall: the tt nominal reads -10.6 ps with six shifts and
+   -12.2 ps with four, and seed 2 -1.5 to -3.3 ps over the runs above.
+
+Offset bench operating point
+   At ss seed 2 every pump step read -1.28 mV whatever the offset, and the bench stopped
+   (offset bench, ss, schematic). The transient's initial solution held vcal_mid at 5.21 V,
+   ctrl at 3.91 V and the bias string's lower tap at -182 V on a 1.71 V supply, a spurious
+   solution of the string's poly resistors. A ``.nodeset`` now starts the string's taps at
+   their own division, and the same sample then starts with vcal_mid at 0.814 V and gives
+   an offset of +13.6 ps. This is the likely cause of the earlier failed samples too (ctrl
+   at 0.19 V, or a time step too small in the hold well diode on vcal_mid), but those seeds
+   were not run again here.
+
+Buffer bench search
+   The buffer bench found ctrl by false position between mid-window and the window end on
+   the target's side, and a sample took 13 search runs at tt. It now takes secant steps from
+   mid-window, the first from a relative ring gain of 1.3 /V, and sizes the final run by the
+   frequency that the search measured with a 5% margin instead of 30%. A sample now takes 9
+   search runs, and seeds 1 and 2 at tt give the same bands and duties within 0.01% (buffer
+   bench, tt, schematic, before and after).
+
+Pump and ring benches
+   A pump sample is judged on ``mismatch_pct`` alone, so a sampled run now stops after the
+   three level runs. The pump node capacitance run fed no row and is gone. Every figure of
+   the nominal pump run and the two samples is unchanged. The ring bench ran the drift at
+   every used band, both window ends and all four other conditions of the box. It now runs
+   the outermost used bands at every condition, and when both bind each window end at the
+   same condition (at tt, -40 C and 1.89 V for the low end, -40 C and 1.71 V for the high
+   end), the inner bands only there. Every figure of the ring bench reads the same at tt.
+
+Estimate for the whole run
+   Taking each bench's tt figure for all three corners, the untimed benches at the
+   architecture's figures (edge mux 7 min, PFD 4 min, model 11 min a corner), the loop at ss
+   at 1338 s for the short run plus about 1530 s for the 100-cycle run (scaled from the
+   short run by simulated time), and 20 pump samples at tt and 20 buffer and offset samples
+   at every corner, the spec rows need about 24,200 s of CPU, against about 33,400 s before.
+   On 8 cores that is about 51 minutes, longer than the ss loop bench's 48 minutes on one
+   core. The faults keep their benches (logic_watchdog_domain the logic bench,
+   lock_sampler_late_input the lock bench at 199 s a corner, pump_trim_legs_swapped the
+   model bench, whose bandwidth rows it moves) and took 1107 s in the last whole run, so
+   ``.ci/run`` would take about 70 minutes, which does not meet the 40 minutes. The offset
+   bench alone is 7,500 s of it at about 120 s a sample, three times its budget, and a
+   preset that starts the ss loop near lock would save the second loop run.
