@@ -21,7 +21,7 @@ import model as model_bench  # noqa: E402  the model bench's script, carried on 
 N = 8
 LAST = 15
 
-# A loop that starts blind needs the longer run of reference cycles, with the step at its cycle.
+# Cycles and step cycle of the run that a loop starting blind needs, as at ss
 LONG_RUN = (100, 40)
 
 
