@@ -1538,7 +1538,8 @@ schematics.
      - nominal and 2 samples
      - 799 s: nominal 355 s in 4 runs, samples 216 and 217 s in 2 runs each
      - 376 s: nominal 132 s, samples 118 and 126 s, each one period run and one run of four
-       compares (six compares: 93, 113 and 121 s)
+       compares (six compares: 93, 113 and 121 s); with 13 samples 1281 s, 77 to 107 s a
+       sample
      - 40 s a sample
    * - logic
      - no corners
@@ -1608,9 +1609,10 @@ Offset bench operating point
    ctrl at 3.91 V and the bias string's lower tap at -182 V on a 1.71 V supply, a spurious
    solution of the string's poly resistors. A ``.nodeset`` now starts the string's taps at
    their own division, and the same sample then starts with vcal_mid at 0.814 V and gives
-   an offset of +13.6 ps. This is the likely cause of the earlier failed samples too (ctrl
-   at 0.19 V, or a time step too small in the hold well diode on vcal_mid), but those seeds
-   were not run again here.
+   an offset of +13.6 ps. The earlier failed samples at tt (seeds 1, 6, 7, 8, 10, 11 and 13,
+   with ctrl at 0.19 V, a time step too small in the hold well diode on vcal_mid, or a run
+   past its limit) all give a figure now, in one run each: seeds 1 to 13 at tt read -54.5
+   to +10.8 ps, a sigma of 16.4 ps (offset bench, tt, schematic, 13 samples).
 
 Buffer bench search
    The buffer bench found ctrl by false position between mid-window and the window end on
@@ -1631,14 +1633,15 @@ Pump and ring benches
 
 Estimate for the whole run
    Taking each bench's tt figure for all three corners, the untimed benches at the
-   architecture's figures (edge mux 7 min, PFD 4 min, model 11 min a corner), the loop at ss
-   at 1338 s for the short run plus about 1530 s for the 100-cycle run (scaled from the
-   short run by simulated time), and 20 pump samples at tt and 20 buffer and offset samples
-   at every corner, the spec rows need about 24,200 s of CPU, against about 33,400 s before.
-   On 8 cores that is about 51 minutes, longer than the ss loop bench's 48 minutes on one
-   core. The faults keep their benches (logic_watchdog_domain the logic bench,
-   lock_sampler_late_input the lock bench at 199 s a corner, pump_trim_legs_swapped the
-   model bench, whose bandwidth rows it moves) and took 1107 s in the last whole run, so
-   ``.ci/run`` would take about 70 minutes, which does not meet the 40 minutes. The offset
-   bench alone is 7,500 s of it at about 120 s a sample, three times its budget, and a
-   preset that starts the ss loop near lock would save the second loop run.
+   architecture's figures (edge mux 7 min, PFD 4 min, model 11 min a corner), the offset
+   bench at the 13-sample run's 92 s a sample, the loop at ss at 1338 s for the short run
+   plus about 1530 s for the 100-cycle run (scaled from the short run by simulated time),
+   and 20 pump samples at tt and 20 buffer and offset samples at every corner, the spec rows
+   need about 22,500 s of CPU, against about 33,400 s before. On 8 cores that is about 47
+   minutes, about as long as the ss loop bench's 48 minutes on one core. The faults keep
+   their benches (logic_watchdog_domain the logic bench, lock_sampler_late_input the lock
+   bench at 199 s a corner, pump_trim_legs_swapped the model bench, whose bandwidth rows it
+   moves) and took 1107 s in the last whole run, so ``.ci/run`` would take about 65
+   minutes, which does not meet the 40 minutes. The offset bench is 5,800 s of it, more
+   than twice its budget, and a preset that starts the ss loop near lock would save the
+   second loop run.

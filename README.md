@@ -32,7 +32,7 @@ charge to the control node, so the ring sees one small step a reference cycle an
 The loop, model and lock time figures come from one CI run of `signoff run
 signoff/capstrobe.toml` on a clean clone, on the schematics with estimated wire loads (no layout
 is extracted yet). The block rows come from the same state's bench runs. The worst corner is
-named. The last whole `.ci/run` before this state took 5005 s on 8 cores against the 40 minutes aimed at: 3887 s for the spec rows and 1107 s for the three planted faults. Timed since with `signoff sim -j 1` at tt on schematics, the loop bench takes 1647 s of CPU (2365 s before its run was shortened), the offset bench about 120 s a sample (216 s before), the buffer bench 33 s a sample (46 s) and the ring bench 350 s (531 s). The CI time section of the design notes gives every bench and an estimate of about 70 minutes for the whole run.
+named. The last whole `.ci/run` before this state took 5005 s on 8 cores against the 40 minutes aimed at: 3887 s for the spec rows and 1107 s for the three planted faults. Timed since with `signoff sim -j 1` at tt on schematics, the loop bench takes 1647 s of CPU (2365 s before its run was shortened), the offset bench 77 to 107 s a sample over 13 samples (216 s before), the buffer bench 33 s a sample (46 s) and the ring bench 350 s (531 s). The CI time section of the design notes gives every bench and an estimate of about 65 minutes for the whole run.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
