@@ -19,12 +19,14 @@ REFERENCE_EDGE = 80e-12
 
 # Band nearest 800 MHz with ctrl at mid-window, as the band search leaves it, with the ring's
 # period there and the frame shift that brings the compares about the zero-net-charge offset,
-# from this bench's own runs. A wrong guess costs more runs. A period further than HALF_STEP
-# from 800 MHz moves the band one step, whose period is guessed BAND_STEP shorter or longer.
+# from this bench's own nominal runs. A wrong guess costs more runs. A period further than
+# half a band step from 800 MHz moves the band one step, whose period is guessed BAND_STEP
+# shorter or longer. Every sample must settle in the band of the nominal run, because the
+# offset depends on the band.
 MID_WINDOW = 0.85
-BANDS = {"tt": (1, 1.2221e-9, 85.0), "ss": (0, 1.4349e-9, 66.0), "ff": (5, 1.2183e-9, 35.0)}
-HALF_STEP = 0.06
-BAND_STEP = 0.11
+BANDS = {"tt": (2, 1.3343e-9, 20.0), "ss": (0, 1.1974e-9, 44.0), "ff": (4, 1.2928e-9, 25.0)}
+BAND_STEP = 0.19
+HALF_STEP = BAND_STEP / 2
 TRIES = 4
 
 # closure as the sequencer drives it, then one compare a frame
@@ -34,19 +36,22 @@ RESTART = 3e-9
 RELEASE = 0.7e-9
 
 # Reference frames are N ring periods plus the centre shift and each of these. A positive
-# shift brings the reference late and the offset negative. The spread covers a mismatch
-# sample's own ring period, which moves every compare by up to about 60 ps. The first frame
-# after the restart only warms the pump and filter up. The shifts step evenly, because a
-# compare's pump step depends a little on the one before, and the two compares either side
-# of the zero then follow compares of nearly their own size.
+# shift brings the reference late and the offset negative. The frames are laid on the
+# sample's own ring period, so the spread need only cover the offset's own spread under
+# mismatch. The first frame after the restart only warms the pump and filter up. The shifts
+# step evenly, because a compare's pump step depends a little on the one before, and the two
+# compares either side of the zero then follow compares of nearly their own size.
 WARM_UP_PS = 90
-SHIFTS_PS = (90, 54, 18, -18, -54, -90)
+SHIFTS_PS = (54, 18, -18, -54)
 ARM_LEAD = 0.75
 ARM_LAG = 0.3e-9
 MAX_STEP = 20e-12
 PUMP_BEFORE = 0.3e-9
 SHARE_GUARD = 50e-12
 AFTER_LAST = 2.5e-9
+
+# Shares of vdd at the bias string's taps, from its resistor lengths (28.5, 28.5, 25.5, 25.5 um)
+STRING_TAPS = (79.5 / 108, 51 / 108, 25.5 / 108)
 
 PROBES = ("refp_n", "x4", "x0", "pump", "xfilter.share", "xfilter.share_n", "up", "dn", "ctrl", "ring_ctrl", "sel")
 LOAD_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
@@ -140,6 +145,12 @@ def circuit(env, band, waves):
         "* A single held node let the operating point at tt pass through an overflow in the",
         "* kit's models, so every ring node is held, with fb set against x3.",
         f".ic v(x0)=0 v(x1)={vdd} v(x2)=0 v(x3)={vdd} v(x4)={vdd}",
+        "",
+        "* bias string from its own division",
+        "* In ss sample 2 the operating point put the string's lower tap at -182 V and vcal_mid",
+        "* at 5.2 V, a spurious solution of the poly resistors' voltage coefficients.",
+        f".nodeset v(xbias.vc1)={vdd * STRING_TAPS[0]:.4f} v(vcal_mid)={vdd * STRING_TAPS[1]:.4f} "
+        f"v(xbias.vc2)={vdd * STRING_TAPS[2]:.4f}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -164,6 +175,23 @@ def compare_waves(vdd, period, centre):
     return waves, edges, edges[-1] + AFTER_LAST
 
 
+def compared_edges(wave):
+    """Waveforms whose falling edges the detector compares, reference side first."""
+    return wave["refp_n"], wave["x4"]
+
+
+def free_period(env, band, period, centre, name):
+    """This sample's ring period in the warm-up frame, from the same deck stopped before the first arm."""
+    vdd = env["vdd"]
+    waves, edges, _ = compare_waves(vdd, period, centre)
+    stop = edges[1] - ARM_LEAD * period
+    body = f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}\nwrdata {name}.txt v(x0)"
+    deck = circuit(env, band, waves) + spice.control(body) + ".end\n"
+    spice.run(deck, name, env["dir"], minutes=10)
+    wave = spice.read_wrdata(env["dir"] / f"{name}.txt", ["x0"])
+    return offset.frame_period(wave["time"], wave["x0"], vdd, [RESTART, stop])
+
+
 def compare_run(env, band, period, centre, name):
     """Ring period, compare offsets, pump steps and mux skew over the reference frames."""
     vdd = env["vdd"]
@@ -182,7 +210,8 @@ def compare_run(env, band, period, centre, name):
     try:
         if any(count != N for count in counts):
             raise MeasurementError(f"x0 rises in each frame {counts}, {N} expected")
-        result["offsets"] = offset.compare_offsets(time, wave["refp_n"], wave["x4"], vdd, compares, period)
+        reference, ring_edge = compared_edges(wave)
+        result["offsets"] = offset.compare_offsets(time, reference, ring_edge, vdd, compares, period)
     except MeasurementError as error:
         print(f"{name}: {error}", flush=True)
         result["offsets"] = None
@@ -219,28 +248,37 @@ def main():
     label = f"sample seed {env['seed']}" if env["seed"] else "nominal"
     print(f"offset bench at {env['corner']}, {env['vdd']} V, {env['temp']} C, {label}", flush=True)
 
-    # run the frames until the band is nearest 800 MHz and the compares hold the zero, each run
-    # placed by the one before
+    # Each band's period comes from a short run first, so the frames fit this sample's ring
+    # and the compares sit about the nominal zero. At tt the ring of seed 1 ran 0.7% faster
+    # than the nominal one, which moved every compare by 77 ps.
     if env["corner"] not in BANDS:
         raise MeasurementError(f"no band for corner {env['corner']}")
-    band, period, centre = BANDS[env["corner"]]
-    tried = {}
-    for attempt in range(TRIES):
-        print(f"run {attempt + 1}: band {band}, frames of {N} x {period * 1e12:.1f} ps, centre shift {centre:+.1f} ps",
-              flush=True)
-        result = compare_run(env, band, period, centre, f"compares{attempt + 1}")
-        tried[band] = error = result["period"] / TARGET_PERIOD - 1
-        print(f"run {attempt + 1}: ring period {result['period'] * 1e12:.1f} ps, {error * 100:+.1f}% from 800 MHz",
-              flush=True)
+    band, guess, centre = BANDS[env["corner"]]
+    periods = {}
+    runs = 0
+    while runs < TRIES:
+        if band not in periods:
+            periods[band] = free_period(env, band, guess, centre, f"period{len(periods) + 1}")
+            tried = {code: value / TARGET_PERIOD - 1 for code, value in periods.items()}
+            print(f"band {band}: ring period {periods[band] * 1e12:.1f} ps, {tried[band] * 100:+.1f}% from 800 MHz",
+                  flush=True)
 
-        # step towards 800 MHz unless the band beyond was further
-        step = -1 if error > 0 else 1
-        if abs(error) > HALF_STEP and 0 <= band + step <= 15 and \
-                abs(tried.get(band + step, float("inf"))) > abs(error):
-            band, period = band + step, result["period"] * (1 + step * BAND_STEP)
-            continue
+            # step towards 800 MHz, guessing the next band's period unless it was run already
+            other = offset.next_band(band, tried[band], tried, HALF_STEP)
+            if other is not None:
+                guess = periods.get(other, periods[band] * (1 + (other - band) * BAND_STEP))
+                band = other
+                continue
+        period = periods[band]
+
+        # frames about the zero, placed again by the run before while they miss it
+        runs += 1
+        print(f"run {runs}: band {band}, frames of {N} x {period * 1e12:.1f} ps, centre shift {centre:+.1f} ps",
+              flush=True)
+        result = compare_run(env, band, period, centre, f"compares{runs}")
+        print(f"run {runs}: ring period {result['period'] * 1e12:.1f} ps", flush=True)
         if result["offsets"] is None:
-            period = result["period"]
+            periods[band] = result["period"]
             continue
         for index, (value, charge) in enumerate(zip(result["offsets"], result["steps"])):
             print(f"compare {index + 1}: fb - refp_n {value * 1e12:+7.2f} ps, pump step {charge * 1e3:+8.3f} mV", flush=True)
@@ -248,8 +286,9 @@ def main():
             zero, slope = offset.zero_charge_offset(result["offsets"], result["steps"])
             break
         except offset.NotBracketed as error:
-            print(f"run {attempt + 1}: {error}", flush=True)
-            period, centre = result["period"], recentre(result, period, centre)
+            print(f"run {runs}: {error}", flush=True)
+            centre = recentre(result, period, centre)
+            periods[band] = result["period"]
     else:
         raise MeasurementError(f"no run in {TRIES} had the band nearest 800 MHz and compares either side of zero charge")
 
@@ -262,7 +301,8 @@ def main():
         "band": band,
         "ring_mhz": 1e-6 / result["period"],
         "ring_ctrl_v": result["ring_ctrl"],
-        "runs": attempt + 1,
+        "runs": runs,
+        "period_runs": len(periods),
         "cpu_s": ngspice_cpu(),
     })
 
