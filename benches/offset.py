@@ -24,7 +24,7 @@ REFERENCE_EDGE = 80e-12
 # shorter or longer. Every sample must settle in the band of the nominal run, because the
 # offset depends on the band.
 MID_WINDOW = 0.85
-BANDS = {"tt": (2, 1.3343e-9, 20.0), "ss": (0, 1.1974e-9, 44.0), "ff": (4, 1.2928e-9, 25.0)}
+BANDS = {"tt": (2, 1.3343e-9, 0.0), "ss": (0, 1.1974e-9, -26.0), "ff": (4, 1.2928e-9, 14.0)}
 BAND_STEP = 0.19
 HALF_STEP = BAND_STEP / 2
 TRIES = 4
@@ -53,7 +53,7 @@ AFTER_LAST = 2.5e-9
 # Shares of vdd at the bias string's taps, from its resistor lengths (28.5, 28.5, 25.5, 25.5 um)
 STRING_TAPS = (79.5 / 108, 51 / 108, 25.5 / 108)
 
-PROBES = ("refp_n", "x4", "x0", "pump", "xfilter.share", "xfilter.share_n", "up", "dn", "ctrl", "ring_ctrl", "sel")
+PROBES = ("refp_n", "x4", "x0", "nat", "pump", "xfilter.share", "xfilter.share_n", "up", "dn", "ctrl", "ring_ctrl", "sel")
 LOAD_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 LOAD_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
@@ -175,11 +175,6 @@ def compare_waves(vdd, period, centre):
     return waves, edges, edges[-1] + AFTER_LAST
 
 
-def compared_edges(wave):
-    """Waveforms whose falling edges the detector compares, reference side first."""
-    return wave["refp_n"], wave["x4"]
-
-
 def free_period(env, band, period, centre, name):
     """This sample's ring period in the warm-up frame, from the same deck stopped before the first arm."""
     vdd = env["vdd"]
@@ -193,7 +188,7 @@ def free_period(env, band, period, centre, name):
 
 
 def compare_run(env, band, period, centre, name):
-    """Ring period, compare offsets, pump steps and mux skew over the reference frames."""
+    """Ring period, compare offsets, pump steps and replica skew over the reference frames."""
     vdd = env["vdd"]
     waves, edges, stop = compare_waves(vdd, period, centre)
     body = (f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}\n"
@@ -210,15 +205,14 @@ def compare_run(env, band, period, centre, name):
     try:
         if any(count != N for count in counts):
             raise MeasurementError(f"x0 rises in each frame {counts}, {N} expected")
-        reference, ring_edge = compared_edges(wave)
-        result["offsets"] = offset.compare_offsets(time, reference, ring_edge, vdd, compares, period)
+        result["offsets"] = offset.injected_offsets(time, wave["refp_n"], wave["x0"], wave["nat"], vdd, compares, period)
     except MeasurementError as error:
         print(f"{name}: {error}", flush=True)
         result["offsets"] = None
         return result
     result["steps"] = offset.pump_steps(time, wave["pump"], wave["xfilter.share"], wave["xfilter.share_n"], vdd,
                                         compares, PUMP_BEFORE, SHARE_GUARD)
-    result["skew"] = offset.mux_skew(time, wave["refp_n"], wave["x4"], wave["x0"], vdd, compares, period)
+    result["replica"] = offset.replica_skew(time, wave["x4"], wave["x0"], wave["nat"], vdd, compares, period)
     return result
 
 
@@ -232,7 +226,7 @@ def recentre(result, period, centre):
     offsets, steps = result["offsets"] * 1e12, result["steps"]
     slope, intercept = np.polyfit(offsets, steps, 1)
     if slope <= 0:
-        raise MeasurementError("pump step falls as fb comes later, so UP and DN or an edge are swapped")
+        raise MeasurementError("pump step falls as nat comes later, so UP and DN or an edge are swapped")
     own = np.median(offsets + centre + np.array(SHIFTS_PS)) - N * (result["period"] - period) * 1e12
     return float(own + intercept / slope)
 
@@ -281,7 +275,7 @@ def main():
             periods[band] = result["period"]
             continue
         for index, (value, charge) in enumerate(zip(result["offsets"], result["steps"])):
-            print(f"compare {index + 1}: fb - refp_n {value * 1e12:+7.2f} ps, pump step {charge * 1e3:+8.3f} mV", flush=True)
+            print(f"compare {index + 1}: nat - x0 {value * 1e12:+7.2f} ps, pump step {charge * 1e3:+8.3f} mV", flush=True)
         try:
             zero, slope = offset.zero_charge_offset(result["offsets"], result["steps"])
             break
@@ -295,8 +289,8 @@ def main():
     # phase of the ring's own edge against the injected one
     spice.print_figures({
         "offset_ps": zero * 1e12,
-        "mux_skew_ps": result["skew"] * 1e12,
-        "phase_ps": (zero - result["skew"]) * 1e12,
+        "replica_ps": result["replica"] * 1e12,
+        "phase_ps": (zero - result["replica"]) * 1e12,
         "gain_uv_per_ps": slope * 1e-6,
         "band": band,
         "ring_mhz": 1e-6 / result["period"],

@@ -63,39 +63,17 @@ def frame_rises(time, x0, vdd, edges):
     return [int(np.count_nonzero((rises > begin) & (rises < end))) for begin, end in zip(edges[:-1], edges[1:])]
 
 
-def compare_offsets(time, refp_n, fb, vdd, references, period):
-    """fb fall minus refp_n fall in seconds at each compare.
+def injected_offsets(time, refp_n, x0, nat, vdd, references, period):
+    """nat rise minus the injected x0 rise in seconds at each compare.
 
-    The refp_n fall is the first after each reference edge, within one ring period. The
-    compare's fb fall is the only one within 0.4 periods of it; none or two fail.
+    The injected rise is the first x0 rise after the compare's refp_n fall, which comes
+    within a ring period of the reference edge. The compare's nat rise is the only one
+    within 0.4 periods of it; none or two fail.
     """
     refp_falls = crossings(time, refp_n, vdd / 2, "falling")
-    fb_falls = crossings(time, fb, vdd / 2, "falling")
-    offsets = []
-    for reference in references:
-        after = refp_falls[(refp_falls > reference) & (refp_falls < reference + period)]
-        if after.size == 0:
-            raise MeasurementError(f"no refp_n fall within a ring period of the reference edge at {reference:.4g} s")
-        near = fb_falls[np.abs(fb_falls - after[0]) < 0.4 * period]
-        if near.size != 1:
-            raise MeasurementError(f"{near.size} fb falls near the refp_n fall at {after[0]:.4g} s, one expected")
-        offsets.append(near[0] - after[0])
-    return np.array(offsets)
-
-
-def mux_skew(time, refp_n, fb, x0, vdd, references, period):
-    """Injected x0 rise delay from refp_n less the ring's own from fb, in seconds.
-
-    Each injected delay runs from the compare's refp_n fall to the next x0 rise. The
-    ring's own delays run from every fb fall more than a ring period from a compare to the
-    next x0 rise. Medians of both are taken.
-    """
-    refp_falls = crossings(time, refp_n, vdd / 2, "falling")
-    fb_falls = crossings(time, fb, vdd / 2, "falling")
     x0_rises = crossings(time, x0, vdd / 2, "rising")
-
-    # delays through the reference path, one a compare
-    injected = []
+    nat_rises = crossings(time, nat, vdd / 2, "rising")
+    offsets = []
     for reference in references:
         fall = refp_falls[(refp_falls > reference) & (refp_falls < reference + period)]
         if fall.size == 0:
@@ -103,20 +81,34 @@ def mux_skew(time, refp_n, fb, x0, vdd, references, period):
         rise = x0_rises[(x0_rises > fall[0]) & (x0_rises < fall[0] + period / 2)]
         if rise.size == 0:
             raise MeasurementError(f"no x0 rise after the refp_n fall at {fall[0]:.4g} s")
-        injected.append(rise[0] - fall[0])
+        near = nat_rises[np.abs(nat_rises - rise[0]) < 0.4 * period]
+        if near.size != 1:
+            raise MeasurementError(f"{near.size} nat rises near the x0 rise at {rise[0]:.4g} s, one expected")
+        offsets.append(near[0] - rise[0])
+    return np.array(offsets)
 
-    # delays through the ring path, between the frames' first and last compare
+
+def replica_skew(time, fb, x0, nat, vdd, references, period):
+    """nat rise less x0 rise in the ring's free cycles, median in seconds.
+
+    Free cycles are the fb falls more than a ring period from every compare, between the
+    frames' first and last compare. Each must be followed by one x0 and one nat rise.
+    """
+    fb_falls = crossings(time, fb, vdd / 2, "falling")
+    x0_rises = crossings(time, x0, vdd / 2, "rising")
+    nat_rises = crossings(time, nat, vdd / 2, "rising")
     references = np.asarray(references, dtype=float)
     free = fb_falls[(fb_falls > references[0] - 8 * period) & (fb_falls < references[-1] - period)]
     free = free[np.min(np.abs(free[:, None] - references[None, :]), axis=1) > period]
-    own = []
+    skews = []
     for fall in free:
-        rise = x0_rises[(x0_rises > fall) & (x0_rises < fall + period / 2)]
-        if rise.size:
-            own.append(rise[0] - fall)
-    if len(own) < 3:
-        raise MeasurementError(f"{len(own)} free ring edges to time, at least 3 needed")
-    return float(np.median(injected) - np.median(own))
+        own = x0_rises[(x0_rises > fall) & (x0_rises < fall + period / 2)]
+        copy = nat_rises[(nat_rises > fall) & (nat_rises < fall + period / 2)]
+        if own.size and copy.size:
+            skews.append(copy[0] - own[0])
+    if len(skews) < 3:
+        raise MeasurementError(f"{len(skews)} free ring edges with both rises, at least 3 needed")
+    return float(np.median(skews))
 
 
 def pump_steps(time, pump, share, share_n, vdd, references, before, guard):

@@ -23,46 +23,6 @@ def wave(falls, rises, stop, start_high=True):
     return time, value
 
 
-def frames(offsets_ps, references=(10e-9, 20e-9, 30e-9), ref_delay=100e-12):
-    """refp_n and fb waveforms whose compares sit at the given fb minus refp_n offsets."""
-    refp_falls = [reference + ref_delay for reference in references]
-    fb_falls = []
-    for fall, shift in zip(refp_falls, offsets_ps):
-        fb_falls += [fall + shift * 1e-12 - PERIOD * k for k in (2, 1)] + [fall + shift * 1e-12]
-    fb_rises = [fall + PERIOD / 2 for fall in fb_falls]
-    refp_rises = [fall + 0.5e-9 for fall in refp_falls]
-    time, refp = wave(refp_falls, refp_rises, 35e-9)
-    _, fb = wave(fb_falls, fb_rises, 35e-9, start_high=False)
-    return time, refp, fb, list(references)
-
-
-# compare offsets
-
-def test_compare_offsets_keep_sign_and_size():
-    time, refp, fb, references = frames([12.0, -30.0, 0.0])
-    found = offset.compare_offsets(time, refp, fb, VDD, references, PERIOD) * 1e12
-    assert found == pytest.approx([12.0, -30.0, 0.0], abs=0.05)
-
-
-def test_compare_offsets_swap_sign_with_the_inputs():
-    time, refp, fb, references = frames([25.0, 25.0, 25.0])
-    found = offset.compare_offsets(time, fb, refp, VDD, references, PERIOD) * 1e12
-    assert found[0] < 0
-
-
-def test_compare_offsets_refuse_a_missing_fb_edge():
-    time, refp, _, references = frames([5.0, 5.0, 5.0])
-    flat = np.zeros_like(time)
-    with pytest.raises(MeasurementError):
-        offset.compare_offsets(time, refp, flat, VDD, references, PERIOD)
-
-
-def test_compare_offsets_refuse_a_missing_reference():
-    time, refp, fb, references = frames([5.0, 5.0, 5.0])
-    with pytest.raises(MeasurementError):
-        offset.compare_offsets(time, refp, fb, VDD, references + [33e-9], PERIOD)
-
-
 # pump steps
 
 def test_pump_steps_read_the_change_before_share():
@@ -158,25 +118,53 @@ def test_zero_charge_offset_refuses_too_few_or_garbled_compares(offsets, steps):
         offset.zero_charge_offset(offsets, steps)
 
 
-# mux skew
+# compare of the two x0 edges
 
-def test_mux_skew_is_injected_less_own_delay():
-    references = [10e-9, 20e-9, 30e-9]
-    time, refp, fb, _ = frames([0.0, 0.0, 0.0], references)
+def edge_frames(offsets_ps, references=(10e-9, 20e-9, 30e-9), replica_ps=0.0):
+    """refp_n, fb, x0 and nat with nat minus injected x0 at the given offsets and the free cycles' replica skew."""
     refp_falls = [reference + 100e-12 for reference in references]
-    fb_falls = [fall - PERIOD * k for fall in refp_falls for k in (2, 1)]
-    x0_rises = [fall + 230e-12 for fall in refp_falls] + [fall + 200e-12 for fall in fb_falls]
-    x0_falls = [rise + PERIOD / 2 for rise in x0_rises]
-    _, x0 = wave(x0_falls, x0_rises, 35e-9, start_high=False)
-    skew = offset.mux_skew(time, refp, fb, x0, VDD, references, PERIOD)
-    assert skew * 1e12 == pytest.approx(30.0, abs=0.05)
+    injected = [fall + 230e-12 for fall in refp_falls]
+    own_falls = [fall - PERIOD * k for fall in refp_falls for k in (2, 1)]
+    own = [fall + 200e-12 for fall in own_falls]
+    nat_rises = [rise + shift * 1e-12 for rise, shift in zip(injected, offsets_ps)]
+    nat_rises += [rise + replica_ps * 1e-12 for rise in own]
+    fb_falls = own_falls + [rise - 200e-12 for rise in nat_rises[:len(injected)]]
+    time, refp = wave(refp_falls, [fall + 0.5e-9 for fall in refp_falls], 35e-9)
+    _, fb = wave(fb_falls, [fall + PERIOD / 2 for fall in fb_falls], 35e-9, start_high=False)
+    x0_rises = injected + own
+    _, x0 = wave([rise + PERIOD / 2 for rise in x0_rises], x0_rises, 35e-9, start_high=False)
+    _, nat = wave([rise + PERIOD / 2 for rise in nat_rises], nat_rises, 35e-9, start_high=False)
+    return time, refp, fb, x0, nat, list(references)
 
 
-def test_mux_skew_refuses_a_missing_injected_edge():
-    references = [10e-9, 20e-9, 30e-9]
-    time, refp, fb, _ = frames([0.0, 0.0, 0.0], references)
+def test_injected_offsets_keep_sign_and_size():
+    time, refp, _, x0, nat, references = edge_frames([12.0, -30.0, 0.0])
+    found = offset.injected_offsets(time, refp, x0, nat, VDD, references, PERIOD) * 1e12
+    assert found == pytest.approx([12.0, -30.0, 0.0], abs=0.05)
+
+
+def test_injected_offsets_swap_sign_with_the_rises():
+    time, refp, _, x0, nat, references = edge_frames([12.0, -30.0, 0.0])
+    found = offset.injected_offsets(time, refp, nat, x0, VDD, references, PERIOD) * 1e12
+    assert found == pytest.approx([-12.0, 30.0, 0.0], abs=0.05)
+
+
+def test_injected_offsets_refuse_a_missing_nat_edge():
+    time, refp, _, x0, _, references = edge_frames([0.0, 0.0, 0.0])
     with pytest.raises(MeasurementError):
-        offset.mux_skew(time, refp, fb, np.zeros_like(time), VDD, references, PERIOD)
+        offset.injected_offsets(time, refp, x0, np.zeros_like(time), VDD, references, PERIOD)
+
+
+def test_replica_skew_is_nat_less_own_rise():
+    time, _, fb, x0, nat, references = edge_frames([0.0, 0.0, 0.0], replica_ps=-2.5)
+    skew = offset.replica_skew(time, fb, x0, nat, VDD, references, PERIOD)
+    assert skew * 1e12 == pytest.approx(-2.5, abs=0.05)
+
+
+def test_replica_skew_refuses_a_stopped_replica():
+    time, _, fb, x0, _, references = edge_frames([0.0, 0.0, 0.0])
+    with pytest.raises(MeasurementError):
+        offset.replica_skew(time, fb, x0, np.zeros_like(time), VDD, references, PERIOD)
 
 
 # ring period
