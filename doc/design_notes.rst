@@ -1557,16 +1557,16 @@ Mismatch offset bench
 The offset bench (``benches/offset.py``) runs the ring with its edge mux, the PFD with the
 lock sampler, the pump at trim 16, the loop filter and the bias, wired as in ``mdll``. The
 ring sits in the band nearest 800 MHz with ctrl at mid-window (0.85 V), as the band search
-leaves it, so fb is the ring's own x4 and refp_n comes from the real reference gate. The
-ring's ctrl is held from a source through 1 kohm on 0.6 pF rather than taken from the
+leaves it, so x0 and nat come from the real edge mux and refp_n from the real reference gate.
+The ring's ctrl is held from a source through 1 kohm on 0.6 pF rather than taken from the
 filter, because the ring's kickback otherwise reaches Cp through the share switch wells and
-reads as pump charge. The sequencer's closure starts the ring, one frame warms the pump and
-filter up, and six reference frames follow, each N = 8 ring periods long plus a shift that
-steps from +90 to -90 ps by 36 ps. The pump node's change from 0.3 ns before each reference
-edge to 50 ps before the SHARE drive moves is that compare's net charge, and the
-zero-net-charge offset is interpolated between the two compares on either side of zero
-charge. A run whose steps all have one sign is repeated with the frames moved by the
-offsets it found, and a band more than 6% from 800 MHz gives way to its neighbour.
+reads as pump charge. A short run of the same deck first measures the sample's ring period.
+The sequencer's closure then starts the ring, one frame warms the pump and filter up, and four
+reference frames follow, each N = 8 ring periods long plus a centre shift and a shift of
++54, +18, -18 or -54 ps. The pump node's change from 0.3 ns before each reference edge to
+50 ps before the SHARE drive moves is that compare's net charge, and the zero-net-charge
+offset is interpolated between the two compares on either side of zero charge. A run whose
+steps all have one sign is repeated with the frames moved by the offsets it found.
 
 .. list-table:: Offset bench figures
    :header-rows: 1
@@ -1574,17 +1574,17 @@ offsets it found, and a band more than 6% from 800 MHz gives way to its neighbou
    * - Figure
      - Meaning
    * - ``offset_ps``
-     - zero-net-charge offset, fb fall less refp_n fall at the detector's inputs
-   * - ``mux_skew_ps``
-     - x0 rise after refp_n less x0 rise after fb, medians over the run
+     - zero-net-charge offset, nat's rise less the injected x0 rise, as the detector compares them
+   * - ``replica_ps``
+     - nat's rise less x0's rise in the ring's free cycles, median over the run
    * - ``phase_ps``
-     - ``offset_ps`` less ``mux_skew_ps``, the ring's own edge against the injected one
+     - ``offset_ps`` less ``replica_ps``, the ring's own x0 edge against the injected one
    * - ``gain_uv_per_ps``
      - pump node step per ps of offset at the zero
    * - ``band``, ``ring_mhz``, ``ring_ctrl_v``
      - the ring's band, frequency and mean ctrl in the frames
-   * - ``runs``, ``cpu_s``
-     - ngspice runs and their CPU time
+   * - ``runs``, ``period_runs``, ``cpu_s``
+     - compare runs, period runs and their ngspice CPU time
 
 Run the nominal case with ``signoff sim signoff/capstrobe.toml offset --corner ss
 --samples 0``, and the mismatch case with ``--samples 20``. Row ``offset_nominal``
@@ -1595,62 +1595,48 @@ judges a sampled row by its samples alone, so the row carries the spread rather 
 sample's distance from the nominal, and the closed loop's phase error must be taken
 together with it (phase error plus 3 sigma).
 
-.. list-table:: Offset bench, schematics, band nearest 800 MHz at mid-window
+.. list-table:: Offset bench, nominal devices, schematics, band nearest 800 MHz at mid-window
    :header-rows: 1
 
    * - Corner
      - Band and ring
      - ``offset_ps``
-     - ``mux_skew_ps``
+     - ``replica_ps``
      - ``phase_ps``
-     - Samples with a figure
-     - Sigma of ``offset_ps``
-     - Furthest sample from the nominal
+     - ``cpu_s``
    * - tt
-     - 1, 818.4 MHz
-     - -9.2 ps
-     - 33.2 ps
-     - -42.4 ps
-     - 8 of 16 (see below)
-     - 9.6 ps
-     - +13.7 ps
+     - 2, 746.8 MHz
+     - -10.1
+     - -1.5
+     - -8.6
+     - 113
    * - ss
-     - 0, 693.9 MHz
-     - -1.5 ps
-     - 60.4 ps
-     - -61.9 ps
-     - 15 of 20
-     - 18.8 ps
-     - +55.2 ps
+     - 0, 835.1 MHz
+     - +3.0
+     - -0.6
+     - +3.6
+     - 110
    * - ff
-     - 5, 820.9 MHz
-     - -17.8 ps
-     - 17.7 ps
-     - -35.5 ps
-     - 20 of 20
-     - 11.0 ps
-     - -21.6 ps
+     - 4, 769.3 MHz
+     - -15.2
+     - -1.5
+     - -13.7
+     - 145
 
-The nominal figures come from runs made after the last changes to the mux and pump. The
-samples ran on the blocks as they were about half an hour earlier, when the nominal offset
-was -11.2 ps at tt and -17.0 ps at ff, and the furthest sample is measured from that
-nominal. At ss, band 0 reaches only about 694 MHz at mid-window, so the ss run is at that
-frequency.
+These are ``signoff sim`` runs with ``--samples 0`` on the circuits with the natural-edge
+replica and the x0 compare, one run a corner. ``phase_ps`` at tt is within 0.4 ps of the
+closed loop's phase error on the same detector (8.25 ps, loop bench, tt). The zero-net-charge
+offset is mostly the pump's overlap charge (15 to 19 ps in the pump bench), and
+``offset_nominal`` misses at tt and ff.
 
-The spread is three to five times the row's 3.7 ps, so ``offset_mismatch`` is not met,
-and 3 sigma (29 to 56 ps) alone exceeds the 25 ps phase error. Its cause was not traced. The
-pump's overlap charge is the likely term, because it comes from charge held on the steering
-switches' source nodes and so follows their thresholds, and it reaches 22 ps with nominal
-devices (pump bench, tt, schematic).
-
-At tt, 16 samples were started and 8 gave a figure before the run was stopped. In 4
-(seeds 1, 10, 11 and 13) every pump step read +107 to +143 mV whatever the offset, and in
-seed 1 the filter's ctrl and the pump node sat at 0.19 V from the first frame. In 2 (seeds
-6 and 8) the transient stopped at its first point with a time step too small in the
-filter's ``xd_hold_nwell`` diode, and seed 7 ran past the 10-minute limit. Neither cause
-was traced further. Both sit in the filter and bias, and the row fails until every sample
-gives a figure. At ss, 4 of the 20 samples (seeds 8, 9, 15 and 19) showed the same large
-steps, and in seed 11 four runs did not bring the compares either side of zero charge.
+Before the x0 compare the bench compared refp_n's fall with fb's, and the nominal phase
+was -42.4, -61.9 and -35.5 ps at tt, ss and ff, most of it the mux's path skew. Its samples
+then failed in two ways. Some read pump steps of +107 to +143 mV whatever the offset, with
+ctrl and the pump node at 0.19 V, and others stopped at their first time point in the
+filter's ``xd_hold_nwell`` diode. Both came from a false operating point of the bias
+string, whose poly resistor models let vcal_mid start at 5.2 V (seed 2 at ss), and a
+``.nodeset`` on the string's taps removed it (see CI time). The band table was also stale,
+so samples and the nominal run could settle in different bands.
 
 Closed loop
 -----------
