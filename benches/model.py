@@ -517,7 +517,7 @@ def assemble(corner):
                   charge_steps=pump["charge_steps"], cp_fraction=0.25,
                   pfd_reset=pump["reset"], share_delay=pump["share_delay"], release_delay=window["release"],
                   set_delay=window["set_delay"], ref_x0_delay=window["ref_x0_delay"],
-                  fb_x0_delay=window["fb_x0_delay"],
+                  fb_x0_delay=window["fb_x0_delay"], compare_edges="x0/nat",
                   close_timeout=window["timeout"], vcal_mid=pump["vcal_mid"], vdd=corner["env"]["vdd"],
                   temp=corner["temp"], source=f"ngspice runs of the model bench, {corner['label']}")
     if corner["full"]:
