@@ -382,3 +382,23 @@ def test_compare_takes_the_x0_and_replica_delays(ref_delay, fb_delay):
     assert shifted == pytest.approx(plain + fb_delay - ref_delay, abs=1e-13)
     with pytest.raises(ModelError):
         linear_params(compare_edges="x0/fb")
+
+
+@pytest.mark.parametrize("offset", [-0.1, 0.1])
+def test_compare_step_table_reads_nat_less_x0(offset):
+    """The table is read at nat's rise less x0's, the error that the pump run sets, so a
+    table that pumps only positive errors moves ctrl for a late ring and leaves an early one."""
+    slope = linear_params().pump_slope[16]
+    errors = [-300e-12, 0.0, 300e-12]
+    one_sided = dict(charge_errors=errors, charge_steps=[0.0, 0.0, slope * 300e-12],
+                     ref_x0_delay=0.15e-9, fb_x0_delay=0.1e-9, compare_edges="x0/nat")
+    params = linear_params(**one_sided)
+    error, model = first_error(params, lock_ctrl(params, 3, 8) + offset)
+    share = [value for _, value in model.shares if value]
+    print(f"ctrl offset {offset:+.2f} V: nat less x0 {error * 1e12:.1f} ps, share {share}")
+    if offset < 0:
+        assert error > 50e-12
+        assert share[0] == pytest.approx(params.compare_step(error, 16), rel=1e-6)
+    else:
+        assert error < -50e-12
+        assert not share
