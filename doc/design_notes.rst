@@ -971,9 +971,9 @@ Closed loop with the x0 compare
    while the edge mux bench reads the injected rise within 1.3 ps of the free one at the
    detector's zero, so most of the 8 ps left is not explained by the mux or the detector at
    mid-rail and is not traced. The transistor loop now settles with K 0.337 against the
-   model's 0.183 at tt, and settle_error_pct is 51.7% (6.4% before). The model still
-   times the compare from refp_n and fb, and the cause of the difference is not traced.
-   ff has not been run with the x0 compare.
+   model's 0.183 at tt, and settle_error_pct is 51.7% (6.4% before). The model then still
+   timed the compare from refp_n and fb (see Model compare on x0 and nat in the Closed loop
+   section).
 
 Loop filter, empty windows
 --------------------------
@@ -1768,3 +1768,30 @@ Model and loop at the crossings
    passed the bench's 20-minute limit in the drift runs and printed no figure. These
    failures stand in ``signoff/pending`` as ``crossing_model`` and ``crossing_loop``.
 
+
+Model compare on x0 and nat
+   The model bench now builds its parameters with the x0 and nat compare, so the model
+   reads nat's rise less the injected x0 rise, the error that the pump run sets and the
+   loop bench reads. At tt the window run gives 215.3 ps from refp_n's fall to x0's rise
+   and 206.0 ps from fb's fall to x0's free rise, so the model's compare moves by only
+   -9.3 ps. At N = 8 (band 2, trim 23) the model's fitted K is 0.180 with either compare.
+
+   The loop bench at tt (schematic, model start in band 2 with trim 23 and a 0.911 V
+   preset) locks with all 100 windows injected and gives a phase error of 8.64 ps, a spur
+   of -42.4 dBc and a settle_error_pct of 51.4%. The transistor loop settles with K 0.332
+   and tau 23.6 ns, and the model with K 0.180 and tau 48.7 ns. The loop deck at ff
+   (-40 °C, band 4, trim 13) ran past the bench's 40-minute ngspice time-out and gave no
+   figure.
+
+   The two loops take the step alike (the first compares after it read +35.5 ps in the
+   transistors and +28.6 ps in the model) and then part. The ring's own gain is not the
+   cause. Its free periods in the loop run (cycles 38 to 49, ctrl 904.6 to 908.5 mV) give
+   0.93 /V, against 1.03 /V on the model's curve at 0.906 V. The detector is not the cause
+   either, because UP less DN follows the compare error within 1 ps (29.4 ps of width for
+   29.0 ps). The difference is in the ctrl step per ps. From one compare to the next the
+   transistor loop moves ctrl by 31 to 33 mV/ns of error at 20 to 30 ps (22 to 48 mV/ns
+   over the five compares after the step), while the pump run's compare-step table gives
+   12.0 mV/ns at code 16 over ±300 ps and about 16 mV/ns at 30 ps scaled to trim 23. The
+   pump run holds ctrl at 0.832 V and the loop sits at 0.909 V, and the cause of the
+   factor of about two is not traced. The trim aims at K 0.23 to 0.30, so the model lies
+   below that and the transistors above it.
