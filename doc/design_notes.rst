@@ -1774,7 +1774,8 @@ Model compare on x0 and nat
    reads nat's rise less the injected x0 rise, the error that the pump run sets and the
    loop bench reads. At tt the window run gives 215.3 ps from refp_n's fall to x0's rise
    and 206.0 ps from fb's fall to x0's free rise, so the model's compare moves by only
-   -9.3 ps. At N = 8 (band 2, trim 23) the model's fitted K is 0.180 with either compare.
+   -9.3 ps. On the model bench's parameters at tt, the step response at N = 8 (band 2,
+   trim 23) fits K 0.180 with either compare.
 
    The loop bench at tt (schematic, model start in band 2 with trim 23 and a 0.911 V
    preset) locks with all 100 windows injected and gives a phase error of 8.64 ps, a spur
