@@ -5,33 +5,6 @@ import numpy as np
 from capstrobe.edges import MeasurementError, edge_list, samples
 
 
-def compare_errors(ref_fall_times, fb_fall_times, window_starts, window_ends):
-    """Compare error per window (fb fall minus refp_n fall, NaN unless one of each) and its injection flag."""
-    refs = edge_list(ref_fall_times, "refp_n falls")
-    feedback = edge_list(fb_fall_times, "fb falls")
-    starts = edge_list(window_starts, "window starts")
-    ends = edge_list(window_ends, "window ends")
-    if starts.size == 0:
-        raise MeasurementError("no windows")
-    if starts.size != ends.size:
-        raise MeasurementError(f"{starts.size} window starts but {ends.size} window ends")
-    if np.any(ends <= starts) or np.any(starts[1:] < ends[:-1]):
-        raise MeasurementError("windows are empty, reversed or overlapping")
-
-    # Count edges inside each window [start, end)
-    ref_first = np.searchsorted(refs, starts, side="left")
-    ref_count = np.searchsorted(refs, ends, side="left") - ref_first
-    fb_first = np.searchsorted(feedback, starts, side="left")
-    fb_count = np.searchsorted(feedback, ends, side="left") - fb_first
-
-    # Compare only where the window holds one edge of each
-    injected = ref_count == 1
-    errors = np.full(starts.size, np.nan)
-    paired = injected & (fb_count == 1)
-    errors[paired] = feedback[fb_first[paired]] - refs[ref_first[paired]]
-    return errors, injected
-
-
 def injected_errors(ref_fall_times, x0_rise_times, nat_rise_times, window_starts, window_ends, hold):
     """Compare error per window as the detector reads it, and its injection flag.
 

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from capstrobe.edgemux import replica_errors
 from capstrobe.edges import MeasurementError, crossings, samples
 
 LEAST_COMPARES = 3
@@ -92,20 +93,14 @@ def replica_skew(time, fb, x0, nat, vdd, references, period):
     """nat rise less x0 rise in the ring's free cycles, median in seconds.
 
     Free cycles are the fb falls more than a ring period from every compare, between the
-    frames' first and last compare. Each must be followed by one x0 and one nat rise.
+    frames' first and last compare. A fall without both rises within half a period is skipped.
     """
     fb_falls = crossings(time, fb, vdd / 2, "falling")
-    x0_rises = crossings(time, x0, vdd / 2, "rising")
-    nat_rises = crossings(time, nat, vdd / 2, "rising")
     references = np.asarray(references, dtype=float)
     free = fb_falls[(fb_falls > references[0] - 8 * period) & (fb_falls < references[-1] - period)]
     free = free[np.min(np.abs(free[:, None] - references[None, :]), axis=1) > period]
-    skews = []
-    for fall in free:
-        own = x0_rises[(x0_rises > fall) & (x0_rises < fall + period / 2)]
-        copy = nat_rises[(nat_rises > fall) & (nat_rises < fall + period / 2)]
-        if own.size and copy.size:
-            skews.append(copy[0] - own[0])
+    skews = replica_errors(free, crossings(time, x0, vdd / 2, "rising"), crossings(time, nat, vdd / 2, "rising"),
+                           period / 2)
     if len(skews) < 3:
         raise MeasurementError(f"{len(skews)} free ring edges with both rises, at least 3 needed")
     return float(np.median(skews))

@@ -18,24 +18,6 @@ def windows(count, first=5e-9):
 
 # compare errors
 
-def test_compare_error_sign_and_size():
-    starts, ends = windows(3)
-    refs = starts + 0.5e-9
-    feedback = refs + np.array([3 * PS, -5 * PS, 0.0])
-    errors, injected = measure.compare_errors(refs, feedback, starts, ends)
-    assert errors == pytest.approx([3 * PS, -5 * PS, 0.0], abs=1e-18)
-    assert injected.tolist() == [True, True, True]
-
-
-def test_fb_edges_outside_windows_are_ignored():
-    starts, ends = windows(2)
-    refs = starts + 0.5e-9
-    ring = np.sort(np.concatenate([refs + 4 * PS, refs - 3e-9, refs + 2e-9, refs + 4e-9]))
-    errors, injected = measure.compare_errors(refs, ring, starts, ends)
-    assert errors == pytest.approx([4 * PS, 4 * PS], abs=1e-18)
-    assert injected.all()
-
-
 def ring_rises(starts, inside, period=1.25e-9, count=8):
     """x0-like rises every ring period from 2 ns before each window, with one rise moved inside it."""
     rises = []
@@ -84,41 +66,6 @@ def test_injected_errors_fail_on_garbled_windows():
         measure.injected_errors(starts, starts, starts, ends, starts, 0.3e-9)
     with pytest.raises(MeasurementError):
         measure.injected_errors([np.nan], starts, starts, starts, ends, 0.3e-9)
-
-
-def test_missing_edges_are_flagged_not_skipped():
-    starts, ends = windows(4)
-    refs = starts[[0, 2, 3]] + 0.5e-9
-    feedback = starts[[0, 1, 2]] + 0.5e-9 + 2 * PS
-    errors, injected = measure.compare_errors(refs, feedback, starts, ends)
-    assert injected.tolist() == [True, False, True, True]
-    assert errors[0] == pytest.approx(2 * PS, abs=1e-18)
-    assert np.isnan(errors[1])
-    assert errors[2] == pytest.approx(2 * PS, abs=1e-18)
-    assert np.isnan(errors[3])
-
-
-def test_a_doubled_reference_edge_is_not_an_injection():
-    starts, ends = windows(2)
-    refs = np.sort(np.concatenate([starts + 0.5e-9, [starts[1] + 0.7e-9]]))
-    feedback = starts + 0.5e-9
-    errors, injected = measure.compare_errors(refs, feedback, starts, ends)
-    assert injected.tolist() == [True, False]
-    assert np.isnan(errors[1])
-
-
-@pytest.mark.parametrize("refs, feedback, starts, ends", [
-    ([1e-9], [1e-9], [], []),
-    ([1e-9], [1e-9], [0.0, 10e-9], [2e-9]),
-    ([1e-9], [1e-9], [0.0], [0.0]),
-    ([1e-9], [1e-9], [0.0, 1e-9], [2e-9, 3e-9]),
-    ([np.nan], [1e-9], [0.0], [2e-9]),
-    ([2e-9, 1e-9], [1e-9], [0.0], [3e-9]),
-    ([1e-9], [1e-9, 1e-9], [0.0], [3e-9]),
-])
-def test_garbled_compare_inputs_raise(refs, feedback, starts, ends):
-    with pytest.raises(MeasurementError):
-        measure.compare_errors(refs, feedback, starts, ends)
 
 
 # lock
