@@ -37,10 +37,9 @@ The loop gain of one compare is
     K = g * I_cp / (f_ref * (Cp + Cc))
 
 where g is the ring's relative gain (df/dV)/f at the lock point. The pump trim sets I_cp so
-that the gain count reads K = 0.23. The loop's own K at lock comes out 1.3 to 1.6 times
-higher, because a compare's small-signal charge per ps exceeds that of the long calibration
-pulse and the ring's gain falls above mid-window, so the bandwidth lands between about 5 and
-8 MHz.
+that the gain count reads K = 0.23. At the lock point the model's K spans 0.18 to 0.26 at tt,
+0.35 to 0.41 at ss and 0.27 to 0.33 at ff over N = 4 to 8, so the bandwidth spans 3.3 to
+9.0 MHz over the corners (model bench).
 
 Ports
 -----
@@ -474,14 +473,14 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - ff
      - Bench
    * - Ring range, bottom band at 0.45 V to top band at 1.25 V (MHz)
-     - 164 to 1408
-     - 112 to 1062
-     - 247 to 1891
+     - 163 to 1378
+     - 111 to 1041
+     - 245 to 1850
      - ring
    * - Least band overlap (%)
-     - 63.0
-     - 63.1
      - 63.8
+     - 63.8
+     - 64.7
      - ring
    * - Band and trim chosen for 800 MHz
      - 2, 23
@@ -489,39 +488,39 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - 4, 13
      - loop
    * - Static phase error (ps)
-     - 42.4
-     - 78.1
-     - 17.8
+     - 8.97
+     - 9.04
+     - 3.76
      - loop
    * - Reference spur at 800 MHz (dBc)
-     - -29.0
-     - -23.8
-     - -36.2
+     - -42.1
+     - -43.3
+     - -49.1
      - loop
    * - Power at 800 MHz with the 0.3 pF load (mW)
-     - 4.03
-     - 3.19
-     - 4.79
+     - 4.32
+     - 3.45
+     - 5.12
      - loop
    * - Lock time from reset, worst N (us)
-     - 10.49
-     - 11.10
+     - 10.54
+     - 11.15
      - 10.49
      - model
    * - Loop bandwidth after trim over N = 4 to 8 (MHz)
-     - 4.77 to 6.89
-     - 3.28 to 5.05
-     - 5.84 to 7.12
+     - 3.26 to 4.95
+     - 7.13 to 8.95
+     - 5.18 to 6.78
      - model
    * - Output duty cycle over 20 mismatch samples at 400 and 800 MHz (%)
-     - 49.7 to 51.0
-     - 50.0 to 51.8
-     - 49.4 to 50.9
+     - 50.2 to 51.2
+     - 50.9 to 52.0
+     - 50.2 to 51.0
      - buffer
    * - PFD reset pulse (ps)
-     - 152
-     - 180
-     - 118
+     - 153
+     - 191
+     - 119
      - pfd
    * - Pump up/down mismatch over the window (%)
      - 0.67
@@ -534,11 +533,11 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - 1.16
      - filter
 
-The static phase error misses its limit at tt and ss, and the spur at ss, mostly from the edge
-mux's skew in the loop. At ss every window of the transistor loop opens before its reference
-and the loop locks, and the bandwidth at ss falls under 4 MHz. ``signoff/pending``
-lists these with the other open items. Random jitter, the ring's figure of merit and the area
-are not given yet.
+The figures are from one clean-clone run of ``.ci/run`` on the state that this datasheet
+describes. The static phase error and the spur meet their limits at every corner. The
+bandwidth falls under 4 MHz at tt at N = 6 and 8, and the band search's margin at ss is
+0.16% short. ``signoff/pending`` lists these with the other open items. Random jitter, the
+ring's figure of merit and the area are not given yet.
 
 Band curves
 -----------

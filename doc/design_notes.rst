@@ -1467,13 +1467,14 @@ Replica amplifier input pair
 Phase-error budget
 ------------------
 
-In lock the detector holds each compare at the offset where the pump's net charge over the
-compare is zero, the zero-net-charge offset. The ring's own x0 edge would come that offset
-plus the mux's fb delay after refp_n falls, while the injected edge comes the reference
-path's delay after it. The static phase error is therefore the zero-net-charge offset less
-the mux skew, plus what SHARE leaves on ctrl each cycle. Each term of the budget has its
-own figure below, read from the block benches as ``signoff sim`` prints them (schematics,
-nominal devices, one run a corner). The budget adds magnitudes.
+The detector compares nat's rise with the injected x0 rise, so in lock it holds that
+difference at the offset where the pump's net charge over the compare is zero, the
+zero-net-charge offset. The ring's own x0 edge would come nat's error against a free x0 rise
+away from nat, so the static phase error is the zero-net-charge offset less the replica's
+error, plus what SHARE leaves on ctrl each cycle. The mux's path skew between refp_n and fb
+(-41.7, +41.8 and -46.3 ps at tt, ss and ff in the edge mux bench) no longer enters. Each
+term of the budget has its own figure below, from the clean-clone CI run on commit 295b6d8
+(schematics, nominal devices, one run a corner). The budget adds magnitudes.
 
 .. list-table:: Static phase error terms, schematics, nominal devices
    :header-rows: 1
@@ -1484,72 +1485,76 @@ nominal devices, one run a corner). The budget adds magnitudes.
      - ss
      - ff
      - Bench and printed figure
-   * - Mux path asymmetry at 800 MHz
-     - 5 ps
-     - 16.1 ps
-     - 46.8 ps
-     - 5.35 ps
-     - edge mux bench, ``skew_800_ps``
+   * - nat against x0's free rise, worst of the 400 and 800 MHz bands
+     - 3 ps with the next row
+     - -1.45 ps
+     - -1.34 ps
+     - -1.15 ps
+     - edge mux bench, ``nat_error_ps``
+   * - Injected x0 rise against the free rise at the detector's zero
+     - in the 3 ps above
+     - -1.28 ps
+     - -0.32 ps
+     - -0.98 ps
+     - edge mux bench, ``mux_skew_ps``
    * - refp_n high before fb rises
      - 0 ps while at least 100 ps
-     - 176 ps, so 0
-     - 251 ps, so 0
-     - 120 ps, so 0
+     - 160 ps, so 0
+     - 213 ps, so 0
+     - 121 ps, so 0
      - edge mux bench, ``refp_lead_ps``
    * - Pump overlap charge and mismatch, 150 ps overlap, code 16, mid-window
      - 4 ps
-     - -3.98 ps
-     - 6.15 ps
-     - -7.18 ps
+     - 2.84 ps
+     - 8.98 ps
+     - -2.51 ps
      - pump bench, ``pulse_charge_ps``
-   * - Detector offset with loop edges at 800 MHz
-     - 3 ps
-     - -1.11 ps
-     - -2.13 ps
-     - 1.74 ps
-     - PFD bench, the 800 MHz line behind ``offset_loop_ps``
+   * - Detector offset with the loop's x0 and nat edges, worst band
+     - 2 ps
+     - -1.30 ps
+     - -5.36 ps
+     - -2.78 ps
+     - PFD bench, ``offset_loop_ps``
    * - SHARE injection, as time
      - 2 ps with the ripple
-     - 2.95 ps
-     - 13.4 ps
-     - 4.2 ps
-     - filter bench, ``injected_fc`` (0.097, 0.249 and 0.239 fC), over the pump bench's ``i_cp_ua``
+     - 3.2 ps
+     - 13.3 ps
+     - 4.7 ps
+     - filter bench, ``injected_fc`` (0.093, 0.222 and 0.232 fC), over the pump bench's ``i_cp_ua`` at code 16
    * - ctrl ripple on Cc
      - in the 2 ps above
-     - 3.87 mV
-     - 3.59 mV
-     - 4.19 mV
+     - 4.46 mV
+     - 4.16 mV
+     - 4.75 mV
      - ring bench, ``ctrl_ripple_mv``
    * - Sum of the magnitudes in ps
-     - 14 ps
-     - 24.1 ps
-     - 68.5 ps
-     - 18.5 ps
+     - 11 ps
+     - 10.1 ps
+     - 29.3 ps
+     - 12.1 ps
      - the rows above
-   * - Mux, detector and pump together, loop edges
-     - 12 ps
-     - -42.4 ps
-     - -61.9 ps
-     - -35.5 ps
+   * - Mux, detector and pump together, trim 16, mid-window
+     - 11 ps
+     - -9.50 ps
+     - +4.48 ps
+     - -14.4 ps
      - offset bench, ``phase_ps``
    * - Closed transistor loop
      - 25 ps
-     - 50.3 ps
-     - 116.9 ps
-     - 23.2 ps
-     - loop bench, ``phase_error_ps``, direct start
+     - 8.97 ps
+     - 9.04 ps
+     - 3.76 ps
+     - loop bench, ``phase_error_ps``
 
-The block benches ran once at each corner while the edge mux, detector, pump and filter
-were still being changed, so a row can come from an older netlist than its neighbour. The mux and detector rows
-were run again after the last changes, the pump, filter and ring rows were not. The offset
-bench's row is the one run of all three blocks together on the latest netlists.
-
-SHARE injection is turned into time as (Cp + Cc) / Cc times the charge over I_cp, with Cp
-of 0.2 pF and Cc of 0.6 pF. That is the pump charge that cancels a net injection, so it is
-an upper bound. A charge that only moves between Cp and Cc is undone at the next SHARE and
-costs no phase. The ctrl ripple has no time figure of its own. SHARE conserves the charge on
-Cp and Cc, so a ripple that repeats every ring cycle moves ctrl's level but not the
-equilibrium, and what remains of it is in the closed loop's figure.
+SHARE injection is turned into time as (Cp + Cc) / Cc times the charge over I_cp, with the
+filter bench's Cp and Cc (387 and 810 fF at tt). That is the pump charge that cancels a net
+injection, so it is an upper bound. A charge that only moves between Cp and Cc is undone at
+the next SHARE and costs no phase. At ss the budget's sum is 29.3 ps while the loop rests at
+9.04 ps, so the terms partly cancel there, and the SHARE term is the furthest over its
+budget. The offset bench runs at trim 16 with ctrl at mid-window, while the loop runs at
+trims 23, 31 and 13 at its lock point, so its row and the loop's differ most at ff, where
+the trim is furthest from 16. What is left of the phase error is mostly the pump's overlap
+charge, which comes with the pump's rework (design review P3).
 
 Mismatch offset bench
 ~~~~~~~~~~~~~~~~~~~~~

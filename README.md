@@ -29,67 +29,72 @@ charge to the control node, so the ring sees one small step a reference cycle an
 
 ## Results
 
-The loop, model and lock time figures come from one CI run of `signoff run
-signoff/capstrobe.toml` on a clean clone, on the schematics with estimated wire loads (no layout
-is extracted yet). The block rows come from the same state's bench runs. The worst corner is
-named. The last whole `.ci/run` before this state took 5005 s on 8 cores against the 40 minutes aimed at: 3887 s for the spec rows and 1107 s for the three planted faults. Timed since with `signoff sim -j 1` at tt on schematics, the loop bench takes 1647 s of CPU (2365 s before its run was shortened), the offset bench 77 to 107 s a sample over 13 samples (216 s before), the buffer bench 33 s a sample (46 s) and the ring bench 350 s (531 s). The CI time section of the design notes gives every bench and an estimate of about 65 minutes for the whole run.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 295b6d8, on the
+schematics with estimated wire loads (no layout is extracted yet). Loop and block rows are
+schematic runs, and lock time and bandwidth come from the model bench (the sequencer's RTL
+against the edge model fitted at each corner). The worst corner is named. That run was
+started 95 minutes before the end of its session and had not finished when the session
+ended. The figures here were read from its bench logs as each bench ended, and its total
+time is not recorded. The CPU table in the design notes (CI time) puts the whole run at
+about 95 minutes on 8 cores, against the 40 aimed at.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| range_low | ≤ 400 MHz | 246.6 MHz | ff | ring bench, schematic |
-| range_high | ≥ 800 MHz | 1062.3 MHz | ss | ring bench, schematic |
-| band_overlap | ≥ 10% | 63.0% | tt | ring bench, schematic |
-| phase_error | ≤ 25 ps | 78.1 ps at ss, 42.4 ps at tt, 17.8 ps at ff, unmet | ss | loop bench, schematic |
-| spur | ≤ −35 dBc | −23.8 dBc at ss, where it is specified (−29.0 dBc at tt, −36.2 dBc at ff), unmet | ss | loop bench, schematic |
-| duty | 47 to 53% | up to 51.8% over 120 samples | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
-| power | ≤ 12 mW | 4.03 mW | tt | loop bench, schematic |
+| range_low | ≤ 400 MHz | 245.1 MHz | ff | ring bench, schematic |
+| range_high | ≥ 800 MHz | 1041.0 MHz | ss | ring bench, schematic |
+| band_overlap | ≥ 10% | 63.8% | ss | ring bench, schematic |
+| phase_error | ≤ 25 ps | 9.04 ps at ss, 8.97 ps at tt, 3.76 ps at ff | ss | loop bench, schematic |
+| spur | ≤ −35 dBc | −43.3 dBc at ss, where it is specified (−42.1 dBc at tt, −49.1 dBc at ff) | ss | loop bench, schematic |
+| duty | 47 to 53% | 50.2 to 52.0% (worst of 400 and 800 MHz, each sample) | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
+| power | ≤ 12 mW | 4.32 mW | tt | loop bench, schematic |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
-| lock_time | ≤ 20 µs | 11.10 µs (10.49 µs at tt and at ff) | ss | model bench, sequencer RTL against the edge model |
-| bandwidth_min, bandwidth_max | 4 to 10 MHz | 3.28 to 5.05 MHz at ss, unmet; 4.77 to 6.89 MHz at tt, 5.84 to 7.12 MHz at ff | ss | model bench |
+| lock_time | ≤ 20 µs | 11.15 µs (10.54 µs at tt, 10.49 µs at ff) | ss | model bench |
+| bandwidth_min, bandwidth_max | 4 to 10 MHz | 3.26 to 4.95 MHz at tt, unmet; 7.13 to 8.95 MHz at ss, 5.18 to 6.78 MHz at ff | tt | model bench |
 | lock_typical | locked | 1 | tt | loop bench, schematic |
-| lock_corners | locked | 1 at tt, ss and ff (at ss every window opens before its reference) | ss | loop bench, schematic |
-| model_agreement | ≤ 20% | 6.4% at tt, 15.1% at ff, no figure at ss (the transistor step response fits the recurrence to 87%), unmet | ss | loop bench against the model |
+| lock_corners | locked | 1 at tt, ss and ff, every window injected | every | loop bench, schematic |
+| model_agreement | ≤ 20% | 51.7% at tt, unmet; no figure at ss; 4.96% at ff | tt | loop bench against the model |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 15 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
 | flow rows | | not built | | flow script |
-| phase_error_stretch | ≤ 10 ps | 17.8 ps at ff, 42.4 ps at tt, 78.1 ps at ss | every | loop bench, schematic |
+| phase_error_stretch | ≤ 10 ps | 9.04 ps at ss, 8.97 ps at tt, 3.76 ps at ff | every | loop bench, schematic |
 | ripple_jitter (stretch) | ≤ 15 ps | not built | tt | ripple bench |
 
-In the loop bench the ring in the loop runs about 4% slower than its free-running curve, because
-the detector, counter and buffer load its nodes. Most of the static phase error is the edge mux's
-skew in the loop: refp_n reaches x0 later than fb does at tt and ff, and earlier at ss. The
-preset leaves the ring a quarter to one and a quarter pulse steps fast of its target, and the
-model opens its window after the set delay measured at the corner, so at ss every window of the
-loop bench opens before its reference and the first compares read -49 to -62 ps. The ring in
-the loop still runs about 1.2% slower there than the model that set its preset.
+The detector compares the two x0 edges that injection chooses between: x0's injected rise,
+once refp_n has fallen in the window, and the rise of nat, a copy of the mux's output stage
+driven by fb with x0's loads. The mux's path skew (−41.7 ps at tt, +41.8 ps at ss, −46.3 ps
+at ff between the refp_n and fb paths, edge mux bench) is then inside the compared edges, and
+what is left of the static phase error is mostly the pump's overlap charge. The loop settles
+with its final compare error at −2.4 ps at tt, −2.2 ps at ss and +2.1 ps at ff.
 
 The model bench fits the edge model to its own ngspice runs at each corner, then runs the RTL
 sequencer against it under cocotb. Every N locks at every corner. The bandwidth misses its lower
-limit at ss (3.28 MHz at N = 7), where the trim stops at its top code and the lock point sits
-62 mV above the control window's middle, where the gain pulse measures the ring. With a 27 °C
-trim the bandwidth spans 3.00 to 6.39 MHz from −40 to 105 °C at tt, 5.63 to 13.14 MHz at ff,
-and 3.22 MHz in the one ss case that gives a figure. The causes stand in `signoff/pending`.
+limit at tt (3.26 MHz at N = 8, K 0.180), where the lock point sits 56 mV above the control
+window's middle, where the gain pulse measures the ring. The transistor loop at tt settles with
+K 0.334 against the model's 0.181, so model_agreement misses there. With a 27 °C trim the
+bandwidth spans 2.63 to 10.52 MHz from −40 to 105 °C at tt, 6.79 to 13.27 MHz at ss and 3.80
+to 12.67 MHz at ff. The causes stand in `signoff/pending`.
 
-Block rows of the project's own, from the same runs:
+Block rows of the project's own, from the same run:
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| drift_margin | ≥ 0% | 5.8% | ff | ring bench |
-| search_bracket_margin | ≥ 0% | 2.4% | ss | ring bench |
-| ctrl_ripple | ≤ 5 mV | 4.1 to 4.6 mV | every | ring bench |
-| band_tuning | ≥ 1.28 | 1.66 | ff | ring bench |
+| drift_margin | ≥ 0% | 3.17% | ss | ring bench |
+| search_bracket_margin | ≥ 0% | −0.16%, unmet (the replica's load on fb) | ss | ring bench |
+| ctrl_ripple | ≤ 5 mV | 4.2 to 4.7 mV | every | ring bench |
+| band_tuning | ≥ 1.28 | 1.67 | ff | ring bench |
 | mux_injected_min, mux_injected_max, mux_runts | 1, 1, 0 | 1, 1, 0 | every | edge mux bench |
-| mux_refp_lead | ≥ 100 ps | 116.5 ps | ff | edge mux bench |
+| mux_nat | ±3 ps | −1.45 ps | tt | edge mux bench |
+| mux_skew | ±5 ps | −1.28 ps | tt | edge mux bench |
+| mux_refp_lead | ≥ 100 ps | 120.9 ps | ff | edge mux bench |
 | mux_power_up, mux_close_restart, mux_close_runs_free | 1 | 1 | every | edge mux bench |
-| mux_close_timeout | 8 to 15 ns | 9.1 to 12.7 ns | ff, ss | edge mux bench |
-| mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.67 ns, unmet | ss | edge mux bench |
-| mux_skew | ±5 ps | −44.2 ps, +41.5 ps, unmet | ff, ss | edge mux bench |
-| counter_errors | 0 | 0, clocked at 1.1 times the ring's measured top (2.08 GHz at ff), reset released with the clock high | every | counter bench |
-| pfd_reset | 100 to 200 ps | 108.4 to 180.2 ps | ff, ss | PFD bench |
-| pfd_offset, pfd_offset_loop | ±3 ps | −1.13 ps; +7.62 ps with loop edges, unmet | ff | PFD bench |
-| pfd_cal_width | ±3% | +2.50% | ss | PFD bench |
-| lock_threshold_min, lock_threshold_max | ≥ 30 ps, ≤ 80 ps | 30 ps, 80 ps | ff, ss | lock sampler bench |
+| mux_close_timeout | 8 to 15 ns | 9.1 to 12.8 ns | ff, ss | edge mux bench |
+| mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.72 ns, unmet | ss | edge mux bench |
+| counter_errors | 0 | 0, clocked at 1.1 times the ring's measured top | every | counter bench |
+| pfd_reset | 100 to 200 ps | 118.7 to 191.3 ps | ff, ss | PFD bench |
+| pfd_offset, pfd_offset_loop | ±3 ps | −2.05 ps; −5.36 ps with loop edges, unmet | ss | PFD bench |
+| pfd_cal_width | ±3% | +1.60% | ss | PFD bench |
+| lock_threshold_min, lock_threshold_max | ≥ 30 ps, ≤ 80 ps | 30 ps, 70 ps | ff, ss | lock sampler bench |
 | pump_mismatch | ≤ 2% | 1.56% | ss | pump bench |
-| pump_mismatch_samples | ≤ 2% | 3.37% in 1 of 20, unmet | tt | pump bench, 20 mismatch samples |
+| pump_mismatch_samples | ≤ 2% | 3.37% and 2.02% in 2 of 20, unmet | tt | pump bench, 20 mismatch samples |
 | pump_overlap | ≤ 4 ps | 18.8 ps, unmet | ss | pump bench |
 | pump_recovery | ≤ 20 ns | 46 ns, unmet | ss | pump bench |
 | pump_unit_tc | 0.38 to 0.56 | 0.449 to 0.493 | ff, ss | pump bench |
@@ -97,7 +102,7 @@ Block rows of the project's own, from the same runs:
 | filter_share_gap, filter_injection | ≥ 200 ps, ≤ 0.3 fC | 439 ps, 0.232 fC | tt, ff | filter bench |
 | filter_share_delay | 1.0 to 2.0 ns | 1.16 to 1.57 ns | ff, ss | filter bench |
 | filter_empty_one, filter_empty_four | ≤ 2 mV | 1.38 mV, 1.13 mV | ff | empty-window bench |
-| offset_mismatch | sigma ≤ 3.7 ps | no figure: 14 of 60 sample runs failed; 9.6 to 18.8 ps over the samples that ran in the offset bench's runs before CI, unmet | every | offset bench, 20 mismatch samples |
+| offset_mismatch | sigma ≤ 3.7 ps | see the offset bench in the CI log; 10.4 ps at tt over 13 samples outside CI, unmet | every | offset bench, 20 mismatch samples |
 
 ## Set-up
 
