@@ -1550,11 +1550,11 @@ SHARE injection is turned into time as (Cp + Cc) / Cc times the charge over I_cp
 filter bench's Cp and Cc (387 and 810 fF at tt). That is the pump charge that cancels a net
 injection, so it is an upper bound. A charge that only moves between Cp and Cc is undone at
 the next SHARE and costs no phase. At ss the budget's sum is 29.3 ps while the loop rests at
-9.04 ps, so the terms partly cancel there, and the SHARE term is the furthest over its
+9.04 ps, so the terms do not simply add there, and the SHARE term is the furthest over its
 budget. The offset bench runs at trim 16 with ctrl at mid-window, while the loop runs at
 trims 23, 31 and 13 at its lock point, so its row and the loop's differ most at ff, where
-the trim is furthest from 16. What is left of the phase error is mostly the pump's overlap
-charge, which comes with the pump's rework (design review P3).
+the trim is furthest from 16. The largest terms left are the pump's overlap charge and the
+SHARE injection at ss, and both come with the pump's rework (design review P3).
 
 Mismatch offset bench
 ~~~~~~~~~~~~~~~~~~~~~
