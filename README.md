@@ -61,8 +61,8 @@ about 95 minutes on 8 cores, against the 40 aimed at.
 The detector compares the two x0 edges that injection chooses between: x0's injected rise,
 once refp_n has fallen in the window, and the rise of nat, a copy of the mux's output stage
 driven by fb with x0's loads. The mux's path skew (−41.7 ps at tt, +41.8 ps at ss, −46.3 ps
-at ff between the refp_n and fb paths, edge mux bench) is then inside the compared edges, and
-what is left of the static phase error is mostly the pump's overlap charge. The loop settles
+at ff between the refp_n and fb paths, edge mux bench) is then inside the compared edges.
+The phase-error budget in the design notes gives each remaining term at each corner. The loop settles
 with its final compare error at −2.4 ps at tt, −2.2 ps at ss and +2.1 ps at ff.
 
 The model bench fits the edge model to its own ngspice runs at each corner, then runs the RTL
@@ -102,7 +102,7 @@ Block rows of the project's own, from the same run:
 | filter_share_gap, filter_injection | ≥ 200 ps, ≤ 0.3 fC | 439 ps, 0.232 fC | tt, ff | filter bench |
 | filter_share_delay | 1.0 to 2.0 ns | 1.16 to 1.57 ns | ff, ss | filter bench |
 | filter_empty_one, filter_empty_four | ≤ 2 mV | 1.38 mV, 1.13 mV | ff | empty-window bench |
-| offset_mismatch | sigma ≤ 3.7 ps | see the offset bench in the CI log; 10.4 ps at tt over 13 samples outside CI, unmet | every | offset bench, 20 mismatch samples |
+| offset_mismatch | sigma ≤ 3.7 ps | 11.1, 13.9 and 9.6 ps at tt, ss and ff; 3 of 60 samples give no figure, unmet | every | offset bench, 20 mismatch samples |
 
 ## Set-up
 
