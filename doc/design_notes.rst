@@ -1634,6 +1634,14 @@ closed loop's phase error on the same detector (8.25 ps, loop bench, tt). The ze
 offset is mostly the pump's overlap charge (15 to 19 ps in the pump bench), and
 ``offset_nominal`` misses at tt and ff.
 
+In the clean-clone CI run on commit 295b6d8 the samples give a sigma of 11.1 ps at tt (18
+samples), 13.9 ps at ss (19) and 9.6 ps at ff (20), so ``offset_mismatch`` is not met. Three
+samples give no figure. In seed 11 at tt and seed 6 at ss every compare reads the same pump
+step (+0.94 to +1.01 mV and -1.43 to -1.50 mV) over offsets about 65 ps apart, so the
+detector or the pump does not answer the compare in those samples. Seed 1 at tt passed the
+bench's 10-minute limit in its period run. None of these causes is traced, and each stays a
+listed miss.
+
 Before the x0 compare the bench compared refp_n's fall with fb's, and the nominal phase
 was -42.4, -61.9 and -35.5 ps at tt, ss and ff, most of it the mux's path skew. Its samples
 then failed in two ways. Some read pump steps of +107 to +143 mV whatever the offset, with
