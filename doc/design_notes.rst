@@ -1875,6 +1875,14 @@ the machine was shared while these ran: the same 13 ns offset deck took 16 s of 
 time and 20 to 24 s at another, so figures within about a quarter of each other are not
 told apart. With four compares the offset runs hold 27% fewer time points than with six.
 
+Clean-clone run
+   The clean-clone run of ``.ci/run`` on commit 295b6d8 (8 cores) spent 2821 s in the spec
+   rows before the planted faults. The loop bench locked in its 60-cycle run at every corner
+   (``loop_runs`` 1), so the 100-cycle rerun did not run, and it took 1471, 1486 and 1666 s of
+   CPU at tt, ss and ff (``bench_cpu_s``). The model bench now takes its drift runs at each
+   temperature, and the bandwidth fault reruns it at every corner after the spec rows, so the
+   faults add about as long again as the model bench takes.
+
 Loop run length
    The loop bench ran 100 reference cycles with the step at cycle 40 and judged the last 30.
    At tt the loop settled from closure within 12 cycles and from the step within 10 (loop
