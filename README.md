@@ -32,11 +32,11 @@ charge to the control node, so the ring sees one small step a reference cycle an
 Every figure below comes from one clean-clone run of `.ci/run` on commit 295b6d8, on the
 schematics with estimated wire loads (no layout is extracted yet). Loop and block rows are
 schematic runs, and lock time and bandwidth come from the model bench (the sequencer's RTL
-against the edge model fitted at each corner). The worst corner is named. That run was
-started 95 minutes before the end of its session and had not finished when the session
-ended. The figures here were read from its bench logs as each bench ended, and its total
-time is not recorded. The CPU table in the design notes (CI time) puts the whole run at
-about 95 minutes on 8 cores, against the 40 aimed at.
+against the edge model fitted at each corner). The worst corner is named. In that run the spec
+rows took 2821 s on 8 cores, and the planted faults were still running when its session
+ended, so the whole run's time is not recorded. The CI time section of the design notes
+gives each bench's CPU. The whole run is estimated at about 95 minutes, against the 40 aimed
+at.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
