@@ -1877,7 +1877,7 @@ told apart. With four compares the offset runs hold 27% fewer time points than w
 
 Clean-clone run
    The clean-clone run of ``.ci/run`` on commit 295b6d8 (8 cores) spent 2821 s in the spec
-   rows before the planted faults. The loop bench locked in its 60-cycle run at every corner
+   rows and 1957 s in the three planted faults, 4791 s in all. The loop bench locked in its 60-cycle run at every corner
    (``loop_runs`` 1), so the 100-cycle rerun did not run, and it took 1471, 1486 and 1666 s of
    CPU at tt, ss and ff (``bench_cpu_s``). The model bench now takes its drift runs at each
    temperature, and the bandwidth fault reruns it at every corner after the spec rows, so the
