@@ -35,6 +35,8 @@ def main():
         figures[f"mismatch_pct_{code}"] = worst
         print(f"code {code}: worst mismatch {worst:.3f}% at {row['level']} V", file=sys.stderr, flush=True)
     figures["mismatch_pct"] = max(figures[f"mismatch_pct_{code}"] for code in CODES)
+    figures["trim_law_pct"] = pump.trim_law_pct(results)
+    print(f"I_cp per code within {figures['trim_law_pct']:.2f}% of code {pump.CODE}'s", file=sys.stderr, flush=True)
     figures["dummy_offset_mv"] = max(pump.worst(results[code], lambda row: abs(row["dummy_offset"]))[0]
                                      for code in CODES) * 1e3
 

@@ -184,6 +184,33 @@ def mismatch_pct(row):
     return abs(row["i_net"]) / mean * 100.0
 
 
+def trim_law_pct(results, reference=CODE):
+    """Largest departure of I_cp / code from its value at the reference code, in percent.
+
+    results maps each code to its level rows; codes are compared level by level on the mean of
+    the up and down currents, so a swapped or missing leg reads as a large departure.
+    """
+    if reference not in results or len(results) < 2:
+        raise MeasurementError(f"trim law needs code {reference} and another code")
+    per_unit = {}
+    for code, rows in results.items():
+        if not rows:
+            raise MeasurementError(f"no levels measured at code {code}")
+        for row in rows:
+            for key in ("i_up", "i_dn"):
+                value = row.get(key)
+                if value is None or not math.isfinite(value) or value <= 0:
+                    raise MeasurementError(f"{key} missing or dead at code {code}, {row.get('level')} V")
+            per_unit[code, row["level"]] = (row["i_up"] + row["i_dn"]) / 2 / code
+    levels = {level for code, level in per_unit if code == reference}
+    worst = 0.0
+    for (code, level), value in per_unit.items():
+        if level not in levels:
+            raise MeasurementError(f"code {code} has level {level} V, which code {reference} lacks")
+        worst = max(worst, abs(value / per_unit[reference, level] - 1) * 100.0)
+    return worst
+
+
 def pulses_passed(row):
     """Lone UP and DN pulse widths in seconds, from their charge over their current.
 

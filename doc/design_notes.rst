@@ -1956,6 +1956,18 @@ Pump and ring benches
    same condition (at tt, -40 C and 1.89 V for the low end, -40 C and 1.71 V for the high
    end), the inner bands only there. Every figure of the ring bench reads the same at tt.
 
+Planted faults
+   The pump fault, whose 8-unit and 16-unit legs swap their trim bits, was caught by the
+   model bench's bandwidth_max row, and in the clean-clone CI run on 295b6d8 only at ff
+   (bw_max 16.0 MHz; 8.60 MHz at tt and 4.73 MHz at ss), after a rerun of the whole model
+   bench at every corner that took 895 to 1061 s of CPU. The pump bench now prints
+   ``trim_law_pct``, the largest departure of I_cp over the code from its value at code 16,
+   at codes 8 and 31 over the control window, and the row pump_trim_law holds it within
+   10%, because the calibration scales K by that law. It reads 2.54% at tt, 1.70% at ss and
+   4.23% at ff (pump bench, schematic, clean-clone CI run on 295b6d8 for tt and ss, a
+   ``signoff sim`` run for ff), and 299% at tt under the fault, so the fault is aimed at
+   that row and costs a pump run of about a minute a corner.
+
 Estimate for the whole run
    Taking each bench's tt figure for all three corners, the untimed benches at the
    architecture's figures (edge mux 7 min, PFD 4 min, model 11 min a corner), the offset

@@ -322,3 +322,40 @@ def test_unit_current_deck_holds_up_at_each_temperature():
     assert "option temp=-40\nop\nlet iup0 = i(vpump)" in deck
     assert "option temp=105\nop\nlet iup2 = i(vpump)" in deck
     assert "vtrim4 trim4 0 1.8" in deck
+
+
+# trim law
+
+def law(per_unit, codes=(8, 16, 31), levels=(0.45, 0.85)):
+    return {code: [row(level, i_up=per_unit.get(code, 2.7 * UA) * code) for level in levels] for code in codes}
+
+
+def test_trim_law_exact_binary_legs_read_zero():
+    assert pump.trim_law_pct(law({})) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_law_known_answer_in_both_directions():
+    assert pump.trim_law_pct(law({31: 2.7 * UA * 0.97})) == pytest.approx(3.0)
+    assert pump.trim_law_pct(law({8: 2.7 * UA * 1.04})) == pytest.approx(4.0)
+
+
+def test_trim_law_catches_swapped_8_and_16_unit_legs():
+    # code 8 then drives 16 units and code 16 drives 8
+    results = law({8: 2.7 * UA * 2, 16: 2.7 * UA / 2})
+    assert pump.trim_law_pct(results) > 100
+
+
+def test_trim_law_fails_without_the_reference_code_or_a_level():
+    with pytest.raises(MeasurementError):
+        pump.trim_law_pct(law({}, codes=(8, 31)))
+    results = law({})
+    results[31] = [row(1.25, i_up=31 * 2.7 * UA)]
+    with pytest.raises(MeasurementError):
+        pump.trim_law_pct(results)
+
+
+def test_trim_law_fails_on_a_dead_source():
+    results = law({})
+    results[8][0]["i_dn"] = 0.0
+    with pytest.raises(MeasurementError):
+        pump.trim_law_pct(results)
