@@ -1795,6 +1795,65 @@ Model compare on x0 and nat
    factor of about two is not traced. The trim aims at K 0.23 to 0.30, so the model lies
    below that and the transistors above it.
 
+Model agreement at tt and ss
+   The figures below are read from the waveforms of the clean-clone CI run on 295b6d8
+   (loop bench and model bench, tt and ss, schematic) and from two runs of the model
+   bench's detector and pump deck at tt. Those two runs drove the deck outside signoff with
+   the loop's own compare sequence at code 23 (-213, 35, 29, 19, 12, 6 and 2 ps, then
+   single and repeated ±25 ps compares between zero-error ones), once at 0.909 V and once
+   at 0.832 V. ctrl in the loop carries about 1 mV of ripple from the running ring, so each
+   loop figure is taken against the settled window 35 at the same instants after the
+   reference edge, and the settled ctrl step is read 8 ns after it.
+
+   .. list-table:: Terms of one compare at tt, transistor loop against the model
+      :header-rows: 1
+
+      * - Term
+        - Transistor loop (trim 23, 0.905 to 0.909 V)
+        - Model (pump run at code 16, 0.832 V, scaled to trim 23)
+      * - UP less DN against the compare error
+        - +13.2 and -10.3 ps of width for +21.7 ps (window 23)
+        - +15.4 and -9.5 ps for +25 ps, -4.9 and +22.2 ps for -25 ps
+      * - Pump node before SHARE
+        - 0.23 to 0.25 mV/ps at 29 to 35 ps
+        - not recorded
+      * - Settled ctrl step
+        - 31.0, 28.2, 38.0 and 42.8 mV/ns in windows 22 to 25 (30.9 to 7.9 ps above the settled error)
+        - 17.6 mV/ns from 0 to +25 ps, 23.3 mV/ns from -25 to 0 ps
+      * - Frame change per mV of ctrl
+        - 9.65 ps for 1.00 mV (window 22 to 23), 0.93 /V of ring gain
+        - 1.03 /V on the model's curve at 0.906 V
+      * - Injected x0 rise against its settled delay
+        - +9.3 ps in the step's window, +1.4 ps at 28.9 ps of error
+        - fixed at ref_x0_delay
+
+   The term that differs is the settled ctrl step per ps of compare error. The detector's
+   widths and the ring's gain agree within 10%, and the injected x0 rise moves too little
+   at tt to matter. The pump and filter's step is not straight in the compare error. In
+   the two runs at code 23 it falls from +25 ps to zero error at 16.0 mV/ns and from zero
+   to -25 ps at 28.6 mV/ns (0.909 V) and 30.6 mV/ns (0.832 V). A zero-error compare moves
+   ctrl by +0.51 mV at 0.909 V and +0.27 mV at 0.832 V, so the net step is zero near
+   -18 ps and -9 ps. The loop's sequence gave steps of 0.59, 1.01, 0.82, 0.72, 0.68 and
+   0.42 mV at 0.909 V, which lie 16 to 17 mV/ns above the zero-error step at 12 to 29 ps.
+   The model reads its
+   step from the code-16 table on the UP side of its own zero (13.9 mV/ns, 17.6 mV/ns at
+   trim 23), which gives its K of 0.181. The transistor loop balances at -2.5 ps, and after
+   the step it moves ctrl at 28 to 43 mV/ns, near the steep segment of the runs above
+   rather than their UP side. For the same charge the loop's compare error therefore sits
+   6 to 15 ps above the bench's, and the cause of that offset is not traced. The model is
+   left as it is until that offset is found, because a step table shifted to the loop's
+   balance would fit the model to the loop's result.
+
+   At ss the recurrence explains 81% of the error changes because the injected x0 rise
+   moves with the ring's phase. After the step the errors read 9.4, 18.5, 19.3, 17.9, 14.5
+   and 9.9 ps. Over the same windows the injected x0 rise comes 4.9, 12.6, 14.9, 13.2, 9.9
+   and 6.4 ps after its settled delay (358.8 ps from the reference edge), 0.65 to 0.77 ps
+   per ps of error against 0.05 at tt. fb's fall is then late by 35 to 38 ps where the
+   detector reads 18 to 19 ps, and each late injection carries part of the error into the
+   next frame. The error rises for two windows after the step, which the two-term
+   recurrence cannot follow. The same windows show the steeper step at small errors as at
+   tt, since the error falls by 0.83, 0.72, 0.62 and 0.61 of itself a window as it shrinks.
+
 CI time
 -------
 
