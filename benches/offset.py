@@ -38,14 +38,18 @@ RELEASE = 0.7e-9
 # Reference frames are N ring periods plus the centre shift and each of these. A positive
 # shift brings the reference late and the offset negative. The frames are laid on the
 # sample's own ring period, so the spread need only cover the offset's own spread under
-# mismatch. The first frame after the restart only warms the pump and filter up. The shifts
-# step evenly, because a compare's pump step depends a little on the one before, and the two
-# compares either side of the zero then follow compares of nearly their own size.
-WARM_UP_PS = 90
+# mismatch. The first compare follows the restart frame directly. The shifts step evenly,
+# because a compare's pump step depends a little on the one before, and the two compares
+# either side of the zero then follow compares of nearly their own size.
 SHIFTS_PS = (54, 18, -18, -54)
 ARM_LEAD = 0.75
 ARM_LAG = 0.3e-9
+
+# Time step. The truncation tolerance is loosened from 7, which cut a tt compare run from 79
+# to 49 s and moved its zero-net-charge offset by 0.4 ps. Most steps then sit at the cap, but
+# a 40 ps cap lengthened the ring period by 5 ps, so the cap stays at 20 ps.
 MAX_STEP = 20e-12
+TRUNCATION = 25
 PUMP_BEFORE = 0.3e-9
 SHARE_GUARD = 50e-12
 AFTER_LAST = 2.5e-9
@@ -94,7 +98,7 @@ def circuit(env, band, waves):
         spice.preamble(env).rstrip(),
         "* Plain Newton at time zero overflowed a kit model's expression in a tt sample, so the",
         "* operating point starts with gmin stepping.",
-        ".options method=trap reltol=1e-4 noopiter",
+        f".options method=trap reltol=1e-4 noopiter trtol={TRUNCATION}",
         f"vsupply vdd 0 dc {vdd}",
         f"vloads vdd_load 0 dc {vdd}",
         "",
@@ -146,10 +150,11 @@ def circuit(env, band, waves):
         "* kit's models, so every ring node is held, with fb set against x3.",
         f".ic v(x0)=0 v(x1)={vdd} v(x2)=0 v(x3)={vdd} v(x4)={vdd}",
         "",
-        "* bias string from its own division",
+        "* bias string held at its own division",
         "* In ss sample 2 the operating point put the string's lower tap at -182 V and vcal_mid",
-        "* at 5.2 V, a spurious solution of the poly resistors' voltage coefficients.",
-        f".nodeset v(xbias.vc1)={vdd * STRING_TAPS[0]:.4f} v(vcal_mid)={vdd * STRING_TAPS[1]:.4f} "
+        "* at 5.2 V, a spurious solution of the poly resistors' voltage coefficients. A nodeset",
+        "* left tt sample 1 at 5.5 V, so the taps are held through the operating point.",
+        f".ic v(xbias.vc1)={vdd * STRING_TAPS[0]:.4f} v(vcal_mid)={vdd * STRING_TAPS[1]:.4f} "
         f"v(xbias.vc2)={vdd * STRING_TAPS[2]:.4f}",
     ]
     return "\n".join(lines) + "\n"
@@ -158,7 +163,7 @@ def circuit(env, band, waves):
 def compare_waves(vdd, period, centre):
     """Closure, then reference frames of N periods plus the shifts, with arm before each compare."""
     edges = [RESTART]
-    for shift in (WARM_UP_PS,) + SHIFTS_PS:
+    for shift in SHIFTS_PS:
         edges.append(edges[-1] + N * period + (centre + shift) * 1e-12)
     release = RESTART + RELEASE
     arm = []
@@ -176,7 +181,7 @@ def compare_waves(vdd, period, centre):
 
 
 def free_period(env, band, period, centre, name):
-    """This sample's ring period in the warm-up frame, from the same deck stopped before the first arm."""
+    """This sample's ring period in the restart frame, from the same deck stopped before the first arm."""
     vdd = env["vdd"]
     waves, edges, _ = compare_waves(vdd, period, centre)
     stop = edges[1] - ARM_LEAD * period
@@ -196,7 +201,7 @@ def compare_run(env, band, period, centre, name):
     deck = circuit(env, band, waves) + spice.control(body) + ".end\n"
     spice.run(deck, name, env["dir"], minutes=10)
     wave = spice.read_wrdata(env["dir"] / f"{name}.txt", list(PROBES))
-    time, compares = wave["time"], edges[2:]
+    time, compares = wave["time"], edges[1:]
     result = {"period": offset.frame_period(time, wave["x0"], vdd, edges), "ring_ctrl": float(np.mean(wave["ring_ctrl"]))}
 
     # A reference far from its window leaves the frames without compares, and the caller
