@@ -1566,8 +1566,8 @@ leaves it, so x0 and nat come from the real edge mux and refp_n from the real re
 The ring's ctrl is held from a source through 1 kohm on 0.6 pF rather than taken from the
 filter, because the ring's kickback otherwise reaches Cp through the share switch wells and
 reads as pump charge. A short run of the same deck first measures the sample's ring period.
-The sequencer's closure then starts the ring, one frame warms the pump and filter up, and four
-reference frames follow, each N = 8 ring periods long plus a centre shift and a shift of
+The sequencer's closure then starts the ring, and four reference frames follow the restart
+frame, each N = 8 ring periods long plus a centre shift and a shift of
 +54, +18, -18 or -54 ps. The pump node's change from 0.3 ns before each reference edge to
 50 ps before the SHARE drive moves is that compare's net charge, and the zero-net-charge
 offset is interpolated between the two compares on either side of zero charge. A run whose
@@ -1610,37 +1610,35 @@ together with it (phase error plus 3 sigma).
      - ``phase_ps``
      - ``cpu_s``
    * - tt
-     - 2, 746.8 MHz
-     - -10.1
+     - 2, 746.5 MHz
+     - -10.6
      - -1.5
-     - -8.6
-     - 113
+     - -9.0
+     - 56
    * - ss
-     - 0, 835.1 MHz
-     - +3.0
+     - 0, 834.3 MHz
+     - +2.1
      - -0.6
-     - +3.6
-     - 110
+     - +2.7
+     - 59
    * - ff
-     - 4, 769.3 MHz
-     - -15.2
+     - 4, 769.0 MHz
+     - -15.6
      - -1.5
-     - -13.7
-     - 145
+     - -14.0
+     - 75
 
 These are ``signoff sim`` runs with ``--samples 0`` on the circuits with the natural-edge
-replica and the x0 compare, one run a corner. ``phase_ps`` at tt is within 0.4 ps of the
+replica and the x0 compare, one run a corner, after the changes under Offset bench time
+step. ``phase_ps`` at tt is within 0.4 ps of the
 closed loop's phase error on the same detector (8.25 ps, loop bench, tt). The zero-net-charge
 offset is mostly the pump's overlap charge (15 to 19 ps in the pump bench), and
 ``offset_nominal`` misses at tt and ff.
 
 In the clean-clone CI run on commit 295b6d8 the samples give a sigma of 11.1 ps at tt (18
 samples), 13.9 ps at ss (19) and 9.6 ps at ff (20), so ``offset_mismatch`` is not met. Three
-samples give no figure. In seed 11 at tt and seed 6 at ss every compare reads the same pump
-step (+0.94 to +1.01 mV and -1.43 to -1.50 mV) over offsets about 65 ps apart, so the
-detector or the pump does not answer the compare in those samples. Seed 1 at tt passed the
-bench's 10-minute limit in its period run. None of these causes is traced, and each stays a
-listed miss.
+samples gave no figure there (seed 11 and seed 1 at tt, seed 6 at ss). Their cause and the
+figures they give now are under Offset bench operating point.
 
 Before the x0 compare the bench compared refp_n's fall with fb's, and the nominal phase
 was -42.4, -61.9 and -35.5 ps at tt, ss and ff, most of it the mux's path skew. Its samples
@@ -1854,9 +1852,8 @@ schematics.
    * - offset
      - nominal and 2 samples
      - 799 s: nominal 355 s in 4 runs, samples 216 and 217 s in 2 runs each
-     - 376 s: nominal 132 s, samples 118 and 126 s, each one period run and one run of four
-       compares (six compares: 93, 113 and 121 s); with 13 samples 1281 s, 77 to 107 s a
-       sample
+     - ``cpu_s`` 56 s nominal, 66 s for seed 2 and 61 s for seed 1, against 95 s nominal
+       before (see Offset bench time step)
      - 40 s a sample
    * - logic
      - no corners
@@ -1938,6 +1935,64 @@ Offset bench operating point
    with ctrl at 0.19 V, a time step too small in the hold well diode on vcal_mid, or a run
    past its limit) all give a figure now, in one run each: seeds 1 to 13 at tt read -54.5
    to +10.8 ps, a sigma of 16.4 ps (offset bench, tt, schematic, 13 samples).
+
+   The nodeset did not hold in every sample. In the clean-clone CI run seed 1 at tt passed
+   the 10-minute limit in its period run, and its operating point (an op-only run of that
+   deck) puts vcal_mid at 5.52 V, the string's upper tap at 208 V, ctrl at 4.10 V and the
+   pump node at 3.31 V, the same spurious solution. Seed 11 at tt read a pump step of +1.0
+   to +1.1 mV at every compare, and its waves show ctrl at -0.99 V and the pump node at
+   -0.93 V from time zero. UP and DN still pulse at each compare, but the pump cannot move
+   a node held below ground by its junctions. The taps are now held with ``.ic`` through
+   the operating point and released at time zero. The string's own division differs from
+   the nominal one by its resistors' mismatch, and vcal_mid relaxes towards it with the
+   string's time constant of about 60 ns, which only moves ctrl's start at release. With
+   this change and those under Offset bench time step, seed 1 at tt reads -0.87 ps, seed 11
+   -9.61 ps and seed 6 at ss +0.66 ps (offset bench, schematic). Seed 6 at ss gave a figure
+   already with the time step changes and the nodeset, so its earlier false start is not
+   read from its waves.
+
+Offset bench time step
+   A nominal run at tt took 95 s (``cpu_s``). The operating point took 6.5 s of each of
+   the two runs, the period run about 10 s more and the compare run 73 s over 3685 time
+   points, about 20 ms a point with 4.3 Newton iterations a point. Raising the cap from 20
+   to 50 ps cut only 7% of the points, because the truncation error set the step. With
+   ``trtol`` 25 in place of 7 the compare run took 49 s, and most steps then sit at the 20 ps
+   cap. A 40 ps cap with it took 34 s but moved the ring period from 1339.4 to 1344.4 ps, so
+   the cap stays. The warm-up frame before the first compare is gone as well, and the first
+   compare follows the restart frame. It then reads about 24 ps later than its shift at tt,
+   which leaves it still below the compare after it.
+
+   .. list-table:: Offset bench before and after, nominal devices, schematic
+      :header-rows: 1
+
+      * - Corner
+        - ``offset_ps`` before
+        - ``offset_ps`` after
+        - ``cpu_s`` before
+        - ``cpu_s`` after
+      * - tt
+        - -11.01
+        - -10.55
+        - 95
+        - 56
+      * - ss
+        - +3.90
+        - +2.07
+        - 76
+        - 59
+      * - ff
+        - -15.8 (clean-clone CI run)
+        - -15.55
+        - not run
+        - 75
+
+   The tt and ff figures move by 0.5 and 0.3 ps. At ss the figure moves by 1.8 ps. A run
+   at ss with ``trtol`` 25 and the warm-up frame kept reads +2.57 ps, so 1.3 ps of the move
+   comes from the looser truncation and 0.5 ps from the first compare's new history, and
+   the ss figure carries a numerical error of about that size. The samples take 56 to 66 s
+   (tt seeds 1, 2 and 11, ss seed 6), still over the 40 s budget. The two operating points
+   of a sample solve the same circuit at time zero, so handing the period run's solution to
+   the compare run would save about 6 s more, and it is not built.
 
 Buffer bench search
    The buffer bench found ctrl by false position between mid-window and the window end on
