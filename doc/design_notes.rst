@@ -1989,8 +1989,12 @@ Offset bench time step
    The tt and ff figures move by 0.5 and 0.3 ps. At ss the figure moves by 1.8 ps. A run
    at ss with ``trtol`` 25 and the warm-up frame kept reads +2.57 ps, so 1.3 ps of the move
    comes from the looser truncation and 0.5 ps from the first compare's new history, and
-   the ss figure carries a numerical error of about that size. The samples take 56 to 66 s
-   (tt seeds 1, 2 and 11, ss seed 6), still over the 40 s budget. The two operating points
+   the ss figure carries a numerical error of about that size. Seed 2 at tt moves further,
+   from -23.57 ps (102 s) to -25.86 ps (66 s). Its charge curve reads about 0.37 mV higher
+   at the same offset after the changes, about 2.7 ps at its slope, and no run with the
+   warm-up frame kept was made for it, so that move is not split between the two changes.
+   Seed 1 at tt gave no figure before. The samples take 56 to 66 s (tt seeds 1, 2 and 11,
+   ss seed 6), still over the 40 s budget. The two operating points
    of a sample solve the same circuit at time zero, so handing the period run's solution to
    the compare run would save about 6 s more, and it is not built.
 
