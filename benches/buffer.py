@@ -12,19 +12,30 @@ TARGETS_MHZ = (400.0, 800.0)
 LOAD_PF = 0.3
 
 # operating point search
-SEARCH_CYCLES = 3
+SEARCH_CYCLES = 2
 SEARCH_RETRIES = 2
 SEARCH_STEP_PS = 20.0
 STEPS_PER_CYCLE = 50
 STOP_MARGIN = 1.3
+CTRL_STOP_MARGIN = 1.1
 STEP_MARGIN = 1.5
 CTRL_STEPS = 6
 CTRL_TOLERANCE = 0.005
 GAIN_GUESS = 1.3
 
+# Band 0 is sized for a ring faster than the highest target, and band 8 for one about
+# three times slower than band 0 (2.9 at tt and 3.0 at ss in this bench), so that
+# neither run is repeated for a coarse step or too few cycles
+FASTEST_GUESS = 1.25
+SLOWER_RATIO = 3.2
+
+# A neighbour band is run only when the line through bands 0 and 8 leaves it within this
+# share of the band step of being nearer the target than the band already run
+NEIGHBOUR_DOUBT = 0.3
+
 # final run, its length set by the frequency that the search measured
 SETTLE_CYCLES = 6
-MEASURE_CYCLES = 24
+MEASURE_CYCLES = 8
 FINAL_STEP_PS = 10.0
 FINAL_MARGIN = 1.05
 
@@ -88,11 +99,21 @@ ctree out 0 {LOAD_PF}p
 .ic v(x1)=0
 
 {spice.control(f'''
+save {" ".join(probes)}
 tran {step_ps / 4:.4g}p {stop_ns:.6g}n 0 {step_ps:.4g}p
 wrdata {data_file} {" ".join(probes)}
 ''')}
 .end
 """
+
+
+def clearly_farther(here, step, per_code, target):
+    """True when the line through bands 0 and 8 puts the band step codes away clearly further from the target."""
+    period = 1 / here + step * per_code
+    if period <= 0:
+        return False
+    predicted = 1 / period
+    return abs(predicted - target) - abs(here - target) > NEIGHBOUR_DOUBT * abs(predicted - here)
 
 
 class Bench:
@@ -101,7 +122,7 @@ class Bench:
         self.runs = 0
         self.found = {}
 
-    def frequency_mhz(self, band, ctrl, guess_mhz):
+    def frequency_mhz(self, band, ctrl, guess_mhz, margin=STOP_MARGIN):
         """Ring frequency at x2 from a short run sized by a guess.
 
         The run is lengthened while it shows too few cycles, and its step is
@@ -113,7 +134,7 @@ class Bench:
         period_ns = 1e3 / guess_mhz
         for _ in range(SEARCH_RETRIES + 1):
             step_ps = min(SEARCH_STEP_PS, 1e3 * period_ns / (STEPS_PER_CYCLE * STEP_MARGIN))
-            stop_ns = (SEARCH_CYCLES + 2) * period_ns * STOP_MARGIN
+            stop_ns = (SEARCH_CYCLES + 2) * period_ns * margin
             self.runs += 1
             name = f"search{self.runs:02d}"
             text = deck(self.env, band, ctrl, stop_ns, step_ps, ["v(x2)"], f"{name}.dat")
@@ -146,12 +167,12 @@ class Bench:
         middle = (low_end + high_end) / 2
 
         # predict the band from band 0 and band 8 at mid-window
-        fastest = self.frequency_mhz(0, middle, target)
+        fastest = self.frequency_mhz(0, middle, FASTEST_GUESS * max(TARGETS_MHZ))
+        per_code = None
         if fastest <= target:
             band = 0
         else:
-            growth = ring.relative_period(8, middle) / ring.relative_period(0, middle)
-            slower = self.frequency_mhz(8, middle, fastest / growth)
+            slower = self.frequency_mhz(8, middle, fastest / SLOWER_RATIO)
             per_code = (1 / slower - 1 / fastest) / 8
             if per_code <= 0:
                 raise MeasurementError(f"band 8 runs at {slower:.1f} MHz, not slower than band 0")
@@ -163,6 +184,9 @@ class Bench:
         while True:
             other = band + (1 if here > target else -1)
             if other not in ring.BANDS:
+                break
+            known = (other, middle) in self.found
+            if per_code is not None and not known and clearly_farther(here, other - band, per_code, target):
                 break
             there = self.frequency_mhz(other, middle, target)
             if abs(there - target) >= abs(here - target):
@@ -177,7 +201,7 @@ class Bench:
         ctrl = middle + (target / here - 1) / GAIN_GUESS
         for _ in range(CTRL_STEPS):
             ctrl = round(min(max(ctrl, low_end), high_end), 4)
-            frequency = self.frequency_mhz(band, ctrl, target)
+            frequency = self.frequency_mhz(band, ctrl, target, CTRL_STOP_MARGIN)
             points.append((ctrl, frequency))
             if abs(frequency - target) <= CTRL_TOLERANCE * target:
                 break

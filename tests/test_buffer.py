@@ -1,5 +1,8 @@
 """Clock buffer bench measurements"""
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,6 +12,7 @@ from capstrobe.edges import MeasurementError
 VDD = 1.8
 PERIOD = 1.25e-9
 STEP = 1e-12
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "buffer.py"
 
 
 def clock(highs, period=PERIOD, rise=60e-12, fall=60e-12, start=0.2e-9):
@@ -111,3 +115,78 @@ def test_whole_cycles_counts_after_skip():
     assert cycles == 25
     assert start == pytest.approx(0.2e-9 + 4 * PERIOD, abs=1e-15)
     assert stop == pytest.approx(0.2e-9 + 29 * PERIOD, abs=1e-15)
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("buffer_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+buffer = load_bench()
+
+# Band 0 and band 8 at mid-window in the buffer bench at tt, seed 1
+PER_CODE = (1 / 386.5 - 1 / 1122.8) / 8
+
+
+def test_far_neighbour_is_skipped():
+    print("band 1 at 924 MHz is clearly further from 800 MHz than band 2 at 773 MHz")
+    assert buffer.clearly_farther(772.7, -1, PER_CODE, 800.0)
+
+
+def test_close_neighbour_is_run():
+    print("band 7 near 421 MHz is not clearly further from 400 MHz than band 8 at 387 MHz")
+    assert not buffer.clearly_farther(386.5, -1, PER_CODE, 400.0)
+
+
+def test_neighbour_direction_matters():
+    print("the slower neighbour of band 2 moves away from 800 MHz, the faster one towards a 900 MHz target")
+    assert buffer.clearly_farther(772.7, 1, PER_CODE, 800.0)
+    assert not buffer.clearly_farther(772.7, -1, PER_CODE, 900.0)
+
+
+def test_prediction_past_zero_period_runs_the_neighbour():
+    print("a line that predicts no positive period leaves the neighbour to be run")
+    assert not buffer.clearly_farther(2000.0, -1, 1.0, 2500.0)
+
+
+class LinearRing(buffer.Bench):
+    """Bench whose ring period is linear in the band and whose frequency is linear in ctrl."""
+
+    def __init__(self, fastest=1122.8, per_code_ns=0.2121, gain=1.5):
+        super().__init__({"vdd": 1.8})
+        self.fastest, self.per_code_ns, self.gain = fastest, per_code_ns, gain
+        self.calls = []
+
+    def frequency_mhz(self, band, ctrl, guess_mhz, margin=buffer.STOP_MARGIN):
+        if (band, ctrl) not in self.found:
+            self.calls.append((band, ctrl))
+            middle = 1e3 / (1e3 / self.fastest + self.per_code_ns * band)
+            self.found[band, ctrl] = middle * (1 + self.gain * (ctrl - 0.85))
+        return self.found[band, ctrl]
+
+
+@pytest.mark.parametrize("target, band", [(400.0, 8), (800.0, 2)])
+def test_search_ends_on_target_in_nearest_band(target, band):
+    print(f"search for {target:.0f} MHz on a linear ring ends in band {band} within tolerance")
+    bench = LinearRing()
+    found_band, ctrl, frequency = bench.operating_point(target)
+    assert found_band == band
+    assert abs(frequency - target) <= buffer.CTRL_TOLERANCE * target
+    assert len(bench.calls) <= 2 + 2 + buffer.CTRL_STEPS
+
+
+def test_search_runs_a_close_neighbour_and_keeps_the_nearer():
+    print("400 MHz between band 7 (421 MHz) and band 8 (387 MHz) runs both and keeps band 8")
+    bench = LinearRing()
+    bench.operating_point(400.0)
+    assert (7, 0.85) in bench.calls
+    assert (8, 0.85) in bench.calls
+
+
+def test_search_skips_a_far_neighbour():
+    print("800 MHz in band 2 does not run band 1")
+    bench = LinearRing()
+    bench.operating_point(800.0)
+    assert (1, 0.85) not in bench.calls
