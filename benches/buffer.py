@@ -12,7 +12,7 @@ TARGETS_MHZ = (400.0, 800.0)
 LOAD_PF = 0.3
 
 # operating point search
-SEARCH_CYCLES = 2
+SEARCH_CYCLES = 3
 SEARCH_RETRIES = 2
 SEARCH_STEP_PS = 20.0
 STEPS_PER_CYCLE = 50
@@ -23,19 +23,21 @@ CTRL_STEPS = 6
 CTRL_TOLERANCE = 0.005
 GAIN_GUESS = 1.3
 
-# Band 0 is sized for a ring faster than the highest target, and band 8 for one about
-# three times slower than band 0 (2.9 at tt and 3.0 at ss in this bench), so that
-# neither run is repeated for a coarse step or too few cycles
+# Band 0's run is sized for a ring faster than the highest target, and band 8's for one
+# three times slower than band 0 (2.8 at ff, 2.9 at tt and 3.0 at ss in this bench), so
+# that neither run is repeated for a coarse step or too few cycles
 FASTEST_GUESS = 1.25
-SLOWER_RATIO = 3.2
+SLOWER_RATIO = 3.0
 
 # A neighbour band is run only when the line through bands 0 and 8 leaves it within this
 # share of the band step of being nearer the target than the band already run
 NEIGHBOUR_DOUBT = 0.3
 
 # final run, its length set by the frequency that the search measured
+# The output duty settles within 0.01% by the sixth cycle and then moves less than 0.01%
+# in 25 cycles (tt, seed 1), so four measured cycles are enough.
 SETTLE_CYCLES = 6
-MEASURE_CYCLES = 8
+MEASURE_CYCLES = 4
 FINAL_STEP_PS = 10.0
 FINAL_MARGIN = 1.05
 
