@@ -1848,8 +1848,8 @@ schematics.
      - 3 min
    * - buffer
      - 2 samples
-     - 93 s, 46 s a sample
-     - 67 s, 33 s a sample
+     - 81 s, 40 s a sample (ss 40 s, ff 36 s)
+     - 48 s, 24 s a sample (ss 23 s, ff 23 s)
      - 20 s a sample
    * - offset
      - nominal and 2 samples
@@ -1955,6 +1955,41 @@ Pump and ring benches
    the outermost used bands at every condition, and when both bind each window end at the
    same condition (at tt, -40 C and 1.89 V for the low end, -40 C and 1.71 V for the high
    end), the inner bands only there. Every figure of the ring bench reads the same at tt.
+
+Buffer bench run length
+   A buffer sample took 40 s of CPU at tt and ss and 36 s at ff, about 24 s of it in the two
+   final runs of 32 cycles (buffer bench, seeds 1 and 2, schematic, before). Read cycle by
+   cycle, the output duty settles within 0.01% by the sixth cycle at tt and 0.04% at ss, so
+   the final run now measures 4 cycles after the 6 it skips. The band 0 and band 8 runs are
+   sized so that neither is repeated, a neighbour band that the line through bands 0 and 8
+   puts clearly further from the target is not run, the ctrl steps run 1.1 times the guessed
+   length, and each run saves only the nodes it reads. A sample now takes 24 s at tt, 23 s
+   at ss and 23 s at ff (buffer bench, seeds 1 and 2, schematic, after, on a machine loaded
+   to about 6 of 8 cores). Two search cycles instead of three read the ss ring at 800 MHz
+   0.5% fast, because its period grows 1.9% over the first six cycles, so three are kept.
+   Every band is unchanged, and every duty moves by 0.016% or less:
+
+   .. list-table:: Buffer duty before and after (%)
+      :header-rows: 1
+
+      * - Run
+        - 400 MHz
+        - 800 MHz
+      * - tt nominal
+        - 50.206, 50.204
+        - 50.725, 50.721
+      * - tt seed 1
+        - 50.448, 50.447
+        - 50.987, 50.982
+      * - tt seed 2
+        - 50.179, 50.178
+        - 50.648, 50.645
+      * - ss seed 1
+        - 50.904, 50.901
+        - 51.825, 51.810
+      * - ff seed 1
+        - 50.289, 50.289
+        - 50.800, 50.798
 
 Estimate for the whole run
    Taking each bench's tt figure for all three corners, the untimed benches at the
