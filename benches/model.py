@@ -22,11 +22,21 @@ TRIM_TEMPERATURE = 27.0
 LOCK_LIMIT = 40e-6
 
 # free-running ring runs: settling before each point, cycles measured, steps a cycle
-SEGMENT_SETTLE = 1.5
+# A band change settles within one cycle, but a ctrl change takes some ten cycles through
+# the stage filters, so a segment after a ctrl change or the start waits half a span longer.
+BAND_SETTLE = 1.0
 CTRL_SETTLE = 8e-9
 START_SETTLE = 12e-9
-MEASURED_CYCLES = 5
+SLOW_SETTLE = 1.5
+MEASURED_CYCLES = 3
 STEPS_PER_CYCLE = 50
+
+# scout runs: band 0 at mid-window, then the last band sized from it
+SCOUT_SPAN = (0.25e-9, 2.5e-9)
+SCOUT_GROWTH = 0.2
+# span of a point about its guess, widening away from mid-window
+SPREAD = 1.2
+SPREAD_SLOPE = 0.8
 
 # window run: free-running time before the closure, and injected frames after it
 FREE_RUN = 16e-9
@@ -59,6 +69,7 @@ SETTLE_CYCLES = 3
 # After a calibration pulse and its SHARE the replica loop holds the down current low for
 # about 10 ns at tt; the pump bench's recovery row reads up to 46 ns at ss.
 RECOVERY_CYCLES = 5
+PUMP_STEP = 200e-12
 
 LOADS = ("sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
          "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
@@ -134,7 +145,9 @@ def run_deck(text, name, work, count, minutes=20):
     """Run a deck after clearing its data files, so no earlier run's data is read."""
     for index in range(count):
         (work / data_name(name, index)).unlink(missing_ok=True)
+    before = children_cpu()
     spice.run(text, name, work, minutes)
+    log(f"{name}: {children_cpu() - before:.1f} s of ngspice CPU")
 
 
 def free_deck(env, name):
@@ -152,29 +165,51 @@ def free_deck(env, name):
     return "\n".join(lines) + "\n"
 
 
-def free_run_points(env, work, points, name, temperature=None, retry=False):
-    """Free-running period of each (band, ctrl, (shortest, longest)) point, from x4.
-
-    The points run in one transient, one segment each, in order of ctrl and then band.
-    The ring's mirror follows ctrl slowly, so a segment that changes ctrl first waits
-    CTRL_SETTLE, and the first waits START_SETTLE after the all-zero start; a segment
-    that changes only the band waits SEGMENT_SETTLE of its longest periods.
-    """
-    vdd = env["vdd"]
+def segments(points):
+    """Run order of (band, ctrl, (shortest, longest)) points, and each one's (start, settled, end)."""
     group = sorted(range(len(points)), key=lambda index: (points[index][1], points[index][0]))
     bounds = []
     start = 0.0
     previous = None
     for index in group:
-        band, control, (shortest, longest) = points[index]
-        wait = SEGMENT_SETTLE * longest
+        _, control, (_, longest) = points[index]
+        wait = BAND_SETTLE * longest
         if previous is None:
-            wait += START_SETTLE
+            wait = START_SETTLE + SLOW_SETTLE * longest
         elif control != previous:
-            wait += CTRL_SETTLE
+            wait = CTRL_SETTLE + SLOW_SETTLE * longest
         bounds.append((start, start + wait, start + wait + longest * (MEASURED_CYCLES + 1)))
         start = bounds[-1][2]
         previous = control
+    return group, bounds
+
+
+def point_span(sizing, known, band, control):
+    """Period span of a ring point, about a guess from the known mid-window period or the scouts.
+
+    The ring tunes further with ctrl than the nominal curves, so spans widen away from mid-window.
+    """
+    middle = CONTROLS[len(CONTROLS) // 2]
+    nominal = Params.nominal()
+    base, growth = sizing
+    centre = known.get((band, middle), base * (1 + growth * band))
+    guess = centre * nominal.period(band, control) / nominal.period(band, middle)
+    spread = SPREAD * (1 + SPREAD_SLOPE * abs(control - middle))
+    return guess / spread, guess * spread
+
+
+def free_run_points(env, work, points, name, temperature=None, retry=False):
+    """Free-running period of each (band, ctrl, (shortest, longest)) point, from x4.
+
+    The points run in one transient, one segment each, in order of ctrl and then band.
+    The ring's mirror follows ctrl slowly, so a segment that changes ctrl first waits
+    CTRL_SETTLE, and the first waits START_SETTLE after the all-zero start, each then
+    SLOW_SETTLE of its longest periods; a segment that changes only the band waits
+    BAND_SETTLE of them. Each measures MEASURED_CYCLES cycles or more.
+    """
+    vdd = env["vdd"]
+    group, bounds = segments(points)
+    start = bounds[-1][2]
     first = points[group[0]]
     ctrl = [(0.0, first[1])]
     bits = {bit: [(0.0, spice.bits(first[0], 4)[bit] * vdd)] for bit in range(4)}
@@ -201,7 +236,7 @@ def free_run_points(env, work, points, name, temperature=None, retry=False):
         band, control, (shortest, longest) = points[index]
         inside = (data["time"] >= settled) & (data["time"] <= end)
         try:
-            period, _ = oscillation(data["time"][inside], data["x4"][inside], vdd, 0, MEASURED_CYCLES - 2)
+            period, _ = oscillation(data["time"][inside], data["x4"][inside], vdd, 0, MEASURED_CYCLES)
         except (SimulationError, MeasurementError):
             period = None
         if period is None or not shortest / 1.1 < period < longest:
@@ -222,38 +257,39 @@ def free_run_points(env, work, points, name, temperature=None, retry=False):
     return periods
 
 
-def band_table(env, work, bands_fine, temperature=None, tag="ring", middle_bands=range(BANDS), scale=None,
+def scout_runs(env, work, tag, temperature=None):
+    """Mid-window periods of band 0 and the last band, and the growth of the period per band code."""
+    middle = CONTROLS[len(CONTROLS) // 2]
+    first, = free_run_points(env, work, [(0, middle, SCOUT_SPAN)], f"{tag}_scout", temperature)
+    guess = first * (1 + SCOUT_GROWTH * (BANDS - 1))
+    last, = free_run_points(env, work, [(BANDS - 1, middle, (guess / 2, guess * 2))], f"{tag}_scout_band",
+                            temperature)
+    return {(0, middle): first, (BANDS - 1, middle): last}, (last / first - 1) / (BANDS - 1)
+
+
+def band_table(env, work, bands_fine, temperature=None, tag="ring", middle_bands=range(BANDS), sizing=None,
                known=None):
     """Ring periods, every band of middle_bands at mid-window and bands_fine at every control point,
-    and the scale of this corner against the nominal curves.
+    and the sizing of this corner's runs.
 
-    A scout on band 0 at mid-window sizes the runs unless scale is given. Points in known
-    are not run again.
+    Unless sizing is given, scouts on the first and last band at mid-window size the runs,
+    the period growing linearly with the band code between them. Points in known are not
+    run again.
     """
     middle = CONTROLS[len(CONTROLS) // 2]
-    nominal = Params.nominal()
     known = known or {}
     table = {}
-    if scale is None:
-        scout, = free_run_points(env, work, [(0, middle, (0.25e-9, 2.5e-9))], f"{tag}_scout", temperature)
-        scale = scout / nominal.period(0, middle)
-        table[(0, middle)] = scout
-
-    # The ring tunes further with ctrl than the nominal curves, so spans widen away from mid-window
-    def span(band, control):
-        guess = nominal.period(band, control) * scale
-        if (band, middle) in known:
-            guess = nominal.period(band, control) * known[(band, middle)] / nominal.period(band, middle)
-        spread = 1.3 * (1 + 0.8 * abs(control - middle))
-        return guess / spread, guess * spread
+    if sizing is None:
+        table, growth = scout_runs(env, work, tag, temperature)
+        sizing = (table[(0, middle)], growth)
 
     wanted = [(band, middle) for band in middle_bands]
     wanted += [(band, control) for band in bands_fine for control in CONTROLS]
     wanted = [key for key in dict.fromkeys(wanted) if key not in table and key not in known]
-    points = [(band, control, span(band, control)) for band, control in wanted]
+    points = [(band, control, point_span(sizing, known, band, control)) for band, control in wanted]
     periods = free_run_points(env, work, points, tag, temperature)
     table |= {(band, control): period for (band, control, _), period in zip(points, periods)}
-    return table, scale
+    return table, sizing
 
 
 def searched_bands(table, work, tag, divides=DIVIDES):
@@ -312,9 +348,9 @@ def window_run(env, work, band, ctrl, period, temperature=None, name="window"):
 
     # Start from 0 V, as the ring bench does, not from the ring's metastable operating point
     body.append(f"tran {largest:.4g} {stop:.4g} 0 {largest:.4g} uic")
-    body.append(f"wrdata {data_name(name, 0)} v(x0) v(x4) v(sel) v(refp_n) v(close)")
+    body.append(f"wrdata {data_name(name, 0)} v(x0) v(x4) v(sel) v(refp_n)")
     run_deck(text + spice.control("\n".join(body)) + ".end\n", name, work, 1)
-    data = spice.read_wrdata(work / data_name(name, 0), ["x0", "x4", "sel", "refp_n", "close"])
+    data = spice.read_wrdata(work / data_name(name, 0), ["x0", "x4", "sel", "refp_n"])
     return fit.window_figures(data, vdd, rises, close_again)
 
 
@@ -422,9 +458,12 @@ def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=T
     body = []
     if temperature is not None:
         body.append(f"option temp={temperature:g}")
-    body += [f"tran 5p {stop:.5e} 0 50p", f"wrdata {data_name(name, 0)} v(ref) v(ctrl) v(up) v(dn) v(late) v(early) v(vcal_mid)"]
+    # The detector's and pump's edges set their own steps, so the largest step only bounds
+    # the quiet part of each cycle, where ctrl and the bias line settle.
+    body += [f"tran 5p {stop:.5e} 0 {PUMP_STEP:.3g}",
+             f"wrdata {data_name(name, 0)} v(ref) v(ctrl) v(dn) v(late) v(early) v(vcal_mid)"]
     run_deck("\n".join(lines) + "\n" + spice.control("\n".join(body)) + ".end\n", name, work, 1)
-    data = spice.read_wrdata(work / data_name(name, 0), ["ref", "ctrl", "up", "dn", "late", "early", "vcal_mid"])
+    data = spice.read_wrdata(work / data_name(name, 0), ["ref", "ctrl", "dn", "late", "early", "vcal_mid"])
     return fit.pump_figures(data, vdd, rises[:-1], cycles, ring_period, full, WARM_CYCLES, TABLE_LEAST)
 
 
@@ -450,17 +489,17 @@ def measure_params(env, work, temperature=None, bands_fine=None, window=None, fu
     middle = CONTROLS[len(CONTROLS) // 2]
     if bands_fine is None:
         log(f"{label}: ring at mid-window, every band")
-        table, scale = band_table(env, work, [], temperature, f"{tag}ring_middle")
+        table, sizing = band_table(env, work, [], temperature, f"{tag}ring_middle")
         searched = searched_bands(table, work, f"{tag}search", divides)
         bands_fine = sorted(set(searched.values()))
         if window_band is None:
             window_band = searched[max(divides)]
         log(f"{label}: curves of bands {bands_fine}, which the band search picks")
-        table |= band_table(env, work, bands_fine, temperature, f"{tag}ring_fine", (), scale, table)[0]
+        table |= band_table(env, work, bands_fine, temperature, f"{tag}ring_fine", (), sizing, table)[0]
     else:
         log(f"{label}: curves of bands {bands_fine}")
-        table, scale = band_table(env, work, bands_fine, temperature, f"{tag}ring_fine", ())
-    corner |= {"table": table, "scale": scale, "bands": list(bands_fine)}
+        table, sizing = band_table(env, work, bands_fine, temperature, f"{tag}ring_fine", ())
+    corner |= {"table": table, "sizing": sizing, "bands": list(bands_fine)}
     free = Params(periods=fit.fill_curves(table, bands_fine, CONTROLS), pump_slope=[0.0] * CODES, source="ring").check()
 
     # lock points of the bands in use
@@ -530,7 +569,7 @@ def extend(corner, bands):
     """Measure the curves of more bands at a corner and return the parameters with them."""
     log(f"{corner['label']}: curves of bands {bands} as well")
     extra, _ = band_table(corner["env"], corner["work"], bands, corner["temperature"],
-                          f"{corner['tag']}ring_extra{len(corner['bands'])}", (), corner["scale"], corner["table"])
+                          f"{corner['tag']}ring_extra{len(corner['bands'])}", (), corner["sizing"], corner["table"])
     corner["table"] |= extra
     corner["bands"] = sorted(set(corner["bands"]) | set(bands))
     return assemble(corner)
