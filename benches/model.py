@@ -69,7 +69,7 @@ SETTLE_CYCLES = 3
 # After a calibration pulse and its SHARE the replica loop holds the down current low for
 # about 10 ns at tt; the pump bench's recovery row reads up to 46 ns at ss.
 RECOVERY_CYCLES = 5
-PUMP_STEP = 200e-12
+PUMP_STEP = 50e-12
 
 LOADS = ("sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
          "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
@@ -458,8 +458,8 @@ def pump_run(env, work, ctrl, ring_period, temperature=None, name="pump", full=T
     body = []
     if temperature is not None:
         body.append(f"option temp={temperature:g}")
-    # The detector's and pump's edges set their own steps, so the largest step only bounds
-    # the quiet part of each cycle, where ctrl and the bias line settle.
+    # Keep the largest step at 50 ps, because at 200 ps the overlap charge, down ratio and
+    # sampler threshold moved and the run took as long.
     body += [f"tran 5p {stop:.5e} 0 {PUMP_STEP:.3g}",
              f"wrdata {data_name(name, 0)} v(ref) v(ctrl) v(dn) v(late) v(early) v(vcal_mid)"]
     run_deck("\n".join(lines) + "\n" + spice.control("\n".join(body)) + ".end\n", name, work, 1)
