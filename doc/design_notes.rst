@@ -1868,9 +1868,16 @@ schematics.
      - 2365 s (``bench_cpu_s``), of which the closed loop 1944 s (``loop_cpu_s``)
      - 1647 s, of which the closed loop 1271 s; at ss 1338 s for the 60-cycle run alone
      - 15 min
+   * - model
+     - nominal, with the drift case
+     - 1012 s
+     - 1035 s, on a more loaded machine (ring runs 188 s against 292 s)
+     - 8 min
 
-The edge mux, PFD and model benches were not changed and were not timed here. The
-architecture's table gives about 7, 4 and 10 to 12 minutes a corner for them. Note that
+The edge mux and PFD benches were not changed and were not timed here. The architecture's
+table gives about 7 and 4 minutes a corner for them. The model bench's row is its own
+``ngspice_cpu_s``, the CPU of its ngspice and cocotb runs, at the 27, -40 and 105 C sets
+of its drift case. Note that
 the machine was shared while these ran: the same 13 ns offset deck took 16 s of CPU at one
 time and 20 to 24 s at another, so figures within about a quarter of each other are not
 told apart. With four compares the offset runs hold 27% fewer time points than with six.
@@ -1955,6 +1962,81 @@ Pump and ring benches
    the outermost used bands at every condition, and when both bind each window end at the
    same condition (at tt, -40 C and 1.89 V for the low end, -40 C and 1.71 V for the high
    end), the inner bands only there. Every figure of the ring bench reads the same at tt.
+
+Model bench runs
+   Each of the model bench's ngspice runs steps at a fixed largest step for its whole
+   length, so its time follows its simulated length. The ring runs step at a fiftieth of the
+   shortest period that any of their points may have (60 to 87 time points a nanosecond at
+   tt), the window run at a fiftieth of its ring period (3411 points over 80.4 ns) and the
+   detector and pump run at 50 ps (15,315 points over 572 ns, 57 reference cycles). The
+   window and pump runs are the larger circuits and took two thirds of the bench. The table
+   gives each run at tt, before as the span of its deck and log files and after as the CPU
+   that the bench now logs for each run (model bench, tt, schematic).
+
+   .. list-table:: Model bench runs at tt
+      :header-rows: 1
+
+      * - Run
+        - Before
+        - After
+      * - scouts, 27 C
+        - 11.7 s (band 0)
+        - 9.2 s (band 0) and 2.9 s (band 15)
+      * - ring at mid-window, 16 bands
+        - 36.8 s, and 18.4 s for bands 12 to 15 again
+        - 21.2 s, no point again
+      * - curves of bands 2, 3, 5 and 7
+        - 77.8 s
+        - 46.9 s
+      * - curve of band 4, which the lock runs added
+        - 15.2 s
+        - 14.0 s
+      * - window, 27, -40 and 105 C
+        - 59.4, 78.3 and 63.4 s
+        - 67.3, 85.8 and 85.5 s, the same decks
+      * - detector and pump, 27, -40 and 105 C
+        - 135.1, 196.7 and 144.1 s
+        - 174.0, 185.4 and 204.2 s, the same decks
+      * - scouts and curves of bands 2 and 7, -40 C
+        - 12.9 and 44.7 s, and 14.4 s for 2 points again
+        - 8.7, 3.3 and 32.9 s, no point again
+      * - scouts and curves of bands 2 and 7, 105 C
+        - 9.1 and 43.7 s, and 7.1 s for 1 point again
+        - 11.6, 3.4 and 33.7 s, no point again
+
+   The ring runs were sized from band 0 alone against the nominal curves, whose period grows
+   by 0.39 of band 0's per band code, where the ring's grows by 0.24 at tt (885 ps in band 0
+   and 4115 ps in band 15 at mid-window). Bands 12 to 15 therefore fell outside their spans
+   and were run again over spans twice as wide, and so were two points at -40 C and one at
+   105 C. A second scout now measures band 15 at mid-window, sized from band 0, and the
+   guesses grow linearly with the code between the two, so a span is now 1.2 times its guess
+   either way at mid-window (1.3 before), widening by 0.8 of that per volt away from it. A
+   band change settles within one ring cycle, while after a ctrl change the period takes
+   about ten cycles to come within 0.1% (2011 ps falling to 1717 ps in band 2 at 0.65 V).
+   A segment after a band change therefore waits one span instead of 1.5, a segment after a
+   ctrl change or the start waits as before, and every segment measures four spans instead
+   of six, at least three cycles. The window and pump runs wrote ``close`` and ``up``, which
+   nothing read, and no longer do.
+
+   The ring runs now take 188 s at tt against 292 s, but the bench took 1035 s of CPU
+   against 1012 s, because the unchanged window and pump decks took 13 to 42% longer on the
+   shared machine. Every fitted figure at 27 C reads as before except overlap_ps (12.04
+   against 12.0), and at -40 and 105 C only skew_ps (12.89 against 13.08 and 28.61
+   against 28.32 ps) and set_delay_ps move. The bandwidths move by under 1.3%: 4.32, 4.07,
+   3.61, 4.96 and 3.28 MHz at N = 4 to 8 against 4.32, 4.07, 3.56, 4.95 and 3.26 MHz (N = 6
+   now trims to 21 against 20), and the drift case gives 2.66 to 10.51 MHz against 2.63 to
+   10.52 MHz (model bench, tt, schematic, before and after). The bench stays over its
+   8 minutes, because the window and pump runs at the three temperatures are two thirds of
+   it and were not shortened. ss and ff were not run after the change.
+
+Pump run step tried at 200 ps
+   A largest step of 200 ps in the detector and pump run left 9010 time points against
+   15,315 but took 150.5 s of CPU against 135.1 s, and it moved the pump's figures at 27 C:
+   the overlap from 12.0 to 20.1 ps, dn_ratio from 1.076 to 1.113, the late sampler
+   threshold from 35 to 55 ps and the calibration gains from 1.109 and 1.092 to 1.133 and
+   1.063. The fitted K at N = 8 fell from 0.180 to 0.126 and the bandwidth from 3.26 to
+   2.20 MHz (model bench, tt, schematic, stopped in the drift case). The run keeps its 50 ps
+   step. Why the run with fewer points took as long was not traced.
 
 Estimate for the whole run
    Taking each bench's tt figure for all three corners, the untimed benches at the
