@@ -16,10 +16,10 @@ class LoopStart:
     band: int = 0
     trim: int = 16
     ctrl: float = 0.85
-    # Closure settled within about 12 cycles and the 200 ps step within about 10 in the loop
-    # bench at tt, so 40 cycles after the step leave the slower corners room for the settle
-    # fit and a settled 15-cycle tail.
-    cycles: int = 60
+    # Closure settles to 2 ps in 5, 20 and 19 cycles at tt, ss and ff, and the 200 ps step in
+    # 8, 10 and 13, so the step stays at cycle 20 and 30 cycles after it hold ff's settling,
+    # the 15-cycle tail and two spare.
+    cycles: int = 50
     step_cycle: int = 20
     step: float = 200e-12
     close: float = 0.3e-9
