@@ -1865,8 +1865,9 @@ schematics.
      - 2 min
    * - loop
      - nominal
-     - 2365 s (``bench_cpu_s``), of which the closed loop 1944 s (``loop_cpu_s``)
-     - 1647 s, of which the closed loop 1271 s; at ss 1338 s for the 60-cycle run alone
+     - 1471 s (``bench_cpu_s``), of which the closed loop 1113 s (``loop_cpu_s``), 60 cycles,
+       clean-clone run
+     - 1534 s, of which the closed loop 1135 s, 50 cycles
      - 15 min
 
 The edge mux, PFD and model benches were not changed and were not timed here. The
@@ -1884,22 +1885,114 @@ Clean-clone run
    faults add about as long again as the model bench takes.
 
 Loop run length
-   The loop bench ran 100 reference cycles with the step at cycle 40 and judged the last 30.
-   At tt the loop settled from closure within 12 cycles and from the step within 10 (loop
-   bench, tt, schematic, before), so the run is now 60 cycles with the step at cycle 20, and
-   lock, phase error and spur are judged over the last 15. At tt the 60-cycle run gives a
-   phase error of 42.44 ps against 42.41 ps, a spur of -29.00 dBc as before and a power of
-   4.027 mW against 4.026 mW. settle_error_pct moves from 6.4% to 8.0%, because the fit
-   after the step has 40 compares instead of 60 and a settled mean of 10 (transistor K 0.285
-   against 0.282, model K 0.267 in both; loop bench, tt, schematic, before and after). At ss
-   the loop's preset leaves the ring late enough that its windows open blind
-   (late_ring_blind), and in the 60-cycle run the compares read +35 ps falling to +5 ps
-   until window 46, so the loop left that state only 13 cycles before the end and ``locked``
-   read 0 (phase error 111.0 ps, spur -20.2 dBc; loop bench, ss, schematic, 1338 s). A run
-   that ends unlocked is therefore run again at 100 cycles with the step at cycle 40, as
-   before, and the bench prints ``loop_runs``. The second run costs the ss corner about
-   1530 s more (scaled from the short run by simulated time) until the preset starts the ss loop
-   near lock.
+   The loop bench first ran 100 reference cycles with the step at cycle 40 and judged the
+   last 30, and then 60 cycles with the step at cycle 20 and lock, phase error and spur
+   judged over the last 15. At tt the 60-cycle run gave a phase error of 42.44 ps against
+   42.41 ps and moved settle_error_pct from 6.4% to 8.0% (loop bench, tt, schematic, before
+   the x0 and nat compare). A run that ends unlocked is run again at 100 cycles with the step
+   at cycle 40, and the bench prints ``loop_runs``. That fallback is kept.
+
+   The run is now 50 cycles with the step still at cycle 20. In the compare errors of the
+   clean-clone run (loop bench, tt, ss and ff, schematic, 60 cycles) closure comes to within
+   2 ps of the final mean in 5, 20 and 19 cycles at tt, ss and ff, and the step in 8, 10 and
+   13 cycles. At ss the first compare after the restart reads -143 ps and the error falls by
+   about a fifth a cycle, so an earlier step would land on the closure's tail at ss and ff. The 30
+   cycles after the step hold ff's 13, the 15-cycle tail and two spare. The same waveforms,
+   judged by the bench's own figures as if cut after 45 cycles, read ``locked`` 0 at ff,
+   because the tail still holds the step's slow part (final error 2.98 ps), and cut after 48
+   they lock.
+
+   The settle fit takes the 30 compares from the step on and a settled mean of the last 7.
+   The step shows (above 3% of its largest deviation) in 6 error changes at tt, 8 at ss and
+   7 at ff, as in the 60-cycle run, so the fit keeps the same points and only its settled
+   mean moves.
+
+   The maximum time step stays at 20 ps. The first 26 cycles of the clean-clone tt deck were
+   run in ngspice alone with 40 and 60 ps. They took 439 and 424 s of CPU, and the free ring
+   before closure ran at 1259.1 and 1263.5 ps a period against 1253.3 ps, so its edges
+   stood 453 and 813 ps from the 20 ps run's at closure. After the step the locked x0 edges
+   were still up to 5.4 and 22 ps away and the clk edges up to 11 and 17 ps, far above the
+   1 ps that a coarser step would have to hold. Note that the 20 ps step was not compared
+   with a finer one.
+
+   .. list-table:: Loop bench before (60 cycles) and after (50 cycles), schematic, N = 8
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss before
+        - ss after
+        - ff before
+        - ff after
+      * - ``locked``
+        - 1
+        - 1
+        - 1
+        - 1
+        - 1
+        - FF_LOCK
+      * - ``phase_error_ps``
+        - 8.97
+        - 9.11
+        - 9.04
+        - 9.22
+        - 3.76
+        - FF_PHASE
+      * - ``spur_dbc``
+        - -42.1
+        - -42.0
+        - -43.3
+        - -43.1
+        - -49.1
+        - FF_SPUR
+      * - ``power_mw``
+        - 4.318
+        - 4.319
+        - 3.449
+        - 3.450
+        - 5.119
+        - FF_POWER
+      * - ``k_transistor``, ``k_model``
+        - 0.334, 0.181
+        - 0.325, 0.182
+        - none
+        - none
+        - 0.308, 0.300
+        - FF_K
+      * - ``settle_error_pct``
+        - 51.7
+        - 49.8
+        - none, 81% explained
+        - none, 81% explained
+        - 4.96
+        - FF_SETTLE
+      * - ``loop_cpu_s``
+        - 1113
+        - 1135
+        - 1038
+        - not run
+        - 1246
+        - FF_LOOPCPU
+      * - ``bench_cpu_s``
+        - 1471
+        - 1534
+        - 1486
+        - not run
+        - 1666
+        - FF_BENCHCPU
+
+   The before columns are the clean-clone run of ``.ci/run`` on commit 295b6d8. The tt and
+   ff after columns are one ``signoff sim -j 1`` run each of this state. The ss after column
+   is not a run of its own. It is the clean-clone run's ss waveform cut after 50 cycles and
+   judged by the bench's figures and transistor fit, which gives the 50-cycle run's figures
+   only as far as the shorter deck reproduces the first 50 cycles of the longer one. At tt
+   the 50 compare errors of the 50-cycle run equal the clean-clone run's first 50 exactly,
+   and its figures equal those of the cut waveform.
+   The 50-cycle run at tt took 1135 s of closed-loop CPU against 1113 s for the 60-cycle run,
+   although it simulates 623 ns against 704 ns. The machine was shared while both ran, and the
+   saving of about an eighth that the simulated time gives does not show in the figure. The
+   bench does not fit 15 minutes a corner.
 
 Offset bench band choice
    The offset bench's band table dated from before the band bank was widened. At tt it
