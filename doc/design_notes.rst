@@ -1931,56 +1931,56 @@ Loop run length
         - 1
         - 1
         - 1
-        - FF_LOCK
+        - 1
       * - ``phase_error_ps``
         - 8.97
         - 9.11
         - 9.04
         - 9.22
         - 3.76
-        - FF_PHASE
+        - 3.74
       * - ``spur_dbc``
         - -42.1
         - -42.0
         - -43.3
         - -43.1
         - -49.1
-        - FF_SPUR
+        - -49.2
       * - ``power_mw``
         - 4.318
         - 4.319
         - 3.449
         - 3.450
         - 5.119
-        - FF_POWER
+        - 5.119
       * - ``k_transistor``, ``k_model``
         - 0.334, 0.181
         - 0.325, 0.182
         - none
         - none
         - 0.308, 0.300
-        - FF_K
+        - 0.308, 0.300
       * - ``settle_error_pct``
         - 51.7
         - 49.8
         - none, 81% explained
         - none, 81% explained
         - 4.96
-        - FF_SETTLE
+        - 4.92
       * - ``loop_cpu_s``
         - 1113
         - 1135
         - 1038
         - not run
         - 1246
-        - FF_LOOPCPU
+        - 1208
       * - ``bench_cpu_s``
         - 1471
         - 1534
         - 1486
         - not run
         - 1666
-        - FF_BENCHCPU
+        - 1724
 
    The before columns are the clean-clone run of ``.ci/run`` on commit 295b6d8. The tt and
    ff after columns are one ``signoff sim -j 1`` run each of this state. The ss after column
