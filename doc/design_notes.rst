@@ -1220,6 +1220,70 @@ Input stages on x0 and nat
    and 188 ps at tt, ss and ff), and at 400 MHz the faster one, but the residue does not
    follow that difference with one sign, so its cause is not traced.
 
+Reference flag at the up clock
+   The loop-edge offset at ss was split by running the PFD bench's loop-edge deck with the
+   detector's internal nodes probed (ss and tt, 800 and 400 MHz, schematic, the compare at
+   zero offset). Each term is the x0 path's delay less the nat path's, both from
+   half-supply crossings, so a positive term makes UP narrower.
+
+   .. list-table:: Loop-edge offset by term, before the change (ps)
+      :header-rows: 1
+
+      * - Term
+        - ss 800
+        - ss 400
+        - tt 800
+        - tt 400
+      * - Input stage, x0 to x0_b against nat to nat_b
+        - +1.0
+        - +0.6
+        - -1.1
+        - 0.0
+      * - Clock stack, x0_b to up_ck against nat_b to dn_ck
+        - +3.0
+        - +1.7
+        - +1.7
+        - +0.3
+      * - State and output, up_ck to UP against dn_ck to DN
+        - +0.4
+        - +0.5
+        - +0.2
+        - +0.1
+      * - flag_n as x0 crosses half-supply (V)
+        - 0.117
+        - 0.115
+        - 0.066
+        - 0.064
+      * - x0_b and nat_b fall, 20 to 80% (ps)
+        - 51, 46
+        - 50, 49
+        - 41, 38
+        - 40, 42
+      * - Offset, mean of the three compares
+        - -5.37
+        - -2.47
+        - -1.30
+        - -0.50
+
+   The reset loop ends the later pulse 1 to 3 ps late whichever input is later, so it moves
+   the three compares' figures apart but adds little to their mean. The term that differs
+   is the clock stack. flag_n falls about 115 ps before x0 crosses half-supply, but it
+   carries the 4 um flag gate of UP's stack on a 0.84 um two-high set stack, and its tail
+   still stands at 0.12 V at ss when x0 arrives. UP's stack is then weaker than DN's, whose
+   flag device is held at ground, and the loss grows with the slower x0_b fall at 800 MHz.
+   The input stage's own term follows the slope difference and changes sign with it, which
+   is why the whole did not follow the slopes.
+
+   The set stack is now 2.5 um, with refp_i unchanged, so refp_n's load is as before.
+   flag_n then reads 0.022 V when x0 arrives at ss and 800 MHz, the clock-stack term falls
+   to +1.7 ps there and to +0.4 ps at 400 MHz, and the probed deck's offset reads -3.51 and
+   -0.58 ps (ss, schematic). The PFD bench at ss then reads -3.52 ps at 800 MHz and
+   -0.62 ps at 400 MHz, still short of the row at 800 MHz, and the clean-edge offset moves
+   from -2.05 to -0.31 ps, with every other PFD row met (PFD bench, ss, schematic). A set stack of 2.5 um with the refp_i inverter doubled brought
+   flag_n to 0.015 V and the clock-stack term to +1.5 ps, but it moved x0's injected rise
+   by the extra load on refp_n, so it was not kept. At ss and 800 MHz what is left of the
+   clock-stack term follows x0_b's 5 ps slower fall, with the input stage's +1.0 ps.
+
    Every column ran with the final detector and edge mux. The reset loop reads 139.3 to
    153.2 ps at tt, 175.8 to 191.3 ps at ss and 108.7 to 118.7 ps at ff over the sweep, and
    the detector draws 212, 202 and 235 uW (PFD bench).
