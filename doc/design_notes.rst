@@ -1284,6 +1284,15 @@ Reference flag at the up clock
    by the extra load on refp_n, so it was not kept. At ss and 800 MHz what is left of the
    clock-stack term follows x0_b's 5 ps slower fall, with the input stage's +1.0 ps.
 
+   The timed device of each clock stack is now 2.5 um instead of 4 um, which lightens x0_b
+   and nat_b. At ss and 800 MHz the input stages then fall in 48 and 43 ps, their term drops
+   from +1.0 to +0.5 ps, the clock-stack term reads +1.6 ps and the probed deck gives
+   -3.04 ps. The PFD bench at ss reads -3.05 ps at 800 MHz and -0.49 ps at 400 MHz, 0.05 ps
+   short of the row, with a clean-edge offset of -0.24 ps, a reset loop of 175.3 to
+   191.4 ps and every other PFD row met (PFD bench, ss, schematic). What is left at 800 MHz
+   is x0's injected rise, 303.6 ps from 20 to 80% against nat's 261.9 ps, which the
+   detector's stages carry through as a later UP clock.
+
    Every column ran with the final detector and edge mux. The reset loop reads 139.3 to
    153.2 ps at tt, 175.8 to 191.3 ps at ss and 108.7 to 118.7 ps at ff over the sweep, and
    the detector draws 212, 202 and 235 uW (PFD bench).
