@@ -1208,6 +1208,14 @@ Input stages on x0 and nat
         - -0.50, -1.30
         - -2.49, -5.36 (unmet)
         - -2.78, +0.22
+      * - Offset with clean edges after the flag and clock stack changes (ps)
+        - -0.53
+        - -0.24
+        - -0.45
+      * - Offset with loop edges after those changes, 400 and 800 MHz (ps)
+        - +0.16, -0.23
+        - -0.49, -3.05 (unmet)
+        - -2.98, +0.65
       * - Calibration width against the period, worst (%)
         - +0.08
         - +1.60
