@@ -46,14 +46,12 @@ cw_nat_b nat_b vss 1f $ wire load estimate
 * reference flag, flag_n low once refp_n has fallen in this window
 * The flag gates UP's clock, so the release of an empty window, which lets x0 rise
 * with no reference, never reads as a reference edge. It is set two gates after refp_n
-* falls. flag_n carries the up clock's wide flag gate, so the set stack is wide enough
-* to bring it within 25 mV of ground by the time x0 rises at ss, because a flag gate still
-* at 0.12 V there delayed UP's clock by about 1.5 ps.
+* falls, well before x0 rises from it.
 xmrefp_i_p refp_i refp_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on refp_n
 xmrefp_i_n refp_i refp_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on refp_n
 xmflag_pre flag_n sel vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the flag while sel is low
-xmflag_n1 flag_n refp_i flag_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two-high stack, flag_n at the rail before x0 rises
-xmflag_n2 flag_m sel vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two-high stack, only inside the window
+xmflag_n1 flag_n refp_i flag_m vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two-high stack, sets the flag
+xmflag_n2 flag_m sel vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two-high stack, only inside the window
 xmflagb_p flag flag_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
 xmflagb_n flag flag_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
 xmflagk_p flag_n flag vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
@@ -70,7 +68,7 @@ xmenn_n loop_en_n loop_en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.121
 * adds no delay of its own to the timed edge.
 xmup_ck_p1 up_ck_m sel_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three-high stack, sets the input-to-clock delay
 xmup_ck_p2 up_ck_f flag_n up_ck_m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference flag, static at the timed edge
-xmup_ck_p3 up_ck x0_b up_ck_f vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ timed input, narrow so x0_b and nat_b fall sharply
+xmup_ck_p3 up_ck x0_b up_ck_f vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ timed input next to the output
 xmup_ck_n up_ck sel_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the clock, not timed
 xmup_ckb_p up_ck_b up_ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
 xmup_ckb_n up_ck_b up_ck vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
@@ -102,7 +100,7 @@ xmup_q_n up_q up_st vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.12 ad=0.3248 as=0
 * dn clock
 xmdn_ck_p1 dn_ck_m sel_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three-high stack, as in the up clock
 xmdn_ck_p2 dn_ck_f vss dn_ck_m vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ held on, matches the up clock's flag device
-xmdn_ck_p3 dn_ck nat_b dn_ck_f vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ timed input, narrow so x0_b and nat_b fall sharply
+xmdn_ck_p3 dn_ck nat_b dn_ck_f vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ timed input next to the output
 xmdn_ck_n dn_ck sel_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the clock, not timed
 xmdn_ckb_p dn_ck_b dn_ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum
 xmdn_ckb_n dn_ck_b dn_ck vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper sense, minimum

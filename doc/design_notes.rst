@@ -1208,11 +1208,11 @@ Input stages on x0 and nat
         - -0.50, -1.30
         - -2.49, -5.36 (unmet)
         - -2.78, +0.22
-      * - Offset with clean edges after the flag and clock stack changes (ps)
+      * - Offset with clean edges with the flag and clock stack changes, not kept (ps)
         - -0.53
         - -0.24
         - -0.45
-      * - Offset with loop edges after those changes, 400 and 800 MHz (ps)
+      * - Offset with loop edges with those changes, not kept, 400 and 800 MHz (ps)
         - +0.16, -0.23
         - -0.49, -3.05 (unmet)
         - -2.98, +0.65
@@ -2391,3 +2391,16 @@ Estimate for the whole run
    minutes, which does not meet the 40 minutes. The offset bench is 5,800 s of it, more
    than twice its budget, and a preset that starts the ss loop near lock would save the
    second loop run.
+
+Detector stack changes in the loop
+   The wider reference-flag set stack and the narrower timed clock devices brought the
+   detector's loop-edge offset at ss from -5.36 to -3.05 ps (PFD bench, ss, schematic). With
+   them, the loop at ss read a phase error of 11.26 ps against 9.04 ps before, so the 10 ps
+   stretch row missed, with a spur of -41.5 dBc and lock at every window (loop bench, ss,
+   schematic, 50 cycles, signoff sim outside CI). The model bench read bw_min 2.22 MHz at tt
+   against 3.28 MHz and bw_max 9.80 MHz at ss against 8.95 MHz (model bench, tt and ss,
+   schematic, signoff sim outside CI), and no run was made at ff. The lock sampler's rows
+   stayed met (thresholds 35 and 45 ps at tt, 60 and 70 ps at ss, 30 and 35 ps at ff) and the
+   edge mux's rows at ss were unchanged. A smaller detector offset raising the phase error
+   means another term of the budget moved with it, which is not traced, so the detector is
+   kept as it was until the loop's terms are measured with the change.
