@@ -37,6 +37,12 @@ code 0 and SIGNOFF OPEN in 4791 s on 8 cores, against the 40 minutes aimed at: 2
 spec rows and 1957 s for the three planted faults, all three caught. The CI time section of
 the design notes gives each bench's CPU.
 
+Since that run, the loop runs 50 reference cycles instead of 60 (phase error 9.11 ps at tt and
+3.74 ps at ff, loop bench, schematic, signoff sim outside CI), the offset, buffer and model
+benches run shorter decks, and the pump's trim-leg fault is caught by the pump bench's trim
+law row, which holds I_cp within 10% of code times the unit (2.54% at tt, 1.70% at ss and
+4.23% at ff). No whole run has been timed on this state.
+
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | range_low | ≤ 400 MHz | 245.1 MHz | ff | ring bench, schematic |
