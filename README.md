@@ -99,6 +99,7 @@ Block rows of the project's own, from the same run:
 | pfd_cal_width | ±3% | +1.60% | ss | PFD bench |
 | lock_threshold_min, lock_threshold_max | ≥ 30 ps, ≤ 80 ps | 30 ps, 70 ps | ff, ss | lock sampler bench |
 | pump_mismatch | ≤ 2% | 1.56% | ss | pump bench |
+| pump_trim_law | ≤ 10% | 4.23% (2.54% at tt, 1.70% at ss) | ff | pump bench, signoff sim at ff, the clean-clone run's level runs at tt and ss |
 | pump_mismatch_samples | ≤ 2% | 3.37% and 2.02% in 2 of 20, unmet | tt | pump bench, 20 mismatch samples |
 | pump_overlap | ≤ 4 ps | 18.8 ps, unmet | ss | pump bench |
 | pump_recovery | ≤ 20 ns | 46 ns, unmet | ss | pump bench |
