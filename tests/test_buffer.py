@@ -1,10 +1,9 @@
 """Clock buffer bench measurements"""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
+
+from benchload import load_bench
 
 from capstrobe import edges as bench
 from capstrobe.edges import MeasurementError
@@ -12,7 +11,6 @@ from capstrobe.edges import MeasurementError
 VDD = 1.8
 PERIOD = 1.25e-9
 STEP = 1e-12
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "buffer.py"
 
 
 def clock(highs, period=PERIOD, rise=60e-12, fall=60e-12, start=0.2e-9):
@@ -117,14 +115,7 @@ def test_whole_cycles_counts_after_skip():
     assert stop == pytest.approx(0.2e-9 + 29 * PERIOD, abs=1e-15)
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("buffer_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-buffer = load_bench()
+buffer = load_bench("buffer")
 
 # Band 0 and band 8 at mid-window in the buffer bench at tt, seed 1
 PER_CODE = (1 / 386.5 - 1 / 1122.8) / 8

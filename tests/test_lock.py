@@ -1,21 +1,11 @@
 """Lock sampler bench measurements"""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "lock.py"
+from benchload import load_bench
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("lock_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-lock = load_bench()
+lock = load_bench("lock")
 
 
 def ideal_flags(late_ps=50, early_ps=45, errors=lock.ERRORS_PS):

@@ -1,23 +1,13 @@
 """Model bench parameters"""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
+
+from benchload import load_bench
 
 from capstrobe.model import CODES, CONTROLS
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
 
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-model_bench = load_bench()
+model_bench = load_bench("model")
 
 
 def corner():

@@ -1,24 +1,14 @@
 """PFD bench measurements"""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from benchload import load_bench
+
 from capstrobe import spice
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "pfd.py"
 
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("pfd_bench", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-pfd = load_bench()
+pfd = load_bench("pfd")
 
 
 def pulses(offset_ps, reset_ps=150.0, start=10e-9):
