@@ -8,9 +8,26 @@ from capstrobe import pump, spice
 CODES = (8, 16, 31)
 
 
+def sample_mismatch(env):
+    """Worst mismatch of each code from the current decks, which is all that a mismatch sample is judged on."""
+    figures = {}
+    for code in CODES:
+        print(f"code {code}: currents at {', '.join(map(str, pump.WINDOW))} V", file=sys.stderr, flush=True)
+        text = spice.run(pump.current_deck(env, code, pump.WINDOW), f"currents_{code}", env["dir"])
+        rows = pump.parse_currents(text, pump.WINDOW)
+        worst, row = pump.worst(rows, pump.mismatch_pct)
+        figures[f"mismatch_pct_{code}"] = worst
+        print(f"  worst mismatch {worst:.3f}% at {row['level']} V", file=sys.stderr, flush=True)
+    figures["mismatch_pct"] = max(figures[f"mismatch_pct_{code}"] for code in CODES)
+    return figures
+
+
 def main():
     env = spice.environment()
     print(f"pump bench at {env['corner']}, {env['vdd']} V, {env['temp']} C", file=sys.stderr, flush=True)
+    if env["seed"]:
+        spice.print_figures(sample_mismatch(env))
+        return
 
     # sweep the window at each code
     results = {}
@@ -61,11 +78,6 @@ def main():
     figures["power_mw"] = figures["pump_power_mw"] + figures["bias_power_mw"]
     figures["i_ref_ua"] = supply["reference_current"] * 1e6
     figures["vcal_mid_v"] = supply["vcal_mid"]
-
-    # A mismatch sample is judged on mismatch_pct alone, so it stops here.
-    if env["seed"]:
-        spice.print_figures(figures)
-        return
 
     # solve the unit current at three temperatures
     print(f"unit current at {', '.join(f'{temp:g}' for temp in pump.TEMPS)} C", file=sys.stderr, flush=True)

@@ -40,6 +40,8 @@ UP_AT = SETTLE + 0.1e-6
 OVERLAP_AT = SETTLE + 0.3e-6
 LONE_UP_AT = SETTLE + 0.4e-6
 LONE_DN_AT = SETTLE + 0.5e-6
+# A mismatch sample's slot ends once the single UP pulse has been measured
+CURRENT_SLOT = UP_AT + SINGLE + 20e-9
 
 
 class MeasurementError(ValueError):
@@ -61,11 +63,11 @@ def pwl(pulses, high, edge=EDGE):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def staircase(levels):
+def staircase(levels, slot=SLOT):
     """PWL points that hold the pump at each level for one slot."""
     points = [(0.0, levels[0])]
     for index, level in enumerate(levels[1:], start=1):
-        start = index * SLOT
+        start = index * slot
         points += [(start, levels[index - 1]), (start + LEVEL_RAMP, level)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
@@ -133,6 +135,39 @@ def level_deck(env, code, levels):
             f"tran 20p {stop:.6e} 0 {MAX_STEP:.3g}\n" + "\n".join(meas) + "\n" + "print " + " ".join(names) + "\n")
     title = f"* charge pump levels, code {code}\n"
     return title + bench_circuit(env, code, up, down, staircase(list(levels))) + spice.control(body)
+
+
+def current_deck(env, code, levels):
+    """Deck that measures only the net and up currents at each pump level, for mismatch samples.
+
+    Each slot keeps the level deck's settling and its both-on and single UP pulses at the
+    same times, and ends after them.
+    """
+    up, down, meas = [], [], []
+    for index, _ in enumerate(levels):
+        base = index * CURRENT_SLOT
+        up += [(base + BOTH_AT, BOTH_ON), (base + UP_AT, SINGLE)]
+        down += [(base + BOTH_AT, BOTH_ON)]
+        meas += [
+            f"meas tran inet{index} avg i(vpump) from={base + BOTH_AT + NET_FROM:.6e} to={base + BOTH_AT + NET_TO:.6e}",
+            f"meas tran iup{index} avg i(vpump) from={base + UP_AT + 1e-9:.6e} to={base + UP_AT + SINGLE - 0.2e-9:.6e}",
+        ]
+    stop = len(levels) * CURRENT_SLOT
+    names = [f"{kind}{index}" for index in range(len(levels)) for kind in ("inet", "iup")]
+    body = (f"tran 20p {stop:.6e} 0 {MAX_STEP:.3g}\n" + "\n".join(meas) + "\n" + "print " + " ".join(names) + "\n")
+    title = f"* charge pump currents, code {code}\n"
+    return title + bench_circuit(env, code, up, down, staircase(list(levels), CURRENT_SLOT)) + spice.control(body)
+
+
+def parse_currents(text, levels):
+    """Per-level up, down and net currents in amperes from a current deck's output."""
+    found = spice.figures(text)
+    rows = []
+    for index, level in enumerate(levels):
+        i_up = number(found, f"iup{index}")
+        i_net = number(found, f"inet{index}")
+        rows.append({"level": level, "i_up": i_up, "i_dn": i_up - i_net, "i_net": i_net})
+    return rows
 
 
 def number(found, name):

@@ -1972,7 +1972,7 @@ schematics.
    * - pump
      - nominal and 2 samples
      - 231 s, 77 s a run
-     - 184 s, 70 s nominal and 57 s a sample
+     - 627 s for the nominal run and 20 samples, 61 s nominal and 25 to 31 s a sample
      - 60 s a run
    * - filter
      - nominal
@@ -2404,3 +2404,16 @@ Detector stack changes in the loop
    edge mux's rows at ss were unchanged. A smaller detector offset raising the phase error
    means another term of the budget moved with it, which is not traced, so the detector is
    kept as it was until the loop's terms are measured with the change.
+
+Pump mismatch samples
+   A mismatch sample is judged on ``mismatch_pct`` alone, which reads the up and net
+   currents of the both-on and single UP pulses of each level. The level deck also ran the
+   overlap and the two lone pulses in every 1 us slot, so a sample now runs a current deck
+   whose slots keep the same settling and pulse times and end 20 ns after the UP pulse
+   (0.523 us a slot). Seeds 1 to 5 at tt gave the same worst mismatch at every code to five
+   digits with both decks, run side by side in one bench (pump bench, tt, schematic). The 20
+   samples read 0.88 to 3.37%, with seeds 16 (3.37%) and 6 (2.02%) over 2% as before. The
+   nominal run and 20 samples took 627 s of CPU against about 1210 s, a sample 25 to 31 s of
+   wall time against 57 s (``signoff sim -j 1``, tt, on a machine loaded to about 9 of 8
+   cores).
+

@@ -217,6 +217,25 @@ def test_level_deck_settings():
     assert "meas tran qup4 integ" in deck and "meas tran qdnidle0 avg" in deck
 
 
+def test_current_deck_keeps_the_level_deck_timing():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    deck = pump.current_deck(env, 16, pump.WINDOW)
+    assert deck.startswith("* ")
+    assert f"from={pump.BOTH_AT + pump.NET_FROM:.6e}" in deck
+    assert f"from={pump.CURRENT_SLOT + pump.UP_AT + 1e-9:.6e}" in deck
+    assert "qraw" not in deck and "vdum" not in deck
+    assert f"tran 20p {len(pump.WINDOW) * pump.CURRENT_SLOT:.6e}" in deck
+
+
+def test_parse_currents_known_values():
+    text = "inet0 = 5.0e-07\niup0 = 6.4e-05\ninet1 = -1.0e-06\niup1 = 6.0e-05\n"
+    rows = pump.parse_currents(text, [0.45, 1.25])
+    assert rows[0]["i_dn"] == pytest.approx(63.5e-6)
+    assert rows[1]["i_dn"] == pytest.approx(61e-6)
+    with pytest.raises(MeasurementError):
+        pump.parse_currents(text.replace("iup1 = 6.0e-05", "iup1 = failed"), [0.45, 1.25])
+
+
 # recovery from a railed pump node
 
 def recovery_output(net):
