@@ -45,6 +45,13 @@ SHIFTS_PS = (54, 18, -18, -54)
 ARM_LEAD = 0.75
 ARM_LAG = 0.3e-9
 
+# The period part pauses this many periods ahead of the guessed first arm. At ff the ring's
+# last rise before the arm comes 48 ps ahead of it, and a pause 0.3 periods ahead left that
+# rise out of the period and moved the offset by 0.5 ps. A ring more than about 4 ps faster
+# than the guess has its first arm before the pause, and its compares start again from time
+# zero.
+PAUSE_AHEAD = 0.025
+
 # Time step. The truncation tolerance is loosened from 7, which cut a tt compare run from 79
 # to 49 s and moved its zero-net-charge offset by 0.4 ps. Most steps then sit at the cap, but
 # a 40 ps cap lengthened the ring period by 5 ps, so the cap stays at 20 ps.
@@ -62,25 +69,25 @@ LOAD_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 LOAD_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {level:.5g}" for time, level in points) + ")"
+def corners(points):
+    return " ".join(f"{time:.6e} {level:.5g}" for time, level in points)
 
 
 def toggles(vdd, start, at, edge=EDGE):
-    """Level that starts at start (0 or 1) and toggles at each time in at."""
+    """Corners of a level that starts at start (0 or 1) and toggles at each time in at."""
     level, points = start, [(0.0, start * vdd)]
     for time in at:
         points += [(time, level * vdd), (time + edge, (1 - level) * vdd)]
         level = 1 - level
-    return pwl(points)
+    return points
 
 
 def reference_wave(vdd, edges):
-    """Reference rising at each edge time, high for 5 ns."""
+    """Corners of a reference rising at each edge time, high for 5 ns."""
     points = [(0.0, 0.0)]
     for rise in edges:
         points += [(rise, 0.0), (rise + REFERENCE_EDGE, vdd), (rise + 5e-9, vdd), (rise + 5e-9 + REFERENCE_EDGE, 0.0)]
-    return pwl(points)
+    return points
 
 
 def circuit(env, band, waves):
@@ -103,13 +110,13 @@ def circuit(env, band, waves):
         f"vloads vdd_load 0 dc {vdd}",
         "",
         "* reference through a driver's resistance",
-        f"vref ref_source 0 {waves['ref']}",
+        f"vref ref_source 0 pwl({corners(waves['ref'])})",
         f"rref ref_source ref {SOURCE_OHMS}",
         "",
         "* sequencer and counter outputs",
     ]
     for name in ("arm", "win_rst", "close", "hold", "loop_en"):
-        lines += [f"v{name} {name}_source 0 {waves[name]}", f"r{name} {name}_source {name} {CONTROL_OHMS}"]
+        lines += [f"v{name} {name}_source 0 pwl({corners(waves[name])})", f"r{name} {name}_source {name} {CONTROL_OHMS}"]
     for name, level in static.items():
         lines += [f"v{name} {name}_source 0 dc {level * vdd}", f"r{name} {name}_source {name} {CONTROL_OHMS}"]
     lines += [
@@ -180,27 +187,8 @@ def compare_waves(vdd, period, centre):
     return waves, edges, edges[-1] + AFTER_LAST
 
 
-def free_period(env, band, period, centre, name):
-    """This sample's ring period in the restart frame, from the same deck stopped before the first arm."""
-    vdd = env["vdd"]
-    waves, edges, _ = compare_waves(vdd, period, centre)
-    stop = edges[1] - ARM_LEAD * period
-    body = f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}\nwrdata {name}.txt v(x0)"
-    deck = circuit(env, band, waves) + spice.control(body) + ".end\n"
-    spice.run(deck, name, env["dir"], minutes=10)
-    wave = spice.read_wrdata(env["dir"] / f"{name}.txt", ["x0"])
-    return offset.frame_period(wave["time"], wave["x0"], vdd, [RESTART, stop])
-
-
-def compare_run(env, band, period, centre, name):
-    """Ring period, compare offsets, pump steps and replica skew over the reference frames."""
-    vdd = env["vdd"]
-    waves, edges, stop = compare_waves(vdd, period, centre)
-    body = (f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}\n"
-            f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in PROBES))
-    deck = circuit(env, band, waves) + spice.control(body) + ".end\n"
-    spice.run(deck, name, env["dir"], minutes=10)
-    wave = spice.read_wrdata(env["dir"] / f"{name}.txt", list(PROBES))
+def read_compares(wave, vdd, edges, period):
+    """Ring period, compare offsets, pump steps and replica skew over the frames up to the last edge."""
     time, compares = wave["time"], edges[1:]
     result = {"period": offset.frame_period(time, wave["x0"], vdd, edges), "ring_ctrl": float(np.mean(wave["ring_ctrl"]))}
 
@@ -212,12 +200,71 @@ def compare_run(env, band, period, centre, name):
             raise MeasurementError(f"x0 rises in each frame {counts}, {N} expected")
         result["offsets"] = offset.injected_offsets(time, wave["refp_n"], wave["x0"], wave["nat"], vdd, compares, period)
     except MeasurementError as error:
-        print(f"{name}: {error}", flush=True)
+        print(f"frames to {edges[-1] * 1e9:.2f} ns: {error}", flush=True)
         result["offsets"] = None
         return result
     result["steps"] = offset.pump_steps(time, wave["pump"], wave["xfilter.share"], wave["xfilter.share_n"], vdd,
                                         compares, PUMP_BEFORE, SHARE_GUARD)
     result["replica"] = offset.replica_skew(time, wave["x4"], wave["x0"], wave["nat"], vdd, compares, period)
+    return result
+
+
+def bracketed(result):
+    """True once the compares so far hold the zero, or show a fault that later ones cannot mend."""
+    if result["offsets"] is None:
+        return True
+    try:
+        offset.zero_charge_offset(result["offsets"], result["steps"])
+    except offset.NotBracketed:
+        return False
+    except MeasurementError:
+        return True
+    return True
+
+
+def compare_run(env, band, period, centre, name, choose=None):
+    """Compare offsets over reference frames of N periods, in one ngspice session.
+
+    With choose, the run pauses before the first arm and measures the ring's period in the
+    restart frame. choose takes it and returns the period to lay the frames on, or None to
+    end the run there, and the frames are altered to it. The run ends after the third
+    compare when the compares so far hold the zero.
+    """
+    vdd = env["vdd"]
+    waves, edges, stop = compare_waves(vdd, period, centre)
+    result = {}
+    with spice.Session(circuit(env, band, waves), name, env["dir"], minutes=10) as ngspice:
+        ngspice.send(["save " + " ".join(f"v({probe})" for probe in PROBES)])
+
+        # The end time is never reached, because every part ends at a stop.
+        start = f"tran {MAX_STEP:.3e} {2 * stop:.4e} 0 {MAX_STEP:.3e}"
+        if choose:
+            pause = edges[1] - (ARM_LEAD + PAUSE_AHEAD) * period
+            ngspice.send([f"stop when time > {pause:.6e}", start, "delete all", f"wrdata {name}_period.txt v(x0)"])
+            wave = spice.read_wrdata(env["dir"] / f"{name}_period.txt", ["x0"])
+            result["measured"] = offset.frame_period(wave["time"], wave["x0"], vdd, [RESTART, pause])
+            chosen = choose(result["measured"])
+            if chosen is None:
+                return result
+
+            # go on from the pause unless the frames move where time points were taken
+            waves, edges, stop = compare_waves(vdd, chosen, centre)
+            period = chosen
+            ngspice.send([f"alter @v{source}[pwl] = [ {corners(waves[source])} ]" for source in ("ref", "arm")])
+            if edges[1] - ARM_LEAD * chosen > wave["time"][-1]:
+                start = "resume"
+            else:
+                print(f"{name}: the first arm on {chosen * 1e12:.1f} ps falls before the pause, so the "
+                      "compares start again from time zero", flush=True)
+
+        for last in range(offset.LEAST_COMPARES, len(edges)):
+            ngspice.send([f"stop when time > {edges[last] + AFTER_LAST:.6e}", start, "delete all",
+                          f"wrdata {name}.txt " + " ".join(f"v({probe})" for probe in PROBES)])
+            start = "resume"
+            wave = spice.read_wrdata(env["dir"] / f"{name}.txt", list(PROBES))
+            result |= read_compares(wave, vdd, edges[:last + 1], period)
+            if bracketed(result):
+                break
     return result
 
 
@@ -247,34 +294,48 @@ def main():
     label = f"sample seed {env['seed']}" if env["seed"] else "nominal"
     print(f"offset bench at {env['corner']}, {env['vdd']} V, {env['temp']} C, {label}", flush=True)
 
-    # Each band's period comes from a short run first, so the frames fit this sample's ring
-    # and the compares sit about the nominal zero. At tt the ring of seed 1 ran 0.7% faster
-    # than the nominal one, which moved every compare by 77 ps.
+    # Each band's period comes from the first part of its run, so the frames fit this sample's
+    # ring and the compares sit about the nominal zero. At tt the ring of seed 1 ran 0.7%
+    # faster than the nominal one, which moved every compare by 77 ps.
     if env["corner"] not in BANDS:
         raise MeasurementError(f"no band for corner {env['corner']}")
     band, guess, centre = BANDS[env["corner"]]
     periods = {}
-    runs = 0
+    runs = sessions = 0
     while runs < TRIES:
+        sessions += 1
+        name = f"run{sessions}"
         if band not in periods:
-            periods[band] = free_period(env, band, guess, centre, f"period{len(periods) + 1}")
-            tried = {code: value / TARGET_PERIOD - 1 for code, value in periods.items()}
-            print(f"band {band}: ring period {periods[band] * 1e12:.1f} ps, {tried[band] * 100:+.1f}% from 800 MHz",
-                  flush=True)
+            moves = []
 
-            # step towards 800 MHz, guessing the next band's period unless it was run already
-            other = offset.next_band(band, tried[band], tried, HALF_STEP)
-            if other is not None:
-                guess = periods.get(other, periods[band] * (1 + (other - band) * BAND_STEP))
-                band = other
+            def choose(measured, band=band):
+                periods[band] = measured
+                tried = {code: value / TARGET_PERIOD - 1 for code, value in periods.items()}
+                print(f"band {band}: ring period {measured * 1e12:.1f} ps, {tried[band] * 100:+.1f}% from 800 MHz",
+                      flush=True)
+
+                # step towards 800 MHz, guessing the next band's period unless it was run already
+                other = offset.next_band(band, tried[band], tried, HALF_STEP)
+                if other is not None:
+                    moves.append(other)
+                    return None
+                print(f"run {runs + 1}: band {band}, frames of {N} x {measured * 1e12:.1f} ps, "
+                      f"centre shift {centre:+.1f} ps, after the period in {name}", flush=True)
+                return measured
+
+            result = compare_run(env, band, guess, centre, name, choose)
+            if moves:
+                guess = periods.get(moves[0], periods[band] * (1 + (moves[0] - band) * BAND_STEP))
+                band = moves[0]
                 continue
+        else:
+            print(f"run {runs + 1}: band {band}, frames of {N} x {periods[band] * 1e12:.1f} ps, "
+                  f"centre shift {centre:+.1f} ps", flush=True)
+            result = compare_run(env, band, periods[band], centre, name)
         period = periods[band]
 
         # frames about the zero, placed again by the run before while they miss it
         runs += 1
-        print(f"run {runs}: band {band}, frames of {N} x {period * 1e12:.1f} ps, centre shift {centre:+.1f} ps",
-              flush=True)
-        result = compare_run(env, band, period, centre, f"compares{runs}")
         print(f"run {runs}: ring period {result['period'] * 1e12:.1f} ps", flush=True)
         if result["offsets"] is None:
             periods[band] = result["period"]
@@ -301,6 +362,7 @@ def main():
         "ring_mhz": 1e-6 / result["period"],
         "ring_ctrl_v": result["ring_ctrl"],
         "runs": runs,
+        "compares": len(result["offsets"]),
         "period_runs": len(periods),
         "cpu_s": ngspice_cpu(),
     })

@@ -1,8 +1,11 @@
 """ngspice runs for the bench scripts."""
 
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +55,12 @@ def run(deck, name, workdir, minutes=30):
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
+    check(text, name, log)
+    return text
+
+
+def check(text, name, log):
+    """Raise SimulationError at the first error line of an ngspice output that was not recovered."""
     lines = text.splitlines()
     for index, line in enumerate(lines):
         lowered = line.lower()
@@ -60,7 +69,91 @@ def run(deck, name, workdir, minutes=30):
         if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered \
                 or "could not find a valid modelname" in lowered or "measure failed" in lowered:
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
-    return text
+
+
+class Session:
+    """ngspice in pipe mode on one deck, fed control commands a batch at a time.
+
+    A transient paused with 'stop when' can have its sources altered and be resumed, so a
+    bench can place later stimulus on what it measured earlier in the same run. Every batch
+    output is checked as run() checks a whole run, and the session is killed once it has
+    taken minutes in all. The log holds the whole session.
+    """
+
+    def __init__(self, deck, name, workdir, minutes=30):
+        self.name = name
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / f"{name}.sp").write_text(deck)
+        self.log = self.workdir / f"{name}.log"
+        self.deadline = time.monotonic() + 60 * minutes
+        self.minutes = minutes
+        self.text = []
+        self.batches = 0
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.workdir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.send(["set num_threads=1", "set noaskquit"])
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, commands):
+        """Run commands in order and return their output, once ngspice has finished them."""
+        self.batches += 1
+        mark = f"capstrobe-batch-{self.batches}-done"
+        try:
+            self.process.stdin.write("".join(command + "\n" for command in commands) + f"echo {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self._fail(f"{self.name}: ngspice stopped, see {self.log}")
+        output = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(self.deadline - time.monotonic(), 0.01))
+            except queue.Empty:
+                self._fail(f"{self.name}: ngspice timed out after {self.minutes} min")
+            if line is None:
+                self._fail(f"{self.name}: ngspice stopped, see {self.log}")
+            output.append(line)
+
+            # A deck that fails to expand makes ngspice ask on stdin whether to go on.
+            if "y/n" in line:
+                self.text += output
+                self._fail(f"{self.name}: {line.strip()} (see {self.log})")
+            if line.strip() == mark:
+                break
+        text = "".join(output)
+        self.text.append(text)
+        self.log.write_text("".join(self.text))
+        check(text, self.name, self.log)
+        return text
+
+    def _fail(self, message):
+        self.close()
+        raise SimulationError(message)
+
+    def close(self):
+        """Quit ngspice, or kill it if it does not quit."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.write_text("".join(self.text))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
 
 
 def recovered(following):

@@ -1646,13 +1646,14 @@ ring sits in the band nearest 800 MHz with ctrl at mid-window (0.85 V), as the b
 leaves it, so x0 and nat come from the real edge mux and refp_n from the real reference gate.
 The ring's ctrl is held from a source through 1 kohm on 0.6 pF rather than taken from the
 filter, because the ring's kickback otherwise reaches Cp through the share switch wells and
-reads as pump charge. A short run of the same deck first measures the sample's ring period.
-The sequencer's closure then starts the ring, and four reference frames follow the restart
-frame, each N = 8 ring periods long plus a centre shift and a shift of
-+54, +18, -18 or -54 ps. The pump node's change from 0.3 ns before each reference edge to
+reads as pump charge. The sequencer's closure starts the ring, and the run pauses before the
+first compare to measure the sample's ring period in the restart frame. Up to four reference
+frames then follow, laid on that period, each N = 8 ring periods long plus a centre shift and
+a shift of +54, +18, -18 or -54 ps. The pump node's change from 0.3 ns before each reference edge to
 50 ps before the SHARE drive moves is that compare's net charge, and the zero-net-charge
-offset is interpolated between the two compares on either side of zero charge. A run whose
-steps all have one sign is repeated with the frames moved by the offsets it found.
+offset is interpolated between the two compares on either side of zero charge. The run ends
+after the third compare when the compares so far hold the zero. A run whose steps all have
+one sign is repeated with the frames moved by the offsets it found.
 
 .. list-table:: Offset bench figures
    :header-rows: 1
@@ -1691,27 +1692,27 @@ together with it (phase error plus 3 sigma).
      - ``phase_ps``
      - ``cpu_s``
    * - tt
-     - 2, 746.5 MHz
+     - 2, 746.3 MHz
      - -10.6
-     - -1.5
+     - -1.6
      - -9.0
-     - 56
+     - 26
    * - ss
-     - 0, 834.3 MHz
+     - 0, 834.0 MHz
      - +2.1
      - -0.6
-     - +2.7
-     - 59
+     - +2.6
+     - 20
    * - ff
      - 4, 769.0 MHz
-     - -15.6
+     - -15.5
      - -1.5
      - -14.0
-     - 75
+     - 26
 
 These are ``signoff sim`` runs with ``--samples 0`` on the circuits with the natural-edge
 replica and the x0 compare, one run a corner, after the changes under Offset bench time
-step. ``phase_ps`` at tt is within 0.4 ps of the
+step and Offset bench in one session. ``phase_ps`` at tt is within 0.4 ps of the
 closed loop's phase error on the same detector (8.25 ps, loop bench, tt). The zero-net-charge
 offset is mostly the pump's overlap charge (15 to 19 ps in the pump bench), and
 ``offset_nominal`` misses at tt and ff.
@@ -1719,7 +1720,9 @@ offset is mostly the pump's overlap charge (15 to 19 ps in the pump bench), and
 In the clean-clone CI run on commit 295b6d8 the samples give a sigma of 11.1 ps at tt (18
 samples), 13.9 ps at ss (19) and 9.6 ps at ff (20), so ``offset_mismatch`` is not met. Three
 samples gave no figure there (seed 11 and seed 1 at tt, seed 6 at ss). Their cause and the
-figures they give now are under Offset bench operating point.
+figures they give now are under Offset bench operating point. On this state every sample
+gives a figure, and the sigma is 11.4 ps at tt, 13.5 ps at ss and 9.1 ps at ff (see Offset
+bench in one session).
 
 Before the x0 compare the bench compared refp_n's fall with fb's, and the nominal phase
 was -42.4, -61.9 and -35.5 ps at tt, ss and ff, most of it the mux's path skew. Its samples
@@ -1992,8 +1995,8 @@ schematics.
    * - offset
      - nominal and 2 samples
      - 799 s: nominal 355 s in 4 runs, samples 216 and 217 s in 2 runs each
-     - ``cpu_s`` 56 s nominal, 66 s for seed 2 and 61 s for seed 1, against 95 s nominal
-       before (see Offset bench time step)
+     - ``cpu_s`` 26 s nominal against 41 s for the state before, run beside it, and 20 to
+       70 s over the 20 samples, 29 s on average (see Offset bench in one session)
      - 40 s a sample
    * - logic
      - no corners
@@ -2404,3 +2407,206 @@ Detector stack changes in the loop
    edge mux's rows at ss were unchanged. A smaller detector offset raising the phase error
    means another term of the budget moved with it, which is not traced, so the detector is
    kept as it was until the loop's terms are measured with the change.
+
+Offset bench in one session
+   An offset run was two ngspice runs, a period run that stopped before the first arm and a
+   compare run from time zero on the measured period, so each run expanded the netlist,
+   solved its operating point and simulated the closure and restart frame twice. A run is
+   now one ngspice session in pipe mode. The transient pauses 0.025 ring periods ahead of the
+   guessed first arm, the bench measures the period in the restart frame as before, and the
+   reference and arm sources are altered to frames laid on that period before the transient
+   resumes. Only the probed nodes are saved. The run pauses again 2.5 ns after the third
+   compare and ends there when the three compares hold the zero. Otherwise it goes on to the
+   fourth. The zero is interpolated between the two compares either side of it, and the fourth
+   compare's offset lies beyond the third's (by 14 to 35 ps in the nominal runs before), so
+   once the zero lies between earlier compares the fourth cannot move it. A ring that is
+   more than about 4 ps faster than the band's guessed period has its first arm before the
+   pause, and its compares then start again from time zero in the same session. A sample
+   whose compares miss the zero is run again on a new centre, as before.
+
+   .. list-table:: Offset bench before and after one session, nominal devices, schematic
+      :header-rows: 1
+
+      * - Corner
+        - ``offset_ps`` before
+        - ``offset_ps`` after
+        - ``replica_ps`` before
+        - ``replica_ps`` after
+        - ``cpu_s`` before
+        - ``cpu_s`` after
+      * - tt
+        - -10.5501
+        - -10.5515
+        - -1.539
+        - -1.561
+        - 40.8
+        - 25.8
+      * - ss
+        - +2.0655
+        - +2.0597
+        - -0.600
+        - -0.588
+        - 38.2
+        - 19.8
+      * - ff
+        - -15.553
+        - -15.487
+        - -1.508
+        - -1.506
+        - 54.4
+        - 26.1
+
+   Each column is one ``signoff sim -j 1`` run with ``--samples 0`` (offset bench, schematic).
+   The before runs are of the state before this change. At tt the two states ran side by side
+   with a load of about 9 on 8 cores. At ss and ff each before run had beside it a run of the
+   session pausing 0.3 periods ahead of the arm, which took 19.3 and 36.2 s, and the after runs
+   of ss and ff ran side by side. The command's own user and system time is about 1 s
+   more than ``cpu_s``, the bench's own Python.
+
+   The session moves the figure by 0.001, 0.006 and 0.066 ps at tt, ss and ff. The pause and
+   the guessed first arm, which ngspice keeps as a breakpoint after the arm source is altered,
+   add two time points before the first compare. That moves the first compare by up to 0.29 ps
+   (ff, -53.28 against -52.99 ps) and the second by 0.07 ps. Where the frames fall moves the
+   figure further. With the pause 0.3 periods ahead the ring's last rise in the restart frame at
+   ff, 48 ps ahead of the guessed arm, fell out of the period, which read 1301.2 ps against
+   1301.1 ps, and the offset read -15.07 ps (offset bench, ff, schematic, signoff sim). A tt
+   run with the band table's period raised by 20 ps took its compares from time zero, laid
+   the frames on 1341.2 ps against 1341.3 ps and read -11.08 ps (offset bench, tt, schematic,
+   signoff sim). The figure therefore moves about 0.5 ps for 0.1 ps of frame period (0.8 ps at
+   the compares), which is its noise against the frames' placement, and the pause stays
+   0.025 periods ahead so that every nominal run measures the period over the same rises as before.
+   ``replica_ps`` moves by up to 0.02 ps and ``ring_mhz`` by up to 0.35 MHz, because a run
+   that ends at the third compare takes both over three frames instead of four.
+
+   Every nominal run and every sample ended at its third compare. A nominal run now takes 20
+   to 26 s, a sample that takes its compares from time zero about 8 s more, and a sample that
+   is run again on a new centre 54 to 70 s. The 60 samples took 30.2 s each on average (19.6
+   to 70.3 s of ``cpu_s``), against the budget of 40 s a run, and the 21 runs of a corner took
+   394 to 532 s of wall time on 2 cores.
+
+   The 20 samples of each corner were run on this state with ``signoff sim -j 2
+   signoff/capstrobe.toml offset --corner tt`` (and ss and ff), outside CI, on schematics.
+   Every sample gave a figure. Six samples (tt seeds 5 and 13, ss seeds 2, 5, 13 and 20) had
+   every compare of their first run on one side of zero charge and were run again on a new
+   centre. Five (tt seed 14, ss seeds 2, 14 and 17, ff seed 14) had a ring faster than the
+   band's guess and took their compares from time zero.
+
+   .. list-table:: Offset bench samples, ``offset_ps``, schematic
+      :header-rows: 1
+
+      * - Seed
+        - tt
+        - ss
+        - ff
+      * - 1
+        - -0.36
+        - +16.34
+        - -11.56
+      * - 2
+        - -25.91
+        - -19.15 (2 runs, from zero)
+        - -30.22
+      * - 3
+        - -22.78
+        - -15.15
+        - -26.34
+      * - 4
+        - -8.42
+        - +4.51
+        - -18.24
+      * - 5
+        - -34.00 (2 runs)
+        - -22.96 (2 runs)
+        - -31.44
+      * - 6
+        - -16.43
+        - +0.65
+        - -24.92
+      * - 7
+        - -3.28
+        - +10.36
+        - -5.69
+      * - 8
+        - -11.88
+        - -4.87
+        - -12.89
+      * - 9
+        - -22.05
+        - -9.72
+        - -26.49
+      * - 10
+        - -14.30
+        - -3.47
+        - -20.35
+      * - 11
+        - -9.61
+        - +0.26
+        - -19.75
+      * - 12
+        - -7.42
+        - +5.95
+        - -18.33
+      * - 13
+        - -38.68 (2 runs)
+        - -31.82 (2 runs)
+        - -41.15
+      * - 14
+        - -19.20 (from zero)
+        - -6.84 (from zero)
+        - -19.15 (from zero)
+      * - 15
+        - -15.81
+        - -4.54
+        - -17.01
+      * - 16
+        - -1.36
+        - +10.72
+        - -7.50
+      * - 17
+        - -21.78
+        - -9.92 (from zero)
+        - -32.62
+      * - 18
+        - -9.93
+        - -4.85
+        - -16.18
+      * - 19
+        - -3.45
+        - +16.11
+        - -13.12
+      * - 20
+        - -36.02
+        - -25.70 (2 runs)
+        - -29.35
+      * - sigma
+        - 11.40
+        - 13.53
+        - 9.10
+      * - mean
+        - -16.13
+        - -4.71
+        - -21.12
+      * - ``replica_ps`` sigma
+        - 2.57
+        - 2.71
+        - 2.15
+      * - ``replica_ps`` mean
+        - -2.21
+        - -1.31
+        - -2.03
+      * - ``cpu_s`` mean
+        - 28.78
+        - 33.63
+        - 28.24
+
+   ``offset_mismatch`` reads the worst corner's sigma, 13.53 ps at ss, against 3.7 ps. The
+   means lie 5.6, 6.8 and 5.6 ps below the nominal figures at tt, ss and ff. ``replica_ps``,
+   nat's rise less x0's in the free cycles, has a sigma of 2.57, 2.71 and 2.15 ps, so the
+   replica's own mismatch is a small part of the spread.
+
+   Both goals take the worst corner of each row. With the loop's phase error at 9.22 ps (ss,
+   the worst of the 50-cycle figures under Loop run length) and its spur at -43.1 dBc (ss),
+   ``phase_error_mismatch_ps`` reads 9.22 + 3 x 13.53 = 49.8 ps against 25 ps, and
+   ``spur_mismatch_ratio`` reads 0.0070 + 800 MHz x 3 x 13.53 ps = 0.0395 against 0.0178.
+   The phase error goal would need a sigma below 5.3 ps and the spur goal one below 4.5 ps.
+   These are computed from the figures above and were not read from a ``signoff run``.

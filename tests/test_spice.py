@@ -32,3 +32,24 @@ def test_failed_run_raises(tmp_path):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(tmp_path / "absent.txt", ["v"])
+
+
+def test_session_alters_a_source_at_a_pause(tmp_path):
+    print("session: pause, alter and resume a transient")
+    deck = "session deck\nvin in 0 pwl(0 0 1n 0 1.01n 1)\nr1 in out 1k\nc1 out 0 1p\n.end\n"
+    with spice.Session(deck, "session", tmp_path, minutes=2) as ngspice:
+        ngspice.send(["save v(out)", "stop when time > 2n", "tran 10p 10n 0 10p", "delete all",
+                      "alter @vin[pwl] = [ 0 0 1n 0 1.01n 1 4n 1 4.01n 0 ]", "stop when time > 8n", "resume",
+                      "delete all", "wrdata out.txt v(out)"])
+    wave = spice.read_wrdata(tmp_path / "out.txt", ["out"])
+    assert wave["time"][-1] == pytest.approx(8e-9, abs=20e-12)
+    assert wave["out"][wave["time"] <= 4e-9][-1] > 0.9
+    assert wave["out"][-1] < 0.1
+
+
+def test_session_refuses_a_failed_command(tmp_path):
+    print("session: an error line voids the session")
+    deck = "session deck\nv1 a 0 1\nr1 a 0 {undefined_parameter}\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        with spice.Session(deck, "broken", tmp_path, minutes=2) as ngspice:
+            ngspice.send(["op"])
