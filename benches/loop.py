@@ -28,6 +28,8 @@ DETECTOR_HOLD = 0.4e-9
 
 # Cycles and step cycle of the run that a loop starting blind needs
 LONG_RUN = (100, 40)
+# The model runs on past the transistor run, so that a slower model still settles within its run
+MODEL_EXTRA_CYCLES = 30
 
 
 def children_cpu():
@@ -90,31 +92,38 @@ def model_errors(params, start):
     at = first + (start.step_cycle - 0.5) / F_REF
     mdll = Mdll(params, Reference(first=first, steps=((at, start.step),)))
     model.restart(mdll, start.n, start.band, start.trim, start.ctrl, lead=start.first_edge)
-    mdll.run_until(first + (start.cycles + 0.5) / F_REF)
+    mdll.run_until(first + (start.cycles + MODEL_EXTRA_CYCLES + 0.5) / F_REF)
     return [(when, error) for when, error in mdll.compare_errors]
 
 
-def settling(errors, step_index):
-    """K, a and settling time constant fitted to the compare errors after the step."""
-    result = fit.fit_recurrence(errors[step_index:])
-    return result, result.time_constant(F_REF)
+def recurrence(errors, name):
+    """K, a and the dominant root's time constant, printed beside the settling times when they fit."""
+    try:
+        result = fit.fit_recurrence(errors)
+        tau = result.time_constant(F_REF)
+    except FitError as error:
+        log(f"{name}: no recurrence fit ({error})")
+        return {}
+    log(f"{name} K {result.gain:.3f}, a {result.share:.3f}, tau {tau * 1e9:.1f} ns, "
+        f"{100 * result.explained:.0f}% explained")
+    return {f"k_{name}": result.gain, f"a_{name}": result.share, f"tau_{name}_ns": tau * 1e9}
 
 
 def settle_figures(params, start, errors, step_index):
-    """Fitted K, a and time constants of transistors and model after the step, and their difference."""
-    transistor, tau_transistor = settling(errors, step_index)
-    found = {"k_transistor": transistor.gain, "a_transistor": transistor.share,
-             "tau_transistor_ns": tau_transistor * 1e9}
-    log(f"transistors K {transistor.gain:.3f}, a {transistor.share:.3f}, tau {tau_transistor * 1e9:.1f} ns")
+    """Settling times of transistors and model after the step, read the same way, and their difference."""
+    transistor = fit.settling_time(errors[step_index:], F_REF)
+    log(f"transistors settle within {100 * fit.SETTLE_BAND:g}% of the step in {transistor * 1e9:.1f} ns")
+    found = {"settle_transistor_ns": transistor * 1e9} | recurrence(errors[step_index:], "transistor")
     if params is None:
         return found
     step_time = start.first_rise + (start.step_cycle - 0.5) / F_REF
     modelled = np.array([error for when, error in model_errors(params, start) if when > step_time])
     log("model compare errors after the step (ps): " + " ".join(f"{value * 1e12:.1f}" for value in modelled))
-    fitted, tau_model = settling(modelled, 0)
-    log(f"model K {fitted.gain:.3f}, a {fitted.share:.3f}, tau {tau_model * 1e9:.1f} ns")
-    return found | {"k_model": fitted.gain, "a_model": fitted.share, "tau_model_ns": tau_model * 1e9,
-                    "settle_error_pct": 100 * abs(tau_transistor - tau_model) / tau_model}
+    settled = fit.settling_time(modelled, F_REF)
+    log(f"model settles within {100 * fit.SETTLE_BAND:g}% of the step in {settled * 1e9:.1f} ns")
+    return found | recurrence(modelled, "model") | {
+        "settle_model_ns": settled * 1e9,
+        "settle_error_pct": 100 * abs(transistor - settled) / settled}
 
 
 def figures(env, data, start):

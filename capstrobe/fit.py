@@ -14,6 +14,8 @@ LEAST_ERRORS = 6
 LEAST_EXPLAINED = 0.9
 # Errors under this share of the largest carry only noise and are left out
 VISIBLE = 0.03
+# Settling time is read to within this share of the step
+SETTLE_BAND = 0.02
 
 
 class FitError(MeasurementError):
@@ -86,6 +88,41 @@ def fit_recurrence(errors, settled=None):
         raise FitError(f"fitted a = {share:.3f} is outside 0 to 1")
     return LoopFit(gain=float(gain), share=float(share), explained=explained, settled=settled,
                    count=int(errors.size))
+
+
+def settling_time(errors, f_ref, settled=None, band=SETTLE_BAND):
+    """Time from the largest deviation after a step until the error stays within band of it.
+
+    errors are the compare errors from the step on, one a reference period. Deviations are
+    taken from settled, by default the mean of the last quarter of the sequence. The crossing
+    is interpolated on the logarithm of the deviation, so an exponential decay gives its time
+    constant times ln(1 / band) exactly.
+    """
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise FitError(f"compare errors are not numeric: {error}") from None
+    if errors.ndim != 1 or errors.size < LEAST_ERRORS:
+        raise FitError(f"{errors.size} compare errors, at least {LEAST_ERRORS} needed")
+    if not np.all(np.isfinite(errors)):
+        raise FitError("a compare error is missing or infinite")
+    tail = max(errors.size // 4, 2)
+    if settled is None:
+        settled = float(np.mean(errors[-tail:]))
+    deviation = np.abs(errors - settled)
+    start = int(np.argmax(deviation))
+    level = deviation[start] * band
+    if level <= 0:
+        raise FitError("compare errors do not move, so no settling time can be read")
+
+    # Last compare still outside the band, which the sequence must leave before its tail
+    last = start + int(np.flatnonzero(deviation[start:] >= level)[-1])
+    if last >= errors.size - tail:
+        raise FitError(f"the error is still outside {100 * band:g}% of its step {errors.size - 1 - last} "
+                       f"compares before the end")
+    high, low = deviation[last], max(deviation[last + 1], 1e-6 * level)
+    fraction = math.log(high / level) / math.log(high / low)
+    return (last - start + fraction) / f_ref
 
 
 def time_constant(gain, share, f_ref):

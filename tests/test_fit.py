@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from capstrobe.fit import FitError, bandwidth, closed_loop, fit_recurrence, time_constant
+from capstrobe.fit import FitError, bandwidth, closed_loop, fit_recurrence, settling_time, time_constant
 
 F_REF = 100e6
 
@@ -297,3 +297,46 @@ def test_nearest_bands_in_log_terms():
     assert nearest_bands(table, (4, 8), 100e6, controls) == [1, 5]
     with pytest.raises(Exception):
         nearest_bands({}, (8,), 100e6, controls)
+
+
+
+def step_response(gain, share, step, count=30, noise=0.0, offset=0.0, seed=2):
+    """Compare errors from a reference step on, which the loop then follows."""
+    errors = [step, step * (1 - (1 - share) * gain)]
+    while len(errors) < count:
+        errors.append((1 - (1 - share) * gain) * errors[-1] - share * gain * errors[-2])
+    return np.array(errors) + offset + np.random.default_rng(seed).normal(0, noise, count)
+
+
+def test_settling_time_of_an_exponential():
+    """Its time constant times ln 50 for the 2% band."""
+    errors = 200e-12 * 0.8 ** np.arange(40)
+    expected = -math.log(50) / (F_REF * math.log(0.8))
+    assert settling_time(errors, F_REF, settled=0.0) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain, share", [(0.30, 0.15), (0.214, 0.15), (0.6, 0.3)])
+def test_settling_time_follows_the_recurrence(gain, share):
+    """Within two reference periods of ln 50 dominant time constants, for a step of either sign."""
+    expected = math.log(50) * time_constant(gain, share, F_REF)
+    for step in (200e-12, -200e-12):
+        found = settling_time(step_response(gain, share, step, count=40, noise=0.5e-12, offset=6e-12), F_REF)
+        print(f"K {gain}, a {share}, step {step * 1e12:.0f} ps: {found * 1e9:.1f} ns against {expected * 1e9:.1f} ns")
+        assert abs(found - expected) < 2 / F_REF
+
+
+def test_settling_time_tells_a_slower_loop():
+    fast = settling_time(step_response(0.4, 0.15, 200e-12, noise=0.5e-12), F_REF)
+    slow = settling_time(step_response(0.2, 0.15, 200e-12, noise=0.5e-12), F_REF)
+    assert slow > 1.5 * fast
+
+
+def test_settling_time_needs_a_settled_tail():
+    with pytest.raises(FitError):
+        settling_time(200e-12 * (-0.9) ** np.arange(20), F_REF)
+    with pytest.raises(FitError):
+        settling_time(np.zeros(20), F_REF)
+    with pytest.raises(FitError):
+        settling_time([1e-12, float("nan")] + [0.0] * 10, F_REF)
+    with pytest.raises(FitError):
+        settling_time(step_response(0.3, 0.15, 200e-12)[:5], F_REF)
