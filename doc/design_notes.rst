@@ -2404,3 +2404,52 @@ Detector stack changes in the loop
    edge mux's rows at ss were unchanged. A smaller detector offset raising the phase error
    means another term of the budget moved with it, which is not traced, so the detector is
    kept as it was until the loop's terms are measured with the change.
+
+Model agreement from settling times
+   The model_agreement row compares the settling time after the loop bench's 200 ps
+   reference step. It was read from the dominant root of the recurrence fitted to each
+   compare sequence, which gives a figure only where the recurrence explains 90% of the
+   error changes. At ss neither sequence gave one: the transistor loop's fit explained 81%,
+   and the model's step showed above 3% of its size in only two compares. Both sequences are
+   now read the same way, as the time from the largest deviation until the error stays within
+   2% of the step about its settled value (the mean of the last quarter), interpolated on the
+   logarithm of the deviation, which gives ln 50 time constants for an exponential. The model
+   runs 30 reference cycles past the transistor run, so a slower model still settles inside
+   its own run. The recurrence's K, a and time constant are still printed where they fit.
+
+   .. list-table:: Settling within 2% after the step (loop bench, schematic, 50 cycles, signoff sim outside CI)
+      :header-rows: 1
+
+      * - Corner
+        - Transistors
+        - Model
+        - ``settle_error_pct``
+        - Recurrence fits, transistors and model
+      * - tt
+        - 58.1 ns
+        - 113.8 ns
+        - 48.9
+        - K 0.338 and 0.182, tau 23.0 and 48.2 ns (49.8% from the time constants)
+      * - ss
+        - 83.4 ns
+        - 14.9 ns
+        - 459
+        - none (81% explained, and a step in two compares)
+      * - ff
+        - 69.5 ns
+        - 72.6 ns
+        - 4.3
+        - K 0.342 and 0.302, tau 21.6 and 26.4 ns
+
+   At tt the transistor loop settles twice as fast as the model, as the fitted K said. At ss
+   it settles 5.6 times slower. Read window by window there, the step's compare (-200.3 ps)
+   moves ctrl by -2.78 mV, 13.9 mV/ns, and the next compares read +9.4, +18.5 and +19.3 ps
+   before they fall by about a third a cycle to the settled -2.4 ps, while ctrl climbs 0.56,
+   0.41, 0.42 and 0.39 mV for errors of 18.5, 19.3, 17.9 and 14.5 ps, 21 to 30 mV/ns. The
+   model's ctrl step at trim 31 is 10.9 mV/ns (``slope_16_mv_per_ns`` 5.607 at code 16), and
+   its compares after the step come within 10.5 and 2.1 ps of its settled value in the first
+   two cycles. In the settled tail the transistor loop's ctrl still falls about 0.03 mV a
+   cycle while its compare error stays at -2.4 to -2.6 ps. The transistor loop therefore has
+   a slower mode after a large compare than the model holds, with a ctrl step per ps that is
+   larger for small errors than for the step, as at tt. Its cause is not traced.
+
