@@ -26,8 +26,9 @@ CASES = (
 # Lock case at the 800 MHz point, the injected x0 rise placed on nat's as the loop holds it
 LOCK_TOLERANCE = 2e-12
 LOCK_TRIES = 5
-# reference source to injected x0 rise, less fb fall to nat rise
-ADVANCE_GUESS = 0.08e-9
+# First guesses by corner, read from the lock case's tries: the reference source to the
+# injected x0 rise less fb's fall to nat's rise, and the locked frame less eight free periods
+LOCK_GUESSES = {"tt": (77e-12, 13e-12), "ss": (132e-12, 12e-12), "ff": (55e-12, 21e-12)}
 
 # Reference cycles judged with injection, then with the reference stopped
 INJECTED_CYCLES = 4
@@ -35,7 +36,7 @@ STOPPED_CYCLES = 2
 STEPS_PER_CYCLE = 60
 
 # Frequency search: band guesses, control points, and the error left after refinement
-SEARCH_CONTROLS = (0.65, 1.15)
+SEARCH_CONTROLS = (0.65, 0.9, 1.15)
 SEARCH_CYCLES = 8
 SETTLE_CYCLES = 3
 TOLERANCE = 0.002
@@ -215,27 +216,21 @@ def free_periods(env, points, periods, margin, name):
 
 
 def tune(env, targets):
-    """Band, control and period slope in s/V that set each target free-running period."""
+    """Band and free-run curve (controls, periods) for each target period, and the top band's period."""
 
     # band ends at mid control give a model with the period linear in the band code
-    ends = free_periods(env, [(0, 0.9), (15, 0.9)], [guess_period(0), guess_period(15)], 2.5, "edgemux_ends")
+    ends = free_periods(env, [(0, 0.9), (15, 0.9), (TOP_BAND, TOP_CONTROL)],
+                        [guess_period(0), guess_period(15), guess_period(TOP_BAND)], 2.5, "edgemux_ends")
     slope = (ends[1] - ends[0]) / 15
     bands = [int(np.clip(round((target - ends[0]) / slope), 0, 15)) for target in targets]
 
-    # each chosen band across the control window
-    points = [(band, control) for band in bands for control in SEARCH_CONTROLS]
+    # each chosen band once across the control window
+    chosen = sorted(set(bands))
+    points = [(band, control) for band in chosen for control in SEARCH_CONTROLS]
     guesses = [ends[0] + slope * band for band, _ in points]
-    periods = free_periods(env, points, guesses, 1.4, "edgemux_bands").reshape(len(targets), len(SEARCH_CONTROLS))
-    controls = []
-    for target, curve in zip(targets, periods):
-        if not curve.min() <= target <= curve.max():
-            raise MeasurementError(f"{target * 1e9:.3f} ns is outside {curve.min() * 1e9:.3f} to "
-                                   f"{curve.max() * 1e9:.3f} ns in its band")
-        order = np.argsort(curve)
-        controls.append(float(np.interp(target, curve[order], np.array(SEARCH_CONTROLS)[order])))
-
-    slopes = [np.polyfit(SEARCH_CONTROLS, curve, 1)[0] for curve in periods]
-    return bands, controls, slopes
+    periods = free_periods(env, points, guesses, 1.4, "edgemux_bands").reshape(len(chosen), len(SEARCH_CONTROLS))
+    curves = {band: (SEARCH_CONTROLS, curve) for band, curve in zip(chosen, periods)}
+    return bands, [curves[band] for band in bands], float(ends[2])
 
 
 def reference_source(vdd, cycles, first_edge, period=REFERENCE_PERIOD):
@@ -276,7 +271,10 @@ def start_run(env, name, n, band, control, free_period):
     The run has the counter and every load in place but no reference.
     """
     vdd = env["vdd"]
-    stop = COUNTER_RELEASE + (10 + (8 if n % 8 == 0 else n)) * free_period
+
+    # The first window opens 5.9 periods after the counter's release at N = 4 and 7.8 at N = 8
+    # (tt), and fb falls in it within a period, so the run ends n + 4 periods after the release.
+    stop = COUNTER_RELEASE + ((8 if n % 8 == 0 else n) + 4) * free_period
     workdir = env["dir"] / name
     spice.run(case_deck(env, n, band, control, free_period, "dc 0", stop), f"edgemux_{name}_start", workdir)
     wave = spice.read_wrdata(workdir / "case.txt", PROBES)
@@ -302,23 +300,30 @@ def start_run(env, name, n, band, control, free_period):
     return period, closing[0] + float(np.median(delays)), closing[0]
 
 
-def settle_control(env, name, n, band, control, slope, target):
-    """Control refined by secant steps on the start run until the free period is on target.
+def settle_control(env, name, n, band, curve, target, scale):
+    """Control refined on the start run until its free period is on target.
 
-    The first step uses the band's slope, later ones the last two start runs.
+    The first run takes the free-run curve with its periods times scale, the start run's
+    period against the free run's at the same control. The second takes the curve rescaled by
+    the first run, and later runs take secant steps on the last two.
     """
+    controls, periods = curve
+    control, slope = edgemux.control_for_period(controls, periods, target, scale)
     history = []
     for _ in range(REFINE_STEPS):
         period, own_edge, fb_edge = start_run(env, name, n, band, control, target)
         print(f"{name}: ctrl {control:.4f} V gives {period * 1e9:.4f} ns", flush=True)
         if abs(period / target - 1) <= TOLERANCE:
-            return control, period, own_edge, fb_edge
+            return control, period, own_edge, fb_edge, scale
         history.append((control, period))
-        if len(history) > 1:
+        if len(history) == 1:
+            scale = period / edgemux.period_at(controls, periods, control)
+            control, slope = edgemux.control_for_period(controls, periods, target, scale)
+        else:
             (first_control, first_period), (last_control, last_period) = history[-2:]
             if last_period != first_period:
                 slope = (last_period - first_period) / (last_control - first_control)
-        control += (target - period) / slope
+            control += (target - period) / slope
         if not 0 < control < env["vdd"]:
             break
     raise MeasurementError(f"free period {period * 1e9:.4f} ns, {target * 1e9:.4f} ns wanted")
@@ -411,12 +416,15 @@ def lock_case(env, name, band, control, period, fb_edge):
     less x0 is within LOCK_TOLERANCE in every window.
     """
     vdd = env["vdd"]
-    reference_period = 8 * period
-    advance = ADVANCE_GUESS
+    advance, frame = LOCK_GUESSES.get(env["corner"], LOCK_GUESSES["tt"])
+    reference_period = 8 * period + frame
     for attempt in range(LOCK_TRIES):
         first_edge = fb_edge - advance - REFERENCE_EDGE / 2
         stopped = first_edge + INJECTED_CYCLES * reference_period
-        stop = stopped + STOPPED_CYCLES * REFERENCE_PERIOD
+
+        # end one ring period after the last frame; the run-on after the reference stops is
+        # judged in the capture cases at the same band and control
+        stop = stopped + period
         reference = reference_source(vdd, INJECTED_CYCLES, first_edge, reference_period)
         edges = run_case(env, name, case_deck(env, 8, band, control, period, reference, stop))
 
@@ -435,6 +443,7 @@ def lock_case(env, name, band, control, period, fb_edge):
         if abs(first) <= LOCK_TOLERANCE and abs(later) <= LOCK_TOLERANCE:
             result = judge_case(env["dir"] / name / "case.txt", vdd, 8, period, first_edge, stopped, stop,
                                 reference_period)
+            del result["runs_on"], result["stretch_ns"]
             result["lock_error_min_ps"] = float(offsets.min()) * 1e12
             result["lock_error_max_ps"] = float(offsets.max()) * 1e12
             return result
@@ -533,7 +542,7 @@ def main():
     # find band and control for each case's free-running period
     targets = [REFERENCE_PERIOD / n for _, n, _ in cases]
     try:
-        bands, controls, slopes = tune(env, targets)
+        bands, curves, top_period = tune(env, targets)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"edgemux bench failed: {error}", file=sys.stderr)
         return 1
@@ -541,11 +550,14 @@ def main():
     # run and judge every case, its first reference edge placed against the ring's own edge
     results = []
     settled = {}
-    for (name, n, offset), band, control, slope, target in zip(cases, bands, controls, slopes, targets):
+    # the start run's load scale found in one band is the first guess in the next
+    scale = 1.0
+    for (name, n, offset), band, curve, target in zip(cases, bands, curves, targets):
         try:
             if n not in settled:
-                settled[n] = (band, *settle_control(env, name, n, band, control, slope, target), slope)
-            band, control, period, own_edge, _, slope = settled[n]
+                *found, scale = settle_control(env, name, n, band, curve, target, scale)
+                settled[n] = (band, *found)
+            band, control, period, own_edge, _ = settled[n]
             if args.start_only:
                 continue
             reference_period = REFERENCE_PERIOD - offset
@@ -568,7 +580,7 @@ def main():
     # lock timing at the 800 MHz point
     locked = []
     if not args.start_only:
-        band, control, period, _, fb_edge, _ = settled[8]
+        band, control, period, _, fb_edge = settled[8]
         name = "800_lock"
         try:
             result = lock_case(env, name, band, control, period, fb_edge)
@@ -579,9 +591,8 @@ def main():
         locked.append(result)
 
     # start cases at the 800 MHz point
-    band, control, period, _, _, _ = settled[8]
+    band, control, period, _, _ = settled[8]
     try:
-        top_period = free_periods(env, [(TOP_BAND, TOP_CONTROL)], [guess_period(TOP_BAND)], 2.5, "edgemux_top")[0]
         starts = closure_cases(env, band, control, period, top_period)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"edgemux bench failed in the start cases: {error}", file=sys.stderr)

@@ -54,6 +54,10 @@ LOOP_LEAD = 4e-9
 FB_GUESS = 0.45e-9
 REF_GUESS = 0.3e-9
 PROBE_CYCLES = 6
+# Largest time step of every run. The truncation error at reltol 1e-4 sets the step on most
+# edges, so this one mainly spans the quiet time between them; against 5 ps it moves UP less
+# DN by up to 0.3 ps.
+LARGEST_STEP = 10e-12
 
 
 def need(found, name):
@@ -285,8 +289,7 @@ def deck(env, waves, slots, stop):
         *loads(),
     ]
 
-    # run with 5 ps steps at most, 250 a ring cycle
-    steps = [f"tran 1p {stop:.5e} 0 5p"]
+    steps = [f"tran 1p {stop:.5e} 0 {LARGEST_STEP:.3g}"]
 
     # measure edges, peaks and quiet time of every compare slot
     for index, slot in enumerate(slots):
@@ -532,7 +535,7 @@ def loop_case(env, target, band, control):
     # not the window's opening.
     waves, slots, stop = loop_stimulus(vdd, period, FB_GUESS, REF_GUESS, [0], calibration=False)
     compare = slots[0]["compare"]
-    steps = [f"tran 1p {stop:.5e} 0 5p",
+    steps = [f"tran 1p {stop:.5e} 0 {LARGEST_STEP:.3g}",
              f"meas tran nat_delay when v(nat)={half} rise=1 from={compare - 0.4 * period:.5e}",
              f"meas tran x0_delay when v(x0)={half} rise=1 from={compare - 0.4 * period:.5e}",
              *[f"meas tran {node}_{level} when v({node})={fraction * vdd} rise=1 from={compare - 0.4 * period:.5e}"
@@ -546,7 +549,7 @@ def loop_case(env, target, band, control):
 
     # compare at small offsets, then one request on each output
     waves, slots, stop = loop_stimulus(vdd, period, fb_delay, ref_delay, LOOP_OFFSETS_PS)
-    steps = [f"tran 1p {stop:.5e} 0 5p"]
+    steps = [f"tran 1p {stop:.5e} 0 {LARGEST_STEP:.3g}"]
     for index, slot in enumerate(slots):
         if slot["kind"] != "compare":
             continue

@@ -325,3 +325,46 @@ def power_up(time, sel, x0_rises, vdd, sel_at_start, free_from, stop, period, sa
     ok = (started == sel_at_start and count_between(sel_rises, free_from, stop, "sel rises") == 0
           and bool(np.all(low == 0)) and expected >= 3 and running >= expected)
     return ok, started, running
+
+
+def frequency_fit(controls, periods):
+    """Polynomial of frequency against control through every point of a free-run curve."""
+    controls = np.asarray(controls, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if controls.size < 2 or controls.shape != periods.shape:
+        raise MeasurementError("a period curve needs two or more matched points")
+    if not (np.all(np.isfinite(periods)) and np.all(periods > 0)):
+        raise MeasurementError("periods must be positive")
+    if np.unique(controls).size != controls.size:
+        raise MeasurementError("controls of a period curve repeat")
+    return np.polyfit(controls, 1 / periods, controls.size - 1)
+
+
+def period_at(controls, periods, control):
+    """Period that a free-run curve gives at a control inside its span."""
+    if not min(controls) <= control <= max(controls):
+        raise MeasurementError(f"{control:.4f} V lies outside the curve's controls")
+    return 1 / float(np.polyval(frequency_fit(controls, periods), control))
+
+
+def control_for_period(controls, periods, target, scale=1.0):
+    """Control at which a free-run curve, its periods multiplied by scale, gives target.
+
+    Also returns the scaled curve's slope there in s/V. Frequency is nearer linear in the
+    control than period, so the curve is a polynomial in frequency through every point, and
+    it must be monotonic across them.
+    """
+    fit = frequency_fit(controls, periods)
+    grid = np.linspace(min(controls), max(controls), 2001)
+    frequency = np.polyval(fit, grid) / scale
+    steps = np.diff(frequency)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasurementError("the period curve is not monotonic in the control")
+    wanted = 1 / target
+    if not frequency.min() <= wanted <= frequency.max():
+        raise MeasurementError(f"{target * 1e9:.3f} ns is outside {1e9 / frequency.max():.3f} to "
+                               f"{1e9 / frequency.min():.3f} ns in its band")
+    order = np.argsort(frequency)
+    control = float(np.interp(wanted, frequency[order], grid[order]))
+    slope = -float(np.polyval(np.polyder(fit), control)) / scale * target ** 2
+    return control, slope

@@ -2011,9 +2011,18 @@ schematics.
      - 1012 s
      - 1035 s, on a more loaded machine (ring runs 188 s against 292 s)
      - 8 min
+   * - edge mux
+     - nominal
+     - 349 s, of which 8 start runs 95 s and 2 lock tries 63 s
+     - 259 s, 4 start runs and 1 lock try (ss 285 s, ff 331 s), on a more loaded machine
+     - 5 min
+   * - PFD
+     - nominal
+     - 248 s, of which the clean-edge sweep 131 s
+     - 147 s, the sweep 72 s (ss 131 s, ff 174 s), on a more loaded machine
+     - 3 min
 
-The edge mux and PFD benches were not changed and were not timed here. The architecture's
-table gives about 7 and 4 minutes a corner for them. The model bench's row is its own
+The edge mux and PFD rows are explained under Edge mux and PFD bench time. The model bench's row is its own
 ``ngspice_cpu_s``, the CPU of its ngspice and cocotb runs, at the 27, -40 and 105 C sets
 of its drift case. Note that
 the machine was shared while these ran: the same 13 ns offset deck took 16 s of CPU at one
@@ -2404,3 +2413,328 @@ Detector stack changes in the loop
    edge mux's rows at ss were unchanged. A smaller detector offset raising the phase error
    means another term of the budget moved with it, which is not traced, so the detector is
    kept as it was until the loop's terms are measured with the change.
+
+Edge mux and PFD bench time
+---------------------------
+
+Both benches were timed by ``signoff sim -j 1 ... --samples 0`` on the schematic, before
+and after the changes below. The machine was shared. Its load on 8 cores was 1 to 10 while
+the edge mux bench ran before and 5 to 11 in the runs after, so you should read the time
+points of the ngspice runs beside the CPU. The split by run is the span from each deck to
+its log. The rows' figures are those of the same runs.
+
+Edge mux start runs and lock case
+   Each band in use is now run once in the band-curve run, at 0.65, 0.9 and 1.15 V, where
+   every case had run its band at 0.65 and 1.15 V, so each band twice. The first start run
+   takes its control from a polynomial in frequency through the three points, because the
+   ring's gain varies too much over the window for a straight line between two. The second
+   scales that curve by the first run's period against the curve's at the same control,
+   which is mostly the counter's load, and later runs take secant steps as before. The
+   scale found at 400 MHz is the first guess at 800 MHz. At tt this takes two start runs in
+   each band, against four.
+
+   Each start run now ends n + 4 periods after the counter's release instead of n + 10,
+   because the first window opens 5.9 periods after the release at N = 4 and 7.8 at N = 8
+   (tt). ngspice takes the same time points up to the earlier stop, so the free period
+   and the first window's edge do not change. The top band's free run is now part of the
+   band-end run with its own length and step, and its period did not change
+   (refp_lead_top_ps 160.369 ps before and after at tt).
+
+   The lock case starts from guesses by corner for the reference's advance on fb's fall
+   and for the locked frame less eight free periods (77 and 13 ps at tt, 132 and 12 ps at
+   ss, 55 and 21 ps at ff), read from the tries of the runs below. It used 80 ps and 0 ps
+   at every corner. Other corners take the tt guesses, and a miss only costs another try.
+   Each try ends one ring period after its last frame, without the two reference periods
+   of run-on, because the lock case gives no stretch or run-on figure. Those are judged in
+   the capture cases at the same band and control.
+
+   A coarser step was tried and not kept. With 40 steps a cycle instead of 60, the 400 and
+   800 MHz late cases (decks of the run before, tt, ngspice alone) took a third less
+   time, but nat_error_ps at 400 MHz moved from -1.405 to -1.134 ps, the zero skew from
+   -2.131 to -1.595 ps and the stretch from 1.385 to 1.395 ns.
+
+   .. list-table:: Edge mux bench at tt, by run (schematic, signoff sim)
+      :header-rows: 1
+
+      * - Runs
+        - Before
+        - After
+      * - Band ends, top band and band curves (free ring, no counter)
+        - 35 s, 25,021 points
+        - 31 s, 22,156 points
+      * - Start runs
+        - 95 s, 8 runs
+        - 34 s, 4 runs, 2,916 points
+      * - Capture cases
+        - 104 s, 11,219 points
+        - 111 s, 11,208 points
+      * - Lock case
+        - 63 s, 2 tries, 7,156 points
+        - 25 s, 1 try, 2,679 points
+      * - Power-up, closure and timeout cases
+        - 51 s, 5,954 points
+        - 58 s, 5,947 points
+      * - Whole command, CPU
+        - 349 s
+        - 259 s
+
+   At ss the bench took 285 s with three start runs and one lock try, and at ff 331 s with
+   four start runs and one lock try. Earlier runs of this state with the tt guesses in the
+   lock case took 280 s at ss (three tries) and 304 s at ff (two tries). The same runs
+   took up to a fifth longer in the later set, with the same time points, so the CPU
+   figures carry that much of the machine's load. By time points the bench has changed
+   more plainly. The runs with the counter in place cost about 9.5 ms a point and the
+   free-ring runs about 1.4 ms in the run before, and at that rate the bench would take
+   about 247 s at tt, 241 s at ss and 248 s at ff (22,753, 22,062 and 22,790 points with
+   the counter, 22,156 to 22,158 without).
+
+   .. list-table:: Edge mux bench CPU by corner (schematic, signoff sim)
+      :header-rows: 1
+
+      * - Corner
+        - Start runs
+        - Lock tries
+        - CPU
+      * - tt, before
+        - 8
+        - 2
+        - 349 s
+      * - tt
+        - 4
+        - 1
+        - 259 s
+      * - ss
+        - 3
+        - 1
+        - 285 s
+      * - ff
+        - 4
+        - 1
+        - 331 s
+
+   The 5-minute budget is met at tt and ss and missed at ff by 31 s in these runs, and the
+   4 minutes aimed at are missed at every corner. At ff the second start run at 400 MHz
+   still misses by 0.27%, because the start run's period moves 1.37 times faster with the
+   control than the free-run curve says (1.28 times at tt), so a third run is needed.
+
+   The 800 MHz point at tt settled at 0.9064 V (1.2509 ns) against 0.9088 V (1.2479 ns)
+   before, both within the bench's 0.2% of 1.25 ns, and the 400 MHz point at 0.8904 V in
+   both (2.4983 against 2.4980 ns). That moved the figures as below. Before figures at ss
+   and ff are those of the replica runs under Edge mux (Natural-edge replica and the x0
+   compare, Replica loads).
+
+   .. list-table:: Edge mux bench figures, schematic, signoff sim
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss after
+        - ff after
+      * - injected_min, injected_max, runts
+        - 1, 1, 0
+        - 1, 1, 0
+        - 1, 1, 0
+        - 1, 1, 0
+      * - runs_on
+        - 1
+        - 1
+        - 0 (unmet, as before)
+        - 1
+      * - stretch_max_ns
+        - 1.3846
+        - 1.3841
+        - 1.717 (1.72 before, unmet)
+        - 1.117 (1.12 before)
+      * - mux_skew_ps
+        - -1.278
+        - -1.280
+        - -0.349 (-0.32 before)
+        - -1.007 (-0.98 before)
+      * - nat_400_ps
+        - -1.445
+        - -1.447
+        - -1.351 (-1.34 before)
+        - -1.094 (-1.15 before)
+      * - nat_800_ps
+        - -1.075
+        - -1.079
+        - +0.417 (+0.39 before)
+        - -0.980 (-0.98 before)
+      * - path_skew_ps
+        - -41.74
+        - -41.79
+        - +41.86 (+41.8 before)
+        - -45.86 (-46.3 before)
+      * - shortest_pulse_ps
+        - 475.7
+        - 475.9
+        - 585.7
+        - 387.9
+      * - refp_lead_ps
+        - 160.37
+        - 160.37
+        - 212.88
+        - 120.95
+      * - refp_lead_early_ps
+        - 274.60
+        - 274.47
+        - 304.93
+        - 185.33
+      * - close_timeout_ns
+        - 10.9088
+        - 10.9086
+        - 12.757
+        - 9.0855
+      * - power_up_ok, close_restart_ok, close_runs_free
+        - 1, 1, 1
+        - 1, 1, 1
+        - 1, 1, 1
+        - 1, 1, 1
+
+PFD time step
+   The PFD bench's largest time step is now 10 ps, where it was 5 ps, in the clean-edge
+   sweep and in the loop-edge probe and compare runs. With reltol at 1e-4 the truncation
+   error sets the step on most edges, and the largest step held the quiet spans between
+   them. The decks of the run before (tt) were also run in ngspice alone with other steps.
+
+   .. list-table:: PFD decks at tt by largest step (schematic)
+      :header-rows: 1
+
+      * - Figure
+        - 2.5 ps
+        - 5 ps, before
+        - 10 ps, after
+        - 20 ps
+      * - Clean-edge sweep, time points
+        - 107,053
+        - 55,282
+        - 30,260
+        - 19,558
+      * - reset_ps
+        - 153.12
+        - 153.17
+        - 153.37
+        - 153.46
+      * - reset_min_ps
+        - 139.3
+        - 139.3
+        - 139.6
+        - 139.5
+      * - offset_ps
+        - -0.56
+        - -0.55
+        - -0.54
+        - -0.52
+      * - UP less DN at +2 and -2 ps (ps)
+        - +1.39, -2.47
+        - +1.38, -2.47
+        - +1.13, -2.17
+        - +1.45, -2.44
+      * - Largest change of UP less DN from 2.5 ps, any offset (ps)
+        - 0
+        - 0.1
+        - 0.3
+        - 0.4
+      * - Calibration width, clean edges (%)
+        - +0.083
+        - +0.079
+        - +0.062
+        - +0.060
+      * - Loop-edge offset, 400 and 800 MHz (ps)
+        - -0.49, -1.29
+        - -0.50, -1.30
+        - -0.53, -1.39
+        - -0.44 at 400 MHz
+      * - Loop-edge compare run at 400 MHz, time points
+        - 30,459
+        - 15,464
+        - 8,051
+        - 4,996
+
+   The 10 ps column's loop-edge offsets come from the bench after the change, whose probe
+   also runs at 10 ps. The 10 ps step moves UP less DN by up to 0.3 ps at single offsets,
+   against 0.1 ps for 5 ps, and the rows' figures at tt by at most 0.3 ps (reset_min_ps),
+   0.01 ps (offset_ps) and 0.09 ps (offset_loop_ps). The dead zone stays at 0, because the
+   tracking limit there is 2 ps. Note that ngspice prints a measured time to seven digits,
+   so the slots after 100 ns carry 0.1 ps from the printing alone.
+
+   .. list-table:: PFD bench at tt, by run (schematic, signoff sim)
+      :header-rows: 1
+
+      * - Runs
+        - Before
+        - After
+      * - Clean-edge sweep
+        - 131 s, 55,282 points
+        - 72 s, 30,260 points
+      * - Loop edges at 400 MHz, probe and compare
+        - 73 s, 18,058 points
+        - 41 s, 9,415 points
+      * - Loop edges at 800 MHz, probe and compare
+        - 43 s, 10,300 points
+        - 33 s, 5,614 points
+      * - Whole command, CPU
+        - 248 s
+        - 147 s
+
+   After the change the bench took 131 s at ss and 174 s at ff (load about 8), so the
+   3-minute budget is met at every corner and the 2.5 minutes aimed at are missed at ff by
+   24 s. Before figures at ss and ff are those under PFD and lock sampler.
+
+   .. list-table:: PFD bench figures, schematic, signoff sim
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss after
+        - ff after
+      * - reset_ps
+        - 153.17
+        - 153.37
+        - 191.55
+        - 118.70
+      * - reset_min_ps, reset_max_ps
+        - 139.3, 153.17
+        - 139.6, 153.37
+        - 176.1, 191.55
+        - 108.9, 118.70
+      * - dead_zone_ps, stray_pulses
+        - 0, 0
+        - 0, 0
+        - 0, 0
+        - 0, 0
+      * - offset_ps
+        - -0.55
+        - -0.54
+        - -2.06 (-2.05 before)
+        - -0.30 (-0.31 before)
+      * - offset_loop_ps, 400 and 800 MHz
+        - -0.50, -1.30
+        - -0.53, -1.39
+        - -2.46, -5.39 (-2.49, -5.36 before, unmet)
+        - -2.77, +0.15 (-2.78, +0.22 before)
+      * - cal_width_error_pct
+        - +0.079
+        - +0.062
+        - +1.59 (+1.60 before)
+        - -1.01 (-0.99 before)
+      * - cal_pulses_min, cal_pulses_max, cal_stray
+        - 1, 1, 0
+        - 1, 1, 0
+        - 1, 1, 0
+        - 1, 1, 0
+      * - release_clear_ns
+        - 1.1622
+        - 1.1623
+        - 1.5578
+        - 0.8725
+      * - empty_width_ns, empty_stray
+        - 1.0118, 0
+        - 1.0118, 0
+        - 1.3738, 0
+        - 0.7464, 0
+
+   The detector's power read 212.49 and 212.61 uW at tt before and after, 201.69 uW at ss
+   and 235.26 uW at ff.

@@ -316,3 +316,36 @@ def test_power_up_reads_the_start_state_and_the_free_ring():
     garbled[5] = np.nan
     with pytest.raises(MeasurementError):
         edgemux.power_up(time, garbled, x0_rises, VDD, 1, 2.5e-9, 19.9e-9, 1e-9)
+
+
+# Control for a free period
+
+def test_control_for_period_follows_a_curved_band():
+    def frequency(control):
+        return 0.1e9 + 0.5e9 * control - 0.1e9 * control ** 2
+
+    controls = (0.65, 0.9, 1.15)
+    periods = [1 / frequency(control) for control in controls]
+    control, slope = edgemux.control_for_period(controls, periods, 1 / frequency(0.8))
+    assert control == pytest.approx(0.8, abs=1e-3)
+    derivative = 0.5e9 - 0.2e9 * 0.8
+    assert slope == pytest.approx(-derivative / frequency(0.8) ** 2, rel=1e-3)
+    assert edgemux.period_at(controls, periods, 0.8) == pytest.approx(1 / frequency(0.8), rel=1e-9)
+
+
+def test_control_for_period_scales_the_curve():
+    controls = (0.65, 0.9, 1.15)
+    periods = [3.6e-9, 2.6e-9, 2.0e-9]
+    plain, _ = edgemux.control_for_period(controls, periods, 2.6e-9)
+    slower, _ = edgemux.control_for_period(controls, periods, 2.6e-9, scale=1.02)
+    assert plain == pytest.approx(0.9, abs=1e-3)
+    assert slower > plain
+
+
+def test_control_for_period_refuses_targets_outside_and_bent_curves():
+    with pytest.raises(MeasurementError):
+        edgemux.control_for_period((0.65, 0.9, 1.15), [3.6e-9, 2.6e-9, 2.0e-9], 1.5e-9)
+    with pytest.raises(MeasurementError):
+        edgemux.control_for_period((0.65, 0.9, 1.15), [3.6e-9, 2.0e-9, 3.0e-9], 2.5e-9)
+    with pytest.raises(MeasurementError):
+        edgemux.period_at((0.65, 0.9, 1.15), [3.6e-9, 2.6e-9, 2.0e-9], 1.3)

@@ -94,9 +94,9 @@ Block rows of the project's own, from the same run:
 | mux_close_timeout | 8 to 15 ns | 9.1 to 12.8 ns | ff, ss | edge mux bench |
 | mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.72 ns, unmet | ss | edge mux bench |
 | counter_errors | 0 | 0, clocked at 1.1 times the ring's measured top | every | counter bench |
-| pfd_reset | 100 to 200 ps | 118.7 to 191.3 ps | ff, ss | PFD bench |
-| pfd_offset, pfd_offset_loop | ±3 ps | −2.05 ps; −5.36 ps with loop edges, unmet | ss | PFD bench |
-| pfd_cal_width | ±3% | +1.60% | ss | PFD bench |
+| pfd_reset | 100 to 200 ps | 118.7 to 191.6 ps | ff, ss | PFD bench |
+| pfd_offset, pfd_offset_loop | ±3 ps | −2.06 ps; −5.39 ps with loop edges, unmet | ss | PFD bench |
+| pfd_cal_width | ±3% | +1.59% | ss | PFD bench |
 | lock_threshold_min, lock_threshold_max | ≥ 30 ps, ≤ 80 ps | 30 ps, 70 ps | ff, ss | lock sampler bench |
 | pump_mismatch | ≤ 2% | 1.56% | ss | pump bench |
 | pump_trim_law | ≤ 10% | 4.23% (2.54% at tt, 1.70% at ss) | ff | pump bench, signoff sim at ff, the clean-clone run's level runs at tt and ss |
