@@ -2404,3 +2404,240 @@ Detector stack changes in the loop
    edge mux's rows at ss were unchanged. A smaller detector offset raising the phase error
    means another term of the budget moved with it, which is not traced, so the detector is
    kept as it was until the loop's terms are measured with the change.
+
+Detector flag at the clock stack's rail
+---------------------------------------
+
+The third attempt at the detector's loop-edge offset put UP's reference-flag device at the
+rail end of UP's clock stack, with the window device between it and the timed x0_b device.
+DN's stack took the same order, its held-on device at the rail. The wider flag set stack
+(2.5 um) and the 2.5 um timed devices of the earlier attempt were kept with it. The attempt
+meets pfd_offset_loop at every corner, but with it the loop at ss misses the 10 ps stretch
+row and the model's bandwidth at tt falls from 3.28 to 2.00 MHz. The detector in the tree
+is therefore the one before the attempt, and the figures below record the attempt.
+
+Why the loop and the model moved
+   The loop holds the compare where the pump's net charge is zero, so the detector's offset
+   adds to the other terms of the phase-error budget. At ss the others add up positive.
+   The pump's overlap charge alone reads +8.98 ps, and mux, detector and pump together read
+   +4.48 ps in the offset bench, so the detector's -5.36 ps cancels part of the rest. A
+   detector offset moved towards zero therefore raises the loop's phase error by about as
+   much. The first attempt moved the offset by +2.31 ps and the phase error by +2.22 ps
+   (9.04 to 11.26 ps), and this one moved them by +2.67 and +2.29 ps (9.04 to 11.33 ps).
+   The stretch row at ss is met today only because the detector's error cancels part of
+   the pump's, so the detector offset can only be cut after the pump's overlap charge and
+   SHARE injection (design review P3).
+
+   The model bench's detector and pump run drives refp_n 150 ps before x0 rises, while its
+   window run measures 215 ps from the reference to x0 (``ref_x0_ps``, tt). With only
+   150 ps the flag is further from settled when x0 rises than it is in the loop. A scratch deck
+   with the pump run's edges (the detector with the PFD bench's output loads, tt, schematic,
+   outside signoff) gives UP less DN at zero error as follows.
+
+   .. list-table:: UP less DN at zero error with the pump run's edges, tt (ps)
+      :header-rows: 1
+
+      * - Detector
+        - refp_n 150 ps ahead
+        - refp_n 215 ps ahead
+      * - in the tree
+        - -3.75 (flag_n 0.129 V)
+        - -1.09 (0.050 V)
+      * - first attempt
+        - -1.17 (0.028 V)
+        - -0.61 (0.011 V)
+      * - third attempt
+        - -1.02 (0.025 V)
+        - -0.56 (0.011 V)
+
+   A change of about 2.7 ps there moved the pump run's ctrl steps at the small errors far
+   more. At -25 ps the step went from -0.454 to -0.192 mV (first attempt) and -0.118 mV
+   (third), and at +45 ps from 0.489 to 0.757 mV, up to 28 ps at the run's 12 mV/ns. The
+   one-sided fits through those steps set ``dn_ratio`` and ``overlap_ps``, and the model's
+   loop gain falls with them. At N = 4 to 6 the trims stay at 19, 20 and 21 and K still
+   falls (0.228 to 0.175 at N = 4), so the change enters through the pump figures and not
+   through the sequencer's trim. Which mechanism of the pump turns a few ps of detector
+   timing into these steps was not separated. The overlap charge of switches that turn on
+   at different points of the same edge (pump_overlap) is the likely one.
+
+   .. list-table:: Model bench at tt, 27 C figures and bandwidths
+      :header-rows: 1
+
+      * - Figure
+        - Detector in the tree
+        - First attempt
+        - Third attempt
+      * - ``overlap_ps``
+        - 12.04
+        - 28.8
+        - 30.93
+      * - ``dn_ratio``
+        - 1.076
+        - 1.150
+        - 1.167
+      * - ``slope_16_mv_per_ns``
+        - 11.78
+        - 12.20
+        - 12.32
+      * - ``pfd_reset_ps``
+        - 149.0
+        - 146.3
+        - 146.3
+      * - ``cal_up_gain``, ``cal_dn_gain``
+        - 1.109, 1.092
+        - 1.077, 0.988
+        - 1.066, 0.964
+      * - Trim and K at N = 8
+        - 23, 0.181
+        - 22, 0.127
+        - 22, 0.115
+      * - ``bw_min_mhz``, ``bw_max_mhz``
+        - 3.28, 4.96
+        - 2.22, 4.50
+        - 2.00, 3.96
+      * - ``bw_drift_min_mhz``, ``bw_drift_max_mhz``
+        - 2.66, 10.51
+        - 2.47, 6.36
+        - 1.83, 6.78
+      * - CPU, user and system
+        - 674 s
+        - 746 s
+        - 735 s
+
+   The three columns are model bench runs at tt on schematics with ``signoff sim``
+   outside CI, made on the same state but for the detector.
+
+Offset by term at ss
+   Each term is the x0 path's delay less the nat path's, from half-supply crossings and
+   averaged over the three compares at -20, 0 and +20 ps, so a positive term makes UP
+   narrower. The deck is the PFD bench's loop-edge deck with the detector's internal nodes
+   measured, on ss models and schematics, run outside signoff. The grounded-flag column
+   ties UP's flag gate to ground. It is a bound and not a circuit, because UP would then
+   clock in an empty window.
+
+   .. list-table:: Loop-edge offset by term at ss (ps)
+      :header-rows: 1
+
+      * - Term
+        - 800 MHz, in the tree
+        - 800 MHz, third attempt
+        - 800 MHz, flag gate grounded
+        - 400 MHz, in the tree
+        - 400 MHz, third attempt
+      * - Input stage, x0 to x0_b against nat to nat_b
+        - +1.01
+        - +0.51
+        - +0.79
+        - +0.59
+        - +0.45
+      * - Clock stack, x0_b to up_ck against nat_b to dn_ck
+        - +3.06
+        - +1.50
+        - +1.30
+        - +1.78
+        - +0.38
+      * - State and output, up_ck to UP against dn_ck to DN
+        - +0.47
+        - +0.19
+        - +0.08
+        - +0.40
+        - +0.08
+      * - flag_n as x0 crosses half-supply (V)
+        - 0.117
+        - 0.021
+        - 0.056, not connected
+        - 0.115
+        - 0.021
+      * - up_ck_f against dn_ck_f as x0 crosses half-supply (V)
+        - 1.666, 1.705
+        - 1.692, 1.702
+        - 1.704, 1.705
+        - not read
+        - 1.694, 1.706
+      * - Offset, mean of the three compares
+        - -5.38
+        - -2.70
+        - -2.58
+        - -2.47
+        - -0.24
+
+   The clock-stack term has two parts. One is flag_n's tail, which the wider set stack
+   brings from 0.117 to 0.021 V. The other is the charge of the stack's inner nodes, which
+   in UP's stack only begins once the flag device turns on, about 125 ps before x0 rises,
+   while DN's charged as the window opened. With the flag device at the rail, up_ck_f
+   stands 10 mV below dn_ck_f when x0 arrives, against 39 mV with the flag device in the
+   middle. What is left at 800 MHz is x0's slower injected rise (303.6 ps from 20 to 80%
+   against nat's 261.9 ps), which the stages carry through as a later UP clock. With the
+   flag gate grounded the offset still reads -2.58 ps.
+
+   These changes were tried in the same deck at ss and 800 MHz and dropped.
+
+   .. list-table:: Other flag arrangements, ss, 800 MHz
+      :header-rows: 1
+
+      * - Arrangement
+        - Offset (ps)
+        - Why it was dropped
+      * - flag device held on and a 2 um (1 um) pull-down on up_ck gated by flag_n
+        - -4.66 (-3.33)
+        - the pull-down's gate falls about 120 ps before x0 and couples up_ck, which
+          floats inside the window, down to about -0.13 V, so UP's clock starts later
+      * - the same pull-down driven from flag_n through two inverters, 1 um (2 um)
+        - -5.53 (-8.09)
+        - the same coupling
+      * - flag_n and sel_n combined in a NOR and inverter ahead of the rail device
+        - -16.2
+        - the gate's output fell only 50 ps before x0_b, with the stack's inner nodes
+          still charging
+      * - keeper sense inverter with a 1.26 um pfet, or the flag's keeper pfet at 2 um
+        - -5.89, -5.52
+        - flag_n's tail is set by the set stack and the flag gate's load, not by the keeper
+
+PFD and loop figures of the attempt
+   .. list-table:: PFD bench with the third attempt, schematic
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Offset with loop edges, 400 and 800 MHz (ps)
+        - +0.37, +0.03
+        - -0.24, -2.69
+        - -2.74, +0.85
+      * - Offset with loop edges in the tree, 400 and 800 MHz (ps)
+        - -0.50, -1.30
+        - -2.49, -5.36
+        - -2.78, +0.22
+      * - Offset with clean edges (ps)
+        - -0.56
+        - -0.66
+        - -0.43
+      * - Reset loop, over the sweep (ps)
+        - 139.3 to 153.1
+        - 175.3 to 191.4
+        - 108.6 to 118.7
+      * - Calibration width against the period, worst (%)
+        - +0.08
+        - +1.60
+        - -0.99
+      * - Detector power, compare sweep (uW)
+        - 207
+        - 197
+        - 229
+      * - CPU, user and system (s)
+        - 224
+        - 216
+        - 252
+
+   Every other PFD row was met at each corner. These are PFD bench runs with ``signoff
+   sim`` outside CI, one a corner. The loop-edge figures in the tree come from the PFD
+   table above at tt and ff and from a run of the tree at ss today (-2.49 and -5.36 ps,
+   221 s of CPU), so the bench's CPU is unchanged by the attempt. The lock bench at ss
+   with the attempt gave thresholds of 60 and 70 ps and met every row (177 s). The loop
+   bench at ss locked with every window injected and gave a phase error of 11.33 ps, a spur
+   of -41.3 dBc and a final compare error of -4.42 ps, and the recurrence explained 77% of
+   the error changes, so no settle figure (1077 s of CPU, 848 s of it the closed loop; loop
+   bench, ss, schematic, ``signoff sim`` outside CI). The 9.04 ps of the tree at ss is
+   from the clean-clone CI run and was not run again. The model bench at ss and ff and
+   the loop bench at tt and ff were not run with the attempt.
