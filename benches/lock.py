@@ -27,6 +27,9 @@ BEYOND_PS = 5
 # flags are read soon after the compare and again just before the next one
 EARLY_READ = 1.5e-9
 LATE_READ = SLOT - 0.3e-9
+# The step is held by the truncation error (trtol=3) rather than by a small largest step, so
+# the edges around each compare get fine steps and the quiet stretches between them do not.
+MAX_STEP = 20e-12
 
 
 def threshold_ps(flags):
@@ -132,7 +135,7 @@ def deck(env, waves, compares, stop):
     lines = [
         "Lock sampler threshold sweep",
         spice.preamble(env),
-        ".options method=trap reltol=1e-4",
+        ".options method=trap reltol=1e-4 trtol=3",
         f"vsup vdd 0 {vdd}",
         f"vdut vdd_dut 0 {vdd}",
         "vgnd vss 0 0",
@@ -170,7 +173,7 @@ def deck(env, waves, compares, stop):
     ]
 
     # read both flags soon after each compare and before the next
-    steps = [f"tran 1p {stop:.5e} 0 5p"]
+    steps = [f"tran 1p {stop:.5e} 0 {MAX_STEP:.4g}"]
     for index, compare in enumerate(compares):
         for read, delay in (("first", EARLY_READ), ("last", LATE_READ)):
             for flag in ("late", "early"):

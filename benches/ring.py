@@ -22,8 +22,8 @@ def sweep(env):
     workdir = env["dir"]
     print(f"ring bench: {len(ring.BANDS)} bands x {len(CONTROLS)} control points, {env['corner']}, "
           f"{env['vdd']} V, {env['temp']} C", flush=True)
-    sizing = ring.scout(env, workdir, "ring")
-    frequency, power = ring.band_curves(env, workdir, ring.BANDS, CONTROLS, sizing=sizing)
+    sizing = ring.scout(env, workdir, "ring", settled=True)
+    frequency, power = ring.band_curves(env, workdir, ring.BANDS, CONTROLS, sizing=sizing, settled=True)
 
     # save the curves for plots and the loop bench
     table = np.column_stack([np.repeat(ring.BANDS, len(CONTROLS)), np.tile(CONTROLS, len(ring.BANDS)),
@@ -78,7 +78,7 @@ def search(env, sizing):
     fastest, slowest = ring.BANDS[0], ring.BANDS[-1]
     print(f"ring bench: bands {fastest} and {slowest} at vcal_mid, {control} V", flush=True)
     result = ring.point_runs(env, env["dir"], [(fastest, control), (slowest, control)], "ring_search",
-                             sizing=sizing)
+                             sizing=sizing, settled=True)
     top, bottom = result["frequency"] / 1e6
     margin = ring.bracket_margin_pct(result["frequency"])
     low, high = np.array(ring.SEARCH_TARGETS) / 1e6
@@ -109,20 +109,15 @@ def drift(env, frequency, sizing):
                                        for end in (0, 1)], conditions, "ring_drift")
 
     # The low end binds where the ring is fastest there and the high end where it is slowest.
-    # The inner bands run only at those conditions when both outer bands agree on them.
+    # The inner bands run only at the conditions that bind either outer band at that end.
     inner = [band for band in used if band not in outer]
     lows = np.array([[drifted[row, band, 0] for band in outer] for row in range(len(conditions))])
     highs = np.array([[drifted[row, band, 1] for band in outer] for row in range(len(conditions))])
     binding = ring.binding_conditions(lows, highs)
-    if binding is None:
-        print("ring bench: the outer bands differ in their binding conditions, so every band runs at every one",
-              flush=True)
-        wanted = [(row, band, end) for row in range(len(conditions)) for band in inner for end in (0, 1)]
-    else:
-        print("ring bench: inner bands at " + ", ".join(
-            f"{conditions[row][0]:g} C {conditions[row][1]} V for the {name} end"
-            for row, name in zip(binding, ("low", "high"))), flush=True)
-        wanted = [(binding[end], band, end) for band in inner for end in (0, 1)]
+    print("ring bench: inner bands at " + ", ".join(
+        f"{conditions[row][0]:g} C {conditions[row][1]} V for the {name} end"
+        for rows, name in zip(binding, ("low", "high")) for row in rows), flush=True)
+    wanted = [(row, band, end) for end in (0, 1) for row in binding[end] for band in inner]
     if wanted:
         drifted |= drift_runs(env, sizing, wanted, conditions, "ring_drift_inner")
     for row, (temperature, supply) in enumerate(conditions):
@@ -156,7 +151,7 @@ def drift_runs(env, sizing, wanted, conditions, name):
     points = [(band, ring.WINDOW[end]) for _, band, end in wanted]
     settings = [conditions[row] for row, _, _ in wanted]
     result = ring.point_runs(env, env["dir"], points, name, conditions=settings, spread=DRIFT_SPREAD,
-                             sizing=sizing)
+                             sizing=sizing, settled=True)
     return dict(zip(wanted, result["frequency"]))
 
 
@@ -165,6 +160,8 @@ def ripple(env, sizing):
     capacitor = ring.filter_capacitor()
     print(f"ring bench: ctrl ripple on Cc ({capacitor}) at " +
           ", ".join(f"band {band} {control} V" for band, control in RIPPLE_POINTS), flush=True)
+    # Hold ctrl for the full START_TIME here, because Cc shares charge with the stage filters
+    # once it is released, and a settled start still leaves them a few mV off ctrl at 6 ns.
     result = ring.point_runs(env, env["dir"], RIPPLE_POINTS, "ring_ripple", capacitor=capacitor, sizing=sizing)
     for (band, control), frequency, swing in zip(RIPPLE_POINTS, result["frequency"], result["ripple"]):
         print(f"band {band:2d} at {control} V: {frequency / 1e6:7.1f} MHz, ctrl ripple {swing * 1e3:.2f} mV",
@@ -179,7 +176,7 @@ def point(env, band, control):
     """One band at one control voltage."""
     print(f"ring bench: band {band} at ctrl {control} V, {env['corner']}, {env['vdd']} V, {env['temp']} C",
           flush=True)
-    frequency, power = ring.band_curves(env, env["dir"], [band], [control], name="ring_point")
+    frequency, power = ring.band_curves(env, env["dir"], [band], [control], name="ring_point", settled=True)
     return {"f_point_mhz": frequency[0, 0] / 1e6, "power_point_mw": power[0, 0] * 1e3}
 
 

@@ -33,6 +33,11 @@ STEPS_PER_CYCLE = 50
 # charge, so every run is measured only after START_TIME. Ripple runs hold ctrl until then.
 START_TIME = 20e-9
 
+# Runs with settled=True start ctrl and the stage filters at the control voltage, so they are
+# measured after SETTLED_START, which covers pbias and the ring's own start
+SETTLED_START = 6e-9
+FILTER_NODES = tuple(f"xring.xd{stage}.cgate" for stage in range(1, 5))
+
 # Slow release of the hold switch, so little of its channel charge is left on Cc
 RELEASE = 2e-9
 
@@ -63,11 +68,11 @@ def run_times(shortest, longest):
     return stop, largest
 
 
-def control_drive(vdd, capacitor=None):
+def control_drive(vdd, capacitor=None, start=START_TIME):
     """Deck lines that drive ctrl, from a stiff source or from the loop filter's capacitor.
 
     With capacitor (the device line of Cc after its nodes) ctrl is held through a switch until
-    START_TIME and then floats on Cc, as it does between SHARE pulses.
+    start and then floats on Cc, as it does between SHARE pulses.
     """
     if capacitor is None:
         return [
@@ -76,7 +81,7 @@ def control_drive(vdd, capacitor=None):
             "rctrl ctrl_source ctrl 10",
             "cctrl ctrl 0 0.6p",
         ]
-    hold_end = START_TIME
+    hold_end = start
     return [
         "* control held through a hold switch, then left on the filter's Cc",
         f"vctrl ctrl_source 0 dc {WINDOW[0]}",
@@ -100,8 +105,11 @@ def filter_capacitor(path=None):
     return found[0].group(1).strip()
 
 
-def circuit(env, capacitor=None):
-    """Free-running ring with its next-stage loads, arm and ref held low."""
+def circuit(env, capacitor=None, settled=False):
+    """Free-running ring with its next-stage loads, arm and ref held low.
+
+    With settled, ctrl and the stage filters start at the parameter ctrl_start.
+    """
     vdd = env["vdd"]
     load = ("sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
             "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
@@ -121,7 +129,14 @@ def circuit(env, capacitor=None):
         "rarm arm_source arm 100",
         "",
     ]
-    lines += control_drive(vdd, capacitor)
+    lines += control_drive(vdd, capacitor, SETTLED_START if settled else START_TIME)
+    if settled:
+        lines += [
+            "",
+            "* ctrl and the stage filters start at the control voltage",
+            f".param ctrl_start = {WINDOW[0]}",
+            ".ic " + " ".join(f"v({node})={{ctrl_start}}" for node in ("ctrl",) + FILTER_NODES),
+        ]
     lines += [
         "",
         "* band bits",
@@ -145,19 +160,31 @@ def data_name(name, index):
     return f"{name}_{index:03d}.txt"
 
 
-def deck(env, points, spans, name, conditions=None, capacitor=None):
+def deck(env, points, spans, name, conditions=None, capacitor=None, settled=False):
     """One deck that runs every (band, control) point in turn.
 
     Each point's (shortest, longest) expected period sizes its stop time and step, after
     START_TIME. conditions, when given, holds a (temperature, supply) pair for each point.
-    With capacitor, ctrl is held until START_TIME and then left on Cc.
+    With capacitor, ctrl is held until START_TIME and then left on Cc. With settled, ctrl
+    and the stage filters start at the point's control voltage and START_TIME becomes
+    SETTLED_START.
     """
+    start = SETTLED_START if settled else START_TIME
     body = []
-    for index, ((band, control), (shortest, longest)) in enumerate(zip(points, spans)):
+    # Run the points in control order when settled, because a new start value needs a reset,
+    # which parses the deck again.
+    order = sorted(range(len(points)), key=lambda index: points[index][1]) if settled else range(len(points))
+    current = None
+    for index in order:
+        (band, control), (shortest, longest) = points[index], spans[index]
         stop, largest = run_times(shortest, longest)
-        stop += START_TIME
+        stop += start
         vdd = env["vdd"]
         body.append(f"echo point {index} band {band} ctrl {control}")
+        if settled and control != current:
+            body.append(f"alterparam ctrl_start = {control}")
+            body.append("reset")
+            current = control
         if conditions is not None:
             temperature, vdd = conditions[index]
             body.append(f"option temp={temperature:g}")
@@ -171,7 +198,7 @@ def deck(env, points, spans, name, conditions=None, capacitor=None):
         body.append(f"tran {largest:.4g} {stop:.4g} 0 {largest:.4g} uic")
         body.append(f"wrdata {data_name(name, index)} v(x4) v(x2) i(vsupply) v(ctrl)")
         body.append("destroy all")
-    return circuit(env, capacitor) + spice.control("\n".join(body)) + ".end\n"
+    return circuit(env, capacitor, settled) + spice.control("\n".join(body)) + ".end\n"
 
 
 def oscillation(time, wave, vdd, settle=SETTLE_CYCLES, least=MEASURED_CYCLES):
@@ -199,18 +226,18 @@ def oscillation(time, wave, vdd, settle=SETTLE_CYCLES, least=MEASURED_CYCLES):
     return (edges[-1] - edges[0]) / cycles, (edges[0], edges[-1])
 
 
-def band_curves(env, workdir, bands=BANDS, controls=WINDOW, name="ring_bands", sizing=None):
+def band_curves(env, workdir, bands=BANDS, controls=WINDOW, name="ring_bands", sizing=None, settled=False):
     """Free-running frequency in Hz and ring supply power in W for each band and control.
 
     Both come back as arrays shaped (len(bands), len(controls)).
     """
     points = [(band, control) for band in bands for control in controls]
-    result = point_runs(env, workdir, points, name, sizing=sizing)
+    result = point_runs(env, workdir, points, name, sizing=sizing, settled=settled)
     shape = (len(bands), len(controls))
     return result["frequency"].reshape(shape), result["power"].reshape(shape)
 
 
-def scout(env, workdir, name):
+def scout(env, workdir, name, settled=False):
     """Period model of the corner: band 0 at three controls, then the last band at mid-window.
 
     Returns a function of (band, control) that gives the expected period in seconds. Between
@@ -219,34 +246,39 @@ def scout(env, workdir, name):
     workdir = Path(workdir)
     controls = (WINDOW[0], MIDDLE, WINDOW[1])
     first = f"{name}_scout"
-    run(deck(env, [(0, control) for control in controls], [SCOUT_PERIOD] * 3, first), first, workdir, 3)
-    periods = [measure(env, workdir, first, index)[0] for index in range(3)]
+    start = SETTLED_START if settled else START_TIME
+    run(deck(env, [(0, control) for control in controls], [SCOUT_PERIOD] * 3, first, settled=settled),
+        first, workdir, 3)
+    periods = [measure(env, workdir, first, index, start=start)[0] for index in range(3)]
 
     # last band, sized from the band-code growth guess
     last = f"{name}_scout_band"
     guess = periods[1] * relative_period(BANDS[-1], WINDOW[1])
-    run(deck(env, [(BANDS[-1], MIDDLE)], [(guess / 2, guess * 2)], last), last, workdir, 1)
-    growth = (measure(env, workdir, last, 0)[0] / periods[1] - 1) / BANDS[-1]
+    run(deck(env, [(BANDS[-1], MIDDLE)], [(guess / 2, guess * 2)], last, settled=settled), last, workdir, 1)
+    growth = (measure(env, workdir, last, 0, start=start)[0] / periods[1] - 1) / BANDS[-1]
 
     def period(band, control):
         return float(np.interp(control, controls, periods)) * (1 + growth * band)
     return period
 
 
-def point_runs(env, workdir, points, name, conditions=None, capacitor=None, spread=MARGIN, sizing=None):
+def point_runs(env, workdir, points, name, conditions=None, capacitor=None, spread=MARGIN, sizing=None,
+               settled=False):
     """Frequency, supply power and ctrl ripple of each (band, control) point.
 
     sizing is the period model from scout(), made here when not given; spread widens the
-    period span for runs at other temperatures and supplies.
+    period span for runs at other temperatures and supplies. settled starts ctrl and the
+    stage filters at each point's control voltage (see deck).
     """
     workdir = Path(workdir)
-    sizing = sizing or scout(env, workdir, name)
+    sizing = sizing or scout(env, workdir, name, settled)
     spans = [(sizing(band, control) / spread, sizing(band, control) * spread) for band, control in points]
-    run(deck(env, points, spans, name, conditions, capacitor), name, workdir, len(points))
+    run(deck(env, points, spans, name, conditions, capacitor, settled), name, workdir, len(points))
+    start = SETTLED_START if settled else START_TIME
     result = {key: np.empty(len(points)) for key in ("frequency", "power", "ripple")}
     for index in range(len(points)):
         vdd = conditions[index][1] if conditions is not None else env["vdd"]
-        period, power, ripple = measure(env, workdir, name, index, vdd, START_TIME)
+        period, power, ripple = measure(env, workdir, name, index, vdd, start)
         result["frequency"][index] = 1 / period
         result["power"][index] = power
         result["ripple"][index] = ripple
@@ -390,12 +422,12 @@ def drift_margins(targets, middles, lows, highs):
 
 
 def binding_conditions(lows, highs):
-    """Rows that bind the drift margin at each window end, or None when the bands disagree.
+    """Rows that bind the drift margin at each window end, as (low rows, high rows).
 
     lows and highs hold the window-end frequencies of a few bands, one row per temperature
     and supply and one column per band. The low end leaves the least room where it runs
-    fastest and the high end where it runs slowest. The pair of rows is returned only when
-    every band picks the same ones.
+    fastest and the high end where it runs slowest. Each end gives the sorted rows that
+    bind any of the bands, one row when every band picks the same.
     """
     lows = np.atleast_2d(np.asarray(lows, dtype=float))
     highs = np.atleast_2d(np.asarray(highs, dtype=float))
@@ -403,11 +435,9 @@ def binding_conditions(lows, highs):
         raise ValueError("window-end frequencies must be rows of one value a band, alike at both ends")
     if not (np.all(np.isfinite(lows)) and np.all(np.isfinite(highs))) or np.any(lows <= 0) or np.any(highs <= lows):
         raise ValueError("window-end frequencies must be finite and rise from the low end to the high end")
-    fastest = np.argmax(lows, axis=0)
-    slowest = np.argmin(highs, axis=0)
-    if np.any(fastest != fastest[0]) or np.any(slowest != slowest[0]):
-        return None
-    return int(fastest[0]), int(slowest[0])
+    fastest = sorted({int(row) for row in np.argmax(lows, axis=0)})
+    slowest = sorted({int(row) for row in np.argmin(highs, axis=0)})
+    return tuple(fastest), tuple(slowest)
 
 
 def search_control(vdd):

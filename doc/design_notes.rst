@@ -1956,8 +1956,8 @@ schematics.
      - Budget
    * - ring
      - nominal
-     - 531 s, file span (56 drift points)
-     - 350 s (26 drift points)
+     - 461 s (56 drift points), before the settled start
+     - 236 s (26 drift points), see Lock and ring bench time
      - 4 min
    * - counter
      - nominal
@@ -1966,8 +1966,8 @@ schematics.
      - 2 min
    * - lock
      - nominal
-     - 199 s
-     - unchanged
+     - 176 s
+     - 108 s, see Lock and ring bench time
      - 2 min
    * - pump
      - nominal and 2 samples
@@ -2404,3 +2404,222 @@ Detector stack changes in the loop
    edge mux's rows at ss were unchanged. A smaller detector offset raising the phase error
    means another term of the budget moved with it, which is not traced, so the detector is
    kept as it was until the loop's terms are measured with the change.
+
+Lock and ring bench time
+------------------------
+
+Lock bench time step
+   The lock bench capped its step at 5 ps over the whole 390 ns deck, and almost every one
+   of its 82,883 time points sat on that cap, so the quiet stretches between the ring edges
+   cost as much as the compares. The cap is now 20 ps, and the truncation error test is
+   tightened instead (``trtol`` 3 against ngspice's default of 7), which keeps the steps
+   fine on the edges around each compare. The tt deck now holds 35,180 points.
+
+   Each setting below was run on the tt deck in ngspice alone, with UP, DN, the sample clock
+   (``ck``) and the flops' inputs (``late_d``, ``early_d``) written out. The table gives the
+   largest move of any of their mid-rail crossings near the 36 judged compares against the
+   5 ps run. With ``trtol`` 1 at the 20 ps cap the crossings stay within 0.41 ps of the 5 ps
+   run. Taken as the reference instead, that run puts the chosen setting within 0.94 ps
+   (``ck``'s fall) and the 5 ps run within 0.41 ps, both small beside the sweep's 5 ps
+   grid. Every one of the 144 flag reads was the same in every run of the table.
+
+   .. list-table:: Lock deck at tt, ngspice alone (CPU on a shared machine)
+      :header-rows: 1
+
+      * - Setting
+        - Time points
+        - CPU
+        - UP and DN
+        - ``ck`` rise
+        - ``late_d`` and ``early_d``
+      * - 5 ps cap, ``trtol`` 7 (before)
+        - 82,883
+        - 152 s
+        - reference
+        - reference
+        - reference
+      * - 10 ps cap, ``trtol`` 7
+        - 45,375
+        - 104 s
+        - 0.28 ps
+        - 1.21 ps
+        - 0.82 ps
+      * - 20 ps cap, ``trtol`` 7
+        - 29,460
+        - 73 s
+        - 0.54 ps
+        - 2.27 ps
+        - 1.99 ps
+      * - 20 ps cap, ``trtol`` 1
+        - 45,372
+        - 110 s
+        - 0.14 ps
+        - 0.15 ps
+        - 0.41 ps
+      * - 20 ps cap, ``trtol`` 1, ``reltol`` 1e-3
+        - 27,610
+        - 62 s
+        - 0.68 ps
+        - 2.74 ps
+        - 2.12 ps
+      * - 20 ps cap, ``trtol`` 3 (after)
+        - 35,180
+        - 82 s
+        - 0.22 ps
+        - 0.56 ps
+        - 0.79 ps
+
+   The flag outputs themselves move more where a flop resolves slowly: at -35 ps, the early
+   threshold at tt, ``early`` crossed mid-rail 8.8 ps away from the 5 ps run's crossing with
+   the chosen setting, still long before the first read 1.5 ns after the compare.
+
+   .. list-table:: Lock bench before and after, schematic, signoff sim
+      :header-rows: 1
+
+      * - Corner
+        - Thresholds before
+        - Thresholds after
+        - Other rows after
+        - CPU before
+        - CPU after
+      * - tt
+        - 35 and 45 ps
+        - 35 and 45 ps, every flag as before
+        - met
+        - 176 s
+        - 108 s
+      * - ss
+        - 55 and 70 ps (earlier run, see lock_threshold_margin)
+        - 55 and 70 ps
+        - met
+        - not run
+        - 97 s
+      * - ff
+        - 30 and 35 ps (earlier run)
+        - 30 and 35 ps
+        - met
+        - not run
+        - 122 s
+
+   With the planted fault lock_sampler_late_input applied to a copy of this state, the lock
+   bench at tt reads threshold_max_ps 125 (the late flag never sets, so the sweep's 120 ps
+   plus 5), and lock_threshold_max fails as the fault expects (112 s of CPU).
+
+Ring bench settled start
+   Every ring run started from 0 V and was measured after 20 ns, so that the stages'
+   control filters (about 2.5 ns) had settled, and that start was 38% of the bench's 320,000
+   time points at tt. The ring bench's runs now start ctrl and each stage's filter node
+   (``cgate``) at the point's control voltage with ``.ic`` and are measured after 6 ns. The
+   start value is a deck parameter, and a new value needs a ``reset``, which parses the deck
+   again (about 0.5 s), so each deck runs its points in control order with one reset for
+   each control. The ripple runs keep the 20 ns hold, because once ctrl is released onto Cc
+   (0.6 pF) it shares charge with the four filters (1.6 pF), and a run released at 6 ns
+   moved the ripple runs' frequencies by up to 0.95% (band 15 at 0.85 V, 241.1 against
+   243.4 MHz). The loop, counter and other benches that call ``band_curves`` keep the 20 ns
+   start, so their results do not change.
+
+   Read cycle by cycle, neither start is fully settled where it is measured. From 0 V, band 0
+   at 0.85 V runs 886.5 ps a period at 20 ns and falls to 886.0 ps by 35 ns. From the settled
+   start it runs 885.4 ps at 6 ns and rises to 885.95 ps by 20 ns. The two starts therefore
+   differ by up to about 0.03% in frequency, and the gain ratio, which divides frequency
+   steps of a few percent, moves by 0.2%.
+
+Ring bench drift rows
+   The inner bands of the drift runs ran only at the binding conditions when both outer
+   bands agreed on them, and at all four conditions otherwise. On this state bands 2 and 8
+   at tt disagree on the high end's binding condition, because band 8 reads 478 MHz at both
+   -40 C and 105 C at 1.71 V, so the bench ran 56 drift points. The inner bands now run at
+   every condition that binds either outer band at that end, here -40 C and 1.89 V for the
+   low end and -40 C and 1.71 V for the high end, and the bench runs 26 points. In the
+   56-point run every inner band bound at those same conditions, so drift_margin_pct takes
+   the same runs. drift_up_pct and drift_down_pct, which are not judged, now take the
+   largest ratio over fewer runs.
+
+   .. list-table:: Ring bench before and after, schematic, signoff sim
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss before
+        - ss after
+        - ff after
+      * - ``f_low_mhz``
+        - 162.918
+        - 162.904
+        - 111.307
+        - 111.297
+        - 245.094
+      * - ``f_high_mhz``
+        - 1378.35
+        - 1378.43
+        - 1040.98
+        - 1041.16
+        - 1850.01
+      * - ``overlap_min_pct``
+        - 63.8406
+        - 63.8461
+        - 63.8022
+        - 63.8182
+        - 64.7323
+      * - ``tuning_min``
+        - 1.70397
+        - 1.70418
+        - 1.71705
+        - 1.71778
+        - 1.66896
+      * - ``drift_margin_pct``
+        - 11.4177
+        - 11.4190
+        - 3.17096
+        - 3.17080
+        - 7.23814
+      * - ``search_bracket_margin_pct``
+        - 34.3606
+        - 34.3872
+        - -0.157353
+        - -0.106431
+        - 3.28901
+      * - ``ctrl_ripple_mv``
+        - 4.45598
+        - 4.45598
+        - 4.15823
+        - 4.15823
+        - 4.74636
+      * - ``gain_ratio``
+        - 3.98602
+        - 3.99467
+        - 4.34847
+        - 4.36304
+        - 5.01944
+      * - ``drift_points``
+        - 56
+        - 26
+        - 20
+        - 20
+        - 26
+      * - time points (stop time over step, every run)
+        - 319,956
+        - 183,631
+        - not counted
+        - not counted
+        - 192,937
+      * - CPU
+        - 461 s
+        - 236 s
+        - 383 s
+        - 234 s
+        - 298 s
+
+   The before runs are of the state before these changes, made on the same machine within
+   an hour of the after runs, with about 6 to 8 of its 8 cores busy. No ff run was made
+   before the change. At ss the outer bands agreed on their binding conditions, so the drift
+   rows are the same 20 points and the time saved there is the settled start alone.
+
+   search_bracket_margin_pct at ss moves from -0.157% to -0.106%, because band 0 at vcal_mid
+   reads 839.11 MHz against 838.68 MHz. Read cycle by cycle, the run from 0 V measures from
+   1192.6 ps falling to 1191.9 ps, and the settled run from 1191.4 ps rising to 1191.8 ps,
+   so the settled period lies near 1191.85 ps and the margin near -0.13%, with the two starts
+   erring by about 0.02% either side of it. The row still fails at ss and stays listed.
+   The ff run took 298 s against 236 s at tt for 5% more time points, on the same loaded
+   machine, so the bench meets its 4 minutes at tt and ss but not at ff.

@@ -229,15 +229,15 @@ def test_binding_rows_of_two_bands():
     # row 2 is fastest at the low end and row 0 slowest at the high end in both bands
     lows = [[400 * MHZ, 300 * MHZ], [420 * MHZ, 310 * MHZ], [450 * MHZ, 330 * MHZ]]
     highs = [[900 * MHZ, 600 * MHZ], [950 * MHZ, 640 * MHZ], [930 * MHZ, 620 * MHZ]]
-    assert ring.binding_conditions(lows, highs) == (2, 0)
-    assert ring.binding_conditions(lows[::-1], highs[::-1]) == (0, 2)
+    assert ring.binding_conditions(lows, highs) == ((2,), (0,))
+    assert ring.binding_conditions(lows[::-1], highs[::-1]) == ((0,), (2,))
 
 
-def test_bands_that_disagree_give_no_binding_rows():
+def test_bands_that_disagree_give_the_rows_of_each():
     lows = [[400 * MHZ, 330 * MHZ], [450 * MHZ, 300 * MHZ]]
     highs = [[900 * MHZ, 600 * MHZ], [950 * MHZ, 640 * MHZ]]
-    assert ring.binding_conditions(lows, highs) is None
-    assert ring.binding_conditions(lows, [row[::-1] for row in highs]) is None
+    assert ring.binding_conditions(lows, highs) == ((0, 1), (0,))
+    assert ring.binding_conditions(lows, [[950 * MHZ, 600 * MHZ], [900 * MHZ, 640 * MHZ]]) == ((0, 1), (0, 1))
 
 
 @pytest.mark.parametrize("lows, highs", [([[400 * MHZ]], [[900 * MHZ, 600 * MHZ]]), ([[np.nan]], [[900 * MHZ]]),
@@ -325,3 +325,32 @@ def test_a_missing_or_doubled_cc_fails(tmp_path, text):
         ring.filter_capacitor(netlist)
     with pytest.raises(SimulationError):
         ring.filter_capacitor(tmp_path / "absent.sp")
+
+
+# settled start
+
+ENV = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+
+
+def test_settled_deck_starts_the_filters_at_each_control():
+    points = [(0, 1.25), (3, 0.45), (7, 1.25), (2, 0.45)]
+    text = ring.deck(ENV, points, [(1e-9, 2e-9)] * len(points), "settled", settled=True)
+    assert ".ic v(ctrl)={ctrl_start} v(xring.xd1.cgate)={ctrl_start}" in text
+    lines = text.splitlines()
+    # one reset for each control, in control order
+    assert [line for line in lines if line.startswith("alterparam")] == ["alterparam ctrl_start = 0.45",
+                                                                          "alterparam ctrl_start = 1.25"]
+    assert [line for line in lines if line.startswith("echo")] == [
+        "echo point 1 band 3 ctrl 0.45", "echo point 3 band 2 ctrl 0.45",
+        "echo point 0 band 0 ctrl 1.25", "echo point 2 band 7 ctrl 1.25"]
+
+
+def test_settled_deck_runs_shorter_by_the_start_it_saves():
+    spans = [(1e-9, 2e-9)]
+    stops = []
+    for settled in (False, True):
+        text = ring.deck(ENV, [(0, 0.85)], spans, "start", settled=settled)
+        tran = next(line for line in text.splitlines() if line.startswith("tran "))
+        stops.append(float(tran.split()[2]))
+    assert stops[0] - stops[1] == pytest.approx(ring.START_TIME - ring.SETTLED_START, rel=1e-3)
+    assert ".ic" not in ring.deck(ENV, [(0, 0.85)], spans, "start")
