@@ -1982,7 +1982,7 @@ schematics.
    * - empty
      - nominal
      - 211 s
-     - unchanged
+     - unchanged (225 s on the shared machine), see Empty-window bench step
      - 3 min
    * - buffer
      - 2 samples
@@ -2623,3 +2623,12 @@ Ring bench drift rows
    erring by about 0.02% either side of it. The row still fails at ss and stays listed.
    The ff run took 298 s against 236 s at tt for 5% more time points, on the same loaded
    machine, so the bench meets its 4 minutes at tt and ss but not at ff.
+
+Empty-window bench step
+   The same change was tried on the empty-window bench, a 20 ps cap with ``trtol`` 3 in
+   place of its 10 ps cap. Its figures moved by 0.1% or less (ctrl_move_one_mv 0.88526
+   against 0.88651, restore_error_mv 3.0178 against 3.0175), but the bench took 238 s of CPU
+   against 225 s (empty bench, tt, schematic, signoff sim, one run each on the shared
+   machine), so its steps are not held by the cap and the change was not kept. The empty and
+   counter benches are unchanged, and at 225 s (this run) and 161 s (the table's figure)
+   they stay over their 3 and 2 minutes.
