@@ -32,7 +32,7 @@ MEASURED_CYCLES = 3
 STEPS_PER_CYCLE = 50
 
 # scout runs: band 0 at mid-window, then the last band sized from it
-SCOUT_SPAN = (0.25e-9, 2.5e-9)
+SCOUT_SPAN = (0.5e-9, 2.5e-9)
 SCOUT_GROWTH = 0.2
 # span of a point about its guess, widening away from mid-window
 SPREAD = 1.2
@@ -45,6 +45,9 @@ FRAMES = 3
 # comes WAIT after the ring's compare edge, inside the release delay for a guess 1.5% off.
 LOAD_GUESS = 1.05
 WAIT = 0.35e-9
+# The close timeout reads 7.1 to 11.6 ns, so sel stays high for at least this long after
+# close rises again, and the run ends once sel has fallen.
+TIMEOUT_LEAST = 5e-9
 
 # phase step of the bandwidth runs, the loop bench's step, well clear of the compare offsets
 STEP = 200e-12
@@ -60,9 +63,9 @@ SAMPLER_ERRORS = (10e-12, -10e-12, 25e-12, -25e-12, 45e-12, -45e-12, 65e-12, -65
 TABLE_LEAST = 20e-12
 # compare error of each trim bit's pair, about 30 mV of ctrl at the nominal unit current
 BIT_ERRORS = {1: 2e-9, 2: 2e-9, 4: 1.2e-9, 8: 0.6e-9}
-# The replica loop brings the pump's 4 pF dummy up from 0 V to the pump node in about five
-# cycles at tt and ten at ss; until then each compare also shares the dummy's offset onto Cp.
-WARM_CYCLES = 14
+# The operating point already holds the pump's 4 pF dummy within about 1 mV of the pump node,
+# and the replica loop's vbn settles within three cycles at tt.
+WARM_CYCLES = 4
 # After a change of trim code the leg gates' charge on the bias line settles within about
 # three reference cycles; a calibration pulse right after a code change gave half its charge.
 SETTLE_CYCLES = 3
@@ -346,6 +349,7 @@ def window_run(env, work, band, ctrl, period, temperature=None, name="window"):
         text = text.replace(f"v{pin} {pin}_source 0 dc 0\n", f"v{pin} {pin}_source 0 {pwl(points)}\n")
     largest = period / STEPS_PER_CYCLE
 
+    body.append(f"stop when time > {close_again + TIMEOUT_LEAST:.5g} when v(sel) < {0.1 * vdd:g}")
     # Start from 0 V, as the ring bench does, not from the ring's metastable operating point
     body.append(f"tran {largest:.4g} {stop:.4g} 0 {largest:.4g} uic")
     body.append(f"wrdata {data_name(name, 0)} v(x0) v(x4) v(sel) v(refp_n)")
@@ -730,7 +734,8 @@ def drift(env, work, params, records):
     """Bandwidth after a trim made at 27 C, with ring and pump measured at -40 and 105 C.
 
     Every temperature takes its window run and its whole pump run, lock sampler included,
-    from its own runs.
+    from its own runs. The calibration pulses stay in the pump runs although only the trim
+    search reads their gains, because the trim bits' slopes measured after them depend on them.
     """
     if env["temp"] == TRIM_TEMPERATURE:
         trimmed = [record for record in records if record["divide"] in DRIFT_DIVIDES]

@@ -2008,8 +2008,8 @@ schematics.
      - 15 min
    * - model
      - nominal, with the drift case
-     - 1012 s
-     - 1035 s, on a more loaded machine (ring runs 188 s against 292 s)
+     - 628 s, in a run beside the after run
+     - 560 s (see Model bench warm-up, window end and scout step)
      - 8 min
 
 The edge mux and PFD benches were not changed and were not timed here. The architecture's
@@ -2404,3 +2404,158 @@ Detector stack changes in the loop
    edge mux's rows at ss were unchanged. A smaller detector offset raising the phase error
    means another term of the budget moved with it, which is not traced, so the detector is
    kept as it was until the loop's terms are measured with the change.
+
+Model bench warm-up, window end and scout step
+   The detector and pump run now warms up for 4 reference cycles instead of 14. The
+   operating point already holds the pump's 4 pF dummy at 0.8307 V against 0.8319 V on the
+   pump node, and the replica loop's vbn moves from 0.7239 V to 0.7258 V in the first cycle
+   and stays at 0.7254 V from the third (detector and pump deck of the model bench, tt,
+   27 C, run in ngspice outside signoff with the dummy and vbn written out). The dummy does
+   not start from 0 V, as the earlier comment said. The run keeps its 50 ps largest step and
+   every compare and calibration cycle, so it holds 47 cycles instead of 57 and 12,644 time
+   points instead of 15,315 at 27 C.
+
+   The window run now ends once ``sel`` has fallen on the close timeout. An ngspice stop
+   condition ends the transient at the first point that is at least 5 ns after ``close``
+   rises again with ``sel`` below a tenth of vdd, so the 20 ns that followed the timeout
+   before are no longer run (3033 time points against 3411 at 27 C). The close timeout reads
+   7.1 to 11.6 ns over the corners and temperatures, so ``sel`` is still high 5 ns after
+   ``close`` rises.
+
+   The scout on band 0 now spans 0.5 to 2.5 ns instead of 0.25 to 2.5 ns, so it steps at
+   9.1 ps against 4.5 ps (2851 time points against 5685). Band 0 at mid-window runs at about
+   885 ps at tt, which leaves about 97 steps a cycle.
+
+   .. list-table:: Model bench CPU by run at tt (s, ngspice CPU as the bench logs it)
+      :header-rows: 1
+
+      * - Runs
+        - Before
+        - After
+      * - ring, every run at the three temperatures
+        - 138.1
+        - 135.6
+      * - window, 27, -40 and 105 C
+        - 51.2, 44.0 and 41.5
+        - 45.4, 43.3 and 43.9
+      * - detector and pump, 27, -40 and 105 C
+        - 107.9, 118.3 and 95.0
+        - 85.1, 96.9 and 75.5
+      * - ``ngspice_cpu_s`` (ngspice and cocotb)
+        - 628
+        - 560
+
+   Both columns come from ``signoff sim -j 1`` runs of the model bench at tt on schematics,
+   one on the state before and one on this state, which ran at the same time on the shared
+   machine. The same state before had read 669 s in a run made 40 minutes earlier, so only
+   figures taken side by side are compared. The window runs hold 11% fewer time points, but
+   about 10 s of each goes to reading and expanding the netlist, and their CPU moved by less
+   than the spread of the shared machine.
+
+   .. list-table:: Model bench figures at tt, before and after (same runs)
+      :header-rows: 1
+
+      * - Figure
+        - 27 C
+        - -40 C
+        - 105 C
+      * - ``overlap_ps``
+        - 12.04, 11.64
+        - 16.99, 21.27
+        - -21.24, -20.96
+      * - ``dn_ratio``
+        - 1.076, 1.076
+        - 1.044, 1.055
+        - 1.072, 1.073
+      * - ``slope_16_mv_per_ns``
+        - 11.78, 11.77
+        - 17.75, 17.72
+        - 7.652, 7.659
+      * - cal_up and cal_dn gains
+        - 1.109 and 1.092, 1.110 and 1.093
+        - 1.059 and 1.027, 1.059 and 1.021
+        - 1.158 and 1.123, 1.157 and 1.124
+      * - ``skew_ps``
+        - 19.83, 19.83
+        - 12.89, 12.68
+        - 28.61, 28.40
+      * - ``close_timeout_ns``
+        - 9.349, 9.351
+        - 9.772, 9.773
+        - 8.868, 8.869
+
+   The load ratio, reset width, SHARE delay, vcal_mid and the sampler thresholds (35 and
+   35 ps at 27 C, 55 and 55 ps at -40 C, 35 and 17.5 ps at 105 C) read as before to the
+   digits logged. The window runs' other figures at -40 and 105 C move in their last digit
+   with the window runs' ctrl (release 1.376 against 1.377 ns at -40 C, set delay 198.1
+   against 198.0 ps and ref_x0 213.5 against 213.6 ps at 105 C). ``lock_time`` stays
+   10.54 us. The bandwidths at N = 4 to 8 read 4.31, 4.06, 3.59, 4.88 and 3.27 MHz against
+   4.32, 4.07, 3.61, 4.96 and 3.28 MHz, so ``bw_min`` is 3.27 against 3.28 MHz and ``bw_max``
+   4.88 against 4.96 MHz. The drift case gives 2.68 to 10.73 MHz against 2.66 to 10.51 MHz (K at N = 4 and -40 C 0.451
+   against 0.444, and at N = 8 and 105 C 0.153 against 0.151).
+
+   The numerical noise of the pump figures was read from the same 27 C deck with a 45 ps
+   largest step instead of 50 ps (ngspice outside signoff). That run moved ``overlap_ps`` from
+   12.04 to 9.43 ps, ``dn_ratio`` from 1.076 to 1.068, the slope at code 16 from 11.78 to
+   11.87 mV/ns, bit 1's slope from 0.259 to 0.288 mV/ns and the cal_dn gain from 1.092 to
+   1.073. The changes at 27 C lie well inside that. At N = 7 the sequencer now trims to 22
+   against 23, because the trim search reads the calibration gains, and that step of one code
+   takes ``bw_max`` from 4.96 to 4.88 MHz.
+
+   At -40 C the shorter warm-up also moves the operating point. Every zero-error warm-up
+   compare raises ctrl by about
+   0.37 mV at -40 C (0.125 mV at 27 C), so with 10 fewer of them the read compares run about
+   3.7 mV lower, nearer the level the run is set to. The zero-error and 150 ps steps differ
+   by about 0.05 mV, which moves ``overlap_ps`` by 4.3 ps and ``dn_ratio`` by 0.011, and the
+   drift bandwidths at -40 C by 1.3 to 2.1% (10.73 against 10.51 MHz at N = 4). The same
+   -40 C deck of the state before with a 45 ps step moved far more: ``dn_ratio`` to 0.982,
+   ``overlap_ps`` to 14.10 ps, the slope at code 16 to 17.42 mV/ns and the cal_dn gain to
+   1.112 (ngspice outside signoff), so the move is no larger than the numerical noise
+   there.
+
+   The skews at -40 and 105 C moved by 0.21 ps because the coarser scout step moved band 0's
+   period by 0.06%. That resized every ring run's span and step (16.69 against 16.68 ps at
+   mid-window), and the window runs' ctrl moved by 0.1 mV (0.9458 against 0.9457 V at
+   -40 C).
+
+   Two further cuts were tried and not kept:
+
+   * The -40 and 105 C pump runs without the calibration pulses and their recovery cycles
+     (49 cycles instead of 57), since only the sequencer's trim search reads the gains and
+     the drift case takes its trim from 27 C. Bit 1's pair then no longer followed the
+     recovery from the down pulse, and its slope at -40 C read 0.60 against 0.38 mV/ns. The
+     drift bandwidths at -40 C read 10.86 and 9.72 MHz at N = 4 and 8 against 10.73 and
+     9.60 MHz with the pulses (model bench, tt, schematic, signoff sim stopped after the
+     -40 C set), so the pulses stay.
+   * A 250 ps largest step between compares, with two 2.8 GHz sines in quadrature on a
+     separate pair of 1 pF capacitors switched on from 1 ns before to 3.5 ns after each
+     reference edge, which holds the step near 45 ps there. The 27 C run held 12,970 time
+     points but took 126 s against 107.5 s for the 50 ps run earlier on the same machine,
+     and its figures moved about as far as with the 45 ps step (``overlap_ps`` 13.28, slope
+     at code 16 11.90 mV/ns; ngspice outside signoff).
+
+   At ss (1.71 V, 105 C) the bench took 657 s against 766 s for the state before, and at ff
+   (1.89 V, -40 C) 802 s against 1021 s (model bench, ss and ff, schematic, signoff sim
+   outside CI). Neither pair ran side by side, and the ff run of the state before met a more
+   loaded machine (its window runs took 85 to 87 s against 50 to 54 s), so these pairs hold
+   the change in load as well. The ss bandwidths at N = 4 to 8 read 8.80, 8.85, 9.02, 7.21
+   and 8.31 MHz against 8.74, 8.80, 8.97, 7.21 and 8.29 MHz. At ff they read 5.67, 6.63,
+   6.24, 5.16 and 5.96 MHz against 5.70, 6.67, 6.28, 5.19 and 5.99 MHz with the same trims,
+   and the drift case gives 3.71 to 11.75 MHz against 3.70 to 11.84 MHz. The ff pump figures
+   move by no more than at tt (``overlap_ps`` -12.69 against -13.13 ps at -40 C, ``dn_ratio``
+   1.060 against 1.057 at 27 C), and the sampler thresholds read as before.
+
+   The ss drift case moved. With the trim made at 27 C the sequencer now sets code 15 at
+   N = 4 against 16 before, and the drift bandwidths fall to 4.94 and 5.35 MHz at -40 and
+   105 C against 7.51 and 6.82 MHz (K 0.256 against 0.356 at -40 C). The ss pump at 27 C
+   reads ``dn_ratio`` 0.770 against 0.794 and a cal_dn gain of 2.056 against 2.010, and the
+   trim search reads the calibration gains. The same ss deck at 27 C with 14 warm-up
+   cycles, at this state's level of 0.8295 V against 0.8294 V before, read 0.802 and 1.988
+   (ngspice outside signoff), so a level 0.1 mV higher moves the gain by 1.1% and the
+   shorter warm-up by 3.4%. Codes 1 to 8 together give 0.82 of code 16's slope at ss and
+   27 C, so the search at N = 4 sits at the major carry, where a small change in the gains
+   moves K by a quarter. In both states the sequencer set cal_fail at N = 8 with the trim
+   made at 27 C, so the ss drift case holds the two N = 4 cases only.
+
+   The bench still takes more than its 8 minutes at tt. The pump runs are 258 s, the window
+   runs 133 s and the ring runs 136 s of it.

@@ -65,3 +65,17 @@ def test_point_span_comes_from_the_scouts_or_the_known_middle():
 def test_point_span_refuses_a_missing_sizing():
     with pytest.raises(TypeError):
         model_bench.point_span(None, {}, 4, 0.85)
+
+
+# pump run planning
+
+def test_pump_cycles_warm_up_then_compare_every_error():
+    cycles = model_bench.pump_cycles()
+    warm = cycles[:model_bench.WARM_CYCLES]
+    print(f"{len(cycles)} cycles, {len(warm)} warm-up")
+    assert warm == [(16, 0.0, "compare")] * model_bench.WARM_CYCLES
+    read = [error for code, error, kind in cycles[model_bench.WARM_CYCLES:] if code == 16 and kind == "compare"]
+    assert read[:len(model_bench.PUMP_ERRORS)] == list(model_bench.PUMP_ERRORS)
+    assert sorted(set(read)) == sorted(set(model_bench.PUMP_ERRORS) | set(model_bench.SAMPLER_ERRORS))
+    assert [kind for _, _, kind in cycles].count("cal_up") == 1
+    assert len(cycles) == 47
