@@ -103,7 +103,7 @@ def circuit(env, n, band, reference, win_rst=None, close=None, rst_n=None, count
     lines = [
         "* capstrobe edge mux bench",
         spice.preamble(env).rstrip(),
-        ".options method=trap",
+        ".options method=trap klu",
         "",
         "* supplies, ring and counter apart from their loads",
         f"vsupply vdd 0 dc {vdd}",

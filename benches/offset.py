@@ -105,7 +105,7 @@ def circuit(env, band, waves):
         spice.preamble(env).rstrip(),
         "* Plain Newton at time zero overflowed a kit model's expression in a tt sample, so the",
         "* operating point starts with gmin stepping.",
-        f".options method=trap reltol=1e-4 noopiter trtol={TRUNCATION}",
+        f".options method=trap reltol=1e-4 noopiter trtol={TRUNCATION} klu",
         f"vsupply vdd 0 dc {vdd}",
         f"vloads vdd_load 0 dc {vdd}",
         "",

@@ -3616,3 +3616,13 @@ Empty-window bench step
 
    The bench still takes more than its 8 minutes at tt. The pump runs are 258 s, the window
    runs 133 s and the ring runs 136 s of it.
+
+KLU in the offset and edge mux decks
+   ngspice's KLU solver in place of Sparse 1.3 gave the same figures to every printed digit
+   in the offset bench's nominal runs at tt, ss and ff and in the edge mux bench at tt, ss and
+   ff, and took 20 to 35% less CPU in the offset runs (23.2 against 35.6 s at tt, 28.5
+   against 35.8 s at ss, 36.3 against 51.3 s at ff, each pair run side by side) and 6 to 14%
+   less in the edge mux bench (267 against 311 s at tt; schematic, signoff sim outside CI).
+   The pump bench's level decks and a buffer sample took the same time with either solver,
+   because their circuits are small, so they keep Sparse.
+
