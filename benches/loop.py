@@ -49,8 +49,8 @@ def start_state(env, work):
     """
     try:
         params, corner = model_bench.measure_params(env, work)
-        params, _ = model_bench.settled_lock_runs(params, corner, (N,), "lock")
-        state = model_bench.state_at_n8(params, work)
+        params, (record,) = model_bench.settled_lock_runs(params, corner, (N,), "lock")
+        state = sequencer_state(params, record)
     except (MeasurementError, FitError, ModelError, cosim.CosimError, spice.SimulationError) as error:
         log(f"model start failed ({error}); starting from the measured ring and pump instead")
         return None, *direct_start(env, work)
@@ -59,6 +59,23 @@ def start_state(env, work):
     start = loopdeck.LoopStart(n=N, band=state["band"], trim=state["trim"], ctrl=state["ctrl"])
     return params, start, {"band": state["band"], "trim": state["trim"], "ctrl_preset_v": state["ctrl"],
                            "model_start": 1}
+
+
+def sequencer_state(params, record):
+    """Band, trim and preset ctrl from the settled lock run at N = 8.
+
+    This is the model bench's state_at_n8 on the record that settled_lock_runs already holds,
+    because a second lock run on the same parameters gives the same record.
+    """
+    if not record["locked"]:
+        raise MeasurementError("the sequencer did not lock at N = 8 against the model")
+    first = model_bench.first_error(record)
+    if first is None:
+        raise MeasurementError("no compare followed the closure at N = 8")
+    band = record["band"]
+    period = (1 / F_REF + first - params.mux_skew) / N
+    return {"band": band, "trim": record["trim"], "ctrl": cosim.ctrl_for(params, band, period),
+            "first_error": first, "lock_time": record["lock_time"]}
 
 
 def direct_start(env, work):

@@ -2004,7 +2004,8 @@ schematics.
      - nominal
      - 1471 s (``bench_cpu_s``), of which the closed loop 1113 s (``loop_cpu_s``), 60 cycles,
        clean-clone run
-     - 1534 s, of which the closed loop 1135 s, 50 cycles
+     - 720 s, of which the closed loop 491 s, 50 cycles, KLU (ss 844 and 590 s, ff 938 and
+       577 s); 1018 and 775 s on this state with Sparse (see Loop bench solver)
      - 15 min
    * - model
      - nominal, with the drift case
@@ -2404,3 +2405,139 @@ Detector stack changes in the loop
    edge mux's rows at ss were unchanged. A smaller detector offset raising the phase error
    means another term of the budget moved with it, which is not traced, so the detector is
    kept as it was until the loop's terms are measured with the change.
+
+Loop bench solver
+~~~~~~~~~~~~~~~~~
+
+The loop deck now solves with KLU (``.options klu``) in place of Sparse 1.3, which ngspice-45
+uses unless a deck asks for KLU. Almost every time point of the loop run sits at the 20 ps
+cap (51 to 53 points a nanosecond at tt before and after closure), so the run's CPU follows
+the cost of a point, and KLU makes each point cheaper. The solver changes no model and no
+tolerance, and the time step is still set by the cap. On the first 163.5 ns of the tt deck
+(six cycles after closure, outside signoff) both solvers took the same 8437 time points, the
+compare errors agreed within 0.01 ps, and the run took 140 s of CPU against 228 s.
+
+The bench also reads the band, trim and preset from the N = 8 record of its settled lock run,
+where it ran the same lock case a second time before. The model's parameters and the lock
+run are the same, so the state is the same (band 2, trim 23, 0.91102 V at tt, band 0, trim 31,
+0.82097 V at ss, band 4, trim 13, 0.89402 V at ff in every run below).
+
+The runs below are one ``signoff sim -j 1`` run each (loop bench, schematic, 50 cycles, step
+at cycle 20). The before runs are the state of the branch before the change, the after runs
+this state, and each pair ran on the shared machine at different times.
+
+.. list-table:: Loop bench before (Sparse) and after (KLU), schematic, N = 8
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``final_error_ps``
+     - -1.97
+     - -2.02
+     - -2.44
+     - -2.44
+     - 2.46
+     - 2.73
+   * - ``phase_error_ps``
+     - 8.374
+     - 8.421
+     - 9.224
+     - 9.224
+     - 3.513
+     - 3.177
+   * - ``spur_dbc``
+     - -42.61
+     - -42.56
+     - -43.07
+     - -43.07
+     - -49.75
+     - -50.28
+   * - ``power_mw``
+     - 4.318
+     - 4.318
+     - 3.450
+     - 3.450
+     - 5.119
+     - 5.119
+   * - ``k_transistor``, ``k_model``
+     - 0.338, 0.182
+     - 0.338, 0.182
+     - none
+     - none
+     - 0.342, 0.302
+     - 0.350, 0.302
+   * - ``settle_error_pct``
+     - 52.07
+     - 51.99
+     - none, 81% explained
+     - none, 81% explained
+     - 18.14
+     - 20.75
+   * - ``loop_cpu_s``
+     - 775
+     - 491
+     - 724
+     - 590
+     - 996
+     - 577
+   * - ``bench_cpu_s``
+     - 1018
+     - 720
+     - 952
+     - 844
+     - 1335
+     - 938
+
+At ss every compare error of the two runs agrees within 0.0001 ps, so every figure is the same.
+At tt the compare errors agree exactly up to window 9. From window 10 on they differ by up to
+0.15 ps before the step and up to 0.74 ps in the locked windows after it. The time axes of the
+two tt runs part at 83.8 ns, still in the free settling, where one step of the run falls
+differently by round-off. In the locked tail the before run's compare errors scatter from
+-2.35 to -1.61 ps about their mean (-2.02 to -1.93 ps after), so the new differences are of the
+size of the run's own cycle-to-cycle scatter at the 20 ps cap. The phase error moves by
+0.05 ps, the spur by 0.04 dB and settle_error_pct by 0.07 points, which you should read as the
+numerical error of the run.
+
+At ff the compare errors agree within 0.01 ps up to window 13 and then differ by up to 0.41 ps
+before the step and up to 1.14 ps in the 20 windows after it, against a scatter of 2.01 to
+4.18 ps over the before run's locked tail. The settle fit takes its K from the six to eight
+error changes in which the step shows, so a difference of 1 ps there moves K from 0.342 to
+0.350, the transistors' tau from 21.6 to 20.9 ns and settle_error_pct from 18.14% to 20.75%,
+across the row's 20%. The model's side (K 0.302, tau 26.4 ns) is the same in both runs. The
+row is therefore met at ff with Sparse and missed with KLU on the same circuit, and you should
+take the ff figure as 18 to 21%, not as a margin on either side of the limit.
+
+The closed loop took 37% less CPU at tt, 19% less at ss and 42% less at ff. The machine's load
+changed between runs. The bench's unchanged ring, window and pump runs took 238 s in the ss
+KLU run against 210 s in the Sparse run, and 344 s against 318 s at ff. The bench now takes 720, 844 and 938 s at tt, ss and ff, so tt and ss are within
+the 15 minutes and ff is 38 s over it. The ring, window and pump runs that the bench takes from
+the model bench still use Sparse, about 225 s of ngspice CPU at tt. Those decks are the model
+bench's own and were not changed here.
+
+Shorter free settling tried
+   A run of the loop deck at ss (KLU, 20 ns of free settling in place of 100 ns, six cycles,
+   outside signoff) read the first compares after the restart as -119.2, -131.9, -114.2,
+   -98.8 and -84.7 ps against -143.2, -148.7, -125.0, -106.6 and -90.1 ps. ctrl and the pump
+   node, averaged over 5 ns, are flat within 0.02 mV from 15 ns on at tt and ss, and the
+   pump's dummy within 0.05 mV from 16 ns at ss. The free ring's period is not. It falls from
+   1233.8 ps (10 to 15 ns) to 1229.9 ps (95 to 100 ns) at ss and from 1254.4 to 1252.7 ps at
+   tt, still falling at closure (loop bench waveforms, tt and ss, schematic). Over the same
+   time the far plates of band 0's switched capacitors, whose switches are off, charge from
+   0.26 V at 5 ns to 0.44 V at 60 ns at ss (loop deck, ss, 100 ns of free settling, outside
+   signoff), as the ring's period falls. The off switches' drain junctions then see a
+   larger reverse bias and load the ring less, which would explain the fall, but this was
+   not tested further. The 100 ns stays, because a shorter settling changes the ring the
+   loop closes on. An ``.ic`` on those plates would not help either, because they have not
+   settled at 100 ns, so no level copies the present start.

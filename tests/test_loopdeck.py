@@ -52,3 +52,11 @@ def test_deck_stops_half_a_nanosecond_after_the_last_cycle(cycles):
     print(f"{cycles} cycles: stop {stop * 1e9:.3f} ns, max step {max_step * 1e12:.0f} ps")
     assert stop == pytest.approx(start.first_rise + cycles / F_REF + 0.5e-9, rel=1e-5)
     assert max_step == pytest.approx(20e-12)
+
+
+def test_deck_solves_with_klu_and_trapezoidal_steps():
+    text = loopdeck.deck(ENV, LoopStart())
+    options = re.search(r"^\.options (.*)$", text, re.M).group(1).split()
+    print("options: " + " ".join(options))
+    assert "klu" in options
+    assert "method=trap" in options
