@@ -2519,6 +2519,53 @@ across the row's 20%. The model's side (K 0.302, tau 26.4 ns) is the same in bot
 row is therefore met at ff with Sparse and missed with KLU on the same circuit, and you should
 take the ff figure as 18 to 21%, not as a margin on either side of the limit.
 
+Finer time step
+   The solvers' differences are small against the 20 ps cap's own error. The KLU decks of the
+   tt and ff runs above were run again in ngspice alone with a 10 ps cap (about 61,000 time
+   points against 31,400, 1130 and 1175 s of CPU, outside signoff) and judged by the bench's
+   own figures and transistor fit against the same model.
+
+   .. list-table:: Closed loop at 20 and 10 ps, KLU, schematic, N = 8
+      :header-rows: 1
+
+      * - Figure
+        - tt, 20 ps
+        - tt, 10 ps
+        - ff, 20 ps
+        - ff, 10 ps
+      * - ``final_error_ps``
+        - -2.02
+        - -6.82
+        - 2.73
+        - 1.79
+      * - ``phase_error_ps``
+        - 8.42
+        - 13.31
+        - 3.18
+        - 4.09
+      * - ``spur_dbc``
+        - -42.56
+        - -39.13
+        - -50.28
+        - -49.27
+      * - ``k_transistor``
+        - 0.338
+        - 0.289
+        - 0.350
+        - 0.338
+      * - ``settle_error_pct``
+        - 51.99
+        - 41.13
+        - 20.75
+        - 15.69
+
+   The first compares after the restart read 11 to 12 ps lower with the finer step at both
+   corners, and at tt every later compare reads 1 to 8 ps lower. At tt the phase error at 10 ps is
+   above the 10 ps of phase_error_stretch, which the bench at 20 ps meets. The run at 20 ps is
+   therefore not converged in its step, and the loop's figures carry an error of several ps
+   from it. No run at 5 ps was made, so the 10 ps figures are not known to be converged either.
+   The bench keeps its 20 ps cap, because a 10 ps cap doubles the closed loop's CPU.
+
 The closed loop took 37% less CPU at tt, 19% less at ss and 42% less at ff. The machine's load
 changed between runs. The bench's unchanged ring, window and pump runs took 238 s in the ss
 KLU run against 210 s in the Sparse run, and 344 s against 318 s at ff. The bench now takes 720, 844 and 938 s at tt, ss and ff, so tt and ss are within
