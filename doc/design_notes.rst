@@ -2516,8 +2516,8 @@ before the step and up to 1.14 ps in the 20 windows after it, against a scatter 
 error changes in which the step shows, so a difference of 1 ps there moves K from 0.342 to
 0.350, the transistors' tau from 21.6 to 20.9 ns and settle_error_pct from 18.14% to 20.75%,
 across the row's 20%. The model's side (K 0.302, tau 26.4 ns) is the same in both runs. The
-row is therefore met at ff with Sparse and missed with KLU on the same circuit, and you should
-take the ff figure as 18 to 21%, not as a margin on either side of the limit.
+row is therefore met at ff with Sparse and missed with KLU on the same circuit, so you should
+not read the ff figure as a margin on either side of the limit (see also Finer time step).
 
 Finer time step
    The solvers' differences are small against the 20 ps cap's own error. The KLU decks of the
@@ -2560,16 +2560,17 @@ Finer time step
         - 15.69
 
    The first compares after the restart read 11 to 12 ps lower with the finer step at both
-   corners, and at tt every later compare reads 1 to 8 ps lower. At tt the phase error at 10 ps is
-   above the 10 ps of phase_error_stretch, which the bench at 20 ps meets. The run at 20 ps is
+   corners, and at tt every later compare reads 1 to 8 ps lower. At tt the phase error at
+   10 ps is above the 10 ps of phase_error_stretch, which the bench at 20 ps meets. The run at 20 ps is
    therefore not converged in its step, and the loop's figures carry an error of several ps
    from it. No run at 5 ps was made, so the 10 ps figures are not known to be converged either.
    The bench keeps its 20 ps cap, because a 10 ps cap doubles the closed loop's CPU.
 
 The closed loop took 37% less CPU at tt, 19% less at ss and 42% less at ff. The machine's load
 changed between runs. The bench's unchanged ring, window and pump runs took 238 s in the ss
-KLU run against 210 s in the Sparse run, and 344 s against 318 s at ff. The bench now takes 720, 844 and 938 s at tt, ss and ff, so tt and ss are within
-the 15 minutes and ff is 38 s over it. The ring, window and pump runs that the bench takes from
+KLU run against 210 s in the Sparse run, and 344 s against 318 s at ff. The bench now takes
+720, 844 and 938 s at tt, ss and ff, so tt and ss are within the 15 minutes and ff is 38 s
+over it. The ring, window and pump runs that the bench takes from
 the model bench still use Sparse, about 225 s of ngspice CPU at tt. Those decks are the model
 bench's own and were not changed here.
 
