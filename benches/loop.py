@@ -51,8 +51,9 @@ def start_state(env, work):
     """
     try:
         params, corner = model_bench.measure_params(env, work)
-        params, _ = model_bench.settled_lock_runs(params, corner, (N,), "lock")
-        state = model_bench.state_at_n8(params, work)
+        # The settled lock run already holds the N = 8 record, so it is not run again
+        params, (record,) = model_bench.settled_lock_runs(params, corner, (N,), "lock")
+        state = model_bench.state_from_record(params, record)
     except (MeasurementError, FitError, ModelError, cosim.CosimError, spice.SimulationError) as error:
         log(f"model start failed ({error}); starting from the measured ring and pump instead")
         return None, *direct_start(env, work)

@@ -622,12 +622,17 @@ def first_error(record):
 
 
 def state_at_n8(params, work):
-    """Band, trim and preset ctrl that the sequencer leaves at N = 8 against the model.
+    """Band, trim and preset ctrl that the sequencer leaves at N = 8 against the model."""
+    record, = lock_runs(params, work, (8,), "lock_n8")
+    return state_from_record(params, record)
+
+
+def state_from_record(params, record):
+    """Band, trim and preset ctrl from a lock run's record at N = 8.
 
     The preset is the ctrl that gives the first compare error after closure, read back
     through the band's curve, because ctrl holds the preset until that compare's SHARE.
     """
-    record, = lock_runs(params, work, (8,), "lock_n8")
     if not record["locked"]:
         raise MeasurementError("the sequencer did not lock at N = 8 against the model")
     first = first_error(record)
