@@ -488,14 +488,14 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - 4, 13
      - loop
    * - Static phase error (ps)
-     - 8.97
-     - 9.04
-     - 3.76
+     - 8.44
+     - 9.22
+     - 3.53
      - loop
    * - Reference spur at 800 MHz (dBc)
-     - -42.1
-     - -43.3
-     - -49.1
+     - -42.6
+     - -43.1
+     - -49.8
      - loop
    * - Power at 800 MHz with the 0.3 pF load (mW)
      - 4.32
@@ -508,18 +508,18 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - 10.49
      - model
    * - Loop bandwidth after trim over N = 4 to 8 (MHz)
-     - 3.26 to 4.95
-     - 7.13 to 8.95
-     - 5.18 to 6.78
+     - 3.27 to 4.88
+     - 7.21 to 9.02
+     - 5.16 to 6.63
      - model
    * - Output duty cycle over 20 mismatch samples at 400 and 800 MHz (%)
-     - 50.2 to 51.2
-     - 50.9 to 52.0
-     - 50.2 to 51.0
+     - 49.8 to 51.2
+     - 50.2 to 52.0
+     - 49.8 to 51.0
      - buffer
    * - PFD reset pulse (ps)
      - 153
-     - 191
+     - 192
      - 119
      - pfd
    * - Pump up/down mismatch over the window (%)
@@ -536,7 +536,8 @@ against the edge model fitted at each corner). No layout is extracted yet.
 The figures are from one clean-clone run of ``.ci/run`` on the state that this datasheet
 describes. The static phase error and the spur meet their limits at every corner. The
 bandwidth falls under 4 MHz at tt at N = 6 and 8, and the band search's margin at ss is
-0.16% short. ``signoff/pending`` lists these with the other open items. Random jitter, the
+0.11% short. The loop's figures come from a 20 ps largest time step, which is not converged
+(a 10 ps step reads 13.3 ps of phase error at tt). ``signoff/pending`` lists these with the other open items. Random jitter, the
 ring's figure of merit and the area are not given yet.
 
 Band curves

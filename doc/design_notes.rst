@@ -1553,9 +1553,9 @@ difference at the offset where the pump's net charge over the compare is zero, t
 zero-net-charge offset. The ring's own x0 edge would come nat's error against a free x0 rise
 away from nat, so the static phase error is the zero-net-charge offset less the replica's
 error, plus what SHARE leaves on ctrl each cycle. The mux's path skew between refp_n and fb
-(-41.7, +41.8 and -46.3 ps at tt, ss and ff in the edge mux bench) no longer enters. Each
-term of the budget has its own figure below, from the clean-clone CI run on commit 295b6d8
-(schematics, nominal devices, one run a corner). The budget adds magnitudes.
+(-41.8, +41.9 and -45.9 ps at tt, ss and ff in the edge mux bench) no longer enters. Each
+term of the budget has its own figure below, from the clean-clone CI run on commit 6eafa60
+(schematics, nominal devices, one run a corner, the loop with a 20 ps largest time step). The budget adds magnitudes.
 
 .. list-table:: Static phase error terms, schematics, nominal devices
    :header-rows: 1
@@ -1569,14 +1569,14 @@ term of the budget has its own figure below, from the clean-clone CI run on comm
    * - nat against x0's free rise, worst of the 400 and 800 MHz bands
      - 3 ps with the next row
      - -1.45 ps
-     - -1.34 ps
-     - -1.15 ps
+     - -1.35 ps
+     - -1.09 ps
      - edge mux bench, ``nat_error_ps``
    * - Injected x0 rise against the free rise at the detector's zero
      - in the 3 ps above
      - -1.28 ps
-     - -0.32 ps
-     - -0.98 ps
+     - -0.35 ps
+     - -1.01 ps
      - edge mux bench, ``mux_skew_ps``
    * - refp_n high before fb rises
      - 0 ps while at least 100 ps
@@ -1592,9 +1592,9 @@ term of the budget has its own figure below, from the clean-clone CI run on comm
      - pump bench, ``pulse_charge_ps``
    * - Detector offset with the loop's x0 and nat edges, worst band
      - 2 ps
-     - -1.30 ps
-     - -5.36 ps
-     - -2.78 ps
+     - -1.39 ps
+     - -5.39 ps
+     - -2.77 ps
      - PFD bench, ``offset_loop_ps``
    * - SHARE injection, as time
      - 2 ps with the ripple
@@ -1610,28 +1610,28 @@ term of the budget has its own figure below, from the clean-clone CI run on comm
      - ring bench, ``ctrl_ripple_mv``
    * - Sum of the magnitudes in ps
      - 11 ps
-     - 10.1 ps
-     - 29.3 ps
+     - 10.2 ps
+     - 29.4 ps
      - 12.1 ps
      - the rows above
    * - Mux, detector and pump together, trim 16, mid-window
      - 11 ps
-     - -9.50 ps
-     - +4.48 ps
-     - -14.4 ps
+     - -8.99 ps
+     - +2.65 ps
+     - -13.98 ps
      - offset bench, ``phase_ps``
    * - Closed transistor loop
      - 25 ps
-     - 8.97 ps
-     - 9.04 ps
-     - 3.76 ps
+     - 8.44 ps
+     - 9.22 ps
+     - 3.53 ps
      - loop bench, ``phase_error_ps``
 
 SHARE injection is turned into time as (Cp + Cc) / Cc times the charge over I_cp, with the
 filter bench's Cp and Cc (387 and 810 fF at tt). That is the pump charge that cancels a net
 injection, so it is an upper bound. A charge that only moves between Cp and Cc is undone at
-the next SHARE and costs no phase. At ss the budget's sum is 29.3 ps while the loop rests at
-9.04 ps, so the terms do not simply add there, and the SHARE term is the furthest over its
+the next SHARE and costs no phase. At ss the budget's sum is 29.4 ps while the loop rests at
+9.22 ps, so the terms do not simply add there, and the SHARE term is the furthest over its
 budget. The offset bench runs at trim 16 with ctrl at mid-window, while the loop runs at
 trims 23, 31 and 13 at its lock point, so its row and the loop's differ most at ff, where
 the trim is furthest from 16. The largest terms left are the pump's overlap charge and the
@@ -3810,3 +3810,104 @@ Shorter free settling tried
    not tested further. The 100 ns stays, because a shorter settling changes the ring the
    loop closes on. An ``.ic`` on those plates would not help either, because they have not
    settled at 100 ns, so no level copies the present start.
+
+Clean-clone run on 6eafa60
+   The clean-clone run of ``.ci/run`` on commit 6eafa60 (8 cores) took 1835 s: 1635 s for
+   the spec rows, 189 s for the planted faults and the rest for the install and the tests.
+   signoff hands its runs to the cores in the order of the rows, and the spec rows' runs
+   summed to 12,997 s over their 1635 s span, so the cores were busy for all but about 0.6%
+   of it. The loop runs were the longest, and they start with the first rows. The table gives
+   each bench's runs in that run as the span of each run's files, which is its CPU within the
+   load of a full machine (about a quarter more than the ``signoff sim`` figures above).
+
+   .. list-table:: Bench time in the clean-clone run on 6eafa60
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Sum of runs
+        - Longest run
+      * - loop
+        - 3
+        - 3121 s
+        - 1108 s (ff)
+      * - model
+        - 3
+        - 2346 s
+        - 817 s
+      * - buffer
+        - 60
+        - 1333 s
+        - 31 s
+      * - offset
+        - 63
+        - 1292 s
+        - 40 s
+      * - ring
+        - 3
+        - 986 s
+        - 356 s
+      * - edge mux
+        - 3
+        - 845 s
+        - 292 s
+      * - pump
+        - 23
+        - 768 s
+        - 56 s
+      * - empty
+        - 3
+        - 571 s
+        - 205 s
+      * - PFD
+        - 3
+        - 493 s
+        - 171 s
+      * - counter
+        - 3
+        - 480 s
+        - 178 s
+      * - filter
+        - 3
+        - 379 s
+        - 131 s
+      * - lock
+        - 3
+        - 313 s
+        - 114 s
+      * - logic
+        - 1
+        - 69 s
+        - 69 s
+
+   Each planted fault reruns its row's bench in a copy of the project, on two cores, after
+   the spec rows. In the same run they took:
+
+   .. list-table:: Planted faults in the clean-clone run on 6eafa60
+      :header-rows: 1
+
+      * - Fault
+        - Bench and row
+        - Runs
+      * - logic_watchdog_domain
+        - logic bench, ``logic_bench``
+        - 45 s, no corners
+      * - lock_sampler_late_input
+        - lock sampler bench, ``lock_threshold_max``
+        - 100, 83 and 105 s at tt, ss and ff
+      * - pump_trim_legs_swapped
+        - pump bench nominal, ``pump_trim_law``
+        - 57, 56 and 55 s at tt, ss and ff
+
+   The lock fault's three runs on two cores set the faults' 189 s. All three faults were
+   caught.
+
+Replica spread under mismatch
+   The offset bench prints ``replica_ps``, nat's rise less x0's rise in the ring's free
+   cycles, in every sample. A stretch row, offset_replica_mismatch, now prints its sigma over
+   the 20 samples at each corner against 1 ps, a third of the replica row's 3 ps. It reads
+   2.57, 2.71 and 2.15 ps at tt, ss and ff (offset bench, schematic, ``signoff sim`` of all
+   samples after the clean-clone run on 6eafa60, whose offset_mismatch sigmas of 11.40, 13.53
+   and 9.10 ps it repeats). The replica's spread is about a fifth of the zero-net-charge
+   offset's, so most of offset_mismatch lies in the detector and the pump.
+

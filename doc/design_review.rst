@@ -252,8 +252,8 @@ The changes for the logic and the model were reviewed before they were built.
    * - L5
      - Settling counted in whole reference cycles passed a model 65% off in bandwidth.
      - major
-     - K and a are fitted by least squares on the loop recurrence after a 200 ps step, and the time constants are compared.
-     - Row ``model_agreement`` (unmet, listed) and the fit's tests on synthetic sequences.
+     - The settling time within 2% of a 200 ps step is read the same way from the transistor loop's and the model's compare errors and compared. A recurrence fit of K and a gave no figure where the transistor loop's response holds a mode that the recurrence lacks (ss).
+     - Row ``model_agreement`` (unmet at tt and ss, listed) and the settling time's tests on synthetic sequences.
 
 Found in the closed loop at ss
 ------------------------------

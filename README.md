@@ -29,61 +29,62 @@ charge to the control node, so the ring sees one small step a reference cycle an
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 295b6d8, on the
+Every figure below comes from one clean-clone run of `.ci/run` on commit 6eafa60, on the
 schematics with estimated wire loads (no layout is extracted yet). Loop and block rows are
 schematic runs, and lock time and bandwidth come from the model bench (the sequencer's RTL
 against the edge model fitted at each corner). The worst corner is named. That run ended with exit
-code 0 and SIGNOFF OPEN in 4791 s on 8 cores, against the 40 minutes aimed at: 2821 s for the
-spec rows and 1957 s for the three planted faults, all three caught. The CI time section of
-the design notes gives each bench's CPU.
+code 0 and SIGNOFF OPEN in 1835 s on 8 cores, within the 40 minutes aimed at and 35 s over
+the specification's 30: 1635 s for the spec rows and 189 s for the three planted faults, all
+three caught. The CI time section of the design notes gives each bench's and each fault's CPU.
 
-Since that run, the loop runs 50 reference cycles instead of 60 (phase error 9.11 ps at tt and
-3.74 ps at ff, loop bench, schematic, signoff sim outside CI), the offset, buffer and model
-benches run shorter decks, and the pump's trim-leg fault is caught by the pump bench's trim
-law row, which holds I_cp within 10% of code times the unit (2.54% at tt, 1.70% at ss and
-4.23% at ff). No whole run has been timed on this state.
+The loop bench's 20 ps largest time step is not converged: at 10 ps the loop at tt reads a
+phase error of 13.31 ps and a spur of −39.1 dBc (loop deck outside signoff), so the
+phase_error_stretch row would miss there. Every loop figure below is a 20 ps figure, and
+`signoff/pending` lists the step as open.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | range_low | ≤ 400 MHz | 245.1 MHz | ff | ring bench, schematic |
 | range_high | ≥ 800 MHz | 1041.0 MHz | ss | ring bench, schematic |
 | band_overlap | ≥ 10% | 63.8% | ss | ring bench, schematic |
-| phase_error | ≤ 25 ps | 9.04 ps at ss, 8.97 ps at tt, 3.76 ps at ff | ss | loop bench, schematic |
-| spur | ≤ −35 dBc | −43.3 dBc at ss, where it is specified (−42.1 dBc at tt, −49.1 dBc at ff) | ss | loop bench, schematic |
-| duty | 47 to 53% | 50.2 to 52.0% (worst of 400 and 800 MHz, each sample) | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
+| phase_error | ≤ 25 ps | 9.22 ps at ss, 8.44 ps at tt, 3.53 ps at ff | ss | loop bench, schematic |
+| spur | ≤ −35 dBc | −43.1 dBc at ss, where it is specified (−42.6 dBc at tt, −49.8 dBc at ff) | ss | loop bench, schematic |
+| duty | 47 to 53% | 49.8 to 52.0% over every sample at 400 and 800 MHz | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
 | power | ≤ 12 mW | 4.32 mW | tt | loop bench, schematic |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
 | lock_time | ≤ 20 µs | 11.15 µs (10.54 µs at tt, 10.49 µs at ff) | ss | model bench |
-| bandwidth_min, bandwidth_max | 4 to 10 MHz | 3.26 to 4.95 MHz at tt, unmet; 7.13 to 8.95 MHz at ss, 5.18 to 6.78 MHz at ff | tt | model bench |
+| bandwidth_min, bandwidth_max | 4 to 10 MHz | 3.27 to 4.88 MHz at tt, unmet; 7.21 to 9.02 MHz at ss, 5.16 to 6.63 MHz at ff | tt | model bench |
 | lock_typical | locked | 1 | tt | loop bench, schematic |
 | lock_corners | locked | 1 at tt, ss and ff, every window injected | every | loop bench, schematic |
-| model_agreement | ≤ 20% | 51.7% at tt, unmet; no figure at ss; 4.96% at ff | tt | loop bench against the model |
+| model_agreement | ≤ 20% | 49.2% at tt and 434% at ss, unmet; 7.9% at ff | ss | settling time within 2% of the 200 ps step, loop bench against the model |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 15 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
 | flow rows | | not built | | flow script |
-| phase_error_stretch | ≤ 10 ps | 9.04 ps at ss, 8.97 ps at tt, 3.76 ps at ff | every | loop bench, schematic |
+| phase_error_stretch | ≤ 10 ps | 9.22 ps at ss, 8.44 ps at tt, 3.53 ps at ff, with the 20 ps step | every | loop bench, schematic |
 | ripple_jitter (stretch) | ≤ 15 ps | not built | tt | ripple bench |
 
 The detector compares the two x0 edges that injection chooses between: x0's injected rise,
 once refp_n has fallen in the window, and the rise of nat, a copy of the mux's output stage
-driven by fb with x0's loads. The mux's path skew (−41.7 ps at tt, +41.8 ps at ss, −46.3 ps
+driven by fb with x0's loads. The mux's path skew (−41.8 ps at tt, +41.9 ps at ss, −45.9 ps
 at ff between the refp_n and fb paths, edge mux bench) is then inside the compared edges.
 The phase-error budget in the design notes gives each remaining term at each corner. The loop settles
-with its final compare error at −2.4 ps at tt, −2.2 ps at ss and +2.1 ps at ff.
+with its final compare error at −2.0 ps at tt, −2.4 ps at ss and +2.4 ps at ff.
 
 The model bench fits the edge model to its own ngspice runs at each corner, then runs the RTL
 sequencer against it under cocotb. Every N locks at every corner. The bandwidth misses its lower
-limit at tt (3.26 MHz at N = 8, K 0.180), where the lock point sits 56 mV above the control
-window's middle, where the gain pulse measures the ring. The transistor loop at tt settles with
-K 0.334 against the model's 0.181, so model_agreement misses there. With a 27 °C trim the
-bandwidth spans 2.63 to 10.52 MHz from −40 to 105 °C at tt, 6.79 to 13.27 MHz at ss and 3.80
-to 12.67 MHz at ff. The causes stand in `signoff/pending`.
+limit at tt (3.27 MHz at N = 8, K 0.180), where the lock point sits 56 mV above the control
+window's middle, where the gain pulse measures the ring. Within 2% of a 200 ps step the
+transistor loop settles in 58 ns at tt against the model's 115 ns, and in 84 ns at ss against
+16 ns, so model_agreement misses at both; at ff they agree within 7.9%. With a 27 °C trim the
+bandwidth spans 2.68 to 10.73 MHz from −40 to 105 °C at tt, 4.94 to 5.35 MHz at ss, where
+N = 8 sets cal_fail and only N = 4 counts, and 3.71 to 11.75 MHz at ff. The causes stand in
+`signoff/pending`.
 
 Block rows of the project's own, from the same run:
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | drift_margin | ≥ 0% | 3.17% | ss | ring bench |
-| search_bracket_margin | ≥ 0% | −0.16%, unmet (the replica's load on fb) | ss | ring bench |
+| search_bracket_margin | ≥ 0% | −0.11%, unmet (the replica's load on fb) | ss | ring bench |
 | ctrl_ripple | ≤ 5 mV | 4.2 to 4.7 mV | every | ring bench |
 | band_tuning | ≥ 1.28 | 1.67 | ff | ring bench |
 | mux_injected_min, mux_injected_max, mux_runts | 1, 1, 0 | 1, 1, 0 | every | edge mux bench |
@@ -95,7 +96,7 @@ Block rows of the project's own, from the same run:
 | mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.72 ns, unmet | ss | edge mux bench |
 | counter_errors | 0 | 0, clocked at 1.1 times the ring's measured top | every | counter bench |
 | pfd_reset | 100 to 200 ps | 118.7 to 191.6 ps | ff, ss | PFD bench |
-| pfd_offset, pfd_offset_loop | ±3 ps | −2.06 ps; −5.39 ps with loop edges, unmet | ss | PFD bench |
+| pfd_offset, pfd_offset_loop | ±3 ps | −2.06 ps; −5.39 ps with loop edges, unmet, three attempts recorded | ss | PFD bench |
 | pfd_cal_width | ±3% | +1.59% | ss | PFD bench |
 | lock_threshold_min, lock_threshold_max | ≥ 30 ps, ≤ 80 ps | 30 ps, 70 ps | ff, ss | lock sampler bench |
 | pump_mismatch | ≤ 2% | 1.56% | ss | pump bench |
@@ -108,7 +109,8 @@ Block rows of the project's own, from the same run:
 | filter_share_gap, filter_injection | ≥ 200 ps, ≤ 0.3 fC | 439 ps, 0.232 fC | tt, ff | filter bench |
 | filter_share_delay | 1.0 to 2.0 ns | 1.16 to 1.57 ns | ff, ss | filter bench |
 | filter_empty_one, filter_empty_four | ≤ 2 mV | 1.38 mV, 1.13 mV | ff | empty-window bench |
-| offset_mismatch | sigma ≤ 3.7 ps | 11.1, 13.9 and 9.6 ps at tt, ss and ff; 3 of 60 samples give no figure, unmet | every | offset bench, 20 mismatch samples |
+| offset_mismatch | sigma ≤ 3.7 ps | 11.40, 13.53 and 9.10 ps at tt, ss and ff, every sample with a figure, unmet | ss | offset bench, 20 mismatch samples |
+| offset_replica_mismatch (stretch) | sigma ≤ 1 ps | 2.57, 2.71 and 2.15 ps at tt, ss and ff, unmet | ss | offset bench, 20 mismatch samples, signoff sim after the clean-clone run |
 
 ## Set-up
 
