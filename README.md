@@ -35,7 +35,9 @@ schematic runs, and lock time and bandwidth come from the model bench (the seque
 against the edge model fitted at each corner). The worst corner is named. That run ended with exit
 code 0 and SIGNOFF OPEN in 1835 s on 8 cores, within the 40 minutes aimed at and 35 s over
 the specification's 30: 1635 s for the spec rows and 189 s for the three planted faults, all
-three caught. The CI time section of the design notes gives each bench's and each fault's CPU.
+three caught. The CI time section of the design notes gives each bench's and each fault's CPU. A second clean-clone run, on commit a46be5c, which adds docs and the
+stretch row offset_replica_mismatch, ended the same way in 1965 s (1722 s for the spec rows,
+230 s for the faults), so the whole run varies by about 7% from run to run.
 
 The loop bench's 20 ps largest time step is not converged: at 10 ps the loop at tt reads a
 phase error of 13.31 ps and a spur of −39.1 dBc (loop deck outside signoff), so the
