@@ -44,12 +44,8 @@ class LoopFit:
         return bandwidth(self.gain, self.share, f_ref)
 
 
-def fit_recurrence(errors, settled=None):
-    """K and a by least squares on e[n+1] - e[n] = -(1 - a)K e[n] - aK e[n-1].
-
-    errors are the compare errors from the step on, in order. Deviations are taken
-    from settled, by default the mean of the last quarter of the sequence.
-    """
+def compare_sequence(errors):
+    """errors as a float array, long enough for a fit and with every value finite."""
     try:
         errors = np.asarray(errors, dtype=float)
     except (TypeError, ValueError) as error:
@@ -58,6 +54,16 @@ def fit_recurrence(errors, settled=None):
         raise FitError(f"{errors.size} compare errors, at least {LEAST_ERRORS} needed")
     if not np.all(np.isfinite(errors)):
         raise FitError("a compare error is missing or infinite")
+    return errors
+
+
+def fit_recurrence(errors, settled=None):
+    """K and a by least squares on e[n+1] - e[n] = -(1 - a)K e[n] - aK e[n-1].
+
+    errors are the compare errors from the step on, in order. Deviations are taken
+    from settled, by default the mean of the last quarter of the sequence.
+    """
+    errors = compare_sequence(errors)
     if settled is None:
         settled = float(np.mean(errors[-max(errors.size // 4, 2):]))
     deviation = errors - settled
@@ -98,14 +104,7 @@ def settling_time(errors, f_ref, settled=None, band=SETTLE_BAND):
     is interpolated on the logarithm of the deviation, so an exponential decay gives its time
     constant times ln(1 / band) exactly.
     """
-    try:
-        errors = np.asarray(errors, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise FitError(f"compare errors are not numeric: {error}") from None
-    if errors.ndim != 1 or errors.size < LEAST_ERRORS:
-        raise FitError(f"{errors.size} compare errors, at least {LEAST_ERRORS} needed")
-    if not np.all(np.isfinite(errors)):
-        raise FitError("a compare error is missing or infinite")
+    errors = compare_sequence(errors)
     tail = max(errors.size // 4, 2)
     if settled is None:
         settled = float(np.mean(errors[-tail:]))

@@ -99,6 +99,14 @@ def bench_circuit(env, code, up_pulses, dn_pulses, pump_wave, supply_wave=None, 
     return "\n".join(lines) + "\n"
 
 
+def current_measures(index, base):
+    """Net current with both switches on and up current alone, in the slot that starts at base."""
+    return [
+        f"meas tran inet{index} avg i(vpump) from={base + BOTH_AT + NET_FROM:.6e} to={base + BOTH_AT + NET_TO:.6e}",
+        f"meas tran iup{index} avg i(vpump) from={base + UP_AT + 1e-9:.6e} to={base + UP_AT + SINGLE - 0.2e-9:.6e}",
+    ]
+
+
 def level_deck(env, code, levels):
     """Deck that measures the net, up and overlap currents at each pump level.
 
@@ -114,9 +122,7 @@ def level_deck(env, code, levels):
                (base + LONE_UP_AT, OVERLAP)]
         down += [(base + BOTH_AT, BOTH_ON), (base + OVERLAP_AT, OVERLAP), (base + LONE_DN_AT, OVERLAP)]
         quiet = base + OVERLAP_AT - 20e-9
-        meas += [
-            f"meas tran inet{index} avg i(vpump) from={base + BOTH_AT + NET_FROM:.6e} to={base + BOTH_AT + NET_TO:.6e}",
-            f"meas tran iup{index} avg i(vpump) from={base + UP_AT + 1e-9:.6e} to={base + UP_AT + SINGLE - 0.2e-9:.6e}",
+        meas += current_measures(index, base) + [
             f"meas tran idle{index} avg i(vpump) from={quiet - CHARGE_SPAN:.6e} to={quiet:.6e}",
             f"meas tran qraw{index} integ i(vpump) from={base + OVERLAP_AT - 0.5e-9:.6e} "
             f"to={base + OVERLAP_AT - 0.5e-9 + CHARGE_SPAN:.6e}",
@@ -148,10 +154,7 @@ def current_deck(env, code, levels):
         base = index * CURRENT_SLOT
         up += [(base + BOTH_AT, BOTH_ON), (base + UP_AT, SINGLE)]
         down += [(base + BOTH_AT, BOTH_ON)]
-        meas += [
-            f"meas tran inet{index} avg i(vpump) from={base + BOTH_AT + NET_FROM:.6e} to={base + BOTH_AT + NET_TO:.6e}",
-            f"meas tran iup{index} avg i(vpump) from={base + UP_AT + 1e-9:.6e} to={base + UP_AT + SINGLE - 0.2e-9:.6e}",
-        ]
+        meas += current_measures(index, base)
     stop = len(levels) * CURRENT_SLOT
     names = [f"{kind}{index}" for index in range(len(levels)) for kind in ("inet", "iup")]
     body = (f"tran 20p {stop:.6e} 0 {MAX_STEP:.3g}\n" + "\n".join(meas) + "\n" + "print " + " ".join(names) + "\n")
@@ -161,7 +164,11 @@ def current_deck(env, code, levels):
 
 def parse_currents(text, levels):
     """Per-level up, down and net currents in amperes from a current deck's output."""
-    found = spice.figures(text)
+    return currents(spice.figures(text), levels)
+
+
+def currents(found, levels):
+    """Up, down and net currents at each level from measured values."""
     rows = []
     for index, level in enumerate(levels):
         i_up = number(found, f"iup{index}")
@@ -181,22 +188,17 @@ def number(found, name):
 def parse_levels(text, levels):
     """Per-level currents in amperes and overlap charge in coulombs from a level deck's output."""
     found = spice.figures(text)
-    rows = []
-    for index, level in enumerate(levels):
+    rows = currents(found, levels)
+    for index, row in enumerate(rows):
+        i_up, i_dn = row["i_up"], row["i_dn"]
         idle = number(found, f"idle{index}")
-        i_up = number(found, f"iup{index}")
-        i_net = number(found, f"inet{index}")
         q_up = number(found, f"qup{index}") - number(found, f"qupidle{index}") * CHARGE_SPAN
         q_dn = number(found, f"qdn{index}") - number(found, f"qdnidle{index}") * CHARGE_SPAN
-        rows.append({
-            "level": level,
-            "i_up": i_up,
-            "i_dn": i_up - i_net,
-            "i_net": i_net,
+        row.update({
             "charge": number(found, f"qraw{index}") - idle * CHARGE_SPAN,
             "dummy_offset": number(found, f"vdum{index}") - number(found, f"vlev{index}"),
             "pulse_up": q_up / i_up if i_up > 0 else math.nan,
-            "pulse_dn": -q_dn / (i_up - i_net) if i_up - i_net > 0 else math.nan,
+            "pulse_dn": -q_dn / i_dn if i_dn > 0 else math.nan,
         })
     supply = {
         "pump_current": -number(found, "supply_pump"),
