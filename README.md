@@ -37,7 +37,9 @@ code 0 and SIGNOFF OPEN in 1835 s on 8 cores, within the 40 minutes aimed at and
 the specification's 30: 1635 s for the spec rows and 189 s for the three planted faults, all
 three caught. The CI time section of the design notes gives each bench's and each fault's CPU. A second clean-clone run, on commit a46be5c, which adds docs and the
 stretch row offset_replica_mismatch, ended the same way in 1965 s (1722 s for the spec rows,
-230 s for the faults), so the whole run varies by about 7% from run to run.
+230 s for the faults), and a third, on commit e24e06b, which changes only helper code with
+the same decks, in 1768 s (1567 s and 191 s), so the whole run varies by about 10% from run to
+run.
 
 The loop bench's 20 ps largest time step is not converged: at 10 ps the loop at tt reads a
 phase error of 13.31 ps and a spur of −39.1 dBc (loop deck outside signoff), so the
