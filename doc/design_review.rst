@@ -213,7 +213,7 @@ The first closed loop was read period by period from its waveforms and run at tw
      - Duty was judged only at 800 MHz on a free-running ring.
      - minor
      - The duty bench runs its samples at the bands nearest 400 and 800 MHz, and the loop bench prints the locked clk's duty.
-     - Row ``duty`` and the loop's ``clk_duty_pct``.
+     - Row ``duty`` and the loop's ``clk_duty_pct``. The duty row gains the two crossings once they are locked as corners.
 
 Review of the plan for the logic and the model
 ----------------------------------------------
@@ -334,7 +334,7 @@ the same review.
      - The sampler's threshold fit counted no zero-error compare and read 0 ps, so every compare was flagged; each drift temperature now takes its own window and pump runs, sampler included.
      - Rows ``bandwidth_drift_min`` and ``bandwidth_drift_max``, now with a figure at ff.
    * - P8
-     - At ss, 1.71 V and -40 °C the band search cannot bracket 800 MHz and the lock sampler misreads.
+     - At ss, 1.71 V and -40 °C the band search cannot bracket 800 MHz and the lock sampler misreads. The ring bench there reads a search-bracket margin of -10.1%, with band 0 at vcal_mid 10% short of 840 MHz. The margin of -0.11% at the ss corner is at 105 °C.
      - blocker
      - Not built yet: a band plan and search for that corner, a drift margin from either end of the temperature range, and a sampler threshold that tracks the detector.
      - The model and loop benches were run there once (design notes, model and loop at the crossings); listed as ``crossing_model`` and ``crossing_loop``.
@@ -343,3 +343,85 @@ the same review.
      - blocker
      - Not built yet: a sampler threshold that tracks the detector over temperature and supply, and the pump's ratio and overlap held there.
      - As for P8.
+
+Review of the phase-error landing
+---------------------------------
+
+The landed x0 and nat compare was run again from a clean clone of main, which passed in 1660 s on
+8 cores with the spec rows open and all three planted faults caught. Three checks outside the
+project read only the loop's clk waveform (the injected period against the others, an FFT of the
+clk voltage, and the injected period cycle by cycle) and gave a phase error of 8.46, 9.30 and
+3.65 ps at tt, ss and ff against the loop bench's 8.44, 9.22 and 3.53 ps, with the spur within
+1.1 dB. The loop deck of that run was then run in ngspice alone at smaller largest steps, with
+nothing else changed. Q6 to Q12 came from a reading of the planned changes and the queued work
+on the planted faults, each case checked against the design before it was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The loop's 20 ps largest step is not converged. Read from the clk edges at 20, 10, 5 and 2.5 ps, the phase error is 8.46, 13.32, 13.92 and 13.90 ps at tt, 9.30, 10.19, 10.09 and 9.97 ps at ss, and 3.65, 4.15 and 3.65 ps at ff (2.5 ps not run there), and the spur at tt falls from -43.0 dBc at 20 ps to -39.5 and -39.1 dBc at the finer steps. The stretch row of 10 ps, reported met, misses at tt by about 4 ps. The deck takes 555, 1107, 1865 and 3059 s of ngspice at tt at those steps.
+     - major
+     - Fixed. The loop deck's largest step is halved until the phase error moves by less than 0.5 ps and the spur by less than 1 dB, and every loop row is read at that step. Each bench that reads a time of a few picoseconds has its step set the same way once, at its worst corner. A step is never coarsened to save CI time.
+     - The convergence table in the design notes (section Time-step convergence, made by ``make convergence``), and ``phase_error``, ``spur``, ``phase_error_stretch`` and ``model_agreement`` read at the converged step in the loop bench.
+   * - Q2
+     - The model's small-signal loop gain is about half the transistors' at tt and wrong the other way at ss. After the 200 ps step at tt (5 ps step) the transistor error falls by 0.67 a cycle (K about 0.33) and the model's by 0.81 (K 0.18). At ss the model settles in two compares to 12.7 ps at trim 31 while the transistors settle slowly to -2.4 ps, and the model's fit reads a down to up ratio of 0.77 and an overlap of -81.6 ps at 27 °C, where the pump bench reads 1.56% and 18.8 ps. By charge alone the pump at trim 23 moves ctrl by about 25 mV per ns of error, the transistor loop by 28 to 43 mV/ns near lock and the model by 17.6 mV/ns. The bandwidth rows are read from this model.
+     - major
+     - Open, with the pump rework. The compare charge is to be fitted from runs driven by the loop's own edges at the lock point's ctrl over small and large errors, and the pump made linear through its offset. Where the fit and the pump bench disagree on ratio and overlap, the wrong one is to be found.
+     - Open. ``model_agreement`` at every corner, and a pump figure of the charge per ps under 20 ps against that at 50 to 1000 ps.
+   * - Q3
+     - At ss the step's correction arrives over three cycles. After the 200 ps step the compare error reads 9.4, 18.5 and 19.3 ps before it falls, and at a 5 ps step a compare 12.5 ps the other way still moves ctrl down by 0.04 mV after the step's DN pulse. The pump takes 46 ns at ss to recover, so each step carries the tail of the one before, which the model lacks (434% at ss). The model's compare-step table at ss is not monotonic for the same reason.
+     - major
+     - Open, with the pump rework. The pump is to come back within 1% of its settled current 20 ns after a 1 ns pulse at every corner, and the model's pump run is to space its compares so that no step carries another's tail, or the model is to carry the memory.
+     - Open. ``pump_recovery`` at every corner, and ``model_agreement`` at ss.
+   * - Q4
+     - The transistor loop starts 169 ps from lock at ss and 210 ps at ff, so 19 of the 50 cycles are spent settling before the step, and at ss the error is still 3.7 ps from its final value when the step comes.
+     - minor
+     - None to the start. It stays the sequencer's preset, which by design leaves the ring a quarter to one and a quarter pulse steps fast (Q6).
+     - The loop bench prints its first compare error beside the model's (``first_error_ps`` and ``first_error_model_ps``).
+   * - Q5
+     - The offset's mismatch spread is not split by block. ``offset_mismatch`` reads a sigma of 11.4, 13.5 and 9.1 ps against 3.7 ps, of which the replica holds 2.6 to 2.7 ps and the pump's current mismatch about 2 ps. The rest, about 12 ps at ss, is not placed, and the phase error plus three sigma reads about 50 ps against 25 ps.
+     - major
+     - Open, with the pump and ring rework. The offset bench's samples are to be run with mismatch in one block at a time (edge mux and replica, detector input stages, detector core, pump switches, pump sources, filter), and the largest resized by area.
+     - Open. The ``offset_mismatch`` split by block as a recorded run, ``offset_mismatch`` and the goals ``phase_error_mismatch_ps`` and ``spur_mismatch_ratio``.
+   * - Q6
+     - The converged step cannot be paid for by starting nearer lock. One preset step is about 3.8% or 380 ps a frame at N = 8, so the first compare is 95 to 475 ps by design. At 5 ps the 50 cycles take 1865 s of ngspice at tt and about 235 s of fits, and no transistor lock state exists for a run that starts in lock.
+     - major
+     - Fixed. The 200 ps step is taken five cycles after closure, and model and transistors are compared from the same closure state over the closure transient and the step. The run ends once its last 15 cycles are in lock, with a cap, and phase error and spur stay on those 15 cycles of the transistor loop.
+     - The loop bench's CPU in the design notes (section CI time) and the CI time recorded in the README.
+   * - Q7
+     - Scaling the pump's current and Cp and Cc by four does not keep K. The stage filters hang about 1.6 pF on ctrl beside Cp's 0.2 pF and Cc's 0.6 pF, so four times the current over Cp and Cc scaled by four and the stage filters as they are gives about twice today's K, which at ff pushes the trim below code 8 and K at code 8 above the 10 MHz bound. A quarter of the overlap still leaves 4.7 ps at ss and code 8 against 4 ps.
+     - major
+     - Open, with the pump rework. The whole charge on ctrl is to scale with the current, the stage filters' capacitors included, by about five times for the overlap row, with the trim re-centred.
+     - Open. K at every corner from the transistor loop beside the model's, and ``pump_overlap`` at code 8.
+   * - Q8
+     - No bias temperature coefficient holds K at every corner while the ring's gain depends on where it locks. The ring's relative gain at lock rises 2.2 times from -40 to 105 °C at ss (0.29 to 0.63 /V) and falls at tt, so the unit current's ratio over that span would have to be below 0.9 at ss and above 0.59 at tt.
+     - major
+     - Open, with the ring rework. Before the ring is drawn its frequency at fixed ctrl is to move less with temperature and its lock point is to sit where the relative gain changes least, measured at all five corners, and the bias's coefficient is then chosen from that measurement.
+     - Open. A table of the ring's lock-point gain from -40 to 105 °C at every corner, and the drift rows.
+   * - Q9
+     - Decks that build x0, nat or the ring's load on ctrl from the ring's parts break once the ring is drawn. The PFD bench builds x0 and nat from delay stages, band banks and the edge mux, and the pump decks hang four delay stages on ctrl, while the extracted ring is one flat cell.
+     - major
+     - Open, with the ring rework. Every deck that needs x0, nat or the ring's load on ctrl instantiates the ring cell itself, injected for x0 and nat and stopped by close where it only loads ctrl.
+     - Open. The PFD and model benches run on the ring's extraction.
+   * - Q10
+     - The replica cannot match a load outside the drawn cell. x0 drives the counter's first clock inverter outside the ring cell while its copy on nat is inside, and a 10 fF route is 3 to 7 ps against the 3 ps of ``mux_nat``.
+     - major
+     - Open, with the ring rework. The counter's first clock inverter moves into the ring cell beside x0, so x0 and nat leave the cell only to the detector with equal loads, and x0, nat and x2 keep equal route estimates.
+     - Open. ``mux_nat`` and ``phase_error`` on the extraction.
+   * - Q11
+     - SHARE's edges kick the pump node by about 100 mV and ctrl by +22 and -14 mV for about 100 ps each reference cycle. At one edge the pump node rises from 0.908 to 1.005 V and ctrl from 0.908 to 0.931 V over 80 ps at tt, and both dip to 0.846 and 0.895 V at the other. The net charge is small (0.23 fC of injection), and ``ctrl_ripple`` does not read it.
+     - minor
+     - Open, with the pump rework, whose larger Cp and Cc cut the kick by as much. The filter's note in the design notes is to say what the spike is and what reaches the ring.
+     - Open. ctrl's peak excursion at SHARE in the loop bench at every corner, beside ``ctrl_ripple``.
+   * - Q12
+     - No planted circuit fault moves a model row. The pump's trim-leg fault was re-aimed from ``bandwidth_max`` at ``pump_trim_law``, a pump-bench row, and the lock sampler's fault fails ``lock_threshold_max``, a block row, while the specification asks for one circuit fault that moves a row of the model.
+     - major
+     - Fixed. A second named fault applies the pump's trim-leg patch and is aimed at ``bandwidth_max``, with its CPU counted in CI's budget.
+     - The planted fault ``pump_trim_legs_bandwidth``.
