@@ -491,8 +491,8 @@ Mux skew before the x0 compare
    a ps (scratch, tt, 0.85 V, old stages). The bench read -35.4 and +16.1 ps at tt, -14.3 and
    +43.4 ps at ss and -51.2 and +5.3 ps at ff in the 400 and 800 MHz bands. A three-inversion
    output stage, a skewed single stage and a replica reference edge were tried and none held
-   5 ps. In the first transistor loop x0 rose 124.5 ps after the sharp refp_n (38 ps fall) and
-   192 ps after the loaded fb (130 ps fall), and that skew appeared as static phase error. The
+   5 ps. In lock during the loop's bring-up x0 rose 124.5 ps after the sharp refp_n (38 ps fall)
+   and 192 ps after the loaded fb (130 ps fall), and that skew appeared as static phase error. The
    detector now compares x0 with the natural-edge replica, and the mux's path skew
    (``path_skew_ps``) no longer enters the phase error.
 
