@@ -5,7 +5,7 @@ CONFIG ?= signoff/capstrobe.toml
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: all install test signoff sim crossings plots lock ci clean
+.PHONY: all install test signoff sim crossings convergence plots lock ci clean
 
 all: install test signoff
 
@@ -26,6 +26,22 @@ crossings:
 	for bench in ring edgemux counter pfd lock pump filter empty buffer model loop; do \
 	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 --out build/crossings/$$bench-ss-cold || exit 1; \
 	  signoff sim $(CONFIG) $$bench --corner ff --at temp=105 --at vdd=1.71 --out build/crossings/$$bench-ff-hot || exit 1; \
+	done
+
+# Loop bench at each largest step from one start a corner, run outside CI
+# signoff sim exits 1 here because the bench prints step tables in place of its rows, so each
+# corner's table is checked instead
+STEPS ?= 20,10,5,2.5
+CONVERGENCE = build/convergence
+
+convergence:
+	mkdir -p $(CONVERGENCE)
+	pids=""; for corner in tt ss ff; do \
+	  CAPSTROBE_LOOP_STEPS=$(STEPS) signoff sim $(CONFIG) loop --corner $$corner -j 1 --out $(CONVERGENCE)/$$corner \
+	    > $(CONVERGENCE)/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || true; done
+	for corner in tt ss ff; do \
+	  echo "corner $$corner"; cat $(CONVERGENCE)/$$corner/spec/loop/$$corner/convergence.csv || exit 1; \
 	done
 
 # Redraw the committed plots from the last sign-off run

@@ -2,8 +2,10 @@
 """Closed transistor loop bench."""
 
 import dataclasses
+import os
 import resource
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -26,10 +28,12 @@ PRESET_LEAD = 0.75
 # nat can rise after sel falls in a late ring's window, and the detector holds its window this long
 DETECTOR_HOLD = 0.4e-9
 
-# Cycles and step cycle of the run that a loop starting blind needs
-LONG_RUN = (100, 40)
 # The model runs on past the transistor run, so that a slower model still settles within its run
 MODEL_EXTRA_CYCLES = 30
+# A 50-cycle run at the 2.5 ps step of the convergence table takes about 3000 s of ngspice
+RUN_MINUTES = 75
+# Largest steps of the convergence table, set in the environment by make convergence
+STEPS_VARIABLE = "CAPSTROBE_LOOP_STEPS"
 
 
 def children_cpu():
@@ -87,13 +91,25 @@ def direct_start(env, work):
     return start, {"band": band, "trim": trim, "ctrl_preset_v": preset, "k_set": k, "model_start": 0}
 
 
-def model_errors(params, start):
-    """Compare errors of the model from the transistor run's state, with its reference step."""
+def model_errors(params, start, cycles):
+    """Compare errors of the model from the transistor run's state, with its reference step.
+
+    The model's restart takes a later reference edge than the deck's, so its reference is
+    moved earlier by whole periods until both restart on the same edge, and the step and every
+    compare fall on the same reference cycles in both.
+    """
+    at = start.first_rise + (start.step_cycle - 0.5) / F_REF
     first = start.first_rise
-    at = first + (start.step_cycle - 0.5) / F_REF
-    mdll = Mdll(params, Reference(first=first, steps=((at, start.step),)))
-    model.restart(mdll, start.n, start.band, start.trim, start.ctrl, lead=start.first_edge)
-    mdll.run_until(first + (start.cycles + MODEL_EXTRA_CYCLES + 0.5) / F_REF)
+    for _ in range(3):
+        mdll = Mdll(params, Reference(first=first, steps=((at, start.step),)))
+        model.restart(mdll, start.n, start.band, start.trim, start.ctrl, lead=start.first_edge)
+        late = round((mdll.injections[0] - start.first_rise) * F_REF)
+        if late == 0:
+            break
+        first -= late / F_REF
+    else:
+        raise ModelError("the model's restart edge does not meet the deck's")
+    mdll.run_until(start.first_rise + (cycles + MODEL_EXTRA_CYCLES + 0.5) / F_REF)
     return [(when, error) for when, error in mdll.compare_errors]
 
 
@@ -110,25 +126,32 @@ def recurrence(errors, name):
     return {f"k_{name}": result.gain, f"a_{name}": result.share, f"tau_{name}_ns": tau * 1e9}
 
 
-def settle_figures(params, start, errors, step_index):
-    """Settling times of transistors and model after the step, read the same way, and their difference."""
-    transistor = fit.settling_time(errors[step_index:], F_REF)
-    log(f"transistors settle within {100 * fit.SETTLE_BAND:g}% of the step in {transistor * 1e9:.1f} ns")
-    found = {"settle_transistor_ns": transistor * 1e9} | recurrence(errors[step_index:], "transistor")
+def settle_figures(params, start, compares, cycles):
+    """Settling of transistors and model from the same closure state, closure and step together.
+
+    Both sequences start at the first compare after the restart edge and hold the closure
+    transient and the reference step, and both are read the same way.
+    """
+    log("first compare error " + f"{compares[0] * 1e12:.1f} ps in the transistor loop")
+    transistor = fit.settling_time(compares, F_REF)
+    log(f"transistors settle within {100 * fit.SETTLE_BAND:g}% of the largest error in {transistor * 1e9:.1f} ns")
+    found = {"first_error_ps": compares[0] * 1e12, "settle_transistor_ns": transistor * 1e9}
+    found |= recurrence(compares, "transistor")
     if params is None:
         return found
-    step_time = start.first_rise + (start.step_cycle - 0.5) / F_REF
-    modelled = np.array([error for when, error in model_errors(params, start) if when > step_time])
-    log("model compare errors after the step (ps): " + " ".join(f"{value * 1e12:.1f}" for value in modelled))
+    modelled = np.array([error for when, error in model_errors(params, start, cycles)
+                         if when > start.first_rise + 0.5 / F_REF])
+    log("model compare errors (ps): " + " ".join(f"{value * 1e12:.1f}" for value in modelled))
     settled = fit.settling_time(modelled, F_REF)
-    log(f"model settles within {100 * fit.SETTLE_BAND:g}% of the step in {settled * 1e9:.1f} ns")
+    log(f"model settles within {100 * fit.SETTLE_BAND:g}% of the largest error in {settled * 1e9:.1f} ns")
     return found | recurrence(modelled, "model") | {
+        "first_error_model_ps": modelled[0] * 1e12,
         "settle_model_ns": settled * 1e9,
         "settle_error_pct": 100 * abs(transistor - settled) / settled}
 
 
-def figures(env, data, start):
-    """Lock, phase error, spur, duty and power from the loop's waveforms."""
+def figures(env, data, start, work):
+    """Lock, phase error, spur, duty and power from the loop's waveforms, and the compares after closure."""
     vdd = env["vdd"]
     time_axis = data["time"]
     level = vdd / 2
@@ -140,7 +163,7 @@ def figures(env, data, start):
                                                DETECTOR_HOLD)
     log("compare errors (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
     rows = [f"{index},{error * 1e12:.4f},{int(flag)}" for index, (error, flag) in enumerate(zip(errors, injected))]
-    (env["dir"] / "loop_compare.csv").write_text("window,error_ps,injected\n" + "\n".join(rows) + "\n")
+    (work / "loop_compare.csv").write_text("window,error_ps,injected\n" + "\n".join(rows) + "\n")
     locked, final = measure.lock(errors, injected, last=LAST)
 
     # Injected ring edges are the x0 rises that follow each refp_n fall
@@ -167,10 +190,9 @@ def figures(env, data, start):
     span = (time_axis >= tail_start) & (time_axis <= tail_stop)
     duty = edges.duty_pct(time_axis[span], data["clk"][span], level)
 
-    # Windows from the step's compare on
-    step_time = start.first_rise + (start.step_cycle - 0.5) / F_REF
-    step_index = int(np.searchsorted(window_starts, step_time))
-    return errors, step_index, {
+    # Compares after the restart edge, the closure transient and the step
+    compares = errors[window_starts > start.first_rise]
+    return compares, {
         "locked": locked,
         "windows": int(errors.size),
         "windows_injected": int(np.sum(injected)),
@@ -182,30 +204,85 @@ def figures(env, data, start):
     }
 
 
+def closed_loop(env, start, work, name="loop"):
+    """Run the loop deck in one session, judged at each check, until the tail locks or the cap.
+
+    A run that never locks still reports its last state, judged over its last cycles.
+    """
+    work.mkdir(parents=True, exist_ok=True)
+    with spice.Session(loopdeck.deck(env, start, batch=False), name, work, minutes=RUN_MINUTES) as ngspice:
+        command = "run"
+        for cycles in start.checks():
+            pause = [] if cycles == start.cycles else [f"stop when time > {start.end(cycles):.6e}"]
+            ngspice.send(pause + [command, "delete all", loopdeck.write_command(f"{name}.txt")])
+            command = "resume"
+            data = spice.read_wrdata(work / f"{name}.txt", list(loopdeck.PROBES) + ["i(vdd)"])
+            compares, found = figures(env, data, start, work)
+            log(f"{name}: {cycles} cycles, locked {found['locked']}, final error {found['final_error_ps']:.2f} ps")
+            if found["locked"]:
+                break
+        cpu = ngspice.cpu_seconds()
+    return compares, found | {"cycles": cycles, "ngspice_cpu_s": cpu}
+
+
+def convergence(env, work, params, start, steps):
+    """The loop from one start at each largest step, each in its own folder and thread."""
+    results = {}
+    failures = {}
+
+    def one(step):
+        try:
+            run = dataclasses.replace(start, max_step=step)
+            compares, found = closed_loop(env, run, work / f"step_{step * 1e12:g}ps")
+            found |= settle_figures(params, run, compares, found["cycles"])
+            results[step] = found
+        except (MeasurementError, FitError, ModelError, spice.SimulationError) as error:
+            failures[step] = error
+
+    threads = [threading.Thread(target=one, args=(step,)) for step in steps]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for step, error in failures.items():
+        log(f"step {step * 1e12:g} ps failed: {error}")
+    columns = ("cycles", "locked", "phase_error_ps", "spur_dbc", "final_error_ps", "first_error_ps",
+               "first_error_model_ps", "settle_transistor_ns", "settle_error_pct", "ngspice_cpu_s")
+    rows = [",".join(["step_ps", *columns])]
+    for step in sorted(results, reverse=True):
+        rows.append(",".join([f"{step * 1e12:g}"] + [f"{results[step].get(column, float('nan')):.6g}"
+                                                       for column in columns]))
+    table = "\n".join(rows) + "\n"
+    (work / "convergence.csv").write_text(table)
+    log(f"convergence at {env['corner']}:\n{table}")
+    for step, found in results.items():
+        spice.print_figures({f"{name}_{step * 1e12:g}ps".replace(".", "p"): value for name, value in found.items()})
+    if failures:
+        raise spice.SimulationError(f"{len(failures)} of {len(steps)} convergence runs failed")
+
+
 def main():
     env = spice.environment()
     work = env["dir"]
     log(f"corner {env['corner']}, {env['vdd']} V, {env['temp']} C")
     params, start, values = start_state(env, work)
 
-    # Closed loop from the sequencer's state, run again at full length when it never settles
+    # Largest-step table instead of the bench's figures, for make convergence
+    steps = os.environ.get(STEPS_VARIABLE)
+    if steps:
+        convergence(env, work, params, start, [float(step) * 1e-12 for step in steps.split(",")])
+        return
+
+    # Closed loop from the sequencer's state, until its tail locks
     before = children_cpu()
-    runs = [start, dataclasses.replace(start, cycles=LONG_RUN[0], step_cycle=LONG_RUN[1])]
-    for start in runs:
-        log(f"closed loop run of {start.cycles} cycles, step at cycle {start.step_cycle}")
-        spice.run(loopdeck.deck(env, start), "loop", work, minutes=40)
-        data = spice.read_wrdata(work / "loop.txt", list(loopdeck.PROBES) + ["i(vdd)"])
-        errors, step_index, found = figures(env, data, start)
-        if found["locked"]:
-            break
+    compares, found = closed_loop(env, start, work)
     values |= found
-    values["loop_runs"] = runs.index(start) + 1
     values["loop_cpu_s"] = children_cpu() - before
 
-    # Settling after the step, transistors against the model from the same state
+    # Settling after closure and the step, transistors against the model from the same state
     # A fit that fails leaves settle_error_pct unprinted, so its row fails and the rest stand.
     try:
-        values |= settle_figures(params, start, errors, step_index)
+        values |= settle_figures(params, start, compares, found["cycles"])
     except (FitError, ModelError) as error:
         log(f"no settling comparison: {error}")
     values["bench_cpu_s"] = time.process_time() + children_cpu()

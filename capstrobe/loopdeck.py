@@ -16,16 +16,18 @@ class LoopStart:
     band: int = 0
     trim: int = 16
     ctrl: float = 0.85
-    # Closure settles to 2 ps in 5, 20 and 19 cycles at tt, ss and ff, and the 200 ps step in
-    # 8, 10 and 13, so the step stays at cycle 20 and 30 cycles after it hold ff's settling,
-    # the 15-cycle tail and two spare.
+    # The step comes inside the closure transient, so that model and transistors are compared
+    # from the same closure state over both. The run is judged first at check cycles and then
+    # every check_every, and stops once its last 15 cycles are in lock or at cycles.
     cycles: int = 50
-    step_cycle: int = 20
+    step_cycle: int = 5
+    check: int = 30
+    check_every: int = 5
     step: float = 200e-12
     close: float = 0.3e-9
     first_edge: float = 3e-9
     edge: float = 50e-12
-    max_step: float = 20e-12
+    max_step: float = 5e-12
     # The bias and the pump's replica loop settle for this long with the ring free before
     # closure, as they do through calibration; from the operating point the pump's dummy
     # needs about 90 ns to reach the pump node at ss.
@@ -40,6 +42,15 @@ class LoopStart:
     def close_time(self):
         return self.settle + self.close
 
+    def end(self, cycles):
+        """Stop time of a run of cycles reference cycles, half a nanosecond past its last edge."""
+        return self.first_rise + cycles / F_REF + 0.5e-9
+
+    def checks(self):
+        """Cycle counts at which the run is judged, the last one the cap."""
+        counts = list(range(min(self.check, self.cycles), self.cycles, self.check_every))
+        return counts + [self.cycles]
+
 
 def reference_pwl(start, vdd):
     """Reference edges every 1/F_REF, late by start.step from cycle start.step_cycle on."""
@@ -52,17 +63,18 @@ def reference_pwl(start, vdd):
     return " ".join(f"{time:.6e} {value:g}" for time, value in points)
 
 
-def deck(env, start):
+def deck(env, start, batch=True):
     """The loop deck: mdll at N, band and trim, ctrl and Cp preset, started from closure.
 
     At the operating point win_rst holds the window latch clear and the ring runs free. close then
-    stops the ring in its window, and the first reference edge restarts it in phase.
+    stops the ring in its window, and the first reference edge restarts it in phase. With batch
+    false the deck has no control section, for a session that stops and resumes the run.
     """
     vdd = env["vdd"]
     n_code = spice.bits(start.n % 8, 3)
     band = spice.bits(start.band, 4)
     trim = spice.bits(start.trim, 5)
-    stop = start.first_rise + start.cycles / F_REF + 0.5e-9
+    stop = start.end(start.cycles)
     lines = [f"* capstrobe closed loop, N = {start.n}", spice.preamble(env).rstrip(),
              f".include {spice.ROOT / 'circuits' / 'mdll.sp'}"]
     lines += [
@@ -112,8 +124,15 @@ def deck(env, start):
         f"+ v(xdut.x0)=0 v(xdut.x1)={vdd:g} v(xdut.x2)=0 v(xdut.x3)={vdd:g} v(xdut.x4)={vdd:g}",
         "* KLU takes 20 to 40% less CPU than Sparse 1.3 here, and the compares differ only by round-off",
         ".options method=trap klu",
+        "* CONVERGENCE-PLACEHOLDER",
         f".tran 5p {stop:.5e} 0 {start.max_step:.3e}",
     ]
     text = "\n".join(lines) + "\n"
-    body = "run\nwrdata loop.txt " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)\n"
-    return text + spice.control(body) + ".end\n"
+    if not batch:
+        return text + ".end\n"
+    return text + spice.control("run\n" + write_command("loop.txt")) + ".end\n"
+
+
+def write_command(name):
+    """wrdata line for the probes the loop bench reads."""
+    return f"wrdata {name} " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)"

@@ -136,6 +136,14 @@ class Session:
         self.close()
         raise SimulationError(message)
 
+    def cpu_seconds(self):
+        """User and system CPU of the running ngspice, read from /proc."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            raise SimulationError(f"{self.name}: no CPU figure for ngspice") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         """Quit ngspice, or kill it if it does not quit."""
         if self.process.poll() is None:

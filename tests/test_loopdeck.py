@@ -19,11 +19,30 @@ def rises(start):
     return times[:-1][upward]
 
 
-def test_default_run_is_fifty_cycles_with_the_step_at_twenty():
+def test_default_run_steps_the_reference_five_cycles_after_closure():
     start = LoopStart()
-    print(f"cycles {start.cycles}, step at {start.step_cycle}, max step {start.max_step * 1e12:.0f} ps")
-    assert (start.cycles, start.step_cycle) == (50, 20)
-    assert start.max_step == pytest.approx(20e-12)
+    print(f"cap {start.cycles} cycles, step at {start.step_cycle}, first check at {start.check}, "
+          f"max step {start.max_step * 1e12:.1f} ps")
+    assert (start.cycles, start.step_cycle, start.check) == (50, 5, 30)
+    assert start.max_step == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("cycles, check, every, expected", [
+    (50, 30, 5, [30, 35, 40, 45, 50]),
+    (47, 30, 5, [30, 35, 40, 45, 47]),
+    (30, 30, 5, [30]),
+    (20, 30, 5, [20]),
+])
+def test_checks_end_at_the_cap(cycles, check, every, expected):
+    start = LoopStart(cycles=cycles, check=check, check_every=every)
+    print(f"cap {cycles}, first check {check}, every {every}: {start.checks()}")
+    assert start.checks() == expected
+
+
+def test_check_stop_times_match_the_full_run():
+    start = LoopStart()
+    assert start.end(start.cycles) == pytest.approx(start.first_rise + start.cycles / F_REF + 0.5e-9)
+    assert start.end(30) == pytest.approx(start.first_rise + 30 / F_REF + 0.5e-9)
 
 
 def test_reference_is_late_by_the_step_from_its_cycle_on():
@@ -51,7 +70,7 @@ def test_deck_stops_half_a_nanosecond_after_the_last_cycle(cycles):
     stop, max_step = (float(value) for value in re.search(r"^\.tran 5p (\S+) 0 (\S+)$", text, re.M).groups())
     print(f"{cycles} cycles: stop {stop * 1e9:.3f} ns, max step {max_step * 1e12:.0f} ps")
     assert stop == pytest.approx(start.first_rise + cycles / F_REF + 0.5e-9, rel=1e-5)
-    assert max_step == pytest.approx(20e-12)
+    assert max_step == pytest.approx(5e-12)
 
 
 def test_deck_solves_with_klu_and_trapezoidal_steps():
@@ -60,3 +79,11 @@ def test_deck_solves_with_klu_and_trapezoidal_steps():
     print("options: " + " ".join(options))
     assert "klu" in options
     assert "method=trap" in options
+
+
+def test_session_deck_has_no_control_section():
+    batch = loopdeck.deck(ENV, LoopStart())
+    session = loopdeck.deck(ENV, LoopStart(), batch=False)
+    assert ".control" in batch and "wrdata loop.txt" in batch
+    assert ".control" not in session and session.rstrip().endswith(".end")
+    assert re.search(r"^\.tran ", session, re.M)
