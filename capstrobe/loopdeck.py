@@ -122,6 +122,8 @@ def deck(env, start, batch=True):
         "* ctrl and Cp preset, ring nodes kicked off the free ring's balance point",
         f".ic v(xdut.ctrl)={start.ctrl:.5f} v(xdut.pump)={start.ctrl:.5f}",
         f"+ v(xdut.x0)=0 v(xdut.x1)={vdd:g} v(xdut.x2)=0 v(xdut.x3)={vdd:g} v(xdut.x4)={vdd:g}",
+        "* Only the probes are kept, because every node of a 2.5 ps run takes about 7 GB",
+        ".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)",
         "* KLU takes 20 to 40% less CPU than Sparse 1.3 here, and the compares differ only by round-off",
         ".options method=trap klu",
         "* CONVERGENCE-PLACEHOLDER",

@@ -35,10 +35,12 @@ def main(argv=None):
     top.set_ylabel("ctrl (V)")
     top.set_xlabel("time (ns)")
     top.set_title(f"Lock transient, N = 8 ({options.label})", fontsize=10)
-    bottom.plot(table[:, 0], table[:, 1], marker=".", linewidth=0.6)
+    # Leave out the closure window, whose compare pairs no ring edge
+    compares = table[1:]
+    bottom.plot(compares[:, 0], compares[:, 1], marker=".", linewidth=0.6)
     bottom.set_ylabel("compare error (ps)")
     bottom.set_xlabel("reference cycle")
-    bottom.set_ylim(-100, 100)
+    bottom.set_ylim(1.1 * min(compares[:, 1].min(), -50), 1.1 * max(compares[:, 1].max(), 50))
     bottom.grid(True, linewidth=0.3)
     figure.tight_layout()
     options.out.parent.mkdir(parents=True, exist_ok=True)

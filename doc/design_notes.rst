@@ -1165,9 +1165,13 @@ about 90 ns it needs to reach it, since until then each compare shares that offs
 ctrl, the pump node and the ring nodes, which are nets of the top level, carry an ``.ic``. The
 band, trim and preset come from the N = 8 record of the bench's own settled lock run against
 the model (band 2, trim 23, 0.91102 V at tt, band 0, trim 31, 0.82097 V at ss, band 4, trim 13,
-0.89402 V at ff). The run is 50 reference cycles with the 200 ps step at cycle 20, and lock,
-phase error and spur are judged over the last 15. The deck solves with KLU at a 20 ps largest
-step.
+0.89402 V at ff). The reference steps 200 ps late at the fifth reference cycle after the
+restart, inside the closure transient, so the model and the transistors are compared from the
+same closure state over both. The run is judged after 30 cycles and then every 5 in one ngspice
+session, and stops once its last 15 cycles lie within 2 ps of their mean, or at 50 cycles,
+where a run that never locked reports its last state with ``locked`` 0. Lock, phase error and
+spur are judged over the last 15 cycles. The deck solves with KLU at a 5 ps largest step (see
+Time-step convergence).
 
 Operating point error read as a failed run
    ngspice printed its recovery from a gmin-stepping overflow in a filter resistor eight lines
@@ -1268,12 +1272,13 @@ Model agreement from settling times
    83.5 against 15.6 ns at ss and 67.3 against 73.1 ns at ff.
 
 Loop run length
-   The run was cut from 60 to 50 cycles with the step still at cycle 20. In the compare errors
-   of the clean-clone run on 295b6d8 (60 cycles) closure comes within 2 ps of the final mean in
-   5, 20 and 19 cycles at tt, ss and ff and the step in 8, 10 and 13 cycles, so the 30 cycles
-   after the step hold ff's 13, the 15-cycle tail and two spare. The same waveforms cut after 45
-   cycles read ``locked`` 0 at ff, and cut after 48 they lock. A run that ends unlocked is run
-   again at 100 cycles with the step at cycle 40, and the bench prints ``loop_runs``.
+   Phase error and spur are read from the full transistor loop. The specification's two-run
+   form, a behavioural settling run beside ten transistor cycles started in lock, cannot give
+   them, because no transistor lock state exists to start from. At the 5 ps step the compares
+   stay within 2 ps of the final mean from the 15th compare after the restart at tt, the 19th at
+   ss and the 11th at ff (loop bench, schematic, ``make convergence``), so the run locks at its
+   first check, after 30 cycles, at tt and ff, and at its second, after 35, at ss. The 50-cycle
+   cap holds another 15 cycles of settling for a corner slower than ss.
 
 Loop bench solver
    KLU in place of Sparse 1.3 changes no model and no tolerance, and almost every time point
@@ -1285,28 +1290,6 @@ Loop bench solver
    the step, against a scatter of 2.01 to 4.18 ps over the locked tail, which moved K from 0.342
    to 0.350 and settle_error_pct, then read from the recurrence's time constants, from 18.14% to
    20.75%, across the row's 20%. A figure that close to the limit is no margin either way.
-
-Finer time step
-   The KLU decks of those tt and ff runs were run again in ngspice alone with a 10 ps cap (about
-   61,000 time points against 31,400, 1130 and 1175 s of CPU, outside signoff) and judged by the
-   bench's own figures and transistor fit against the same model.
-
-   ==========================  =========  =========  =========  =========
-   Closed loop, KLU, N = 8     tt, 20 ps  tt, 10 ps  ff, 20 ps  ff, 10 ps
-   ==========================  =========  =========  =========  =========
-   ``final_error_ps``          -2.02      -6.82      2.73       1.79
-   ``phase_error_ps``          8.42       13.31      3.18       4.09
-   ``spur_dbc``                -42.56     -39.13     -50.28     -49.27
-   ``k_transistor``            0.338      0.289      0.350      0.338
-   ``settle_error_pct`` (tau)  51.99      41.13      20.75      15.69
-   ==========================  =========  =========  =========  =========
-
-   The first compares after the restart read 11 to 12 ps lower with the finer step at both
-   corners, and at tt every later compare reads 1 to 8 ps lower. At tt the phase error at 10 ps
-   is above the 10 ps of phase_error_stretch, which the bench at 20 ps meets. The 20 ps run is
-   therefore not converged in its step (loop_step_convergence). Earlier, the first 26 cycles of
-   the tt deck run in ngspice alone at 40 and 60 ps put the locked x0 edges up to 5.4 and 22 ps
-   from the 20 ps run's.
 
 Shorter free settling tried
    With 20 ns of free settling in place of 100 ns the first compares at ss read -119.2 to
