@@ -58,6 +58,7 @@ def start_state(env, work):
         # The settled lock run already holds the N = 8 record, so it is not run again
         params, (record,) = model_bench.settled_lock_runs(params, corner, (N,), "lock")
         state = model_bench.state_from_record(params, record)
+        params.save(work / "params.json")
     except (MeasurementError, FitError, ModelError, cosim.CosimError, spice.SimulationError) as error:
         log(f"model start failed ({error}); starting from the measured ring and pump instead")
         return None, *direct_start(env, work)
@@ -96,14 +97,15 @@ def model_errors(params, start, cycles):
 
     The model's restart takes a later reference edge than the deck's, so its reference is
     moved earlier by whole periods until both restart on the same edge, and the step and every
-    compare fall on the same reference cycles in both.
+    compare fall on the same reference cycles in both. The restart edge is the last injection
+    when restart returns, since the ring can be injected before it.
     """
     at = start.first_rise + (start.step_cycle - 0.5) / F_REF
     first = start.first_rise
     for _ in range(3):
         mdll = Mdll(params, Reference(first=first, steps=((at, start.step),)))
         model.restart(mdll, start.n, start.band, start.trim, start.ctrl, lead=start.first_edge)
-        late = round((mdll.injections[0] - start.first_rise) * F_REF)
+        late = round((mdll.injections[-1] - start.first_rise) * F_REF)
         if late == 0:
             break
         first -= late / F_REF

@@ -126,7 +126,8 @@ def deck(env, start, batch=True):
         ".save " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)",
         "* KLU takes 20 to 40% less CPU than Sparse 1.3 here, and the compares differ only by round-off",
         ".options method=trap klu",
-        "* CONVERGENCE-PLACEHOLDER",
+        "* Halving this 5 ps step moves no corner's phase error by 0.5 ps or its spur by 1 dB, and",
+        "* 10 ps read tt's phase error 0.53 ps low (make convergence)",
         f".tran 5p {stop:.5e} 0 {start.max_step:.3e}",
     ]
     text = "\n".join(lines) + "\n"

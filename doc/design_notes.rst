@@ -945,7 +945,9 @@ static phase error is the zero-net-charge offset less the replica's error, plus 
 leaves on ctrl each cycle. The mux's path skew between refp_n and fb (-41.8, +41.9 and -45.9 ps
 at tt, ss and ff in the edge mux bench) no longer enters. Each term of the budget has its own
 figure below, from the clean-clone CI run on commit 6eafa60 (schematics, nominal devices, one
-run a corner, the loop with a 20 ps largest time step). The budget adds magnitudes.
+run a corner), except the closed loop's, which comes from the loop bench at its converged 5 ps
+step (``signoff sim`` outside CI, on the schematics of this design; the block benches'
+steps are converged as they were). The budget adds magnitudes.
 
 .. list-table:: Static phase error terms, schematics, nominal devices
    :header-rows: 1
@@ -1010,18 +1012,24 @@ run a corner, the loop with a 20 ps largest time step). The budget adds magnitud
      - +2.65 ps
      - -13.98 ps
      - offset bench, ``phase_ps``
+   * - Closed transistor loop, final compare error
+     - the sum above
+     - -7.63 ps
+     - -4.07 ps
+     - +2.12 ps
+     - loop bench, ``final_error_ps``
    * - Closed transistor loop
      - 25 ps
-     - 8.44 ps
-     - 9.22 ps
-     - 3.53 ps
+     - 13.86 ps
+     - 11.12 ps
+     - 3.75 ps
      - loop bench, ``phase_error_ps``
 
 SHARE injection is turned into time as (Cp + Cc) / Cc times the charge over I_cp, with the
 filter bench's Cp and Cc (387 and 810 fF at tt). That is the pump charge that cancels a net
 injection, so it is an upper bound. A charge that only moves between Cp and Cc is undone at
 the next SHARE and costs no phase. At ss the budget's sum is 29.4 ps while the loop rests at
-9.22 ps, so the terms do not simply add there, and the SHARE term is the furthest over its
+11.12 ps, so the terms do not simply add there, and the SHARE term is the furthest over its
 budget. The offset bench runs at trim 16 with ctrl at mid-window, while the loop runs at
 trims 23, 31 and 13 at its lock point, so its row and the loop's differ most at ff, where
 the trim is furthest from 16. The largest terms left are the pump's overlap charge and the
@@ -1151,8 +1159,62 @@ Offset bench frames
 Time-step convergence
 ---------------------
 
-The table of the largest time step at which the loop, edge mux and PFD benches are converged
-follows.
+A bench that reads a time of a few picoseconds takes the largest step at which halving it
+moves each figure by less than its bound: 0.5 ps of phase error and 1 dB of spur in the loop,
+and a tenth of the row's limit in the block benches. ``make convergence`` runs the loop bench
+at 20, 10, 5 and 2.5 ps from one start a corner, each step in its own ngspice run and folder,
+and prints the table below. The edge mux and PFD benches were halved once at their worst
+corner with ``signoff sim``. Every run is on the schematics, on this design, outside CI. CPU
+is ngspice's own on a shared machine.
+
+Loop bench at N = 8 by largest step, phase and compare errors in ps, spur in dBc and the
+transistors' settling time in ns:
+
+======  ======  ======  ===========  ======  ===========  ===========  ========  ===========
+Corner  Step    Cycles  Phase error  Spur    Final error  First error  Settling  ngspice CPU
+======  ======  ======  ===========  ======  ===========  ===========  ========  ===========
+@@TT@@
+ss      20 ps   35      10.14        -42.24  -3.30        -143.4       83.6      412 s
+ss      10 ps   35      11.24        -41.60  -4.16        -159.4       92.8      672 s
+ss      5 ps    35      11.12        -41.76  -4.07        -162.3       94.8      1094 s
+ss      2.5 ps  35      11.02        -41.85  -3.97        -163.1       94.9      2402 s
+ff      20 ps   30      3.82         -48.97  2.10         -188.9       37.4      444 s
+ff      10 ps   30      4.16         -49.13  1.71         -200.7       40.5      659 s
+ff      5 ps    30      3.75         -49.79  2.12         -203.7       39.9      1079 s
+ff      2.5 ps  30      3.70         -49.96  2.15         -204.2       40.1      2136 s
+======  ======  ======  ===========  ======  ===========  ===========  ========  ===========
+
+@@LOOPTEXT@@
+
+.. list-table:: Block benches at their worst corner, by largest step
+   :header-rows: 1
+
+   * - Bench and corner
+     - Step
+     - Figures (limit)
+     - CPU of the command
+   * - edge mux, tt
+     - a sixtieth of the ring period (kept)
+     - ``nat_error_ps`` -1.447, ``mux_skew_ps`` -1.280 (3 and 5 ps)
+     - 214 s
+   * - edge mux, tt
+     - a 120th of the ring period
+     - ``nat_error_ps`` -1.472, ``mux_skew_ps`` -1.383
+     - 344 s
+   * - PFD, ss
+     - 10 ps (kept)
+     - ``offset_ps`` -2.06, ``offset_loop_ps`` -5.393 (3 ps each)
+     - 137 s
+   * - PFD, ss
+     - 5 ps
+     - ``offset_ps`` -2.05, ``offset_loop_ps`` -5.363
+     - 229 s
+
+Halving moved mux_nat by 0.025 ps, mux_skew by 0.10 ps, pfd_offset by 0.01 ps and
+pfd_offset_loop by 0.03 ps, each under a tenth of its limit, so both benches keep their steps.
+No other figure of either bench changed its verdict. The PFD bench's ``reset_min_ps`` moved
+by 0.3 ps and the edge mux bench's ``path_skew_ps`` by 0.63 ps, neither of them a row judged
+at that resolution. The pump, offset and model benches' steps are set with the pump's rebuild.
 
 Closed loop
 -----------
