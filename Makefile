@@ -32,6 +32,7 @@ crossings:
 # signoff sim exits 1 here because the bench prints step tables in place of its rows, so each
 # corner's table is checked instead
 STEPS ?= 20,10,5,2.5
+comma = ,
 CONVERGENCE = build/convergence
 
 convergence:
@@ -41,7 +42,10 @@ convergence:
 	    > $(CONVERGENCE)/$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || true; done
 	for corner in tt ss ff; do \
-	  echo "corner $$corner"; cat $(CONVERGENCE)/$$corner/spec/loop/$$corner/convergence.csv || exit 1; \
+	  table=$(CONVERGENCE)/$$corner/spec/loop/$$corner/convergence.csv; \
+	  echo "corner $$corner"; cat $$table || exit 1; \
+	  test $$(wc -l < $$table) -eq $$(( $(words $(subst $(comma), ,$(STEPS))) + 1 )) \
+	    || { echo "corner $$corner: a step's run failed, see $(CONVERGENCE)/$$corner.log"; exit 1; }; \
 	done
 
 # Redraw the committed plots from the last sign-off run

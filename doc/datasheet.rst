@@ -488,19 +488,19 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - 4, 13
      - loop
    * - Static phase error (ps)
-     - 8.44
-     - 9.22
-     - 3.53
+     - 13.86
+     - 11.12
+     - 3.75
      - loop
    * - Reference spur at 800 MHz (dBc)
-     - -42.6
-     - -43.1
+     - -38.8
+     - -41.8
      - -49.8
      - loop
    * - Power at 800 MHz with the 0.3 pF load (mW)
      - 4.32
      - 3.45
-     - 5.12
+     - 5.11
      - loop
    * - Lock time from reset, worst N (us)
      - 10.54
@@ -534,11 +534,11 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - filter
 
 The figures are from one clean-clone run of ``.ci/run`` on the state that this datasheet
-describes. The static phase error and the spur meet their limits at every corner. The
-bandwidth falls under 4 MHz at tt at N = 6 and 8, and the band search's margin at ss is
-0.11% short. The loop's figures come from a 20 ps largest time step, which is not converged
-(a 10 ps step reads 13.3 ps of phase error at tt). ``signoff/pending`` lists these with the other open items. Random jitter, the
-ring's figure of merit and the area are not given yet.
+describes, with the closed loop at its converged 5 ps largest time step. The static phase
+error and the spur meet their limits at every corner, and the 10 ps stretch goal for the phase
+error is missed at tt and ss. The bandwidth falls under 4 MHz at tt at N = 6 and 8, and the
+band search's margin at ss is 0.11% short. ``signoff/pending`` lists these with the other open
+items. Random jitter, the ring's figure of merit and the area are not given yet.
 
 Band curves
 -----------

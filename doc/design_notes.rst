@@ -37,34 +37,25 @@ Restart edge left UP set
    passed, as the sequencer does at closure.
 
 Counter reset released on the restart edge at ss
-   A reset released 0.3 ns after the first reference edge had made the counter count the restart
-   edge, and 0.7 ns fixed it at tt. At ss (N = 8, band 0, trim 31) the first compare read
-   -1399 ps against the model's +148 ps, because the first window opened after the sixth ring
-   edge instead of the seventh (loop bench, ss, schematic, clean-clone CI run of the pump-run
-   repairs). ``rst_n``, released 0.7 ns after the reference edge, reached the flops as their
-   clock rose, about 0.25 ns after x0 crossed mid-rail. A flop on the inverted clock now retimes
-   the release to the first clock fall after ``rst_n`` rises, and a scratch deck of the counter
-   at ss, 105 C and 1.71 V counted right for releases from 0.5 ns before to 0.35 ns after the
-   restart edge. The flops' clear is set directly by the reset, because a clear from the
-   retiming flop's slave node left two Gray samples mid-rail after a reset at ff. The counter
-   bench counts without an error at tt, ss and ff (1.55, 1.17 and 2.08 GHz), and the counter
-   draws 0.485 mW at tt and 0.525 mW at ff.
+   At ss (N = 8, band 0, trim 31) the first compare read -1399 ps against the model's +148 ps,
+   because ``rst_n``, released 0.7 ns after the reference edge, reached the flops as their clock
+   rose and the first window opened after the sixth ring edge instead of the seventh (loop
+   bench, ss, schematic). A flop on the inverted clock now retimes the release to the first clock
+   fall after ``rst_n`` rises, and a scratch deck of the counter at ss, 105 C and 1.71 V counted
+   right for releases from 0.5 ns before to 0.35 ns after the restart edge. The flops' clear
+   comes straight from the reset, because a clear from the retiming flop's slave node left two
+   Gray samples mid-rail after a reset at ff. The counter bench counts without an error at tt,
+   ss and ff (1.55, 1.17 and 2.08 GHz).
 
 Window opening late in fb's high half at ss
-   With the first frame right, the ss loop still started late, because the window opens only
-   once fb is high and sel followed fb's rise by 0.40 ns with fb falling 0.19 ns later. The
-   reference, already high, was injected as the window opened, and the blind compare read DN and
-   slowed the ring until windows ran empty (loop bench, ss, schematic). Three sizings of the set
-   path were run before the one kept. A doubled set gate and latch pull-up made the blind
-   compare read UP by 78 ps and the ss loop lock, but the tt closure-timeout case of the edge
-   mux bench then read a window that ran free after 0.69 ns. The set gate alone left the blind
-   compare at DN by 10 to 43 ps and the ss loop unlocked (97 of 99 windows injected). The set
-   gate with a pull-up 1.5 times the first locked the ss loop but failed the tt closure-timeout
-   case as before. The kept change adds to the last a keep stack of 2.5 um nfets instead of
-   1.26 um, so that a set pulse cut short by fb falling still latches. Every edge mux row met
-   before is met, the tt closure timeout reads 10.9 ns, and the ss release stretch grows from
-   1.59 to 1.67 ns. A ring started later than fb's high half less the set delay, about 0.3 ns at
-   ss, still opens blind.
+   The window opens only once fb is high, and at ss sel followed fb's rise by 0.40 ns with fb
+   falling 0.19 ns later, so the reference, already high, was injected as the window opened and
+   the blind compare slowed the ring until windows ran empty (loop bench, ss, schematic). Of
+   three set-path sizings run first, the two that locked ss failed the edge mux bench's tt
+   closure-timeout case, and the third left ss unlocked. The kept change adds to the last a keep
+   stack of 2.5 um nfets, so that a set pulse cut short by fb falling still latches. Every edge
+   mux row met before is met, the tt closure timeout reads 10.9 ns, and the ss release stretch
+   grows from 1.59 to 1.67 ns.
 
 Blind start at ss, cleared
    With the quarter-step preset margin and the model's set delay the transistor ring at ss
@@ -1173,7 +1164,10 @@ transistors' settling time in ns:
 ======  ======  ======  ===========  ======  ===========  ===========  ========  ===========
 Corner  Step    Cycles  Phase error  Spur    Final error  First error  Settling  ngspice CPU
 ======  ======  ======  ===========  ======  ===========  ===========  ========  ===========
-@@TT@@
+tt      20 ps   30      9.60         -41.63  -3.09        +35.0        61.6      402 s
+tt      10 ps   30      13.33        -39.12  -6.97        +23.5        73.0      633 s
+tt      5 ps    30      13.86        -38.77  -7.63        +20.7        73.0      1048 s
+tt      2.5 ps  30      13.83        -38.80  -7.62        +20.1        73.1      2331 s
 ss      20 ps   35      10.14        -42.24  -3.30        -143.4       83.6      412 s
 ss      10 ps   35      11.24        -41.60  -4.16        -159.4       92.8      672 s
 ss      5 ps    35      11.12        -41.76  -4.07        -162.3       94.8      1094 s
@@ -1184,7 +1178,16 @@ ff      5 ps    30      3.75         -49.79  2.12         -203.7       39.9     
 ff      2.5 ps  30      3.70         -49.96  2.15         -204.2       40.1      2136 s
 ======  ======  ======  ===========  ======  ===========  ===========  ========  ===========
 
-@@LOOPTEXT@@
+From 5 to 2.5 ps the phase error moves by 0.03, 0.11 and 0.06 ps at tt, ss and ff and the
+spur by 0.03, 0.09 and 0.17 dB, while from 10 to 5 ps tt's phase error still moves by 0.53 ps,
+so the loop runs at 5 ps. The 20 ps step of earlier runs read the phase error 4.3 ps low at
+tt. phase_error_stretch (10 ps) misses at ss at every step and at tt from 10 ps down. The
+first run of the table
+kept every node of the deck, and its 2.5 ps run at tt was stopped by the kernel for want of
+memory (about 7 GB a run). The deck now saves only its probes, which gave the same compare
+errors in a short run, and the tt row at 2.5 ps comes from that deck run alone
+(``CAPSTROBE_LOOP_STEPS=2.5``). The other rows are from the first run, the same deck less
+the save line.
 
 .. list-table:: Block benches at their worst corner, by largest step
    :header-rows: 1
@@ -1248,33 +1251,17 @@ No lock at ss from a direct start
    counts ring cycles with those loads in place.
 
 Model and loop at the crossings
-   The model bench and the loop bench ran once with ``signoff sim`` at ss, 1.71 V and -40 °C and
-   at ff, 1.71 V and 105 °C, on the schematics of commit 02470bd (``make crossings``), side by
-   side with other work on the 8 cores. This was before the x0 and nat compare.
-
-   ===============================  ============================  ============================
-   Loop bench, schematic, N = 8     ss, 1.71 V, -40 °C            ff, 1.71 V, 105 °C
-   ===============================  ============================  ============================
-   Start                            direct, band 0, trim 23,      direct, band 3, trim 31,
-                                    K 0.228, preset 0.900 V       K 0.184, preset 0.878 V
-   ``locked``, windows injected     1, 100 of 100                 1, 100 of 100
-   ``final_error_ps``               -25.6                         -1.6
-   ``phase_error_ps``               77.9                          49.4
-   ``spur_dbc``                     -23.9                         -27.8
-   ``power_mw``, ``clk_duty_pct``   3.24, 49.5                    3.90, 51.3
-   ``settle_error_pct``             none, 75% explained by the    none, no model start
-                                    recurrence (90% needed)
-   ``bench_cpu_s``                  2527                          2461
-   ===============================  ============================  ============================
-
-   At both crossings the model's start failed (the sequencer did not lock at N = 8 against the
-   model), and the loop started from the measured ring and pump. The model bench fails at both
-   crossings. At ss and -40 °C the lock-sampler thresholds fit to no finite value, the sequencer
-   sets cal_fail at N = 8 (band 0, trim 16), and at N = 4 to 7 the reference step shows in only
-   3 compare errors, so no bandwidth is read. At ff, 1.71 V and 105 °C the sampler's thresholds
-   fit to 0 ps, the pump's overlap to -52.6 ps and its down/up ratio to 0.866, and no N locks
-   within 40 µs (band 8 and trim 16 when the run stops). Both runs then passed the bench's
-   20-minute limit in the drift runs. These stand as crossing_model and crossing_loop.
+   The model and loop benches ran once with ``signoff sim`` at ss, 1.71 V and -40 °C and at
+   ff, 1.71 V and 105 °C, on the schematics of commit 02470bd (``make crossings``), before the
+   x0 and nat compare. At both crossings the sequencer did not lock at N = 8 against the model,
+   so the loop started from the measured ring and pump (band 0, trim 23, 0.900 V at ss and
+   band 3, trim 31, 0.878 V at ff). It locked with every window injected, with a final compare
+   error of -25.6 and -1.6 ps, a phase error of 77.9 and 49.4 ps and a spur of -23.9 and
+   -27.8 dBc, in 2527 and 2461 s of CPU, and gave no model figure. In the model bench at ss and
+   -40 °C the lock-sampler thresholds fit to no finite value and the sequencer sets cal_fail at
+   N = 8. At ff, 1.71 V and 105 °C they fit to 0 ps, the pump's overlap to -52.6 ps and its
+   down/up ratio to 0.866, and no N locks within 40 µs. Both model runs passed the bench's
+   20-minute limit in the drift runs (crossing_model and crossing_loop).
 
 Model compare on x0 and nat
    With the x0 and nat compare the model's compare moves by only -9.3 ps at tt (215.3 ps from
@@ -1286,52 +1273,44 @@ Model compare on x0 and nat
    error within 1 ps). The difference is in the ctrl step per ps of error.
 
 Model agreement at tt and ss
-   In the waveforms of the clean-clone CI run on 295b6d8 (loop and model benches, tt and ss,
-   schematic), the detector's widths and the ring's gain in the loop agree with the model's
-   within 10%, but the settled ctrl step per ps of compare error does not. The transistor loop
-   moves ctrl at 28 to 43 mV/ns after the step, while the model reads 17.6 mV/ns at trim 23
-   from its code-16 table on the UP side of its zero, which gives its K of 0.181. Two runs of
-   the model bench's detector and pump deck driven with the loop's own compare sequence at code
-   23 (tt, outside signoff) show the step bent at zero error, 16.0 mV/ns from +25 ps to zero
-   and 28.6 mV/ns (0.909 V) and 30.6 mV/ns (0.832 V) from zero to -25 ps. The transistor loop
-   balances at -2.5 ps and works near the steep segment, so for the same charge its compare
-   error sits 6 to 15 ps above the bench's, and the cause of that offset is not traced. The
-   model is left as it is, because a step table shifted to the loop's balance would fit the
-   model to the loop's result. At ss the injected x0 rise moves 0.65 to 0.77 ps per ps of error
-   against 0.05 at tt, so each late injection carries part of the error into the next frame,
-   which the two-term recurrence cannot follow.
+   In the clean-clone CI run on 295b6d8 (tt and ss, schematic) the detector's widths and the
+   ring's gain in the loop agree with the model's within 10%, but the ctrl step per ps of
+   compare error does not. The transistor loop moves ctrl at 28 to 43 mV/ns after the step and
+   the model at 17.6 mV/ns at trim 23. The model bench's detector and pump deck, driven with the
+   loop's own compares at code 23 (tt, outside signoff), shows the step bent at zero error,
+   16.0 mV/ns from +25 ps to zero and 28.6 to 30.6 mV/ns from zero to -25 ps, and the loop
+   balances at -2.5 ps on the steep segment. At ss the injected x0 rise moves 0.65 to 0.77 ps
+   per ps of error against 0.05 at tt, so a late injection carries part of the error into the
+   next frame.
 
 Model agreement from settling times
-   The model_agreement row compares the settling time after the loop bench's 200 ps step, read
-   from both compare sequences as the time from the largest deviation until the error stays
-   within 2% of the step about its settled value (the mean of the last quarter), interpolated on
-   the logarithm of the deviation. The model runs 30 reference cycles past the transistor run,
-   so a slower model still settles inside its own run. The recurrence's K, a and time constant
-   are still printed where they fit. The table is from the loop bench on the schematic, 50
-   cycles, signoff sim outside CI.
+   The model_agreement row compares settling times read the same way from both compare
+   sequences, each from the first compare after the restart, so the closure transient and the
+   200 ps step at the fifth cycle count together. The settling time runs from the largest
+   deviation until the error stays within 2% of it about the settled value (the mean of the
+   last quarter), interpolated on the logarithm of the deviation. The model restarts on the
+   deck's reference edge from the same band, trim and preset, and runs 30 cycles past the
+   transistor run. Its restart first took the reference edge two periods after the deck's, so
+   its step fell on its third compare, and at ff the ring's injection before the restart was
+   taken for the restart edge. Both are fixed and covered by a test. The table is from the loop
+   bench at the 5 ps step (schematic, signoff sim outside CI).
 
-   ======  ===========  ========  ====================  ========================================
-   Corner  Transistors  Model     ``settle_error_pct``  Recurrence fits, transistors and model
-   ======  ===========  ========  ====================  ========================================
-   tt      58.1 ns      113.8 ns  48.9                  K 0.338 and 0.182, tau 23.0 and 48.2 ns
-                                                        (49.8% from the time constants)
-   ss      83.4 ns      14.9 ns   459                   none (81% explained, and a step in two
-                                                        compares)
-   ff      69.5 ns      72.6 ns   4.3                   K 0.342 and 0.302, tau 21.6 and 26.4 ns
-   ======  ===========  ========  ====================  ========================================
+   ======  ===================  ===================  ===========  ========  ====================
+   Corner  First compare,       Settled error,       Transistors  Model     ``settle_error_pct``
+           transistors, model   transistors, model
+   ======  ===================  ===================  ===========  ========  ====================
+   tt      +20.7, -58.1 ps      -7.8, -0.2 ps        73.0 ns      70.2 ns   4.0
+   ss      -162.3, -296.9 ps    -4.0, +12.7 ps       94.8 ns      154.0 ns  38.4
+   ff      -203.7, -257.3 ps    +2.1, +10.2 ps       39.9 ns      53.5 ns   25.4
+   ======  ===================  ===================  ===========  ========  ====================
 
-   At tt the transistor loop settles twice as fast as the model, as the fitted K said. At ss it
-   settles 5.6 times slower. There the step's compare (-200.3 ps) moves ctrl by -2.78 mV,
-   13.9 mV/ns, and the next compares read +9.4, +18.5 and +19.3 ps before they fall by about a
-   third a cycle to the settled -2.4 ps, while ctrl climbs 0.56, 0.41, 0.42 and 0.39 mV for
-   errors of 18.5, 19.3, 17.9 and 14.5 ps, 21 to 30 mV/ns. The model's ctrl step at trim 31 is
-   10.9 mV/ns (``slope_16_mv_per_ns`` 5.607 at code 16), and its compares after the step come
-   within 10.5 and 2.1 ps of its settled value in the first two cycles. In the settled tail the
-   transistor loop's ctrl still falls about 0.03 mV a cycle while its error stays at -2.4 to
-   -2.6 ps. The transistor loop therefore has a slower mode after a large compare than the model
-   holds, with a ctrl step per ps that is larger for small errors than for the step, as at tt.
-   Its cause is not traced. The clean-clone CI run on 6eafa60 read 58.3 against 114.6 ns at tt,
-   83.5 against 15.6 ns at ss and 67.3 against 73.1 ns at ff.
+   The model starts further from lock than the transistors at every corner from the same
+   preset, because its ring at the preset runs faster than the loop's (model_window_open).
+   After the step the transistor loop's error decays by about 0.67 a cycle at tt and 0.78 at ss
+   against the model's 0.81 and 0.85, so at tt the two settling times agree although the decay
+   rates do not. The
+   clean-clone CI run on 6eafa60, which read the step alone at cycle 20 with a 20 ps step, gave
+   58.3 against 114.6 ns at tt, 83.5 against 15.6 ns at ss and 67.3 against 73.1 ns at ff.
 
 Loop run length
    Phase error and spur are read from the full transistor loop. The specification's two-run
@@ -1343,15 +1322,10 @@ Loop run length
    cap holds another 15 cycles of settling for a corner slower than ss.
 
 Loop bench solver
-   KLU in place of Sparse 1.3 changes no model and no tolerance, and almost every time point
-   sits at the 20 ps cap, so it lowers the cost of a point only. On the first 163.5 ns of the tt
-   deck both solvers took the same 8437 time points and the compare errors agreed within 0.01 ps
-   (outside signoff). In whole runs (signoff sim -j 1, 50 cycles) every compare error at ss
-   agreed within 0.0001 ps. At tt the phase error moved by 0.05 ps (8.374 against 8.421 ps), the
-   time axes parting at 83.8 ns by round-off. At ff the errors differed by up to 1.14 ps after
-   the step, against a scatter of 2.01 to 4.18 ps over the locked tail, which moved K from 0.342
-   to 0.350 and settle_error_pct, then read from the recurrence's time constants, from 18.14% to
-   20.75%, across the row's 20%. A figure that close to the limit is no margin either way.
+   KLU in place of Sparse 1.3 changes no model and no tolerance. Over 50-cycle runs at a 20 ps
+   step every compare error at ss agreed within 0.0001 ps and the phase error at tt within
+   0.05 ps, while at ff the compares after the step differed by up to 1.14 ps against a locked
+   scatter of 2.01 to 4.18 ps (signoff sim -j 1, schematic).
 
 Shorter free settling tried
    With 20 ns of free settling in place of 100 ns the first compares at ss read -119.2 to
@@ -1493,23 +1467,13 @@ Empty-window bench step
    took 238 s against 225 s (empty bench, tt, schematic, signoff sim), so it was not kept.
 
 Lock bench time step
-   The lock bench capped its step at 5 ps over the whole 390 ns deck, and almost every time
-   point sat on that cap. The cap is 20 ps with the truncation error test tightened (``trtol``
-   3 against ngspice's default of 7). Each setting was run on the tt deck in ngspice alone, and
-   the table gives the largest move of any mid-rail crossing of UP, DN, the sample clock and the
-   flops' inputs near the 36 judged compares against the 5 ps run. Every one of the 144 flag
-   reads was the same in every run, and the thresholds read as before at tt, ss and ff.
-
-   ========================================  ===========  ======  =========  =========  ==================
-   Setting                                   Time points  CPU     UP and DN  ck rise    late_d and early_d
-   ========================================  ===========  ======  =========  =========  ==================
-   5 ps cap, ``trtol`` 7                     82,883       152 s   reference  reference  reference
-   10 ps cap, ``trtol`` 7                    45,375       104 s   0.28 ps    1.21 ps    0.82 ps
-   20 ps cap, ``trtol`` 7                    29,460       73 s    0.54 ps    2.27 ps    1.99 ps
-   20 ps cap, ``trtol`` 1                    45,372       110 s   0.14 ps    0.15 ps    0.41 ps
-   20 ps cap, ``trtol`` 1, ``reltol`` 1e-3   27,610       62 s    0.68 ps    2.74 ps    2.12 ps
-   20 ps cap, ``trtol`` 3 (kept)             35,180       82 s    0.22 ps    0.56 ps    0.79 ps
-   ========================================  ===========  ======  =========  =========  ==================
+   The lock bench caps its step at 20 ps with the truncation error test tightened (``trtol``
+   3 against ngspice's default of 7), in place of a 5 ps cap. Against the 5 ps run of the tt
+   deck in ngspice alone, the largest move of any mid-rail crossing near the 36 judged compares
+   is 0.22 ps for UP and DN, 0.56 ps for the sample clock and 0.79 ps for the flops' inputs, in
+   82 s against 152 s, where a 10 ps cap at the default ``trtol`` moved them by 0.28, 1.21 and
+   0.82 ps. Every one of the 144 flag reads was the same in every run, and the thresholds read
+   as before at tt, ss and ff.
 
 PFD time step
    The PFD bench's largest step is 10 ps in place of 5 ps in the clean-edge sweep and the

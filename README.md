@@ -41,29 +41,31 @@ stretch row offset_replica_mismatch, ended the same way in 1965 s (1722 s for th
 the same decks, in 1768 s (1567 s and 191 s), so the whole run varies by about 10% from run to
 run.
 
-The loop bench's 20 ps largest time step is not converged: at 10 ps the loop at tt reads a
-phase error of 13.31 ps and a spur of −39.1 dBc (loop deck outside signoff), so the
-phase_error_stretch row would miss there. Every loop figure below is a 20 ps figure, and
-`signoff/pending` lists the step as open.
+The loop bench runs at a 5 ps largest time step, the step at which halving moves no corner's
+phase error by 0.5 ps or its spur by 1 dB (`make convergence`, whose table is in the
+Time-step convergence section of the design notes). The 20 ps step of earlier runs read the
+phase error at tt 4.3 ps low. The loop takes the 200 ps reference step five cycles after
+closure and stops once its last 15 cycles are in lock, after 30 cycles at tt and ff and 35 at
+ss.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | range_low | ≤ 400 MHz | 245.1 MHz | ff | ring bench, schematic |
 | range_high | ≥ 800 MHz | 1041.0 MHz | ss | ring bench, schematic |
 | band_overlap | ≥ 10% | 63.8% | ss | ring bench, schematic |
-| phase_error | ≤ 25 ps | 9.22 ps at ss, 8.44 ps at tt, 3.53 ps at ff | ss | loop bench, schematic |
-| spur | ≤ −35 dBc | −43.1 dBc at ss, where it is specified (−42.6 dBc at tt, −49.8 dBc at ff) | ss | loop bench, schematic |
+| phase_error | ≤ 25 ps | 13.86 ps at tt, 11.12 ps at ss, 3.75 ps at ff | tt | loop bench, schematic, 5 ps step |
+| spur | ≤ −35 dBc | −41.8 dBc at ss, where it is specified (−38.8 dBc at tt, −49.8 dBc at ff) | ss | loop bench, schematic, 5 ps step |
 | duty | 47 to 53% | 49.8 to 52.0% over every sample at 400 and 800 MHz | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
-| power | ≤ 12 mW | 4.32 mW | tt | loop bench, schematic |
+| power | ≤ 12 mW | 4.32 mW | tt | loop bench, schematic, 5 ps step |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
 | lock_time | ≤ 20 µs | 11.15 µs (10.54 µs at tt, 10.49 µs at ff) | ss | model bench |
 | bandwidth_min, bandwidth_max | 4 to 10 MHz | 3.27 to 4.88 MHz at tt, unmet; 7.21 to 9.02 MHz at ss, 5.16 to 6.63 MHz at ff | tt | model bench |
-| lock_typical | locked | 1 | tt | loop bench, schematic |
-| lock_corners | locked | 1 at tt, ss and ff, every window injected | every | loop bench, schematic |
-| model_agreement | ≤ 20% | 49.2% at tt and 434% at ss, unmet; 7.9% at ff | ss | settling time within 2% of the 200 ps step, loop bench against the model |
+| lock_typical | locked | 1, after 30 cycles | tt | loop bench, schematic, 5 ps step |
+| lock_corners | locked | 1 at tt, ss and ff, every window injected | every | loop bench, schematic, 5 ps step |
+| model_agreement | ≤ 20% | 4.0% at tt; 38.4% at ss and 25.4% at ff, unmet | ss | settling time within 2% of the largest error over closure and the 200 ps step, loop bench against the model, 5 ps step |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 15 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
 | flow rows | | not built | | flow script |
-| phase_error_stretch | ≤ 10 ps | 9.22 ps at ss, 8.44 ps at tt, 3.53 ps at ff, with the 20 ps step | every | loop bench, schematic |
+| phase_error_stretch | ≤ 10 ps | 13.86 ps at tt and 11.12 ps at ss, unmet; 3.75 ps at ff | tt | loop bench, schematic, 5 ps step |
 | ripple_jitter (stretch) | ≤ 15 ps | not built | tt | ripple bench |
 
 The detector compares the two x0 edges that injection chooses between: x0's injected rise,
@@ -71,14 +73,17 @@ once refp_n has fallen in the window, and the rise of nat, a copy of the mux's o
 driven by fb with x0's loads. The mux's path skew (−41.8 ps at tt, +41.9 ps at ss, −45.9 ps
 at ff between the refp_n and fb paths, edge mux bench) is then inside the compared edges.
 The phase-error budget in the design notes gives each remaining term at each corner. The loop settles
-with its final compare error at −2.0 ps at tt, −2.4 ps at ss and +2.4 ps at ff.
+with its final compare error at −7.6 ps at tt, −4.1 ps at ss and +2.1 ps at ff.
 
 The model bench fits the edge model to its own ngspice runs at each corner, then runs the RTL
 sequencer against it under cocotb. Every N locks at every corner. The bandwidth misses its lower
 limit at tt (3.27 MHz at N = 8, K 0.180), where the lock point sits 56 mV above the control
-window's middle, where the gain pulse measures the ring. Within 2% of a 200 ps step the
-transistor loop settles in 58 ns at tt against the model's 115 ns, and in 84 ns at ss against
-16 ns, so model_agreement misses at both; at ff they agree within 7.9%. With a 27 °C trim the
+window's middle, where the gain pulse measures the ring. Model and transistors start from the
+same preset and take the 200 ps step five cycles after closure. Read over both, within 2% of
+the largest error, the transistor loop settles in 73.0 ns at tt against the model's 70.2 ns,
+in 94.8 ns at ss against 154.0 ns and in 39.9 ns at ff against 53.5 ns, so model_agreement
+misses at ss and ff. The model's first compare reads −58.1, −296.9 and −257.3 ps where the
+transistors read +20.7, −162.3 and −203.7 ps at tt, ss and ff. With a 27 °C trim the
 bandwidth spans 2.68 to 10.73 MHz from −40 to 105 °C at tt, 4.94 to 5.35 MHz at ss, where
 N = 8 sets cal_fail and only N = 4 counts, and 3.71 to 11.75 MHz at ff. The causes stand in
 `signoff/pending`.
@@ -135,7 +140,7 @@ Run the tests alone:
     make install test
 
 Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner while you design,
-`make crossings` runs the block benches, the model bench and the loop at the corner crossings (outside CI), and `make plots`
+`make crossings` runs the block benches, the model bench and the loop at the corner crossings (outside CI), `make convergence` runs the loop bench at 20, 10, 5 and 2.5 ps largest steps at tt, ss and ff (outside CI, about 45 minutes on 8 cores), and `make plots`
 redraws the committed plots from the last sign-off run.
 
 ## Layout of the repository
