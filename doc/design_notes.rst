@@ -457,7 +457,7 @@ refp_n released from x0
    the top band at ff runs at 1912 MHz, refp_n's lead fell to 76.7 ps, and x0's injected pulse
    peaked at 1.683 V, under 90% of the rail, so the closure restart counted a runt. The reset
    gate's nmos is low-Vt and 3.5 um, and the pmos that carries x0 to the rail once refp_n is
-   high is 6 um. The lead reads 159.5 ps at tt, 212.7 ps at ss and 119.4 ps at ff, and x0 peaks
+   high is 6 um. refp_n's lead over fb reads 159.5 ps at tt, 212.7 ps at ss and 119.4 ps at ff, and x0 peaks
    at 1.761 V at ff. An early reference holds refp_n low until fb has fallen, and its shorter
    lead is printed apart (``refp_lead_early_ps``).
 
@@ -1344,62 +1344,63 @@ rows' seeds with them, and then the row of each planted fault at every corner. T
 each bench and each planted fault at one corner against its budget. "CPU at tt" is the user
 and system time of one ``signoff sim -j 1`` command with its bench and ngspice runs, on a
 shared machine, unless the cell names another run. The last column is the clean-clone run of
-``.ci/run`` on commit 6eafa60, where each figure is the span of a run's files on a full
-machine, about a quarter more than its CPU in ``signoff sim``. The last three rows are the
-planted faults, each with the bench and row that it reruns. Every run is on schematics.
+``.ci/run`` on commit 6a92b06, where each figure is the span of a run's files on a full
+machine. The last four rows are the planted faults, each with the bench and row that it
+reruns. Every run is on schematics.
 
-=======================  ======================  ========================================  ============  ====================
-Bench or fault           Runs a corner, or       CPU at tt                                 Budget at     Clean-clone run on
-                         bench and row                                                     one corner    6eafa60: runs, sum,
-                                                                                                         longest
-=======================  ======================  ========================================  ============  ====================
-ring                     nominal                 236 s (26 drift points)                   4 min         3, 986 s, 356 s
-edge mux                 nominal                 259 s (ss 285 s, ff 331 s), and 267 s     5 min         3, 845 s, 292 s
-                                                 with KLU against 311 s with Sparse in a
-                                                 later pair run side by side
-counter                  nominal                 161 s, span of its files                  2 min         3, 480 s, 178 s
-PFD                      nominal                 147 s (ss 131 s, ff 174 s)                3 min         3, 493 s, 171 s
-lock                     nominal                 108 s (ss 97 s, ff 122 s)                 2 min         3, 313 s, 114 s
-pump                     nominal, and 20         61 s nominal, 25 to 31 s of wall time a   60 s a run    23, 768 s, 56 s
-                         samples at tt           sample, 627 s for the nominal run and 20
-                                                 samples
-filter                   nominal                 150 s                                     2 min         3, 379 s, 131 s
-empty                    nominal                 211 s (225 s in a later run)              3 min         3, 571 s, 205 s
-buffer                   20 samples              24 s a sample (ss 23 s, ff 23 s)          20 s a        60, 1333 s, 31 s
-                                                                                           sample
-offset                   nominal and 20 samples  ``cpu_s`` 26 s nominal, 20 to 70 s over   40 s a        63, 1292 s, 40 s
-                                                 the 20 samples, 29 s on average, and      sample
-                                                 23.2 s nominal with KLU against 35.6 s
-                                                 with Sparse in a later pair
-model                    nominal, with the       560 s of ``ngspice_cpu_s`` (ss 657 s, ff  8 min         3, 2346 s, 817 s
-                         drift case              802 s)
-loop                     nominal                 720 s, of which the closed loop 491 s,    15 min        3, 3121 s, 1108 s
-                                                 50 cycles, KLU (ss 844 and 590 s, ff 938                (ff)
-                                                 and 577 s)
-logic                    no corners              50 s                                      2 min         1, 69 s, 69 s
-logic_watchdog_domain    logic bench,            45 s, no corners (clean-clone run)        15 min for    1, 45 s
-                         ``logic_bench``                                                   the faults
-                                                                                           together
-lock_sampler_late_input  lock bench,             100 s (clean-clone run), 112 s with       15 min for    3, 100, 83 and 105 s
-                         ``lock_threshold_max``  signoff sim                               the faults    at tt, ss and ff
-                                                                                           together
-pump_trim_legs_swapped   pump bench,             57 s (clean-clone run)                    15 min for    3, 57, 56 and 55 s
-                         ``pump_trim_law``                                                 the faults    at tt, ss and ff
-                                                                                           together
-=======================  ======================  ========================================  ============  ====================
+========================  ======================  ========================================  ============  ====================
+Bench or fault            Runs a corner, or       CPU at tt                                 Budget at     Clean-clone run on
+                          bench and row                                                     one corner    6a92b06: runs, sum,
+                                                                                                          longest
+========================  ======================  ========================================  ============  ====================
+ring                      nominal                 236 s (26 drift points)                   4 min         3, 952 s, 342 s
+edge mux                  nominal                 214 s (signoff sim, Time-step             5 min         3, 819 s, 296 s
+                                                  convergence)
+counter                   nominal                 161 s, span of its files                  2 min         3, 423 s, 155 s
+PFD                       nominal                 147 s (ss 131 s, ff 174 s)                3 min         3, 530 s, 188 s
+lock                      nominal                 108 s (ss 97 s, ff 122 s)                 2 min         3, 340 s, 123 s
+pump                      nominal, and 20         61 s nominal, 25 to 31 s a sample         60 s a run    23, 871 s, 67 s
+                          samples at tt
+filter                    nominal                 150 s                                     2 min         3, 439 s, 158 s
+empty                     nominal                 211 s                                     3 min         3, 638 s, 231 s
+buffer                    20 samples              24 s a sample (ss 23 s, ff 23 s)          20 s a        60, 1403 s, 30 s
+                                                                                            sample
+offset                    nominal and 20 samples  ``cpu_s`` 26 s nominal, 29 s a            40 s a        63, 1532 s, 55 s
+                                                  sample on average                         sample
+model                     nominal, with the       560 s of ``ngspice_cpu_s`` (ss 657 s, ff  8 min         3, 2363 s, 859 s
+                          drift case              802 s)
+loop                      nominal, 5 ps step      1318 s, of which the closed loop          30 min        3, 5172 s, 1763 s
+                                                  1096 s, 30 cycles (ss 1424 and 1200 s,                  (ff)
+                                                  35 cycles, ff 1391 and 1130 s)
+logic                     no corners              50 s                                      2 min         1, 72 s
+logic_watchdog_domain     logic bench,            45 s, no corners (clean-clone run)        15 min for    1, 49 s
+                          ``logic_bench``                                                   the faults
+                                                                                            together
+lock_sampler_late_input   lock bench,             112 s with signoff sim                    as above      3, 107, 92 and
+                          ``lock_threshold_max``                                                          110 s
+pump_trim_legs_swapped    pump bench,             57 s (clean-clone run on 6eafa60)         as above      3, 61, 60 and 59 s
+                          ``pump_trim_law``
+pump_trim_legs_bandwidth  model bench,            589 s of ``ngspice_cpu_s`` (ss 595 s,     as above      3, 585, 581 and
+                          ``bandwidth_max``       ff 666 s), signoff sim of the patched                   632 s
+                                                  copy
+========================  ======================  ========================================  ============  ====================
 
-The plan gives the planted faults 15 minutes together. The clean-clone run took 1835 s on 8
-cores, of which 1635 s went to the spec rows, 189 s to the planted faults and the rest to the
-install and the tests. signoff hands its runs to the cores in the order of the rows, and the
-spec rows' runs summed to 12,997 s over their 1635 s span, so the cores were busy for all but
-about 0.6% of it. Each fault reruns its row's bench in a copy of the project on two cores after
-the spec rows, and the lock fault's three runs set the faults' 189 s. All three were caught.
+The clean-clone run on 6a92b06 took 3183 s on 8 cores: 1956 s for the spec rows, 1215 s for
+the planted faults and the rest for the install and the tests. The spec rows' runs summed to
+15,554 s over their 1956 s span, so the cores were busy for all but about 0.6% of it, and the
+loop's three corners, at 5172 s, are a third of it. signoff starts the loop first. The faults
+run side by side after the spec rows, each on two of the 8 cores, so the bandwidth fault's
+model bench runs tt and ss together and then ff alone (585, 581 and 632 s), while the other
+three faults end within 3.5 minutes. All four were caught, the bandwidth fault with
+``bw_max`` 15.13 MHz at ff. The run misses the 40 minutes it aims at by about 13 minutes
+(ci_time).
 
 Planted faults
-   The trim-leg fault swaps the 8-unit and 16-unit legs' trim bits. Aimed at the model bench's
-   bandwidth_max row, it was caught only at ff in the clean-clone CI run on 295b6d8 (bw_max
-   16.0 MHz, 8.60 MHz at tt and 4.73 MHz at ss), after a rerun of the whole model bench at every
-   corner that took 895 to 1061 s of CPU. The pump bench prints ``trim_law_pct``, the largest
+   The trim-leg fault swaps the 8-unit and 16-unit legs' trim bits. It has two named entries.
+   Aimed at the model bench's bandwidth_max row (pump_trim_legs_bandwidth), it is caught only at
+   ff, where ``bw_max_mhz`` reads 15.13 MHz against 6.63 MHz without it (8.44 MHz at tt and
+   4.74 MHz at ss under the fault; clean-clone CI run on 6a92b06), because the gain calibration
+   reads the code 16 pump at half its current. The pump bench prints ``trim_law_pct``, the largest
    departure of I_cp over the code from its value at code 16 at codes 8 and 31 over the control
    window, and pump_trim_law holds it within 10%, because the calibration scales K by that law.
    It reads 2.54% at tt, 1.70% at ss and 4.23% at ff (pump bench, schematic, clean-clone CI run

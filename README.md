@@ -29,17 +29,17 @@ charge to the control node, so the ring sees one small step a reference cycle an
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 6eafa60, on the
+Every figure below comes from one clean-clone run of `.ci/run` on commit 6a92b06, on the
 schematics with estimated wire loads (no layout is extracted yet). Loop and block rows are
 schematic runs, and lock time and bandwidth come from the model bench (the sequencer's RTL
-against the edge model fitted at each corner). The worst corner is named. That run ended with exit
-code 0 and SIGNOFF OPEN in 1835 s on 8 cores, within the 40 minutes aimed at and 35 s over
-the specification's 30: 1635 s for the spec rows and 189 s for the three planted faults, all
-three caught. The CI time section of the design notes gives each bench's and each fault's CPU. A second clean-clone run, on commit a46be5c, which adds docs and the
-stretch row offset_replica_mismatch, ended the same way in 1965 s (1722 s for the spec rows,
-230 s for the faults), and a third, on commit e24e06b, which changes only helper code with
-the same decks, in 1768 s (1567 s and 191 s), so the whole run varies by about 10% from run to
-run.
+against the edge model fitted at each corner). The worst corner is named. That run ended with
+SIGNOFF OPEN, which exits 0, in 3183 s on 8 cores: 1956 s for the spec rows and 1215 s for the
+four planted faults, all four caught. It misses the 40 minutes aimed at by about 13 minutes,
+and the specification's 30 by 23. The spec rows keep the 8 cores busy, a third of their CPU
+in the loop at its converged step, and the fault that reruns the model bench takes its three
+corners in two rounds on the two cores that signoff gives each fault. The CI time section of
+the design notes gives each bench's and each fault's time, and `signoff/pending` (ci_time)
+holds the miss.
 
 The loop bench runs at a 5 ps largest time step, the step at which halving moves no corner's
 phase error by 0.5 ps or its spur by 1 dB (`make convergence`, whose table is in the
