@@ -30,7 +30,7 @@ DETECTOR_HOLD = 0.4e-9
 
 # The model runs on past the transistor run, so that a slower model still settles within its run
 MODEL_EXTRA_CYCLES = 30
-# A 50-cycle run at the 2.5 ps step of the convergence table takes about 3000 s of ngspice
+# A 50-cycle run at the 2.5 ps step of the convergence table takes about 3500 s of ngspice
 RUN_MINUTES = 75
 # Largest steps of the convergence table, set in the environment by make convergence
 STEPS_VARIABLE = "CAPSTROBE_LOOP_STEPS"
@@ -134,7 +134,7 @@ def settle_figures(params, start, compares, cycles):
     Both sequences start at the first compare after the restart edge and hold the closure
     transient and the reference step, and both are read the same way.
     """
-    log("first compare error " + f"{compares[0] * 1e12:.1f} ps in the transistor loop")
+    log(f"first compare error {compares[0] * 1e12:.1f} ps in the transistor loop")
     transistor = fit.settling_time(compares, F_REF)
     log(f"transistors settle within {100 * fit.SETTLE_BAND:g}% of the largest error in {transistor * 1e9:.1f} ns")
     found = {"first_error_ps": compares[0] * 1e12, "settle_transistor_ns": transistor * 1e9}
