@@ -1155,8 +1155,7 @@ moves each figure by less than its bound: 0.5 ps of phase error and 1 dB of spur
 and a tenth of the row's limit in the block benches. ``make convergence`` runs the loop bench
 at 20, 10, 5 and 2.5 ps from one start a corner, each step in its own ngspice run and folder,
 and prints the table below. The edge mux and PFD benches were halved once at their worst
-corner with ``signoff sim``. Every run is on the schematics, on this design, outside CI. CPU
-is ngspice's own on a shared machine.
+corner with ``signoff sim``. Every run is on the schematics, outside CI, on a shared machine.
 
 Loop bench at N = 8 by largest step, phase and compare errors in ps, spur in dBc and the
 transistors' settling time in ns:
@@ -1385,15 +1384,18 @@ pump_trim_legs_bandwidth  model bench,            589 s of ``ngspice_cpu_s`` (ss
                                                   copy
 ========================  ======================  ========================================  ============  ====================
 
-The clean-clone run on 6a92b06 took 3183 s on 8 cores: 1956 s for the spec rows, 1215 s for
-the planted faults and the rest for the install and the tests. The spec rows' runs summed to
+The clean-clone run on 6a92b06 took 3183 s on 8 cores: 1956 s for the spec rows and 1215 s
+for the planted faults. The spec rows' runs summed to
 15,554 s over their 1956 s span, so the cores were busy for all but about 0.6% of it, and the
-loop's three corners, at 5172 s, are a third of it. signoff starts the loop first. The faults
+loop's three corners, at 5172 s, are a third of it. For its first 16 minutes a 2.5 ps
+convergence run of the loop shared the machine. A second clean-clone run, on 7e9f4d6 with the
+same decks and the machine to itself, gave the same figures in 2604 s: 1467 s for the spec
+rows, whose runs summed to 11,652 s (the loop 3421 s, at 1102 to 1176 s of CPU a corner, and
+the model bench 1764 s), and 1127 s for the faults. signoff starts the loop first. The faults
 run side by side after the spec rows, each on two of the 8 cores, so the bandwidth fault's
-model bench runs tt and ss together and then ff alone (585, 581 and 632 s), while the other
-three faults end within 3.5 minutes. All four were caught, the bandwidth fault with
-``bw_max`` 15.13 MHz at ff. The run misses the 40 minutes it aims at by about 13 minutes
-(ci_time).
+model bench runs tt and ss together and then ff alone (526, 564 and 600 s in the second run),
+while the other three end within 3.5 minutes. All four were caught in both runs. The second
+run misses the 40 minutes it aims at by 3.4 minutes (ci_time).
 
 Planted faults
    The trim-leg fault swaps the 8-unit and 16-unit legs' trim bits. It has two named entries.

@@ -34,12 +34,15 @@ schematics with estimated wire loads (no layout is extracted yet). Loop and bloc
 schematic runs, and lock time and bandwidth come from the model bench (the sequencer's RTL
 against the edge model fitted at each corner). The worst corner is named. That run ended with
 SIGNOFF OPEN, which exits 0, in 3183 s on 8 cores: 1956 s for the spec rows and 1215 s for the
-four planted faults, all four caught. It misses the 40 minutes aimed at by about 13 minutes,
-and the specification's 30 by 23. The spec rows keep the 8 cores busy, a third of their CPU
-in the loop at its converged step, and the fault that reruns the model bench takes its three
-corners in two rounds on the two cores that signoff gives each fault. The CI time section of
-the design notes gives each bench's and each fault's time, and `signoff/pending` (ci_time)
-holds the miss.
+four planted faults, all four caught. For its first 16 minutes it shared the machine with a
+2.5 ps convergence run of the loop. A second clean-clone run, on commit 7e9f4d6, which changes
+only a log line, comments, the convergence target and docs, gave the same figures and ended
+the same way (exit code 0) in 2604 s: 1467 s for the spec rows and 1127 s for the faults. That
+is 3.4 minutes over the 40 minutes aimed at, and 13.4 over the specification's 30. The spec
+rows keep the 8 cores busy, with about 30% of their CPU in the loop at its converged step, and
+the fault that reruns the model bench takes its three corners in two rounds on the two cores
+that signoff gives each fault. The CI time section of the design notes gives each bench's and
+each fault's time, and `signoff/pending` (ci_time) holds the miss.
 
 The loop bench runs at a 5 ps largest time step, the step at which halving moves no corner's
 phase error by 0.5 ps or its spur by 1 dB (`make convergence`, whose table is in the
