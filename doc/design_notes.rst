@@ -1157,8 +1157,7 @@ at 20, 10, 5 and 2.5 ps from one start a corner, each step in its own ngspice ru
 and prints the table below. The edge mux and PFD benches were halved once at their worst
 corner with ``signoff sim``. Every run is on the schematics, outside CI, on a shared machine.
 
-Loop bench at N = 8 by largest step, phase and compare errors in ps, spur in dBc and the
-transistors' settling time in ns:
+Loop bench at N = 8 by largest step (errors in ps, spur in dBc, settling time in ns):
 
 ======  ======  ======  ===========  ======  ===========  ===========  ========  ===========
 Corner  Step    Cycles  Phase error  Spur    Final error  First error  Settling  ngspice CPU
