@@ -1213,9 +1213,8 @@ the save line.
 
 Halving moved mux_nat by 0.025 ps, mux_skew by 0.10 ps, pfd_offset by 0.01 ps and
 pfd_offset_loop by 0.03 ps, each under a tenth of its limit, so both benches keep their steps.
-No other figure of either bench changed its verdict. The PFD bench's ``reset_min_ps`` moved
-by 0.3 ps and the edge mux bench's ``path_skew_ps`` by 0.63 ps, neither of them a row judged
-at that resolution. The pump, offset and model benches' steps are set with the pump's rebuild.
+No other verdict changed, and ``reset_min_ps`` (0.3 ps) and ``path_skew_ps`` (0.63 ps) moved
+most. The pump, offset and model benches' steps are set with the pump's rebuild.
 
 Closed loop
 -----------
@@ -1290,7 +1289,8 @@ Model agreement from settling times
    deck's reference edge from the same band, trim and preset, and runs 30 cycles past the
    transistor run. Its restart first took the reference edge two periods after the deck's, so
    its step fell on its third compare, and at ff the ring's injection before the restart was
-   taken for the restart edge. Both are fixed and covered by a test. The table is from the loop
+   taken for the restart edge. Both are fixed. A test covers the first, and the clean-clone
+   runs' ff compares show the second, with the step on the fifth. The table is from the loop
    bench at the 5 ps step (schematic, signoff sim outside CI).
 
    ======  ===================  ===================  ===========  ========  ====================
