@@ -23,7 +23,7 @@ sim:
 
 # Corner crossings, run outside CI
 crossings:
-	for bench in ring edgemux counter pfd lock pump filter empty buffer model loop; do \
+	for bench in ring edgemux counter pfd lock pump filter empty buffer model drift loop; do \
 	  signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 --out build/crossings/$$bench-ss-cold || exit 1; \
 	  signoff sim $(CONFIG) $$bench --corner ff --at temp=105 --at vdd=1.71 --out build/crossings/$$bench-ff-hot || exit 1; \
 	done

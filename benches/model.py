@@ -4,6 +4,7 @@
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -16,9 +17,6 @@ from capstrobe.spice import SimulationError
 
 F_REF = 100e6
 DIVIDES = (4, 5, 6, 7, 8)
-DRIFT_DIVIDES = (4, 8)
-DRIFT_TEMPERATURES = (-40.0, 105.0)
-TRIM_TEMPERATURE = 27.0
 LOCK_LIMIT = 40e-6
 
 # free-running ring runs: settling before each point, cycles measured, steps a cycle
@@ -148,9 +146,8 @@ def run_deck(text, name, work, count, minutes=20):
     """Run a deck after clearing its data files, so no earlier run's data is read."""
     for index in range(count):
         (work / data_name(name, index)).unlink(missing_ok=True)
-    before = children_cpu()
-    spice.run(text, name, work, minutes)
-    log(f"{name}: {children_cpu() - before:.1f} s of ngspice CPU")
+    _, cpu = spice.run_timed(text, name, work, minutes)
+    log(f"{name}: {cpu:.1f} s of ngspice CPU")
 
 
 def free_deck(env, name):
@@ -517,21 +514,25 @@ def measure_params(env, work, temperature=None, bands_fine=None, window=None, fu
     if not locks:
         raise MeasurementError(f"{label}: no band reaches any N times the reference inside the window")
     band, ctrl = locks[max(locks)]
-    if window is None:
-        if window_band in bands_fine:
-            try:
-                cosim.ctrl_for(free, window_band, 1 / (max(locks) * F_REF * LOAD_GUESS))
-                band = window_band
-            except cosim.CosimError:
-                log(f"{label}: band {window_band} cannot run the window at N = {max(locks)}, band {band} instead")
-        ctrl = cosim.ctrl_for(free, band, 1 / (max(locks) * F_REF * LOAD_GUESS))
-        period = free.period(band, ctrl) * LOAD_GUESS
-        log(f"{label}: window run, band {band} at {ctrl:.3f} V")
-        window = window_run(env, work, band, ctrl, period, temperature, f"{tag}window")
-        window["load"] = window["period"] / free.period(band, ctrl)
     level = float(np.median([item[1] for item in locks.values()]))
     log(f"{label}: detector and pump run at {level:.3f} V")
-    pump = pump_run(env, work, level, 1 / (max(locks) * F_REF), temperature, f"{tag}pump", full)
+    # The window and pump runs share no result, so they run side by side, each ngspice on one thread
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pumping = pool.submit(pump_run, env, work, level, 1 / (max(locks) * F_REF), temperature, f"{tag}pump", full)
+        if window is None:
+            if window_band in bands_fine:
+                try:
+                    cosim.ctrl_for(free, window_band, 1 / (max(locks) * F_REF * LOAD_GUESS))
+                    band = window_band
+                except cosim.CosimError:
+                    log(f"{label}: band {window_band} cannot run the window at N = {max(locks)}, band {band} "
+                        "instead")
+            ctrl = cosim.ctrl_for(free, band, 1 / (max(locks) * F_REF * LOAD_GUESS))
+            period = free.period(band, ctrl) * LOAD_GUESS
+            log(f"{label}: window run, band {band} at {ctrl:.3f} V")
+            window = window_run(env, work, band, ctrl, period, temperature, f"{tag}window")
+            window["load"] = window["period"] / free.period(band, ctrl)
+        pump = pumping.result()
     corner |= {"window": window, "pump": pump}
 
     figures = {"load_ratio": window["load"], "skew_ps": window["skew"] * 1e12, "release_ns": window["release"] * 1e9,
@@ -710,13 +711,6 @@ def main():
     if len(widths) == len(records):
         values["bw_min_mhz"] = min(widths) / 1e6
         values["bw_max_mhz"] = max(widths) / 1e6
-
-    # trim made at 27 C, run at both ends of the temperature range
-    # A failed drift case leaves its rows unprinted, so they fail, and the rows above stand.
-    try:
-        values |= drift(env, work, params, records)
-    except (MeasurementError, ModelError, cosim.CosimError, spice.SimulationError) as error:
-        log(f"drift case failed: {error}")
     values["python_cpu_s"] = time.process_time()
     values["ngspice_cpu_s"] = children_cpu()
     spice.print_figures(values)
@@ -733,43 +727,6 @@ def record_bandwidth(params, record, label=""):
     log(f"{label}N = {divide}: lock {record['lock_time'] * 1e6:.2f} us, band {band}, trim {trim}, ctrl {ctrl:.3f} V, "
         f"K {result.gain:.3f}, a {result.share:.3f}, bandwidth {width / 1e6:.2f} MHz")
     return width
-
-
-def drift(env, work, params, records):
-    """Bandwidth after a trim made at 27 C, with ring and pump measured at -40 and 105 C.
-
-    Every temperature takes its window run and its whole pump run, lock sampler included,
-    from its own runs. The calibration pulses stay in the pump runs although only the trim
-    search reads their gains, because the trim bits' slopes measured after them depend on them.
-    """
-    if env["temp"] == TRIM_TEMPERATURE:
-        trimmed = [record for record in records if record["divide"] in DRIFT_DIVIDES]
-    else:
-        base, corner = measure_params(env, work, TRIM_TEMPERATURE, tag="trim_", divides=DRIFT_DIVIDES)
-        _, trimmed = settled_lock_runs(base, corner, DRIFT_DIVIDES, "lock_trim")
-        for record in trimmed:
-            log(f"trim at {TRIM_TEMPERATURE:g} C, N = {record['divide']}: locked {record['locked']}, band "
-                f"{record['band']}, trim {record['trim']}, cal_fail {record['cal_fail']}, "
-                f"{record['empty_windows']} empty windows")
-    used = sorted({record["band"] for record in trimmed})
-    widths = []
-    for temperature in DRIFT_TEMPERATURES:
-        if temperature == env["temp"]:
-            hot = params
-        else:
-            largest = max(trimmed, key=lambda record: record["divide"])
-            hot, _ = measure_params(env, work, temperature, bands_fine=used, tag=f"t{temperature:+.0f}_",
-                                    divides=DRIFT_DIVIDES, window_band=largest["band"])
-        for record in trimmed:
-            label = f"trim at {TRIM_TEMPERATURE:g} C, run at {temperature:g} C, "
-            try:
-                widths.append(record_bandwidth(hot, record, label))
-            except (cosim.CosimError, MeasurementError) as error:
-                log(f"{label}N = {record['divide']}: left out, {error}")
-    if not widths:
-        raise MeasurementError("no drift case has a lock point inside the window")
-    return {"bw_drift_min_mhz": min(widths) / 1e6, "bw_drift_max_mhz": max(widths) / 1e6,
-            "drift_cases": len(widths)}
 
 
 if __name__ == "__main__":

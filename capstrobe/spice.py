@@ -41,22 +41,46 @@ def run(deck, name, workdir, minutes=30):
     A non-zero exit, a time-out, an error line or a missing output file named in
     the deck raises SimulationError, so a bench never reads stale data.
     """
+    return run_timed(deck, name, workdir, minutes)[0]
+
+
+def run_timed(deck, name, workdir, minutes=30):
+    """run(), returning the output and the user and system CPU of this ngspice alone.
+
+    The CPU is the child's own, taken when it is reaped, so runs made side by side from
+    threads each get their own figure.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     log = workdir / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
-                              timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice timed out after {minutes} min") from None
-    text = done.stdout + done.stderr
+    out, err = workdir / f"{name}.stdout", workdir / f"{name}.stderr"
+    with out.open("w") as stdout, err.open("w") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=stdout, stderr=stderr)
+        killed = threading.Event()
+
+        def kill():
+            killed.set()
+            process.kill()
+
+        timer = threading.Timer(60 * minutes, kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = out.read_text(errors="replace") + err.read_text(errors="replace")
+    out.unlink()
+    err.unlink()
     log.write_text(text)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
+    if killed.is_set():
+        raise SimulationError(f"{name}: ngspice timed out after {minutes} min")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {process.returncode}, see {log}")
     check(text, name, log)
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def check(text, name, log):

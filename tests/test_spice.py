@@ -29,6 +29,23 @@ def test_failed_run_raises(tmp_path):
         spice.run(deck, "broken", tmp_path)
 
 
+def test_timed_run_gives_its_own_cpu_and_log(tmp_path):
+    deck = "rc deck\nvin in 0 pulse(0 1 0 10p 10p 5n 10n)\nr1 in out 1k\nc1 out 0 1p\n" \
+           ".control\ntran 1p 200n\nprint v(out)[10]\nquit\n.endc\n.end\n"
+    text, cpu = spice.run_timed(deck, "rc", tmp_path)
+    print(f"rc deck: {cpu:.3f} s of ngspice CPU")
+    assert cpu > 0
+    assert (tmp_path / "rc.log").read_text() == text
+    assert not (tmp_path / "rc.stdout").exists()
+
+
+def test_run_past_its_minutes_is_killed(tmp_path):
+    deck = "long deck\nvin in 0 sin(0 1 1g)\nr1 in out 1k\nc1 out 0 1p\n" \
+           ".control\ntran 0.1p 1m\nquit\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError, match="timed out"):
+        spice.run(deck, "long", tmp_path, minutes=0.02)
+
+
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(tmp_path / "absent.txt", ["v"])
