@@ -512,6 +512,11 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - 7.21 to 9.02
      - 5.16 to 6.63
      - model
+   * - Loop bandwidth at -40 and 105 C after a trim at 27 C, N = 4 and 8 (MHz)
+     - 2.68 to 10.73
+     - 3.66 to 7.56
+     - 3.84 to 13.01
+     - drift
    * - Output duty cycle over 20 mismatch samples at 400 and 800 MHz (%)
      - 49.8 to 51.2
      - 50.2 to 52.0
@@ -537,7 +542,9 @@ The figures are from one clean-clone run of ``.ci/run`` on the state that this d
 describes, with the closed loop at its converged 5 ps largest time step. The static phase
 error and the spur meet their limits at every corner, and the 10 ps stretch goal for the phase
 error is missed at tt and ss. The bandwidth falls under 4 MHz at tt at N = 6 and 8, and the
-band search's margin at ss is 0.11% short. ``signoff/pending`` lists these with the other open
+band search's margin at ss is 0.11% short. With the trim made at 27 °C the bandwidth leaves
+4 to 10 MHz at every corner at one end of the temperature range, and at ss N = 8 sets
+cal_fail in that trim, so only N = 4 is given there. ``signoff/pending`` lists these with the other open
 items. Random jitter, the ring's figure of merit and the area are not given yet.
 
 Band curves

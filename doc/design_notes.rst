@@ -1337,64 +1337,63 @@ CI time
 -------
 
 ``.ci/run`` installs the package, runs the tests and then ``signoff run
-signoff/capstrobe.toml``, which runs every bench at tt, ss and ff on one core a run, the sampled
-rows' seeds with them, and then the row of each planted fault at every corner. The table gives
-each bench and each planted fault at one corner against its budget. "CPU at tt" is the user
-and system time of one ``signoff sim -j 1`` command with its bench and ngspice runs, on a
-shared machine, unless the cell names another run. The last column is the clean-clone run of
-``.ci/run`` on commit 6a92b06, where each figure is the span of a run's files on a full
-machine. The last four rows are the planted faults, each with the bench and row that it
-reruns. Every run is on schematics.
+signoff/capstrobe.toml``, which runs every bench at tt, ss and ff, the sampled rows' seeds with
+them, and then the row of each planted fault at every corner. signoff gives each run one core,
+and the model and drift benches run their independent ngspice runs side by side, each on one
+thread. The table gives each bench and each planted fault at one corner against its budget.
+"CPU at tt" is the user and system time of one ``signoff sim`` command with its bench and
+ngspice runs, on a shared machine, unless the cell names another run. The last column is the
+clean-clone run of ``.ci/run`` on commit 5b48ac9, where each figure is the span of a run's
+files on a full machine. The last four rows are the planted faults, each with the bench and
+row that it reruns. Every run is on schematics.
 
 ========================  ======================  ========================================  ============  ====================
 Bench or fault            Runs a corner, or       CPU at tt                                 Budget at     Clean-clone run on
-                          bench and row                                                     one corner    6a92b06: runs, sum,
+                          bench and row                                                     one corner    5b48ac9: runs, sum,
                                                                                                           longest
 ========================  ======================  ========================================  ============  ====================
-ring                      nominal                 236 s (26 drift points)                   4 min         3, 952 s, 342 s
-edge mux                  nominal                 214 s (signoff sim, Time-step             5 min         3, 819 s, 296 s
+ring                      nominal                 236 s (26 drift points)                   4 min         3, 900 s, 336 s
+edge mux                  nominal                 214 s (signoff sim, Time-step             5 min         3, 841 s, 287 s
                                                   convergence)
-counter                   nominal                 161 s, span of its files                  2 min         3, 423 s, 155 s
-PFD                       nominal                 147 s (ss 131 s, ff 174 s)                3 min         3, 530 s, 188 s
-lock                      nominal                 108 s (ss 97 s, ff 122 s)                 2 min         3, 340 s, 123 s
-pump                      nominal, and 20         61 s nominal, 25 to 31 s a sample         60 s a run    23, 871 s, 67 s
+counter                   nominal                 161 s, span of its files                  2 min         3, 439 s, 156 s
+PFD                       nominal                 147 s (ss 131 s, ff 174 s)                3 min         3, 467 s, 163 s
+lock                      nominal                 108 s (ss 97 s, ff 122 s)                 2 min         3, 309 s, 107 s
+pump                      nominal, and 20         61 s nominal, 25 to 31 s a sample         60 s a run    23, 784 s, 58 s
                           samples at tt
-filter                    nominal                 150 s                                     2 min         3, 439 s, 158 s
-empty                     nominal                 211 s                                     3 min         3, 638 s, 231 s
-buffer                    20 samples              24 s a sample (ss 23 s, ff 23 s)          20 s a        60, 1403 s, 30 s
+filter                    nominal                 150 s                                     2 min         3, 448 s, 172 s
+empty                     nominal                 211 s                                     3 min         3, 684 s, 268 s
+buffer                    20 samples              24 s a sample (ss 23 s, ff 23 s)          20 s a        60, 1249 s, 30 s
                                                                                             sample
-offset                    nominal and 20 samples  ``cpu_s`` 26 s nominal, 29 s a            40 s a        63, 1532 s, 55 s
+offset                    nominal and 20 samples  ``cpu_s`` 26 s nominal, 29 s a            40 s a        63, 2361 s, 100 s
                                                   sample on average                         sample
-model                     nominal, with the       560 s of ``ngspice_cpu_s`` (ss 657 s, ff  8 min         3, 2363 s, 859 s
-                          drift case              802 s)
-loop                      nominal, 5 ps step      1318 s, of which the closed loop          30 min        3, 5172 s, 1763 s
+model                     nominal                 277 s of ``ngspice_cpu_s`` (ss 229 s, ff  8 min, with   3, 767 s, 305 s
+                                                  299 s)                                    the drift
+                                                                                            case
+drift                     trim at 27 C, then      550 s of ``ngspice_cpu_s`` (ss 635 s, ff  none of its   3, 1627 s, 585 s
+                          -40 and 105 C           726 s)                                    own
+loop                      nominal, 5 ps step      1318 s, of which the closed loop          30 min        3, 4332 s, 1503 s
                                                   1096 s, 30 cycles (ss 1424 and 1200 s,                  (ff)
                                                   35 cycles, ff 1391 and 1130 s)
-logic                     no corners              50 s                                      2 min         1, 72 s
-logic_watchdog_domain     logic bench,            45 s, no corners (clean-clone run)        15 min for    1, 49 s
+logic                     no corners              50 s                                      2 min         1, 56 s
+logic_watchdog_domain     logic bench,            45 s, no corners (clean-clone run)        15 min for    1, 51 s
                           ``logic_bench``                                                   the faults
                                                                                             together
-lock_sampler_late_input   lock bench,             112 s with signoff sim                    as above      3, 107, 92 and
-                          ``lock_threshold_max``                                                          110 s
-pump_trim_legs_swapped    pump bench,             57 s (clean-clone run on 6eafa60)         as above      3, 61, 60 and 59 s
+lock_sampler_late_input   lock bench,             112 s with signoff sim                    as above      3, 113, 93 and
+                          ``lock_threshold_max``                                                          112 s
+pump_trim_legs_swapped    pump bench,             57 s (clean-clone run on 6eafa60)         as above      3, 69, 66 and 69 s
                           ``pump_trim_law``
-pump_trim_legs_bandwidth  model bench,            589 s of ``ngspice_cpu_s`` (ss 595 s,     as above      3, 585, 581 and
-                          ``bandwidth_max``       ff 666 s), signoff sim of the patched                   632 s
-                                                  copy
+pump_trim_legs_bandwidth  model bench,            ``bw_max_mhz`` at tt, ss and ff with      as above      3, 217, 211 and
+                          ``bandwidth_max``       the patch applied (clean-clone run)                     286 s
 ========================  ======================  ========================================  ============  ====================
 
-The clean-clone run on 6a92b06 took 3183 s on 8 cores: 1956 s for the spec rows and 1215 s
-for the planted faults. The spec rows' runs summed to
-15,554 s over their 1956 s span, so the cores were busy for all but about 0.6% of it, and the
-loop's three corners, at 5172 s, are a third of it. For its first 16 minutes a 2.5 ps
-convergence run of the loop shared the machine. A second clean-clone run, on 7e9f4d6 with the
-same decks and the machine to itself, gave the same figures in 2604 s: 1467 s for the spec
-rows, whose runs summed to 11,652 s (the loop 3421 s, at 1102 to 1176 s of CPU a corner, and
-the model bench 1764 s), and 1127 s for the faults. signoff starts the loop first. The faults
-run side by side after the spec rows, each on two of the 8 cores, so the bandwidth fault's
-model bench runs tt and ss together and then ff alone (526, 564 and 600 s in the second run),
-while the other three end within 3.5 minutes. All four were caught in both runs. The second
-run misses the 40 minutes it aims at by 3.4 minutes (ci_time).
+The clean-clone run on 5b48ac9 took 2436 s on 8 cores: 1924 s for the spec rows and 498 s for
+the planted faults, all four caught. The faults took 1127 s on 7e9f4d6, where the bandwidth
+fault reran the drift case with the model bench. The spec rows took 457 s more than there, and
+the loop alone used 1338 to 1498 s of CPU a corner against 1102 to 1176 s on 7e9f4d6 with the
+same deck, so the machine ran about a fifth slower; the runs that the drift bench repeats (the
+27 C measurement at tt, and one temperature's at ss and ff) add about 670 s of CPU. signoff started the drift bench thirteenth, and
+it ended with the offset samples 7 minutes after the loop. The run misses the 40 minutes it
+aims at by 36 s (ci_time).
 
 Planted faults
    The trim-leg fault swaps the 8-unit and 16-unit legs' trim bits. It has two named entries.
@@ -1412,26 +1411,27 @@ Planted faults
 Model bench time
    Each ngspice run of the model bench steps at a fixed largest step, so its time follows its
    simulated length. The detector and pump run warms up for 4 reference cycles instead of 14,
-   since its operating point already holds the dummy at 0.8307 V against 0.8319 V on the pump
-   node (tt, 27 C, ngspice outside signoff), the window run ends 5 ns after the close timeout,
-   and the band 0 scout steps at 9.1 ps. The bench then took 560 s of ``ngspice_cpu_s`` at tt
-   against 628 s for the state before in a run beside it, 657 s at ss against 766 s and 802 s at
-   ff against 1021 s, the last two pairs from runs at other times (model bench, schematic,
-   signoff sim outside CI). At tt the detector and pump runs at 27, -40 and 105 C took 85.1,
-   96.9 and 75.5 s, the window runs 45.4, 43.3 and 43.9 s and the ring runs 135.6 s. A 45 ps step
-   in place of 50 ps moved ``overlap_ps`` at 27 C from 12.04 to 9.43 ps, more than the shorter
-   warm-up did (11.64 ps). ``bw_min`` reads 3.27 against 3.28 MHz and ``bw_max`` 4.88 against
-   4.96 MHz, because N = 7 now trims to 22 against 23. At ss the drift case at N = 4 sits at the
-   major carry, and with the trim at 27 C code 15 in place of 16 takes the drift bandwidths to
-   4.94 and 5.35 MHz at -40 and 105 C against 7.51 and 6.82 MHz.
+   since its operating point already holds the dummy within 1.2 mV of the pump node (tt, 27 C,
+   ngspice outside signoff), the window run ends 5 ns after the close timeout, and the band 0
+   scout steps at 9.1 ps. A 45 ps step in place of 50 ps in the detector and pump run moved
+   ``overlap_ps`` at 27 C from 12.04 to 9.43 ps, so that run's step is not converged; it is set
+   again with the pump's rebuild. A 200 ps largest step there moved the overlap to 20.1 ps and K
+   at N = 8 from 0.180 to 0.126, and leaving the calibration pulses out of the -40 and 105 C pump
+   runs moved bit 1's slope at -40 C to 0.60 against 0.38 mV/ns, so neither cut was kept.
 
-   Three cuts were tried and not kept. A 200 ps largest step in the detector and pump run took
-   150.5 s against 135.1 s and moved the overlap from 12.0 to 20.1 ps and K at N = 8 from 0.180
-   to 0.126. Leaving the calibration pulses out of the -40 and 105 C pump runs moved bit 1's
-   slope at -40 C to 0.60 against 0.38 mV/ns. A 250 ps step between compares, held near 45 ps
-   around each reference edge by two 2.8 GHz sines on a separate pair of 1 pF capacitors, took
-   126 s at 27 C against 107.5 s for the 50 ps run earlier on the same machine. The bench stays
-   over its 8 minutes (model_bench_time).
+Drift bench
+   The bandwidth fault reran the whole model bench, drift case included, and signoff gives a
+   fault two cores, so its three corners took two rounds of 526 to 600 s. The drift case is now
+   a bench of its own, and the fault reruns the model bench alone. The drift bench trims at
+   27 C over every N as the model bench does, keeps N = 4 and 8, and measures ring, window and
+   pump at -40 and 105 C side by side. Both benches run their window and pump runs side by side,
+   each ngspice on one thread. At tt every figure of both is the same as the combined bench's.
+   At ss and ff the 27 C trim was made over N = 4 and 8 alone before, so the pump run sat at
+   another control level, and N = 4 now trims to 16 in place of 15 at ss, at the pump's major
+   carry (drift figures 3.66 to 7.56 MHz against 4.94 to 5.35 MHz), and N = 4 and 8 to 19 and 22
+   in place of 18 and 21 at ff (3.84 to 13.01 MHz against 3.71 to 11.75 MHz). The model bench
+   took 277, 229 and 299 s of ``ngspice_cpu_s`` at tt, ss and ff and the drift bench 550, 635 and
+   726 s (signoff sim, schematic, two or three benches at once outside CI).
 
 Offset bench in one session
    A run is one ngspice session in pipe mode, which pauses 0.025 ring periods ahead of the

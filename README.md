@@ -29,20 +29,17 @@ charge to the control node, so the ring sees one small step a reference cycle an
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 6a92b06, on the
+Every figure below comes from one clean-clone run of `.ci/run` on commit 5b48ac9, on the
 schematics with estimated wire loads (no layout is extracted yet). Loop and block rows are
 schematic runs, and lock time and bandwidth come from the model bench (the sequencer's RTL
-against the edge model fitted at each corner). The worst corner is named. That run ended with
-SIGNOFF OPEN, which exits 0, in 3183 s on 8 cores: 1956 s for the spec rows and 1215 s for the
-four planted faults, all four caught. For its first 16 minutes it shared the machine with a
-2.5 ps convergence run of the loop. A second clean-clone run, on commit 7e9f4d6, which changes
-only a log line, comments, the convergence target and docs, gave the same figures and ended
-the same way (exit code 0) in 2604 s: 1467 s for the spec rows and 1127 s for the faults. That
-is 3.4 minutes over the 40 minutes aimed at, and 13.4 over the specification's 30. The spec
-rows keep the 8 cores busy, with about 30% of their CPU in the loop at its converged step, and
-the fault that reruns the model bench takes its three corners in two rounds on the two cores
-that signoff gives each fault. The CI time section of the design notes gives each bench's and
-each fault's time, and `signoff/pending` (ci_time) holds the miss.
+against the edge model fitted at each corner), the bandwidth over temperature from the drift
+bench. The worst corner is named. That run ended with SIGNOFF OPEN, which exits 0, in 2436 s
+on 8 cores: 1924 s for the spec rows and 498 s for the four planted faults, all four caught.
+That is 36 s over the 40 minutes aimed at, and 10.6 minutes over the specification's 30. Every
+figure that the earlier runs on 6a92b06 and 7e9f4d6 gave is the same, except the drift rows,
+which now come from their own bench. The spec rows keep the 8 cores busy, with about 30% of
+their CPU in the loop at its converged step. The CI time section of the design notes gives
+each bench's and each fault's time, and `signoff/pending` (ci_time) holds the miss.
 
 The loop bench runs at a 5 ps largest time step, the step at which halving moves no corner's
 phase error by 0.5 ps or its spur by 1 dB (`make convergence`, whose table is in the
@@ -86,10 +83,10 @@ same preset and take the 200 ps step five cycles after closure. Read over both, 
 the largest error, the transistor loop settles in 73.0 ns at tt against the model's 70.2 ns,
 in 94.8 ns at ss against 154.0 ns and in 39.9 ns at ff against 53.5 ns, so model_agreement
 misses at ss and ff. The model's first compare reads −58.1, −296.9 and −257.3 ps where the
-transistors read +20.7, −162.3 and −203.7 ps at tt, ss and ff. With a 27 °C trim the
-bandwidth spans 2.68 to 10.73 MHz from −40 to 105 °C at tt, 4.94 to 5.35 MHz at ss, where
-N = 8 sets cal_fail and only N = 4 counts, and 3.71 to 11.75 MHz at ff. The causes stand in
-`signoff/pending`.
+transistors read +20.7, −162.3 and −203.7 ps at tt, ss and ff. The drift bench trims at
+27 °C as the model bench does and runs the model again at −40 and 105 °C. The bandwidth then
+spans 2.68 to 10.73 MHz at tt, 3.66 to 7.56 MHz at ss, where N = 8 sets cal_fail and only
+N = 4 counts, and 3.84 to 13.01 MHz at ff. The causes stand in `signoff/pending`.
 
 Block rows of the project's own, from the same run:
 
