@@ -28,9 +28,8 @@ class LoopStart:
     first_edge: float = 3e-9
     edge: float = 50e-12
     max_step: float = 5e-12
-    # The bias and the pump's replica loop settle for this long with the ring free before
-    # closure, as they do through calibration; from the operating point the pump's dummy
-    # needs about 90 ns to reach the pump node at ss.
+    # The ring runs free for this long before closure, as it does through calibration. Its
+    # period still falls for some 60 ns, and 30 ns moved the first compare at ss by 19 ps.
     settle: float = 100e-9
 
     @property

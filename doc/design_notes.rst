@@ -1327,11 +1327,11 @@ Loop bench solver
 
 Shorter free settling tried
    With 20 ns of free settling in place of 100 ns the first compares at ss read -119.2 to
-   -84.7 ps against -143.2 to -90.1 ps (loop deck, ss, KLU, six cycles, outside signoff). ctrl
-   and the pump node are flat within 0.02 mV from 15 ns on, but the free ring's period still
-   falls at closure, from 1233.8 ps (10 to 15 ns) to 1229.9 ps (95 to 100 ns) at ss, while the
-   far plates of band 0's off switched capacitors charge from 0.26 V at 5 ns to 0.44 V at 60 ns.
-   The 100 ns stays, because a shorter settling changes the ring the loop closes on.
+   -84.7 ps against -143.2 to -90.1 ps (loop deck, ss, outside signoff): the free ring's period
+   still falls at closure, while the far plates of band 0's off capacitors charge from 0.26 V
+   at 5 ns to 0.44 V at 60 ns. With 30 ns, ctrl, the pump node and the replica loop were within
+   0.1 mV of their 100 ns values at closure at tt, ss and ff, but the first compare at ss moved
+   from -162.3 to -143.3 ps (loop bench, signoff sim outside CI). The 100 ns stays.
 
 CI time
 -------
@@ -1393,7 +1393,9 @@ the loop alone used 1338 to 1498 s of CPU a corner against 1102 to 1176 s on 7e9
 same deck, so the machine ran about a fifth slower; the runs that the drift bench repeats (the
 27 C measurement at tt, and one temperature's at ss and ff) add about 670 s of CPU. signoff started the drift bench thirteenth, and
 it ended with the offset samples 7 minutes after the loop. The run misses the 40 minutes it
-aims at by 36 s (ci_time).
+aims at by 36 s (ci_time). Three cuts have been made or tried: the loop's early stop at the
+converged step (Closed loop), the drift case's own bench (Drift bench), and a shorter free run
+before closure, which was not kept (Shorter free settling tried).
 
 Planted faults
    The trim-leg fault swaps the 8-unit and 16-unit legs' trim bits. It has two named entries.
