@@ -5,7 +5,7 @@ CONFIG ?= signoff/capstrobe.toml
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: all install test signoff sim crossings convergence plots lock ci clean
+.PHONY: all install test signoff sim crossings convergence ring_gain plots lock ci clean
 
 all: install test signoff
 
@@ -46,6 +46,28 @@ convergence:
 	  echo "corner $$corner"; cat $$table || exit 1; \
 	  test $$(wc -l < $$table) -eq $$(( $(words $(subst $(comma), ,$(STEPS))) + 1 )) \
 	    || { echo "corner $$corner: a step's run failed, see $(CONVERGENCE)/$$corner.log"; exit 1; }; \
+	done
+
+# Ring gain at the lock points of N = 4 and 8 over temperature, run outside CI
+# The ss rows at -40 C are the ss_cold crossing, and ff_hot is ff at 1.71 V. signoff sim exits 1
+# here because the bench prints its table in place of the ring's rows, so each table is checked.
+GAIN_TEMPS ?= -40,27,105
+RING_GAIN = build/ring_gain
+
+ring_gain:
+	mkdir -p $(RING_GAIN)
+	for pair in "tt tt" "ss ss" "ff ff" "ff_hot ff --at vdd=1.71"; do \
+	  set -- $$pair; name=$$1; shift; \
+	  CAPSTROBE_RING_GAIN=$(GAIN_TEMPS) signoff sim $(CONFIG) ring --corner $$* --out $(RING_GAIN)/$$name \
+	    > $(RING_GAIN)/$$name.log 2>&1 & \
+	  if [ $$name = ss ] || [ $$name = ff_hot ]; then wait; fi; \
+	done
+	echo "corner,temp_c,divide,band,searched,band_at_27c,ctrl_v,gain_per_v" > $(RING_GAIN)/ring_gain.csv
+	for name in tt ss ff ff_hot; do \
+	  table=$$(ls $(RING_GAIN)/$$name/spec/ring/*/ring_gain.csv 2>/dev/null | head -1); \
+	  test -n "$$table" || { echo "$$name: no table, see $(RING_GAIN)/$$name.log"; exit 1; }; \
+	  echo "$$name"; cat $$table; \
+	  grep -v '^#' $$table | sed "s/^/$$name,/" >> $(RING_GAIN)/ring_gain.csv; \
 	done
 
 # Redraw the committed plots from the last sign-off run

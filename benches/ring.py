@@ -2,6 +2,7 @@
 """Ring band curves bench."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -15,6 +16,13 @@ RIPPLE_POINTS = [(band, control) for band in (0, 15) for control in (0.45, 0.85,
 
 # Drift runs get a wider period guess, the ring moving about a quarter over the box
 DRIFT_SPREAD = 1.6
+
+# Lock-point gain table, run outside CI by make ring_gain
+F_REF = 100e6
+GAIN_DIVIDES = (4, 8)
+GAIN_CURVE = (0.45, 0.55, 0.65, 0.75, 0.95, 1.05, 1.15, 1.25)
+GAIN_STEP = 0.04
+LOCK_SPREAD = 1.3
 
 
 def sweep(env):
@@ -172,6 +180,98 @@ def ripple(env, sizing):
             "ctrl_ripple_ctrl_v": RIPPLE_POINTS[worst][1]}
 
 
+def gain_table(env, temperatures):
+    """Relative gain at the lock point of N = 4 and 8 at each temperature, written to ring_gain.csv.
+
+    At each temperature the search's band is the one whose loaded frequency at vcal_mid is
+    nearest N times the reference. The lock point is the control where that band, loaded,
+    runs at N times the reference, and the gain is the slope of ln f over GAIN_STEP about it.
+    The lock point is then placed again on that slope.
+    The band picked at 27 C is run at every temperature as well, as a loop that locked at
+    27 C keeps its band while the temperature moves.
+    """
+    workdir, vdd = env["dir"], env["vdd"]
+    control = ring.search_control(vdd)
+    print(f"ring gain: {env['corner']}, {vdd} V, vcal_mid {control} V, at " +
+          ", ".join(f"{value:g} C" for value in temperatures), flush=True)
+    sizing = ring.scout(env, workdir, "gain", settled=True)
+
+    # bands at vcal_mid, and the search's pick at each temperature
+    middles, picks = {}, {}
+    for index, temperature in enumerate(temperatures):
+        points = [(band, control) for band in ring.BANDS]
+        result = ring.point_runs(env, workdir, points, f"gain_search_{index}", conditions=[(temperature, vdd)] * len(points),
+                                 spread=DRIFT_SPREAD, sizing=sizing, settled=True)
+        middles[temperature] = result["frequency"]
+        for divide in GAIN_DIVIDES:
+            picks[temperature, divide] = ring.searched_band(result["frequency"], divide * F_REF)
+        print(f"{temperature:5g} C: bands at vcal_mid " + " ".join(f"{value / 1e6:.0f}" for value in result["frequency"]) +
+              " MHz, search picks " + ", ".join(f"band {picks[temperature, divide]} at N = {divide}"
+                                                for divide in GAIN_DIVIDES), flush=True)
+    own = 27.0 if 27.0 in temperatures else temperatures[len(temperatures) // 2]
+
+    rows = []
+    for index, temperature in enumerate(temperatures):
+        middle = middles[temperature]
+
+        def period(band, point_control, middle=middle):
+            return ring.relative_period(band, point_control) / ring.relative_period(band, control) / middle[band]
+
+        # each band's curve over the window
+        cases = sorted({(divide, picks[temperature, divide]) for divide in GAIN_DIVIDES} |
+                       {(divide, picks[own, divide]) for divide in GAIN_DIVIDES})
+        bands = sorted({band for _, band in cases})
+        points = [(band, point_control) for band in bands for point_control in GAIN_CURVE]
+        curve = ring.point_runs(env, workdir, points, f"gain_curve_{index}", conditions=[(temperature, vdd)] * len(points),
+                                spread=DRIFT_SPREAD, sizing=period, settled=True)["frequency"]
+        curves = {}
+        for band in bands:
+            values = dict(zip(GAIN_CURVE, curve[bands.index(band) * len(GAIN_CURVE):][:len(GAIN_CURVE)]))
+            values[control] = middle[band]
+            curves[band] = (sorted(values), [values[key] for key in sorted(values)])
+
+        # lock points, then ln f a step either side of each
+        locks = {}
+        for divide, band in cases:
+            target = divide * F_REF * ring.LOAD_ALLOWANCE
+            try:
+                locks[divide, band] = ring.lock_control(*curves[band], target)
+            except ValueError as error:
+                print(f"{temperature:5g} C N = {divide} band {band}: no lock point in the window, {error}", flush=True)
+        points = [(band, round(lock + sign * GAIN_STEP / 2, 4)) for (divide, band), lock in locks.items()
+                  for sign in (-1, 1)]
+        fine = ring.point_runs(env, workdir, points, f"gain_lock_{index}", conditions=[(temperature, vdd)] * len(points),
+                               spread=LOCK_SPREAD, sizing=period, settled=True)["frequency"] if points else []
+        for divide, band in cases:
+            lock, gain = np.nan, np.nan
+            if (divide, band) in locks:
+                position = list(locks).index((divide, band))
+                low, high = fine[2 * position], fine[2 * position + 1]
+                gain = ring.log_gain(low, high, GAIN_STEP)
+                target = divide * F_REF * ring.LOAD_ALLOWANCE
+                lock = locks[divide, band] + np.log(target / np.sqrt(low * high)) / gain
+            searched = band == picks[temperature, divide]
+            rows.append((temperature, divide, band, int(searched), int(band == picks[own, divide]), lock, gain))
+            print(f"{temperature:5g} C N = {divide} band {band:2d}{' (search)' if searched else ' (27 C band)'}: "
+                  f"lock {lock:.3f} V, gain {gain:.3f} /V", flush=True)
+
+    header = (f"ring lock-point gain, {env['corner']} corner, {vdd} V, vcal_mid {control} V, "
+              f"load allowance {ring.LOAD_ALLOWANCE}, gain over {GAIN_STEP * 1e3:.0f} mV\n"
+              "temp_c, divide, band, searched, band_at_27c, ctrl_v, gain_per_v")
+    np.savetxt(workdir / "ring_gain.csv", np.array(rows, dtype=float), delimiter=",", header=header, fmt="%.6g")
+
+    # spread over temperature of the searched band's lock point
+    table = np.array(rows, dtype=float)
+    for divide in GAIN_DIVIDES:
+        for column, name in ((3, "search"), (4, "band_at_27c")):
+            chosen = table[(table[:, 1] == divide) & (table[:, column] == 1)]
+            gains, locks = chosen[:, 6], chosen[:, 5]
+            print(f"N = {divide}, {name}: lock {np.nanmin(locks):.3f} to {np.nanmax(locks):.3f} V, gain "
+                  f"{np.nanmin(gains):.3f} to {np.nanmax(gains):.3f} /V, ratio {np.nanmax(gains) / np.nanmin(gains):.2f}",
+                  flush=True)
+    return 0
+
+
 def point(env, band, control):
     """One band at one control voltage."""
     print(f"ring bench: band {band} at ctrl {control} V, {env['corner']}, {env['vdd']} V, {env['temp']} C",
@@ -187,6 +287,10 @@ def main():
     args = parser.parse_args()
     try:
         env = spice.environment()
+        temperatures = os.environ.get("CAPSTROBE_RING_GAIN")
+        if temperatures:
+            # the gain table prints no rows, so signoff sim reports the ring's rows as missing
+            return gain_table(env, tuple(float(value) for value in temperatures.split(",")))
         if args.point:
             figures = point(env, int(args.point[0]), float(args.point[1]))
         else:

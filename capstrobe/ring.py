@@ -462,3 +462,45 @@ def bracket_margin_pct(middles, targets=SEARCH_TARGETS, allowance=LOAD_ALLOWANCE
     fast = middles.max() / (high * allowance) - 1
     slow = low / (allowance * middles.min()) - 1
     return 100 * float(min(fast, slow))
+
+
+def searched_band(middles, target, load=LOAD_ALLOWANCE):
+    """Band that the search picks for target, from free-running frequencies at vcal_mid.
+
+    The search counts the ring with the loop's loads, which slow it by load, so the band
+    whose loaded frequency is nearest the target is taken.
+    """
+    if not (np.isfinite(load) and load >= 1):
+        raise ValueError(f"load factor {load!r} is not a slowing of at least 1")
+    return nearest_band(np.asarray(middles, dtype=float) / load, target)
+
+
+def lock_control(controls, frequency, target):
+    """Control voltage at which a band's curve reaches target, from ln f between points.
+
+    The curve must rise with control, and a target outside its span is refused.
+    """
+    controls = np.asarray(controls, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if controls.ndim != 1 or controls.shape != frequency.shape or controls.size < 2:
+        raise ValueError("need matching lists of at least two control points and frequencies")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequency))) or np.any(frequency <= 0):
+        raise ValueError("band curve holds a missing or non-positive frequency")
+    order = np.argsort(controls)
+    controls, frequency = controls[order], frequency[order]
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("band curve does not rise with control")
+    if not (np.isfinite(target) and frequency[0] <= target <= frequency[-1]):
+        raise ValueError(f"{target / 1e6:.1f} MHz lies outside the curve's "
+                         f"{frequency[0] / 1e6:.1f} to {frequency[-1] / 1e6:.1f} MHz")
+    return float(np.interp(np.log(target), np.log(frequency), controls))
+
+
+def log_gain(low, high, step):
+    """Relative gain (df/dV)/f from two frequencies step volts apart, as the slope of ln f."""
+    low, high, step = float(low), float(high), float(step)
+    if not (np.isfinite(low) and np.isfinite(high) and low > 0 and high > 0):
+        raise ValueError(f"frequencies {low!r} and {high!r} are not positive")
+    if not (np.isfinite(step) and step > 0):
+        raise ValueError(f"control step {step!r} is not positive")
+    return float(np.log(high / low) / step)

@@ -354,3 +354,52 @@ def test_settled_deck_runs_shorter_by_the_start_it_saves():
         stops.append(float(tran.split()[2]))
     assert stops[0] - stops[1] == pytest.approx(ring.START_TIME - ring.SETTLED_START, rel=1e-3)
     assert ".ic" not in ring.deck(ENV, [(0, 0.85)], spans, "start")
+
+
+# lock point gain
+
+def test_search_takes_the_band_nearest_with_the_loop_load():
+    # Loaded, the bands run 857, 724 and 619 MHz, so 800 MHz takes band 0 and 680 MHz band 1;
+    # without the load 800 MHz would take band 1.
+    assert ring.searched_band(MIDDLES, 800 * MHZ, load=1.05) == 0
+    assert ring.searched_band(MIDDLES, 680 * MHZ, load=1.05) == 1
+    assert ring.searched_band(MIDDLES, 800 * MHZ, load=1.0) == 1
+
+
+def test_search_refuses_a_load_that_speeds_the_ring():
+    with pytest.raises(ValueError):
+        ring.searched_band(MIDDLES, 800 * MHZ, load=0.9)
+
+
+def test_lock_control_of_an_exponential_curve():
+    controls = [0.45, 0.65, 0.85, 1.05, 1.25]
+    frequency = 500 * MHZ * np.exp(0.5 * (np.array(controls) - 0.45))
+    target = 500 * MHZ * np.exp(0.5 * 0.3)
+    assert ring.lock_control(controls, frequency, target) == pytest.approx(0.75, abs=1e-9)
+    assert ring.lock_control(controls[::-1], frequency[::-1], target) == pytest.approx(0.75, abs=1e-9)
+
+
+@pytest.mark.parametrize("controls, frequency, target", [
+    ([0.45, 0.85, 1.25], [500 * MHZ, 600 * MHZ, 700 * MHZ], 750 * MHZ),
+    ([0.45, 0.85, 1.25], [500 * MHZ, 600 * MHZ, 700 * MHZ], 450 * MHZ),
+    ([0.45, 0.85, 1.25], [500 * MHZ, 480 * MHZ, 700 * MHZ], 600 * MHZ),
+    ([0.45, 0.85, 1.25], [500 * MHZ, np.nan, 700 * MHZ], 600 * MHZ),
+    ([0.45, 0.85], [500 * MHZ, 600 * MHZ, 700 * MHZ], 600 * MHZ),
+])
+def test_lock_control_refuses_a_target_off_the_curve_or_a_garbled_curve(controls, frequency, target):
+    with pytest.raises(ValueError):
+        ring.lock_control(controls, frequency, target)
+
+
+def test_log_gain_of_a_known_pair():
+    # 0.6 /V over 40 mV; a swapped pair must read the same gain negative
+    low, high = 800 * MHZ, 800 * MHZ * np.exp(0.6 * 0.04)
+    assert ring.log_gain(low, high, 0.04) == pytest.approx(0.6, rel=1e-9)
+    assert ring.log_gain(high, low, 0.04) == pytest.approx(-0.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high, step", [(0.0, 800 * MHZ, 0.04), (np.nan, 800 * MHZ, 0.04),
+                                             (800 * MHZ, 820 * MHZ, 0.0), (800 * MHZ, 820 * MHZ, -0.04)])
+def test_log_gain_refuses_garbled_input(low, high, step):
+    with pytest.raises(ValueError):
+        ring.log_gain(low, high, step)
