@@ -744,27 +744,12 @@ Attempts at pfd_offset_loop
 
    The model moved because its pump run drives refp_n 150 ps before x0 rises, where the window
    run measures 215 ps (``ref_x0_ps``, tt), so the flag is further from settled than in the
-   loop. A scratch deck with the pump run's edges (tt, outside signoff) reads UP less DN at zero
-   error of -3.75 ps for the tree, -1.17 ps for the first attempt and -1.02 ps for the third
-   with refp_n 150 ps ahead, and -1.09, -0.61 and -0.56 ps with it 215 ps ahead. That change of
-   a few ps moved the pump run's ctrl steps at small errors far more, at -25 ps from -0.454 to
-   -0.192 mV (first) and -0.118 mV (third), and at +45 ps from 0.489 to 0.757 mV. Which
-   mechanism of the pump turns detector timing into these steps was not separated. The overlap
-   charge of switches that turn on at different points of the same edge (pump_overlap) is the
-   likely one.
-
-   The model bench at tt on schematics (signoff sim outside CI, one run each on the same state
-   but for the detector) read:
-
-   ===================================  =============  =============  =============
-   Model bench, tt, 27 C                in the tree    first attempt  third attempt
-   ===================================  =============  =============  =============
-   ``overlap_ps``                       12.04          28.8           30.93
-   ``dn_ratio``                         1.076          1.150          1.167
-   ``cal_up_gain``, ``cal_dn_gain``     1.109, 1.092   1.077, 0.988   1.066, 0.964
-   Trim and K at N = 8                  23, 0.181      22, 0.127      22, 0.115
-   ``bw_min_mhz``, ``bw_max_mhz``       3.28, 4.96     2.22, 4.50     2.00, 3.96
-   ===================================  =============  =============  =============
+   loop. There UP less DN at zero error reads -3.75 ps for the tree, -1.17 ps for the first
+   attempt and -1.02 ps for the third (scratch deck with the pump run's edges, tt), and that
+   moved the pump run's ctrl step at -25 ps from -0.454 to -0.192 and -0.118 mV, the overlap fit
+   from 12.04 to 28.8 and 30.93 ps and K at N = 8 from 0.181 to 0.127 and 0.115 (model bench, tt,
+   signoff sim outside CI). Which mechanism of the pump turns detector timing into these steps
+   was not separated; the overlap charge (pump_overlap) is the likely one.
 
 Lock sampler
    The sample clock starts at the first of UP and DN and runs through a short gate chain, and a
@@ -1324,6 +1309,39 @@ Loop bench solver
    step every compare error at ss agreed within 0.0001 ps and the phase error at tt within
    0.05 ps, while at ff the compares after the step differed by up to 1.14 ps against a locked
    scatter of 2.01 to 4.18 ps (signoff sim -j 1, schematic).
+
+Ring gain at the lock point over temperature
+   ``make ring_gain`` runs the ring bench in a table mode at tt, ss (its -40 C rows are
+   ss_cold), ff and ff at 1.71 V (ff_hot at 105 C). At each temperature every band runs at
+   vcal_mid, the band whose frequency less 5% for the loop's loads is nearest N times 100 MHz is
+   taken, the lock point comes from an 8-point curve of that band, and the gain is the slope of
+   ln f over 20 mV either side of it. Halving the step moved a gain by 0.15%, and a gain repeats
+   within about 2% from run to run. The table follows the band picked at 27 C (ring bench table
+   mode, schematic, signoff sim, the ring of 5b48ac9).
+
+   ================  ===================  ==============================  =====
+   Corner, N         Lock point move,     Gain at -40, 27 and 105 C       Ratio
+                     -40 to 105 C         (/V)
+   ================  ===================  ==============================  =====
+   tt, 4             56 mV                1.73, 1.59, 1.44                1.20
+   tt, 8             39 mV                1.13, 0.95, 0.80                1.41
+   ss, 4             106 mV               1.95, 1.79, 1.69                1.15
+   ss, 8             87 mV                1.30, 1.16, 1.09                1.18
+   ff, 4             9 mV                 1.47, 1.22, 0.96                1.52
+   ff, 8             11 mV                1.38, 1.13, 0.86                1.59
+   ff at 1.71 V, 4   64 mV                1.76, 1.62, 1.51                1.16
+   ff at 1.71 V, 8   66 mV                1.65, 1.51, 1.39                1.18
+   ================  ===================  ==============================  =====
+
+   The gain falls with temperature at every corner, because the starve devices' V0 falls about
+   1 mV/K. The rise at ss in design review Q8 came from slopes of the five-point curves. A unit
+   current that rises about 1.35 times from -40 to 105 C would hold K within about 18% at every
+   corner, where today's bias falls 2.1 times. A low-vt starve device (w=9, l=0.3 for the
+   regular-vt w=12) held tt's lock point within 6 mV, but its zero-temperature point near
+   0.85 V lies below ff's lock points, so the ratio rose to 1.91 at ff and drift_margin read
+   -4.44% there (ring bench, trial netlist, signoff sim outside CI); it was not kept. In a DC
+   scratch run a 3.3 V native nfet over 10 kohm of poly held its current within 6% from -40 to
+   105 C across the window at every corner, which is the next V-to-I to try.
 
 Shorter free settling tried
    With 20 ns of free settling in place of 100 ns the first compares at ss read -119.2 to

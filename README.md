@@ -140,7 +140,7 @@ Run the tests alone:
     make install test
 
 Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner while you design,
-`make crossings` runs the block benches, the model bench and the loop at the corner crossings (outside CI), `make convergence` runs the loop bench at 20, 10, 5 and 2.5 ps largest steps at tt, ss and ff (outside CI, about 45 minutes on 8 cores), `make ring_gain` tables the ring's relative gain at the lock points of N = 4 and 8 from −40 to 105 °C at tt, ss, ff and ff at 1.71 V (outside CI, two corners at a time, about 15 minutes, with the table of the ring at 5b48ac9 in `doc/ring_gain/`), and `make plots`
+`make crossings` runs the block benches, the model bench and the loop at the corner crossings (outside CI), `make convergence` runs the loop bench at 20, 10, 5 and 2.5 ps largest steps at tt, ss and ff (outside CI, about 45 minutes on 8 cores), `make ring_gain` tables the ring's relative gain at the lock points of N = 4 and 8 from −40 to 105 °C at tt, ss, ff and ff at 1.71 V (outside CI, two corners at a time, about 15 minutes; its table for the ring at 5b48ac9 is in the design notes), and `make plots`
 redraws the committed plots from the last sign-off run.
 
 ## Layout of the repository
