@@ -41,10 +41,10 @@ MEASURE_CYCLES = 4
 FINAL_STEP_PS = 10.0
 FINAL_MARGIN = 1.05
 
-# The ring's other next stages (select counter clock on x0, PFD on x4) are
-# stood in for by the same inverter loads as in the ring bench, so the band
+# The ring's other next stages (select counter clock on ckn, PFD on x4) and its
+# routes are stood in for by the same loads as in the ring bench, so the band
 # and control found here match the ring's own band curves
-NEXT_STAGE_NODES = ("x0", "x4")
+NEXT_STAGE_NODES = ("x4",)
 NEXT_STAGE_LOAD = ("sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
                    "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
 NEXT_STAGE_WIRE_FF = 5.0
@@ -63,6 +63,8 @@ def deck(env, band, ctrl, stop_ns, step_ps, probes, data_file):
         loads.append(f"xload_n_{node} load_{node} {node} 0 0 {NEXT_STAGE_LOAD[0]}")
         loads.append(f"xload_p_{node} load_{node} {node} vdd_load vdd_load {NEXT_STAGE_LOAD[1]}")
         loads.append(f"cload_{node} load_{node} 0 {NEXT_STAGE_WIRE_FF}f")
+    loads.append(f"cload_ckn ckn 0 {NEXT_STAGE_WIRE_FF}f")
+    loads += ring.routes()
     loads = "\n".join(loads)
     return f"""* capstrobe clock buffer on the free-running ring
 {spice.preamble(env)}
@@ -89,10 +91,10 @@ vctrl ctrl_source 0 {ctrl:.6f}
 rctrl ctrl_source ctrl 10
 cctrl ctrl 0 0.6p
 
-xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd_ring 0 ring
+xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat ckn vdd_ring 0 ring
 xbuffer x2 out vdd_buffer 0 clock_buffer
 
-* clock tree and the ring's other next stages
+* clock tree, the ring's other next stages and its routes
 ctree out 0 {LOAD_PF}p
 {loads}
 

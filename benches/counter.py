@@ -28,6 +28,9 @@ GRAY = ("g0", "g1", "g2", "g3")
 OUTPUTS = GRAY + ("arm", "clk_div")
 LOAD_N = "sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 LOAD_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26"
+# xck1 of the ring cell
+CLOCK_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+CLOCK_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 
 
 class Timeline:
@@ -110,9 +113,12 @@ def circuit(env):
         f"vsupply vdd 0 dc {vdd}",
         f"vloads vdd_load 0 dc {vdd}",
         "",
-        "* clock through a driver's resistance",
+        "* clock through a driver's resistance and a copy of the ring's clock inverter",
+        "* The copy draws from the counter's supply, so the power still counts the driver of its clock spine.",
         "vclock clock_source 0 dc 0",
         "rclock clock_source clk 100",
+        f"xclock_p ckn clk vdd vdd {CLOCK_P}",
+        f"xclock_n ckn clk 0 0 {CLOCK_N}",
         "",
         "* settings, then controls through a driver's resistance",
         "vn0 n0 0 dc 0",
@@ -123,7 +129,7 @@ def circuit(env):
         "vinj inj_source 0 dc 0",
         "rinj inj_source inj_en 1k",
         "",
-        "xcounter clk n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd 0 select_counter",
+        "xcounter ckn n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd 0 select_counter",
         "",
         "* next stages: window set gate on arm, logic inputs on the rest",
     ]

@@ -68,11 +68,13 @@ PROBES = ["x0", "x4", "sel", "refp_n", "ref", "nat"]
 
 
 def counter_line(env):
-    """Select counter instance built from its .subckt line, clocked by x0."""
+    """Select counter instance built from its .subckt line, clocked by the ring's ckn."""
     for line in env["netlist"].read_text().splitlines():
         words = line.split()
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "select_counter":
-            nets = {"clk": "x0", "vss": "0"}
+            if "ckn" not in words[2:]:
+                raise MeasurementError(f"select_counter in {env['netlist']} has no ckn port")
+            nets = {"vss": "0"}
             return "xcounter " + " ".join(nets.get(port, port) for port in words[2:]) + " select_counter"
     raise MeasurementError(f"no select_counter subcircuit in {env['netlist']}")
 
@@ -134,16 +136,16 @@ def circuit(env, n, band, reference, win_rst=None, close=None, rst_n=None, count
         f"vrst rst_source 0 {rst_n}",
         "rrst rst_source rst_n 1k",
         "",
-        "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd 0 ring",
+        "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat ckn vdd 0 ring",
     ]
     if counter:
         lines.append(counter_line(env))
     else:
-        lines += [f"xload_n_x0 load_x0 x0 0 0 {LOAD_N}",
-                  f"xload_p_x0 load_x0 x0 vdd_load vdd_load {LOAD_P}",
-                  "varm arm_source 0 dc 0",
-                  "rarm arm_source arm 1k"]
+        lines += ["varm arm_source 0 dc 0", "rarm arm_source arm 1k"]
     lines += [
+        "",
+        "* routes between blocks",
+        *ring.routes(),
         "",
         "* next stages: clock buffer on x2, detector on x0, nat, refp_n and sel",
         f"xload_n_x2 load_x2 x2 0 0 {LOAD_N}",
@@ -160,7 +162,7 @@ def circuit(env, n, band, reference, win_rst=None, close=None, rst_n=None, count
 
 
 def free_run_deck(env, points, periods, margin):
-    """Free-running ring for each (band, control) point in turn, counter replaced by its input load.
+    """Free-running ring for each (band, control) point in turn, with no counter on ckn.
 
     periods gives a guess for each point, and the run is sized for a period margin times longer
     or shorter than that.

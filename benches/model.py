@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from capstrobe import cosim, fit, model, spice
+from capstrobe import cosim, fit, model, ring, spice
 from capstrobe.edges import MeasurementError
 from capstrobe.fit import FitError
 from capstrobe.model import BANDS, CODES, CONTROLS, Mdll, ModelError, Params, Reference
@@ -123,13 +123,17 @@ def ring_deck(env, name):
         "rctrl ctrl_source ctrl 10",
         "cctrl ctrl 0 0.6p",
         "",
-        "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd 0 ring",
-        "xcounter x0 n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd 0 select_counter",
+        "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat ckn vdd 0 ring",
+        "xcounter ckn n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd 0 select_counter",
         "",
         "* next stages: the detector, held off, and the clock buffer with its tree",
         "xpfd x0 nat refp_n sel 0 0 0 up dn empty vdd 0 pfd",
         "xbuffer x2 clk vdd_load 0 clock_buffer",
         "cclk clk 0 0.3p",
+        "",
+        "* routes between blocks",
+        *ring.routes(),
+        "",
     ]
     for node in ("up", "dn"):
         lines.append(f"xload_n_{node} load_{node} {node} 0 0 {LOADS[0]}")
@@ -156,12 +160,13 @@ def free_deck(env, name):
     lines = [f"* capstrobe model bench, free-running ring ({name})", spice.preamble(env).rstrip(),
              ".options method=trap", "", "vsupply vdd 0 dc {vdd}", "vloads vdd_load 0 dc {vdd}", "",
              "vref ref 0 dc 0", "varm arm 0 dc 0", "vwin_rst win_rst 0 dc {vdd}", "vclose close 0 dc 0", "",
-             "* next stages: counter clock on x0, buffer on x2, detector and mux on x4"]
-    for node in ("x0", "x2", "x4"):
+             "* next stages: counter clock on ckn, buffer on x2, detector and mux on x4", "cload_ckn ckn 0 5f"]
+    for node in ("x2", "x4"):
         lines.append(f"xload_n_{node} load_{node} {node} 0 0 {LOADS[0]}")
         lines.append(f"xload_p_{node} load_{node} {node} vdd_load vdd_load {LOADS[1]}")
         lines.append(f"cload_{node} load_{node} 0 5f")
-    lines += ["", "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd 0 ring"]
+    lines += ["", "* routes between blocks", *ring.routes()]
+    lines += ["", "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat ckn vdd 0 ring"]
     return "\n".join(lines) + "\n"
 
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from capstrobe import offset, spice
+from capstrobe import offset, ring, spice
 from capstrobe.edges import MeasurementError
 
 TARGET_PERIOD = 1.25e-9
@@ -122,20 +122,19 @@ def circuit(env, band, waves):
     lines += [
         "",
         "* ring, detector and filter path",
-        "xring ref arm win_rst close ring_ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd 0 ring",
+        "xring ref arm win_rst close ring_ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat ckn vdd 0 ring",
         "xpfd x0 nat refp_n sel cal_up cal_dn loop_en up dn empty vdd 0 pfd",
         "xsampler up dn refp_n late early vdd 0 lock_sampler",
         "xpump up dn trim0 trim1 trim2 trim3 trim4 ibias pump vdd 0 charge_pump",
         "xfilter ref up dn loop_en hold empty vcal_mid pump ctrl vdd 0 loop_filter",
         "xbias ibias vcal_mid vdd 0 bias",
         "",
-        "* next stages: counter clock on x0, clock buffer on x2",
-        f"xload_n_x0 load_x0 x0 0 0 {LOAD_N}",
-        f"xload_p_x0 load_x0 x0 vdd_load vdd_load {LOAD_P}",
+        "* next stage: clock buffer on x2",
         f"xload_n_x2 load_x2 x2 0 0 {LOAD_N}",
         f"xload_p_x2 load_x2 x2 vdd_load vdd_load {LOAD_P}",
         "",
         "* routes between blocks",
+        *ring.routes(),
         "cw_arm arm 0 3f",
         "cw_sel sel 0 3f",
         "cw_refp refp_n 0 3f",

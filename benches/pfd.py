@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from capstrobe import spice
+from capstrobe import ring, spice
 from capstrobe.edges import MeasurementError, crossings
 
 RING = 1.25e-9
@@ -37,26 +37,51 @@ EMPTY_X0 = 30e-12
 # refp_n's fall reaches x0's rise about this much later in the mux
 MUX_DELAY = 230e-12
 
-# loop-like edges: the band nearest each target at mid-window and ctrl at the target, by corner
-# Read from the ring bench's band curves (schematic) at tt, ss and ff.
+# loop-like edges: the band nearest each target at mid-window, and the first guess of ctrl
+# at the target, by corner
+# Read from the ring bench's band curves (schematic) at tt, ss and ff. The bench then trims
+# ctrl until the ring with the detector's loads runs within PERIOD_TOLERANCE of the target,
+# from a relative gain of GAIN_GUESS at first and by secant steps after it.
 LOOP_BANDS = {
-    "tt": {800: (2, 0.883), 400: (10, 0.894)},
-    "ss": {800: (0, 0.788), 400: (6, 0.925)},
-    "ff": {800: (5, 0.879), 400: (15, 0.751)},
+    "tt": {800: (2, 0.882), 400: (8, 0.882)},
+    "ss": {800: (0, 0.769), 400: (5, 0.889)},
+    "ff": {800: (4, 0.860), 400: (12, 0.844)},
 }
+PERIOD_TOLERANCE = 0.005
+GAIN_GUESS = 0.8
+CTRL_TRIES = 4
 LOOP_OFFSETS_PS = (-20, 0, 20)
-X2_EDGE = 120e-12
+F_REF = 100e6
 REF_EDGE = 80e-12
-# compare slots in ring periods, and the start-up before the first slot
-COMPARE_PERIODS = 4
-LOOP_LEAD = 4e-9
-# first guesses of the delays from the x2 and reference sources to nat's and x0's rises
-FB_GUESS = 0.45e-9
+REF_HIGH = 0.5 / F_REF
+# closure as the sequencer drives it, then one compare a reference frame of N ring periods
+CLOSE_RISE = 0.3e-9
+WIN_RST_FALL = 0.5e-9
+RESTART = 3e-9
+RELEASE = 0.7e-9
+# arm from this share of a period before each compare's x0 rise to this share after it
+ARM_LEAD = 0.75
+ARM_LAG = 0.25
+# probe frames, the first guess of the reference to x0 delay, and how late the probe's
+# references come after the guessed natural edge
+PROBE_FRAMES = 2
 REF_GUESS = 0.3e-9
-PROBE_CYCLES = 6
+PROBE_LATE = 0.4e-9
+# compare runs while a compare misses its offset by more than CENTRE_TOLERANCE
+CENTRE_TOLERANCE = 5.0
+CENTRE_TRIES = 3
+# calibration slots in ring periods, the first at least CAL_GAP after the last compare
+CAL_PERIODS = 8
+CAL_GAP = 3e-9
+# the counter's second clock inverter, and an inverter for the clock buffer's input
+CLOCK_P = "sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58"
+CLOCK_N = "sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.51 as=0.51 pd=4.08 ps=4.08"
+LOAD_N = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+LOAD_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 # Largest time step of every run. The truncation error at reltol 1e-4 sets the step on most
 # edges, so this one mainly spans the quiet time between them; against 5 ps it moves UP less
-# DN by up to 0.3 ps.
+# DN by up to 0.3 ps, and the loop-edge offset at zero input by up to 0.13 ps (each corner's
+# compare decks run again at 5 ps, and at 2.5 ps at ss and 800 MHz, another 0.04 ps).
 LARGEST_STEP = 10e-12
 
 
@@ -136,21 +161,27 @@ def pulses(time, value, level, begin, end):
 
 
 def loop_offset_ps(slots):
-    """Mean of UP minus DN width less the input offset, over slots measured at their inputs.
+    """UP minus DN width less the input offset, at zero input, over slots measured at their inputs.
 
-    Each slot holds the detector edges and the half-supply crossings of x0 and nat
-    rising, all in seconds. A positive figure means UP is wider than the inputs call for.
+    Each slot holds the detector edges and the half-supply crossings of x0 and nat rising,
+    all in seconds. A straight line through the slots' excess against their input offsets is
+    read at zero, because with the ring's own edges the excess moves by up to a tenth of a
+    ps for each ps of input, and the compares land a few ps off the offsets aimed at. A
+    positive figure means UP is wider than the inputs call for.
     """
-    if not slots:
-        raise MeasurementError("no loop-edge slot measured")
-    values = []
+    if len(slots) < 2:
+        raise MeasurementError(f"{len(slots)} loop-edge slots measured, two or more needed")
+    inputs, excess = [], []
     for edges in slots:
         difference = width_differences({0: edges})[0]
         for key in ("x0_rise", "nat_rise"):
             if key not in edges or not np.isfinite(edges[key]):
                 raise MeasurementError(f"{key} missing")
-        values.append(difference - (edges["nat_rise"] - edges["x0_rise"]) * 1e12)
-    return float(np.mean(values))
+        inputs.append((edges["nat_rise"] - edges["x0_rise"]) * 1e12)
+        excess.append(difference - inputs[-1])
+    if np.ptp(inputs) < 1.0:
+        raise MeasurementError("the compares' input offsets span under 1 ps, too little for a line")
+    return float(np.polyval(np.polyfit(inputs, excess, 1), 0.0))
 
 
 def worst(values):
@@ -419,90 +450,91 @@ def evaluate(found, slots, vdd):
 # loop-like edges
 
 def loop_circuit(env, band, control):
-    """The ring's last two stages, its edge mux and x0's loads, so x0 and nat are the loop's own."""
+    """The ring cell with its neighbours' loads, so x0 and nat are the loop's own."""
     vdd = env["vdd"]
     bits = spice.bits(band, 4)
-    bands = " ".join(f"band{bit}" for bit in range(4))
-    lines = [
+    return [
         f"vsup vdd 0 {vdd}",
         "vgnd vss 0 0",
         f"vctrl ctrl 0 {control}",
         *[f"vband{bit} band{bit} 0 {vdd if value else 0}" for bit, value in enumerate(bits)],
-        "vclose close 0 0",
         "",
-        "* stages three and four of the ring, fb = x4, and the edge mux",
-        "xd3 x2 x3 ctrl pbias vdd vss delay_stage",
-        "xd4 x3 fb ctrl pbias vdd vss delay_stage",
-        f"xb3 x3 {bands} vss band_bank",
-        f"xb4 fb {bands} vss band_bank",
-        "xmux fb arm ref win_rst close x0 sel refp_n nat vdd vss edge_mux",
-        "xcp pbias vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
-        "cw_x3 x3 0 10f",
-        "cw_fb fb 0 10f",
-        "cw_x0 x0 0 10f",
-        "cw_nat nat 0 10f",
-        "cw_pbias pbias 0 5f",
+        "* ring cell with its edge mux, injected as in the loop",
+        "xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat ckn vdd vss ring",
         "",
-        "* x0's loads in the ring: the first stage with its band bank and the counter's clock inverters",
-        "xd1 x0 x1 ctrl pbias vdd vss delay_stage",
-        f"xb1 x1 {bands} vss band_bank",
-        "cw_x1 x1 0 10f",
-        "xlx1 x1_load x1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.64 l=0.15 ad=2.51 as=2.51 pd=17.9 ps=17.9",
-        "xlx2 x1_load x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.32 l=0.15 ad=1.25 as=1.25 pd=9.22 ps=9.22",
-        "xlc1p ckn x0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xlc1n ckn x0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xlc2p ckp ckn vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58",
-        "xlc2n ckp ckn vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.51 as=0.51 pd=4.08 ps=4.08",
+        "* next stages: the counter's second clock inverter on ckn, clock buffer on x2",
+        f"xlc2p ckp ckn vdd vdd {CLOCK_P}",
+        f"xlc2n ckp ckn vss vss {CLOCK_N}",
         "cckp ckp 0 10f",
+        f"xload_n_x2 load_x2 x2 vss vss {LOAD_N}",
+        f"xload_p_x2 load_x2 x2 vdd vdd {LOAD_P}",
+        "",
+        "* routes between blocks",
+        *ring.routes(),
+        "",
+        "* start the ring off its balance point, every ring node held and fb set against x3",
+        f".ic v(x0)=0 v(x1)={vdd} v(x2)=0 v(x3)={vdd} v(x4)={vdd}",
     ]
-    return lines
 
 
-def loop_stimulus(vdd, period, fb_delay, ref_delay, offsets, calibration=True):
-    """x2, arm, ref, win_rst, loop_en and request waveforms for compare slots, then two calibration slots.
+def frame_edges(restart_delay, delay, spans, offsets):
+    """Reference edges that bring each compare's nat rise offsets[k] ps after its injected x0 rise.
 
-    fb_delay runs from a falling x2 source edge to nat's half-supply rise and ref_delay from
-    the reference source edge to the injected x0 rise, so each compare meets its offset at
-    the detector inputs. arm is high for the fb-high half before each compare, as the
-    counter drives it. Compare slots are COMPARE_PERIODS long, calibration slots eight
-    periods, and the run ends one period after the last compare when calibration is off.
+    The restart edge comes at RESTART and x0 rises restart_delay after it, and delay after
+    every later edge. Each frame's nat rise comes spans[k] after the injected x0 rise that
+    opens the frame. Returns the edges, the restart first, and the x0 rise of each compare.
     """
-    x2 = [(0.0, 0.0)]
-    arm = [(0.0, 0.0)]
+    if len(spans) != len(offsets):
+        raise MeasurementError(f"{len(spans)} frame spans for {len(offsets)} compares")
+    edges = [RESTART]
+    rise = RESTART + restart_delay
+    rises = []
+    for span, offset in zip(spans, offsets):
+        rise += span - offset * 1e-12
+        edges.append(rise - delay)
+        rises.append(rise)
+    return edges, rises
+
+
+def loop_stimulus(vdd, period, edges, rises, calibration=True):
+    """ref, arm, win_rst, close, loop_en and request waveforms: closure, compares, then calibration.
+
+    close stops the ring in its window and the first edge restarts it, as the sequencer
+    closes the loop. arm is high for the fb-high half before each compare's x0 rise, as the
+    counter drives it. Two calibration slots of CAL_PERIODS follow the last compare with the
+    ring running free; without calibration the run ends one period after the last compare.
+    """
     ref = [(0.0, 0.0)]
-    win_rst = [(0.0, vdd)] + edge(1e-9, 0.0, vdd, False)
-    enable = [(0.0, 0.0)] + edge(3e-9, 0.0, vdd, True)
-    requests = {"cal_up": [(0.0, 0.0)], "cal_dn": [(0.0, 0.0)]}
-    slots = []
-    plan = [("compare", offset) for offset in offsets]
+    for time in edges:
+        ref += edge(time, 0.0, vdd, True, REF_EDGE) + edge(time + REF_HIGH, 0.0, vdd, False, REF_EDGE)
+    arm = [(0.0, 0.0)]
+    for rise in rises:
+        arm += edge(rise - ARM_LEAD * period, 0.0, vdd, True) + edge(rise + ARM_LAG * period, 0.0, vdd, False)
+    release = RESTART + RELEASE
+    waves = {
+        "ref": ref,
+        "arm": arm,
+        "win_rst": [(0.0, vdd)] + edge(WIN_RST_FALL, 0.0, vdd, False),
+        "close": [(0.0, 0.0)] + edge(CLOSE_RISE, 0.0, vdd, True) + edge(release, 0.0, vdd, False),
+        "enable": [(0.0, 0.0)] + edge(release, 0.0, vdd, True),
+        "cal_up": [(0.0, 0.0)],
+        "cal_dn": [(0.0, 0.0)],
+    }
+    slots = [{"kind": "compare", "compare": rise} for rise in rises]
+    stop = rises[-1] + period
     if calibration:
-        plan += [("cal_up", None), ("cal_dn", None)]
-    start = np.ceil(LOOP_LEAD / period) * period
-    for kind, offset in plan:
-        length = COMPARE_PERIODS if kind == "compare" else 8
-        compare = start + (COMPARE_PERIODS - 2) * period
-        for cycle in range(length):
-            fall = start + cycle * period - fb_delay
-            x2 += edge(fall - period / 2, 0.0, vdd, True, X2_EDGE) + edge(fall, 0.0, vdd, False, X2_EDGE)
-        entry = {"kind": kind, "offset": offset, "start": start, "compare": compare}
-        if kind == "compare":
-            ref_time = compare - offset * 1e-12 - ref_delay
-            arm += edge(compare - 0.75 * period, 0.0, vdd, True) + edge(compare + 0.25 * period, 0.0, vdd, False)
-            ref += edge(ref_time, 0.0, vdd, True, REF_EDGE) + edge(ref_time + 2e-9, 0.0, vdd, False, REF_EDGE)
-        else:
+        start = rises[-1] + np.ceil(CAL_GAP / period) * period
+        waves["enable"] += edge(start - 1e-9, 0.0, vdd, False)
+        for kind in CAL_REQUESTS:
             rise, fall = CAL_REQUESTS[kind]
-            requests[kind] += edge(start + rise * period, 0.0, vdd, True) + \
-                edge(start + fall * period, 0.0, vdd, False)
-            entry["first_clock"] = start + np.ceil(rise) * period
-            if kind == "cal_up":
-                enable += edge(start - 1e-9, 0.0, vdd, False)
-        slots.append(entry)
-        start += length * period
-    stop = start if calibration else slots[-1]["compare"] + period
-    return {"x2": x2, "arm": arm, "ref": ref, "win_rst": win_rst, "enable": enable, **requests}, slots, stop
+            waves[kind] += edge(start + rise * period, 0.0, vdd, True) + edge(start + fall * period, 0.0, vdd, False)
+            slots.append({"kind": kind, "start": start, "end": start + CAL_PERIODS * period})
+            start += CAL_PERIODS * period
+        stop = start
+    return waves, slots, stop
 
 
-def loop_deck(env, band, control, waves, stop, steps, title):
+def loop_deck(env, band, control, waves, stop, probes, data_file, title):
     lines = [
         title,
         spice.preamble(env),
@@ -511,8 +543,8 @@ def loop_deck(env, band, control, waves, stop, steps, title):
         "",
         "* sources through a driver's resistance",
     ]
-    for name, node in (("x2", "x2"), ("arm", "arm"), ("ref", "ref"), ("win_rst", "win_rst"), ("enable", "loop_en"),
-                       ("cal_up", "cal_up"), ("cal_dn", "cal_dn")):
+    for name, node in (("ref", "ref"), ("arm", "arm"), ("win_rst", "win_rst"), ("close", "close"),
+                       ("enable", "loop_en"), ("cal_up", "cal_up"), ("cal_dn", "cal_dn")):
         lines += [f"v{name} src_{name} 0 {pwl(waves[name])}", f"r{name} src_{name} {node} {SOURCE_OHMS}"]
     lines += [
         "",
@@ -520,70 +552,181 @@ def loop_deck(env, band, control, waves, stop, steps, title):
         "cempty empty 0 5f",
         *loads(),
     ]
+    steps = [f"tran 1p {stop:.5e} 0 {LARGEST_STEP:.3g}",
+             f"wrdata {data_file} " + " ".join(f"v({probe})" for probe in probes)]
     return "\n".join(lines) + "\n" + spice.control("\n".join(steps)) + ".end\n"
 
 
+def frame_timing(time, x0, nat, refp_n, vdd, edges, cycles):
+    """Injected x0 rise after each reference edge, and each frame's compare nat rise and period.
+
+    Every injected rise must follow a refp_n fall after its edge, and every frame must hold
+    cycles - 1 free x0 rises between its injected ones. The compare nat rise is the one
+    nearest a period after the frame's last free rise. Returns three arrays: the injected
+    rises (one for each edge), the nat rises and the periods (one for each frame after the first edge).
+    """
+    level = vdd / 2
+    x0_rises = crossings(time, x0, level, "rising")
+    nat_rises = crossings(time, nat, level, "rising")
+    refp_falls = crossings(time, refp_n, level, "falling")
+    injected = []
+    for index, when in enumerate(edges):
+        later = x0_rises[x0_rises > when]
+        if later.size == 0:
+            raise MeasurementError(f"edge {index}: no x0 rise after the reference edge")
+        if not np.any((refp_falls > when) & (refp_falls < later[0])):
+            raise MeasurementError(f"edge {index}: x0 rose at {later[0]:.4g} s without refp_n falling first")
+        injected.append(later[0])
+    nats, periods = [], []
+    for index in range(1, len(edges)):
+        begin, end = injected[index - 1], injected[index]
+        free = x0_rises[(x0_rises > begin) & (x0_rises < end)]
+        if free.size != cycles - 1:
+            raise MeasurementError(f"frame {index}: {free.size + 1} x0 rises, {cycles} expected")
+        period = (free[-1] - begin) / (cycles - 1)
+        near = nat_rises[np.abs(nat_rises - (free[-1] + period)) < period / 2]
+        if near.size != 1:
+            raise MeasurementError(f"frame {index}: {near.size} nat rises at the compare, one expected")
+        nats.append(near[0])
+        periods.append(period)
+    return np.array(injected), np.array(nats), np.array(periods)
+
+
+def rise_time_ps(time, wave, vdd, at):
+    """20 to 80% rise time in ps of the rising edge that crosses half supply at at."""
+    low = crossings(time, wave, 0.2 * vdd, "rising")
+    high = crossings(time, wave, 0.8 * vdd, "rising")
+    low, high = low[low <= at], high[high >= at]
+    if low.size == 0 or high.size == 0:
+        raise MeasurementError(f"no whole rising edge at {at:.4g} s")
+    return (high[0] - low[-1]) * 1e12
+
+
+def mean_period(time, wave, vdd, begin, end):
+    """Mean interval of the rising half-supply crossings from begin to end."""
+    rises = crossings(time, wave, vdd / 2, "rising")
+    rises = rises[(rises >= begin) & (rises <= end)]
+    if rises.size < 3:
+        raise MeasurementError(f"{rises.size} rising edges from {begin:.4g} to {end:.4g} s, three needed")
+    return (rises[-1] - rises[0]) / (rises.size - 1)
+
+
+def restart_period(time, x0, vdd, edges, cycles):
+    """The ring's free period over the restart frame, from its injected rise and the free ones after it."""
+    rises = crossings(time, x0, vdd / 2, "rising")
+    rises = rises[(rises > edges[0]) & (rises < edges[1])]
+    if rises.size < cycles:
+        raise MeasurementError(f"{rises.size} x0 rises after the restart, {cycles} expected")
+    return (rises[cycles - 1] - rises[0]) / (cycles - 1)
+
+
+def next_control(tried, target_hz):
+    """Control for the target frequency from the (control, period) pairs tried so far.
+
+    One point steps by GAIN_GUESS; two or more take a secant through the last two.
+    """
+    control, period = tried[-1]
+    if len(tried) == 1:
+        return control + (period * target_hz - 1) / GAIN_GUESS
+    (first, first_period), (second, second_period) = tried[-2:]
+    slope = (1 / second_period - 1 / first_period) / (second - first)
+    if not np.isfinite(slope) or slope <= 0:
+        raise MeasurementError(f"ring frequency does not rise with ctrl between {first:.4f} and {second:.4f} V")
+    return second + (target_hz - 1 / second_period) / slope
+
+
+def loop_run(env, band, control, period, edges, rises, name, calibration=True):
+    """One run of the ring cell and detector; returns its waveforms and slots."""
+    waves, slots, stop = loop_stimulus(env["vdd"], period, edges, rises, calibration)
+    probes = ["up", "dn", "x0", "nat", "refp_n", "sel"]
+    text = loop_deck(env, band, control, waves, stop, probes, f"{name}.txt", f"PFD with loop edges ({name})")
+    spice.run(text, name, env["dir"], minutes=10)
+    return spice.read_wrdata(env["dir"] / f"{name}.txt", probes), slots
+
+
 def loop_case(env, target, band, control):
-    """Offset with the loop's own x0 and nat and calibration width at one band, from two runs."""
+    """Offset with the ring cell's own x0 and nat and calibration width at one band."""
     vdd = env["vdd"]
     half = vdd / 2
-    period = 1 / (target * 1e6)
+    target_hz = target * 1e6
+    cycles = int(round(target_hz / F_REF))
     name = f"pfd_loop{target}"
 
-    # measure the source-to-input delays of nat and the injected x0
-    # The guesses put the reference after the window opens, so the probe times the gate and
-    # not the window's opening.
-    waves, slots, stop = loop_stimulus(vdd, period, FB_GUESS, REF_GUESS, [0], calibration=False)
-    compare = slots[0]["compare"]
-    steps = [f"tran 1p {stop:.5e} 0 {LARGEST_STEP:.3g}",
-             f"meas tran nat_delay when v(nat)={half} rise=1 from={compare - 0.4 * period:.5e}",
-             f"meas tran x0_delay when v(x0)={half} rise=1 from={compare - 0.4 * period:.5e}",
-             *[f"meas tran {node}_{level} when v({node})={fraction * vdd} rise=1 from={compare - 0.4 * period:.5e}"
-               for node in ("x0", "nat") for level, fraction in (("low", 0.2), ("high", 0.8))]]
-    found = spice.figures(spice.run(loop_deck(env, band, control, waves, stop, steps, "PFD input delays"),
-                                    f"{name}_probe", env["dir"], minutes=10))
-    fb_delay = FB_GUESS + need(found, "nat_delay") - compare
-    ref_delay = REF_GUESS + need(found, "x0_delay") - compare
-    slews = {f"{node}_rise_ps": (need(found, f"{node}_high") - need(found, f"{node}_low")) * 1e12
-             for node in ("x0", "nat")}
+    # trim ctrl until the ring runs at the target, as the loop holds it
+    # The probe's references come PROBE_LATE after the guessed natural edge, inside the
+    # release delay, so the ring is injected by the reference though it runs a few percent off.
+    period = 1 / target_hz
+    tried = []
+    for attempt in range(1, CTRL_TRIES + 1):
+        edges, rises = frame_edges(REF_GUESS, REF_GUESS, [cycles * period] * PROBE_FRAMES,
+                                   [-PROBE_LATE * 1e12] * PROBE_FRAMES)
+        data, _ = loop_run(env, band, control, period, edges, rises, f"{name}_probe{attempt}", calibration=False)
+        measured = restart_period(data["time"], data["x0"], vdd, edges, cycles)
+        tried.append((control, measured))
+        print(f"loop edges {target} MHz probe {attempt}: ctrl {control:.4f} V, ring period {measured * 1e12:.1f} ps, "
+              f"{(1 / (measured * target_hz) - 1) * 100:+.2f}% from the target", flush=True)
+        if abs(measured * target_hz - 1) <= PERIOD_TOLERANCE:
+            break
+        control = next_control(tried, target_hz)
+    else:
+        raise MeasurementError(f"{target} MHz: ring not within {PERIOD_TOLERANCE:.1%} of the target after {CTRL_TRIES} probes")
+    period = measured
+
+    # time the injection and the frames from the last probe
+    injected, nats, _ = frame_timing(data["time"], data["x0"], data["nat"], data["refp_n"], vdd, edges, cycles)
+    restart_delay = injected[0] - edges[0]
+    delay = injected[-1] - edges[-1]
+    spans = [nats[0] - injected[0]] + [nats[-1] - injected[-2]] * (len(LOOP_OFFSETS_PS) - 1)
 
     # compare at small offsets, then one request on each output
-    waves, slots, stop = loop_stimulus(vdd, period, fb_delay, ref_delay, LOOP_OFFSETS_PS)
-    steps = [f"tran 1p {stop:.5e} 0 {LARGEST_STEP:.3g}"]
-    for index, slot in enumerate(slots):
-        if slot["kind"] != "compare":
-            continue
-        begin = slot["compare"] - 0.4 * period
-        end = slot["compare"] + 0.6 * period
-        for node in ("x0", "nat"):
-            steps.append(f"meas tran {node}_rise_{index} when v({node})={half} rise=1 from={begin:.5e} to={end:.5e}")
-        for node in ("up", "dn"):
-            steps.append(f"meas tran {node}_rise_{index} when v({node})={half} rise=1 from={begin:.5e} to={end:.5e}")
-            steps.append(f"meas tran {node}_fall_{index} when v({node})={half} fall=1 from={begin:.5e} to={end:.5e}")
-    steps.append(f"wrdata {name}_outputs.txt v(up) v(dn) v(x0) v(nat) v(refp_n) v(sel)")
-    found = spice.figures(spice.run(loop_deck(env, band, control, waves, stop, steps, "PFD with loop edges"),
-                                    name, env["dir"], minutes=10))
-    compares = []
-    for index, slot in enumerate(slots):
-        if slot["kind"] == "compare":
-            keys = EDGE_KEYS + ("x0_rise", "nat_rise")
-            compares.append({key: need(found, f"{key}_{index}") for key in keys})
-    offset = loop_offset_ps(compares)
-    inputs = [(edges["nat_rise"] - edges["x0_rise"]) * 1e12 for edges in compares]
+    # The ring's period still settles over the first frames after the start (by 0.09% at ss
+    # and 800 MHz), and the probe's late references open each window later than a compare
+    # does, so the frames are laid again on a run's own spans while a compare misses its offset.
+    for attempt in range(1, CENTRE_TRIES + 1):
+        edges, rises = frame_edges(restart_delay, delay, spans, LOOP_OFFSETS_PS)
+        data, slots = loop_run(env, band, control, period, edges, rises, f"{name}_{attempt}")
+        time = data["time"]
+        injected, nats, periods = frame_timing(time, data["x0"], data["nat"], data["refp_n"], vdd, edges, cycles)
+        inputs = (nats - injected[1:]) * 1e12
+        miss = float(np.max(np.abs(inputs - np.array(LOOP_OFFSETS_PS))))
+        print(f"loop edges {target} MHz run {attempt}: nat after x0 " + ", ".join(f"{value:+.1f}" for value in inputs)
+              + f" ps, {miss:.1f} ps from the offsets aimed at", flush=True)
+        if miss <= CENTRE_TOLERANCE:
+            break
+        restart_delay = injected[0] - edges[0]
+        delay = float(np.mean(injected[1:] - np.array(edges[1:])))
+        spans = list(nats - injected[:-1])
 
-    # calibration width against this period
-    data = spice.read_wrdata(env["dir"] / f"{name}_outputs.txt", ["up", "dn", "x0", "nat", "refp_n", "sel"])
+    # detector edges of each compare
+    compares = []
+    for index in range(len(LOOP_OFFSETS_PS)):
+        x0_rise, nat_rise = injected[index + 1], nats[index]
+        window = (min(x0_rise, nat_rise) - 0.4 * periods[index], max(x0_rise, nat_rise) + 0.6 * periods[index])
+        found = {"x0_rise": x0_rise, "nat_rise": nat_rise}
+        for node in ("up", "dn"):
+            found_pulses = pulses(time, data[node], half, *window)
+            if len(found_pulses) != 1:
+                raise MeasurementError(f"{target} MHz compare {index + 1}: {len(found_pulses)} {node} pulses")
+            found[f"{node}_rise"], found[f"{node}_fall"] = found_pulses[0]
+        compares.append(found)
+    middle = LOOP_OFFSETS_PS.index(0)
+    slews = {f"{node}_rise_ps": rise_time_ps(time, data[node], vdd, compares[middle][f"{node}_rise"])
+             for node in ("x0", "nat")}
+
+    # calibration width against the ring's own period in each slot
     widths = []
     for slot in slots:
         if slot["kind"] == "compare":
             continue
         node = "up" if slot["kind"] == "cal_up" else "dn"
-        found_pulses = pulses(data["time"], data[node], half, slot["start"] + 0.1e-9, slot["start"] + 8 * period - 0.1e-9)
+        found_pulses = pulses(time, data[node], half, slot["start"] + 0.1e-9, slot["end"] - 0.1e-9)
         if len(found_pulses) != 1:
             raise MeasurementError(f"{target} MHz {slot['kind']}: {len(found_pulses)} pulses")
         rise, fall = found_pulses[0]
-        widths.append(((fall - rise) - period) / period * 100.0)
-    return {"offset_ps": offset, "cal_width_error_pct": worst(widths), "inputs_ps": inputs, **slews}
+        ring_period = mean_period(time, data["nat"], vdd, slot["start"], slot["end"])
+        widths.append(((fall - rise) - ring_period) / ring_period * 100.0)
+    return {"offset_ps": loop_offset_ps(compares), "cal_width_error_pct": worst(widths), "inputs_ps": list(inputs),
+            "period_ps": float(np.mean(periods)) * 1e12, "ctrl_v": control, **slews}
 
 
 def main():
@@ -607,7 +750,8 @@ def main():
     for target, (band, control) in sorted(LOOP_BANDS[env["corner"]].items()):
         print(f"loop edges: {target} MHz, band {band}, ctrl {control} V", flush=True)
         case = loop_case(env, target, band, control)
-        print(f"loop edges {target} MHz: x0 rise {case['x0_rise_ps']:.1f} ps, nat rise {case['nat_rise_ps']:.1f} ps, "
+        print(f"loop edges {target} MHz: ctrl {case['ctrl_v']:.4f} V, ring period {case['period_ps']:.1f} ps, "
+              f"x0 rise {case['x0_rise_ps']:.1f} ps, nat rise {case['nat_rise_ps']:.1f} ps, "
               "nat after x0 " + ", ".join(f"{value:+.1f}" for value in case["inputs_ps"]) + " ps, "
               f"offset {case['offset_ps']:+.2f} ps, calibration width {case['cal_width_error_pct']:+.2f}%", flush=True)
         offsets.append(case["offset_ps"])

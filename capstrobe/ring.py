@@ -44,6 +44,12 @@ RELEASE = 2e-9
 # The loop filter's Cc line, with its model and size after the two nodes
 CC_LINE = re.compile(r"^\s*xcc\s+ctrl\s+\S+\s+(sky130_fd_pr__cap_mim_m3_[12]\s+[^$]*)", re.IGNORECASE)
 
+# A route estimate between blocks in the top level, a capacitor from a net to vss
+ROUTE_LINE = re.compile(r"^\s*(cw_\w+)\s+(\S+)\s+vss\s+(\S+)\s*(?:\$.*)?$", re.IGNORECASE)
+
+# Ring outputs whose routes live in the top level
+OUTPUT_ROUTES = ("x0", "nat", "x2")
+
 # Period guesses relative to band 0 at the window top, before the scout measures them
 SCOUT_PERIOD = (0.4e-9, 4e-9)
 CODE_GROWTH = 0.14
@@ -105,6 +111,30 @@ def filter_capacitor(path=None):
     return found[0].group(1).strip()
 
 
+def routes(nets=OUTPUT_ROUTES, path=None):
+    """Deck lines of the top level's route estimates on the given nets, each to ground.
+
+    A deck that wires the ring cell to stand-in neighbours takes its routes from here, so it
+    loads x0, nat and x2 as the top level does.
+    """
+    path = Path(path) if path else spice.ROOT / "circuits" / "mdll.sp"
+    if not path.exists():
+        raise SimulationError(f"{path} not found, so the routes are unknown")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = ROUTE_LINE.match(line)
+        if match:
+            found.setdefault(match.group(2), []).append((match.group(1), match.group(3)))
+    lines = []
+    for net in nets:
+        entries = found.get(net, [])
+        if len(entries) != 1:
+            raise SimulationError(f"{path}: {len(entries)} route estimates on {net}, exactly one expected")
+        name, value = entries[0]
+        lines.append(f"{name} {net} 0 {value}")
+    return lines
+
+
 def circuit(env, capacitor=None, settled=False):
     """Free-running ring with its next-stage loads, arm and ref held low.
 
@@ -144,15 +174,16 @@ def circuit(env, capacitor=None, settled=False):
     lines += [f"vb{bit} band{bit} 0 dc 0" for bit in range(4)]
     lines += [
         "",
-        "xring ref arm arm arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd 0 ring",
+        "xring ref arm arm arm ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat ckn vdd 0 ring",
         "",
-        "* next stages: counter clock on x0, buffer on x2, detector and mux on x4",
+        "* next stages: counter clock on ckn, buffer on x2, detector and mux on x4",
+        "cload_ckn ckn 0 5f",
     ]
-    for node in ("x0", "x2", "x4"):
+    for node in ("x2", "x4"):
         lines.append(f"xload_n_{node} load_{node} {node} 0 0 {load[0]}")
         lines.append(f"xload_p_{node} load_{node} {node} vdd_load vdd_load {load[1]}")
         lines.append(f"cload_{node} load_{node} 0 5f")
-    lines.append("")
+    lines += ["", "* routes between blocks", *routes(), ""]
     return "\n".join(lines) + "\n"
 
 

@@ -40,19 +40,19 @@ xnlg2 vss reset_nat vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44
 xnlh2 vdd reset_nat vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as xhp2
 xnlh3 vss reset_nat vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ as xhn2
 
-* x0's other loads on nat: start gate, D1's input pair and the counter's clock inverter
+* x0's other loads on nat: start gate, D1's input pair and the ring's clock inverter
 * Dummies hold their channels at a rail. D1's output moves slowly under the starve
 * devices, so its Miller charge is left out, and its nfet's dummy is narrowed to 3.6 um
-* because a whole channel at the rail held nat about 3 ps late at ss. The counter's
-* inverter is copied with its own next stage, because its output swings fast.
+* because a whole channel at the rail held nat about 3 ps late at ss. The clock inverter
+* (xck1 in the ring) is copied with the counter's xck2 behind it, because its output swings fast.
 xnlt3 vdd nat vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as xtp3
 xnlt4 vss nat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xtn3
 xnld1p vdd nat vdd vdd sky130_fd_pr__pfet_01v8 w=8.64 l=0.15 ad=2.51 as=2.51 pd=17.9 ps=17.9 $ as D1's input pfet
 xnld1n vss nat vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ D1's input nfet, narrower because its drain is high while x0 rises
-xnlcp nat_ck nat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the counter's first clock inverter
-xnlcn nat_ck nat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the counter's first clock inverter
-xnlc2p vdd nat_ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ as the counter's second clock inverter
-xnlc2n vss nat_ck vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ as the counter's second clock inverter
+xnlcp nat_ck nat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xck1 in the ring
+xnlcn nat_ck nat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xck1 in the ring
+xnlc2p vdd nat_ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ as the counter's xck2
+xnlc2n vss nat_ck vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ as the counter's xck2
 
 * reference gate refp_n = !(ref & sel & reset_n)
 * The gate is level-sensitive, so a reference that is already high when the window opens

@@ -4,10 +4,10 @@
 + hold cal_up cal_dn loop_en inj_en win_rst close rst_n clk clk_div g0 g1 g2 g3 late early up dn vdd vss
 
 * ring with edge mux and band banks
-xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat vdd vss ring
+xring ref arm win_rst close ctrl band0 band1 band2 band3 x0 x1 x2 x3 x4 sel refp_n nat ckn vdd vss ring
 
-* window counter clocked by the ring
-xcounter x0 n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd vss select_counter
+* window counter clocked by the ring through its clock inverter
+xcounter ckn n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd vss select_counter
 
 * detector, pump and sample-reset filter
 xpfd x0 nat refp_n sel cal_up cal_dn loop_en up dn empty vdd vss pfd
@@ -20,6 +20,10 @@ xbias ibias vcal_mid vdd vss bias
 xbuffer x2 clk vdd vss clock_buffer
 
 * wire load estimate: routes between blocks
+* x0 and nat reach the detector alone and carry equal routes.
+cw_x0 x0 vss 10f
+cw_nat nat vss 10f
+cw_x2 x2 vss 10f
 cw_arm arm vss 3f
 cw_sel sel vss 3f
 cw_refp refp_n vss 3f

@@ -1,6 +1,6 @@
 * capstrobe select counter
 
-.subckt select_counter clk n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd vss
+.subckt select_counter ckn n0 n1 n2 inj_en rst_n arm clk_div g0 g1 g2 g3 vdd vss
 
 * The window index b runs from L to H (H - L = N - 1) and reloads L after H. arm and tc are
 * high in state H, the last ring cycle before the window, and clk_div is !b2, so it rises on
@@ -18,10 +18,9 @@
 * rst_n clears every flop at once; they leave reset on the first clock fall after it rises.
 
 * clock phases
-* Every flop takes the same two phases. xck1 stays as small as the ring's next-stage load
-* on x0 assumes, and a Gray group clocked later took rst_n released while clk is high as a
-* count.
-xck1 clk ckn vdd vss sc_inv wp=2 wn=1
+* ckn comes inverted from the ring cell, whose xck1 sits beside x0. Every flop takes the same
+* two phases, because a Gray group clocked later took rst_n released while the clock is high
+* as a count.
 xck2 ckn ckp vdd vss sc_inv wp=3.5 wn=1.75
 * reset release retimed to the clock's fall
 * rst_n clears at once but leaves on the first falling edge after it rises, so no flop sees

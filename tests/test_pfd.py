@@ -341,9 +341,9 @@ def test_count_figures_fail_without_a_calibration_pulse():
 
 # offset with loop-like edges
 
-def loop_slot(offset_ps, detector_ps=0.0, start=20e-9):
-    """Edges of a detector that sees nat late by detector_ps beyond the input offset."""
-    edges = pulses(offset_ps + detector_ps, start=start + 200e-12)
+def loop_slot(offset_ps, detector_ps=0.0, gain=1.0, start=20e-9):
+    """Edges of a detector that sees nat late by detector_ps beyond gain times the input offset."""
+    edges = pulses(gain * offset_ps + detector_ps, start=start + 200e-12)
     edges["x0_rise"] = start
     edges["nat_rise"] = start + offset_ps * 1e-12
     return edges
@@ -356,13 +356,23 @@ def test_loop_offset_is_the_width_difference_beyond_the_inputs():
     assert pfd.loop_offset_ps(slots) == pytest.approx(-4.0, abs=1e-6)
 
 
+def test_loop_offset_is_read_at_zero_input_through_a_gain_error():
+    # compares 3 ps off the offsets aimed at, through a detector gain of 1.1
+    slots = [loop_slot(offset, detector_ps=-5.0, gain=1.1) for offset in (-23, -3, 17)]
+    figure = pfd.loop_offset_ps(slots)
+    print(f"offset at zero input {figure:.3f} ps, mean of the compares {-5.0 + 0.1 * -3:.3f} ps")
+    assert figure == pytest.approx(-5.0, abs=1e-3)
+
+
 def test_loop_offset_fails_on_a_missing_input_edge():
     slot = loop_slot(0)
     del slot["nat_rise"]
     with pytest.raises(pfd.MeasurementError):
-        pfd.loop_offset_ps([slot])
+        pfd.loop_offset_ps([slot, loop_slot(20)])
     with pytest.raises(pfd.MeasurementError):
-        pfd.loop_offset_ps([])
+        pfd.loop_offset_ps([loop_slot(0)])
+    with pytest.raises(pfd.MeasurementError):
+        pfd.loop_offset_ps([loop_slot(0), loop_slot(0)])
 
 
 def test_worst_keeps_the_sign_in_either_order():
@@ -370,3 +380,126 @@ def test_worst_keeps_the_sign_in_either_order():
     assert pfd.worst([-5.0, 6.0]) == 6.0
     with pytest.raises(pfd.MeasurementError):
         pfd.worst([])
+
+
+# ring cell frames
+
+def test_frame_edges_bring_each_compare_to_its_offset():
+    restart_delay, delay = 0.31e-9, 0.25e-9
+    spans = [10.02e-9, 10.0e-9, 10.0e-9]
+    edges, rises = pfd.frame_edges(restart_delay, delay, spans, (-20, 0, 20))
+    assert edges[0] == pfd.RESTART
+    # a ring that rises delay after each edge and spans[k] after each injection
+    x0 = [edges[0] + restart_delay] + [edge + delay for edge in edges[1:]]
+    nat = [x0[index] + spans[index] for index in range(3)]
+    offsets = [(nat[index] - x0[index + 1]) * 1e12 for index in range(3)]
+    print(f"compare offsets {offsets} ps")
+    assert offsets == pytest.approx([-20.0, 0.0, 20.0], abs=1e-6)
+    assert rises == pytest.approx(x0[1:], abs=1e-18)
+
+
+def test_frame_edges_refuse_unequal_lists():
+    with pytest.raises(pfd.MeasurementError):
+        pfd.frame_edges(0.3e-9, 0.3e-9, [10e-9], (-20, 0, 20))
+
+
+PERIOD = 1.25e-9
+CYCLES = 8
+
+
+def ring_waves(offsets=(-20.0, 0.0, 20.0), drop_refp=None, extra_x0=None, drop_nat=None, step=1e-12):
+    """x0, nat and refp_n of an injected ring with frames of CYCLES periods.
+
+    The injected x0 rise comes 0.3 ns after its edge and 0.2 ns after refp_n falls; nat rises
+    with every free x0 rise and offsets[k] ps before each compare's injected rise.
+    """
+    edges = [3e-9]
+    x0_rises = [edges[0] + 0.3e-9]
+    nat_rises, compares = [], []
+    for offset in offsets:
+        start = x0_rises[-1]
+        free = [start + cycle * PERIOD for cycle in range(1, CYCLES)]
+        natural = start + CYCLES * PERIOD
+        injected = natural - offset * 1e-12
+        x0_rises += free + [injected]
+        nat_rises += free + [natural]
+        compares.append((natural, injected))
+        edges.append(injected - 0.3e-9)
+    injected_rises = [edges[0] + 0.3e-9] + [injected for _, injected in compares]
+    if drop_nat is not None:
+        nat_rises.remove(compares[drop_nat][0])
+    refp_falls = [rise - 0.2e-9 for index, rise in enumerate(injected_rises) if index != drop_refp]
+    stop = x0_rises[-1] + 2 * PERIOD
+    time = np.arange(0.0, stop, step)
+
+    def wave(rises, width):
+        value = np.zeros_like(time)
+        for rise in rises:
+            value[(time >= rise) & (time < rise + width)] = 1.8
+        return value
+
+    x0 = wave(x0_rises, PERIOD / 2)
+    if extra_x0 is not None:
+        x0 = np.maximum(x0, wave([extra_x0], 0.1e-9))
+    return {"time": time, "x0": x0, "nat": wave(nat_rises, PERIOD / 2), "refp_n": 1.8 - wave(refp_falls, 0.5e-9)}, \
+        edges, injected_rises, compares
+
+
+def test_frame_timing_reads_the_injected_rises_and_compares():
+    waves, edges, injected_rises, compares = ring_waves()
+    injected, nats, periods = pfd.frame_timing(waves["time"], waves["x0"], waves["nat"], waves["refp_n"], 1.8,
+                                               edges, CYCLES)
+    print(f"periods {periods * 1e12} ps, nat less x0 {(nats - injected[1:]) * 1e12} ps")
+    assert injected == pytest.approx(injected_rises, abs=1e-12)
+    assert nats == pytest.approx([natural for natural, _ in compares], abs=1e-12)
+    assert periods == pytest.approx([PERIOD] * 3, abs=1e-12)
+    assert (nats - injected[1:]) * 1e12 == pytest.approx([-20.0, 0.0, 20.0], abs=1.0)
+
+
+@pytest.mark.parametrize("garble", [{"drop_refp": 2}, {"extra_x0": 10.3e-9}, {"drop_nat": 1}])
+def test_frame_timing_fails_on_a_garbled_frame(garble):
+    waves, edges, _, _ = ring_waves(**garble)
+    with pytest.raises(pfd.MeasurementError):
+        pfd.frame_timing(waves["time"], waves["x0"], waves["nat"], waves["refp_n"], 1.8, edges, CYCLES)
+
+
+def test_frame_timing_fails_on_the_wrong_frame_length():
+    waves, edges, _, _ = ring_waves()
+    with pytest.raises(pfd.MeasurementError):
+        pfd.frame_timing(waves["time"], waves["x0"], waves["nat"], waves["refp_n"], 1.8, edges, CYCLES // 2)
+
+
+def test_rise_time_of_a_linear_edge():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    wave = np.clip((time - 1e-9) / 100e-12, 0.0, 1.0) * 1.8
+    assert pfd.rise_time_ps(time, wave, 1.8, 1.05e-9) == pytest.approx(60.0, abs=1.0)
+    with pytest.raises(pfd.MeasurementError):
+        pfd.rise_time_ps(time, np.zeros_like(time), 1.8, 1.05e-9)
+
+
+def test_mean_period_of_a_known_clock():
+    time = np.arange(0.0, 12e-9, 1e-12)
+    wave = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
+    assert pfd.mean_period(time, wave, 1.8, 1e-9, 11e-9) == pytest.approx(PERIOD, abs=1e-12)
+    assert pfd.mean_period(time, wave, 1.8, 1e-9, 11e-9) != pytest.approx(2 * PERIOD, abs=1e-12)
+    with pytest.raises(pfd.MeasurementError):
+        pfd.mean_period(time, wave, 1.8, 1e-9, 3e-9)
+
+
+def test_restart_period_reads_the_free_cycles_after_the_restart():
+    waves, edges, _, _ = ring_waves()
+    assert pfd.restart_period(waves["time"], waves["x0"], 1.8, edges, CYCLES) == pytest.approx(PERIOD, abs=1e-12)
+    with pytest.raises(pfd.MeasurementError):
+        pfd.restart_period(waves["time"], waves["x0"], 1.8, edges, 2 * CYCLES)
+
+
+def test_next_control_steps_a_slow_ring_up_and_takes_a_secant():
+    # a ring 2% slow at 0.85 V moves up by 2% over the guessed gain
+    step = pfd.next_control([(0.85, 1.02 / 800e6)], 800e6)
+    assert step == pytest.approx(0.85 + 0.02 / pfd.GAIN_GUESS, abs=1e-9)
+    # frequency linear in ctrl, 1 GHz/V: the secant lands on 0.8 V
+    tried = [(0.7, 1 / 700e6), (0.9, 1 / 900e6)]
+    assert pfd.next_control(tried, 800e6) == pytest.approx(0.8, abs=1e-9)
+    with pytest.raises(pfd.MeasurementError):
+        pfd.next_control([(0.7, 1 / 900e6), (0.9, 1 / 700e6)], 800e6)
+

@@ -327,10 +327,45 @@ def test_a_missing_or_doubled_cc_fails(tmp_path, text):
         ring.filter_capacitor(tmp_path / "absent.sp")
 
 
-# settled start
+# routes between blocks
 
 ENV = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
 
+
+def test_routes_are_read_from_the_top_level(tmp_path):
+    netlist = tmp_path / "mdll.sp"
+    netlist.write_text("* top\ncw_x0 x0 vss 10f\ncw_nat nat vss 10f $ route\ncw_x2 x2 vss 7f\ncw_arm arm vss 3f\n")
+    print(ring.routes(path=netlist))
+    assert ring.routes(path=netlist) == ["cw_x0 x0 0 10f", "cw_nat nat 0 10f", "cw_x2 x2 0 7f"]
+    assert ring.routes(("arm",), netlist) == ["cw_arm arm 0 3f"]
+
+
+@pytest.mark.parametrize("text", ["* top\ncw_x0 x0 vss 10f\ncw_x2 x2 vss 10f\n",
+                                  "cw_x0 x0 vss 10f\ncw_nat nat vss 10f\ncw_nat2 nat vss 10f\ncw_x2 x2 vss 10f\n"])
+def test_a_missing_or_doubled_route_fails(tmp_path, text):
+    netlist = tmp_path / "mdll.sp"
+    netlist.write_text(text)
+    with pytest.raises(SimulationError):
+        ring.routes(path=netlist)
+    with pytest.raises(SimulationError):
+        ring.routes(path=tmp_path / "absent.sp")
+
+
+def test_top_level_loads_x0_and_nat_alike():
+    found = {line.split()[1]: line.split()[3] for line in ring.routes()}
+    print(f"top-level routes: {found}")
+    assert found["x0"] == found["nat"]
+    assert set(found) == {"x0", "nat", "x2"}
+
+
+def test_ring_deck_takes_ckn_and_the_routes():
+    text = ring.circuit(ENV)
+    assert " sel refp_n nat ckn vdd 0 ring" in text
+    assert "cw_x0 x0 0 " in text and "cw_nat nat 0 " in text and "cw_x2 x2 0 " in text
+    assert "load_x0" not in text
+
+
+# settled start
 
 def test_settled_deck_starts_the_filters_at_each_control():
     points = [(0, 1.25), (3, 0.45), (7, 1.25), (2, 0.45)]
