@@ -5,7 +5,7 @@ CONFIG ?= signoff/capstrobe.toml
 CORNER ?= tt
 BENCH ?= ring
 
-.PHONY: all install test signoff sim crossings convergence plots lock ci clean
+.PHONY: all install test signoff sim crossings convergence offset_split offset_steps plots lock ci clean
 
 all: install test signoff
 
@@ -47,6 +47,33 @@ convergence:
 	  test $$(wc -l < $$table) -eq $$(( $(words $(subst $(comma), ,$(STEPS))) + 1 )) \
 	    || { echo "corner $$corner: a step's run failed, see $(CONVERGENCE)/$$corner.log"; exit 1; }; \
 	done
+
+# Offset bench's samples with mismatch in one block at a time, and the whole, run outside CI
+# signoff sim exits 1 on an unmet sigma row, so the table checks that every sample has a figure.
+SAMPLES ?= 20
+SPLIT = build/offset_split
+SPLIT_BLOCKS = whole mux detector_inputs detector_core pump_switches pump_sources filter rest
+
+offset_split:
+	mkdir -p $(SPLIT)/$(CORNER)
+	for block in $(SPLIT_BLOCKS); do \
+	  echo "block $$block"; \
+	  CAPSTROBE_OFFSET_BLOCK=$$block signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(SAMPLES) -j 2 \
+	    --out $(SPLIT)/$(CORNER)/$$block > $(SPLIT)/$(CORNER)/$$block.log 2>&1 || true; \
+	done
+	$(PYTHON) -m capstrobe.offset split $(SPLIT)/$(CORNER) $(CORNER) $(SAMPLES)
+
+# Offset bench's nominal figures at each largest step, two at a time, run outside CI
+OFFSET_STEPS ?= 20 10 5 2.5
+OFFSET_CORNER ?= ss
+OFFSET_STEP_RUNS = build/offset_steps/$(OFFSET_CORNER)
+
+offset_steps:
+	mkdir -p $(OFFSET_STEP_RUNS)
+	printf '%s\n' $(OFFSET_STEPS) | xargs -P 2 -I {} sh -c \
+	  'CAPSTROBE_OFFSET_STEP={} signoff sim $(CONFIG) offset --corner $(OFFSET_CORNER) --samples 0 -j 1 \
+	    --out $(OFFSET_STEP_RUNS)/{} > $(OFFSET_STEP_RUNS)/{}.log 2>&1 || true'
+	$(PYTHON) -m capstrobe.offset steps $(OFFSET_STEP_RUNS)
 
 # Redraw the committed plots from the last sign-off run
 RUNS = build/signoff/capstrobe/spec

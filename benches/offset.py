@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Mismatch offset bench"""
 
+import os
 import resource
 import sys
 
@@ -60,6 +61,11 @@ TRUNCATION = 25
 PUMP_BEFORE = 0.3e-9
 SHARE_GUARD = 50e-12
 AFTER_LAST = 2.5e-9
+
+# Largest step in ps for make offset_steps, and the one block that keeps its mismatch for
+# make offset_split
+STEP_VARIABLE = "CAPSTROBE_OFFSET_STEP"
+BLOCK_VARIABLE = "CAPSTROBE_OFFSET_BLOCK"
 
 # Shares of vdd at the bias string's taps, from its resistor lengths (28.5, 28.5, 25.5, 25.5 um)
 STRING_TAPS = (79.5 / 108, 51 / 108, 25.5 / 108)
@@ -164,7 +170,7 @@ def circuit(env, band, waves):
         f".ic v(xbias.vc1)={vdd * STRING_TAPS[0]:.4f} v(vcal_mid)={vdd * STRING_TAPS[1]:.4f} "
         f"v(xbias.vc2)={vdd * STRING_TAPS[2]:.4f}",
     ]
-    return "\n".join(lines) + "\n"
+    return offset.quiet_mismatch("\n".join(lines) + "\n", env.get("block", offset.WHOLE))
 
 
 def compare_waves(vdd, period, centre):
@@ -237,7 +243,7 @@ def compare_run(env, band, period, centre, name, choose=None):
         ngspice.send(["save " + " ".join(f"v({probe})" for probe in PROBES)])
 
         # The end time is never reached, because every part ends at a stop.
-        start = f"tran {MAX_STEP:.3e} {2 * stop:.4e} 0 {MAX_STEP:.3e}"
+        start = f"tran {env['max_step']:.3e} {2 * stop:.4e} 0 {env['max_step']:.3e}"
         if choose:
             pause = edges[1] - (ARM_LEAD + PAUSE_AHEAD) * period
             ngspice.send([f"stop when time > {pause:.6e}", start, "delete all", f"wrdata {name}_period.txt v(x0)"])
@@ -293,6 +299,17 @@ def main():
     env = spice.environment()
     label = f"sample seed {env['seed']}" if env["seed"] else "nominal"
     print(f"offset bench at {env['corner']}, {env['vdd']} V, {env['temp']} C, {label}", flush=True)
+
+    # step and mismatch block from the environment
+    env["max_step"] = float(os.environ[STEP_VARIABLE]) * 1e-12 if os.environ.get(STEP_VARIABLE) else MAX_STEP
+    if not env["max_step"] > 0:
+        raise ValueError(f"largest step {env['max_step'] * 1e12:g} ps is not positive")
+    env["block"] = os.environ.get(BLOCK_VARIABLE) or offset.WHOLE
+    if env["block"] != offset.WHOLE:
+        quiet = env["dir"] / f"cells_{env['block']}.spice"
+        quiet.write_text(offset.quiet_mismatch(env["netlist"].read_text(), env["block"]))
+        env["netlist"] = quiet
+    print(f"largest step {env['max_step'] * 1e12:g} ps, mismatch in {env['block']}", flush=True)
 
     # Each band's period comes from the first part of its run, so the frames fit this sample's
     # ring and the compares sit about the nominal zero. At tt the ring of seed 1 ran 0.7%
@@ -365,6 +382,7 @@ def main():
         "compares": len(result["offsets"]),
         "period_runs": len(periods),
         "cpu_s": ngspice_cpu(),
+        "max_step_ps": env["max_step"] * 1e12,
     })
 
 

@@ -1,7 +1,11 @@
 """Zero-net-charge compare offset."""
 
+import sys
+from pathlib import Path
+
 import numpy as np
 
+from capstrobe import spice
 from capstrobe.edgemux import replica_errors
 from capstrobe.edges import MeasurementError, crossings, samples
 
@@ -164,3 +168,222 @@ def zero_charge_offset(offsets, steps):
         raise MeasurementError("the compares either side of zero charge sit at one offset")
     slope = (steps[above] - steps[above - 1]) / (offsets[above] - offsets[above - 1])
     return offsets[above - 1] - steps[above - 1] / slope, slope
+
+
+# Mismatch split by block
+# Each kit device of the offset bench falls in the first block whose cell holds it and whose
+# name prefixes match its name (no prefixes take the whole cell). The top level is cell None.
+WHOLE = "whole"
+BLOCK_DEVICES = (
+    ("mux", "edge_mux", ()),
+    ("detector_inputs", "pfd", ("xmx0_", "xmnat_")),
+    ("detector_core", "pfd", ()),
+    ("detector_core", "pfd_flop", ()),
+    ("pump_switches", "charge_pump", ("xmupi_", "xmupb_", "xmupg_", "xmupt_", "xmupc_", "xmdni_", "xmdnb_",
+                                      "xmdng_", "xmdnt_", "xmdnc_", "xmsup_", "xmsdn_", "xccd")),
+    ("pump_sources", "charge_pump", ()),
+    ("filter", "loop_filter", ()),
+    ("rest", "ring", ()),
+    ("rest", "delay_stage", ()),
+    ("rest", "band_bank", ()),
+    ("rest", "lock_sampler", ()),
+    ("rest", "lock_flop", ()),
+    ("rest", "bias", ()),
+    ("rest", None, ()),
+)
+BLOCKS = tuple(dict.fromkeys(block for block, _, _ in BLOCK_DEVICES))
+KIT_PREFIX = "sky130_fd_pr__"
+
+# Every kit device's mismatch term goes as 1/sqrt(w l mult), and mult enters nothing else, so
+# this mult leaves a device's mismatch at a millionth and its nominal behaviour unchanged. The
+# random draw is still made, so the devices that keep their mismatch draw as in the whole run.
+QUIET_MULT = 1e12
+NOMINAL_AGREEMENT_PS = 0.01
+
+
+def device_block(cell, name):
+    """Block of the kit device name in cell (None at the top level)."""
+    for block, owner, prefixes in BLOCK_DEVICES:
+        if owner == cell and (not prefixes or name.startswith(prefixes)):
+            return block
+    raise ValueError(f"no mismatch block for device {name} in cell {cell}")
+
+
+def kit_model(tokens):
+    """Model of an instance line's tokens: the last one before the first parameter."""
+    for index, token in enumerate(tokens):
+        if "=" in token:
+            return tokens[index - 1] if index else None
+    return tokens[-1]
+
+
+def quiet_mismatch(netlist, keep):
+    """Netlist text with the mismatch of every kit device outside block keep made negligible.
+
+    keep may be WHOLE, which returns the netlist unchanged. Devices are given mult=QUIET_MULT
+    on their own line, so no line moves and every device draws its random values in order.
+    """
+    if keep == WHOLE:
+        return netlist
+    if keep not in BLOCKS:
+        raise ValueError(f"block {keep!r} is none of {', '.join((WHOLE, *BLOCKS))}")
+    cell, lines = None, []
+    for line in netlist.splitlines():
+        body, _, comment = line.partition("$")
+        tokens = body.split()
+        word = tokens[0].lower() if tokens else ""
+        if word == ".subckt":
+            cell = tokens[1].lower()
+        elif word == ".ends":
+            cell = None
+        elif word.startswith("x") and len(tokens) > 2 and (kit_model(tokens) or "").lower().startswith(KIT_PREFIX):
+            if any(token.lower().startswith(("mult=", "m=")) for token in tokens):
+                raise ValueError(f"device {tokens[0]} already has a multiplier")
+            if device_block(cell, word) != keep:
+                line = f"{body.rstrip()} mult={QUIET_MULT:g}" + (f" ${comment}" if comment else "")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# Tables of recorded runs
+
+def run_figures(folder):
+    """Figures of one signoff sim run of the offset bench, from its command log."""
+    log = Path(folder) / "command.log"
+    if not log.exists():
+        raise MeasurementError(f"{log} is missing")
+    return spice.figures(log.read_text(errors="replace"))
+
+
+def sampled_figures(out, corner, samples):
+    """Nominal figures and each seed's under a signoff sim --out folder; a seed without offset_ps is left out."""
+    base = Path(out) / "spec" / "offset"
+    nominal = run_figures(base / corner)
+    found = {}
+    for seed in range(1, samples + 1):
+        try:
+            figures = run_figures(base / f"{corner}_sample_{seed}")
+        except MeasurementError:
+            continue
+        if "offset_ps" in figures and "replica_ps" in figures:
+            found[seed] = figures
+    return nominal, found
+
+
+def split_table(whole, parts):
+    """Rows of the split: each block's spread against the whole run's, and their sums.
+
+    whole and parts hold (nominal, {seed: figures}) as sampled_figures returns them, parts
+    by block. Each block's sample less the nominal offset is its part of the sample's shift,
+    and the residual row holds the whole shift less the sum of the parts, over the seeds that
+    every run holds.
+    """
+    nominal, seeds = whole
+    if "offset_ps" not in nominal:
+        raise MeasurementError("the whole run has no nominal offset_ps")
+    if len(seeds) < 3:
+        raise MeasurementError(f"{len(seeds)} whole-run samples with figures, at least 3 needed")
+    whole_variance = np.var([figures["offset_ps"] for figures in seeds.values()], ddof=1)
+    rows, variances, common = [], [], set(seeds)
+    for block in BLOCKS:
+        if block not in parts:
+            raise MeasurementError(f"no run for block {block}")
+        own, found = parts[block]
+
+        # The quiet multiplier must leave the nominal devices as they are.
+        if abs(own.get("offset_ps", np.inf) - nominal["offset_ps"]) > NOMINAL_AGREEMENT_PS:
+            raise MeasurementError(f"block {block}: nominal offset {own.get('offset_ps')} ps against the whole "
+                                   f"run's {nominal['offset_ps']} ps")
+        common &= set(found)
+        values = np.array([figures["offset_ps"] for figures in found.values()])
+        replica = np.array([figures["replica_ps"] for figures in found.values()])
+        if values.size < 3:
+            raise MeasurementError(f"block {block}: {values.size} samples with figures, at least 3 needed")
+        variance = np.var(values, ddof=1)
+        variances.append(variance)
+        rows.append({"block": block, "samples": values.size, "offset_sigma_ps": np.sqrt(variance),
+                     "offset_mean_ps": values.mean(), "replica_sigma_ps": np.std(replica, ddof=1),
+                     "share_pct": 100 * variance / whole_variance})
+    whole_values = np.array([figures["offset_ps"] for figures in seeds.values()])
+    whole_replica = np.array([figures["replica_ps"] for figures in seeds.values()])
+    rows.append({"block": "sum of blocks", "samples": min(row["samples"] for row in rows),
+                 "offset_sigma_ps": np.sqrt(sum(variances)), "offset_mean_ps": nominal["offset_ps"]
+                 + sum(row["offset_mean_ps"] - nominal["offset_ps"] for row in rows),
+                 "replica_sigma_ps": np.sqrt(sum(row["replica_sigma_ps"] ** 2 for row in rows)),
+                 "share_pct": 100 * sum(variances) / whole_variance})
+    rows.append({"block": WHOLE, "samples": whole_values.size, "offset_sigma_ps": np.sqrt(whole_variance),
+                 "offset_mean_ps": whole_values.mean(), "replica_sigma_ps": np.std(whole_replica, ddof=1),
+                 "share_pct": 100.0})
+    if len(common) >= 3:
+        shifts = [seeds[seed]["offset_ps"] - nominal["offset_ps"]
+                  - sum(parts[block][1][seed]["offset_ps"] - nominal["offset_ps"] for block in BLOCKS)
+                  for seed in sorted(common)]
+        rows.append({"block": "residual", "samples": len(common), "offset_sigma_ps": np.std(shifts, ddof=1),
+                     "offset_mean_ps": float(np.mean(shifts)), "replica_sigma_ps": float("nan"),
+                     "share_pct": 100 * np.var(shifts, ddof=1) / whole_variance})
+    return rows
+
+
+def step_table(runs):
+    """Rows of the largest-step table from {step in ps: nominal figures}, largest step first.
+
+    Each row after the first holds the offset's and the replica's move from the step before.
+    """
+    rows, before = [], None
+    for step in sorted(runs, reverse=True):
+        figures = runs[step]
+        missing = [name for name in ("offset_ps", "replica_ps", "cpu_s") if name not in figures]
+        if missing:
+            raise MeasurementError(f"step {step:g} ps: no {', '.join(missing)}")
+        row = {"step_ps": step, "offset_ps": figures["offset_ps"], "replica_ps": figures["replica_ps"],
+               "offset_move_ps": float("nan"), "replica_move_ps": float("nan"), "cpu_s": figures["cpu_s"]}
+        if before:
+            row["offset_move_ps"] = figures["offset_ps"] - before["offset_ps"]
+            row["replica_move_ps"] = figures["replica_ps"] - before["replica_ps"]
+        rows.append(row)
+        before = figures
+    return rows
+
+
+def csv_text(rows):
+    """Rows of dicts as CSV text, floats to four decimals."""
+    columns = list(rows[0])
+    lines = [",".join(columns)]
+    for row in rows:
+        lines.append(",".join(f"{row[column]:.4f}" if isinstance(row[column], (float, np.floating))
+                              else str(row[column]) for column in columns))
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    """split FOLDER CORNER [SAMPLES], or steps FOLDER, writing the table beside the runs."""
+    if len(arguments) >= 3 and arguments[0] == "split":
+        folder, corner = Path(arguments[1]), arguments[2]
+        samples = int(arguments[3]) if len(arguments) > 3 else 20
+        print(f"mismatch split at {corner} from {folder}", flush=True)
+        whole = sampled_figures(folder / WHOLE, corner, samples)
+        parts = {block: sampled_figures(folder / block, corner, samples) for block in BLOCKS}
+        table = csv_text(split_table(whole, parts))
+        (folder / f"split_{corner}.csv").write_text(table)
+    elif len(arguments) == 2 and arguments[0] == "steps":
+        folder = Path(arguments[1])
+        print(f"largest-step table from {folder}", flush=True)
+        runs = {}
+        for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+            corners = [path for path in (run / "spec" / "offset").glob("*") if path.is_dir()]
+            if len(corners) != 1:
+                raise MeasurementError(f"{run}: {len(corners)} runs, one nominal run expected")
+            runs[float(run.name)] = run_figures(corners[0])
+        table = csv_text(step_table(runs))
+        (folder / "steps.csv").write_text(table)
+    else:
+        raise ValueError("usage: python3 -m capstrobe.offset split FOLDER CORNER [SAMPLES] | steps FOLDER")
+    print(table, end="", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (MeasurementError, ValueError) as error:
+        print(f"offset table failed: {error}", file=sys.stderr)
+        sys.exit(1)
