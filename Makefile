@@ -48,11 +48,13 @@ convergence:
 	    || { echo "corner $$corner: a step's run failed, see $(CONVERGENCE)/$$corner.log"; exit 1; }; \
 	done
 
-# Offset bench's samples with mismatch in one block at a time, and the whole, run outside CI
+# Offset bench's samples with mismatch in one block at a time, the whole, and the pump switches'
+# two parts, run outside CI
 # signoff sim exits 1 on an unmet sigma row, so the table checks that every sample has a figure.
 SAMPLES ?= 20
 SPLIT = build/offset_split
-SPLIT_BLOCKS = whole mux detector_inputs detector_core pump_switches pump_sources filter rest
+SPLIT_BLOCKS = whole mux detector_inputs detector_core pump_switches pump_sources filter rest pump_drive \
+  pump_steering
 
 offset_split:
 	mkdir -p $(SPLIT)/$(CORNER)

@@ -54,9 +54,11 @@ ARM_LAG = 0.3e-9
 PAUSE_AHEAD = 0.025
 
 # Time step. The truncation tolerance is loosened from 7, which cut a tt compare run from 79
-# to 49 s and moved its zero-net-charge offset by 0.4 ps. Most steps then sit at the cap, but
-# a 40 ps cap lengthened the ring period by 5 ps, so the cap stays at 20 ps.
-MAX_STEP = 20e-12
+# to 49 s and moved its zero-net-charge offset by 0.4 ps, so most steps sit at the cap. At ss,
+# halving the cap from 20 ps to 10, 5 and 2.5 ps moved the nominal offset by +0.32, +0.24 and
+# +0.06 ps and the replica skew by under 0.01 ps (make offset_steps). At 20 ps the offset lies
+# 0.62 ps from the 2.5 ps figure, over a tenth of the 3.7 ps sigma limit, and at 10 ps 0.30 ps.
+MAX_STEP = 10e-12
 TRUNCATION = 25
 PUMP_BEFORE = 0.3e-9
 SHARE_GUARD = 50e-12

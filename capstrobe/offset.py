@@ -174,13 +174,14 @@ def zero_charge_offset(offsets, steps):
 # Each kit device of the offset bench falls in the first block whose cell holds it and whose
 # name prefixes match its name (no prefixes take the whole cell). The top level is cell None.
 WHOLE = "whole"
+DRIVE_PREFIXES = ("xmupi_", "xmupb_", "xmupg_", "xmupt_", "xmupc_", "xmdni_", "xmdnb_", "xmdng_", "xmdnt_", "xmdnc_")
+STEERING_PREFIXES = ("xmsup_", "xmsdn_", "xccd")
 BLOCK_DEVICES = (
     ("mux", "edge_mux", ()),
     ("detector_inputs", "pfd", ("xmx0_", "xmnat_")),
     ("detector_core", "pfd", ()),
     ("detector_core", "pfd_flop", ()),
-    ("pump_switches", "charge_pump", ("xmupi_", "xmupb_", "xmupg_", "xmupt_", "xmupc_", "xmdni_", "xmdnb_",
-                                      "xmdng_", "xmdnt_", "xmdnc_", "xmsup_", "xmsdn_", "xccd")),
+    ("pump_switches", "charge_pump", DRIVE_PREFIXES + STEERING_PREFIXES),
     ("pump_sources", "charge_pump", ()),
     ("filter", "loop_filter", ()),
     ("rest", "ring", ()),
@@ -192,6 +193,12 @@ BLOCK_DEVICES = (
     ("rest", None, ()),
 )
 BLOCKS = tuple(dict.fromkeys(block for block, _, _ in BLOCK_DEVICES))
+
+# Parts of one block, run on their own to find which devices hold the block's spread
+PARTS = {
+    "pump_drive": ("pump_switches", "charge_pump", DRIVE_PREFIXES),
+    "pump_steering": ("pump_switches", "charge_pump", STEERING_PREFIXES),
+}
 KIT_PREFIX = "sky130_fd_pr__"
 
 # Every kit device's mismatch term goes as 1/sqrt(w l mult), and mult enters nothing else, so
@@ -207,6 +214,14 @@ def device_block(cell, name):
         if owner == cell and (not prefixes or name.startswith(prefixes)):
             return block
     raise ValueError(f"no mismatch block for device {name} in cell {cell}")
+
+
+def keeps_mismatch(cell, name, keep):
+    """True when the kit device name in cell is in block or part keep."""
+    if keep in PARTS:
+        _, owner, prefixes = PARTS[keep]
+        return owner == cell and name.startswith(prefixes)
+    return device_block(cell, name) == keep
 
 
 def kit_model(tokens):
@@ -225,8 +240,8 @@ def quiet_mismatch(netlist, keep):
     """
     if keep == WHOLE:
         return netlist
-    if keep not in BLOCKS:
-        raise ValueError(f"block {keep!r} is none of {', '.join((WHOLE, *BLOCKS))}")
+    if keep not in BLOCKS and keep not in PARTS:
+        raise ValueError(f"block {keep!r} is none of {', '.join((WHOLE, *BLOCKS, *PARTS))}")
     cell, lines = None, []
     for line in netlist.splitlines():
         body, _, comment = line.partition("$")
@@ -239,7 +254,7 @@ def quiet_mismatch(netlist, keep):
         elif word.startswith("x") and len(tokens) > 2 and (kit_model(tokens) or "").lower().startswith(KIT_PREFIX):
             if any(token.lower().startswith(("mult=", "m=")) for token in tokens):
                 raise ValueError(f"device {tokens[0]} already has a multiplier")
-            if device_block(cell, word) != keep:
+            if not keeps_mismatch(cell, word, keep):
                 line = f"{body.rstrip()} mult={QUIET_MULT:g}" + (f" ${comment}" if comment else "")
         lines.append(line)
     return "\n".join(lines) + "\n"
@@ -270,57 +285,67 @@ def sampled_figures(out, corner, samples):
     return nominal, found
 
 
-def split_table(whole, parts):
+def spread_row(label, found, reference):
+    """Row of one run's samples, its share taken of the reference variance."""
+    values = np.array([figures["offset_ps"] for figures in found.values()])
+    if values.size < 3:
+        raise MeasurementError(f"{label}: {values.size} samples with figures, at least 3 needed")
+    return {"block": label, "samples": values.size, "offset_sigma_ps": np.std(values, ddof=1),
+            "offset_mean_ps": values.mean(),
+            "replica_sigma_ps": np.std([figures["replica_ps"] for figures in found.values()], ddof=1),
+            "share_pct": 100 * np.var(values, ddof=1) / reference}
+
+
+def split_table(whole, runs):
     """Rows of the split: each block's spread against the whole run's, and their sums.
 
-    whole and parts hold (nominal, {seed: figures}) as sampled_figures returns them, parts
-    by block. Each block's sample less the nominal offset is its part of the sample's shift,
-    and the residual row holds the whole shift less the sum of the parts, over the seeds that
-    every run holds.
+    whole and runs hold (nominal, {seed: figures}) as sampled_figures returns them, runs by
+    block and by part. Each block's sample less the nominal offset is its part of the sample's
+    shift, and the residual row holds the whole shift less the sum of the blocks' shifts, over
+    the seeds that every run holds. A part's share is of its own block's variance.
     """
     nominal, seeds = whole
     if "offset_ps" not in nominal:
         raise MeasurementError("the whole run has no nominal offset_ps")
-    if len(seeds) < 3:
-        raise MeasurementError(f"{len(seeds)} whole-run samples with figures, at least 3 needed")
-    whole_variance = np.var([figures["offset_ps"] for figures in seeds.values()], ddof=1)
-    rows, variances, common = [], [], set(seeds)
-    for block in BLOCKS:
-        if block not in parts:
-            raise MeasurementError(f"no run for block {block}")
-        own, found = parts[block]
+    whole_row = spread_row(WHOLE, seeds, 1.0)
+    whole_variance = whole_row["offset_sigma_ps"] ** 2
+    whole_row["share_pct"] = 100.0
+    rows, common = [], set(seeds)
+    for name in (*BLOCKS, *PARTS):
+        if name not in runs and name in PARTS:
+            continue
+        if name not in runs:
+            raise MeasurementError(f"no run for block {name}")
+        own, found = runs[name]
 
         # The quiet multiplier must leave the nominal devices as they are.
         if abs(own.get("offset_ps", np.inf) - nominal["offset_ps"]) > NOMINAL_AGREEMENT_PS:
-            raise MeasurementError(f"block {block}: nominal offset {own.get('offset_ps')} ps against the whole "
+            raise MeasurementError(f"{name}: nominal offset {own.get('offset_ps')} ps against the whole "
                                    f"run's {nominal['offset_ps']} ps")
-        common &= set(found)
-        values = np.array([figures["offset_ps"] for figures in found.values()])
-        replica = np.array([figures["replica_ps"] for figures in found.values()])
-        if values.size < 3:
-            raise MeasurementError(f"block {block}: {values.size} samples with figures, at least 3 needed")
-        variance = np.var(values, ddof=1)
-        variances.append(variance)
-        rows.append({"block": block, "samples": values.size, "offset_sigma_ps": np.sqrt(variance),
-                     "offset_mean_ps": values.mean(), "replica_sigma_ps": np.std(replica, ddof=1),
-                     "share_pct": 100 * variance / whole_variance})
-    whole_values = np.array([figures["offset_ps"] for figures in seeds.values()])
-    whole_replica = np.array([figures["replica_ps"] for figures in seeds.values()])
-    rows.append({"block": "sum of blocks", "samples": min(row["samples"] for row in rows),
-                 "offset_sigma_ps": np.sqrt(sum(variances)), "offset_mean_ps": nominal["offset_ps"]
-                 + sum(row["offset_mean_ps"] - nominal["offset_ps"] for row in rows),
-                 "replica_sigma_ps": np.sqrt(sum(row["replica_sigma_ps"] ** 2 for row in rows)),
-                 "share_pct": 100 * sum(variances) / whole_variance})
-    rows.append({"block": WHOLE, "samples": whole_values.size, "offset_sigma_ps": np.sqrt(whole_variance),
-                 "offset_mean_ps": whole_values.mean(), "replica_sigma_ps": np.std(whole_replica, ddof=1),
-                 "share_pct": 100.0})
+        if name in BLOCKS:
+            common &= set(found)
+            rows.append(spread_row(name, found, whole_variance))
+        else:
+            block = PARTS[name][0]
+            rows.append(spread_row(f"{block}: {name}", found, rows[BLOCKS.index(block)]["offset_sigma_ps"] ** 2))
+
+    # sums over the blocks against the whole
+    blocks = rows[:len(BLOCKS)]
+    variance = sum(row["offset_sigma_ps"] ** 2 for row in blocks)
+    shift = sum(row["offset_mean_ps"] - nominal["offset_ps"] for row in blocks)
+    total = {"block": "sum of blocks", "samples": min(row["samples"] for row in blocks),
+             "offset_sigma_ps": np.sqrt(variance), "offset_mean_ps": nominal["offset_ps"] + shift,
+             "replica_sigma_ps": np.sqrt(sum(row["replica_sigma_ps"] ** 2 for row in blocks)),
+             "share_pct": 100 * variance / whole_variance}
+    rows[len(BLOCKS):len(BLOCKS)] = [total, whole_row]
     if len(common) >= 3:
         shifts = [seeds[seed]["offset_ps"] - nominal["offset_ps"]
-                  - sum(parts[block][1][seed]["offset_ps"] - nominal["offset_ps"] for block in BLOCKS)
+                  - sum(runs[block][1][seed]["offset_ps"] - nominal["offset_ps"] for block in BLOCKS)
                   for seed in sorted(common)]
-        rows.append({"block": "residual", "samples": len(common), "offset_sigma_ps": np.std(shifts, ddof=1),
-                     "offset_mean_ps": float(np.mean(shifts)), "replica_sigma_ps": float("nan"),
-                     "share_pct": 100 * np.var(shifts, ddof=1) / whole_variance})
+        residual = {"block": "residual", "samples": len(common), "offset_sigma_ps": np.std(shifts, ddof=1),
+                    "offset_mean_ps": float(np.mean(shifts)), "replica_sigma_ps": float("nan"),
+                    "share_pct": 100 * np.var(shifts, ddof=1) / whole_variance}
+        rows.insert(len(BLOCKS) + 2, residual)
     return rows
 
 
@@ -362,8 +387,9 @@ def main(arguments):
         samples = int(arguments[3]) if len(arguments) > 3 else 20
         print(f"mismatch split at {corner} from {folder}", flush=True)
         whole = sampled_figures(folder / WHOLE, corner, samples)
-        parts = {block: sampled_figures(folder / block, corner, samples) for block in BLOCKS}
-        table = csv_text(split_table(whole, parts))
+        runs = {block: sampled_figures(folder / block, corner, samples) for block in BLOCKS}
+        runs |= {part: sampled_figures(folder / part, corner, samples) for part in PARTS if (folder / part).is_dir()}
+        table = csv_text(split_table(whole, runs))
         (folder / f"split_{corner}.csv").write_text(table)
     elif len(arguments) == 2 and arguments[0] == "steps":
         folder = Path(arguments[1])

@@ -19,6 +19,7 @@ xcu1 d q ck ck_b rst rst_n vdd vss pfd_flop
 .ends pfd
 .subckt charge_pump up pump vdd vss
 xmsup_pump_n pump up_t cu vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5
+xmupt_p up_t up_g vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4
 xmdn0 cd gn0 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=1
 xccd cd vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 .ends charge_pump
@@ -36,16 +37,23 @@ def quieted(text):
 def test_quiet_mismatch_keeps_only_the_chosen_block():
     print("offset split: the detector's input stages keep their mismatch, every other kit device is quieted")
     text = offset.quiet_mismatch(NETLIST, "detector_inputs")
-    assert quieted(text) == {"xmup_st_n1", "xmsup_pump_n", "xmdn0", "xccd", "xload_n_x0"}
+    assert quieted(text) == {"xmup_st_n1", "xmsup_pump_n", "xmupt_p", "xmdn0", "xccd", "xload_n_x0"}
     assert len(text.splitlines()) == len(NETLIST.splitlines())
 
 
 def test_quiet_mismatch_splits_the_pump_into_switches_and_sources():
     print("offset split: pump switches and the switch charge cap against the source legs")
     assert quieted(offset.quiet_mismatch(NETLIST, "pump_sources")) == {
-        "xmx0_p", "xmnat_n", "xmup_st_n1", "xmsup_pump_n", "xccd", "xload_n_x0"}
+        "xmx0_p", "xmnat_n", "xmup_st_n1", "xmsup_pump_n", "xmupt_p", "xccd", "xload_n_x0"}
     assert quieted(offset.quiet_mismatch(NETLIST, "rest")) == {
-        "xmx0_p", "xmnat_n", "xmup_st_n1", "xmsup_pump_n", "xmdn0", "xccd"}
+        "xmx0_p", "xmnat_n", "xmup_st_n1", "xmsup_pump_n", "xmupt_p", "xmdn0", "xccd"}
+
+
+def test_quiet_mismatch_keeps_one_part_of_the_pump_switches():
+    print("offset split: the switch drive and the steering switches run apart")
+    everything = {"xmx0_p", "xmnat_n", "xmup_st_n1", "xmsup_pump_n", "xmupt_p", "xmdn0", "xccd", "xload_n_x0"}
+    assert quieted(offset.quiet_mismatch(NETLIST, "pump_drive")) == everything - {"xmupt_p"}
+    assert quieted(offset.quiet_mismatch(NETLIST, "pump_steering")) == everything - {"xmsup_pump_n", "xccd"}
 
 
 def test_quiet_mismatch_leaves_the_whole_run_alone():
@@ -105,6 +113,19 @@ def test_split_table_gives_each_block_its_sigma_and_share():
     assert rows["mux"]["offset_sigma_ps"] < rows["rest"]["offset_sigma_ps"]
 
 
+def test_split_table_gives_a_part_its_share_of_its_block():
+    print("offset split: a part of the pump switches against that block's variance")
+    whole, parts, draws = split_runs()
+    block = offset.BLOCKS.index("pump_switches")
+    parts["pump_drive"] = sampled(draws[block] / 2)
+    rows = {row["block"]: row for row in offset.split_table(whole, parts)}
+    part = rows["pump_switches: pump_drive"]
+    assert part["offset_sigma_ps"] == pytest.approx(rows["pump_switches"]["offset_sigma_ps"] / 2)
+    assert part["share_pct"] == pytest.approx(25.0)
+    assert rows["sum of blocks"]["share_pct"] == pytest.approx(100 * np.sum(np.var(draws, axis=1, ddof=1))
+                                                             / np.var(draws.sum(axis=0), ddof=1))
+
+
 def test_split_table_residual_shows_a_shift_no_block_holds():
     print("offset split: a shift outside every block shows in the residual with its sign")
     whole, parts, _ = split_runs()
@@ -136,8 +157,9 @@ def test_split_table_refuses_a_block_whose_nominal_run_moved():
 def test_sampled_figures_read_each_seed_and_skip_a_failed_one(tmp_path):
     print("offset split: figures from the command logs, a failed seed left out")
     base = tmp_path / "spec" / "offset"
-    for name, text in (("tt", "offset_ps = -10.5\nreplica_ps = -1.5\n"), ("tt_sample_1", "offset_ps = -0.36\nreplica_ps = 0.78\n"),
-                       ("tt_sample_2", "offset bench failed: no run held the zero\n")):
+    logs = {"tt": "offset_ps = -10.5\nreplica_ps = -1.5\n", "tt_sample_1": "offset_ps = -0.36\nreplica_ps = 0.78\n",
+            "tt_sample_2": "offset bench failed: no run held the zero\n"}
+    for name, text in logs.items():
         (base / name).mkdir(parents=True)
         (base / name / "command.log").write_text(text)
     nominal, seeds = offset.sampled_figures(tmp_path, "tt", 3)
