@@ -518,9 +518,9 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - 3.84 to 13.01
      - drift
    * - Output duty cycle over 20 mismatch samples at 400 and 800 MHz (%)
-     - 49.8 to 51.2
-     - 50.2 to 52.0
-     - 49.8 to 51.0
+     - 49.6 to 51.4
+     - 50.0 to 52.3
+     - 49.5 to 51.2
      - buffer
    * - PFD reset pulse (ps)
      - 153

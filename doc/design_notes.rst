@@ -751,6 +751,18 @@ Attempts at pfd_offset_loop
    signoff sim outside CI). Which mechanism of the pump turns detector timing into these steps
    was not separated; the overlap charge (pump_overlap) is the likely one.
 
+PFD loop edges from the ring cell
+   The PFD bench's x0 and nat come from the ring cell, stopped by close and restarted by the
+   first reference edge. Its old band table came from an earlier band plan, and with the ring's
+   own edges the 400 MHz case ran at 369 MHz at ss, so the bands are now the nearest at 0.85 V on
+   the ring bench's curves, with ctrl trimmed by probes to within 0.5% of the target. The ring's
+   period still settles after its start (1248.96 to 1247.85 ps over three frames at ss), so the
+   compare runs repeat on their own measured frames until each compare lies within 5 ps of its
+   aim. UP less DN follows the input with a gain of 1.06 to 1.11, so the offset is read at zero
+   input from a line through the three compares. pfd_offset_loop reads -1.36, -5.44 and
+   -0.86 ps at tt, ss and ff against -1.39, -5.39 and -2.77 ps before (PFD bench, signoff sim
+   outside CI).
+
 Lock sampler
    The sample clock starts at the first of UP and DN and runs through a short gate chain, and a
    cross-coupled pair keeps only the output that rose first. A chain of long-channel stages
@@ -845,50 +857,24 @@ Lone pulses in the level deck
 
 Overlap attempts
    pump_overlap stands unmet at 18.8 ps at ss (code 8, 1.25 V), 15.3 ps at tt and 15.7 ps at ff
-   (code 31, 1.05 V) against 4 ps (pump bench). Three sets of attempts are recorded.
+   (code 31, 1.05 V) against 4 ps (pump bench). Four sets of attempts are recorded.
 
    * Cascoded or single-type steering switches did not bring the overlap charge under 21 ps.
-   * Drivers at tt, code 31 and 1.05 V (scratch). Gates from a NOR and a NAND of the pulse and
-     a delayed copy, for make-before-break, were too short to turn the dummy side off. Skewed
-     final inverters held code 31 within 1.4 fC but code 8 at 1.1 fC, 50 ps at the new unit
-     current. Final drivers twice as strong gave 2.6 fC at code 31, and drivers half as strong
-     took the worst from 22 to 20 ps at tt. The driver was kept, and the pump bench read
-     22.2 ps at tt and 60.1 ps at ss.
-   * Switches and drivers at ss, in the table below. The rows marked pump bench and the kept
-     row are from the pump bench at codes 8, 16 and 31, the rest from scratch level decks at
-     codes 8 and 31.
+   * Drivers at tt (scratch decks): make-before-break gates from a NOR and a NAND of the pulse
+     and a delayed copy were too short to turn the dummy side off, skewed final inverters held
+     code 31 within 1.4 fC but code 8 at 1.1 fC, and final drivers twice or half as strong gave
+     2.6 fC at code 31 or 20 ps at tt.
+   * Switches and drivers at ss (pump bench and scratch level decks): from 60.1 ps, switches
+     twice as wide read 144 ps, half as wide 29.6 ps, half width with 25 fF on cd 29.2 ps, and
+     separate skewed drivers for each side 44.8 ps. Half width with 1.5 um pmos switches and
+     25 fF on cd (18.8 ps, mismatch 1.56%) was kept.
+   * A switch set for each trim bit, sized and gated with it, at 4.9 times the unit current
+     with Cp and Cc five times larger (branch ``pump``, not merged): the overlap no longer
+     depends on the code, within 2.5 ps over codes 8, 16 and 31, but reads 18.55, 15.8 and
+     17.7 ps at tt, ss and ff, because UP's lone pulse is 16 to 19 ps longer than DN's at 1.05 V
+     and 9 to 16 ps shorter at 0.65 V (pump bench, signoff sim outside CI).
 
-   =====================================================  =======  ========  ====
-   Change                                                 Overlap  Mismatch  Kept
-   =====================================================  =======  ========  ====
-   Pump before these changes (pump bench)                 60.1 ps  1.08%
-   Switches twice as wide                                 144 ps   1.04%     no
-   Switches half as wide (1.5 and 2.5 um)                 29.6 ps  1.89%     no
-   Half width, pmos switches 1.5 um, 50 fF on cd          16.4 ps  2.10%     no
-   Half width, final drivers twice as wide                17.0 ps  1.93%     no
-   Half width, final drivers 1.5 times as wide            23.0 ps  2.05%     no
-   Half width, no capacitor on cd                         40.7 ps  1.06%     no
-   Half width, separate skewed drivers for each side      44.8 ps  1.09%     no
-   Half width, 25 fF on cd (pump bench)                   29.2 ps  1.18%     no
-   Half width, pmos switches 1.5 um, 25 fF on cd          18.8 ps  1.56%     yes
-   =====================================================  =======  ========  ====
-
-   With twice as wide final drivers the 150 ps pulse reached the pmos gates only 86 ps wide, so
-   that figure was no real gain. The separate skewed drivers (make before break at both edges)
-   bring code 31 to -7.9 to +1.0 ps at ss but code 8 to -44.8 ps at 1.25 V, and at tt the worst
-   was 20.3 ps. With the 1.5 um pmos switches they gave code 31 within -1.4 to +3.9 ps at ss but
-   +11.8 ps at tt (1.05 V), and code 8 reached -22.1 ps at ss and -19.1 ps at tt. The kept
-   change reads a worst mismatch of 1.56% at ss, 0.67% at tt and 0.82% at ff. The narrower
-   switches lowered the unit current at ss and -40 °C to 3.12 uA from 3.20 uA, which takes K at
-   code 31 there from 0.317 to about 0.309. The mismatch row follows the switch width, because
-   the both-on pulse's net current still settles inside the bench's window at code 8, so cd
-   carries 25 fF.
-
-   What remains needs switch charge that scales with I_cp. Steering pairs per trim bit, sized
-   for each bit's current and gated by the bit, would give every code the code 31 figure. A
-   larger unit current lowers the code 8 figure in proportion, but Cp + Cc would have to grow by
-   the same factor (1.81, 1.60 and 1.41 pF at ss, tt and ff for twice the current) to keep codes
-   8 to 31 at K = 0.30. Neither was built (design review, P3).
+   What remains is the difference between the up and down switches' turn-on at each level.
 
 Middle tap speed
    At 10 uA the window detector's middle tap drove pump_sense slowly at ss, and the amplifier
@@ -1064,51 +1050,37 @@ devices, schematic). The clean-clone CI run on 6eafa60 read -10.55, +2.06 and
 -15.49 ps, so ``offset_nominal`` misses at tt and ff. The zero-net-charge offset is mostly the
 pump's overlap charge (Charge pump overlap and recovery).
 
-The 20 samples of each corner were run with ``signoff sim -j 2 signoff/capstrobe.toml offset
---corner tt`` (and ss and ff), outside CI, on schematics, and every sample gave a figure. The
-table gives each sample's ``offset_ps`` in ps. "2 runs" marks a sample run again on a new centre
-and "from zero" one whose ring was faster than the band's guess.
+At the 20 ps step the 20 samples of each corner (``signoff sim -j 2 ... offset``, outside CI)
+gave a sigma of 11.40, 13.53 and 9.10 ps at tt, ss and ff, every sample with a figure, and
+``replica_ps`` a sigma of 2.57, 2.71 and 2.15 ps.
 
-======  ==========================  ==============================  =====================
-Seed    tt                          ss                              ff
-======  ==========================  ==============================  =====================
-1       -0.36                       +16.34                          -11.56
-2       -25.91                      -19.15 (2 runs, from zero)      -30.22
-3       -22.78                      -15.15                          -26.34
-4       -8.42                       +4.51                           -18.24
-5       -34.00 (2 runs)             -22.96 (2 runs)                 -31.44
-6       -16.43                      +0.65                           -24.92
-7       -3.28                       +10.36                          -5.69
-8       -11.88                      -4.87                           -12.89
-9       -22.05                      -9.72                           -26.49
-10      -14.30                      -3.47                           -20.35
-11      -9.61                       +0.26                           -19.75
-12      -7.42                       +5.95                           -18.33
-13      -38.68 (2 runs)             -31.82 (2 runs)                 -41.15
-14      -19.20 (from zero)          -6.84 (from zero)               -19.15 (from zero)
-15      -15.81                      -4.54                           -17.01
-16      -1.36                       +10.72                          -7.50
-17      -21.78                      -9.92 (from zero)               -32.62
-18      -9.93                       -4.85                           -16.18
-19      -3.45                       +16.11                          -13.12
-20      -36.02                      -25.70 (2 runs)                 -29.35
-sigma   11.40                       13.53                           9.10
-mean    -16.13                      -4.71                           -21.12
-======  ==========================  ==============================  =====================
+Rerun with device mismatch in one block at a time (``make offset_split``, 20 samples, 20 ps
+step, schematic, signoff sim outside CI), the spread lies in the pump's switches. Every device
+outside the chosen block takes ``mult=1e12`` in a copy of the netlist, which leaves its
+nominal behaviour and the random draws of the others unchanged, and each block's nominal
+offset equals the whole run's to 0.01 ps.
 
-``replica_ps`` over the same samples has a sigma of 2.57, 2.71 and 2.15 ps and a mean of -2.21,
--1.31 and -2.03 ps, and ``cpu_s`` averages 28.78, 33.63 and 28.24 s at tt, ss and ff.
-``offset_mismatch`` reads the worst corner's sigma, 13.53 ps at ss, against 3.7 ps. The means
-lie 5.6, 6.8 and 5.6 ps below the nominal figures. The replica's spread is about a fifth of
-the offset's (offset_replica_mismatch, 1 ps), so most of offset_mismatch lies in the detector
-and the pump.
+======================================================  ==========  ==========
+Block, sigma of ``offset_ps`` (ps)                      tt          ss
+======================================================  ==========  ==========
+Edge mux with its replica                               1.02        0.74
+Detector input stages                                   3.29        2.80
+Detector core and calibration flops                     2.76        3.08
+Pump switches, drivers and steering                     11.08       12.80
+Pump sources, replica amplifier, window and trim        4.71        5.00
+Filter                                                  0.75        0.74
+Ring stages, band banks, lock sampler, bias and loads   0.30        0.37
+Whole                                                   11.40       13.53
+======================================================  ==========  ==========
 
-Both goals take the worst corner of each row. With the loop's phase error at 9.22 ps and its
-spur at -43.1 dBc (ss, loop bench, 50 cycles, clean-clone CI run on 6eafa60),
-``phase_error_mismatch_ps`` reads 9.22 + 3 x 13.53 = 49.8 ps against 25 ps, and
-``spur_mismatch_ratio`` reads 0.0070 + 800 MHz x 3 x 13.53 ps = 0.0395 against 0.0178. The phase
-error goal would need a sigma below 5.3 ps and the spur goal one below 4.5 ps. These are
-computed from the figures above and were not read from a ``signoff run``.
+Sample by sample the blocks' shifts add to the whole's within a residual sigma of 2.0 and
+2.15 ps. Within the pump's switches the steering pairs and cd's capacitor give 8.66 ps and the
+drivers 4.22 ps at tt. The replica's spread is all in the edge mux (2.50 of 2.57 ps). So the
+detector cannot be resized to the row, and the pump's rebuild must take its switches' spread.
+
+Both goals take the worst corner of each row: the loop's phase error plus three sigma reads
+54.4 ps against 25, and the spur goal 0.0406 against 0.0178 (signoff/pending), so the phase
+error goal needs a sigma below 3.7 ps.
 
 Offset bench operating point
    Some samples started from a spurious solution of the bias string's poly resistors, with
@@ -1117,14 +1089,9 @@ Offset bench operating point
    released at time zero.
 
 Offset bench time step
-   Most steps of the compare run were set by the truncation error, not the 20 ps cap. With
-   ``trtol`` 25 in place of 7 most steps sit at the cap, and with the warm-up frame also gone a
-   nominal run at tt took 56 s against 95 s. A 40 ps cap moved the ring period from 1339.4 to
-   1344.4 ps, so the cap stays. At ss the offset moved from +3.90 to +2.07 ps, of which 1.3 ps
-   comes from the looser truncation (a run with the warm-up frame kept read +2.57 ps), so the ss
-   figure carries a numerical error of about that size. The figure also moves about 0.5 ps for
-   0.1 ps of frame period, which is its noise against the frames' placement (offset bench,
-   schematic, signoff sim). The 20 ps cap was compared with 40 ps only, not with a finer step.
+   The compare runs solve with ``trtol`` 25 against ngspice's 7, a looser truncation test set
+   earlier to save time, which moved the ss offset by 1.3 ps. The step table under Time-step
+   convergence was made with it, so both are to be redone at the default (offset_trtol).
 
 Offset bench frames
    The zero is interpolated between the two compares either side of it, and the charge curve
@@ -1198,8 +1165,24 @@ the save line.
 
 Halving moved mux_nat by 0.025 ps, mux_skew by 0.10 ps, pfd_offset by 0.01 ps and
 pfd_offset_loop by 0.03 ps, each under a tenth of its limit, so both benches keep their steps.
-No other verdict changed, and ``reset_min_ps`` (0.3 ps) and ``path_skew_ps`` (0.63 ps) moved
-most. The pump, offset and model benches' steps are set with the pump's rebuild.
+With the loop edges from the ring cell, 10 to 5 ps moved the zero-input offset by at most
+0.13 ps and 2.5 ps at ss another 0.04 ps, on the decks that ran at 5 ps (pfd_step_small).
+
+The offset bench's nominal case at ss (``make offset_steps``, signoff sim outside CI):
+
+======  ==============  ===============  ===========
+Step    ``offset_ps``   ``replica_ps``   ngspice CPU
+======  ==============  ===============  ===========
+20 ps   2.060           -0.588           19.8 s
+10 ps   2.377           -0.579           34.2 s
+5 ps    2.614           -0.573           56.6 s
+2.5 ps  2.678           -0.572           92.0 s
+======  ==============  ===============  ===========
+
+20 ps lies 0.62 ps from the 2.5 ps figure, more than a tenth of offset_mismatch's 3.7 ps, and
+10 ps lies 0.30 ps from it, so the bench runs at 10 ps. At tt the nominal offset then reads
+-11.09 ps and the sigma over 20 samples 11.04 ps, against -10.55 and 11.40 ps at 20 ps. The
+pump and model benches' steps are set with the pump's rebuild.
 
 Closed loop
 -----------
@@ -1207,8 +1190,7 @@ Closed loop
 The loop bench starts from closure. At the operating point win_rst holds the window latch
 clear with the ring nodes kicked off the free ring's balance point, the ring runs free for
 100 ns, close then stops it in its window, and the first reference edge restarts it. The
-100 ns let the pump's dummy, which starts about 0.5 V under the pump node at ss, take the
-about 90 ns it needs to reach it, since until then each compare shares that offset onto Cp. Only
+100 ns let the free ring's period settle (Shorter free settling tried). Only
 ctrl, the pump node and the ring nodes, which are nets of the top level, carry an ``.ic``. The
 band, trim and preset come from the N = 8 record of the bench's own settled lock run against
 the model (band 2, trim 23, 0.91102 V at tt, band 0, trim 31, 0.82097 V at ss, band 4, trim 13,
@@ -1361,59 +1343,60 @@ and the model and drift benches run their independent ngspice runs side by side,
 thread. The table gives each bench and each planted fault at one corner against its budget.
 "CPU at tt" is the user and system time of one ``signoff sim`` command with its bench and
 ngspice runs, on a shared machine, unless the cell names another run. The last column is the
-clean-clone run of ``.ci/run`` on commit 5b48ac9, where each figure is the span of a run's
+clean-clone run of ``.ci/run`` on commit 9ac8378, where each figure is the span of a run's
 files on a full machine. The last four rows are the planted faults, each with the bench and
 row that it reruns. Every run is on schematics.
 
 ========================  ======================  ========================================  ============  ====================
 Bench or fault            Runs a corner, or       CPU at tt                                 Budget at     Clean-clone run on
-                          bench and row                                                     one corner    5b48ac9: runs, sum,
+                          bench and row                                                     one corner    9ac8378: runs, sum,
                                                                                                           longest
 ========================  ======================  ========================================  ============  ====================
-ring                      nominal                 236 s (26 drift points)                   4 min         3, 900 s, 336 s
-edge mux                  nominal                 214 s (signoff sim, Time-step             5 min         3, 841 s, 287 s
+ring                      nominal                 236 s (26 drift points)                   4 min         3, 1199 s, 426 s
+edge mux                  nominal                 214 s (signoff sim, Time-step             5 min         3, 965 s, 329 s
                                                   convergence)
-counter                   nominal                 161 s, span of its files                  2 min         3, 439 s, 156 s
-PFD                       nominal                 147 s (ss 131 s, ff 174 s)                3 min         3, 467 s, 163 s
-lock                      nominal                 108 s (ss 97 s, ff 122 s)                 2 min         3, 309 s, 107 s
-pump                      nominal, and 20         61 s nominal, 25 to 31 s a sample         60 s a run    23, 784 s, 58 s
+counter                   nominal                 161 s, span of its files                  2 min         3, 580 s, 197 s
+PFD                       nominal                 147 s (ss 131 s, ff 174 s)                3 min         3, 934 s, 334 s
+lock                      nominal                 108 s (ss 97 s, ff 122 s)                 2 min         3, 336 s, 130 s
+pump                      nominal, and 20         61 s nominal, 25 to 31 s a sample         60 s a run    23, 816 s, 65 s
                           samples at tt
-filter                    nominal                 150 s                                     2 min         3, 448 s, 172 s
-empty                     nominal                 211 s                                     3 min         3, 684 s, 268 s
-buffer                    20 samples              24 s a sample (ss 23 s, ff 23 s)          20 s a        60, 1249 s, 30 s
+filter                    nominal                 150 s                                     2 min         3, 441 s, 155 s
+empty                     nominal                 211 s                                     3 min         3, 577 s, 207 s
+buffer                    20 samples              24 s a sample (ss 23 s, ff 23 s)          20 s a        60, 1510 s, 39 s
                                                                                             sample
-offset                    nominal and 20 samples  ``cpu_s`` 26 s nominal, 29 s a            40 s a        63, 2361 s, 100 s
+offset                    nominal and 20 samples  ``cpu_s`` 26 s nominal, 29 s a            40 s a        63, 2007 s, 62 s
                                                   sample on average                         sample
-model                     nominal                 277 s of ``ngspice_cpu_s`` (ss 229 s, ff  8 min, with   3, 767 s, 305 s
+model                     nominal                 277 s of ``ngspice_cpu_s`` (ss 229 s, ff  8 min, with   3, 806 s, 306 s
                                                   299 s)                                    the drift
                                                                                             case
-drift                     trim at 27 C, then      550 s of ``ngspice_cpu_s`` (ss 635 s, ff  none of its   3, 1627 s, 585 s
+drift                     trim at 27 C, then      550 s of ``ngspice_cpu_s`` (ss 635 s, ff  none of its   3, 1538 s, 570 s
                           -40 and 105 C           726 s)                                    own
-loop                      nominal, 5 ps step      1318 s, of which the closed loop          30 min        3, 4332 s, 1503 s
+loop                      nominal, 5 ps step      1318 s, of which the closed loop          30 min        3, 4875 s, 1650 s
                                                   1096 s, 30 cycles (ss 1424 and 1200 s,                  (ff)
                                                   35 cycles, ff 1391 and 1130 s)
-logic                     no corners              50 s                                      2 min         1, 56 s
-logic_watchdog_domain     logic bench,            45 s, no corners (clean-clone run)        15 min for    1, 51 s
+logic                     no corners              50 s                                      2 min         1, 64 s
+logic_watchdog_domain     logic bench,            45 s, no corners (clean-clone run)        15 min for    1, 48 s
                           ``logic_bench``                                                   the faults
                                                                                             together
-lock_sampler_late_input   lock bench,             112 s with signoff sim                    as above      3, 113, 93 and
-                          ``lock_threshold_max``                                                          112 s
-pump_trim_legs_swapped    pump bench,             57 s (clean-clone run on 6eafa60)         as above      3, 69, 66 and 69 s
+lock_sampler_late_input   lock bench,             112 s with signoff sim                    as above      3, 108, 86 and
+                          ``lock_threshold_max``                                                          96 s
+pump_trim_legs_swapped    pump bench,             57 s (clean-clone run on 6eafa60)         as above      3, 59, 63 and 66 s
                           ``pump_trim_law``
-pump_trim_legs_bandwidth  model bench,            ``bw_max_mhz`` at tt, ss and ff with      as above      3, 217, 211 and
-                          ``bandwidth_max``       the patch applied (clean-clone run)                     286 s
+pump_trim_legs_bandwidth  model bench,            ``bw_max_mhz`` at tt, ss and ff with      as above      3, 237, 179 and
+                          ``bandwidth_max``       the patch applied (clean-clone run)                     198 s
 ========================  ======================  ========================================  ============  ====================
 
-The clean-clone run on 5b48ac9 took 2436 s on 8 cores: 1924 s for the spec rows and 498 s for
-the planted faults, all four caught. The faults took 1127 s on 7e9f4d6, where the bandwidth
-fault reran the drift case with the model bench. The spec rows took 457 s more than there, and
-the loop alone used 1338 to 1498 s of CPU a corner against 1102 to 1176 s on 7e9f4d6 with the
-same deck, so the machine ran about a fifth slower; the runs that the drift bench repeats (the
-27 C measurement at tt, and one temperature's at ss and ff) add about 670 s of CPU. signoff started the drift bench thirteenth, and
-it ended with the offset samples 7 minutes after the loop. The run misses the 40 minutes it
-aims at by 36 s (ci_time). Three cuts have been made or tried: the loop's early stop at the
-converged step (Closed loop), the drift case's own bench (Drift bench), and a shorter free run
-before closure, which was not kept (Shorter free settling tried).
+The clean-clone run on 9ac8378 took 2533 s on 8 cores: 2099 s for the spec rows and 418 s for
+the planted faults, all four caught, with a pump bench run sharing the machine for its first
+10 minutes. On 5b48ac9 it took 2436 s (1924 and 498 s). The faults took 1127 s on 7e9f4d6,
+where the bandwidth fault reran the drift case with the model bench. The loop used 1338 to
+1498 s of CPU a corner on 5b48ac9 against 1102 to 1176 s on 7e9f4d6 with the same deck, so the
+machine's speed varies by about a fifth from run to run, and the runs that the drift bench
+repeats add about 670 s of CPU. On 9ac8378 the PFD bench's loop edges from the ring cell
+doubled its time and the offset bench runs at 10 ps. The CPU-at-tt column for the PFD and
+offset benches is from before those changes. Three cuts have been made or tried: the loop's
+early stop at the converged step (Closed loop), the drift case's own bench (Drift bench), and
+a shorter free run before closure, which was not kept (Shorter free settling tried).
 
 Planted faults
    The trim-leg fault swaps the 8-unit and 16-unit legs' trim bits. It has two named entries.
@@ -1440,18 +1423,14 @@ Model bench time
    runs moved bit 1's slope at -40 C to 0.60 against 0.38 mV/ns, so neither cut was kept.
 
 Drift bench
-   The bandwidth fault reran the whole model bench, drift case included, and signoff gives a
-   fault two cores, so its three corners took two rounds of 526 to 600 s. The drift case is now
-   a bench of its own, and the fault reruns the model bench alone. The drift bench trims at
-   27 C over every N as the model bench does, keeps N = 4 and 8, and measures ring, window and
-   pump at -40 and 105 C side by side. Both benches run their window and pump runs side by side,
-   each ngspice on one thread. At tt every figure of both is the same as the combined bench's.
-   At ss and ff the 27 C trim was made over N = 4 and 8 alone before, so the pump run sat at
-   another control level, and N = 4 now trims to 16 in place of 15 at ss, at the pump's major
-   carry (drift figures 3.66 to 7.56 MHz against 4.94 to 5.35 MHz), and N = 4 and 8 to 19 and 22
-   in place of 18 and 21 at ff (3.84 to 13.01 MHz against 3.71 to 11.75 MHz). The model bench
-   took 277, 229 and 299 s of ``ngspice_cpu_s`` at tt, ss and ff and the drift bench 550, 635 and
-   726 s (signoff sim, schematic, two or three benches at once outside CI).
+   The bandwidth fault reran the whole model bench, drift case included, in two rounds of 526
+   to 600 s on its two cores. The drift case is now a bench of its own, which trims at 27 C over
+   every N as the model bench does, keeps N = 4 and 8, and measures ring, window and pump at -40
+   and 105 C side by side. At tt its figures equal the combined bench's. At ss and ff the 27 C
+   trim was made over N = 4 and 8 alone before, and N = 4 now trims to 16 in place of 15 at ss,
+   at the pump's major carry (3.66 to 7.56 MHz against 4.94 to 5.35 MHz), and N = 4 and 8 to 19
+   and 22 in place of 18 and 21 at ff (3.84 to 13.01 MHz against 3.71 to 11.75 MHz; drift bench,
+   schematic, signoff sim outside CI).
 
 Offset bench in one session
    A run is one ngspice session in pipe mode, which pauses 0.025 ring periods ahead of the

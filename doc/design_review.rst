@@ -388,8 +388,8 @@ on the planted faults, each case checked against the design before it was taken.
    * - Q5
      - The offset's mismatch spread is not split by block. ``offset_mismatch`` reads a sigma of 11.4, 13.5 and 9.1 ps against 3.7 ps, of which the replica holds 2.6 to 2.7 ps and the pump's current mismatch about 2 ps. The rest, about 12 ps at ss, is not placed, and the phase error plus three sigma reads about 50 ps against 25 ps.
      - major
-     - Open, with the pump and ring rework. The offset bench's samples are to be run with mismatch in one block at a time (edge mux and replica, detector input stages, detector core, pump switches, pump sources, filter), and the largest resized by area.
-     - Open. The ``offset_mismatch`` split by block as a recorded run, ``offset_mismatch`` and the goals ``phase_error_mismatch_ps`` and ``spur_mismatch_ratio``.
+     - Split. ``make offset_split`` runs the samples with mismatch in one block at a time; the pump's switches give 11.08 of the 11.40 ps at tt and 12.80 of 13.53 ps at ss, the detector's two blocks 2.8 to 3.3 ps each, the edge mux about 1 ps. The resize belongs to the pump's rebuild.
+     - Open. The split is recorded (design notes, Mismatch offset bench); ``offset_mismatch`` and the goals ``phase_error_mismatch_ps`` and ``spur_mismatch_ratio`` stay unmet.
    * - Q6
      - The converged step cannot be paid for by starting nearer lock. One preset step is about 3.8% or 380 ps a frame at N = 8, so the first compare is 95 to 475 ps by design. At 5 ps the 50 cycles take 1865 s of ngspice at tt and about 235 s of fits, and no transistor lock state exists for a run that starts in lock.
      - major
@@ -403,18 +403,18 @@ on the planted faults, each case checked against the design before it was taken.
    * - Q8
      - No bias temperature coefficient holds K at every corner while the ring's gain depends on where it locks. The ring's relative gain at lock rises 2.2 times from -40 to 105 °C at ss (0.29 to 0.63 /V) and falls at tt, so the unit current's ratio over that span would have to be below 0.9 at ss and above 0.59 at tt.
      - major
-     - Open, with the ring rework. Before the ring is drawn its frequency at fixed ctrl is to move less with temperature and its lock point is to sit where the relative gain changes least, measured at all five corners, and the bias's coefficient is then chosen from that measurement.
-     - Open. A table of the ring's lock-point gain from -40 to 105 °C at every corner, and the drift rows.
+     - Measured. ``make ring_gain`` gives the gain at the lock points of N = 4 and 8 from -40 to 105 °C: it falls 1.15 to 1.59 times at tt, ss, ff and ff at 1.71 V, and does not rise at ss. A unit current that rises about 1.35 times over the range would hold K within about 18%. A low-vt starve device was tried and not kept; no ring change has landed.
+     - Open. The table is in the design notes (Ring gain at the lock point over temperature); ``ring_lock_gain_temperature`` and the drift rows stay open.
    * - Q9
      - Decks that build x0, nat or the ring's load on ctrl from the ring's parts break once the ring is drawn. The PFD bench builds x0 and nat from delay stages, band banks and the edge mux, and the pump decks hang four delay stages on ctrl, while the extracted ring is one flat cell.
      - major
-     - Open, with the ring rework. Every deck that needs x0, nat or the ring's load on ctrl instantiates the ring cell itself, injected for x0 and nat and stopped by close where it only loads ctrl.
+     - In part. The PFD bench's loop edges come from the ring cell, stopped by close and restarted by the reference. The pump decks' ring load (``ring_control_load``) still builds four delay stages; the change is built with the pump's rebuild, not yet landed.
      - Open. The PFD and model benches run on the ring's extraction.
    * - Q10
      - The replica cannot match a load outside the drawn cell. x0 drives the counter's first clock inverter outside the ring cell while its copy on nat is inside, and a 10 fF route is 3 to 7 ps against the 3 ps of ``mux_nat``.
      - major
-     - Open, with the ring rework. The counter's first clock inverter moves into the ring cell beside x0, so x0 and nat leave the cell only to the detector with equal loads, and x0, nat and x2 keep equal route estimates.
-     - Open. ``mux_nat`` and ``phase_error`` on the extraction.
+     - Fixed on the schematic. The counter's first clock inverter sits in the ring cell beside x0 (port ``ckn``), and x0, nat and x2 carry equal 10 fF route estimates in ``mdll``; ``mux_nat`` moved by at most 0.02 ps.
+     - Open until the extraction. ``mux_nat`` and ``phase_error`` on the extraction.
    * - Q11
      - SHARE's edges kick the pump node by about 100 mV and ctrl by +22 and -14 mV for about 100 ps each reference cycle. At one edge the pump node rises from 0.908 to 1.005 V and ctrl from 0.908 to 0.931 V over 80 ps at tt, and both dip to 0.846 and 0.895 V at the other. The net charge is small (0.23 fC of injection), and ``ctrl_ripple`` does not read it.
      - minor

@@ -29,17 +29,18 @@ charge to the control node, so the ring sees one small step a reference cycle an
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 5b48ac9, on the
+Every figure below comes from one clean-clone run of `.ci/run` on commit 9ac8378, on the
 schematics with estimated wire loads (no layout is extracted yet). Loop and block rows are
 schematic runs, and lock time and bandwidth come from the model bench (the sequencer's RTL
 against the edge model fitted at each corner), the bandwidth over temperature from the drift
-bench. The worst corner is named. That run ended with SIGNOFF OPEN, which exits 0, in 2436 s
-on 8 cores: 1924 s for the spec rows and 498 s for the four planted faults, all four caught.
-That is 36 s over the 40 minutes aimed at, and 10.6 minutes over the specification's 30. Every
-figure that the earlier runs on 6a92b06 and 7e9f4d6 gave is the same, except the drift rows,
-which now come from their own bench. The spec rows keep the 8 cores busy, with about 30% of
-their CPU in the loop at its converged step. The CI time section of the design notes gives
-each bench's and each fault's time, and `signoff/pending` (ci_time) holds the miss.
+bench. The worst corner is named. That run ended with SIGNOFF OPEN, which exits 0, in 2533 s
+on 8 cores: 2099 s for the spec rows and 418 s for the four planted faults, all four caught.
+Its first 10 minutes shared the machine with a pump bench run. A run on 5b48ac9, before the
+ring cell took the counter's clock inverter and the PFD bench its loop edges from the ring
+cell, took 2436 s. Both miss the 40 minutes aimed at, and the specification's 30. The spec rows
+keep the 8 cores busy, with about 30% of their CPU in the loop at its converged step. The CI
+time section of the design notes gives each bench's and each fault's time, and
+`signoff/pending` (ci_time) holds the miss.
 
 The loop bench runs at a 5 ps largest time step, the step at which halving moves no corner's
 phase error by 0.5 ps or its spur by 1 dB (`make convergence`, whose table is in the
@@ -55,14 +56,14 @@ ss.
 | band_overlap | ≥ 10% | 63.8% | ss | ring bench, schematic |
 | phase_error | ≤ 25 ps | 13.86 ps at tt, 11.12 ps at ss, 3.75 ps at ff | tt | loop bench, schematic, 5 ps step |
 | spur | ≤ −35 dBc | −41.8 dBc at ss, where it is specified (−38.8 dBc at tt, −49.8 dBc at ff) | ss | loop bench, schematic, 5 ps step |
-| duty | 47 to 53% | 49.8 to 52.0% over every sample at 400 and 800 MHz | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
+| duty | 47 to 53% | 49.5 to 52.3% over every sample at 400 and 800 MHz | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
 | power | ≤ 12 mW | 4.32 mW | tt | loop bench, schematic, 5 ps step |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
 | lock_time | ≤ 20 µs | 11.15 µs (10.54 µs at tt, 10.49 µs at ff) | ss | model bench |
 | bandwidth_min, bandwidth_max | 4 to 10 MHz | 3.27 to 4.88 MHz at tt, unmet; 7.21 to 9.02 MHz at ss, 5.16 to 6.63 MHz at ff | tt | model bench |
 | lock_typical | locked | 1, after 30 cycles | tt | loop bench, schematic, 5 ps step |
 | lock_corners | locked | 1 at tt, ss and ff, every window injected | every | loop bench, schematic, 5 ps step |
-| model_agreement | ≤ 20% | 4.0% at tt; 38.4% at ss and 25.4% at ff, unmet | ss | settling time within 2% of the largest error over closure and the 200 ps step, loop bench against the model, 5 ps step |
+| model_agreement | ≤ 20% | 4.0% at tt; 38.4% at ss and 25.5% at ff, unmet | ss | settling time within 2% of the largest error over closure and the 200 ps step, loop bench against the model, 5 ps step |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 15 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
 | flow rows | | not built | | flow script |
 | phase_error_stretch | ≤ 10 ps | 13.86 ps at tt and 11.12 ps at ss, unmet; 3.75 ps at ff | tt | loop bench, schematic, 5 ps step |
@@ -81,9 +82,9 @@ limit at tt (3.27 MHz at N = 8, K 0.180), where the lock point sits 56 mV above 
 window's middle, where the gain pulse measures the ring. Model and transistors start from the
 same preset and take the 200 ps step five cycles after closure. Read over both, within 2% of
 the largest error, the transistor loop settles in 73.0 ns at tt against the model's 70.2 ns,
-in 94.8 ns at ss against 154.0 ns and in 39.9 ns at ff against 53.5 ns, so model_agreement
-misses at ss and ff. The model's first compare reads −58.1, −296.9 and −257.3 ps where the
-transistors read +20.7, −162.3 and −203.7 ps at tt, ss and ff. The drift bench trims at
+in 94.9 ns at ss against 154.0 ns and in 39.9 ns at ff against 53.5 ns, so model_agreement
+misses at ss and ff. The model's first compare reads −58.1, −297.1 and −257.6 ps where the
+transistors read +20.7, −162.5 and −203.7 ps at tt, ss and ff. The drift bench trims at
 27 °C as the model bench does and runs the model again at −40 and 105 °C. The bandwidth then
 spans 2.68 to 10.73 MHz at tt, 3.66 to 7.56 MHz at ss, where N = 8 sets cal_fail and only
 N = 4 counts, and 3.84 to 13.01 MHz at ff. The causes stand in `signoff/pending`.
@@ -105,7 +106,7 @@ Block rows of the project's own, from the same run:
 | mux_runs_on, mux_stretch | 1, ≤ 1.5 ns | 0, 1.72 ns, unmet | ss | edge mux bench |
 | counter_errors | 0 | 0, clocked at 1.1 times the ring's measured top | every | counter bench |
 | pfd_reset | 100 to 200 ps | 118.7 to 191.6 ps | ff, ss | PFD bench |
-| pfd_offset, pfd_offset_loop | ±3 ps | −2.06 ps; −5.39 ps with loop edges, unmet, three attempts recorded | ss | PFD bench |
+| pfd_offset, pfd_offset_loop | ±3 ps | −2.06 ps; −5.44 ps with the ring cell's loop edges, unmet, three attempts recorded | ss | PFD bench |
 | pfd_cal_width | ±3% | +1.59% | ss | PFD bench |
 | lock_threshold_min, lock_threshold_max | ≥ 30 ps, ≤ 80 ps | 30 ps, 70 ps | ff, ss | lock sampler bench |
 | pump_mismatch | ≤ 2% | 1.56% | ss | pump bench |
@@ -118,8 +119,8 @@ Block rows of the project's own, from the same run:
 | filter_share_gap, filter_injection | ≥ 200 ps, ≤ 0.3 fC | 439 ps, 0.232 fC | tt, ff | filter bench |
 | filter_share_delay | 1.0 to 2.0 ns | 1.16 to 1.57 ns | ff, ss | filter bench |
 | filter_empty_one, filter_empty_four | ≤ 2 mV | 1.38 mV, 1.13 mV | ff | empty-window bench |
-| offset_mismatch | sigma ≤ 3.7 ps | 11.40, 13.53 and 9.10 ps at tt, ss and ff, every sample with a figure, unmet | ss | offset bench, 20 mismatch samples |
-| offset_replica_mismatch (stretch) | sigma ≤ 1 ps | 2.57, 2.71 and 2.15 ps at tt, ss and ff, unmet | ss | offset bench, 20 mismatch samples, signoff sim after the clean-clone run |
+| offset_mismatch | sigma ≤ 3.7 ps | 10.04, 12.35 and 8.43 ps at tt, ss and ff, every sample with a figure, unmet; the pump's switches hold most of it (`make offset_split`) | ss | offset bench, 20 mismatch samples, 10 ps step |
+| offset_replica_mismatch (stretch) | sigma ≤ 1 ps | 2.33, 2.46 and 1.91 ps at tt, ss and ff, unmet | ss | offset bench, 20 mismatch samples, 10 ps step |
 
 ## Set-up
 
