@@ -1343,60 +1343,61 @@ and the model and drift benches run their independent ngspice runs side by side,
 thread. The table gives each bench and each planted fault at one corner against its budget.
 "CPU at tt" is the user and system time of one ``signoff sim`` command with its bench and
 ngspice runs, on a shared machine, unless the cell names another run. The last column is the
-clean-clone run of ``.ci/run`` on commit 9ac8378, where each figure is the span of a run's
+clean-clone run of ``.ci/run`` on commit 9b62f38, where each figure is the span of a run's
 files on a full machine. The last four rows are the planted faults, each with the bench and
 row that it reruns. Every run is on schematics.
 
 ========================  ======================  ========================================  ============  ====================
 Bench or fault            Runs a corner, or       CPU at tt                                 Budget at     Clean-clone run on
-                          bench and row                                                     one corner    9ac8378: runs, sum,
+                          bench and row                                                     one corner    9b62f38: runs, sum,
                                                                                                           longest
 ========================  ======================  ========================================  ============  ====================
-ring                      nominal                 236 s (26 drift points)                   4 min         3, 1199 s, 426 s
-edge mux                  nominal                 214 s (signoff sim, Time-step             5 min         3, 965 s, 329 s
+ring                      nominal                 236 s (26 drift points)                   4 min         3, 788 s, 276 s
+edge mux                  nominal                 214 s (signoff sim, Time-step             5 min         3, 832 s, 295 s
                                                   convergence)
-counter                   nominal                 161 s, span of its files                  2 min         3, 580 s, 197 s
-PFD                       nominal                 147 s (ss 131 s, ff 174 s)                3 min         3, 934 s, 334 s
-lock                      nominal                 108 s (ss 97 s, ff 122 s)                 2 min         3, 336 s, 130 s
-pump                      nominal, and 20         61 s nominal, 25 to 31 s a sample         60 s a run    23, 816 s, 65 s
+counter                   nominal                 161 s, span of its files                  2 min         3, 452 s, 153 s
+PFD                       nominal                 147 s (ss 131 s, ff 174 s)                3 min         3, 875 s, 299 s
+lock                      nominal                 108 s (ss 97 s, ff 122 s)                 2 min         3, 301 s, 112 s
+pump                      nominal, and 20         61 s nominal, 25 to 31 s a sample         60 s a run    23, 744 s, 60 s
                           samples at tt
-filter                    nominal                 150 s                                     2 min         3, 441 s, 155 s
-empty                     nominal                 211 s                                     3 min         3, 577 s, 207 s
-buffer                    20 samples              24 s a sample (ss 23 s, ff 23 s)          20 s a        60, 1510 s, 39 s
+filter                    nominal                 150 s                                     2 min         3, 393 s, 143 s
+empty                     nominal                 211 s                                     3 min         3, 589 s, 208 s
+buffer                    20 samples              24 s a sample (ss 23 s, ff 23 s)          20 s a        60, 1086 s, 29 s
                                                                                             sample
-offset                    nominal and 20 samples  ``cpu_s`` 26 s nominal, 29 s a            40 s a        63, 2007 s, 62 s
+offset                    nominal and 20 samples  ``cpu_s`` 26 s nominal, 29 s a            40 s a        63, 2162 s, 71 s
                                                   sample on average                         sample
-model                     nominal                 277 s of ``ngspice_cpu_s`` (ss 229 s, ff  8 min, with   3, 806 s, 306 s
+model                     nominal                 277 s of ``ngspice_cpu_s`` (ss 229 s, ff  8 min, with   3, 727 s, 284 s
                                                   299 s)                                    the drift
                                                                                             case
-drift                     trim at 27 C, then      550 s of ``ngspice_cpu_s`` (ss 635 s, ff  none of its   3, 1538 s, 570 s
+drift                     trim at 27 C, then      550 s of ``ngspice_cpu_s`` (ss 635 s, ff  none of its   3, 1372 s, 497 s
                           -40 and 105 C           726 s)                                    own
-loop                      nominal, 5 ps step      1318 s, of which the closed loop          30 min        3, 4875 s, 1650 s
+loop                      nominal, 5 ps step      1318 s, of which the closed loop          30 min        3, 4098 s, 1416 s
                                                   1096 s, 30 cycles (ss 1424 and 1200 s,                  (ff)
                                                   35 cycles, ff 1391 and 1130 s)
-logic                     no corners              50 s                                      2 min         1, 64 s
-logic_watchdog_domain     logic bench,            45 s, no corners (clean-clone run)        15 min for    1, 48 s
+logic                     no corners              50 s                                      2 min         1, 51 s
+logic_watchdog_domain     logic bench,            45 s, no corners (clean-clone run)        15 min for    1, 49 s
                           ``logic_bench``                                                   the faults
                                                                                             together
-lock_sampler_late_input   lock bench,             112 s with signoff sim                    as above      3, 108, 86 and
-                          ``lock_threshold_max``                                                          96 s
-pump_trim_legs_swapped    pump bench,             57 s (clean-clone run on 6eafa60)         as above      3, 59, 63 and 66 s
+lock_sampler_late_input   lock bench,             112 s with signoff sim                    as above      3, 110, 93 and
+                          ``lock_threshold_max``                                                          100 s
+pump_trim_legs_swapped    pump bench,             57 s (clean-clone run on 6eafa60)         as above      3, 62, 60 and 65 s
                           ``pump_trim_law``
-pump_trim_legs_bandwidth  model bench,            ``bw_max_mhz`` at tt, ss and ff with      as above      3, 237, 179 and
-                          ``bandwidth_max``       the patch applied (clean-clone run)                     198 s
+pump_trim_legs_bandwidth  model bench,            ``bw_max_mhz`` at tt, ss and ff with      as above      3, 250, 183 and
+                          ``bandwidth_max``       the patch applied (clean-clone run)                     200 s
 ========================  ======================  ========================================  ============  ====================
 
-The clean-clone run on 9ac8378 took 2533 s on 8 cores: 2099 s for the spec rows and 418 s for
-the planted faults, all four caught, with a pump bench run sharing the machine for its first
-10 minutes. On 5b48ac9 it took 2436 s (1924 and 498 s). The faults took 1127 s on 7e9f4d6,
-where the bandwidth fault reran the drift case with the model bench. The loop used 1338 to
-1498 s of CPU a corner on 5b48ac9 against 1102 to 1176 s on 7e9f4d6 with the same deck, so the
-machine's speed varies by about a fifth from run to run, and the runs that the drift bench
-repeats add about 670 s of CPU. On 9ac8378 the PFD bench's loop edges from the ring cell
-doubled its time and the offset bench runs at 10 ps. The CPU-at-tt column for the PFD and
-offset benches is from before those changes. Three cuts have been made or tried: the loop's
-early stop at the converged step (Closed loop), the drift case's own bench (Drift bench), and
-a shorter free run before closure, which was not kept (Shorter free settling tried).
+The clean-clone run on 9b62f38, with the machine to itself, took 2273 s on 8 cores: 1827 s for
+the spec rows and 435 s for the planted faults, all four caught, within the 40 minutes for
+three corners and 7.9 minutes over the specification's 30. Its figures equal those of the run
+on 9ac8378, whose docs it changes only, which took 2533 s with a pump bench run sharing the
+machine for its first 10 minutes. The loop used 1206 to 1312 s of CPU a corner there, 1338 to
+1498 s on 5b48ac9 and 1102 to 1176 s on 7e9f4d6 with the same deck, so the machine's speed
+varies by about a fifth from run to run. The faults took 1127 s on 7e9f4d6, where the
+bandwidth fault reran the drift case with the model bench. The runs that the drift bench
+repeats add about 670 s of CPU, the PFD bench's loop edges from the ring cell doubled its time
+and the offset bench runs at 10 ps. The CPU-at-tt column for the PFD and offset benches is
+from before those changes. A shorter free run before closure was tried and not kept (Shorter
+free settling tried).
 
 Planted faults
    The trim-leg fault swaps the 8-unit and 16-unit legs' trim bits. It has two named entries.

@@ -29,18 +29,18 @@ charge to the control node, so the ring sees one small step a reference cycle an
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 9ac8378, on the
+Every figure below comes from one clean-clone run of `.ci/run` on commit 9b62f38, on the
 schematics with estimated wire loads (no layout is extracted yet). Loop and block rows are
 schematic runs, and lock time and bandwidth come from the model bench (the sequencer's RTL
 against the edge model fitted at each corner), the bandwidth over temperature from the drift
-bench. The worst corner is named. That run ended with SIGNOFF OPEN, which exits 0, in 2533 s
-on 8 cores: 2099 s for the spec rows and 418 s for the four planted faults, all four caught.
-Its first 10 minutes shared the machine with a pump bench run. A run on 5b48ac9, before the
-ring cell took the counter's clock inverter and the PFD bench its loop edges from the ring
-cell, took 2436 s. Both miss the 40 minutes aimed at, and the specification's 30. The spec rows
-keep the 8 cores busy, with about 30% of their CPU in the loop at its converged step. The CI
-time section of the design notes gives each bench's and each fault's time, and
-`signoff/pending` (ci_time) holds the miss.
+bench. The worst corner is named. That run ended with SIGNOFF OPEN, which exits 0, in 2273 s
+(37.9 minutes) on 8 cores: 1827 s for the spec rows and 435 s for the four planted faults, all
+four caught. That is within the 40 minutes aimed at for three corners, and 7.9 minutes over
+the specification's 30. The machine's speed varies by about a fifth from run to run: the same
+state took 2533 s on 9ac8378 with another run sharing its first 10 minutes. The spec rows keep
+the 8 cores busy, with about 30% of their CPU in the loop at its converged step. The CI time
+section of the design notes gives each bench's and each fault's time, and `signoff/pending`
+(ci_time) holds the specification's 30 minutes.
 
 The loop bench runs at a 5 ps largest time step, the step at which halving moves no corner's
 phase error by 0.5 ps or its spur by 1 dB (`make convergence`, whose table is in the
