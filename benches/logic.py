@@ -9,9 +9,11 @@ from pathlib import Path
 from capstrobe import cosim
 from capstrobe.model import Params
 
-CASES = ["lock_n8", "lock_n4", "cal_fail", "missing_edge", "lost_while_locked", "lost_in_calibration",
-         "lost_in_closure", "ring_off", "gain_n5", "gain_n7", "write_n_locked", "bad_n", "overrides",
+CASES = ["lock_n8", "lock_n4", "cal_fail", "missing_edge", "lost_while_locked", "lost_return_phase",
+         "lost_in_calibration", "lost_in_closure", "ring_off", "gain_n5", "gain_n7", "write_n_locked", "bad_n", "overrides",
          "ring_off_at_closure", "preset_direction"]
+# cases that stop the reference and report how long a lock read high before it could be true
+STOP_CASES = ["lost_while_locked", "lost_return_phase", "lost_in_calibration", "lost_in_closure"]
 MODULES = Path(__file__).resolve().parent / "logic"
 
 
@@ -31,6 +33,12 @@ def main():
     failures, cases, misses = cosim.tally(records, CASES)
     for miss in misses:
         print(f"logic: miss {miss}", flush=True)
+    false_lock = [record.get("figures", {}).get("false_lock_s") for record in records
+                  if record.get("name") in STOP_CASES]
+    if len(false_lock) != len(STOP_CASES) or None in false_lock:
+        print(f"logic: false_lock_ns left out, {len(false_lock)} of {len(STOP_CASES)} stop cases reported it",
+              flush=True)
+        false_lock = None
 
     # Reset test
     records = cosim.simulate(runner, workdir, "reset", MODULES, {}, "reset")
@@ -42,6 +50,8 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"reset_unknowns = {unknowns}")
+    if false_lock is not None:
+        print(f"false_lock_ns = {max(false_lock) * 1e9:.2f}")
 
 
 if __name__ == "__main__":

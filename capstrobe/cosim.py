@@ -20,6 +20,8 @@ DATA_PINS = ("gray", "late", "early")
 CLOCK_PINS = ("ref", "clk_div")
 INPUTS = {"ref": "clk_ref", "clk_div": "clk_div", "gray": "gray", "late": "late", "early": "early"}
 STATUS_PINS = ("locked", "ref_lost")
+# traced beside the pins: the sequencer's state, and STATUS.locked as the bus domain holds it
+TRACED = STATUS_PINS + ("state_code", "locked_bus")
 
 # Logic outputs reach the analog a flop delay after their clock edge. The closure depends on
 # it, because the counter reset must be let go after the injected edge and before the next.
@@ -240,7 +242,7 @@ class Harness:
             self.mdll.apply(self.now + OUTPUT_DELAY, ordered)
             for name, value in ordered.items():
                 self.trace.append((self.now, name, value))
-        for name in STATUS_PINS + ("state_code",):
+        for name in TRACED:
             value = getattr(self.dut, name).value
             value = int(value) if value.is_resolvable else -1
             if self.watched.get(name) != value:

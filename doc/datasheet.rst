@@ -444,8 +444,11 @@ forced low and the locked pin is low. With no reference there is no SHARE either
 runs free at the frequency that Cc holds.
 
 When the reference returns, the sequence restarts at BIAS and takes the register
-configuration again. ref_lost falls once the restart has been acknowledged in the clk_div
-domain. STATUS.ref_lost stays set until you clear it.
+configuration again. The lock held from before the loss is cleared on the reference edge that
+acknowledges the return, and ref_lost falls once the acknowledge and the cleared lock have
+both reached the clk_div domain. The locked pin and STATUS.locked therefore stay low from the
+loss until the restarted sequence has had 64 clean cycles in TRACK. STATUS.ref_lost stays set
+until you clear it.
 
 Restarts
 --------

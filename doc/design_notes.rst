@@ -169,6 +169,15 @@ One missing reference edge
    (Edge model, Reference already high when the window opens), and the case stays open as
    missing_edge_relock.
 
+Locked pin after the reference returns
+   The lock flag stayed set while clk_ref was stopped and cleared only once the restart had
+   left TRACK, two reference edges after the acknowledge that lets ref_lost fall, so the locked
+   pin read the old lock for one clk_div cycle. With the reference returning on its old grid the
+   flag's clear met the second clk_div edge 0.17 ns ahead and no pulse showed; returned 2.5, 5
+   and 7.5 ns late, the pin rose for 17.0 ns and STATUS.locked for 22 to 24.5 ns (logic bench,
+   row lock_after_loss, case lost_return_phase). The flag now clears on the acknowledging
+   edge, and ref_lost waits for the cleared flag in the clk_div domain; the row reads 0 ns.
+
 Counter reset at the restart edge
    The counter reset ends on the restart edge's clock-to-output delay. In the logic bench at
    N = 8 a delay of 0.05 ns lost the first window and 1.5 ns the first four, yet both locked

@@ -425,3 +425,8 @@ on the planted faults, each case checked against the design before it was taken.
      - major
      - Fixed. A second named fault applies the pump's trim-leg patch and is aimed at ``bandwidth_max``, with its CPU counted in CI's budget.
      - The planted fault ``pump_trim_legs_bandwidth``.
+   * - Q13
+     - After a loss of reference the locked pin rose for one clk_div cycle once the reference returned.
+     - major
+     - Fixed. The lock clears on the acknowledging edge, and ref_lost waits for it.
+     - Logic bench row ``lock_after_loss``.

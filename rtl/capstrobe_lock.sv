@@ -37,7 +37,16 @@ module capstrobe_lock #(
 
     assign good = !late_sync && !early_sync && (cycles == {2'b00, divide});
 
+    // The reference-domain edge that acknowledges a lost reference
+    logic lost_req, lost_req_ref, lost_ack;
+    logic ref_found;
+
+    assign ref_found = lost_req_ref != lost_ack;
+
     // Count clean and flagged cycles
+    //
+    // A lock held while clk_ref was stopped is stale, so it clears on the edge that acknowledges
+    // the loss, and crosses into the divider domain with the acknowledge rather than after it.
     logic [6:0] clean_run;
     logic [2:0] flagged;
 
@@ -50,7 +59,7 @@ module capstrobe_lock #(
             flagged     <= '0;
         end else begin
             lost <= 1'b0;
-            if (!enable) begin
+            if (!enable || ref_found) begin
                 locked    <= 1'b0;
                 clean_run <= '0;
                 flagged   <= '0;
@@ -100,7 +109,7 @@ module capstrobe_lock #(
     logic [2:0] seen_gray, last_gray;
     logic [2:0] quiet;
     logic       closed_div, locked_div;
-    logic       lost_req, lost_ack, lost_ack_div;
+    logic       lost_ack_div;
     logic       seen;
 
     capstrobe_sync #(.WIDTH(3)) count_sync (.clk(clk_div), .rst_n(rst_div_n), .d(ref_gray), .q(seen_gray));
@@ -127,7 +136,8 @@ module capstrobe_lock #(
             if (!ref_lost && !seen && quiet >= 3'(closed_div ? QUIET_CLOSED - 1 : QUIET_OPEN - 1)) begin
                 ref_lost <= 1'b1;
                 lost_req <= ~lost_req;
-            end else if (ref_lost && seen && lost_ack_div == lost_req) begin
+            end else if (ref_lost && seen && lost_ack_div == lost_req && !locked_div) begin
+                // held until the stale lock has crossed, should its bit settle a cycle late
                 ref_lost <= 1'b0;
             end
 
@@ -136,8 +146,6 @@ module capstrobe_lock #(
     end
 
     // Acknowledge in the reference domain, which restarts the sequence
-    logic lost_req_ref;
-
     capstrobe_sync req_sync (.clk(clk_ref), .rst_n(rst_ref_n), .d(lost_req), .q(lost_req_ref));
 
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -146,7 +154,7 @@ module capstrobe_lock #(
             ref_back <= 1'b0;
         end else begin
             lost_ack <= lost_req_ref;
-            ref_back <= lost_req_ref != lost_ack;
+            ref_back <= ref_found;
         end
     end
 endmodule

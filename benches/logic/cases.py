@@ -10,6 +10,8 @@ from capstrobe.cosim import BAND, COUNT, CTRL, STATES, TRIM, DrivenMdll, Harness
 T_REF = 10e-9
 LOCK_LIMIT = 20e-6
 RELOCK_LIMIT = 20e-6
+# clean compares in TRACK that make a lock, as the lock detector counts them
+LOCK_CYCLES = 64
 
 # runs at N = 8 that later cases take their timing from
 BASELINE = {}
@@ -21,6 +23,7 @@ class Case:
     def __init__(self, name):
         self.name = name
         self.checks = []
+        self.figures = {}
         self.started = wall.process_time()
         print(f"[logic] case {name}", flush=True)
 
@@ -35,7 +38,7 @@ class Case:
             self.check("case ran to its end", False, f"{type(error).__name__}: {error}")
         cpu = wall.process_time() - self.started
         print(f"[logic]   {self.name} done in {cpu:.1f} s CPU", flush=True)
-        cosim.report({"name": self.name, "checks": self.checks, "cpu_s": cpu})
+        cosim.report({"name": self.name, "checks": self.checks, "figures": self.figures, "cpu_s": cpu})
 
 
 def case(function):
@@ -180,26 +183,75 @@ async def missing_edge(dut, record):
     harness.stop()
 
 
-async def stopped_reference(record, harness, start, end, locked_before):
-    """Checks while the reference is stopped and after it returns."""
+def high_spans(harness, name, start, end):
+    """(rise, fall) of each span in which a traced level reads 1 between start and end."""
+    history = harness.history(name)
+    level = next((value for time, value in reversed(history) if time <= start), 0)
+    rise = start if level == 1 else None
+    spans = []
+    for time, value in history:
+        if time <= start or time >= end:
+            continue
+        if value == 1 and rise is None:
+            rise = time
+        elif value != 1 and rise is not None:
+            spans.append((rise, time))
+            rise = None
+    if rise is not None:
+        spans.append((rise, end))
+    return spans
+
+
+def lock_qualified(harness, after):
+    """Earliest time a lock can be true: LOCK_CYCLES reference cycles into the first TRACK entered
+    after the given time, or None while the sequence has not entered it."""
+    track = harness.first("state_code", STATES.index("track"), after=after)
+    return None if track is None else track + LOCK_CYCLES * T_REF
+
+
+async def stopped_reference(record, harness, start, end, locked_before, tag=""):
+    """Checks while the reference is stopped and after it returns; tag begins each check's label."""
+    def check(label, passed, detail=""):
+        return record.check(tag + label, passed, detail)
+
     if locked_before:
         await harness.wait(max(start - 50e-9 - harness.now, 1e-12))
-        record.check("locked before the stop", harness.pin("locked") == 1)
+        check("locked before the stop", harness.pin("locked") == 1)
     lost = await harness.wait_for("ref_lost", 1, end - harness.now - 200e-9, step=10e-9)
-    record.check("ref_lost pin set while stopped", lost is not None and lost < end, us(lost))
+    check("ref_lost pin set while stopped", lost is not None and lost < end, us(lost))
     await harness.wait(max(end - 150e-9 - harness.now, 1e-12))
     status = await harness.apb.status()
-    record.check("STATUS read over APB while clk_ref is stopped", status["ref_lost"] == 1 and status["locked"] == 0,
-                 f"STATUS {status}")
-    record.check("locked pin low while stopped", harness.pin("locked") == 0)
-    record.check("UP, DN, SHARE and injection masked while stopped",
-                 harness.levels["loop_en"] == 0 and harness.levels["inj_en"] == 0,
-                 f"loop_en {harness.levels['loop_en']}, inj_en {harness.levels['inj_en']}")
+    check("STATUS read over APB while clk_ref is stopped", status["ref_lost"] == 1 and status["locked"] == 0,
+          f"STATUS {status}")
+    check("locked pin low while stopped", harness.pin("locked") == 0)
+    check("UP, DN, SHARE and injection masked while stopped",
+          harness.levels["loop_en"] == 0 and harness.levels["inj_en"] == 0,
+          f"loop_en {harness.levels['loop_en']}, inj_en {harness.levels['inj_en']}")
     back = await harness.wait_for("ref_lost", 0, 1e-6 + end - harness.now, step=10e-9)
-    record.check("ref_lost pin clears when the reference returns", back is not None, us(back))
-    relocked = await harness.wait_for("locked", 1, RELOCK_LIMIT)
-    record.check(f"locked again within {RELOCK_LIMIT * 1e6:.0f} us of the return", relocked is not None,
-                 us(relocked))
+    check("ref_lost pin clears when the reference returns", back is not None, us(back))
+
+    # The relock is the pin's first rise once the restarted sequence can have qualified a lock
+    relocked, qualified = None, None
+    while relocked is None and harness.now < end + RELOCK_LIMIT:
+        await harness.wait(50e-9)
+        qualified = lock_qualified(harness, end)
+        if qualified is not None:
+            relocked = harness.first("locked", 1, after=qualified)
+    check(f"locked again within {RELOCK_LIMIT * 1e6:.0f} us of the return",
+          relocked is not None and relocked - end < RELOCK_LIMIT, us(relocked))
+
+    # Neither the pin nor STATUS.locked may rise from the stop until the restarted sequence has had
+    # its LOCK_CYCLES clean cycles in TRACK; a span that began before the stop is the old lock
+    # until the watchdog clears it, which the checks above bound
+    limit = qualified if qualified is not None else harness.now
+    false_s, found = 0.0, []
+    for name, label in (("locked", "pin"), ("locked_bus", "STATUS")):
+        spans = [(rise, min(fall, limit)) for rise, fall in high_spans(harness, name, start, limit) if rise > start]
+        false_s = max(false_s, sum(fall - rise for rise, fall in spans))
+        found += [f"{label} high {(fall - rise) * 1e9:.1f} ns from {us(rise)}" for rise, fall in spans]
+    record.figures["false_lock_s"] = max(false_s, record.figures.get("false_lock_s", 0.0))
+    check(f"locked pin and STATUS.locked low from the loss until {LOCK_CYCLES} cycles into TRACK",
+          not found, "; ".join(found) or f"low until {us(limit)}")
     return lost
 
 
@@ -211,6 +263,23 @@ async def lost_while_locked(dut, record):
     lost = await stopped_reference(record, harness, begin, end, True)
     if lost is not None:
         record.check("ref_lost within ten reference periods", lost - begin < 10 * T_REF, f"{(lost - begin) * 1e9:.0f} ns")
+    harness.stop()
+
+
+@case
+async def lost_return_phase(dut, record):
+    # A reference that comes back after a loss keeps no phase with the one that left, so the
+    # return lands anywhere in the divided clock's cycle; three stops return it 2.5, 5 and 7.5 ns
+    # later than the old grid, each after the relock from the last
+    shift, stops, steps = 2.5e-9, [], []
+    for index in range(3):
+        begin = need("lock") + 2e-6 + index * 16e-6
+        stops.append((begin, begin + 3e-6))
+        steps.append((begin + 3e-6, shift))
+    harness = await start(dut, reference=Reference(stops=tuple(stops), steps=tuple(steps)))
+    for index, (begin, end) in enumerate(stops):
+        late = (index + 1) * shift
+        await stopped_reference(record, harness, begin, end, True, f"return {late * 1e9:.1f} ns late: ")
     harness.stop()
 
 

@@ -64,7 +64,8 @@ ss.
 | lock_typical | locked | 1, after 30 cycles | tt | loop bench, schematic, 5 ps step |
 | lock_corners | locked | 1 at tt, ss and ff, every window injected | every | loop bench, schematic, 5 ps step |
 | model_agreement | ≤ 20% | 4.0% at tt; 38.4% at ss and 25.5% at ff, unmet | ss | settling time within 2% of the largest error over closure and the 200 ps step, loop bench against the model, 5 ps step |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 15 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 16 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
+| lock_after_loss | 0 ns | 0 ns over four stop cases, one with the reference returning 2.5, 5 and 7.5 ns off its old grid | tt | logic bench, RTL against the model at its nominal figures |
 | flow rows | | not built | | flow script |
 | phase_error_stretch | ≤ 10 ps | 13.86 ps at tt and 11.12 ps at ss, unmet; 3.75 ps at ff | tt | loop bench, schematic, 5 ps step |
 | ripple_jitter (stretch) | ≤ 15 ps | not built | tt | ripple bench |
