@@ -2,12 +2,13 @@ capstrobe datasheet
 ===================
 
 capstrobe is a multiplying DLL for the clock and strobe timing of a DRAM controller PHY in
-SKY130. It multiplies a 100 MHz reference by N = 4 to 8 into 400 to 800 MHz at 1.8 V ± 5%
-from -40 to 105 °C. A five-stage current-starved ring runs at N times the reference. Once
-every N ring cycles the edge multiplexer holds the ring's own rising edge and lets the
-reference edge through in its place, so the phase that the ring has accumulated is reset
-every reference cycle and the ring's noise is filtered far more strongly than in a PLL. The
-loop only has to trim the ring's frequency.
+SKY130. It multiplies a 100 MHz reference by N = 4 to 8 into 400 to 800 MHz at 1.8 V ± 5% from
+-40 to 105 °C. On slow silicon at 1.71 V and -40 °C the band search fails at N = 8 and has no
+margin at N = 7, so 800 MHz, and on some parts 700 MHz, is not reached there. A five-stage
+current-starved ring runs at N times the reference. Once every N ring cycles the edge
+multiplexer holds the ring's own rising edge and lets the reference edge through in its place,
+so the phase that the ring has accumulated is reset every reference cycle and the ring's noise
+is filtered far more strongly than in a PLL. The loop only has to trim the ring's frequency.
 
 Operation
 ---------
@@ -542,13 +543,18 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - filter
 
 The figures are from one clean-clone run of ``.ci/run`` on the state that this datasheet
-describes, with the closed loop at its converged 5 ps largest time step. The static phase
-error and the spur meet their limits at every corner, and the 10 ps stretch goal for the phase
-error is missed at tt and ss. The bandwidth falls under 4 MHz at tt at N = 6 and 8, and the
-band search's margin at ss is 0.11% short. With the trim made at 27 °C the bandwidth leaves
-4 to 10 MHz at every corner at one end of the temperature range, and at ss N = 8 sets
-cal_fail in that trim, so only N = 4 is given there. ``signoff/pending`` lists these with the other open
-items. Random jitter, the ring's figure of merit and the area are not given yet.
+describes, with the closed loop at its converged 5 ps largest time step. With nominal devices
+the static phase error and the spur meet their limits at tt, ss and ff, and the 10 ps stretch
+goal for the phase error is missed at tt and ss. Under mismatch they miss: the offset's sigma
+of 10.04 to 12.35 ps (offset bench, 20 samples a corner) puts the phase error at 50.9 ps at
+three sigma against 25 ps, and the spur with that spread at 0.0378 against 0.0178 as a ratio
+(-28.5 against -35 dBc). The bandwidth falls under 4 MHz at tt at N = 6 and 8. At ss band 0 at
+vcal_mid runs at about 800 MHz once the loop's loads are counted (the margin row allows 5% for
+them), so the band search at N = 8 has no margin at ss and sets cal_fail on a part whose
+mismatch slows band 0 slightly. With the trim made at 27 °C the bandwidth leaves 4 to 10 MHz at
+every corner at one end of the temperature range, and at ss N = 8 sets cal_fail in that trim,
+so only N = 4 is given there. ``signoff/pending`` lists these with the other open items. Random
+jitter, the ring's figure of merit and the area are not given yet.
 
 Band curves
 -----------

@@ -1,13 +1,15 @@
 # capstrobe
 
-capstrobe is a multiplying DLL (MDLL) for the clock and strobe timing of a DRAM controller
-PHY, built in SKY130 at 1.8 V ± 5% from −40 to 105 °C. It multiplies a 100 MHz reference by a
-register-set N of 4 to 8 into 400 to 800 MHz. A five-stage current-starved ring runs at N times
-the reference, and once every N cycles its edge multiplexer replaces the ring's own rising edge
-with the reference edge, so the ring's accumulated phase is reset every reference cycle. The
-loop only trims the ring's frequency. Its filter is a sample-reset filter: the charge pump works
-on its own capacitor, and a SHARE switch that closes after UP and DN have opened passes the
-charge to the control node, so the ring sees one small step a reference cycle and no pump ripple.
+capstrobe is a multiplying DLL (MDLL) for the clock and strobe timing of a DRAM controller PHY,
+built in SKY130 at 1.8 V ± 5% from −40 to 105 °C. It multiplies a 100 MHz reference by a
+register-set N of 4 to 8 into 400 to 800 MHz. On slow silicon at 1.71 V and −40 °C the band
+search fails at N = 8 and has no margin at N = 7, so 800 MHz, and on some parts 700 MHz, is not
+reached there. A five-stage current-starved ring runs at N times the reference, and once every
+N cycles its edge multiplexer replaces the ring's own rising edge with the reference edge, so
+the ring's accumulated phase is reset every reference cycle. The loop only trims the ring's
+frequency. Its filter is a sample-reset filter: the charge pump works on its own capacitor, and
+a SHARE switch that closes after UP and DN have opened passes the charge to the control node,
+so the ring sees one small step a reference cycle and no pump ripple.
 
 ```
  REF --[reference gate]--refp_n--+
@@ -54,15 +56,15 @@ ss.
 | range_low | ≤ 400 MHz | 245.1 MHz | ff | ring bench, schematic |
 | range_high | ≥ 800 MHz | 1041.0 MHz | ss | ring bench, schematic |
 | band_overlap | ≥ 10% | 63.8% | ss | ring bench, schematic |
-| phase_error | ≤ 25 ps | 13.86 ps at tt, 11.12 ps at ss, 3.75 ps at ff | tt | loop bench, schematic, 5 ps step |
+| phase_error | ≤ 25 ps | 13.86 ps at tt, 11.12 ps at ss, 3.75 ps at ff; 77.9 ps from a direct start at ss, 1.71 V, −40 °C, unmet (one run outside CI on earlier schematics) | tt | loop bench, schematic, 5 ps step |
 | spur | ≤ −35 dBc | −41.8 dBc at ss, where it is specified (−38.8 dBc at tt, −49.8 dBc at ff) | ss | loop bench, schematic, 5 ps step |
 | duty | 47 to 53% | 49.5 to 52.3% over every sample at 400 and 800 MHz | ss | buffer bench, 20 mismatch samples a corner at 400 and 800 MHz, schematic |
 | power | ≤ 12 mW | 4.32 mW | tt | loop bench, schematic, 5 ps step |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
-| lock_time | ≤ 20 µs | 11.15 µs (10.54 µs at tt, 10.49 µs at ff) | ss | model bench |
+| lock_time | ≤ 20 µs | 11.15 µs (10.54 µs at tt, 10.49 µs at ff); no lock at N = 8 at ss, 1.71 V, −40 °C, where the search sets cal_fail (one run outside CI) | ss | model bench |
 | bandwidth_min, bandwidth_max | 4 to 10 MHz | 3.27 to 4.88 MHz at tt, unmet; 7.21 to 9.02 MHz at ss, 5.16 to 6.63 MHz at ff | tt | model bench |
 | lock_typical | locked | 1, after 30 cycles | tt | loop bench, schematic, 5 ps step |
-| lock_corners | locked | 1 at tt, ss and ff, every window injected | every | loop bench, schematic, 5 ps step |
+| lock_corners | locked | 1 at tt, ss and ff, every window injected; at ss, 1.71 V, −40 °C the search fails at N = 8 and a direct start can fall out of lock | every | loop bench, schematic, 5 ps step |
 | model_agreement | ≤ 20% | 4.0% at tt; 38.4% at ss and 25.5% at ff, unmet | ss | settling time within 2% of the largest error over closure and the 200 ps step, loop bench against the model, 5 ps step |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 3, 0 | 0 failures, 16 cases, 0 unknown outputs | tt | logic bench, RTL against the model at its nominal figures |
 | lock_after_loss | 0 ns | 0 ns over four stop cases, one with the reference returning 2.5, 5 and 7.5 ns off its old grid | tt | logic bench, RTL against the model at its nominal figures |
