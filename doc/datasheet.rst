@@ -512,8 +512,8 @@ against the edge model fitted at each corner). No layout is extracted yet.
      - 10.49
      - model
    * - Loop bandwidth after trim over N = 4 to 8 (MHz)
-     - 3.27 to 4.88
-     - 7.21 to 9.02
+     - 3.27 to 4.96
+     - 7.21 to 9.08
      - 5.16 to 6.63
      - model
    * - Loop bandwidth at -40 and 105 C after a trim at 27 C, N = 4 and 8 (MHz)

@@ -1408,6 +1408,11 @@ and the offset bench runs at 10 ps. The CPU-at-tt column for the PFD and offset 
 from before those changes. A shorter free run before closure was tried and not kept (Shorter
 free settling tried).
 
+The clean-clone run on 31ba5ab, with the same circuits and analog benches and the logic bench's
+fourth stop case, took 5194 s: 4231 s for the spec rows and 938 s for the faults. Its host ran
+the unchanged loop deck in 2311 to 2481 s of CPU a corner against 1206 to 1312 s on 9b62f38,
+1.9 times as long, so the table's columns are not comparable with that run.
+
 Planted faults
    The trim-leg fault swaps the 8-unit and 16-unit legs' trim bits. It has two named entries.
    Aimed at the model bench's bandwidth_max row (pump_trim_legs_bandwidth), it is caught only at

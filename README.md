@@ -31,18 +31,18 @@ so the ring sees one small step a reference cycle and no pump ripple.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 9b62f38, on the
+Every figure below comes from one clean-clone run of `.ci/run` on commit 31ba5ab, on the
 schematics with estimated wire loads (no layout is extracted yet). Loop and block rows are
 schematic runs, and lock time and bandwidth come from the model bench (the sequencer's RTL
 against the edge model fitted at each corner), the bandwidth over temperature from the drift
-bench. The worst corner is named. That run ended with SIGNOFF OPEN, which exits 0, in 2273 s
-(37.9 minutes) on 8 cores: 1827 s for the spec rows and 435 s for the four planted faults, all
-four caught. That is within the 40 minutes aimed at for three corners, and 7.9 minutes over
-the specification's 30. The machine's speed varies by about a fifth from run to run: the same
-state took 2533 s on 9ac8378 with another run sharing its first 10 minutes. The spec rows keep
-the 8 cores busy, with about 30% of their CPU in the loop at its converged step. The CI time
-section of the design notes gives each bench's and each fault's time, and `signoff/pending`
-(ci_time) holds the specification's 30 minutes.
+bench. The worst corner is named. That run ended with SIGNOFF OPEN, which exits 0, in 5194 s
+(86.6 minutes) on 8 cores: 4231 s for the spec rows and 938 s for the four planted faults, all
+four caught. It ran on a host whose cores took 1.9 times as long over the same loop deck (2311
+to 2481 s of CPU a corner against 1206 to 1312 s on 9b62f38, where the whole run took 2273 s),
+so it misses the 40 minutes aimed at for three corners by the host, not by the change. The spec
+rows keep the 8 cores busy, with about 30% of their CPU in the loop at its converged step. The
+CI time section of the design notes gives each bench's and each fault's time, and
+`signoff/pending` (ci_time) holds the specification's 30 minutes.
 
 The loop bench runs at a 5 ps largest time step, the step at which halving moves no corner's
 phase error by 0.5 ps or its spur by 1 dB (`make convergence`, whose table is in the
@@ -54,7 +54,7 @@ ss.
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | range_low | ≤ 400 MHz | 245.1 MHz | ff | ring bench, schematic |
-| range_high | ≥ 800 MHz | 1041.0 MHz | ss | ring bench, schematic |
+| range_high | ≥ 800 MHz | 1041.2 MHz | ss | ring bench, schematic |
 | band_overlap | ≥ 10% | 63.8% | ss | ring bench, schematic |
 | phase_error | ≤ 25 ps | 13.86 ps at tt, 11.12 ps at ss, 3.75 ps at ff; 77.9 ps from a direct start at ss, 1.71 V, −40 °C, unmet (one run outside CI on earlier schematics) | tt | loop bench, schematic, 5 ps step |
 | spur | ≤ −35 dBc | −41.8 dBc at ss, where it is specified (−38.8 dBc at tt, −49.8 dBc at ff) | ss | loop bench, schematic, 5 ps step |
@@ -62,7 +62,7 @@ ss.
 | power | ≤ 12 mW | 4.32 mW | tt | loop bench, schematic, 5 ps step |
 | jitter | ≤ 8 ps | not built | tt | jitter bench, estimate |
 | lock_time | ≤ 20 µs | 11.15 µs (10.54 µs at tt, 10.49 µs at ff); no lock at N = 8 at ss, 1.71 V, −40 °C, where the search sets cal_fail (one run outside CI) | ss | model bench |
-| bandwidth_min, bandwidth_max | 4 to 10 MHz | 3.27 to 4.88 MHz at tt, unmet; 7.21 to 9.02 MHz at ss, 5.16 to 6.63 MHz at ff | tt | model bench |
+| bandwidth_min, bandwidth_max | 4 to 10 MHz | 3.27 to 4.96 MHz at tt, unmet; 7.21 to 9.08 MHz at ss, 5.16 to 6.63 MHz at ff | tt | model bench |
 | lock_typical | locked | 1, after 30 cycles | tt | loop bench, schematic, 5 ps step |
 | lock_corners | locked | 1 at tt, ss and ff, every window injected; at ss, 1.71 V, −40 °C the search fails at N = 8 and a direct start can fall out of lock | every | loop bench, schematic, 5 ps step |
 | model_agreement | ≤ 20% | 4.0% at tt; 38.4% at ss and 25.5% at ff, unmet | ss | settling time within 2% of the largest error over closure and the 200 ps step, loop bench against the model, 5 ps step |
