@@ -10,8 +10,8 @@ from capstrobe import cosim
 from capstrobe.model import Params
 
 CASES = ["lock_n8", "lock_n4", "cal_fail", "missing_edge", "lost_while_locked", "lost_return_phase",
-         "lost_in_calibration", "lost_in_closure", "ring_off", "gain_n5", "gain_n7", "write_n_locked", "bad_n", "overrides",
-         "ring_off_at_closure", "preset_direction"]
+         "lost_in_calibration", "lost_in_closure", "ring_off", "gain_n5", "gain_n7", "write_n_locked", "bad_n",
+         "overrides", "ring_off_at_closure", "preset_direction"]
 # cases that stop the reference and report how long a lock read high before it could be true
 STOP_CASES = ["lost_while_locked", "lost_return_phase", "lost_in_calibration", "lost_in_closure"]
 MODULES = Path(__file__).resolve().parent / "logic"

@@ -170,13 +170,11 @@ One missing reference edge
    missing_edge_relock.
 
 Locked pin after the reference returns
-   The lock flag stayed set while clk_ref was stopped and cleared only once the restart had
-   left TRACK, two reference edges after the acknowledge that lets ref_lost fall, so the locked
-   pin read the old lock for one clk_div cycle. With the reference returning on its old grid the
-   flag's clear met the second clk_div edge 0.17 ns ahead and no pulse showed; returned 2.5, 5
-   and 7.5 ns late, the pin rose for 17.0 ns and STATUS.locked for 22 to 24.5 ns (logic bench,
-   row lock_after_loss, case lost_return_phase). The flag now clears on the acknowledging
-   edge, and ref_lost waits for the cleared flag in the clk_div domain; the row reads 0 ns.
+   The lock flag cleared only once the restart left TRACK, two reference edges after the
+   acknowledge that lets ref_lost fall, so the pin read the stale lock for a clk_div cycle: with
+   the reference returned 2.5 to 7.5 ns off its grid the row lock_after_loss read 24.48 ns
+   (logic bench). The flag now clears on the acknowledging edge and ref_lost waits for it to
+   cross; the row reads 0 ns.
 
 Counter reset at the restart edge
    The counter reset ends on the restart edge's clock-to-output delay. In the logic bench at

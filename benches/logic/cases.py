@@ -183,13 +183,11 @@ async def missing_edge(dut, record):
     harness.stop()
 
 
-def high_spans(harness, name, start, end):
-    """(rise, fall) of each span in which a traced level reads 1 between start and end."""
-    history = harness.history(name)
-    level = next((value for time, value in reversed(history) if time <= start), 0)
-    rise = start if level == 1 else None
-    spans = []
-    for time, value in history:
+def spans_risen(harness, name, start, end):
+    """(rise, fall) of each span in which a traced level rises to 1 after start and before end;
+    a span still high at end is cut there."""
+    spans, rise = [], None
+    for time, value in harness.history(name):
         if time <= start or time >= end:
             continue
         if value == 1 and rise is None:
@@ -246,7 +244,7 @@ async def stopped_reference(record, harness, start, end, locked_before, tag=""):
     limit = qualified if qualified is not None else harness.now
     false_s, found = 0.0, []
     for name, label in (("locked", "pin"), ("locked_bus", "STATUS")):
-        spans = [(rise, min(fall, limit)) for rise, fall in high_spans(harness, name, start, limit) if rise > start]
+        spans = spans_risen(harness, name, start, limit)
         false_s = max(false_s, sum(fall - rise for rise, fall in spans))
         found += [f"{label} high {(fall - rise) * 1e9:.1f} ns from {us(rise)}" for rise, fall in spans]
     record.figures["false_lock_s"] = max(false_s, record.figures.get("false_lock_s", 0.0))
