@@ -1406,10 +1406,11 @@ and the offset bench runs at 10 ps. The CPU-at-tt column for the PFD and offset 
 from before those changes. A shorter free run before closure was tried and not kept (Shorter
 free settling tried).
 
-The clean-clone run on 31ba5ab, with the same circuits and analog benches and the logic bench's
-fourth stop case, took 5194 s: 4231 s for the spec rows and 938 s for the faults. Its host ran
-the unchanged loop deck in 2311 to 2481 s of CPU a corner against 1206 to 1312 s on 9b62f38,
-1.9 times as long, so the table's columns are not comparable with that run.
+The clean-clone runs on 31ba5ab and b3cb3be, with the same circuits and analog benches and the
+logic bench's fourth stop case, took 5194 and 5849 s (4231 and 4759 s for the spec rows, 938
+and 1065 s for the faults), with equal figures. Their host ran the unchanged loop deck in 2311
+to 2710 s of CPU a corner against 1206 to 1312 s on 9b62f38, about twice as long, so the
+table's columns are not comparable with those runs.
 
 Planted faults
    The trim-leg fault swaps the 8-unit and 16-unit legs' trim bits. It has two named entries.

@@ -31,17 +31,17 @@ so the ring sees one small step a reference cycle and no pump ripple.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 31ba5ab, on the
-schematics with estimated wire loads (no layout is extracted yet). Loop and block rows are
-schematic runs, and lock time and bandwidth come from the model bench (the sequencer's RTL
-against the edge model fitted at each corner), the bandwidth over temperature from the drift
-bench. The worst corner is named. That run ended with SIGNOFF OPEN, which exits 0, in 5194 s
-(86.6 minutes) on 8 cores: 4231 s for the spec rows and 938 s for the four planted faults, all
-four caught. It ran on a host whose cores took 1.9 times as long over the same loop deck (2311
-to 2481 s of CPU a corner against 1206 to 1312 s on 9b62f38, where the whole run took 2273 s),
-so it misses the 40 minutes aimed at for three corners by the host, not by the change. The spec
-rows keep the 8 cores busy, with about 30% of their CPU in the loop at its converged step. The
-CI time section of the design notes gives each bench's and each fault's time, and
+Every figure below comes from one clean-clone run of `.ci/run` on commit b3cb3be, on the
+schematics with estimated wire loads (no layout is extracted yet); its figures equal those of
+the run on 31ba5ab, row for row. Loop and block rows are schematic runs, and lock time and
+bandwidth come from the model bench (the sequencer's RTL against the edge model fitted at each
+corner), the bandwidth over temperature from the drift bench. The worst corner is named. That
+run ended with SIGNOFF OPEN, which exits 0, in 5849 s (97.5 minutes) on 8 cores: 4759 s for the
+spec rows and 1065 s for the four planted faults, all four caught. That is over the 40 minutes
+aimed at for three corners. Its host took 2505 to 2710 s of CPU a corner over the unchanged
+loop deck, against 1206 to 1312 s on 9b62f38, where the whole run took 2273 s. The spec rows
+keep the 8 cores busy, with about 30% of their CPU in the loop at its converged step. The CI
+time section of the design notes gives each bench's and each fault's time, and
 `signoff/pending` (ci_time) holds the specification's 30 minutes.
 
 The loop bench runs at a 5 ps largest time step, the step at which halving moves no corner's
